@@ -1,0 +1,45 @@
+# naplock: injection-locked ring clock multiplier on ASAP7
+PYTHON ?= python3
+NGSPICE ?= ngspice
+IVERILOG ?= iverilog
+SIGNOFF ?= signoff
+
+KIT_CELLS = build/kit/asap7_cells_R.sp
+CORNERS = build/corners/tt.inc
+RTL = $(wildcard rtl/*.sv)
+
+.PHONY: all kit rtl loop test unit rtl-test signoff clean
+
+all: loop
+
+kit: $(KIT_CELLS) $(CORNERS)
+
+$(KIT_CELLS): tools/kit_cells.py
+	$(PYTHON) tools/kit_cells.py $@
+
+$(CORNERS): tools/corner_header.py signoff/naplock.limits.toml
+	$(PYTHON) tools/corner_header.py
+
+rtl: build/rtl/naplock_cosim.vvp
+
+build/rtl/naplock_cosim.vvp: $(RTL)
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ -s naplock_cosim $(RTL)
+
+# typical loop on transistors, with the lock transient plotted
+loop: kit rtl
+	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt --plot doc/lock_transient.png
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+rtl-test:
+	sh tests/rtl/run.sh
+
+signoff: kit rtl
+	$(SIGNOFF) run signoff/naplock.toml
+
+test: kit rtl unit rtl-test signoff
+
+clean:
+	rm -rf build
