@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""naplock's command benches: block measurement and the whole transistor loop.
+
+Under signoff the corner comes from $SIGNOFF_HEADER and the blocks from
+$SIGNOFF_NETLIST; standalone runs take --corner and build both from the
+project's own files.
+"""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import measure  # noqa: E402
+import corner_header  # noqa: E402
+
+F_REF = 400e6
+T_REF = 1 / F_REF
+BLOCKS = ["bias", "ring", "dac", "refpulse", "bbpd", "outbuf", "divider"]
+KIT_CELLS = os.path.join(ROOT, "build", "kit", "asap7_cells_R.sp")
+TOP = os.path.join(ROOT, "circuits", "naplock.sp")
+COSIM = os.path.join(ROOT, "benches", "behavioural", "cosim.inc")
+OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
+
+# logic defaults the loop presets on top of the measured band and code
+TARGET_BOUNDARY = 0
+POLARITY = 1
+GAIN_SHIFT = 4
+
+# The divider's dynamic nodes leave the operating point singular without a
+# shunt, and the kit cells' parasitic networks stall Newton at the default
+# abstol. A 2 ps step gives 78 points an output cycle; 3 ps stalled Newton
+# at a REF edge.
+OPTIONS = ".option rshunt=1e9 abstol=1e-10"
+MAX_STEP = "2p"
+
+FAILURE_MARKS = ("error", "aborted", "timestep too small", "simulation interrupted",
+                 "no such vector", "cannot open", "mismatched")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Corner, run folder and netlists of one bench run."""
+
+    def __init__(self, corner, vdd, folder, header, netlist):
+        self.corner = corner
+        self.vdd = vdd
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+
+
+def setup_from_signoff():
+    folder = os.environ["SIGNOFF_DIR"]
+    return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), folder,
+                 os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def setup_standalone(corner_name, folder):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SystemExit("naplock_bench: PDK_ROOT is not set")
+    corner = corner_header.corners()[corner_name]
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(corner_header.header(corner, pdk_root, kit=False))
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for block in BLOCKS:
+            with open(os.path.join(ROOT, "circuits", block + ".sp")) as source:
+                handle.write(source.read() + "\n")
+    return Setup(corner_name, float(corner["vdd"]), os.path.abspath(folder), header, netlist)
+
+
+def run_ngspice(setup, name, deck):
+    """Run one deck in the run folder; raise on any sign of a failed simulation."""
+    with open(os.path.join(setup.folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    path = os.path.join(setup.folder, name + ".sp")
+    log = os.path.join(setup.folder, name + ".log")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=setup.folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    lowered = text.lower()
+    marks = [mark for mark in FAILURE_MARKS if mark in lowered]
+    if result.returncode != 0 or marks:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
+    return text
+
+
+def includes(setup):
+    return "\n".join([f".include {setup.header}", f".include {KIT_CELLS}",
+                      f".include {setup.netlist}", f".include {TOP}"])
+
+
+def level(bit):
+    return "VDDL" if bit else "0"
+
+
+def static_controls(band, code, nsel, inj_en):
+    """Control pins of the top driven through kit buffers from fixed levels."""
+    lines = []
+    bits = {f"B{k}": (band >> k) & 1 for k in range(5)}
+    bits.update({f"T{k}": int((code >> 6) > k) for k in range(15)})
+    bits.update({f"L{k}": (code >> k) & 1 for k in range(6)})
+    bits.update({f"NS{k}": (nsel >> k) & 1 for k in range(5)})
+    bits["INJ_EN"] = inj_en
+    for pin, bit in bits.items():
+        lines.append(f"Xb_{pin} 0 VDDL {level(bit)} {pin} BUFx2_ASAP7_75t_R")
+    return "\n".join(lines)
+
+
+TOP_PINS = ("REF INJ_EN B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
+            "L0 L1 L2 L3 L4 L5 NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV")
+
+
+def ref_source(edges, slope=20e-12):
+    """REF as a PWL with real edges, rising at each time in edges, 50% duty."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + slope, 1.0), (edge + T_REF / 2, 1.0),
+                   (edge + T_REF / 2 + slope, 0.0)]
+    text = " ".join(f"{time:.6e} {{vdd*{value:g}}}" for time, value in points)
+    return f"Vsrc SRC 0 PWL({text})\nXr1 0 VDDL SRC REFB INVx1_ASAP7_75t_R\nXr2 0 VDDL REFB REF INVx2_ASAP7_75t_R"
+
+
+def ring_kick(state_b=False):
+    """Initial tap voltages that start the ring; state B starts it half a period later."""
+    high, low = "{vdd}", "{vdd-0.3}"
+    if state_b:
+        high, low = low, high
+    return f".ic v(xtop.P1)={high} v(xtop.N1)={low} v(xtop.P2)={low} v(xtop.N2)={high}"
+
+
+def free_running_frequency(setup, band, code, nsel, start=2e-9, stop=4e-9):
+    """Ring frequency with injection off, every block loaded as in the loop."""
+    deck = f"""naplock free-running ring, band {band} code {code}
+{includes(setup)}
+VDD VDD 0 {{vdd}}
+VDDL VDDL 0 {{vdd}}
+{ref_source([0.5e-9 + k * T_REF for k in range(2)])}
+{static_controls(band, code, nsel, 0)}
+Xtop VDD 0 {TOP_PINS} naplock
+Cload_p CKP 0 20f
+Cload_n CKN 0 20f
+Cload_div DIV 0 1f
+{ring_kick()}
+{OPTIONS}
+.tran 1p {stop:.4e} 0 {MAX_STEP}
+.control
+run
+wrdata ring_b{band}_c{code}.txt v(xtop.P3)-v(xtop.N3)
+.endc
+.end
+"""
+    run_ngspice(setup, f"ring_b{band}_c{code}", deck)
+    time, values = measure.read_wrdata(os.path.join(setup.folder, f"ring_b{band}_c{code}.txt"), ["ring"])
+    return measure.frequency(time, values["ring"], 0.0, "rise", start, stop)
+
+
+def choose_presets(setup, n):
+    """Band and DAC code that put the free-running ring nearest n x REF."""
+    target = n * F_REF
+    nsel = n
+    low, high = 0, 31
+    seen = {}
+
+    def at(band, code=512):
+        key = (band, code)
+        if key not in seen:
+            seen[key] = free_running_frequency(setup, band, code, nsel)
+        return seen[key]
+
+    # code 0 is the fastest band; find the last band still at or above target
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda b: abs(at(b) - target))
+    f_low, f_high = at(band, 256), at(band, 768)
+    slope = (f_high - f_low) / 512
+    code = 512 if slope == 0 else int(round(256 + (target - f_low) / slope))
+    code = max(0, min(1023, code))
+    return band, code, seen
+
+
+def compile_logic(setup, band, code, n):
+    """One vvp of the logic for this run, its presets given as macros."""
+    sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                     if name.endswith(".sv"))
+    presets = {"PRESET_BAND": band, "PRESET_CODE": code, "PRESET_NSEL": n, "PRESET_INJ_EN": 1,
+               "PRESET_FTL_EN": 1, "PRESET_GAIN_SHIFT": GAIN_SHIFT,
+               "PRESET_TARGET": TARGET_BOUNDARY, "PRESET_POLARITY": POLARITY}
+    command = ["iverilog", "-g2012", "-s", "naplock_cosim",
+               "-o", os.path.join(setup.folder, "naplock_cosim.vvp")]
+    command += [f"-D{name}={value}" for name, value in presets.items()] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    # d_cosim waits forever on a missing vvp, so never start ngspice without one
+    if result.returncode != 0 or not os.path.exists(command[command.index("-o") + 1]):
+        raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def loop_deck(band, code, n, ref_edges, stop, state_b, setup):
+    """Whole transistor deck: REF through kit inverters, the logic in d_cosim."""
+    kick = ring_kick(state_b)
+    buffers = "\n".join(f"Xb_{pin} 0 VDDL {pin}_L {pin} BUFx2_ASAP7_75t_R" for pin in LOGIC_OUTPUTS)
+    return f"""naplock loop, band {band} code {code} N {n}
+{includes(setup)}
+.include {COSIM}
+VDD VDD 0 {{vdd}}
+VDDL VDDL 0 {{vdd}}
+{ref_source(ref_edges)}
+Vrst RST_N 0 PWL(0 0 0.3n 0 0.32n {{vdd}})
+
+* logic, its outputs through kit buffers
+Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 {" ".join(pin + "_L" for pin in LOGIC_OUTPUTS)} naplock_logic_cosim
+{buffers}
+
+Xtop VDD 0 {TOP_PINS} naplock
+Cload_p CKP 0 20f
+Cload_n CKN 0 20f
+{kick}
+{OPTIONS}
+.tran 1p {stop:.4e} 0 {MAX_STEP}
+.control
+run
+wrdata loop.txt v(REF) v(CKP) v(xtop.P3)-v(xtop.N3) i(VDD)
+.endc
+.end
+"""
+
+
+LOGIC_OUTPUTS = (["INJ_EN"] + [f"B{k}" for k in range(5)] + [f"T{k}" for k in range(15)]
+                 + [f"L{k}" for k in range(6)] + [f"NS{k}" for k in range(5)])
+
+LOCK_CYCLES = 6
+HELD_CYCLES = 10
+AFTER_CYCLES = 30
+FIRST_EDGE = 1.0e-9
+
+
+def run_loop(setup, n, band, code, state_b=False, name="loop"):
+    """Preset codes, lock, a REF step of T/4, and the figures of the run."""
+    period = T_REF / n
+    step_cycle = LOCK_CYCLES + HELD_CYCLES
+    total = step_cycle + AFTER_CYCLES
+    edges = [FIRST_EDGE + k * T_REF + (period / 4 if k >= step_cycle else 0.0) for k in range(total + 1)]
+    stop = edges[-1] + 0.6 * T_REF
+    compile_logic(setup, band, code, n)
+    run_ngspice(setup, name, loop_deck(band, code, n, edges, stop, state_b, setup))
+
+    time, wave = measure.read_wrdata(os.path.join(setup.folder, "loop.txt"), ["ref", "ckp", "ring", "supply"])
+    ref_edges = measure.crossings(time, wave["ref"], setup.vdd / 2, "rise")
+    out_edges = measure.crossings(time, wave["ckp"], setup.vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > FIRST_EDGE]
+    phase = measure.phase_per_cycle(ref_edges, out_edges, period)
+    figures = {"locked": int(measure.is_locked(ref_edges, out_edges, n))}
+    try:
+        figures["settle_cycles"] = measure.settle_cycles(phase, step_cycle)
+    except measure.NotSettledError:
+        figures["settle_cycles"] = AFTER_CYCLES + 1
+    window = (ref_edges[-HELD_CYCLES - 1], ref_edges[-1])
+    figures["power_mw"] = 1e3 * measure.supply_power(time, wave["supply"], setup.vdd, *window)
+    figures["spur_dbc"] = measure.spur_dbc(out_edges[out_edges > ref_edges[-17]], F_REF)
+    return figures, phase, (time, wave, ref_edges, out_edges, step_cycle)
+
+
+def plot_lock(record, phase, path):
+    """Lock transient: output phase against REF, cycle by cycle."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    _, _, ref_edges, _, step_cycle = record
+    cycles = range(len(phase))
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(cycles, [1e12 * value for value in phase], marker=".", linewidth=1)
+    axis.axvline(step_cycle, color="grey", linestyle=":", label="REF step of T/4")
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("CKP delay after REF (ps)")
+    axis.legend(loc="best")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["loop", "tune"])
+    parser.add_argument("--corner", help="standalone run at this corner of the limits file")
+    parser.add_argument("--run", default=None, help="run folder for a standalone run")
+    parser.add_argument("--n", type=int, default=16)
+    parser.add_argument("--plot", default=None)
+    parser.add_argument("--band", type=int, help="preset band, skipping the tuning runs")
+    parser.add_argument("--code", type=int, help="preset DAC code, skipping the tuning runs")
+    parser.add_argument("--state-b", action="store_true", help="start the ring half a period away")
+    args = parser.parse_args()
+    if args.corner:
+        setup = setup_standalone(args.corner, args.run or os.path.join(ROOT, "build", "bench", args.corner))
+    else:
+        setup = setup_from_signoff()
+    try:
+        if args.bench == "tune":
+            band, code, seen = choose_presets(setup, args.n)
+            for (b, c), f in sorted(seen.items()):
+                print(f"f_b{b}_c{c}_ghz = {f / 1e9:.4f}")
+            print(f"preset_band = {band}")
+            print(f"preset_code = {code}")
+        else:
+            if args.band is not None and args.code is not None:
+                band, code = args.band, args.code
+            else:
+                band, code, _ = choose_presets(setup, args.n)
+            print(f"preset_band = {band}")
+            print(f"preset_code = {code}")
+            figures, phase, record = run_loop(setup, args.n, band, code, state_b=args.state_b)
+            for name, value in figures.items():
+                print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+            if args.plot:
+                plot_lock(record, phase, args.plot)
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"naplock_bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

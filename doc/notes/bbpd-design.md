@@ -1,0 +1,95 @@
+# bbpd: tap sampler and retiming
+
+## Design
+
+Each of the three taps (P1/N1, P2/N2, P3/N3) has a StrongARM sense amplifier clocked by SMP.
+The input pair has 16 lvt fins a side, which puts about 1 fF on each tap while sampling and
+0.36 fF in reset. The tail has 8 fins and the cross-coupled pairs 4 fins. Four PMOS devices
+precharge both sense nodes and both drains of the input pair while SMP is low, so no charge is
+left over from the previous decision. A tap's bit is 1 when P was above N at the sampling
+instant.
+
+Each sense node drives a one-fin inverter, and the two inverters set a NOR latch (`hold`,
+`hold_bar`). The latch keeps the decision while the amplifier precharges, until the next SMP.
+The inverters keep the latch's state-dependent load off the sense nodes, which had made the
+amplifier favour its previous decision (see the hysteresis note).
+
+A kit DFFLQNx1 retimes each held bit on the falling edge of CKR and drives S0, S1 or S2 directly.
+SMP rises about 20 ps after CKR (18 to 24 ps over the corners), so a flop on CKR's rising edge
+would race the sampler. On the falling edge the held bit has settled for more than a nanosecond,
+and it stays until the next SMP, another 1.25 ns later.
+
+Our detector has no flip-flop with a reset path, so the reset delay that flip-flop detectors
+need does not apply. The amplifiers reset while SMP is low, and the latch is simply overwritten.
+
+## Timing and latency
+
+| event | time after REF edge k |
+|---|---|
+| CKR rises | 33 ps |
+| SMP rises, taps sampled | 53 ps |
+| `hold` settled, 1 mV input | 83 ps |
+| CKR falls, S0..S2 updated | 1.28 ns plus clock to output |
+| logic register takes S0..S2 on CKR's rising edge k+1 | 2.53 ns |
+
+The logic therefore reads, on each rising edge of CKR, the sample taken one REF cycle earlier.
+
+## Sextant code
+
+S[2:0] is {S2, S1, S0}. With P1's rising crossing at phase 0, and the other taps at 60 degree
+steps as the ring gives them, the code at each sextant centre is:
+
+| phase (degrees) | 30 | 90 | 150 | 210 | 270 | 330 |
+|---|---|---|---|---|---|---|
+| S[2:0] | 3 | 1 | 5 | 4 | 6 | 2 |
+
+The two lock states differ by 180 degrees, so they read complementary codes (3 against 4, for
+example).
+
+## Results
+
+`cd benches && ngspice -b bbpd_tb.sp`. The testbench drives SMP and CKR from refpulse, and the
+taps from six sine sources through 1 kOhm, with 60 degree steps. It runs:
+
+- three sextant runs, in which the taps run 1/6 period ahead of REF each cycle, so six cycles
+  sample the six sextant centres. The runs cover 300 mV and 0.5 V at 6.47 GHz, 250 mV and 0.45 V
+  at 5.67 GHz, and 350 mV and 0.6 V at 7.13 GHz (swing single-ended, peak to peak). Each code is
+  read at the rising edge of CKR that follows the sample by one cycle;
+- a resolution run with DC inputs of 20, 10, 5, 2 and 1 mV, each sign in turn, so that every
+  decision follows the opposite one;
+- a bisection of the crossing time of a 6.4 GHz, 300 mV tap against the first SMP edge, for a
+  rising and a falling crossing of P1 over N1.
+
+| figure | printed as | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| wrong codes in 18 samples | code_errors | 0 | 0 | 0 | 0 | 0 |
+| smallest input resolved (mV) | resolution_mv | 1 | 1 | 1 | 1 | 1 |
+| SMP to `hold`, 1 mV (ps) | decision_ps_1mv | 29.8 | 40.8 | 35.6 | 22.6 | 26.6 |
+| tap load while sampling (fF) | input_cap_ff | 0.99 | 0.83 | 0.87 | 1.24 | 1.16 |
+| tap load in reset (fF) | input_cap_reset_ff | 0.36 | 0.34 | 0.34 | 0.38 | 0.38 |
+| sampling offset, rising (ps) | sampling_offset_rising_ps | 3.45 | 4.50 | 4.55 | 2.51 | 2.27 |
+| sampling offset, falling (ps) | sampling_offset_falling_ps | 3.45 | 4.50 | 4.55 | 2.51 | 2.27 |
+| power with loads (uW) | power_uw | 3.7 | 3.4 | 3.1 | 4.3 | 4.9 |
+
+The sampling offset is the time from SMP's midpoint to the crossing that leaves the amplifier
+undecided, taken at the source. About 0.5 ps of it is the delay of the 1 kOhm source into the tap
+(tap_lag_ps), so the amplifier samples about 2.9 ps after SMP's midpoint at tt. It is the same
+for both crossing directions and for all three taps, so the SMP trim in refpulse absorbs it at
+one corner. Over the corners it moves by 2.3 ps, in the same direction as refpulse's SMP delay,
+so the two add.
+
+Mismatch was not simulated. With 16 fins a side and 15 mV of threshold sigma for one fin, the
+input pair's offset sigma is about 5.3 mV, so 16 mV at 3 sigma. A 300 mV tap at 6.4 GHz crosses
+at 12 mV/ps differentially, so this is about 1.3 ps of timing error (1.6 ps at 250 mV), against
+the budget of about 1 ps for the whole alignment. The 20-fin pair that would reach 1.2 ps puts
+1.2 fF on each tap.
+
+## Open points
+
+- Taken together with refpulse, the amplifier's effective sampling instant lies 7.9 ps after the
+  INJ centre at tt (4.4 ps of SMP delay plus 3.45 ps of sampling offset), and between 5.7 and
+  11.0 ps at the other corners. A fixed trim cannot hold that spread within the 1 ps budget.
+- The stand-in source is 1 kOhm with only the wire on the tap. The ring's taps carry 20 fF or more
+  besides, which will take up more of the kickback and add its own delay, so the offset must be
+  measured again on the ring.
+- The mismatch offset above is an estimate, and no seeded run has been made.
