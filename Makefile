@@ -8,7 +8,7 @@ KIT_CELLS = build/kit/asap7_cells_R.sp
 CORNERS = build/corners/tt.inc
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all kit rtl loop test unit rtl-test signoff clean
+.PHONY: all kit rtl loop loop-both test unit rtl-test signoff clean
 
 all: loop
 
@@ -29,6 +29,11 @@ build/rtl/naplock_cosim.vvp: $(RTL)
 # typical loop on transistors, with the lock transient plotted
 loop: kit rtl
 	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt --plot doc/lock_transient.png
+
+# the same loop from each of the two lock states
+loop-both: kit rtl
+	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_a
+	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_b --state-b
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -61,6 +61,8 @@ let pulse_ps = (inj_fall - inj_rise)*1e12
 let smp_delay_ps = (smp_rise - (inj_rise + inj_fall)/2)*1e12
 let ckr_delay_ps = (ckr_rise - ref_rise)*1e12
 let inj_edge_ps = (inj_rise - inj_quarter)*2e12
+meas tran inj_peak max v(INJ) from=2.8n to=3.0n
+let inj_swing = inj_peak/vecmax(v(VDD))
 
 * second rising edge, injection off and SMP still running
 meas tran inj_peak_off max v(INJ) from=5.3n to=7.8n
@@ -77,6 +79,6 @@ let pulse_again_ps = (inj_fall_on - inj_rise_on)*1e12
 meas tran dut_current avg i(Vdut_supply) from=2.7n to=5.2n
 let power_uw = -dut_current*vecmax(v(VDD))*1e6
 
-print pulse_ps smp_delay_ps ckr_delay_ps inj_off inj_edge_ps smp_when_off pulse_again_ps power_uw
+print pulse_ps smp_delay_ps ckr_delay_ps inj_off inj_swing inj_edge_ps smp_when_off pulse_again_ps power_uw
 .endc
 .end

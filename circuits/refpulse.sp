@@ -40,36 +40,36 @@ Ndelay7_n delay7 delay6 VSS VSS nmos_slvt l=40n nfin=2  $ line stage
 Ndelay7_p delay7 delay6 VDD VDD pmos_slvt l=40n nfin=2  $ line stage
 
 * pulse gate, INJ = ref_buf and not delay7 and enable
-Npulse_a_n pulse_bar ref_buf pulse_stack1 VSS nmos_slvt l=20n nfin=6  $ top of the stack, starts the pulse
-Npulse_b_n pulse_stack1 delay7 pulse_stack2 VSS nmos_slvt l=20n nfin=6  $ stack of three into 24 fins
-Npulse_c_n pulse_stack2 enable VSS VSS nmos_slvt l=20n nfin=6  $ stack of three into 24 fins
-Npulse_a_p pulse_bar ref_buf VDD VDD pmos_slvt l=20n nfin=4  $ parallel pull-up
-Npulse_b_p pulse_bar delay7 VDD VDD pmos_slvt l=20n nfin=5  $ ends the pulse, fine-tunes the width to 39 ps
-Npulse_c_p pulse_bar enable VDD VDD pmos_slvt l=20n nfin=4  $ parallel pull-up
-Ninj_n INJ pulse_bar VSS VSS nmos_slvt l=20n nfin=12  $ 192 switch fins in the ring, 15 ps edges
-Ninj_p INJ pulse_bar VDD VDD pmos_slvt l=20n nfin=12  $ as NMOS
+Npulse_a_n pulse_bar ref_buf pulse_stack1 VSS nmos_slvt l=20n nfin=8  $ top of the stack, starts the pulse
+Npulse_b_n pulse_stack1 delay7 pulse_stack2 VSS nmos_slvt l=20n nfin=8  $ stack of three into 48 fins
+Npulse_c_n pulse_stack2 enable VSS VSS nmos_slvt l=20n nfin=8  $ stack of three into 48 fins
+Npulse_a_p pulse_bar ref_buf VDD VDD pmos_slvt l=20n nfin=5  $ parallel pull-up
+Npulse_b_p pulse_bar delay7 VDD VDD pmos_slvt l=20n nfin=7  $ ends the pulse, sets the width to 39 ps
+Npulse_c_p pulse_bar enable VDD VDD pmos_slvt l=20n nfin=5  $ parallel pull-up
+Ninj_n INJ pulse_bar VSS VSS nmos_slvt l=20n nfin=24  $ 320 switch fins in the ring, full swing in 39 ps
+Ninj_p INJ pulse_bar VDD VDD pmos_slvt l=20n nfin=24  $ as NMOS
 
-* replica of the pulse gate at a quarter to a third of its size
+* replica of the pulse gate at a fifth to a third of its size
 * The replica starts from delay2, so its edge comes out near the pulse centre after the two
 * SMP stages below.
-Nreplica_a_n replica_bar delay2 replica_stack1 VSS nmos_slvt l=20n nfin=2  $ a third of the pulse gate
-Nreplica_b_n replica_stack1 VDD replica_stack2 VSS nmos_slvt l=20n nfin=2  $ held on, as delay7 is
-Nreplica_c_n replica_stack2 VDD VSS VSS nmos_slvt l=20n nfin=2  $ held on, as enable is
-Nreplica_a_p replica_bar delay2 VDD VDD pmos_slvt l=20n nfin=1  $ a quarter of the pulse gate
+Nreplica_a_n replica_bar delay2 replica_stack1 VSS nmos_slvt l=20n nfin=3  $ a third of the pulse gate
+Nreplica_b_n replica_stack1 VDD replica_stack2 VSS nmos_slvt l=20n nfin=3  $ held on, as delay7 is
+Nreplica_c_n replica_stack2 VDD VSS VSS nmos_slvt l=20n nfin=3  $ held on, as enable is
+Nreplica_a_p replica_bar delay2 VDD VDD pmos_slvt l=20n nfin=1  $ a fifth of the pulse gate
 Nreplica_b_p replica_bar VDD VDD VDD pmos_slvt l=20n nfin=1  $ off, kept for its drain load
 Nreplica_c_p replica_bar VDD VDD VDD pmos_slvt l=20n nfin=1  $ off, kept for its drain load
-Nreplica_n replica replica_bar VSS VSS nmos_slvt l=20n nfin=3  $ a quarter of the INJ driver
-Nreplica_p replica replica_bar VDD VDD pmos_slvt l=20n nfin=3  $ a quarter of the INJ driver
-Nreplica_load_n replica_load replica VSS VSS nmos_lvt l=100n nfin=6  $ dummy gate, matches INJ's 15 ps edge
-Nreplica_load_p replica_load replica VDD VDD pmos_lvt l=100n nfin=6  $ dummy gate, matches INJ's 15 ps edge
+Nreplica_n replica replica_bar VSS VSS nmos_slvt l=20n nfin=5  $ a fifth of the INJ driver
+Nreplica_p replica replica_bar VDD VDD pmos_slvt l=20n nfin=5  $ a fifth of the INJ driver
+Nreplica_load_n replica_load replica VSS VSS nmos_lvt l=100n nfin=13  $ dummy gate, matches INJ's edge on the ring
+Nreplica_load_p replica_load replica VDD VDD pmos_lvt l=100n nfin=13  $ dummy gate, matches INJ's edge on the ring
 
 * sampling edge
-Nsmp_bar_n smp_bar replica VSS VSS nmos_slvt l=20n nfin=3  $ fanout near 4 with the trim at 4
-Nsmp_bar_p smp_bar replica VDD VDD pmos_slvt l=20n nfin=3  $ as NMOS
-Nsmp_trim_n smp_trim smp_bar VSS VSS nmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.6 ps a fin, same fins in both
-Nsmp_trim_p smp_trim smp_bar VDD VDD pmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.6 ps a fin, same fins in both
-Nsmp_n SMP smp_bar VSS VSS nmos_slvt l=20n nfin=4  $ clocks three sense amplifiers, about 3 fF
-Nsmp_p SMP smp_bar VDD VDD pmos_slvt l=20n nfin=4  $ as NMOS
+Nsmp_bar_n smp_bar replica VSS VSS nmos_slvt l=20n nfin=4  $ fanout near 2.5 with the trim at 4
+Nsmp_bar_p smp_bar replica VDD VDD pmos_slvt l=20n nfin=4  $ as NMOS
+Nsmp_trim_n smp_trim smp_bar VSS VSS nmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.5 ps a fin, same fins in both
+Nsmp_trim_p smp_trim smp_bar VDD VDD pmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.5 ps a fin, same fins in both
+Nsmp_n SMP smp_bar VSS VSS nmos_slvt l=20n nfin=6  $ clocks three sense amplifiers, about 3 fF
+Nsmp_p SMP smp_bar VDD VDD pmos_slvt l=20n nfin=6  $ as NMOS
 
 * logic clock
 Nckr_bar_n ckr_bar ref_buf VSS VSS nmos_lvt l=20n nfin=3  $ predriver, fanout near 3

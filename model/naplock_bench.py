@@ -11,6 +11,8 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
@@ -144,7 +146,7 @@ def ring_kick(state_b=False):
     return f".ic v(xtop.P1)={high} v(xtop.N1)={low} v(xtop.P2)={low} v(xtop.N2)={high}"
 
 
-def free_running_frequency(setup, band, code, nsel, start=2e-9, stop=4e-9):
+def free_running_frequency(setup, band, code, nsel, start=1.2e-9, stop=2.5e-9):
     """Ring frequency with injection off, every block loaded as in the loop."""
     deck = f"""naplock free-running ring, band {band} code {code}
 {includes(setup)}
@@ -171,31 +173,34 @@ wrdata ring_b{band}_c{code}.txt v(xtop.P3)-v(xtop.N3)
 
 
 def choose_presets(setup, n):
-    """Band and DAC code that put the free-running ring nearest n x REF."""
-    target = n * F_REF
-    nsel = n
-    low, high = 0, 31
+    """Band and DAC code that put the free-running ring nearest n x REF.
+
+    The band capacitors add linearly, so the period is close to linear in the
+    band code: two bands at mid code place the band, and two codes on it place
+    the code. A code beyond either end moves to the next band.
+    """
+    target = 1 / (n * F_REF)
     seen = {}
 
-    def at(band, code=512):
-        key = (band, code)
-        if key not in seen:
-            seen[key] = free_running_frequency(setup, band, code, nsel)
-        return seen[key]
+    def period(band, code):
+        if (band, code) not in seen:
+            seen[(band, code)] = free_running_frequency(setup, band, code, n)
+        return 1 / seen[(band, code)]
 
-    # code 0 is the fastest band; find the last band still at or above target
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) >= target:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(at(b) - target))
-    f_low, f_high = at(band, 256), at(band, 768)
-    slope = (f_high - f_low) / 512
-    code = 512 if slope == 0 else int(round(256 + (target - f_low) / slope))
-    code = max(0, min(1023, code))
-    return band, code, seen
+    first, second = 8, 24
+    per_band = (period(second, 512) - period(first, 512)) / (second - first)
+    band = int(round(first + (target - period(first, 512)) / per_band))
+    band = max(0, min(31, band))
+    for _ in range(3):
+        low, high = period(band, 256), period(band, 768)
+        code = int(round(256 + 512 * (target - low) / (high - low)))
+        if 0 <= code <= 1023:
+            break
+        step = -1 if target < (low + high) / 2 else 1
+        if not 0 <= band + step <= 31:
+            break
+        band += step
+    return band, max(0, min(1023, code)), seen
 
 
 def compile_logic(setup, band, code, n):
@@ -239,9 +244,18 @@ Cload_n CKN 0 20f
 .control
 run
 wrdata loop.txt v(REF) v(CKP) v(xtop.P3)-v(xtop.N3) i(VDD)
+{code_vector(setup.vdd / 2)}
+wrdata code.txt code
 .endc
 .end
 """
+
+
+def code_vector(threshold):
+    """The DAC code as the analog top sees it, rebuilt from T and L after their buffers."""
+    therm = " + ".join(f"(v(T{k}) gt {threshold:.4f})" for k in range(15))
+    binary = " + ".join(f"{1 << k}*(v(L{k}) gt {threshold:.4f})" for k in range(6))
+    return f"let code = 64*({therm}) + {binary}"
 
 
 LOGIC_OUTPUTS = (["INJ_EN"] + [f"B{k}" for k in range(5)] + [f"T{k}" for k in range(15)]
@@ -276,23 +290,30 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
     window = (ref_edges[-HELD_CYCLES - 1], ref_edges[-1])
     figures["power_mw"] = 1e3 * measure.supply_power(time, wave["supply"], setup.vdd, *window)
     figures["spur_dbc"] = measure.spur_dbc(out_edges[out_edges > ref_edges[-17]], F_REF)
-    return figures, phase, (time, wave, ref_edges, out_edges, step_cycle)
+
+    code_time, code = measure.read_wrdata(os.path.join(setup.folder, "code.txt"), ["code"])
+    codes = code["code"][np.minimum(np.searchsorted(code_time, ref_edges), len(code_time) - 1)]
+    figures["code_first"] = int(codes[0])
+    figures["code_last"] = int(codes[-1])
+    return figures, phase, (codes, ref_edges, step_cycle)
 
 
 def plot_lock(record, phase, path):
-    """Lock transient: output phase against REF, cycle by cycle."""
+    """Lock transient: output phase against REF and the DAC code, cycle by cycle."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    _, _, ref_edges, _, step_cycle = record
-    cycles = range(len(phase))
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(cycles, [1e12 * value for value in phase], marker=".", linewidth=1)
-    axis.axvline(step_cycle, color="grey", linestyle=":", label="REF step of T/4")
-    axis.set_xlabel("reference cycle")
-    axis.set_ylabel("CKP delay after REF (ps)")
-    axis.legend(loc="best")
-    axis.grid(alpha=0.3)
+    codes, _, step_cycle = record
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    upper.plot(range(len(phase)), [1e12 * value for value in phase], marker=".", linewidth=1)
+    upper.set_ylabel("CKP after REF (ps)")
+    lower.step(range(len(codes)), codes, where="post")
+    lower.set_ylabel("DAC code")
+    lower.set_xlabel("reference cycle")
+    for axis in (upper, lower):
+        axis.axvline(step_cycle, color="grey", linestyle=":")
+        axis.grid(alpha=0.3)
+    upper.set_title("REF step of T/4 at the dotted line", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 

@@ -1,0 +1,52 @@
+Simulation rates
+================
+
+ngspice's rate on each deck, in simulated nanoseconds per CPU minute, sets the budget of every
+bench. Each figure below names its deck and the ngspice build it ran on. The project's CI runs
+the stock ngspice 45 build; the design sessions run a faster build of the same version, so the
+two columns differ. Every run used one thread, trap integration and ``abstol=1e-10``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Content
+     - Max step
+     - Session build
+     - Stock build
+   * - ``benches/ring_tb.sp``
+     - bias, ring and DAC, kit buffers on every control
+     - 1 ps
+     - about 30
+     - not run
+   * - ``benches/ring_lock.sp``
+     - as above, with a kit inverter chain driving INJ
+     - 1 ps
+     - about 38
+     - not run
+   * - ``benches/bbpd_tb.sp``
+     - three samplers, SR latches and retiming flops
+     - 1 ps
+     - about 60
+     - not run
+   * - ``benches/behavioural/loop_behavioural.sp``
+     - behavioural blocks, the logic in d_cosim
+     - 1 ps
+     - 330 to 360
+     - not run
+   * - free-running ring in ``model/naplock_bench.py``
+     - every block, injection off, kit buffers on every control
+     - 2 ps
+     - about 9
+     - see below
+   * - whole loop in ``model/naplock_bench.py``
+     - every block in transistors, the logic in d_cosim
+     - 2 ps
+     - about 25
+     - see below
+
+Two settings matter more than anything else. Without ``abstol=1e-10`` the kit cells' extracted
+nets hold Newton at about 27 iterations a time point and a deck runs up to thirty times slower.
+Any XSPICE device makes ngspice drop ``trtol`` to 1, and raising it back with ``xtrtol`` gave
+no gain on the loop deck. A maximum step of 3 ps on the loop deck stalled Newton at a REF edge
+(timestep too small), so the loop runs at 2 ps, which is 78 points an output cycle.

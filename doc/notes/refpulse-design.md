@@ -4,12 +4,12 @@
 
 REF enters through two inverters (`ref_bar`, `ref_buf`). The buffered edge starts a delay line of
 seven slvt inverters at 40 nm length, and a three-input NAND combines `ref_buf`, the inverted
-line output `delay7` and the latched enable. A 12-fin inverter drives INJ into the ring's two
-injection switches (96 fins each). The pulse therefore lasts one line delay, about T/4 at
+line output `delay7` and the latched enable. A 24-fin inverter drives INJ into the ring's two
+injection switches (160 fins each). The pulse therefore lasts one line delay, about T/4 at
 6.4 GHz. We chose slvt at 40 nm because it moved least from ss_hot to ff_cold among the flavours
 we tried (1.73:1 for slvt against 1.83:1 for lvt and 1.97:1 for rvt).
 
-SMP comes from a replica of the pulse gate and its driver at a third to a quarter of their size. The
+SMP comes from a replica of the pulse gate and its driver at a third to a fifth of their size. The
 replica is driven from `delay2`, two line stages after `ref_buf`, and its dummy gate load
 (`Nreplica_load_n/p`) was sized so that its edge matches INJ's when INJ drives the real ring.
 Two more inverters follow, so SMP rises a few picoseconds after the centre of the INJ pulse. A
@@ -18,7 +18,7 @@ SMP edge runs whether INJ_EN is high or low.
 
 The delay from INJ's centre to SMP is set by one device pair, the dummy inverter
 `Nsmp_trim_n/p` on `smp_bar`. Both devices carry the same fin count, now 4, and each fin adds
-about 0.6 ps. A coarse step, not simulated yet, is to drive the replica from `delay4` instead of
+about 0.5 ps (3.1 ps at 1 fin, 6.5 ps at 8 and 10.0 ps at 16, at tt). A coarse step, not simulated yet, is to drive the replica from `delay4` instead of
 `delay2`, which adds two line stages of about 5 ps each.
 
 INJ_EN arrives from the logic just after CKR rises, which is inside the pulse. A latch of our own
