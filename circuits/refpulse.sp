@@ -68,7 +68,7 @@ Nsmp_bar_n smp_bar replica VSS VSS nmos_slvt l=20n nfin=4  $ fanout near 2.5 wit
 Nsmp_bar_p smp_bar replica VDD VDD pmos_slvt l=20n nfin=4  $ as NMOS
 Nsmp_trim_n smp_trim smp_bar VSS VSS nmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.5 ps a fin, same fins in both
 Nsmp_trim_p smp_trim smp_bar VDD VDD pmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.5 ps a fin, same fins in both
-Nsmp_n SMP smp_bar VSS VSS nmos_slvt l=20n nfin=6  $ clocks three sense amplifiers, about 3 fF
+Nsmp_n SMP smp_bar VSS VSS nmos_slvt l=20n nfin=6  $ clocks three sense amplifiers, 48 gate fins
 Nsmp_p SMP smp_bar VDD VDD pmos_slvt l=20n nfin=6  $ as NMOS
 
 * logic clock

@@ -157,7 +157,7 @@ VDDL VDDL 0 {{vdd}}
 Xtop VDD 0 {TOP_PINS} naplock
 Cload_p CKP 0 20f
 Cload_n CKN 0 20f
-Cload_div DIV 0 1f
+{logic_input_loads()}
 {ring_kick()}
 {OPTIONS}
 .tran 1p {stop:.4e} 0 {MAX_STEP}
@@ -238,17 +238,25 @@ Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 {" ".join(pin + "_L" for pin in LOGIC_OUTPU
 Xtop VDD 0 {TOP_PINS} naplock
 Cload_p CKP 0 20f
 Cload_n CKN 0 20f
+{logic_input_loads()}
 {kick}
 {OPTIONS}
 .tran 1p {stop:.4e} 0 {MAX_STEP}
 .control
 run
 wrdata loop.txt v(REF) v(CKP) v(xtop.P3)-v(xtop.N3) i(VDD)
+wrdata samples.txt v(CKR) v(S0) v(S1) v(S2)
 {code_vector(setup.vdd / 2)}
 wrdata code.txt code
 .endc
 .end
 """
+
+
+def logic_input_loads():
+    """A kit inverter on each net that the logic reads, standing for its input pin."""
+    return "\n".join(f"Xin_{pin} 0 VDDL {pin} {pin}_in INVx1_ASAP7_75t_R"
+                     for pin in ("CKR", "DIV", "S0", "S1", "S2"))
 
 
 def code_vector(threshold):
@@ -257,6 +265,9 @@ def code_vector(threshold):
     binary = " + ".join(f"{1 << k}*(v(L{k}) gt {threshold:.4f})" for k in range(6))
     return f"let code = 64*({therm}) + {binary}"
 
+
+# (S0, S1, S2) by sextant of the ring's period, from P1's rising crossing
+SEXTANT = {(1, 1, 0): 0, (1, 0, 0): 1, (1, 0, 1): 2, (0, 0, 1): 3, (0, 1, 1): 4, (0, 1, 0): 5}
 
 LOGIC_OUTPUTS = (["INJ_EN"] + [f"B{k}" for k in range(5)] + [f"T{k}" for k in range(15)]
                  + [f"L{k}" for k in range(6)] + [f"NS{k}" for k in range(5)])
@@ -290,6 +301,15 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
     window = (ref_edges[-HELD_CYCLES - 1], ref_edges[-1])
     figures["power_mw"] = 1e3 * measure.supply_power(time, wave["supply"], setup.vdd, *window)
     figures["spur_dbc"] = measure.spur_dbc(out_edges[out_edges > ref_edges[-17]], F_REF)
+
+    sample_time, sample = measure.read_wrdata(os.path.join(setup.folder, "samples.txt"),
+                                              ["ckr", "s0", "s1", "s2"])
+    clock = measure.crossings(sample_time, sample["ckr"], setup.vdd / 2, "rise")
+    at = np.minimum(np.searchsorted(sample_time, clock), len(sample_time) - 1)
+    bits = [(sample[name][at] > setup.vdd / 2).astype(int) for name in ("s0", "s1", "s2")]
+    sextants = [SEXTANT.get(code, -1) for code in zip(*bits)]
+    held = sextants[-HELD_CYCLES:]
+    figures["sextant_last"] = max(set(held), key=held.count)
 
     code_time, code = measure.read_wrdata(os.path.join(setup.folder, "code.txt"), ["code"])
     codes = code["code"][np.minimum(np.searchsorted(code_time, ref_edges), len(code_time) - 1)]

@@ -15,7 +15,7 @@ The inverters keep the latch's state-dependent load off the sense nodes, which h
 amplifier favour its previous decision (see the hysteresis note).
 
 A kit DFFLQNx1 retimes each held bit on the falling edge of CKR and drives S0, S1 or S2 directly.
-SMP rises about 20 ps after CKR (18 to 24 ps over the corners), so a flop on CKR's rising edge
+SMP rises about 19 ps after CKR (17 to 22 ps over the corners), so a flop on CKR's rising edge
 would race the sampler. On the falling edge the held bit has settled for more than a nanosecond,
 and it stays until the next SMP, another 1.25 ns later.
 
@@ -26,9 +26,9 @@ need does not apply. The amplifiers reset while SMP is low, and the latch is sim
 
 | event | time after REF edge k |
 |---|---|
-| CKR rises | 33 ps |
-| SMP rises, taps sampled | 53 ps |
-| `hold` settled, 1 mV input | 83 ps |
+| CKR rises | 34 ps |
+| SMP rises, taps sampled | 52 ps |
+| `hold` settled, 1 mV input | 81 ps |
 | CKR falls, S0..S2 updated | 1.28 ns plus clock to output |
 | logic register takes S0..S2 on CKR's rising edge k+1 | 2.53 ns |
 
@@ -64,19 +64,20 @@ taps from six sine sources through 1 kOhm, with 60 degree steps. It runs:
 |---|---|---|---|---|---|---|
 | wrong codes in 18 samples | code_errors | 0 | 0 | 0 | 0 | 0 |
 | smallest input resolved (mV) | resolution_mv | 1 | 1 | 1 | 1 | 1 |
-| SMP to `hold`, 1 mV (ps) | decision_ps_1mv | 29.8 | 40.8 | 35.6 | 22.6 | 26.6 |
+| SMP to `hold`, 1 mV (ps) | decision_ps_1mv | 29.4 | 40.1 | 34.9 | 22.4 | 26.5 |
 | tap load while sampling (fF) | input_cap_ff | 0.99 | 0.83 | 0.87 | 1.24 | 1.16 |
 | tap load in reset (fF) | input_cap_reset_ff | 0.36 | 0.34 | 0.34 | 0.38 | 0.38 |
-| sampling offset, rising (ps) | sampling_offset_rising_ps | 3.45 | 4.50 | 4.55 | 2.51 | 2.27 |
-| sampling offset, falling (ps) | sampling_offset_falling_ps | 3.45 | 4.50 | 4.55 | 2.51 | 2.27 |
+| source to tap delay (ps) | tap_lag_ps | 0.51 | 0.49 | 0.49 | 0.53 | 0.53 |
+| sampling offset, rising (ps) | sampling_offset_rising_ps | 3.18 | 4.15 | 4.00 | 2.44 | 2.28 |
+| sampling offset, falling (ps) | sampling_offset_falling_ps | 3.18 | 4.15 | 4.00 | 2.44 | 2.28 |
 | power with loads (uW) | power_uw | 3.7 | 3.4 | 3.1 | 4.3 | 4.9 |
 
 The sampling offset is the time from SMP's midpoint to the crossing that leaves the amplifier
 undecided, taken at the source. About 0.5 ps of it is the delay of the 1 kOhm source into the tap
-(tap_lag_ps), so the amplifier samples about 2.9 ps after SMP's midpoint at tt. It is the same
+(tap_lag_ps), so the amplifier samples about 2.7 ps after SMP's midpoint at tt. It is the same
 for both crossing directions and for all three taps, so the SMP trim in refpulse absorbs it at
-one corner. Over the corners it moves by 2.3 ps, in the same direction as refpulse's SMP delay,
-so the two add.
+one corner. Over the corners it moves by 1.9 ps, mostly in the same direction as refpulse's
+SMP delay, so the two add.
 
 Mismatch was not simulated. With 16 fins a side and 15 mV of threshold sigma for one fin, the
 input pair's offset sigma is about 5.3 mV, so 16 mV at 3 sigma. A 300 mV tap at 6.4 GHz crosses
@@ -86,9 +87,9 @@ the budget of about 1 ps for the whole alignment. The 20-fin pair that would rea
 
 ## Open points
 
-- Taken together with refpulse, the amplifier's effective sampling instant lies 7.9 ps after the
-  INJ centre at tt (4.4 ps of SMP delay plus 3.45 ps of sampling offset), and between 5.7 and
-  11.0 ps at the other corners. A fixed trim cannot hold that spread within the 1 ps budget.
+- Taken together with refpulse, the amplifier's effective sampling instant lies 7.7 ps after the
+  INJ centre at tt (4.5 ps of SMP delay plus 3.2 ps of sampling offset), and between 6.3 and
+  10.2 ps at the other corners. A fixed trim cannot hold that spread within the 1 ps budget.
 - The stand-in source is 1 kOhm with only the wire on the tap. The ring's taps carry 20 fF or more
   besides, which will take up more of the kickback and add its own delay, so the offset must be
   measured again on the ring.
