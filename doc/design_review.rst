@@ -24,9 +24,11 @@ the covering test does not exist yet, the row says so and the gap is listed in
      - The detector samples all three differential taps. The logic decodes
        the sextant modulo three, so both states read alike. The model's
        phase-transfer curve over a whole period is not built yet.
-     - Logic unit test (both states, all eight codes). Transistor loop at tt
-       from each lock state (``make loop-both``). Model and relock sweep:
-       pending.
+     - Logic unit test ``tests/rtl`` (both states, all eight codes). The
+       transistor loop at tt locks from each lock state (``make
+       loop-both``), and in both runs the quarter-period step moved the
+       ring into the other state, which also locked. Model and relock
+       sweep: pending.
    * - DR2
      - With a sine-shaped phase-transfer curve, 0.8% lock range at N = 18
        needs beta = 1.81, next to the beta = 2 limit where the phase
@@ -57,8 +59,12 @@ the covering test does not exist yet, the row says so and the gap is listed in
      - A pulse width of 50 to 80 ps crosses the locking null at T/2 and
        inverts the locking term beyond it.
      - major
-     - The injection pulse is about T/4, 30 to 45 ps.
-     - Refpulse bench figure ``pulse_ps`` at tt. Corner crossings: pending.
+     - The injection pulse is about T/4, 30 to 45 ps. A plain inverter
+       delay line sets it, which gives 38.9 ps at tt but 51.5 ps at ss_hot
+       and 30.9 ps at ff_cold, so the line needs compensation.
+     - Refpulse bench ``benches/refpulse_tb.sp``, figure ``pulse_ps``
+       (38.9 ps at tt, transistors). The ss_hot width is outside the window
+       and stays open. Corner crossings: pending.
    * - DR6
      - R and C alone move f by 2.25 times from ss to ff, so each corner
        needs about 3.0:1 tuning, and binary band caps leave a 6.5% top step.
@@ -72,7 +78,7 @@ the covering test does not exist yet, the row says so and the gap is listed in
      - PTC from short single-injection runs, one hold run per edge, long
        sweeps as make targets, benches rebudgeted from ngspice's measured
        rate (``doc/sim_rates.rst``).
-     - CI wall time in each landing's note.
+     - ``doc/sim_rates.rst`` and the CI wall time in each landing's note.
    * - DR8
      - 32 return phases spread over a reference period sample only two ring
        phases.

@@ -37,13 +37,20 @@ two columns differ. Every run used one thread, trap integration and ``abstol=1e-
    * - free-running ring in ``model/naplock_bench.py``
      - every block, injection off, kit buffers on every control
      - 2 ps
-     - about 9
-     - see below
+     - about 11 (2.5 ns in 14 s)
+     - about 2 (4 ns at 1 ps in 119 s)
    * - whole loop in ``model/naplock_bench.py``
      - every block in transistors, the logic in d_cosim
      - 2 ps
-     - about 25
-     - see below
+     - about 29 (117 ns in 4.0 min)
+     - about 4.6 (117 ns in 25.3 min)
+
+The whole loop bench at one corner (four free-running runs to choose the presets, then the loop)
+therefore takes about 5 minutes on the session build and about 28 minutes on the stock build,
+just under the 30 minutes a corner beyond which the specification asks for the two-run
+alternative. Sign-off runs the five corners side by side, so the CI wall time follows the slowest
+corner. The time step of the loop deck sits at its 2 ps limit throughout, so its cost is the
+cost of one time point times the count, and every device and kit cell on the deck adds to it.
 
 Two settings matter more than anything else. Without ``abstol=1e-10`` the kit cells' extracted
 nets hold Newton at about 27 iterations a time point and a deck runs up to thirty times slower.

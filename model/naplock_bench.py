@@ -35,11 +35,12 @@ POLARITY = 1
 GAIN_SHIFT = 4
 
 # The divider's dynamic nodes leave the operating point singular without a
-# shunt, and the kit cells' parasitic networks stall Newton at the default
-# abstol. A 2 ps step gives 78 points an output cycle; 3 ps stalled Newton
-# at a REF edge.
-OPTIONS = ".option rshunt=1e9 abstol=1e-10"
+# shunt (1e9 still failed at ff_hot), and the kit cells' parasitic networks
+# stall Newton at the default abstol. A 2 ps step gives 78 points an output
+# cycle; where Newton stalls at an edge, the run is repeated at 1 ps.
+OPTIONS = ".option rshunt=1e8 abstol=1e-10"
 MAX_STEP = "2p"
+FINE_STEP = "1p"
 
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "simulation interrupted",
                  "no such vector", "cannot open", "mismatched")
@@ -71,6 +72,7 @@ def setup_standalone(corner_name, folder):
     if not pdk_root:
         raise SystemExit("naplock_bench: PDK_ROOT is not set")
     corner = corner_header.corners()[corner_name]
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
@@ -80,7 +82,7 @@ def setup_standalone(corner_name, folder):
         for block in BLOCKS:
             with open(os.path.join(ROOT, "circuits", block + ".sp")) as source:
                 handle.write(source.read() + "\n")
-    return Setup(corner_name, float(corner["vdd"]), os.path.abspath(folder), header, netlist)
+    return Setup(corner_name, float(corner["vdd"]), folder, header, netlist)
 
 
 def run_ngspice(setup, name, deck):
@@ -96,6 +98,11 @@ def run_ngspice(setup, name, deck):
     with open(log, errors="replace") as handle:
         text = handle.read()
     lowered = text.lower()
+    coarse = f" 0 {MAX_STEP}\n"
+    if "timestep too small" in lowered and coarse in deck:
+        print(f"naplock_bench: {name}: time step collapsed at {MAX_STEP}, repeating at {FINE_STEP}",
+              file=sys.stderr)
+        return run_ngspice(setup, name, deck.replace(coarse, f" 0 {FINE_STEP}\n"))
     marks = [mark for mark in FAILURE_MARKS if mark in lowered]
     if result.returncode != 0 or marks:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
@@ -272,7 +279,7 @@ SEXTANT = {(1, 1, 0): 0, (1, 0, 0): 1, (1, 0, 1): 2, (0, 0, 1): 3, (0, 1, 1): 4,
 LOGIC_OUTPUTS = (["INJ_EN"] + [f"B{k}" for k in range(5)] + [f"T{k}" for k in range(15)]
                  + [f"L{k}" for k in range(6)] + [f"NS{k}" for k in range(5)])
 
-LOCK_CYCLES = 6
+LOCK_CYCLES = 4
 HELD_CYCLES = 10
 AFTER_CYCLES = 30
 FIRST_EDGE = 1.0e-9

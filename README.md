@@ -30,26 +30,42 @@ This is a first cut: every block is in transistors and the whole loop locks at t
 corner. Most rows of the specification are not met or not measured yet, and each of them is
 listed in `signoff/pending`.
 
-| figure | value | limit | source |
-|---|---|---|---|
-| whole loop locks at tt (N = 16) | yes, 16 output cycles in every REF cycle | locks | transistors, `loop` bench at tt |
-| cycles to settle after a REF step of T/4 | 3 | at most 20 | transistors, `loop` bench at tt |
-| supply power in lock, outputs loaded | 1.24 mW | at most 7 mW | transistors, `loop` bench at tt |
-| reference spur at the output, tt | -22.7 dBc | at most -35 dBc at ss | transistors, `loop` bench at tt (preset code, FTL not settled) |
-| loop from the other lock state (ring started T/2 later) | locks, settles in 3 cycles | locks | transistors, `make loop-both` at tt |
-| ring tuning at tt, band 0 to band 31 | 11.90 to 3.44 GHz | 5.6 to 7.2 GHz at every corner | transistors, `benches/ring_tb.sp` sweep at tt |
-| injection pulse width at tt | 39 ps | about T/4 | transistors, `benches/refpulse_tb.sp` at tt |
+The loop figures below come from `signoff run signoff/naplock.toml` on 2026-12-21 (the `loop`
+bench: the whole transistor deck with the logic in d_cosim, N = 16, from preset codes, ten
+reference cycles after lock-in, a REF step of T/4, then 30 cycles). Every figure is from
+transistors.
 
-The figures of the `loop` bench come from one standalone run of `model/naplock_bench.py loop
---corner tt` with band 14 and code 372; the sign-off run repeats it at every corner and its own
-figures are in `build/signoff/naplock/`. The settle count is taken from the mean of the last ten
-cycles. After the quarter-period step the ring moved to its other lock state, as the review of
-the plan expected for a step that lands next to the unstable zero.
+| corner | preset band, code | locked | settle after T/4 (cycles) | power (mW) | spur (dBc) |
+|---|---|---|---|---|---|
+| tt | 13, 710 | yes | 4 | 1.28 | -22.2 |
+| ss_hot | 3, 431 | no | not settled | 0.94 | -22.0 |
+| ss_cold | 7, 415 | yes | 3 | 0.86 | -22.7 |
+| ff_cold | 31, 1023 | no | not settled | 1.66 | -16.5 |
+| ff_hot | 24, 743 | yes | 4 | 1.91 | -20.3 |
 
-The spur at tt is a sawtooth of about 9 ps a reference cycle: the preset code leaves the ring about
-0.35% off N × REF while the injection pulses run, and the FTL is far too slow to remove that within
-the 46 cycles of the run. The loop will start from the codes of the settled FTL once the model
-exists.
+The limits are: lock at every corner, settling within 20 cycles, at most 7 mW at tt and at most
+-35 dBc at the slow corners. The settle count is taken against the mean of the last ten cycles.
+After the quarter-period step the ring moved into its other lock state, as the review of the plan
+expected for a step that lands next to the unstable zero. A standalone run at tt started half a
+period later (`make loop-both`) locked in the other state and settled the same way.
+
+At ff_cold no band reaches 6.4 GHz, because the ring's tuning range does not cover the corner
+spread yet. At ss_hot, and as the spur everywhere, the loop suffers from presets taken with the
+injection off: each injection pulse kicks the bias of the stage tails, so the ring's mean
+frequency under injection differs from the free-running one by 0.3% at tt and by more than the
+lock range at ss_hot (see `doc/notes/loop-preset-offset.md`). The FTL is far too slow to remove
+that within the run.
+
+Block figures at tt, from the block testbenches (transistors):
+
+| figure | value | testbench |
+|---|---|---|
+| ring tuning, band 0 code 0 to band 31 code 1023 | 11.90 to 3.44 GHz | `benches/ring_tb.sp` sweep |
+| injection pulse width | 38.9 ps | `benches/refpulse_tb.sp` |
+| SMP after the pulse centre | 4.5 ps | `benches/refpulse_tb.sp` |
+| sampler resolution | 1 mV | `benches/bbpd_tb.sp` |
+| output buffer duty cycle at 6.4 GHz | 49.45% | `benches/outbuf_tb.sp` |
+| divider, N = 14 to 18 | divides correctly from 4 to 20 GHz | `benches/divider_tb.sp` sweep |
 
 ## Using it
 
