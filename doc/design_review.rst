@@ -100,7 +100,9 @@ the covering test does not exist yet, the row says so and the gap is listed in
      - major
      - The loop run starts from the codes of the model's settled FTL. The
        model does not exist yet, so the first loop starts from codes
-       measured on the ring at the corner.
+       measured on the free-running ring at the corner. Those miss the
+       frequency under injection by 0.3% at tt and by more than the lock
+       range at ss_hot, because each pulse kicks the tails' bias.
      - Spur row and long transistor run: pending.
    * - DR11
      - DAC steps judged without mismatch miss the binding dac_step row.

@@ -24,10 +24,25 @@ two columns differ. Every run used one thread, trap integration and ``abstol=1e-
      - 1 ps
      - about 38
      - not run
+   * - ``benches/refpulse_tb.sp``
+     - reference buffer, pulse generator, SMP replica, kit flop loads
+     - 0.5 ps
+     - about 22
+     - not run
    * - ``benches/bbpd_tb.sp``
-     - three samplers, SR latches and retiming flops
+     - three samplers, hold latches and retiming flops
      - 1 ps
-     - about 60
+     - about 51
+     - not run
+   * - ``benches/divider_tb.sp``
+     - output buffer and divider at 13 GHz, N = 18
+     - 1 ps
+     - about 67
+     - not run
+   * - ``benches/outbuf_tb.sp``
+     - output buffer with 20 fF loads
+     - 0.5 ps
+     - 55 to 85
      - not run
    * - ``benches/behavioural/loop_behavioural.sp``
      - behavioural blocks, the logic in d_cosim

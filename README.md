@@ -47,7 +47,10 @@ The limits are: lock at every corner, settling within 20 cycles, at most 7 mW at
 -35 dBc at the slow corners. The settle count is taken against the mean of the last ten cycles.
 After the quarter-period step the ring moved into its other lock state, as the review of the plan
 expected for a step that lands next to the unstable zero. A standalone run at tt started half a
-period later (`make loop-both`) locked in the other state and settled the same way.
+period later (`make loop-both`, same presets) locked in the other state, settled in 4 cycles after
+the step and then sat in the first state. In these runs CKP's locked delay after REF is 104 ps in
+one state and 36.5 ps in the other, 67.5 ps apart instead of T/2 = 78.1 ps, so the two states are
+not exact mirror images at the output.
 
 At ff_cold no band reaches 6.4 GHz, because the ring's tuning range does not cover the corner
 spread yet. At ss_hot, and as the spur everywhere, the loop suffers from presets taken with the
