@@ -60,12 +60,15 @@ two columns differ. Every run used one thread, trap integration and ``abstol=1e-
      - about 29 (117 ns in 4.0 min)
      - about 4.6 (117 ns in 25.3 min)
 
-The whole loop bench at one corner (four free-running runs to choose the presets, then the loop)
-therefore takes about 5 minutes on the session build and about 28 minutes on the stock build,
-just under the 30 minutes a corner beyond which the specification asks for the two-run
-alternative. Sign-off runs the five corners side by side, so the CI wall time follows the slowest
-corner. The time step of the loop deck sits at its 2 ps limit throughout, so its cost is the
-cost of one time point times the count, and every device and kit cell on the deck adds to it.
+In a CI run on the stock build, the loop bench took 26 minutes at tt, ss_hot, ss_cold and
+ff_cold and 30.4 minutes at ff_hot, where the four preset runs took 5 of them, and the whole CI
+run 30.6 minutes, since sign-off runs the five corners side by side. The ff_hot corner is just
+over the 30 minutes a corner beyond which the specification asks for the two-run alternative,
+and stays open in ``signoff/pending``. The time step of the loop deck sits at its 2 ps limit
+throughout, so its cost is the cost of one time point times the count, and every cell on the
+deck adds to it. Driving the logic's outputs through the kit's smallest buffer (HB1xp67) instead
+of BUFx2 brought the tt bench on the session build from 5.0 to 3.5 minutes, but its operating
+point failed at ss_hot even at a 1 ps step, so the deck keeps BUFx2.
 
 Two settings matter more than anything else. Without ``abstol=1e-10`` the kit cells' extracted
 nets hold Newton at about 27 iterations a time point and a deck runs up to thirty times slower.

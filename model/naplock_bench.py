@@ -118,8 +118,6 @@ def level(bit):
     return "VDDL" if bit else "0"
 
 
-# The logic's outputs reach the blocks through the kit's smallest buffer: its
-# controls are static or slow, and each cell on the deck costs time points.
 def static_controls(band, code, nsel, inj_en):
     """Control pins of the top driven through kit buffers from fixed levels."""
     lines = []
@@ -129,7 +127,7 @@ def static_controls(band, code, nsel, inj_en):
     bits.update({f"NS{k}": (nsel >> k) & 1 for k in range(5)})
     bits["INJ_EN"] = inj_en
     for pin, bit in bits.items():
-        lines.append(f"Xb_{pin} 0 VDDL {level(bit)} {pin} HB1xp67_ASAP7_75t_R")
+        lines.append(f"Xb_{pin} 0 VDDL {level(bit)} {pin} BUFx2_ASAP7_75t_R")
     return "\n".join(lines)
 
 
@@ -231,7 +229,7 @@ def compile_logic(setup, band, code, n):
 def loop_deck(band, code, n, ref_edges, stop, state_b, setup):
     """Whole transistor deck: REF through kit inverters, the logic in d_cosim."""
     kick = ring_kick(state_b)
-    buffers = "\n".join(f"Xb_{pin} 0 VDDL {pin}_L {pin} HB1xp67_ASAP7_75t_R" for pin in LOGIC_OUTPUTS)
+    buffers = "\n".join(f"Xb_{pin} 0 VDDL {pin}_L {pin} BUFx2_ASAP7_75t_R" for pin in LOGIC_OUTPUTS)
     return f"""naplock loop, band {band} code {code} N {n}
 {includes(setup)}
 .include {COSIM}

@@ -59,6 +59,13 @@ frequency under injection differs from the free-running one by 0.3% at tt and by
 lock range at ss_hot (see `doc/notes/loop-preset-offset.md`). The FTL is far too slow to remove
 that within the run.
 
+![Lock transient at tt](doc/lock_transient.png)
+
+The plot is the `make` run at tt (transistors, band 13, code 709): CKP's delay after each REF
+edge, and the DAC code that the logic drives. The ring locks within four cycles, and the step
+moves it into its other lock state within four more. The FTL's gain is far too low to move the
+code within the run.
+
 Block figures at tt, from the block testbenches (transistors):
 
 | figure | value | testbench |
