@@ -67,8 +67,9 @@ over the 30 minutes a corner beyond which the specification asks for the two-run
 and stays open in ``signoff/pending``. The time step of the loop deck sits at its 2 ps limit
 throughout, so its cost is the cost of one time point times the count, and every cell on the
 deck adds to it. Driving the logic's outputs through the kit's smallest buffer (HB1xp67) instead
-of BUFx2 brought the tt bench on the session build from 5.0 to 3.5 minutes, but its operating
-point failed at ss_hot even at a 1 ps step, so the deck keeps BUFx2.
+of BUFx2 was tried to cut that cost, but its operating point failed at ss_hot even at a 1 ps
+step, so the deck keeps BUFx2. The two tt runs were timed with other simulations sharing the
+machine, so they do not show how much HB1xp67 would have saved.
 
 Two settings matter more than anything else. Without ``abstol=1e-10`` the kit cells' extracted
 nets hold Newton at about 27 iterations a time point and a deck runs up to thirty times slower.

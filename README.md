@@ -9,7 +9,7 @@ a cycle. A frequency-tracking loop (FTL) holds the ring's own frequency on N × 
 few reference cycles.
 
 The detector samples all three differential taps at the injection instant. Tail injection is
-common-mode, so the ring can lock in either of two states half a period apart; the three samples
+common-mode, so the ring can lock in either of two states half a period apart. The three samples
 give the ring's phase in sixths of a period, and the logic reads early or late the same way in both
 states.
 
