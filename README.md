@@ -61,7 +61,7 @@ that within the run.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is the `make` run at tt (transistors, band 13, code 709): CKP's delay after each REF
+The plot is the `make` run at tt (transistors, band 13, code 710): CKP's delay after each REF
 edge, and the DAC code that the logic drives. The ring locks within four cycles, and the step
 moves it into its other lock state within four more. The FTL's gain is far too low to move the
 code within the run.
