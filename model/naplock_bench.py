@@ -7,7 +7,6 @@ project's own files.
 """
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 
@@ -29,7 +28,7 @@ TOP = os.path.join(ROOT, "circuits", "naplock.sp")
 COSIM = os.path.join(ROOT, "benches", "behavioural", "cosim.inc")
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
 
-# logic defaults the loop presets on top of the measured band and code
+# logic presets besides the measured band and code
 TARGET_BOUNDARY = 0
 POLARITY = 1
 GAIN_SHIFT = 4
@@ -304,6 +303,7 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
     try:
         figures["settle_cycles"] = measure.settle_cycles(phase, step_cycle)
     except measure.NotSettledError:
+        # still moving at the end of the record: one past the record, so the row fails
         figures["settle_cycles"] = AFTER_CYCLES + 1
     window = (ref_edges[-HELD_CYCLES - 1], ref_edges[-1])
     figures["power_mw"] = 1e3 * measure.supply_power(time, wave["supply"], setup.vdd, *window)
@@ -313,13 +313,13 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
                                               ["ckr", "s0", "s1", "s2"])
     clock = measure.crossings(sample_time, sample["ckr"], setup.vdd / 2, "rise")
     at = np.minimum(np.searchsorted(sample_time, clock), len(sample_time) - 1)
-    bits = [(sample[name][at] > setup.vdd / 2).astype(int) for name in ("s0", "s1", "s2")]
-    sextants = [SEXTANT.get(code, -1) for code in zip(*bits)]
+    bits = [(sample[tap][at] > setup.vdd / 2).astype(int) for tap in ("s0", "s1", "s2")]
+    sextants = [SEXTANT.get(sample_bits, -1) for sample_bits in zip(*bits)]
     held = sextants[-HELD_CYCLES:]
     figures["sextant_last"] = max(set(held), key=held.count)
 
-    code_time, code = measure.read_wrdata(os.path.join(setup.folder, "code.txt"), ["code"])
-    codes = code["code"][np.minimum(np.searchsorted(code_time, ref_edges), len(code_time) - 1)]
+    trace_time, trace = measure.read_wrdata(os.path.join(setup.folder, "code.txt"), ["code"])
+    codes = trace["code"][np.minimum(np.searchsorted(trace_time, ref_edges), len(trace_time) - 1)]
     figures["code_first"] = int(codes[0])
     figures["code_last"] = int(codes[-1])
     return figures, phase, (codes, ref_edges, step_cycle)
