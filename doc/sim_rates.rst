@@ -62,9 +62,10 @@ two columns differ. Every run used one thread, trap integration and ``abstol=1e-
 
 In a CI run on the stock build, the loop bench took 26 minutes at tt, ss_hot, ss_cold and
 ff_cold and 30.4 minutes at ff_hot, where the four preset runs took 5 of them, and the whole CI
-run 30.6 minutes, since sign-off runs the five corners side by side. The ff_hot corner is just
-over the 30 minutes a corner beyond which the specification asks for the two-run alternative,
-and stays open in ``signoff/pending``. The time step of the loop deck sits at its 2 ps limit
+run 30.6 minutes, since sign-off runs the five corners side by side. The next CI run of the same
+code took 20.4 minutes in all, so the machine's own speed moves these times by half. The slowest
+corner lies too close to the 30 minutes a corner beyond which the specification asks for the
+two-run alternative, and this stays open in ``signoff/pending``. The time step of the loop deck sits at its 2 ps limit
 throughout, so its cost is the cost of one time point times the count, and every cell on the
 deck adds to it. Driving the logic's outputs through the kit's smallest buffer (HB1xp67) instead
 of BUFx2 was tried to cut that cost, but its operating point failed at ss_hot even at a 1 ps
