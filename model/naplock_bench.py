@@ -119,15 +119,17 @@ def level(bit):
 
 def static_controls(band, code, nsel, inj_en):
     """Control pins of the top driven through kit buffers from fixed levels."""
-    lines = []
     bits = {f"B{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"T{k}": int((code >> 6) > k) for k in range(15)})
     bits.update({f"L{k}": (code >> k) & 1 for k in range(6)})
     bits.update({f"NS{k}": (nsel >> k) & 1 for k in range(5)})
     bits["INJ_EN"] = inj_en
-    for pin, bit in bits.items():
-        lines.append(f"Xb_{pin} 0 VDDL {level(bit)} {pin} BUFx2_ASAP7_75t_R")
-    return "\n".join(lines)
+    return "\n".join(driver(pin, level(bit)) for pin, bit in bits.items())
+
+
+def driver(pin, source):
+    """The kit buffer that carries one logic output to the analog top."""
+    return f"Xb_{pin} 0 VDDL {source} {pin} BUFx2_ASAP7_75t_R"
 
 
 TOP_PINS = ("REF INJ_EN B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
@@ -152,27 +154,34 @@ def ring_kick(state_b=False):
     return f".ic v(xtop.P1)={high} v(xtop.N1)={low} v(xtop.P2)={low} v(xtop.N2)={high}"
 
 
-def free_running_frequency(setup, band, code, nsel, start=1.2e-9, stop=2.5e-9):
-    """Ring frequency with injection off, every block loaded as in the loop."""
-    deck = f"""naplock free-running ring, band {band} code {code}
+def top_deck(setup, title, ref_edges, controls, kick, stop, saves):
+    """The analog top with its loads, REF and the given control drivers, in one transient."""
+    return f"""{title}
 {includes(setup)}
 VDD VDD 0 {{vdd}}
 VDDL VDDL 0 {{vdd}}
-{ref_source([0.5e-9 + k * T_REF for k in range(2)])}
-{static_controls(band, code, nsel, 0)}
+{ref_source(ref_edges)}
+{controls}
 Xtop VDD 0 {TOP_PINS} naplock
 Cload_p CKP 0 20f
 Cload_n CKN 0 20f
 {logic_input_loads()}
-{ring_kick()}
+{kick}
 {OPTIONS}
 .tran 1p {stop:.4e} 0 {MAX_STEP}
 .control
 run
-wrdata ring_b{band}_c{code}.txt v(xtop.P3)-v(xtop.N3)
+{saves}
 .endc
 .end
 """
+
+
+def free_running_frequency(setup, band, code, nsel, start=1.2e-9, stop=2.5e-9):
+    """Ring frequency with injection off, every block loaded as in the loop."""
+    deck = top_deck(setup, f"naplock free-running ring, band {band} code {code}",
+                    [0.5e-9 + k * T_REF for k in range(2)], static_controls(band, code, nsel, 0),
+                    ring_kick(), stop, f"wrdata ring_b{band}_c{code}.txt v(xtop.P3)-v(xtop.N3)")
     run_ngspice(setup, f"ring_b{band}_c{code}", deck)
     time, values = measure.read_wrdata(os.path.join(setup.folder, f"ring_b{band}_c{code}.txt"), ["ring"])
     return measure.frequency(time, values["ring"], 0.0, "rise", start, stop)
@@ -227,36 +236,18 @@ def compile_logic(setup, band, code, n):
 
 def loop_deck(band, code, n, ref_edges, stop, state_b, setup):
     """Whole transistor deck: REF through kit inverters, the logic in d_cosim."""
-    kick = ring_kick(state_b)
-    buffers = "\n".join(f"Xb_{pin} 0 VDDL {pin}_L {pin} BUFx2_ASAP7_75t_R" for pin in LOGIC_OUTPUTS)
-    return f"""naplock loop, band {band} code {code} N {n}
-{includes(setup)}
-.include {COSIM}
-VDD VDD 0 {{vdd}}
-VDDL VDDL 0 {{vdd}}
-{ref_source(ref_edges)}
+    logic = f""".include {COSIM}
 Vrst RST_N 0 PWL(0 0 0.3n 0 0.32n {{vdd}})
 
 * logic, its outputs through kit buffers
 Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 {" ".join(pin + "_L" for pin in LOGIC_OUTPUTS)} naplock_logic_cosim
-{buffers}
-
-Xtop VDD 0 {TOP_PINS} naplock
-Cload_p CKP 0 20f
-Cload_n CKN 0 20f
-{logic_input_loads()}
-{kick}
-{OPTIONS}
-.tran 1p {stop:.4e} 0 {MAX_STEP}
-.control
-run
-wrdata loop.txt v(REF) v(CKP) v(xtop.P3)-v(xtop.N3) i(VDD)
-wrdata samples.txt v(CKR) v(S0) v(S1) v(S2)
-{code_vector(setup.vdd / 2)}
-wrdata code.txt code
-.endc
-.end
-"""
+""" + "\n".join(driver(pin, pin + "_L") for pin in LOGIC_OUTPUTS)
+    saves = "\n".join(["wrdata loop.txt v(REF) v(CKP) v(xtop.P3)-v(xtop.N3) i(VDD)",
+                       "wrdata samples.txt v(CKR) v(S0) v(S1) v(S2)",
+                       code_vector(setup.vdd / 2),
+                       "wrdata code.txt code"])
+    return top_deck(setup, f"naplock loop, band {band} code {code} N {n}", ref_edges, logic,
+                    ring_kick(state_b), stop, saves)
 
 
 def logic_input_loads():
