@@ -1,5 +1,5 @@
 * naplock bias, constant-gm reference with start-up
-.subckt bias VDD VSS VBN VBN3 VBP3 VBD
+.subckt bias VDD VSS VBN VBI VBN3 VBP3 VBD
 
 * constant-gm core
 Np1 pgate pgate VDD VDD pmos_lvt l=40n nfin=6  $ 25 uA at about 0.4 V
@@ -7,6 +7,11 @@ Np2 VBN pgate VDD VDD pmos_lvt l=40n nfin=6  $ equal to Np1
 Nn1 VBN VBN VSS VSS nmos_lvt l=40n nfin=2  $ ring tails copy it 20 times
 Nn2 pgate VBN degen VSS nmos_lvt l=40n nfin=8  $ four times Nn1
 Rs degen VSS {4.3k*rfac}  $ sets the reference at 25 uA
+
+* injection sources
+* Their own mirror and decoupling, so a pulse's kick stays off VBN.
+Np6 VBI pgate VDD VDD pmos_lvt l=40n nfin=6  $ equal to Np2
+Nn6 VBI VBI VSS VSS nmos_lvt l=40n nfin=2  $ equal to Nn1
 
 * stage 3 tail
 Np3 VBN3 pgate VDD VDD pmos_lvt l=40n nfin=5  $ 5/6 of the reference current
@@ -22,6 +27,7 @@ Rp VBP3 VSS {21k*rfac}  $ 0.1 V at 4.7 uA
 
 * decoupling
 Cbn VBN VSS {200f*cfac}
+Cbi VBI VSS {200f*cfac}
 Cbn3 VBN3 VSS {200f*cfac}
 Cbd VBD VSS {200f*cfac}
 Cbp3 VBP3 VSS {200f*cfac}

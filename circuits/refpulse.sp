@@ -1,6 +1,6 @@
 * refpulse: reference buffer, injection pulse and sampling edge
 
-.subckt refpulse VDD VSS REF INJ_EN INJ SMP CKR
+.subckt refpulse VDD VSS REF INJ_EN SD0 SD1 PW0 PW1 PW2 INJ SMP CKR
 
 * input buffer
 Nref_bar_n ref_bar REF VSS VSS nmos_lvt l=20n nfin=2  $ light load on the kit inverter driving REF

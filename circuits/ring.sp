@@ -1,5 +1,5 @@
 * naplock ring oscillator, three CML stages with band capacitors
-.subckt ring VDD VSS INJ VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3
+.subckt ring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3
 
 * stage 1
 R1p VDD P1 {1000*rfac}
@@ -7,7 +7,7 @@ R1n VDD N1 {1000*rfac}
 Nm1p P1 P3 tail1 VSS nmos_lvt l=20n nfin=64  $ gm/Id about 17 at 225 uA, gm*R above 3
 Nm1n N1 N3 tail1 VSS nmos_lvt l=20n nfin=64  $ as Nm1p
 Nt1 tail1 VBN VSS VSS nmos_lvt l=40n nfin=40  $ 20 times the bias diode, 450 uA
-Ni1 tail1 VBN inject1 VSS nmos_lvt l=40n nfin=160  $ peaks at twice the tail during a 39 ps pulse
+Ni1 tail1 VBI inject1 VSS nmos_lvt l=40n nfin=160  $ peaks at twice the tail during a 39 ps pulse
 Ns1 inject1 INJ VSS VSS nmos_lvt l=20n nfin=160  $ as wide as Ni1 to keep its drop small
 
 * stage 2
@@ -16,7 +16,7 @@ R2n VDD N2 {1000*rfac}
 Nm2p P2 P1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
 Nm2n N2 N1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
 Nt2 tail2 VBN VSS VSS nmos_lvt l=40n nfin=40  $ as stage 1
-Ni2 tail2 VBN inject2 VSS nmos_lvt l=40n nfin=160  $ as stage 1
+Ni2 tail2 VBI inject2 VSS nmos_lvt l=40n nfin=160  $ as stage 1
 Ns2 inject2 INJ VSS VSS nmos_lvt l=20n nfin=160  $ as stage 1
 
 * stage 3

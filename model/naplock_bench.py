@@ -124,7 +124,15 @@ def static_controls(band, code, nsel, inj_en):
     bits.update({f"L{k}": (code >> k) & 1 for k in range(6)})
     bits.update({f"NS{k}": (nsel >> k) & 1 for k in range(5)})
     bits["INJ_EN"] = inj_en
+    bits.update(trim_bits())
     return "\n".join(driver(pin, level(bit)) for pin, bit in bits.items())
+
+
+def trim_bits(sd=0, pw=0):
+    """SMP delay and pulse width trims, held static until the logic drives them."""
+    bits = {f"SD{k}": (sd >> k) & 1 for k in range(2)}
+    bits.update({f"PW{k}": (pw >> k) & 1 for k in range(3)})
+    return bits
 
 
 def driver(pin, source):
@@ -132,7 +140,7 @@ def driver(pin, source):
     return f"Xb_{pin} 0 VDDL {source} {pin} BUFx2_ASAP7_75t_R"
 
 
-TOP_PINS = ("REF INJ_EN B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
+TOP_PINS = ("REF INJ_EN SD0 SD1 PW0 PW1 PW2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
             "L0 L1 L2 L3 L4 L5 NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV")
 
 
@@ -241,7 +249,8 @@ Vrst RST_N 0 PWL(0 0 0.3n 0 0.32n {{vdd}})
 
 * logic, its outputs through kit buffers
 Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 {" ".join(pin + "_L" for pin in LOGIC_OUTPUTS)} naplock_logic_cosim
-""" + "\n".join(driver(pin, pin + "_L") for pin in LOGIC_OUTPUTS)
+""" + "\n".join(driver(pin, pin + "_L") for pin in LOGIC_OUTPUTS) + "\n" + "\n".join(
+        driver(pin, level(bit)) for pin, bit in trim_bits().items())
     saves = "\n".join(["wrdata loop.txt v(REF) v(CKP) v(xtop.P3)-v(xtop.N3) i(VDD)",
                        "wrdata samples.txt v(CKR) v(S0) v(S1) v(S2)",
                        code_vector(setup.vdd / 2),
