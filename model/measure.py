@@ -229,6 +229,33 @@ def spur_dbc(out_edges, f_ref):
     return 20 * math.log10(phase_amplitude / 2)
 
 
+def spur_both_edges_dbc(rise_edges, fall_edges, f_ref):
+    """Reference spur of a clock whose both edges are used: the worse of the two fits, in dBc.
+
+    A half-rate serializer retimes on rising and falling edges alike, so a
+    spur carried by the falling edges alone counts in full.
+    """
+    return max(spur_dbc(rise_edges, f_ref), spur_dbc(fall_edges, f_ref))
+
+
+def half_periods(rise_edges, fall_edges, period):
+    """Shortest and longest half-period between successive edges of either kind, as a share of period.
+
+    The edges are merged in time order and must alternate, rise and fall.
+    """
+    rise = _edges(rise_edges, "rising edges", minimum=2)
+    fall = _edges(fall_edges, "falling edges", minimum=2)
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    kinds = np.concatenate((np.ones(len(rise)), np.zeros(len(fall))))
+    times = np.concatenate((rise, fall))
+    order = np.argsort(times, kind="stable")
+    if np.any(np.diff(kinds[order]) == 0):
+        raise MeasurementError("rising and falling edges do not alternate")
+    halves = np.diff(times[order]) / period
+    return float(np.min(halves)), float(np.max(halves))
+
+
 # Supply power
 
 def supply_power(t, i_vdd, vdd, start=None, stop=None):

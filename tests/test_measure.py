@@ -464,6 +464,74 @@ class SpurTest(unittest.TestCase):
                 measure.spur_dbc(*arguments)
 
 
+class BothEdgesSpurTest(unittest.TestCase):
+
+    def edges(self, rise_peak_to_peak, fall_peak_to_peak, frequency_hz=6.4e9):
+        ideal = 1e-9 + np.arange(16 * 16 + 5) / frequency_hz
+        rise = ideal + sawtooth(ideal, rise_peak_to_peak)
+        fall = ideal + 0.5 / frequency_hz
+        fall = fall + sawtooth(fall, fall_peak_to_peak)
+        return rise, fall
+
+    def test_falling_edges_alone(self):
+        # a 3 ps sawtooth on the falling edges only reads -34.3 dBc, the rising edges none
+        rise, fall = self.edges(0.0, 3 * PS)
+        self.assertLess(measure.spur_dbc(rise, F_REF), -200)
+        self.assertAlmostEqual(measure.spur_both_edges_dbc(rise, fall, F_REF), -34.33, delta=0.5)
+
+    def test_worse_of_unequal_fits_in_both_orders(self):
+        for rise_pp, fall_pp, expected in ((3 * PS, 1.5 * PS, -34.33), (1.5 * PS, 3 * PS, -34.33)):
+            with self.subTest(rise=rise_pp, fall=fall_pp):
+                rise, fall = self.edges(rise_pp, fall_pp)
+                self.assertAlmostEqual(measure.spur_both_edges_dbc(rise, fall, F_REF), expected, delta=0.5)
+
+    def test_missing_edges(self):
+        rise, fall = self.edges(3 * PS, 0.0)
+        for arguments in ((rise, [], F_REF), ([], fall, F_REF)):
+            with self.assertRaises(MeasurementError):
+                measure.spur_both_edges_dbc(*arguments)
+
+
+class HalfPeriodTest(unittest.TestCase):
+
+    def test_known_duty(self):
+        # 45% high: halves of 0.45 and 0.55 of the period
+        period = 156.25 * PS
+        rise = 1e-9 + period * np.arange(20)
+        fall = rise + 0.45 * period
+        low, high = measure.half_periods(rise, fall, period)
+        self.assertAlmostEqual(low, 0.45, places=6)
+        self.assertAlmostEqual(high, 0.55, places=6)
+
+    def test_one_short_half_in_either_place(self):
+        # one edge 7% early: the half before it is short and the one after it long
+        period = 156.25 * PS
+        rise = 1e-9 + period * np.arange(20)
+        for which in ("fall", "rise"):
+            with self.subTest(which):
+                fall = rise + 0.5 * period
+                if which == "fall":
+                    fall[7] -= 0.07 * period
+                else:
+                    rise = rise.copy()
+                    rise[8] -= 0.07 * period
+                low, high = measure.half_periods(rise, fall, period)
+                self.assertAlmostEqual(low, 0.43, places=6)
+                self.assertAlmostEqual(high, 0.57, places=6)
+
+    def test_bad_input(self):
+        period = 156.25 * PS
+        rise = 1e-9 + period * np.arange(10)
+        cases = {
+            "not alternating": (rise, rise[:5] + 0.2 * period, period),
+            "empty": ([], rise, period),
+            "period": (rise, rise + 0.5 * period, 0.0),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(MeasurementError):
+                measure.half_periods(*arguments)
+
+
 class SupplyPowerTest(unittest.TestCase):
 
     def test_ngspice_sample(self):
