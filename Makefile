@@ -8,9 +8,14 @@ KIT_CELLS = build/kit/asap7_cells_R.sp
 CORNERS = build/corners/tt.inc
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all kit rtl loop loop-both test unit rtl-test signoff clean
+.PHONY: all deps kit rtl loop loop-both test unit rtl-test signoff clean
 
 all: loop
+
+# Python packages, then every tool and kit file, before any simulation starts
+deps:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	$(PYTHON) tools/check_env.py
 
 kit: $(KIT_CELLS) $(CORNERS)
 
@@ -27,11 +32,11 @@ build/rtl/naplock_cosim.vvp: $(RTL)
 	$(IVERILOG) -g2012 -o $@ -s naplock_cosim $(RTL)
 
 # typical loop on transistors, with the lock transient plotted
-loop: kit rtl
+loop: deps kit rtl
 	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt --plot doc/lock_transient.png
 
 # the same loop from each of the two lock states
-loop-both: kit rtl
+loop-both: deps kit rtl
 	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_a
 	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_b --state-b
 
@@ -44,7 +49,7 @@ rtl-test:
 signoff: kit rtl
 	$(SIGNOFF) run signoff/naplock.toml
 
-test: kit rtl unit rtl-test signoff
+test: deps kit rtl unit rtl-test signoff
 
 clean:
 	rm -rf build

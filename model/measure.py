@@ -229,6 +229,34 @@ def spur_dbc(out_edges, f_ref):
     return 20 * math.log10(phase_amplitude / 2)
 
 
+def period_step(out_edges, ref_edges, n):
+    """Step of the output period between the two halves of the reference cycle, as a share of it.
+
+    In each reference cycle the n output periods that start at the first n
+    rising edges after the reference edge are taken.  The one that spans the
+    next reference edge (where the pulse lands) and the first one are left
+    out, the rest are split into an early and a late half, and each half's
+    mean period is averaged over the cycles.  A load that changes with the
+    reference's phase, such as a sampler that evaluates while REF is high,
+    shows as a step between the halves.
+    """
+    out = _edges(out_edges, "output edges", minimum=0)
+    ref = _edges(ref_edges, "reference edges", minimum=2)
+    if n < 6:
+        raise MeasurementError("n must be at least 6")
+    early, late = [], []
+    for start, stop in zip(ref[:-1], ref[1:]):
+        first = np.searchsorted(out, start, side="left")
+        edges = out[first:first + n + 1]
+        if len(edges) < n + 1 or edges[n - 1] >= stop or edges[n] < stop:
+            raise MeasurementError(f"the reference cycle at {start:.4e} s does not hold {n} output periods")
+        kept = np.diff(edges)[1:n - 1]
+        half = len(kept) // 2
+        early.append(np.mean(kept[:half]))
+        late.append(np.mean(kept[-half:]))
+    return float(abs(np.mean(early) - np.mean(late)) / np.mean(np.diff(ref)) * n)
+
+
 def spur_both_edges_dbc(rise_edges, fall_edges, f_ref):
     """Reference spur of a clock whose both edges are used: the worse of the two fits, in dBc.
 

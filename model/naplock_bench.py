@@ -6,7 +6,9 @@ $SIGNOFF_NETLIST; standalone runs take --corner and build both from the
 project's own files.
 """
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 
@@ -27,11 +29,6 @@ KIT_CELLS = os.path.join(ROOT, "build", "kit", "asap7_cells_R.sp")
 TOP = os.path.join(ROOT, "circuits", "naplock.sp")
 COSIM = os.path.join(ROOT, "benches", "behavioural", "cosim.inc")
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
-
-# logic presets besides the measured band and code
-TARGET_BOUNDARY = 0
-POLARITY = 1
-GAIN_SHIFT = 4
 
 # The divider's dynamic nodes leave the operating point singular without a
 # shunt (1e9 still failed at ff_hot), and the kit cells' parasitic networks
@@ -162,6 +159,12 @@ def ring_kick(state_b=False):
     return f".ic v(xtop.P1)={high} v(xtop.N1)={low} v(xtop.P2)={low} v(xtop.N2)={high}"
 
 
+def logic_input_loads():
+    """A kit inverter on each net that the logic reads, standing for its input pin."""
+    return "\n".join(f"Xin_{pin} 0 VDDL {pin} {pin}_in INVx1_ASAP7_75t_R"
+                     for pin in ("CKR", "DIV", "S0", "S1", "S2"))
+
+
 def top_deck(setup, title, ref_edges, controls, kick, stop, saves):
     """The analog top with its loads, REF and the given control drivers, in one transient."""
     return f"""{title}
@@ -226,62 +229,124 @@ def choose_presets(setup, n):
     return band, max(0, min(1023, code)), seen
 
 
-def compile_logic(setup, band, code, n):
-    """One vvp of the logic for this run, its presets given as macros."""
-    sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
-                     if name.endswith(".sv"))
-    presets = {"PRESET_BAND": band, "PRESET_CODE": code, "PRESET_NSEL": n, "PRESET_INJ_EN": 1,
-               "PRESET_FTL_EN": 1, "PRESET_GAIN_SHIFT": GAIN_SHIFT,
-               "PRESET_TARGET": TARGET_BOUNDARY, "PRESET_POLARITY": POLARITY}
-    command = ["iverilog", "-g2012", "-s", "naplock_cosim",
-               "-o", os.path.join(setup.folder, "naplock_cosim.vvp")]
+LOOP_DECK = os.path.join(ROOT, "benches", "loop.sp")
+RTL_DIR = os.path.join(ROOT, "rtl")
+
+# logic registers for a loop run from preset codes (the layout is the logic's register map)
+CTRL_RUN = 1 << 0
+CTRL_SKIP_CAL = 1 << 1
+TRACK_SHIFT = 6
+ACQUISITION_STEP = 1
+POLARITY = 1
+TARGET_BOUNDARY = 0
+SMP_TRIM = 0
+PULSE_WIDTH = 4
+
+
+def ftl_register(track_shift=TRACK_SHIFT, step=ACQUISITION_STEP, polarity=POLARITY, target=TARGET_BOUNDARY):
+    return track_shift | step << 4 | polarity << 8 | target << 9
+
+
+def trim_register(sd=SMP_TRIM, pw=PULSE_WIDTH, override=True):
+    return sd | pw << 2 | int(override) << 5
+
+
+def compile_logic(folder, band, code, n):
+    """One vvp of the logic for this run, started from preset codes with injection on."""
+    sources = sorted(os.path.join(RTL_DIR, name) for name in os.listdir(RTL_DIR) if name.endswith(".sv"))
+    presets = {"PRESET_CTRL": CTRL_RUN | CTRL_SKIP_CAL, "PRESET_NSEL": n, "PRESET_BAND": band,
+               "PRESET_CODE": code, "PRESET_FTL": ftl_register(), "PRESET_TRIM": trim_register()}
+    target = os.path.join(folder, "naplock_cosim.vvp")
+    command = ["iverilog", "-g2012", "-s", "naplock_cosim", "-o", target]
     command += [f"-D{name}={value}" for name, value in presets.items()] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     # d_cosim waits forever on a missing vvp, so never start ngspice without one
-    if result.returncode != 0 or not os.path.exists(command[command.index("-o") + 1]):
+    if result.returncode != 0 or not os.path.exists(target):
         raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def loop_deck(band, code, n, ref_edges, stop, state_b, setup):
-    """Whole transistor deck: REF through kit inverters, the logic in d_cosim."""
-    logic = f""".include {COSIM}
-Vrst RST_N 0 PWL(0 0 0.3n 0 0.32n {{vdd}})
-
-* logic, its outputs through kit buffers
-Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 {" ".join(pin + "_L" for pin in LOGIC_OUTPUTS)} naplock_logic_cosim
-""" + "\n".join(driver(pin, pin + "_L") for pin in LOGIC_OUTPUTS) + "\n" + "\n".join(
-        driver(pin, level(bit)) for pin, bit in trim_bits().items())
-    saves = "\n".join(["wrdata loop.txt v(REF) v(CKP) v(xtop.P3)-v(xtop.N3) i(VDD)",
-                       "wrdata samples.txt v(CKR) v(S0) v(S1) v(S2)",
-                       code_vector(setup.vdd / 2),
-                       "wrdata code.txt code"])
-    return top_deck(setup, f"naplock loop, band {band} code {code} N {n}", ref_edges, logic,
-                    ring_kick(state_b), stop, saves)
+def ref_pwl(edges, slope=20e-12):
+    """REF's source: a PWL with real edges, rising at each time in edges, 50% duty."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + slope, 1.0), (edge + T_REF / 2, 1.0),
+                   (edge + T_REF / 2 + slope, 0.0)]
+    pairs = "\n".join(f"+ {time:.6e} {{vdd*{value:g}}}" for time, value in points)
+    return f"Vsrc SRC 0 PWL(\n{pairs})"
 
 
-def logic_input_loads():
-    """A kit inverter on each net that the logic reads, standing for its input pin."""
-    return "\n".join(f"Xin_{pin} 0 VDDL {pin} {pin}_in INVx1_ASAP7_75t_R"
-                     for pin in ("CKR", "DIV", "S0", "S1", "S2"))
+def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP):
+    """A run folder for benches/loop.sp: includes, the logic's vvp and run.inc."""
+    folder = os.path.join(setup.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    files = {"header.inc": setup.header, "kit.inc": KIT_CELLS, "blocks.inc": setup.netlist,
+             "top.inc": TOP, "cosim.inc": COSIM}
+    for include, path in files.items():
+        with open(os.path.join(folder, include), "w") as handle:
+            handle.write(f".include {path}\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    with open(os.path.join(folder, "run.inc"), "w") as handle:
+        handle.write("\n".join([ref_pwl(edges), ring_kick(state_b), f".tran 1p {stop:.4e} 0 {step}", ""]))
+    compile_logic(folder, band, code, n)
+    return folder
 
 
-def code_vector(threshold):
-    """The DAC code as the analog top sees it, rebuilt from T and L after their buffers."""
-    therm = " + ".join(f"(v(T{k}) gt {threshold:.4f})" for k in range(15))
-    binary = " + ".join(f"{1 << k}*(v(L{k}) gt {threshold:.4f})" for k in range(6))
-    return f"let code = 64*({therm}) + {binary}"
+def run_folder_deck(folder, deck, name):
+    """Run a deck in its folder; repeat at a finer step where Newton stalls; return log text and CPU s."""
+    log = os.path.join(folder, name + ".log")
+    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    lowered = text.lower()
+    run_inc = os.path.join(folder, "run.inc")
+    with open(run_inc) as handle:
+        run_text = handle.read()
+    if "timestep too small" in lowered and f" 0 {MAX_STEP}\n" in run_text:
+        print(f"naplock_bench: {name}: time step collapsed at {MAX_STEP}, repeating at {FINE_STEP}",
+              file=sys.stderr)
+        with open(run_inc, "w") as handle:
+            handle.write(run_text.replace(f" 0 {MAX_STEP}\n", f" 0 {FINE_STEP}\n"))
+        return run_folder_deck(folder, deck, name)
+    marks = [mark for mark in FAILURE_MARKS if mark in lowered]
+    if result.returncode != 0 or marks:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
+    cpu = re.findall(r"Total CPU time \(seconds\) = ([0-9.]+)", text)
+    return text, float(cpu[-1]) if cpu else math.nan
 
 
 # (S0, S1, S2) by sextant of the ring's period, from P1's rising crossing
 SEXTANT = {(1, 1, 0): 0, (1, 0, 0): 1, (1, 0, 1): 2, (0, 0, 1): 3, (0, 1, 1): 4, (0, 1, 0): 5}
 
-LOGIC_OUTPUTS = (["INJ_EN"] + [f"B{k}" for k in range(5)] + [f"T{k}" for k in range(15)]
-                 + [f"L{k}" for k in range(6)] + [f"NS{k}" for k in range(5)])
-
-LOCK_CYCLES = 4
+LOCK_CYCLES = 6
 HELD_CYCLES = 10
-AFTER_CYCLES = 30
+AFTER_CYCLES = 24
+DIRECTION_CYCLES = 12
+DIRECTION_OFFSET = 0.003
+DIRECTION_MOVE = 3
 FIRST_EDGE = 1.0e-9
+
+
+class LoopRecord:
+    """Waveforms of one loop run, read back from its folder."""
+
+    def __init__(self, folder, vdd):
+        time, wave = measure.read_wrdata(os.path.join(folder, "loop.txt"), ["ref", "ckp", "ckn", "supply", "vbn"])
+        self.time, self.wave = time, wave
+        self.ref = measure.crossings(time, wave["ref"], vdd / 2, "rise")
+        self.ref = self.ref[self.ref > FIRST_EDGE]
+        self.rise = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
+        self.fall = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "fall")
+        sample_time, sample = measure.read_wrdata(os.path.join(folder, "samples.txt"),
+                                                  ["ckr", "s0", "s1", "s2", "lock"])
+        clock = measure.crossings(sample_time, sample["ckr"], vdd / 2, "rise")
+        at = np.minimum(np.searchsorted(sample_time, clock), len(sample_time) - 1)
+        bits = [(sample[tap][at] > vdd / 2).astype(int) for tap in ("s0", "s1", "s2")]
+        self.sextants = [SEXTANT.get(sample_bits, -1) for sample_bits in zip(*bits)]
+        self.lock = (sample["lock"][at] > vdd / 2).astype(int)
+        trace_time, trace = measure.read_wrdata(os.path.join(folder, "code.txt"), ["code"])
+        self.codes = trace["code"][np.minimum(np.searchsorted(trace_time, self.ref), len(trace_time) - 1)]
 
 
 def run_loop(setup, n, band, code, state_b=False, name="loop"):
@@ -291,38 +356,91 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
     total = step_cycle + AFTER_CYCLES
     edges = [FIRST_EDGE + k * T_REF + (period / 4 if k >= step_cycle else 0.0) for k in range(total + 1)]
     stop = edges[-1] + 0.6 * T_REF
-    compile_logic(setup, band, code, n)
-    run_ngspice(setup, name, loop_deck(band, code, n, edges, stop, state_b, setup))
+    folder = loop_folder(setup, name, band, code, n, edges, stop, state_b)
+    _, cpu = run_folder_deck(folder, LOOP_DECK, name)
+    return loop_figures(setup, folder, n, step_cycle, cpu)
 
-    time, wave = measure.read_wrdata(os.path.join(setup.folder, "loop.txt"), ["ref", "ckp", "ring", "supply"])
-    ref_edges = measure.crossings(time, wave["ref"], setup.vdd / 2, "rise")
-    out_edges = measure.crossings(time, wave["ckp"], setup.vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > FIRST_EDGE]
-    phase = measure.phase_per_cycle(ref_edges, out_edges, period)
-    figures = {"locked": int(measure.is_locked(ref_edges, out_edges, n))}
-    try:
-        figures["settle_cycles"] = measure.settle_cycles(phase, step_cycle)
-    except measure.NotSettledError:
-        # still moving at the end of the record: one past the record, so the row fails
-        figures["settle_cycles"] = AFTER_CYCLES + 1
-    window = (ref_edges[-HELD_CYCLES - 1], ref_edges[-1])
-    figures["power_mw"] = 1e3 * measure.supply_power(time, wave["supply"], setup.vdd, *window)
-    figures["spur_dbc"] = measure.spur_dbc(out_edges[out_edges > ref_edges[-17]], F_REF)
 
-    sample_time, sample = measure.read_wrdata(os.path.join(setup.folder, "samples.txt"),
-                                              ["ckr", "s0", "s1", "s2"])
-    clock = measure.crossings(sample_time, sample["ckr"], setup.vdd / 2, "rise")
-    at = np.minimum(np.searchsorted(sample_time, clock), len(sample_time) - 1)
-    bits = [(sample[tap][at] > setup.vdd / 2).astype(int) for tap in ("s0", "s1", "s2")]
-    sextants = [SEXTANT.get(sample_bits, -1) for sample_bits in zip(*bits)]
-    held = sextants[-HELD_CYCLES:]
-    figures["sextant_last"] = max(set(held), key=held.count)
+def loop_figures(setup, folder, n, step_cycle, cpu):
+    """Figures of a loop run from its folder."""
+    period = T_REF / n
+    record = LoopRecord(folder, setup.vdd)
+    phase = measure.phase_per_cycle(record.ref, record.rise, period)
+    figures = {"locked": int(measure.is_locked(record.ref, record.rise, n))}
+    held = (record.ref[LOCK_CYCLES], record.ref[step_cycle])
+    tail = record.ref[-17]
 
-    trace_time, trace = measure.read_wrdata(os.path.join(setup.folder, "code.txt"), ["code"])
-    codes = trace["code"][np.minimum(np.searchsorted(trace_time, ref_edges), len(trace_time) - 1)]
-    figures["code_first"] = int(codes[0])
-    figures["code_last"] = int(codes[-1])
-    return figures, phase, (codes, ref_edges, step_cycle)
+    def settle():
+        try:
+            return measure.settle_cycles(phase, step_cycle)
+        except measure.NotSettledError:
+            # still moving at the end of the record: one past the record, so the row fails
+            return AFTER_CYCLES + 1
+
+    def half_periods():
+        spans = [(held[0], held[1]), (tail, record.ref[-1])]
+        halves = [measure.half_periods(record.rise[(record.rise > a) & (record.rise < b)],
+                                       record.fall[(record.fall > a) & (record.fall < b)], period)
+                  for a, b in spans]
+        return 100 * min(low for low, _ in halves), 100 * max(high for _, high in halves)
+
+    vbn = record.wave["vbn"][(record.time > held[0]) & (record.time < held[1])]
+    window = (record.ref[-HELD_CYCLES - 1], record.ref[-1])
+    measurements = {
+        "settle_cycles": settle,
+        "power_mw": lambda: 1e3 * measure.supply_power(record.time, record.wave["supply"], setup.vdd, *window),
+        "spur_dbc": lambda: measure.spur_both_edges_dbc(record.rise[record.rise > tail],
+                                                        record.fall[record.fall > tail], F_REF),
+        ("half_period_min_pct", "half_period_max_pct"): half_periods,
+        "period_step_pct": lambda: 100 * measure.period_step(record.rise, record.ref[LOCK_CYCLES:step_cycle + 1], n),
+        "vbn_ripple_mv": lambda: 1e3 * float(np.max(vbn) - np.min(vbn)),
+    }
+    # A figure that can't be measured (an unlocked ring has no half-periods in lock) is left
+    # out, so its row fails as missing.
+    for names, measurement in measurements.items():
+        try:
+            values = measurement()
+        except measure.MeasurementError as error:
+            print(f"naplock_bench: {names}: {error}", file=sys.stderr)
+            continue
+        if isinstance(names, tuple):
+            figures.update(zip(names, values))
+        else:
+            figures[names] = values
+    held_sextants = record.sextants[-HELD_CYCLES:]
+    figures["sextant_last"] = max(set(held_sextants), key=held_sextants.count)
+    figures["code_first"] = int(record.codes[0])
+    figures["code_last"] = int(record.codes[-1])
+    figures["loop_cpu_s"] = cpu
+    return figures, phase, (record.codes, record.ref, step_cycle)
+
+
+def run_direction(setup, n, band, code, name):
+    """A short locked run from a detuned code; returns the DAC code at each REF edge and CPU s."""
+    edges = [FIRST_EDGE + k * T_REF for k in range(DIRECTION_CYCLES + 1)]
+    stop = edges[-1] + 0.6 * T_REF
+    folder = loop_folder(setup, name, band, code, n, edges, stop, False)
+    _, cpu = run_folder_deck(folder, LOOP_DECK, name)
+    return LoopRecord(folder, setup.vdd).codes, cpu
+
+
+def ftl_direction(setup, n, band, code, codes_per_pct):
+    """1 when the code moves toward the settled code from 0.3% above and 0.3% below it.
+
+    The ring slows as the code rises, so a ring 0.3% fast starts below the
+    settled code and must climb.
+    """
+    offset = max(1, int(round(100 * DIRECTION_OFFSET * codes_per_pct)))
+    figures, right = {}, 0
+    for side, start in (("fast", code - offset), ("slow", code + offset)):
+        codes, cpu = run_direction(setup, n, band, start, f"direction_{side}")
+        moved = int(codes[-1] - codes[0])
+        toward = moved if start < code else -moved
+        figures[f"ftl_move_{side}_codes"] = toward
+        figures[f"direction_{side}_cpu_s"] = cpu
+        right += int(toward >= DIRECTION_MOVE)
+    figures["ftl_direction"] = int(right == 2)
+    return figures
 
 
 def plot_lock(record, phase, path):
@@ -345,6 +463,11 @@ def plot_lock(record, phase, path):
     figure.savefig(path)
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop", "tune"])
@@ -352,9 +475,11 @@ def main():
     parser.add_argument("--run", default=None, help="run folder for a standalone run")
     parser.add_argument("--n", type=int, default=16)
     parser.add_argument("--plot", default=None)
-    parser.add_argument("--band", type=int, help="preset band, skipping the tuning runs")
-    parser.add_argument("--code", type=int, help="preset DAC code, skipping the tuning runs")
+    parser.add_argument("--band", type=int, help="preset band, skipping the model")
+    parser.add_argument("--code", type=int, help="preset DAC code, skipping the model")
+    parser.add_argument("--codes-per-pct", type=float, help="DAC codes for 1%% of frequency, skipping the model")
     parser.add_argument("--state-b", action="store_true", help="start the ring half a period away")
+    parser.add_argument("--no-direction", action="store_true", help="leave out the two FTL direction runs")
     args = parser.parse_args()
     if args.corner:
         setup = setup_standalone(args.corner, args.run or os.path.join(ROOT, "build", "bench", args.corner))
@@ -367,18 +492,22 @@ def main():
                 print(f"f_b{b}_c{c}_ghz = {f / 1e9:.4f}")
             print(f"preset_band = {band}")
             print(f"preset_code = {code}")
+            return
+        if args.band is not None and args.code is not None:
+            band, code, codes_per_pct = args.band, args.code, args.codes_per_pct
         else:
-            if args.band is not None and args.code is not None:
-                band, code = args.band, args.code
-            else:
-                band, code, _ = choose_presets(setup, args.n)
-            print(f"preset_band = {band}")
-            print(f"preset_code = {code}")
-            figures, phase, record = run_loop(setup, args.n, band, code, state_b=args.state_b)
-            for name, value in figures.items():
-                print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-            if args.plot:
-                plot_lock(record, phase, args.plot)
+            band, code, codes_per_pct = settled_codes(setup, args.n)
+        print(f"preset_band = {band}")
+        print(f"preset_code = {code}")
+        figures, phase, record = run_loop(setup, args.n, band, code, state_b=args.state_b)
+        if not args.no_direction:
+            if not codes_per_pct:
+                raise SimulationError("the direction runs need the DAC's codes per percent")
+            figures.update(ftl_direction(setup, args.n, band, code, codes_per_pct))
+            figures["locked"] = int(figures["locked"] and figures["ftl_direction"])
+        print_figures(figures)
+        if args.plot:
+            plot_lock(record, phase, args.plot)
     except (SimulationError, measure.MeasurementError) as error:
         print(f"naplock_bench: {error}", file=sys.stderr)
         sys.exit(1)

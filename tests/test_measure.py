@@ -492,6 +492,43 @@ class BothEdgesSpurTest(unittest.TestCase):
                 measure.spur_both_edges_dbc(*arguments)
 
 
+class PeriodStepTest(unittest.TestCase):
+
+    def edges(self, early_period, late_period, n=16, cycles=6):
+        """Output edges locked to REF, with one period in the first half and another in the second."""
+        ref = 1e-9 + T_REF * np.arange(cycles + 1)
+        out = []
+        for start in ref[:-1]:
+            periods = [early_period] * (n // 2) + [late_period] * (n - n // 2 - 1)
+            first = start + 10 * PS
+            times = first + np.concatenate(([0.0], np.cumsum(periods)))
+            out.extend(times)
+        out.append(ref[-1] + 10 * PS)
+        return np.array(out), ref
+
+    def test_first_loop_step(self):
+        # 157.5 ps early and 155.4 ps late read about 1.3% of the mean period
+        out, ref = self.edges(157.5 * PS, 155.4 * PS)
+        self.assertAlmostEqual(measure.period_step(out, ref, 16), 2.1 / 156.25, delta=0.0005)
+
+    def test_either_half_longer(self):
+        for early, late in ((157.0, 156.0), (156.0, 157.0)):
+            with self.subTest(early=early, late=late):
+                out, ref = self.edges(early * PS, late * PS)
+                self.assertAlmostEqual(measure.period_step(out, ref, 16), 1.0 / 156.25, delta=0.0005)
+
+    def test_flat_period(self):
+        out, ref = self.edges(156.25 * PS, 156.25 * PS)
+        self.assertLess(measure.period_step(out, ref, 16), 1e-6)
+
+    def test_bad_input(self):
+        out, ref = self.edges(157.5 * PS, 155.4 * PS)
+        cases = {"wrong n": (out, ref, 15), "no edges": ([], ref, 16), "one reference": (out, ref[:1], 16)}
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(MeasurementError):
+                measure.period_step(*arguments)
+
+
 class HalfPeriodTest(unittest.TestCase):
 
     def test_known_duty(self):
