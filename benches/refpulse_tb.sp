@@ -8,6 +8,9 @@ refpulse testbench: pulse width, sampling edge and logic clock
 * Newton iterations stall near the default 1 pA current tolerance with these models,
 * so it is relaxed to 100 pA, far below the microamps that switch here.
 .options abstol=1e-10
+* With PW low the width varactors are deep off, and at ss_cold their internal drain nodes left
+* the operating point singular. A 100 Mohm shunt on every node, as in the top-level decks, holds them.
+.options rshunt=1e8
 
 Vsupply VDD 0 {vdd}
 
@@ -22,11 +25,24 @@ Xenable_buf 0 VDD enable_source INJ_EN BUFx2_ASAP7_75t_R
 
 * own supply for the block, to measure its power
 Vdut_supply dut_supply 0 {vdd}
-Xdut dut_supply 0 REF INJ_EN INJ SMP CKR refpulse
+* trims from the logic, through kit buffers
+.param pw=0 sd=0
+Vpw0 pw0_source 0 {vdd*(pw - 2*floor(pw/2))}
+Xpw0_buf 0 VDD pw0_source PW0 BUFx2_ASAP7_75t_R
+Vpw1 pw1_source 0 {vdd*(floor(pw/2) - 2*floor(pw/4))}
+Xpw1_buf 0 VDD pw1_source PW1 BUFx2_ASAP7_75t_R
+Vpw2 pw2_source 0 {vdd*(floor(pw/4) - 2*floor(pw/8))}
+Xpw2_buf 0 VDD pw2_source PW2 BUFx2_ASAP7_75t_R
+Vsd0 sd0_source 0 {vdd*(sd - 2*floor(sd/2))}
+Xsd0_buf 0 VDD sd0_source SD0 BUFx2_ASAP7_75t_R
+Vsd1 sd1_source 0 {vdd*(floor(sd/2) - 2*floor(sd/4))}
+Xsd1_buf 0 VDD sd1_source SD1 BUFx2_ASAP7_75t_R
+
+Xdut dut_supply 0 REF INJ_EN SD0 SD1 PW0 PW1 PW2 INJ SMP CKR refpulse
 
 * INJ load: the ring's injection switches, lowest band, no DAC current
-Xbias VDD 0 VBN VBN3 VBP3 VBD bias
-Xring VDD 0 INJ VBN VBN3 VBP3 IDAC 0 0 0 0 0 P1 N1 P2 N2 P3 N3 ring
+Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
+Xring VDD 0 INJ VBI VBN VBN3 VBP3 IDAC 0 0 0 0 0 P1 N1 P2 N2 P3 N3 ring
 Cw_inj INJ 0 {cwire}
 
 * SMP and CKR loads: three sense amplifier clocks, the logic's clock and four retiming flops

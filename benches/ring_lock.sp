@@ -11,8 +11,8 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
 * blocks
-Xbias VDD VSS VBN VBN3 VBP3 VBD bias
-Xring VDD VSS INJ VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
+Xbias VDD VSS VBN VBI VBN3 VBP3 VBD bias
+Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
 Xdac VDD VSS VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5 IDAC dac
 
 * injection pulse, 39 ps at half supply, once a reference period

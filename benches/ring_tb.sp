@@ -4,15 +4,15 @@ ring_tb: free-running frequency of bias, ring and DAC (every band at both code e
 .include ../circuits/ring.sp
 .include ../circuits/dac.sp
 
-.param band=13 code=512
+.param band=16 code=512
 
 * supply
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
 * blocks
-Xbias VDD VSS VBN VBN3 VBP3 VBD bias
-Xring VDD VSS INJ VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
+Xbias VDD VSS VBN VBI VBN3 VBP3 VBD bias
+Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
 Xdac VDD VSS VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5 IDAC dac
 
 * injection held off
@@ -84,7 +84,9 @@ Cln3 N3 VSS 4f
 
 * The kit cells' extracted nets never settle to the default 1 pA current
 * tolerance next to the DAC switch gates, and the run slows thirtyfold.
-.option abstol=1e-10
+* The shunt lets the operating point converge with the MOS band capacitors
+* at ss_cold.
+.option abstol=1e-10 rshunt=1e8
 
 * unbalance the ring so it starts at once
 .ic v(P1)=0.6 v(N1)=0.4
@@ -93,7 +95,7 @@ Cln3 N3 VSS 4f
 set num_threads=1
 
 * point under test, or every band at both code ends with -D sweep
-set bands = ( 13 )
+set bands = ( 16 )
 set codes = ( 512 )
 if $?band
   set bands = ( $band )

@@ -27,7 +27,7 @@ T_REF = 1 / F_REF
 BLOCKS = ["bias", "ring", "dac", "refpulse", "bbpd", "outbuf", "divider"]
 KIT_CELLS = os.path.join(ROOT, "build", "kit", "asap7_cells_R.sp")
 TOP = os.path.join(ROOT, "circuits", "naplock.sp")
-COSIM = os.path.join(ROOT, "benches", "behavioural", "cosim.inc")
+COSIM = os.path.join(ROOT, "benches", "cosim.inc")
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
 
 # The divider's dynamic nodes leave the operating point singular without a
@@ -237,7 +237,7 @@ CTRL_RUN = 1 << 0
 CTRL_SKIP_CAL = 1 << 1
 TRACK_SHIFT = 6
 ACQUISITION_STEP = 1
-POLARITY = 1
+POLARITY = 0
 TARGET_BOUNDARY = 0
 SMP_TRIM = 0
 PULSE_WIDTH = 4

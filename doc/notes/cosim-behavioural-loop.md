@@ -69,3 +69,6 @@ without bound and the solver's relative tolerance starts to cost accuracy. The d
 `uic`, since the phase integrator has no operating point, and the ring runs at the carrier for its
 first 50 ps while the logic's outputs settle. Band search, cold start and the other divide ratios
 are not exercised here.
+
+The behavioural loop and its stand-ins were retired once the whole transistor loop ran at every
+corner within the bench budget; `benches/cosim.inc` is all that remains of them.
