@@ -1,71 +1,79 @@
 `timescale 1ps/1ps
 
-// naplock_logic for ngspice's d_cosim, with one input and one output vector.
-// Presets are compile-time macros, e.g. iverilog -DPRESET_CODE=300.
+// naplock_logic for ngspice's d_cosim, with the register port tied off and the
+// reset values from compile-time macros, e.g. iverilog -DPRESET_CTRL=3.
 
-`ifndef PRESET_BAND
-`define PRESET_BAND 16
-`endif
-`ifndef PRESET_CODE
-`define PRESET_CODE 512
+`ifndef PRESET_CTRL
+`define PRESET_CTRL 16'h0001
 `endif
 `ifndef PRESET_NSEL
-`define PRESET_NSEL 16
+`define PRESET_NSEL 16'd16
 `endif
-`ifndef PRESET_INJ_EN
-`define PRESET_INJ_EN 1
+`ifndef PRESET_BAND
+`define PRESET_BAND 16'd16
 `endif
-`ifndef PRESET_FTL_EN
-`define PRESET_FTL_EN 1
+`ifndef PRESET_CODE
+`define PRESET_CODE 16'd512
 `endif
-`ifndef PRESET_GAIN_SHIFT
-`define PRESET_GAIN_SHIFT 4
+`ifndef PRESET_FTL
+`define PRESET_FTL 16'h0014
 `endif
-`ifndef PRESET_TARGET
-`define PRESET_TARGET 0
+`ifndef PRESET_TRIM
+`define PRESET_TRIM 16'h0000
 `endif
-`ifndef PRESET_POLARITY
-`define PRESET_POLARITY 1
+`ifndef PRESET_WAIT
+`define PRESET_WAIT 16'd200
 `endif
 
+// The Icarus shim moves each port as one 32-bit word, so the 38 output bits
+// leave through two ports. d_cosim chains them in order, and the ngspice side
+// sees one vector dout[37:0], MSB first.
 module naplock_cosim (
-  input  wire [5:0]  din,
-  output wire [31:0] dout
+  input  wire [5:0]   din,
+  output wire [37:31] dout_high,
+  output wire [30:0]  dout_low
 );
 
-  wire [4:0]  b;
-  wire [14:0] t;
-  wire [5:0]  l;
+  wire        lock;
   wire        inj_en;
-  wire [4:0]  ns;
+  wire [4:0]  band;
+  wire [4:0]  nsel;
+  wire [14:0] therm;
+  wire [5:0]  lsb;
+  wire [1:0]  sd;
+  wire [2:0]  pw;
 
-  naplock_logic logic_core (
-    .ckr            (din[4]),
-    .rst_n          (din[5]),
-    .s              (din[2:0]),
-    .div            (din[3]),
-    .cfg_band       (5'(`PRESET_BAND)),
-    .cfg_code       (10'(`PRESET_CODE)),
-    .cfg_code_load  (1'b0),
-    .cfg_nsel       (5'(`PRESET_NSEL)),
-    .cfg_inj_en     (1'(`PRESET_INJ_EN)),
-    .cfg_ftl_en     (1'(`PRESET_FTL_EN)),
-    .cfg_gain_shift (4'(`PRESET_GAIN_SHIFT)),
-    .cfg_target     (2'(`PRESET_TARGET)),
-    .cfg_polarity   (1'(`PRESET_POLARITY)),
-    .b              (b),
-    .t              (t),
-    .l              (l),
-    .inj_en         (inj_en),
-    .ns             (ns),
-    .code           (),
-    .sextant        (),
-    .sextant_valid  (),
-    .early          (),
-    .late           ()
+  naplock_logic #(
+    .RESET_CTRL (16'(`PRESET_CTRL)),
+    .RESET_NSEL (16'(`PRESET_NSEL)),
+    .RESET_BAND (16'(`PRESET_BAND)),
+    .RESET_CODE (16'(`PRESET_CODE)),
+    .RESET_FTL  (16'(`PRESET_FTL)),
+    .RESET_TRIM (16'(`PRESET_TRIM)),
+    .RESET_WAIT (16'(`PRESET_WAIT))
+  ) logic_core (
+    .ckr       (din[4]),
+    .rst_n     (din[5]),
+    .div       (din[3]),
+    .s         (din[2:0]),
+    .reg_write (1'b0),
+    .reg_addr  (4'd0),
+    .reg_wdata (16'd0),
+    .reg_rdata (),
+    .band      (band),
+    .therm     (therm),
+    .lsb       (lsb),
+    .inj_en    (inj_en),
+    .sd        (sd),
+    .pw        (pw),
+    .nsel      (nsel),
+    .lock      (lock),
+    .lol       (),
+    .cal_fail  (),
+    .state     (),
+    .code      ()
   );
 
-  // d_cosim lists the MSB first
-  assign dout = {inj_en, b, ns, t, l};
+  assign {dout_high, dout_low} = {lock, inj_en, band, nsel, therm, lsb, sd, pw};
 
 endmodule

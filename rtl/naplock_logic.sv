@@ -1,79 +1,325 @@
 `timescale 1ps/1ps
 
-// naplock's loop logic on CKR. The three tap samples from the detector are
-// registered, decoded to a sextant and to early or late, and drive the FTL
-// integrator that sets the DAC. Band, divide ratio and injection enable come
-// straight from the configuration inputs, which a register block and the
-// start-up sequencer will drive.
-module naplock_logic (
+// naplock's loop logic on CKR, with a DIV-clocked edge counter and missing-REF
+// detector. The sequencer calibrates band and DAC code with injection off from
+// DIV counts and the sampled sextant's advance, then hands the code to the FTL,
+// whose early/late comes from the sextant decoder in either lock state. The
+// lock detector compares DIV against CKR over a window and shortens the relock
+// after a REF pause. Registers set the presets, overrides and trims.
+module naplock_logic #(
+  parameter logic [15:0] RESET_CTRL = 16'h0001,
+  parameter logic [15:0] RESET_NSEL = 16'd16,
+  parameter logic [15:0] RESET_BAND = 16'd16,
+  parameter logic [15:0] RESET_CODE = 16'd512,
+  parameter logic [15:0] RESET_FTL  = 16'h0014,
+  parameter logic [15:0] RESET_TRIM = 16'h0000,
+  parameter logic [15:0] RESET_WAIT = 16'd200,
+  parameter logic [15:0] RESET_LOCK = 16'h3200,
+  parameter logic [15:0] RESET_CAL  = 16'h5420,
+  parameter logic [15:0] RESET_HOP  = 16'h0110
+) (
   input  logic        ckr,
   input  logic        rst_n,
-  input  logic [2:0]  s,
   input  logic        div,
-
-  // configuration
-  input  logic [4:0]  cfg_band,
-  input  logic [9:0]  cfg_code,
-  input  logic        cfg_code_load,
-  input  logic [4:0]  cfg_nsel,
-  input  logic        cfg_inj_en,
-  input  logic        cfg_ftl_en,
-  input  logic [3:0]  cfg_gain_shift,
-  input  logic [1:0]  cfg_target,
-  input  logic        cfg_polarity,
-
-  // analog controls
-  output logic [4:0]  b,
-  output logic [14:0] t,
-  output logic [5:0]  l,
+  input  logic [2:0]  s,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [4:0]  band,
+  output logic [14:0] therm,
+  output logic [5:0]  lsb,
   output logic        inj_en,
-  output logic [4:0]  ns,
-
-  // observation
-  output logic [9:0]  code,
-  output logic [2:0]  sextant,
-  output logic        sextant_valid,
-  output logic        early,
-  output logic        late
+  output logic [1:0]  sd,
+  output logic [2:0]  pw,
+  output logic [4:0]  nsel,
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail,
+  output logic [3:0]  state,
+  output logic [9:0]  code
 );
 
-  logic [2:0] s_q;
+  // registers
+  logic [15:0] ctrl_reg;
+  logic [15:0] nsel_reg;
+  logic [15:0] band_reg;
+  logic [15:0] code_reg;
+  logic [15:0] ftl_reg;
+  logic [15:0] trim_reg;
+  logic [15:0] wait_reg;
+  logic [15:0] lock_reg;
+  logic [15:0] cal_reg;
+  logic [15:0] hop_reg;
+  logic [15:0] status;
+
+  // sampling and decode
+  logic [2:0]  s_q;
+  logic [2:0]  sextant;
+  logic        sextant_valid;
+  logic        early;
+  logic        late;
+
+  // DIV counter and measurements
+  logic [9:0]  div_count;
+  logic        ref_missing;
+  logic [1:0]  ref_missing_sync;
+  logic        pause;
+  logic        measure_start;
+  logic [7:0]  measure_cycles;
+  logic        measure_busy;
+  logic        measure_done;
+  logic [9:0]  measure_count;
+  logic signed [15:0] measure_error;
+  logic        divide_start;
+  logic signed [23:0] divide_numerator;
+  logic signed [15:0] divide_denominator;
+  logic        divide_busy;
+  logic        divide_done;
+  logic        divide_by_zero;
+  logic signed [15:0] divide_quotient;
+
+  // sequencer and loop
+  logic [4:0]  sequencer_band;
+  logic        code_load;
+  logic [9:0]  code_value;
+  logic        injection;
+  logic        acquire;
+  logic        track;
+  logic        lock_enable;
+  logic        relock_allowed;
+  logic        locked;
+  logic        relocked;
+  logic [4:0]  calibrated_band;
+  logic [9:0]  calibrated_code;
+  logic signed [11:0] landing_down;
+  logic        landing_down_valid;
+  logic signed [11:0] landing_up;
+  logic        landing_up_valid;
+  logic signed [15:0] last_error;
+  logic        lock_raw;
+
+  // control fields
+  logic        run;
+  logic        skip_cal;
+  logic        band_override;
+  logic        code_override;
+  logic        injection_override;
+  logic        injection_value;
+  logic        ftl_hold;
+  logic        restart;
+  logic        polarity;
+
+  assign run                = ctrl_reg[0];
+  assign skip_cal           = ctrl_reg[1];
+  assign band_override      = ctrl_reg[2];
+  assign code_override      = ctrl_reg[3];
+  assign injection_override = ctrl_reg[4];
+  assign injection_value    = ctrl_reg[5];
+  assign ftl_hold           = ctrl_reg[6];
+  assign restart            = ctrl_reg[7];
+  assign polarity           = ftl_reg[8];
+
+  naplock_regs #(
+    .RESET_CTRL (RESET_CTRL),
+    .RESET_NSEL (RESET_NSEL),
+    .RESET_BAND (RESET_BAND),
+    .RESET_CODE (RESET_CODE),
+    .RESET_FTL  (RESET_FTL),
+    .RESET_TRIM (RESET_TRIM),
+    .RESET_WAIT (RESET_WAIT),
+    .RESET_LOCK (RESET_LOCK),
+    .RESET_CAL  (RESET_CAL),
+    .RESET_HOP  (RESET_HOP)
+  ) registers (
+    .ckr          (ckr),
+    .rst_n        (rst_n),
+    .reg_write    (reg_write),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_rdata    (reg_rdata),
+    .status       (status),
+    .calibrated   ({1'b0, calibrated_band, calibrated_code}),
+    .landing_down ({landing_down_valid, 3'd0, landing_down}),
+    .landing_up   ({landing_up_valid, 3'd0, landing_up}),
+    .live         ({1'b0, band, code}),
+    .fine_error   (last_error),
+    .ctrl         (ctrl_reg),
+    .nsel         (nsel_reg),
+    .band         (band_reg),
+    .code         (code_reg),
+    .ftl          (ftl_reg),
+    .trim         (trim_reg),
+    .wait_cycles  (wait_reg),
+    .lock         (lock_reg),
+    .cal          (cal_reg),
+    .hop          (hop_reg)
+  );
 
   // S changes on CKR's falling edge in the detector, half a cycle clear of here
   always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n)
-      s_q <= 3'b000;
-    else
-      s_q <= s;
+    if (!rst_n) begin
+      s_q              <= 3'b000;
+      ref_missing_sync <= 2'b00;
+    end else begin
+      s_q              <= s;
+      ref_missing_sync <= {ref_missing_sync[0], ref_missing};
+    end
   end
 
   naplock_sextant sextant_decode (
     .s       (s_q),
-    .target  (cfg_target),
+    .target  (ftl_reg[10:9]),
     .sextant (sextant),
     .valid   (sextant_valid),
     .early   (early),
     .late    (late)
   );
 
-  naplock_ftl ftl (
-    .ckr        (ckr),
-    .rst_n      (rst_n),
-    .enable     (cfg_ftl_en),
-    .early      (early),
-    .late       (late),
-    .polarity   (cfg_polarity),
-    .gain_shift (cfg_gain_shift),
-    .load       (cfg_code_load),
-    .load_code  (cfg_code),
-    .code       (code),
-    .t          (t),
-    .l          (l)
+  naplock_divcount div_counter (
+    .ckr         (ckr),
+    .rst_n       (rst_n),
+    .div         (div),
+    .div_count   (div_count),
+    .ref_missing (ref_missing),
+    .pause       (pause)
   );
 
-  // static controls
-  assign b      = cfg_band;
-  assign ns     = cfg_nsel;
-  assign inj_en = cfg_inj_en;
+  naplock_freqmeter frequency (
+    .ckr           (ckr),
+    .rst_n         (rst_n),
+    .start         (measure_start),
+    .cycles        (measure_cycles),
+    .div_count     (div_count),
+    .sextant       (sextant),
+    .sextant_valid (sextant_valid),
+    .nsel          (nsel_reg[4:0]),
+    .busy          (measure_busy),
+    .done          (measure_done),
+    .count         (measure_count),
+    .error         (measure_error)
+  );
+
+  naplock_divider interpolation (
+    .ckr         (ckr),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (divide_numerator),
+    .denominator (divide_denominator),
+    .busy        (divide_busy),
+    .done        (divide_done),
+    .by_zero     (divide_by_zero),
+    .quotient    (divide_quotient)
+  );
+
+  naplock_sequencer sequencer (
+    .ckr                (ckr),
+    .rst_n              (rst_n),
+    .run                (run),
+    .skip_cal           (skip_cal),
+    .restart            (restart),
+    .polarity           (polarity),
+    .nsel               (nsel_reg[4:0]),
+    .preset_band        (band_reg[4:0]),
+    .preset_code        (code_reg[9:0]),
+    .wait_cycles        (wait_reg),
+    .search_cycles      (cal_reg[7:0]),
+    .settle_cycles      (cal_reg[11:8]),
+    .search_code        (cal_reg[15:12]),
+    .hop_margin         (hop_reg[7:0]),
+    .hop_enable         (hop_reg[8]),
+    .measure_start      (measure_start),
+    .measure_cycles     (measure_cycles),
+    .measure_done       (measure_done),
+    .measure_count      (measure_count),
+    .measure_error      (measure_error),
+    .divide_start       (divide_start),
+    .divide_numerator   (divide_numerator),
+    .divide_denominator (divide_denominator),
+    .divide_busy        (divide_busy),
+    .divide_done        (divide_done),
+    .divide_by_zero     (divide_by_zero),
+    .divide_quotient    (divide_quotient),
+    .code               (code),
+    .locked             (locked),
+    .relocked           (relocked),
+    .pause              (pause),
+    .state              (state),
+    .band               (sequencer_band),
+    .code_load          (code_load),
+    .code_value         (code_value),
+    .injection          (injection),
+    .acquire            (acquire),
+    .track              (track),
+    .lock_enable        (lock_enable),
+    .relock_allowed     (relock_allowed),
+    .cal_fail           (cal_fail),
+    .calibrated_band    (calibrated_band),
+    .calibrated_code    (calibrated_code),
+    .landing_down       (landing_down),
+    .landing_down_valid (landing_down_valid),
+    .landing_up         (landing_up),
+    .landing_up_valid   (landing_up_valid),
+    .last_error         (last_error)
+  );
+
+  naplock_lockdetect lock_detector (
+    .ckr            (ckr),
+    .rst_n          (rst_n),
+    .enable         (lock_enable),
+    .relock         (relock_allowed),
+    .restart        (pause),
+    .div_count      (div_count),
+    .early          (early),
+    .late           (late),
+    .sextant        (sextant),
+    .sextant_valid  (sextant_valid),
+    .nsel           (nsel_reg[4:0]),
+    .window_setting (lock_reg[7:0]),
+    .lol_setting    (lock_reg[11:8]),
+    .balance_shift  (lock_reg[14:12]),
+    .ref_missing    (ref_missing),
+    .lock           (lock_raw),
+    .locked         (locked),
+    .lol            (lol),
+    .relocked       (relocked)
+  );
+
+  naplock_ftl #(
+    .RESET_CODE (RESET_CODE[9:0])
+  ) ftl (
+    .ckr          (ckr),
+    .rst_n        (rst_n),
+    .acquire      (acquire && !ftl_hold),
+    .track        (track && !ftl_hold),
+    .early        (early),
+    .late         (late),
+    .polarity     (polarity),
+    .acquire_step (ftl_reg[7:4]),
+    .track_shift  (ftl_reg[3:0]),
+    .load         (code_load || code_override),
+    .load_code    (code_override ? code_reg[9:0] : code_value),
+    .code         (code),
+    .therm        (therm),
+    .lsb          (lsb)
+  );
+
+  naplock_pwtable pulse_width (
+    .nsel           (nsel_reg[4:0]),
+    .band           (band),
+    .override       (trim_reg[5]),
+    .override_value (trim_reg[4:2]),
+    .pw             (pw)
+  );
+
+  // analog controls
+  assign band   = band_override ? band_reg[4:0] : sequencer_band;
+  assign inj_en = injection_override ? injection_value : injection;
+  assign sd     = trim_reg[1:0];
+  assign nsel   = nsel_reg[4:0];
+  assign lock   = lock_raw;
+
+  assign status = {4'd0, state, 2'd0, landing_up_valid, landing_down_valid,
+                   ref_missing_sync[1], cal_fail, lol, lock};
 
 endmodule

@@ -1,78 +1,100 @@
 `timescale 1ps/1ps
 
-// Compiled after rtl/naplock_cosim.sv, so the PRESET macros are those of the run.
+// Compiled after rtl/naplock_cosim.sv, so the PRESET macros are those of the
+// run. Without macros, the wrapper must give the logic its own defaults.
 module naplock_cosim_tb;
 
-  localparam int PERIOD = 2500;
+  `include "naplock_check.svh"
 
   logic        rst_n;
   logic        ckr = 1'b0;
   logic        div = 1'b0;
   logic [2:0]  s = 3'b000;
-  logic [31:0] dout;
+  logic [37:0] dout;
 
-  int failures = 0;
+  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout_high(dout[37:31]), .dout_low(dout[30:0]));
 
-  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout(dout));
+  // the logic with no parameters given, for its defaults
+  logic [15:0] unused_rdata;
+  logic [4:0]  unused_band;
+  logic [14:0] unused_therm;
+  logic [5:0]  unused_lsb;
+  logic [1:0]  unused_sd;
+  logic [2:0]  unused_pw;
+  logic [4:0]  unused_nsel;
+  logic [3:0]  unused_state;
+  logic [9:0]  unused_code;
+  logic        unused_inj_en;
+  logic        unused_lock;
+  logic        unused_lol;
+  logic        unused_cal_fail;
 
-  always #(PERIOD / 2) ckr = ~ckr;
+  naplock_logic reference (
+    .ckr(1'b0), .rst_n(1'b0), .div(1'b0), .s(3'b000), .reg_write(1'b0), .reg_addr(4'd0),
+    .reg_wdata(16'd0), .reg_rdata(unused_rdata), .band(unused_band), .therm(unused_therm),
+    .lsb(unused_lsb), .inj_en(unused_inj_en), .sd(unused_sd), .pw(unused_pw), .nsel(unused_nsel),
+    .lock(unused_lock), .lol(unused_lol), .cal_fail(unused_cal_fail), .state(unused_state),
+    .code(unused_code)
+  );
 
-  task automatic check(input logic condition, input string what);
-    if (condition !== 1'b1) begin
-      failures++;
-      $display("FAIL at %0t ps: %s", $time, what);
-    end
-  endtask
+  always #1250 ckr = ~ckr;
 
-  function automatic logic [14:0] thermometer(input logic [9:0] value);
-    for (int i = 0; i < 15; i++)
-      thermometer[i] = value[9:6] > i;
-  endfunction
+  localparam logic [15:0] CTRL = `PRESET_CTRL;
+  localparam logic [15:0] NSEL = `PRESET_NSEL;
+  localparam logic [15:0] BAND = `PRESET_BAND;
+  localparam logic [15:0] CODE = `PRESET_CODE;
+  localparam logic [15:0] FTL  = `PRESET_FTL;
+  localparam logic [15:0] TRIM = `PRESET_TRIM;
 
-  task automatic check_fields(input logic [9:0] code, input string when);
-    logic [9:0] preset_band;
-    logic [9:0] preset_nsel;
+  task automatic check_fields(input logic [9:0] code, input logic injection, input string when);
+    logic [2:0] pw_expected;
 
-    preset_band = `PRESET_BAND;
-    preset_nsel = `PRESET_NSEL;
+    pw_expected = TRIM[5] ? TRIM[4:2] : 3'd4;
     check((^dout) !== 1'bx, $sformatf("dout known %s: %b", when, dout));
-    check(dout[31] === 1'(`PRESET_INJ_EN), $sformatf("INJ_EN in dout[31] %s", when));
-    check(dout[30:26] === preset_band[4:0], $sformatf("B in dout[30:26] %s: %b", when, dout[30:26]));
-    check(dout[25:21] === preset_nsel[4:0], $sformatf("NS in dout[25:21] %s: %b", when, dout[25:21]));
-    check(dout[20:6] === thermometer(code), $sformatf("T in dout[20:6] %s: %b", when, dout[20:6]));
-    check(dout[5:0] === code[5:0], $sformatf("L in dout[5:0] %s: %b", when, dout[5:0]));
+    check(dout[37] === 1'b0, $sformatf("LOCK in dout[37] low %s", when));
+    check(dout[36] === injection, $sformatf("INJ_EN in dout[36] %s", when));
+    check(dout[35:31] === BAND[4:0], $sformatf("B in dout[35:31] %s: %b", when, dout[35:31]));
+    check(dout[30:26] === NSEL[4:0], $sformatf("NS in dout[30:26] %s: %b", when, dout[30:26]));
+    check(dout[25:11] === thermometer(code), $sformatf("T in dout[25:11] %s: %b", when, dout[25:11]));
+    check(dout[10:5] === code[5:0], $sformatf("L in dout[10:5] %s: %b", when, dout[10:5]));
+    check(dout[4:3] === TRIM[1:0], $sformatf("SD in dout[4:3] %s: %b", when, dout[4:3]));
+    check(dout[2:0] === pw_expected, $sformatf("PW in dout[2:0] %s: %b", when, dout[2:0]));
   endtask
 
   initial begin
-    logic [9:0] preset_code;
-    int         step;
+    int step;
 
-    preset_code = `PRESET_CODE;
-    step = `PRESET_FTL_EN ? (1 << `PRESET_GAIN_SHIFT) / 4096 : 0;
-    step = `PRESET_POLARITY ? step : -step;
+`ifndef PRESETS_GIVEN
+    check(dut.logic_core.RESET_CTRL === reference.RESET_CTRL && dut.logic_core.RESET_NSEL === reference.RESET_NSEL
+          && dut.logic_core.RESET_BAND === reference.RESET_BAND && dut.logic_core.RESET_CODE === reference.RESET_CODE
+          && dut.logic_core.RESET_FTL === reference.RESET_FTL && dut.logic_core.RESET_TRIM === reference.RESET_TRIM
+          && dut.logic_core.RESET_WAIT === reference.RESET_WAIT,
+          "the wrapper's default macros are the logic's defaults");
+`endif
+
     rst_n = 1'b0;
-    #1 check_fields(preset_code, "in reset");
+    #1 check_fields(CODE[9:0], 1'b0, "in reset");
     repeat (2) @(posedge ckr);
     @(negedge ckr);
     rst_n = 1'b1;
-    #1 check_fields(preset_code, "after reset");
+    #1 check_fields(CODE[9:0], 1'b0, "after reset");
 
-    // late for target 0 is sextant 5, or sextant 2 in the other lock state
-    @(negedge ckr);
-    s = 3'b010;
-    repeat (6) @(posedge ckr);
-    @(negedge ckr);
-    s = 3'b101;
-    repeat (4) @(posedge ckr);
-    @(negedge ckr);
-    s = 3'b001;
-    repeat (3) @(posedge ckr);
-    #100 check_fields(10'(int'(preset_code) + 10 * step), "after ten late cycles");
+    if (CTRL[1:0] == 2'b11) begin
+      // skip_cal: injection on and the acquisition gear from the presets
+      step = (FTL[7:4] == 4'd0) ? 1 : int'(FTL[7:4]);
+      @(negedge ckr);
+      s = FTL[8] ? sextant_code(5) : sextant_code(0);
+      repeat (6) @(posedge ckr);
+      @(negedge ckr);
+      s = FTL[8] ? sextant_code(2) : sextant_code(3);
+      repeat (4) @(posedge ckr);
+      @(negedge ckr);
+      s = sextant_code(1);
+      repeat (3) @(posedge ckr);
+      #100 check_fields(10'(int'(CODE[9:0]) + 10 * step), 1'b1, "after ten cycles that raise the code");
+    end
 
-    $display("failures = %0d", failures);
-    if (failures > 0)
-      $fatal(1, "naplock_cosim_tb failed");
-    $finish;
+    report("naplock_cosim_tb");
   end
 
 endmodule

@@ -1,0 +1,527 @@
+`timescale 1ps/1ps
+
+// Start-up sequencer. After the start-up wait it searches the band with the
+// DAC at the search code, then measures the ring at codes 256 and 768 in the
+// band found and in its two neighbours, interpolating in each the code that
+// puts the ring on N x REF. The band found gives the DAC code and the
+// neighbours give the landing codes. When the band found cannot reach, the
+// neighbour on the right side takes over and the band beyond it is measured
+// for its landing code. Injection then goes on with the acquisition gear until
+// the lock detector agrees, and the FTL tracks. In tracking, a code near
+// either end of the DAC hops one band onto its landing code, moved by the
+// drift since it was measured, and a REF pause goes through RELOCK, which
+// keeps the codes and waits for the lock detector's short check.
+module naplock_sequencer (
+  input  logic        ckr,
+  input  logic        rst_n,
+
+  // configuration
+  input  logic        run,
+  input  logic        skip_cal,
+  input  logic        restart,
+  input  logic        polarity,
+  input  logic [4:0]  nsel,
+  input  logic [4:0]  preset_band,
+  input  logic [9:0]  preset_code,
+  input  logic [15:0] wait_cycles,
+  input  logic [7:0]  search_cycles,
+  input  logic [3:0]  settle_cycles,
+  input  logic [3:0]  search_code,
+  input  logic [7:0]  hop_margin,
+  input  logic        hop_enable,
+
+  // measurement
+  output logic        measure_start,
+  output logic [7:0]  measure_cycles,
+  input  logic        measure_done,
+  input  logic [9:0]  measure_count,
+  input  logic signed [15:0] measure_error,
+  output logic        divide_start,
+  output logic signed [23:0] divide_numerator,
+  output logic signed [15:0] divide_denominator,
+  input  logic        divide_busy,
+  input  logic        divide_done,
+  input  logic        divide_by_zero,
+  input  logic signed [15:0] divide_quotient,
+
+  // loop
+  input  logic [9:0]  code,
+  input  logic        locked,
+  input  logic        relocked,
+  input  logic        pause,
+
+  output logic [3:0]  state,
+  output logic [4:0]  band,
+  output logic        code_load,
+  output logic [9:0]  code_value,
+  output logic        injection,
+  output logic        acquire,
+  output logic        track,
+  output logic        lock_enable,
+  output logic        relock_allowed,
+  output logic        cal_fail,
+  output logic [4:0]  calibrated_band,
+  output logic [9:0]  calibrated_code,
+  output logic signed [11:0] landing_down,
+  output logic        landing_down_valid,
+  output logic signed [11:0] landing_up,
+  output logic        landing_up_valid,
+  output logic signed [15:0] last_error
+);
+
+  localparam logic [3:0] IDLE    = 4'd0;
+  localparam logic [3:0] WAIT    = 4'd1;
+  localparam logic [3:0] SEARCH  = 4'd2;
+  localparam logic [3:0] FINE    = 4'd3;
+  localparam logic [3:0] LAND    = 4'd4;
+  localparam logic [3:0] ACQUIRE = 4'd5;
+  localparam logic [3:0] TRACK   = 4'd6;
+  localparam logic [3:0] RELOCK  = 4'd7;
+  localparam logic [3:0] FAIL    = 4'd8;
+
+  // steps within SEARCH, FINE and LAND
+  localparam logic [1:0] SETTLE  = 2'd0;
+  localparam logic [1:0] MEASURE = 2'd1;
+  localparam logic [1:0] SOLVE   = 2'd2;
+  localparam logic [1:0] ENTER   = 2'd3;
+
+  // calibration slots
+  localparam logic [1:0] FOUND  = 2'd0;
+  localparam logic [1:0] BELOW  = 2'd1;
+  localparam logic [1:0] ABOVE  = 2'd2;
+  localparam logic [1:0] BEYOND = 2'd3;
+
+  localparam logic [9:0]  CODE_LOW      = 10'd256;
+  localparam logic [9:0]  CODE_HIGH     = 10'd768;
+  localparam logic [7:0]  FINE_CYCLES   = 8'd64;
+  localparam logic [11:0] ACQUIRE_LIMIT = 12'hfff;
+  localparam logic [7:0]  RELOCK_LIMIT  = 8'd255;
+
+  logic [1:0]         step;
+  logic [4:0]         band_setting;
+  logic [15:0]        timer;
+  logic [2:0]         search_bit;
+  logic [4:0]         search_band;
+  logic               second_point;
+  logic signed [15:0] first_error;
+  logic               armed;
+  logic [9:0]         reference_code;
+  logic [11:0]        acquire_timer;
+  logic [7:0]         relock_timer;
+
+  // Calibration results by slot: the band found, the one below, the one
+  // above, and the one beyond the neighbour that takes over from a miss.
+  logic [4:0]         found_band;
+  logic [1:0]         slot;
+  logic signed [11:0] slot_code [4];
+  logic [3:0]         slot_measured;
+  logic [3:0]         slot_in_range;
+  logic               found_known;
+  logic               found_slower;
+  logic [1:0]         divide_slot;
+  logic               divide_slows;
+
+  logic               legal_n;
+  logic signed [16:0] solved;
+  logic signed [11:0] solved_code;
+  logic               solved_in_range;
+  logic               need_slower;
+  logic signed [15:0] first_clamped;
+  logic               next_exists;
+  logic [1:0]         next_slot;
+  logic               found_misses;
+  logic               abort_below;
+  logic               found_in_range;
+  logic               below_in_range;
+  logic               above_in_range;
+  logic [1:0]         home_slot;
+  logic               home_ready;
+  logic               zone_high;
+  logic               zone_low;
+  logic signed [12:0] hop_sum;
+  logic               hop_fits;
+  logic               hop_up;
+  logic               hop_down;
+  logic [4:0]         search_trial;
+
+  assign legal_n = nsel >= 5'd14 && nsel <= 5'd18;
+
+  // The code that zeroes the interpolated error. Off the DAC it still serves
+  // as a landing code, and its side says which way the band must move.
+  assign solved          = 17'sd256 + 17'(divide_quotient);
+  assign solved_code     = (solved > 17'sd2047) ? 12'sd2047 : (solved < -17'sd2048) ? -12'sd2048 : 12'(solved);
+  assign solved_in_range = !divide_by_zero && solved >= 0 && solved <= 17'sd1023;
+  assign need_slower     = (solved > 17'sd1023) == divide_slows;
+  assign first_clamped   = (first_error > 16'sd16383) ? 16'sd16383 :
+                           (first_error < -16'sd16383) ? -16'sd16383 : first_error;
+
+  function automatic logic [4:0] slot_band(input logic [1:0] index);
+    case (index)
+      FOUND:   slot_band = found_band;
+      BELOW:   slot_band = found_band - 5'd1;
+      ABOVE:   slot_band = found_band + 5'd1;
+      default: slot_band = found_slower ? found_band + 5'd2 : found_band - 5'd2;
+    endcase
+  endfunction
+
+  // Order of the slots. The found band's result is known from the middle of
+  // the second band's measurement on; a miss toward a slower band stops the
+  // band below at once (abort_below) and goes above and beyond instead.
+  assign found_misses = found_known && !found_in_range;
+  assign abort_below  = divide_done && divide_slot == FOUND && !solved_in_range && need_slower
+                        && slot == BELOW;
+
+  always_comb begin
+    next_exists = 1'b0;
+    next_slot   = ABOVE;
+    case (slot)
+      FOUND: begin
+        next_exists = 1'b1;
+        next_slot   = (found_band != 5'd0) ? BELOW : ABOVE;
+      end
+      BELOW: begin
+        if (found_misses && !found_slower) begin
+          next_exists = found_band >= 5'd2;
+          next_slot   = BEYOND;
+        end else begin
+          next_exists = found_band != 5'd31;
+          next_slot   = ABOVE;
+        end
+      end
+      ABOVE: begin
+        next_exists = found_misses && found_slower && found_band <= 5'd29;
+        next_slot   = BEYOND;
+      end
+      default: ;
+    endcase
+  end
+
+  // the band that takes the calibrated code, if any
+  assign found_in_range = slot_in_range[FOUND];
+  assign below_in_range = slot_in_range[BELOW];
+  assign above_in_range = slot_in_range[ABOVE];
+  assign home_slot      = found_in_range ? FOUND : found_slower ? ABOVE : BELOW;
+  assign home_ready     = found_in_range || (found_slower ? above_in_range : below_in_range);
+
+  // Hops go toward the slower band (band + 1) when the code sits at the end
+  // that slows the ring: the top for polarity low, the bottom for high. The
+  // landing codes were measured with the ring as it was then; drift since
+  // moves the code in both bands alike, so the hop carries the code's change
+  // over to the landing code, and goes only where that lands on the DAC.
+  assign zone_high = {1'b0, code} + {3'd0, hop_margin} >= 11'd1024;
+  assign zone_low  = code < {2'd0, hop_margin};
+  assign hop_up    = (polarity ? zone_low : zone_high) && landing_up_valid && band != 5'd31;
+  assign hop_down  = (polarity ? zone_high : zone_low) && landing_down_valid && band != 5'd0 && !hop_up;
+  assign hop_sum   = 13'(hop_up ? landing_up : landing_down) + $signed({3'b000, code})
+                     - $signed({3'b000, reference_code});
+  assign hop_fits  = hop_sum >= 0 && hop_sum <= 13'sd1023;
+
+  assign search_trial = search_band | (5'd1 << search_bit);
+
+  // The band register drives the band until the search starts, from reset on.
+  assign band = (state == IDLE || state == WAIT || state == FAIL) ? preset_band : band_setting;
+
+  // outputs by state
+  assign injection      = state == ACQUIRE || state == TRACK || state == RELOCK;
+  assign acquire        = state == ACQUIRE;
+  assign track          = state == TRACK;
+  assign lock_enable    = injection;
+  assign relock_allowed = state == TRACK || state == RELOCK;
+  assign cal_fail       = state == FAIL;
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      state              <= IDLE;
+      step               <= ENTER;
+      timer              <= '0;
+      band_setting       <= '0;
+      code_load          <= 1'b0;
+      code_value         <= '0;
+      measure_start      <= 1'b0;
+      measure_cycles     <= FINE_CYCLES;
+      divide_start       <= 1'b0;
+      divide_numerator   <= '0;
+      divide_denominator <= '0;
+      search_bit         <= '0;
+      search_band        <= '0;
+      second_point       <= 1'b0;
+      first_error        <= '0;
+      armed              <= 1'b0;
+      reference_code     <= '0;
+      acquire_timer      <= '0;
+      relock_timer       <= '0;
+      found_band         <= '0;
+      slot               <= FOUND;
+      slot_measured      <= '0;
+      slot_in_range      <= '0;
+      found_known        <= 1'b0;
+      found_slower       <= 1'b0;
+      divide_slot        <= FOUND;
+      divide_slows       <= 1'b0;
+      calibrated_band    <= '0;
+      calibrated_code    <= '0;
+      landing_down       <= '0;
+      landing_down_valid <= 1'b0;
+      landing_up         <= '0;
+      landing_up_valid   <= 1'b0;
+      last_error         <= '0;
+      for (int i = 0; i < 4; i++)
+        slot_code[i] <= '0;
+    end else begin
+      measure_start <= 1'b0;
+      divide_start  <= 1'b0;
+      code_load     <= 1'b0;
+
+      if (measure_done && (state == FINE || state == LAND))
+        last_error <= measure_error;
+
+      if (divide_done) begin
+        slot_code[divide_slot]     <= solved_code;
+        slot_measured[divide_slot] <= !divide_by_zero;
+        slot_in_range[divide_slot] <= solved_in_range;
+        if (divide_slot == FOUND) begin
+          found_known  <= 1'b1;
+          found_slower <= need_slower;
+        end
+      end
+
+      if (restart) begin
+        state <= IDLE;
+        step  <= ENTER;
+      end else begin
+        case (state)
+          // registers drive band and code until the sequencer runs
+          IDLE, FAIL: begin
+            band_setting <= preset_band;
+            code_load    <= 1'b1;
+            code_value   <= preset_code;
+            if (state == IDLE && run) begin
+              if (!legal_n) begin
+                state <= FAIL;
+              end else if (skip_cal) begin
+                state         <= ACQUIRE;
+                acquire_timer <= '0;
+              end else begin
+                state <= WAIT;
+                timer <= wait_cycles;
+              end
+            end
+          end
+
+          WAIT: begin
+            if (timer != 16'd0) begin
+              timer <= timer - 1'b1;
+            end else begin
+              state       <= SEARCH;
+              step        <= ENTER;
+              search_bit  <= 3'd4;
+              search_band <= '0;
+            end
+          end
+
+          // Binary search at the search code: a ring faster than N x REF keeps
+          // the bit. The band found is the slowest one still faster at that
+          // code, so its code lies above it; a search code below the middle
+          // centres the result on the DAC.
+          SEARCH: begin
+            case (step)
+              ENTER: begin
+                band_setting <= search_trial;
+                code_load    <= 1'b1;
+                code_value   <= {search_code, 6'd0};
+                timer        <= 16'(settle_cycles);
+                step         <= SETTLE;
+              end
+              SETTLE: begin
+                if (timer != 16'd0) begin
+                  timer <= timer - 1'b1;
+                end else begin
+                  measure_start  <= 1'b1;
+                  measure_cycles <= search_cycles;
+                  step           <= MEASURE;
+                end
+              end
+              default: begin
+                if (measure_done) begin
+                  if (measure_count > {2'b00, search_cycles})
+                    search_band <= search_trial;
+                  if (search_bit == 3'd0) begin
+                    state         <= FINE;
+                    step          <= ENTER;
+                    found_band    <= (measure_count > {2'b00, search_cycles}) ? search_trial : search_band;
+                    band_setting  <= (measure_count > {2'b00, search_cycles}) ? search_trial : search_band;
+                    second_point  <= 1'b0;
+                    slot          <= FOUND;
+                    slot_measured <= '0;
+                    slot_in_range <= '0;
+                    found_known   <= 1'b0;
+                  end else begin
+                    search_bit <= search_bit - 1'b1;
+                    step       <= ENTER;
+                  end
+                end
+              end
+            endcase
+          end
+
+          // Two points in each band. The division for one band runs while the
+          // next band is measured.
+          FINE, LAND: begin
+            case (step)
+              ENTER: begin
+                code_load  <= 1'b1;
+                code_value <= second_point ? CODE_HIGH : CODE_LOW;
+                timer      <= 16'(settle_cycles);
+                step       <= SETTLE;
+              end
+              SETTLE: begin
+                if (timer != 16'd0) begin
+                  timer <= timer - 1'b1;
+                end else begin
+                  measure_start  <= 1'b1;
+                  measure_cycles <= FINE_CYCLES;
+                  step           <= MEASURE;
+                end
+              end
+              MEASURE: begin
+                if (measure_done) begin
+                  if (!second_point) begin
+                    first_error  <= measure_error;
+                    second_point <= 1'b1;
+                    step         <= ENTER;
+                  end else begin
+                    divide_start       <= 1'b1;
+                    divide_numerator   <= 24'(first_clamped) <<< 9;
+                    divide_denominator <= first_error - measure_error;
+                    divide_slot        <= slot;
+                    divide_slows       <= first_error > measure_error;
+                    second_point       <= 1'b0;
+                    if (next_exists) begin
+                      slot         <= next_slot;
+                      band_setting <= slot_band(next_slot);
+                      state        <= LAND;
+                      step         <= ENTER;
+                    end else begin
+                      step <= SOLVE;
+                    end
+                  end
+                end
+              end
+              default: begin
+                // every band measured and the last division stored
+                if (!divide_busy && !divide_start && !divide_done) begin
+                  if (home_ready) begin
+                    state              <= ACQUIRE;
+                    band_setting       <= slot_band(home_slot);
+                    code_load          <= 1'b1;
+                    code_value         <= 10'(slot_code[home_slot]);
+                    acquire_timer      <= '0;
+                    calibrated_band    <= slot_band(home_slot);
+                    calibrated_code    <= 10'(slot_code[home_slot]);
+                    reference_code     <= 10'(slot_code[home_slot]);
+                    case (home_slot)
+                      FOUND: begin
+                        landing_down       <= slot_code[BELOW];
+                        landing_down_valid <= slot_measured[BELOW];
+                        landing_up         <= slot_code[ABOVE];
+                        landing_up_valid   <= slot_measured[ABOVE];
+                      end
+                      ABOVE: begin
+                        landing_down       <= slot_code[FOUND];
+                        landing_down_valid <= slot_measured[FOUND];
+                        landing_up         <= slot_code[BEYOND];
+                        landing_up_valid   <= slot_measured[BEYOND];
+                      end
+                      default: begin
+                        landing_down       <= slot_code[BEYOND];
+                        landing_down_valid <= slot_measured[BEYOND];
+                        landing_up         <= slot_code[FOUND];
+                        landing_up_valid   <= slot_measured[FOUND];
+                      end
+                    endcase
+                  end else begin
+                    state <= FAIL;
+                  end
+                end
+              end
+            endcase
+
+            // the band found misses toward a slower band: leave the band below
+            if (abort_below) begin
+              second_point <= 1'b0;
+              if (found_band != 5'd31) begin
+                slot         <= ABOVE;
+                band_setting <= found_band + 5'd1;
+                step         <= ENTER;
+              end else begin
+                step <= SOLVE;
+              end
+            end
+          end
+
+          ACQUIRE: begin
+            acquire_timer <= acquire_timer + 1'b1;
+            if (locked) begin
+              state <= TRACK;
+              armed <= 1'b0;
+            end else if (acquire_timer == ACQUIRE_LIMIT && !skip_cal) begin
+              state       <= SEARCH;
+              step        <= ENTER;
+              search_bit  <= 3'd4;
+              search_band <= '0;
+            end
+          end
+
+          TRACK: begin
+            if (pause) begin
+              state        <= RELOCK;
+              relock_timer <= '0;
+            end else if (!locked) begin
+              state         <= ACQUIRE;
+              acquire_timer <= '0;
+            end else if (hop_enable && armed && (hop_up || hop_down) && hop_fits) begin
+              armed          <= 1'b0;
+              band_setting   <= hop_up ? band_setting + 1'b1 : band_setting - 1'b1;
+              code_load      <= 1'b1;
+              code_value     <= 10'(hop_sum);
+              reference_code <= 10'(hop_sum);
+              // the code left behind is where the old band meets N x REF now
+              if (hop_up) begin
+                landing_down       <= $signed({2'b00, code});
+                landing_down_valid <= 1'b1;
+                landing_up_valid   <= 1'b0;
+              end else begin
+                landing_up         <= $signed({2'b00, code});
+                landing_up_valid   <= 1'b1;
+                landing_down_valid <= 1'b0;
+              end
+            end else if (!zone_high && !zone_low) begin
+              armed <= 1'b1;
+            end
+          end
+
+          RELOCK: begin
+            relock_timer <= relock_timer + 1'b1;
+            if (relocked) begin
+              state <= TRACK;
+            end else if (relock_timer == RELOCK_LIMIT) begin
+              state         <= ACQUIRE;
+              acquire_timer <= '0;
+            end
+          end
+
+          default: state <= IDLE;
+        endcase
+
+        // a REF pause spoils any measurement under way
+        if (pause && (state == SEARCH || state == FINE || state == LAND)) begin
+          state       <= SEARCH;
+          step        <= ENTER;
+          search_bit  <= 3'd4;
+          search_band <= '0;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,218 @@
+`timescale 1ps/1ps
+
+// Cold starts against the behavioural ring: band search, fine measurement,
+// landing codes and lock, at N = 14, 16 and 18 and several ring speeds; a
+// ring whose DAC range forces the search to move on a band; and rings too
+// slow and too fast for any band, which must end in CAL_FAIL; and drift in
+// lock that carries the code to either end of the DAC, where the band must
+// hop onto its landing code with LOCK held.
+module naplock_calibration_tb;
+
+  `include "naplock_check.svh"
+
+  localparam real F_REF = 400.0e6;
+  localparam int  COLD_START_LIMIT = 2000;
+
+  logic        ckr = 1'b0;
+  logic        rst_n;
+  logic        div;
+  logic [2:0]  s;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic [4:0]  band;
+  logic [14:0] therm;
+  logic [5:0]  lsb;
+  logic        inj_en;
+  logic [1:0]  sd;
+  logic [2:0]  pw;
+  logic [4:0]  nsel;
+  logic        lock;
+  logic        lol;
+  logic        cal_fail;
+  logic [3:0]  state;
+  logic [9:0]  code;
+
+  naplock_logic #(.RESET_WAIT(16'd20)) dut (.*);
+
+  naplock_ring_model ring (.ckr(ckr), .band(band), .code(code), .nsel(nsel), .inj_en(inj_en),
+                           .s(s), .div(div));
+
+  always #1250 ckr = ~ckr;
+
+  task automatic write_register(input int address, input logic [15:0] value);
+    @(negedge ckr);
+    reg_addr  = 4'(address);
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge ckr);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input int address, output logic [15:0] value);
+    reg_addr = 4'(address);
+    #1 value = reg_rdata;
+  endtask
+
+  // the code that puts band b on the target, on the DAC or off it
+  function automatic real ideal_code(input int b, input real target);
+    ideal_code = 512.0 + (1.0 - target / ring.ring_frequency(5'(b), 10'd512)) / ring.code_gain;
+  endfunction
+
+  function automatic logic reaches(input int b, input real target);
+    reaches = ideal_code(b, target) >= 0.0 && ideal_code(b, target) <= 1023.0;
+  endfunction
+
+  function automatic logic near(input int value, input real ideal);
+    near = real'(value) >= ideal - 3.0 && real'(value) <= ideal + 3.0;
+  endfunction
+
+  // reset, N written during the wait, then cycles until TRACK or FAIL
+  task automatic cold_start(input int n, output int elapsed);
+    rst_n = 1'b0;
+    repeat (3) @(posedge ckr);
+    @(negedge ckr);
+    rst_n = 1'b1;
+    write_register(1, 16'(n));
+    elapsed = 2;
+    while (elapsed < COLD_START_LIMIT && state != 4'd6 && state != 4'd8) begin
+      @(posedge ckr);
+      elapsed++;
+    end
+    #100;
+  endtask
+
+  // the ring's frequency moved by a fraction of the target, evenly over a number of cycles
+  task automatic drift(input real fraction, input int count);
+    for (int i = 0; i < count; i++) begin
+      @(posedge ckr);
+      ring.offset = ring.offset + fraction * 6.4e9 / count;
+    end
+  endtask
+
+  task automatic check_hop(input real fraction, input int expected_band, input string name);
+    int          drops;
+    int          hops;
+    logic [4:0]  start_band;
+    real         error;
+
+    start_band = band;
+    drops = 0;
+    hops = 0;
+    fork
+      drift(fraction, 8000);
+      for (int i = 0; i < 8000; i++) begin
+        logic [4:0] last_band;
+
+        last_band = band;
+        @(posedge ckr);
+        #100;
+        if (lock !== 1'b1 || lol !== 1'b0)
+          drops++;
+        if (band !== last_band)
+          hops++;
+      end
+    join
+    repeat (200) @(posedge ckr);
+    #100;
+    error = ring.ring_frequency(band, code) / 6.4e9 - 1.0;
+    check(hops == 1 && band === 5'(expected_band),
+          $sformatf("%s: %0d hop from band %0d to %0d", name, hops, start_band, band));
+    check(drops == 0 && lock === 1'b1 && state === 4'd6, $sformatf("%s: LOCK held through the hop", name));
+    check(error < 5.0e-4 && error > -5.0e-4, $sformatf("%s: ring %.4f%% off after the hop", name, 100.0 * error));
+    $display("%s: band %0d to %0d, code %0d, ring %.4f%% off", name, start_band, band, code, 100.0 * error);
+  endtask
+
+  task automatic check_calibration(input int n, input string name);
+    int          elapsed;
+    real         target;
+    real         error;
+    logic [15:0] value;
+
+    target = n * F_REF;
+    cold_start(n, elapsed);
+    check(state === 4'd6 && cal_fail === 1'b0, $sformatf("%s: reaches TRACK (state %0d)", name, state));
+    repeat (12) @(posedge ckr);
+    #100;
+    check(lock === 1'b1 && lol === 1'b0, $sformatf("%s: LOCK high, LOL low", name));
+
+    // the band reaches the target, at the code that puts it there
+    read_register(11, value);
+    check(reaches(int'(value[14:10]), target),
+          $sformatf("%s: calibrated band %0d reaches the target", name, value[14:10]));
+    check(near(int'(value[9:0]), ideal_code(int'(value[14:10]), target)),
+          $sformatf("%s: calibrated code %0d, ideal %.1f", name, value[9:0], ideal_code(int'(value[14:10]), target)));
+    error = ring.ring_frequency(band, code) / target - 1.0;
+    check(error < 5.0e-4 && error > -5.0e-4, $sformatf("%s: ring %.4f%% off after lock", name, 100.0 * error));
+
+    // landing codes: every neighbour that exists, on the DAC or off it, within three codes
+    for (int side = 0; side < 2; side++) begin
+      int neighbour;
+
+      read_register(12 + side, value);
+      neighbour = int'(band) + ((side == 0) ? -1 : 1);
+      check(value[15] === (neighbour >= 0 && neighbour <= 31),
+            $sformatf("%s: landing code in band %0d valid %b", name, neighbour, value[15]));
+      if (neighbour >= 0 && neighbour <= 31)
+        check(near(int'($signed(value[11:0])), ideal_code(neighbour, target)),
+              $sformatf("%s: landing code in band %0d is %0d, ideal %.1f", name, neighbour,
+                        $signed(value[11:0]), ideal_code(neighbour, target)));
+    end
+    $display("%s: band %0d code %0d, LOCK %0d cycles after reset (wait 20), ring %.4f%% off",
+             name, band, code, elapsed, 100.0 * error);
+  endtask
+
+  initial begin
+    int          elapsed;
+    logic [15:0] value;
+
+    for (int n = 14; n <= 18; n++)
+      check_calibration(n, $sformatf("N %0d", n));
+
+    // ring speeds across a band step at N = 16
+    for (int k = 0; k < 5; k++) begin
+      ring.f_band0 = 11.6e9 * (1.0 + 0.008 * k);
+      check_calibration(16, $sformatf("N 16, ring +%0.1f%%", 0.8 * k));
+    end
+
+    // a narrow DAC: the first band found may not reach, the next one does
+    ring.code_gain = 0.5e-4;
+    ring.f_band0 = 1.03 * 6.4e9 * (1.04 ** 15);
+    check_calibration(16, "narrow DAC");
+    check(band === 5'd16, $sformatf("narrow DAC: settles in band 16, got %0d", band));
+    ring.code_gain = 1.0e-4;
+
+    // drift toward a faster ring, tracking at 1/16 code a cycle: the code climbs to the top
+    ring.f_band0 = 11.6e9;
+    check_calibration(16, "before the hop up");
+    write_register(4, 16'h0019);
+    check_hop((1037.0 - real'(code)) * ring.code_gain, int'(band) + 1, "hop up");
+
+    // Drift toward a slower ring, with a DAC whose landing code in the band
+    // below is off the DAC at calibration: the code falls to the bottom, and
+    // the drift brings the landing code back onto the DAC.
+    ring.offset = 0.0;
+    ring.code_gain = 0.8e-4;
+    check_calibration(16, "before the hop down");
+    read_register(12, value);
+    check($signed(value[11:0]) > 12'sd1023, $sformatf("landing code below off the DAC: %0d", $signed(value[11:0])));
+    write_register(4, 16'h0019);
+    check_hop(-(real'(code) + 14.0) * ring.code_gain, int'(band) - 1, "hop down");
+    ring.offset = 0.0;
+    ring.code_gain = 1.0e-4;
+
+    // no band reaches: too slow, then too fast
+    ring.f_band0 = 3.0e9;
+    cold_start(16, elapsed);
+    check(state === 4'd8 && cal_fail === 1'b1 && inj_en === 1'b0 && lock === 1'b0,
+          $sformatf("a slow ring ends in CAL_FAIL (state %0d)", state));
+    ring.f_band0 = 40.0e9;
+    cold_start(16, elapsed);
+    check(state === 4'd8 && cal_fail === 1'b1 && inj_en === 1'b0 && lock === 1'b0,
+          $sformatf("a fast ring ends in CAL_FAIL (state %0d)", state));
+
+    report("naplock_calibration_tb");
+  end
+
+endmodule

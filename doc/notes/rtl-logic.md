@@ -1,48 +1,38 @@
 # Loop logic
 
-The logic runs on CKR (400 MHz) with an asynchronous active-low reset. In this first cut it decodes
-the three tap samples into early or late and integrates that into the DAC code. Band, divide ratio
-and injection enable pass straight from configuration inputs to the analog blocks. It is written as
-three modules: `naplock_sextant` (decoder), `naplock_ftl` (integrator) and `naplock_logic` (top).
+## Interface changes since the first register map
 
-## Sextant decoding
+- The d_cosim wrapper has two output ports, `dout_high[37:31]` and `dout_low[30:0]`. ngspice's
+  Icarus shim moves each Verilog port as one 32-bit word, so a 38-bit `dout` port would lose bits
+  32 to 37. d_cosim chains the ports in declaration order, so the ngspice side still sees one
+  38-bit vector with LOCK first, exactly as a single `dout[37:0]` would give. A cocotb bench that
+  drives the wrapper reads `{dout_high, dout_low}`. The ports of `naplock_logic` are unchanged.
+- LAND_DOWN and LAND_UP (registers 12 and 13) hold the landing code as a signed 12-bit number in
+  [11:0], since a landing code off the DAC at calibration can come onto it with drift. Bit 15 is
+  valid whenever the band exists and was measured.
+- CAL (register 8) has a search code in [15:12], and its reset value is 0x5420.
 
-The bbpd samples S0 = P1>N1, S1 = P2>N2 and S2 = P3>N3 at the injection instant. Sextant k means
-that P1 last crossed upward between kT/6 and (k+1)T/6 before the sample.
+## Design
 
-| sextant | S0 | S1 | S2 | class |
-|---|---|---|---|---|
-| 0 | 1 | 1 | 0 | 0 |
-| 1 | 1 | 0 | 0 | 1 |
-| 2 | 1 | 0 | 1 | 2 |
-| 3 | 0 | 0 | 1 | 0 |
-| 4 | 0 | 1 | 1 | 1 |
-| 5 | 0 | 1 | 0 | 2 |
+The logic runs on CKR (400 MHz) with an asynchronous active-low reset, and a small part runs on
+DIV. From reset, the sequencer waits for the bias and ring, finds the band, sets the DAC code from
+two frequency measurements, measures the landing codes of the two neighbouring bands, and turns
+injection on. The FTL then runs in its acquisition gear until the lock detector reports lock, and
+in its tracking gear after that.
 
-Codes 000 and 111 are invalid and give neither early nor late. The two lock states are half a
-period apart, and inverting all three samples moves the sextant by three, so we judge the class
-(sextant modulo 3) only. With target boundary `cfg_target`, a sample in class `target` is early
-and one in class `target-1` is late. The third class is a dead zone. For example, target 0 puts
-the boundary on P1's rising crossing in state A and on N1's in state B. A sample in sextant 0 or 3
-then means the crossing came before the injection (early), and sextant 5 or 2 means late. Target 3
-is the same boundary as target 0.
-
-The samples are registered on CKR's rising edge, half a cycle after the bbpd retimes them on the
-falling edge. The integrator acts on the next rising edge, so the DAC moves two CKR cycles after
-the injection that was sampled.
-
-## FTL integrator
-
-The accumulator holds 22 bits, the 10-bit code above 12 fractional bits. Each CKR cycle with
-`cfg_ftl_en` high and exactly one of early and late, it moves by 2^gain_shift / 4096 code. Gain
-shift 12 is one code a cycle (400 codes per microsecond), gain shift 4 is 1/256 code a cycle. With
-`cfg_polarity` high, late raises the code, which suits a ring that runs faster with more DAC current.
-Polarity low reverses it. The sum saturates at codes 0 and 1023.
-
-`cfg_code_load` loads `cfg_code` on the next CKR edge, with the fraction set to half an LSB so that
-the first small steps do not flip the code. After reset the integrator loads the preset on its
-first CKR edge, and until then `code` shows `cfg_code` directly, so the DAC sees the preset from
-reset on. The DAC gets `T[i] = code[9:6] > i` for i = 0..14 and `L = code[5:0]`.
+| module | clock | job |
+|---|---|---|
+| `naplock_logic` | CKR | top, S register, control muxes |
+| `naplock_regs` | CKR | register file |
+| `naplock_sequencer` | CKR | start-up, band search, calibration, band hops, relock |
+| `naplock_freqmeter` | CKR | DIV count and sextant advance over a window |
+| `naplock_divider` | CKR | rounded signed division for the interpolation, a bit a cycle |
+| `naplock_divcount` | DIV and CKR | Gray DIV counter, missing-REF detector, synchronizers |
+| `naplock_lockdetect` | CKR | LOCK, LOL, slip and relock checks |
+| `naplock_sextant` | none | S to sextant, early and late |
+| `naplock_ftl` | CKR | integrator with two gears, DAC decode |
+| `naplock_pwtable` | none | pulse width from N and band |
+| `naplock_cosim` | | d_cosim wrapper |
 
 ## Ports of naplock_logic
 
@@ -50,47 +40,217 @@ reset on. The DAC gets `T[i] = code[9:6] > i` for i = 0..14 and `L = code[5:0]`.
 |---|---|---|---|
 | ckr | in | 1 | logic clock |
 | rst_n | in | 1 | asynchronous reset, active low |
-| s | in | 3 | {S2, S1, S0} from the bbpd |
-| div | in | 1 | divided ring clock, for the band search and lock detection |
-| cfg_band | in | 5 | band code |
-| cfg_code | in | 10 | DAC preset |
-| cfg_code_load | in | 1 | load `cfg_code` into the integrator |
-| cfg_nsel | in | 5 | divide ratio N, binary |
-| cfg_inj_en | in | 1 | injection enable |
-| cfg_ftl_en | in | 1 | integrator enable |
-| cfg_gain_shift | in | 4 | integrator step, 2^gain_shift / 4096 code |
-| cfg_target | in | 2 | target boundary |
-| cfg_polarity | in | 1 | high: late raises the code |
-| b | out | 5 | B4..B0 |
-| t | out | 15 | T14..T0 |
-| l | out | 6 | L5..L0 |
+| div | in | 1 | divided ring clock |
+| s | in | 3 | {S2, S1, S0} from the bbpd, retimed on CKR's falling edge |
+| reg_write | in | 1 | write `reg_wdata` to `reg_addr` on CKR's rising edge |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_rdata | out | 16 | the register at `reg_addr`, combinational |
+| band | out | 5 | B4..B0 |
+| therm | out | 15 | T14..T0, `therm[i] = code[9:6] > i` |
+| lsb | out | 6 | L5..L0, `code[5:0]` |
 | inj_en | out | 1 | INJ_EN |
-| ns | out | 5 | NS4..NS0 |
-| code | out | 10 | integrator code |
-| sextant, sextant_valid | out | 3, 1 | decoded sample |
-| early, late | out | 1, 1 | decoder result |
+| sd | out | 2 | SD1, SD0 |
+| pw | out | 3 | PW2..PW0 |
+| nsel | out | 5 | NS4..NS0 |
+| lock | out | 1 | LOCK |
+| lol | out | 1 | loss of lock |
+| cal_fail | out | 1 | calibration failed or illegal N |
+| state | out | 4 | sequencer state |
+| code | out | 10 | DAC code |
 
-Every output is known from reset on: `b`, `ns` and `inj_en` follow the configuration, `code`, `t`
-and `l` show the preset, and the registered samples reset to the invalid code 000, so early and
-late are low. Yosys (`read_slang`, generic `synth`) maps the three modules to 26 flops and about
-300 gates.
+Parameters `RESET_CTRL`, `RESET_NSEL`, `RESET_BAND`, `RESET_CODE`, `RESET_FTL`, `RESET_TRIM`,
+`RESET_WAIT`, `RESET_LOCK`, `RESET_CAL` and `RESET_HOP` give the registers' reset values. Only the
+d_cosim wrapper overrides them.
 
-## What comes next
+## Registers
 
-The next stage adds the start-up sequencer, the band search (DIV counted against CKR with
-injection off, through a Gray-coded DIV-domain counter sampled by two flops), the fine frequency
-measurement from the sextant advance, lock and loss-of-lock detection, and the register block.
-They attach at the `cfg_*` inputs, `cfg_code_load`, `div` and the sextant outputs.
+Every register is 16 bits and is written on CKR's rising edge while `reg_write` is high. Addresses
+0 to 9 read back what was written, 10 to 15 are read-only status.
+
+| addr | name | reset | fields |
+|---|---|---|---|
+| 0 | CTRL | 0x0001 | [0] run, [1] skip_cal, [2] band override, [3] code override, [4] injection override, [5] injection value, [6] FTL hold, [7] restart (reads 1 for one cycle after the write) |
+| 1 | NSEL | 16 | [4:0] N, 14 to 18 |
+| 2 | BAND | 16 | [4:0] preset or override band |
+| 3 | CODE | 512 | [9:0] preset or override DAC code |
+| 4 | FTL | 0x0014 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
+| 5 | TRIM | 0x0000 | [1:0] SD, [4:2] PW override value, [5] PW override |
+| 6 | WAIT | 200 | start-up wait in CKR cycles |
+| 7 | LOCK | 0x3200 | [7:0] lock window in CKR cycles, [11:8] LOL threshold in counts, [14:12] balance shift |
+| 8 | CAL | 0x5420 | [7:0] band search window in CKR cycles, [11:8] settling cycles before each measurement, [15:12] search code in units of 64 codes |
+| 9 | HOP | 0x0110 | [7:0] hop margin in codes, [8] hop enable |
+| 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] landing code below valid, [5] landing code above valid, [11:8] state |
+| 11 | MEASURED | | [9:0] calibrated code, [14:10] calibrated band |
+| 12 | LAND_DOWN | | [11:0] landing code in band - 1 (signed), [15] valid |
+| 13 | LAND_UP | | [11:0] landing code in band + 1 (signed), [15] valid |
+| 14 | LIVE | | [9:0] code, [14:10] band |
+| 15 | ERROR | | last fine frequency error, signed, in sextants over 64 cycles |
+
+The lock window is never shorter than 6N, so the default setting of 0 means 6N (84 to 108
+cycles), and the LOL threshold is never below 2. An acquisition step of 0 acts as 1. The tracking
+gear moves 2^shift / 4096 code a cycle, so the default shift of 4 is 1/256 code a cycle. An N
+outside 14 to 18 sends the sequencer to FAIL. A hop margin of 0 disables hops.
+
+The FTL polarity says which way early moves the code. With polarity 0, early raises the code,
+which suits the transistor ring because it slows as the code rises. With polarity 1, late raises
+the code, for a ring that speeds up (the behavioural stand-in). Hops follow the same field.
+
+## Sequencer
+
+| state | code | band | DAC code | INJ_EN | FTL | next |
+|---|---|---|---|---|---|---|
+| IDLE | 0 | BAND | CODE | 0 | loaded | run: FAIL if N is illegal, ACQUIRE with skip_cal, else WAIT |
+| WAIT | 1 | BAND | CODE | 0 | held | SEARCH after WAIT + 1 cycles |
+| SEARCH | 2 | trial | search code | 0 | loaded | FINE after five trials |
+| FINE | 3 | found | 256, then 768 | 0 | loaded | LAND |
+| LAND | 4 | neighbours | 256, then 768 | 0 | loaded | ACQUIRE with the calibrated band and code, or FAIL when no band reaches |
+| ACQUIRE | 5 | held | FTL | 1 | acquisition gear | TRACK on LOCK. SEARCH after 4095 cycles without (not with skip_cal) |
+| TRACK | 6 | hops | FTL | 1 | tracking gear | RELOCK on a REF pause, ACQUIRE when lock is lost |
+| RELOCK | 7 | held | held | 1 | held | TRACK when the relock check passes, ACQUIRE after 255 cycles without |
+| FAIL | 8 | BAND | CODE | 0 | loaded | IDLE on restart |
+
+Writing the restart bit returns the sequencer to IDLE from any state. A REF pause during SEARCH,
+FINE or LAND starts the search again, because the measurement under way has lost cycles. The band
+and code overrides, the injection override and FTL hold act on the outputs in every state.
+
+### Band search
+
+The band is searched from the MSB down with the DAC at the search code and injection off. Each
+trial sets the band, waits the settling cycles and counts DIV edges over the search window. A
+count above the window means the ring is faster than N x REF, so the trial bit stays set (a higher
+band is slower). After five trials the band is the slowest one still faster than N x REF at the
+search code, within the count's resolution (3% for the default 32-cycle window). Its code therefore
+lies above the search code, and the default of 320 rather than 512 puts it near the middle of the
+DAC (see the note on the search code).
+
+### Fine frequency measurement
+
+With injection off, the sampled sextant advances by 6 x frac(f / REF) a cycle. We unwrap each
+step into the six sextants around the previous step and sum 64 of them, which gives the ring's
+phase over the window to one sextant, apart from a whole number of periods a cycle. The DIV count
+over the same 64 cycles picks that whole number, because its uncertainty of N periods is below
+half the 64-period spacing of the candidates. The result is the error against N x REF in sextants
+over 64 cycles, so one unit is 1/(384 N) of the frequency, 0.016% at N = 16.
+
+In each band measured, the code is interpolated from the errors e1 at code 256 and e2 at code 768:
+code = 256 + 512 e1 / (e1 - e2), rounded. The band found comes first, then the band below and the
+band above. The division for one band runs while the next is measured, so only the last one adds
+time. When the band found has its code off the DAC, the result also says which way to go. If a
+slower band is needed, the measurement of the band below stops as soon as that is known, and the
+band above and the one beyond it are measured; if a faster band is needed, the band below and the
+one below that. The neighbour then takes the calibrated code, and the band beyond gives its other
+landing code. No band in reach ends in FAIL.
+
+Landing codes are kept as signed numbers even when they fall off the DAC. A hop applies the drift
+since calibration to them, which can bring them back onto the DAC.
+
+Cold start, from reset release to LOCK, in the calibration testbench (Icarus, behavioural ring
+model in the testbench, WAIT = 20):
+
+| case | CKR cycles | of which after the wait |
+|---|---|---|
+| N = 14 | 782 | 761 |
+| N = 16 | 794 | 773 |
+| N = 18 | 806 | 785 |
+| N = 16, band found misses | 820 | 799 |
+
+With the default WAIT of 200 cycles this is 2.4 to 2.5 us. The search takes about 206 cycles, each
+band measured 146, the last division 26, and the lock check 6N + 6.
+
+### Band hops
+
+In TRACK, a code within the hop margin of either end of the DAC hops one band when the landing
+code for that band is valid. For polarity 0 the top end goes to band + 1 and the bottom end to
+band - 1. The code loaded is the landing code plus the change of the code since the landing code
+was measured, because drift moves the code alike in neighbouring bands, and the hop goes only if
+that sum is on the DAC. For example, with the code calibrated at 958 in band 14 and 576 measured
+as the landing code in band 15, a drift that has carried the code to 1008 loads 576 + 50 = 626 in
+band 15. The
+code left behind becomes the landing code for the way back, and the landing code beyond the new
+band becomes not valid. A hop is armed again only once the code has left both margins, so a
+landing code near an end cannot bounce.
+
+## Lock detection
+
+The DIV counter runs in Gray code on DIV and is read on CKR through two flops. A window of at
+least 6N cycles compares the DIV count with the window length. A one-count sampling error (a DIV
+edge in the flop's aperture at either end of the window) gives W - 1 or W + 1, and is accepted.
+At N +- 1/2 the count is off by at least three. LOCK is set when the count is within one and the
+smaller of the early and late counts is at least the window shifted right by the balance shift
+(1/8 of the window by default). LOCK clears when the count is off by two or more, and LOL is set
+when it is off by the LOL threshold or more.
+
+Successive windows share their boundary samples, so sampling errors cannot add up. Over any run of
+windows that are each within one, the mismatches sum to -1, 0 or 1. A sum of two is a slip: the
+ring has gained or lost a whole DIV period, although no single window showed it. A slip clears
+LOCK and sets LOL. After a slip or LOL, LOCK needs two windows in a row whose summed mismatch is
+within one, so a ring slipping by about one count a window cannot lock again.
+
+The missing-REF detector runs on DIV. CKR/4 crosses into the DIV domain through two flops, and 8
+DIV cycles without a change raise `ref_missing`, which clears LOCK at once. Each such event also
+toggles a flag that the CKR side sees as a pause once CKR returns. A window's verdict is applied
+three cycles after the window ends and dropped when a pause arrives in that time, because a window
+that ends just after CKR returns has counted DIV edges from the gap.
+
+On a pause during TRACK the sequencer goes to RELOCK with the codes held and the acquisition gear
+off. The lock detector keeps the last eight raw sextants and asserts LOCK when all eight are valid,
+fall within two neighbouring sextants, and include at least one early and one late. The count
+window then restarts and drops LOCK with LOL if the counts disagree. At (N + 1/2) x REF the
+sextant moves by three a cycle, so the check never passes. In the pause testbench LOCK returned
+12 cycles after CKR did, at each of eight return phases.
+
+## d_cosim wrapper
+
+`naplock_cosim` takes `din[5:0] = {rst_n, ckr, div, s2, s1, s0}` and gives
+`{dout_high, dout_low} = {lock, inj_en, band[4:0], nsel[4:0], therm[14:0], lsb[5:0], sd[1:0], pw[2:0]}`.
+The register port is tied off. The reset values come from the macros below, whose defaults are
+the product's.
+
+| macro | default | register |
+|---|---|---|
+| PRESET_CTRL | 0x0001 | CTRL |
+| PRESET_NSEL | 16 | NSEL |
+| PRESET_BAND | 16 | BAND |
+| PRESET_CODE | 512 | CODE |
+| PRESET_FTL | 0x0014 | FTL |
+| PRESET_TRIM | 0x0000 | TRIM |
+| PRESET_WAIT | 200 | WAIT |
+
+The transistor loop bench starts in ACQUIRE from its presets with `-DPRESET_CTRL=3` (run and
+skip_cal). The behavioural loop, whose ring speeds up as the code rises, also needs polarity 1
+(`-DPRESET_FTL=276`, 0x114).
 
 ## Unit tests
 
-`tests/rtl/run.sh` compiles with `iverilog -g2012` and runs two testbenches, and exits non-zero
-when either reports failures.
+`tests/rtl/run.sh` compiles each testbench with `iverilog -g2012 -Wall`, runs it under a time-out,
+and exits non-zero unless every one prints `failures = 0`. The testbenches that need a ring use
+`naplock_ring_model`, a behavioural ring in the testbench whose frequency falls by 4% a band and
+0.01% a code, with a clipped phase-transfer curve, a little sampling jitter and a divider.
 
 | testbench | checks |
 |---|---|
-| `naplock_logic_tb` | no x or z on any output at time zero, in reset, after release and after a second reset; preset on the DAC from reset on; all 8 codes for all 4 target values; both lock states read alike; early and late for target 0; steps of 1, 1/4 and 8 codes a cycle in both directions and both polarities; holding when disabled, in the dead class and on invalid codes; saturation at 0 and 1023 with the smallest and largest step, and leaving the rail again; T and L for all 1024 codes |
-| `naplock_cosim_tb` | the packing of `dout` with unusual presets (band 21, code 700, N = 18), and ten late cycles raising the code by ten |
+| `naplock_reset_tb` | no x or z on any output or register read at time zero, in reset, through a cold start and after a second reset |
+| `naplock_regs_tb` | reset values from the parameters, two patterns in every writable register, read-only status, the restart bit, band, code, injection, SD and PW overrides, an illegal N |
+| `naplock_ftl_tb` | DAC decode for all 1024 codes; both gears' direction and size for every target boundary, both lock states and both polarities; step sizes; invalid samples; both rails; the acquisition gear and FTL hold through the whole logic |
+| `naplock_lockdetect_tb` | one-count sampling errors in a third of the samples over 40 windows; the 6N floor; N +- 1/2 at N = 14 and 18; a two-count mismatch; slips of 1.2 and 0.5 counts a window; balance; the relock check; a window across a pause; the N + 1/2 return |
+| `naplock_divcount_tb` | the count against the DIV edges; no false alarm with DIV from 0.5 to 2.5 times CKR; detection within 12 DIV cycles; one pause pulse for each pause |
+| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC; CAL_FAIL for rings too slow and too fast |
+| `naplock_refpause_tb` | 4000 locked cycles with DIV's edge 1 ps either side of CKR's; eight 100 ns pauses (LOCK low in the pause, back within 20 cycles, no search, no acquisition gear, no LOL after); no LOCK on a return at (N + 1/2) x REF |
+| `naplock_cosim_tb` | the packing of the output vector with unusual presets, and the wrapper's defaults against the logic's |
 
-Both print `failures = 0` on the current RTL. The known-output check uses a reduction XOR, because
-Icarus 13 returns a wrong value for `!$isunknown(...)` passed as a task argument.
+All print `failures = 0`. The set was also run against copies of the RTL with one deliberate fault
+each, and every one of these made at least one testbench fail: the FTL sign, the thermometer
+decode, the lock tolerance, the slip sum, the relock check's adjacency, the verdict delay, the
+missing-REF threshold, the search direction, three faults in the fine measurement, injection in
+RELOCK, the hop's drift term and a register decode. The known-output
+check uses a reduction XOR, because Icarus 13 returns a wrong value for `!$isunknown(...)` passed
+as a task argument. A testbench that starts with reset low must set it from x, so that the
+asynchronous reset sees an edge at time zero.
+
+## Synthesis
+
+Yosys (`read_slang`, generic `synth -top naplock_logic`, `check -assert`) maps the ten modules to
+771 flops and 5336 cells in all, with no latch and no problem reported. Every flop has a constant
+reset value. The DIV domain holds the Gray counter, its reset synchronizer and the missing-REF
+detector, 31 flops.
