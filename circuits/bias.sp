@@ -13,13 +13,19 @@ Rs degen VSS {4.3k*rfac}  $ sets the reference at 25 uA
 Np6 VBI pgate VDD VDD pmos_lvt l=40n nfin=6  $ equal to Np2
 Nn6 VBI VBI VSS VSS nmos_lvt l=40n nfin=2  $ equal to Nn1
 
-* stage 3 tail
-Np3 VBN3 pgate VDD VDD pmos_lvt l=40n nfin=5  $ 5/6 of the reference current
-Nn3 VBN3 VBN3 VSS VSS nmos_lvt l=40n nfin=2  $ same as Nn1
+* stage 3 tail, from a replica of its loads
+* The tail current is whatever one load fin passes into the diode, so the loads' drop, and
+* with it stage 3's swing and the DAC's share of the tuning, no longer follow PMOS strength.
+Np3 VBN3 VBP3 VDD VDD pmos_lvt l=20n nfin=1  $ a sixteenth of a stage 3 load, 20 uA at tt
+Nn3 VBN3 VBN3 VSS VSS nmos_lvt l=40n nfin=2  $ same as Nn1, the tail copies it 20 times
 
-* DAC cells
-Np4 VBD pgate VDD VDD pmos_lvt l=40n nfin=1  $ about 4.7 uA
-Nn4 VBD VBD VSS VSS nmos_lvt l=200n nfin=44  $ 0.11 uA a fin, two fins make the DAC's LSB
+* DAC cells, a copy of the replica current
+* The diode is large so that VBD settles within a nanosecond. At a sixteenth of this current,
+* VBD drifted for over 20 ns after the ring started and moved the frequency by 1%.
+Nn7 dacref VBN3 VSS VSS nmos_lvt l=40n nfin=1  $ half the replica current
+Np7 dacref dacref VDD VDD pmos_lvt l=40n nfin=4  $ Np4 copies it four times
+Np4 VBD dacref VDD VDD pmos_lvt l=40n nfin=16  $ twice the replica current, 41 uA at tt
+Nn4 VBD VBD VSS VSS nmos_lvt l=200n nfin=1008  $ 0.04 uA a fin, four fins make the DAC's LSB
 
 * stage 3 loads
 Np5 VBP3 pgate VDD VDD pmos_lvt l=40n nfin=1  $ about 4.7 uA, 0.1 V across Rp
@@ -36,10 +42,12 @@ Cbp3 VBP3 VSS {200f*cfac}
 Nsu1 kick VBN VSS VSS nmos_rvt l=40n nfin=1  $ weak, so kick stays high until VBN is near 0.4 V
 Nsu2 kick VBN VDD VDD pmos_lvt l=40n nfin=1  $ lifts kick while VBN is low
 Nsu3 pgate kick VSS VSS nmos_lvt l=20n nfin=1  $ pulls pgate down to start the loop
+Nsu4 VDD kick VBD VSS nmos_lvt l=20n nfin=2  $ follower that charges the DAC's gates while kick is high
 
 * wire
 Cw_pgate pgate VSS {cwire}
 Cw_degen degen VSS {cwire}
 Cw_kick kick VSS {cwire}
+Cw_dacref dacref VSS {cwire}
 
 .ends bias

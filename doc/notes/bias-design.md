@@ -2,36 +2,49 @@
 
 The bias block is a self-biased constant-gm reference. Nn1 (2 fins) and Nn2 (8 fins) form the NMOS
 pair with Rs = 4.3 kohm in the source of Nn2, and Np1/Np2 mirror the current between the two
-branches. The reference current is 25 uA at tt. Every output is a diode or resistor fed from a
-copy of Np1 and carries 200 fF of decoupling, which also absorbs the kicks from the injection
-switches on VBN.
+branches. The reference current is 25 uA at tt. VBN, VBI and VBP3 are copies of that reference.
+VBN3 and VBD are not: they come from a replica of the ring's stage 3 loads, so that stage 3
+follows its own PMOS loads rather than the reference. Every output carries 200 fF of decoupling.
 
 ## Outputs
 
 | port | source | tt value | load |
 |---|---|---|---|
-| VBN | Nn1, the core's own diode | 0.462 V | ring tails of stages 1 and 2 (20 times) and the injection sources |
-| VBN3 | 2-fin diode fed by 5/6 of the reference | 0.441 V | stage 3 tail, 370 uA |
-| VBD | 44-fin diode (200 nm) fed by about 4.7 uA | 0.250 V | DAC current sources, 0.11 uA a fin |
-| VBP3 | 21 kohm resistor fed by about 4.7 uA | 0.099 V | stage 3 PMOS loads |
+| VBN | Nn1, the core's own diode | 0.462 V | ring tails of stages 1 and 2 (20 times) |
+| VBI | 2-fin diode fed by a copy of the reference | 0.462 V | injection sources only, so a pulse's kick stays off VBN |
+| VBP3 | 21 kohm resistor fed by about 4.7 uA | 0.099 V | stage 3 PMOS loads and their replica |
+| VBN3 | 2-fin diode fed by the replica Np3 | 0.438 V | stage 3 tail (20 times) |
+| VBD | 1008-fin diode (200 nm) fed by twice the replica current | 0.222 V | DAC current sources, 0.04 uA a fin |
 
-The whole block draws 83 uA from the supply at tt. VBP3 is a low, nearly constant voltage (the
-reference current times a resistor of the same kind as Rs), so the stage 3 loads stay in triode.
-The stage 3 tail has its own diode so that the injection kicks on VBN do not reach it directly.
+## Stage 3 replica
+
+Np3 is one fin of the stage 3 load (gate VBP3, 20 nm) and drives the VBN3 diode directly, so the
+stage 3 tail carries 20 times whatever one load fin passes at the diode's voltage. When the PMOS
+loads are weak (ss_hot) the tail current falls with them, and when they are strong (ff_cold) it
+rises, so the loads' drop, stage 3's common mode and the DAC's share of the tuning stay close to
+their tt values. With a copy of the constant-gm reference instead, the DAC tuned the wrong way at
+ss_hot (see the note on the DAC tuning at ss_hot). Nn7, Np7 and Np4 copy twice the replica
+current into the VBD diode, so the DAC's full scale keeps its ratio to the tail.
+
+| corner | replica current | stage 3 tail at code 0 | DAC full scale |
+|---|---|---|---|
+| tt | 20.5 uA | 362 uA | 164 uA |
+| ss_hot | 12.6 uA | 227 uA | 108 uA |
+| ss_cold | 15.8 uA | 276 uA | 119 uA |
+| ff_hot | 26.2 uA | 472 uA | 228 uA |
+
+The DAC full scale is the ring bench's figure (final run in the ring note). The other currents
+and the voltages above come from a DC operating point of bias, ring and DAC at band 16, code 0,
+with the ring held balanced. That deck is a scratch run, not a testbench in the tree, and it did
+not converge at ff_cold.
+
+The whole block draws 154 uA from the supply at tt, 41 uA of it in the VBD diode.
 
 ## Start-up
 
 A small inverter (Nsu1, Nsu2) watches VBN and drives the gate of Nsu3, which pulls the PMOS gate
 node down while VBN is low. The inverter uses a weak rvt NMOS, so Nsu3 is released only when VBN is
-near 0.4 V. In operation the inverter output sits at 4 mV and Nsu3 is off.
-
-`benches/ring_startup.sp` ramps the supply from 0 to 0.7 V with bias, ring and DAC attached and
-compares the outputs with the operating point at full supply.
-
-| ramp | VBN within 1% | VBN3 within 1% | VBD within 1% | VBP3 within 1% | ring swing at 25..30 ns |
-|---|---|---|---|---|---|
-| 100 ps | 11.5 ns | 11.0 ns | 22.5 ns | 23.0 ns | 210 mV |
-| 1 ns | 12.1 ns | 11.7 ns | 23.2 ns | 23.7 ns | 210 mV |
-
-The ring also starts by itself in this run, with no initial condition. A bias-only run with a
-100 ps ramp reaches a settled VBN at ss_hot, ss_cold, ff_cold and ff_hot as well (0.44 to 0.49 V).
+near 0.4 V. In operation the inverter output sits near 4 mV and Nsu3 is off. Nsu4 lifts VBD while
+the start-up node is high, since the diode's few microamps alone take tens of nanoseconds to charge
+the DAC's gates (see the note on the DAC bias at start-up). VBN3 needs no help: while the core is
+off VBP3 is at 0 V, so the replica is fully on.

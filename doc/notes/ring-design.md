@@ -18,146 +18,119 @@ crossings (P above N) therefore come in a fixed order, which the detector logic 
 | port | use |
 |---|---|
 | VDD, VSS | supply |
-| INJ | full-swing injection pulse, about 39 ps once per 2.5 ns |
-| VBN | gate of the stage 1 and 2 tails and of the injection current sources |
+| INJ | full-swing injection pulse, once per reference period |
+| VBI | gate of the injection current sources, with its own decoupling in the bias block |
+| VBN | gate of the stage 1 and 2 tails |
 | VBN3 | gate of the stage 3 tail |
 | VBP3 | gate of the stage 3 PMOS loads |
 | IDAC | stage 3 tail node, where the DAC sinks its current |
-| B0..B4 | band code, 1 switches a capacitor in, so code 0 is the fastest band |
+| B0..B4 | band code, 1 switches capacitance in, so code 0 is the fastest band |
 | P1 N1 P2 N2 P3 N3 | ring taps |
 
 ## Stages
 
-Stages 1 and 2 are identical. Each has 1 kohm loads, a 64-fin pair (nmos_lvt, 20 nm) and a
-40-fin tail (40 nm) that mirrors the bias diode 20 times, for about 450 uA. The pair runs at a
-gm/Id of about 17, so the small-signal gain gm*R is about 3.3. A smaller pair (24 fins) with
-750 ohm loads did not oscillate at all.
+Stages 1 and 2 are identical. Each has 1 kohm loads (ideal, scaled by rfac), a 64-fin pair
+(nmos_lvt, 20 nm) and a 40-fin tail (40 nm) that mirrors the bias diode 20 times, for about
+450 uA. The pair runs at a gm/Id of about 17, so the small-signal gain gm*R is about 3.3.
 
-Stage 3 has 16-fin PMOS loads with their gates at VBP3 = 0.1 V, which keeps them in triode over most
-of the swing. Its tail carries 370 uA from VBN3 at DAC code 0, and the DAC adds up to 200 uA at
-IDAC, of which about 180 uA reaches the pair because the tail node drops as the current rises.
-More current moves the PMOS loads towards saturation and raises their resistance from about 700
-to 1000 ohm (small signal), so the stage slows down and the frequency falls with the code.
-
-Stage bandwidths follow the phase condition of Mo, Skafidas and Evans ("A 60-GHz Broad-Band
-Frequency Divider in 0.13-um CMOS", Section 3): atan(w/w1) + atan(w/w2) + atan(w/w3) = pi. At band
-13 and mid code, the operating point gives about 890 ohm and 57 fF on each stage 1 and 2 output,
-so f1 = f2 = 3.1 GHz, and about 830 ohm and 60 fF on stage 3, so f3 = 3.2 GHz. With three nearly
-equal poles the small-signal condition predicts 5.5 GHz, while the large-signal ring runs at
-6.4 GHz. Over the DAC range f3 moves from about 3.8 GHz (code 0) to 2.6 GHz (code 1023), which is
-the fine tuning.
-
-## Bands
-
-Every output carries a fixed 21.5 fF and five binary band capacitors, each switched to VSS by an
-NMOS whose width scales with its capacitor.
-
-| bit | capacitor | switch fins |
-|---|---|---|
-| B0 | 2.2 fF | 4 |
-| B1 | 4.4 fF | 8 |
-| B2 | 8.8 fF | 16 |
-| B3 | 17.6 fF | 32 |
-| B4 | 35.2 fF | 64 |
-
-Binary weights give equal steps in period, not in frequency, so the relative step is largest at
-the fast end. Near-geometric steps would need a decoded (thermometer-like) band array with more
-control lines than B0..B4.
+Stage 3 has 16-fin PMOS loads with their gates at VBP3 (about 0.1 V), in triode over most of the
+swing. Its tail copies a one-fin replica of these loads 20 times (see the bias note), 362 uA at
+tt, and the DAC adds up to 164 uA at IDAC. More current pushes the loads towards saturation and
+raises their resistance, so the ring slows as the DAC code rises, at every corner.
 
 ## Injection
 
-INJ switches an extra current source into the tails of stages 1 and 2. Each source is a 160-fin
-NMOS on VBN in series with a 160-fin switch on INJ, the switch at the VSS end. During a 39 ps pulse
-the source peaks at about 920 uA, twice the 450 uA tail, while the tail itself sags to about
-330 uA because the tail node drops. The injection devices load the tail nodes, and going from 80
-to 160 fins raised the free-running frequency by about 1%, so the fixed capacitor was set with the
-final devices in place. The expected lock range follows Section 4 of the same paper, which scales
-with Iinj/Iosc and the pulse's share of the reference period.
+INJ switches an extra current source into the tails of stages 1 and 2: Ni1 and Ni2 on VBI, each
+in series with a switch (Ns1, Ns2) at the VSS end. They are sized with the pulse generator, and
+the injection notes give their sizes and the lock range.
 
-## Results at tt
+## Capacitance
 
-The testbench `benches/ring_tb.sp` runs bias, ring and DAC together, with every control driven by
-a kit BUFx2 from a DC level and the agreed loads (1 fF on P1 N1 P2 N2, 4 fF on P3 N3). It measures
-the frequency of P1 over N1 between 1 and 3 ns. The sweep `ngspice -b -D sweep ring_tb.sp` gives
-every band at DAC codes 0 and 1023.
+Every capacitor on the taps is the gate of an nmos_slvt device at 80 nm. The fixed load is 198
+fins on each tap with its channel at VSS. Each band bit switches 4, 8, 16, 32 or 64 fins on each
+tap: the channel node of a bit's six capacitors is driven by an inverter from Bk, so B high puts
+it at VSS (gates inverted, capacitance in) and B low puts it at VDD, which leaves about a seventh.
+The three differential pairs of taps draw no net current from that node at the ring frequency,
+so one small inverter serves six capacitors.
 
-| band | code 0 (GHz) | code 1023 (GHz) | DAC range | step to next band | overlap with next band |
-|---|---|---|---|---|---|
-| 0 | 11.898 | 10.925 | 8.9% | 4.53% | 4.2% |
-| 1 | 11.382 | 10.424 | 9.2% | 5.01% | 4.0% |
-| 2 | 10.840 | 9.900 | 9.5% | 4.51% | 4.8% |
-| 3 | 10.372 | 9.448 | 9.8% | 5.37% | 4.2% |
-| 4 | 9.843 | 8.945 | 10.0% | 4.40% | 5.4% |
-| 5 | 9.429 | 8.548 | 10.3% | 4.75% | 5.3% |
-| 6 | 9.001 | 8.143 | 10.5% | 4.24% | 6.0% |
-| 7 | 8.635 | 7.795 | 10.8% | 5.34% | 5.2% |
-| 8 | 8.197 | 7.386 | 11.0% | 4.04% | 6.7% |
-| 9 | 7.879 | 7.086 | 11.2% | 4.30% | 6.6% |
-| 10 | 7.554 | 6.783 | 11.4% | 3.85% | 7.2% |
-| 11 | 7.274 | 6.521 | 11.5% | 4.42% | 6.8% |
-| 12 | 6.966 | 6.236 | 11.7% | 3.65% | 7.8% |
-| 13 | 6.721 | 6.010 | 11.8% | 3.85% | 7.7% |
-| 14 | 6.471 | 5.779 | 12.0% | 3.46% | 8.2% |
-| 15 | 6.255 | 5.579 | 12.1% | 4.53% | 7.3% |
-| 16 | 5.984 | 5.333 | 12.2% | 3.25% | 8.7% |
-| 17 | 5.795 | 5.159 | 12.3% | 3.43% | 8.6% |
-| 18 | 5.603 | 4.984 | 12.4% | 3.09% | 9.0% |
-| 19 | 5.435 | 4.830 | 12.5% | 3.50% | 8.7% |
-| 20 | 5.252 | 4.663 | 12.6% | 2.93% | 9.4% |
-| 21 | 5.103 | 4.526 | 12.7% | 3.08% | 9.4% |
-| 22 | 4.950 | 4.389 | 12.8% | 2.78% | 9.7% |
-| 23 | 4.816 | 4.267 | 12.9% | 3.37% | 9.2% |
-| 24 | 4.659 | 4.125 | 12.9% | 2.64% | 10.0% |
-| 25 | 4.539 | 4.017 | 13.0% | 2.77% | 9.9% |
-| 26 | 4.417 | 3.906 | 13.1% | 2.52% | 10.3% |
-| 27 | 4.308 | 3.808 | 13.1% | 2.84% | 10.0% |
-| 28 | 4.189 | 3.700 | 13.2% | 2.40% | 10.6% |
-| 29 | 4.091 | 3.612 | 13.3% | 2.53% | 10.5% |
-| 30 | 3.990 | 3.520 | 13.3% | 2.32% | 10.8% |
-| 31 | 3.899 | 3.440 | 13.3% | | |
+Gate capacitance is used because it does not follow cfac, and in the kit's models it moves
+against rfac: per fin it is about 45% lower at ss than at ff, while the ideal loads are 50%
+higher. So R*C holds within a few percent, and the corner spread at a fixed band and code is
+small: at band 0, code 0 the five corners lie within 7.5% of each other (7.59 GHz at ss_hot to
+8.16 GHz at ff_hot), against 2.9x for the first ring. The band capacitors are binary, which gives
+equal steps in period. The largest step is 1.4 to 1.7%, at the fast end or at the B4 carry, well
+inside the 4.5% aimed for.
 
-The step is the ratio of neighbouring bands at code 0, and the overlap is how far the next band
-at code 0 lies above this band at code 1023. The whole sweep takes 6.5 min of CPU (about
-30 simulated ns per CPU minute).
+## Results
 
-| quantity | tt figure |
-|---|---|
-| tuning, band codes alone (code 0) | 11.90 to 3.90 GHz, 3.05:1 |
-| tuning with the DAC | 11.90 to 3.44 GHz, 3.46:1 |
-| largest band step | 5.37% (band 3 to 4) |
-| smallest overlap | 4.0% (band 1 to 2) |
-| 6.4 GHz | band 13 near code 495 (6.387 GHz at code 512) |
-| single-ended swing, P1 | 169 to 258 mV peak to peak |
-| single-ended swing, P3 | 147 to 314 mV peak to peak, rising with the code |
-| common mode | about 0.48 V (P1), 0.55 V (P3) at balance |
-| supply current, bias and ring with DAC | 1.32 mA (code 0) to 1.51 mA (code 1023), 0.93 to 1.06 mW |
+From the `ring` bench, run as `signoff sim signoff/naplock.toml ring --corner C` (transistors).
+The bench drives the ring with its real next stages: the detector (SMP and CKR at 400 MHz from
+kit inverters), both output buffers with 20 fF on the serializer's pair and the divider's clock
+gates on the other, the top's wire, and every band and code line through a kit BUFx2. It measures
+every band at codes 0 and 1023, with one transient for each code. Overlap is how far band b + 1
+at code 0 lies above band b at code 1023. Drift is the frequency change at the band nearest
+6.4 GHz, code 512, from -40 to 125 C at the corner's process and supply.
 
-## Injection lock at tt
+| corner | f_low (GHz) | f_high (GHz) | overlap min | band step max | DAC range min | DAC step max | drift | bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.150 | 8.034 | 4.91% | 1.49% | 6.44% | 0.0082% | -2.55% | 270 s |
+| ss_hot | 5.023 | 7.588 | 4.09% | 1.74% | 5.50% | 0.0071% | -6.43% | 243 s |
+| ss_cold | 5.297 | 8.117 | 4.79% | 1.41% | 6.08% | 0.0086% | -6.26% | 262 s |
+| ff_cold | 4.924 | 7.913 | 5.52% | 1.60% | 7.19% | 0.0086% | +1.80% | 268 s |
+| ff_hot | 5.028 | 8.158 | 7.49% | 1.53% | 9.13% | 0.0106% | +1.87% | 224 s |
 
-`benches/ring_lock.sp` drives INJ through INVx3 and INVx11 from a pulse source with 15 ps edges,
-which gives a 39 ps pulse at half supply. It first measures the free-running frequency at band 13
-and code 472 (6.4185 GHz, 0.29% above 6.4 GHz), then runs 30 reference cycles with injection.
+The run was `signoff sim signoff/naplock.toml ring --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2
+--out build/ring/signoff_v3`, and every row was met. The rows ask at most 5.6 GHz for f_low, at
+least 7.2 GHz for f_high, at least 3% of overlap and at most 0.05% a DAC step. The ends of the
+range keep 5.4% to spare at the worst corners (5.30 GHz at ss_cold, 7.59 GHz at ss_hot). The
+smallest overlap is at band 0 or at the B4 carry (band 15 to 16). The bench CPU time is that of
+its ngspice runs, measured by the bench itself, with a load average near 7 on the 8 cores. A run
+of nearly the same bench on a quieter machine took 165 to 206 s a corner.
 
-| figure | result |
-|---|---|
-| output periods per reference period, cycles 21 to 30 | 16 in every cycle |
-| P3 crossing after the INJ edge | 26.17 to 26.27 ps, a spread of 0.10 ps |
-| run time | 2 min 10 s for 82 ns (about 38 ns per CPU minute) |
+## Tuning near 6.4 GHz
 
-The same deck with `-D code=N` gives the lock edges. At 0.52% and 0.82% above 6.4 GHz the ring
-slips (16 and 17 periods alternate), and at 0.76% below it locks with the P3 crossing 118.4 ps
-after INJ. The lock range is not centred, because the pulses add tail current and slow the ring.
+For the model, the band nearest 6.4 GHz at mid code and its frequency at five codes, with the
+band step there (mean of codes 0 and 1023) and the mean DAC gain over the whole code.
+
+| corner | band | code 0 | 256 | 512 | 768 | 1023 (GHz) | band step | mean %/code |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 6.5661 | 6.5076 | 6.3987 | 6.2744 | 6.1657 | 1.40% | 0.0062 |
+| ss_hot | 11 | 6.5954 | 6.5199 | 6.4183 | 6.3102 | 6.2279 | 1.20% | 0.0056 |
+| ss_cold | 16 | 6.5972 | 6.5631 | 6.4612 | 6.3373 | 6.2111 | 1.02% | 0.0059 |
+| ff_cold | 12 | 6.6400 | 6.5549 | 6.4320 | 6.2987 | 6.1885 | 1.35% | 0.0069 |
+| ff_hot | 14 | 6.7118 | 6.5443 | 6.3802 | 6.2313 | 6.1312 | 1.27% | 0.0088 |
+
+The period is close to linear in the band code, so between bands the model can interpolate the
+period. The binary carries stand out, most of all B4's (band 15 to 16): at ss_hot the steps range
+from 0.54% to 1.74%, the largest at that carry. Along the code it is not linear: at tt the four quarters of the code move the
+frequency by 0.9%, 1.7%, 1.9% and 1.7%, so the gain is lowest near code 0.
+
+## Check against the whole top
+
+A free-running run of the whole analog top at tt (every block, injection off, REF running, kit
+buffers on every control, `free_running_frequency` of the loop bench, measured over one reference
+period from 1.2 to 3.7 ns) gives 6.3982 GHz at band 15, code 512. The ring bench gives 6.3987 GHz
+at the same setting (the tt run of `build/ring/signoff_v3`), 0.01% higher. The first ring's bench
+was 2.4% slow.
+
+## Supply
+
+At tt the operating point of bias, ring and DAC at code 0 draws 1.38 mA (0.96 mW), of which the
+bias takes 154 uA. The DAC adds up to 164 uA at code 1023. The detector and buffers are counted
+in their own notes.
 
 ## Known limits
 
-- The fast side of the lock range is between 0.29% and 0.52% at tt, short of the 0.8% that the
-  specification asks at the slow corner. Stronger or wider injection, or a shift of the free-running
-  target by the FTL, has to be weighed against the beta budget.
-- The swing of P1 and P2 stays below the agreed 250 mV at low codes, and P3 drops to 147 mV at code
-  0. More tail current or a higher load resistance would raise it at the cost of common mode.
-- The fast-end band step (5.4%) is above the 4.5% aimed for, and the DAC range at band 0 (8.9%) only
-  just covers it with 4% of overlap.
-- One quick run at the other corners (band 0 code 0, band 13 code 512, band 31 code 1023) shows a
-  spread of about 2.9x between ss_hot and ff_cold, well above the 2.25x of R and C alone. The top
-  reaches 7.41 GHz at ss_hot, but the bottom is 6.46 GHz at ff_cold, so 5.6 GHz is not reached
-  there. The corners need a wider range or a bias that tracks the load.
+- Drift from -40 to 125 C is -6.3 to -6.4% at the slow corners, more than the whole DAC range at
+  ss_hot (5.5%), so calibrating at one end and running at the other needs band hops. With band
+  steps near 1.2%, one hop each way does not cover it. The ff corners drift +1.8 to +1.9%.
+- The DAC's gain still varies about twofold along the code. 18-fin loads on stage 3 gave a
+  more even gain in a lumped-load run, but the swing at code 0 fell to about 120 mV at ss_hot and
+  ff_hot, so the loads stayed at 16 fins.
+- The pairs are still 20 nm. Longer pairs would cut flicker noise, at the cost of stage
+  bandwidth that the fast bands need.
+- The injection lock figures of the first ring (`benches/ring_lock.sp`) have not been repeated on
+  this ring. `benches/ring_tb.sp` keeps lumped tap loads and is only a quick look: at tt it gives
+  6.162 GHz at band 16, code 512 in 10 s, with 235 mV of swing on P1 and 219 mV on P3.
+- The bench's CPU time passed its 4-minute budget at four corners under load. Its two band
+  sweeps take about 80% of it.
