@@ -1,0 +1,380 @@
+"""Self-checking cocotb cases of naplock_logic, its loops closed around the model."""
+import json
+import os
+
+import cocotb
+import numpy as np
+
+import ilcm
+
+PARAMETERS = ilcm.Parameters.load(os.environ["NAPLOCK_PARAMETERS"])
+RESULTS = os.environ["NAPLOCK_RESULTS"]
+
+COLDSTART_LIMIT = 3e-6
+COLDSTART_CYCLES = 1600
+RELOCK_LIMIT = 20
+GAP = 100e-9
+OUTPUT_PORTS = ("reg_rdata", "band", "therm", "lsb", "inj_en", "sd", "pw", "nsel", "lock", "lol",
+                "cal_fail", "state", "code")
+
+
+class Checks:
+    """Collects the checks of one case, logs each miss, and fails the case at the end if any missed."""
+
+    def __init__(self, dut, case):
+        self.dut, self.case, self.misses, self.count = dut, case, [], 0
+
+    def check(self, condition, message):
+        self.count += 1
+        if not condition:
+            self.misses.append(message)
+            self.dut._log.error(f"{self.case}: MISS {message}")
+        return condition
+
+    def finish(self, **figures):
+        with open(RESULTS, "a") as handle:
+            handle.write(json.dumps({"case": self.case, "checks": self.count, "misses": self.misses,
+                                     **figures}) + "\n")
+        assert not self.misses, f"{self.case}: {len(self.misses)} of {self.count} checks missed"
+
+
+def unknown_outputs(dut):
+    found = []
+    for name in OUTPUT_PORTS:
+        handle = getattr(dut, name, None)
+        if handle is None:
+            found.append(f"{name} (missing)")
+        elif not handle.value.is_resolvable:
+            found.append(name)
+    return found
+
+
+@cocotb.test()
+async def reset_unknowns(dut):
+    """Outputs left x or z: at time zero in reset, after clocks in reset, and after release."""
+    from cocotb.triggers import Timer
+
+    checks = Checks(dut, "reset_unknowns")
+    dut.rst_n.value = 0
+    dut.ckr.value = 0
+    dut.div.value = 0
+    dut.s.value = 0
+    dut.reg_write.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    await Timer(1, unit="ps")
+    unknown = set(unknown_outputs(dut))
+    for _ in range(3):
+        dut.ckr.value = 1
+        await Timer(1250, unit="ps")
+        dut.ckr.value = 0
+        await Timer(1250, unit="ps")
+    unknown |= set(unknown_outputs(dut))
+    dut.rst_n.value = 1
+    for _ in range(2):
+        dut.ckr.value = 1
+        await Timer(1250, unit="ps")
+        unknown |= set(unknown_outputs(dut))
+        dut.ckr.value = 0
+        await Timer(1250, unit="ps")
+    checks.check(not unknown, f"unknown outputs: {sorted(unknown)}")
+    checks.finish(reset_unknown_outputs=len(unknown), unknown=sorted(unknown))
+
+
+async def lock_from_cold(loop, checks, limit_cycles=COLDSTART_CYCLES, hold=60):
+    """Power up and run until LOCK has held for `hold` cycles. Returns the lock time or None."""
+    await loop.power_up()
+    held = 0
+    for _ in range(limit_cycles):
+        record = await loop.cycle()
+        held = held + 1 if record["lock"] == 1 else 0
+        if held >= hold:
+            break
+    when = ilcm.lock_time(loop.records)
+    checks.check(when is not None, "LOCK never asserted and held from a cold start")
+    return when
+
+
+def lock_state(loop):
+    """0 or 1: which of the two stable zeros the ring sits on."""
+    offset = (loop.ring.phase - loop.p.lock_phase) % 1.0
+    return 0 if min(offset, 1 - offset) < 0.25 else 1
+
+
+def frequency_error(loop, record, n):
+    band, code = record["band"], record["code"]
+    return loop.ring.frequency(band, code, True) / (n * ilcm.F_REF) - 1
+
+
+@cocotb.test()
+async def coldstart_both_states(dut):
+    """Cold start from four ring phases at N = 16; both lock states must be reached and held."""
+    checks = Checks(dut, "coldstart_both_states")
+    states, worst = set(), 0.0
+    for k, phase in enumerate((0.0, 0.25, 0.5, 0.75)):
+        loop = ilcm.LogicLoop(dut, PARAMETERS, n=16, seed=10 + k, phase=phase, divider_start=4 * k)
+        when = await lock_from_cold(loop, checks)
+        if when is None:
+            continue
+        worst = max(worst, when)
+        last = loop.records[-1]
+        checks.check(when < COLDSTART_LIMIT, f"start phase {phase}: lock at {when * 1e6:.2f} us")
+        checks.check(abs(last["phase_error_s"]) < 2e-12,
+                     f"start phase {phase}: phase {last['phase_error_s'] * 1e12:.2f} ps off the stable zero")
+        checks.check(last["cal_fail"] == 0, f"start phase {phase}: CAL_FAIL set")
+        checks.check(last["nsel"] == 16, f"start phase {phase}: NSEL drives {last['nsel']}")
+        checks.check(abs(frequency_error(loop, last, 16)) < 0.003,
+                     f"start phase {phase}: ring {frequency_error(loop, last, 16) * 100:.3f}% off N x REF")
+        states.add(lock_state(loop))
+    checks.check(states == {0, 1}, f"lock states reached: {sorted(states)}")
+    checks.finish(worst_lock_us=worst * 1e6)
+
+
+@cocotb.test()
+async def coldstart_n14_n18(dut):
+    """Cold start at the two ends of the divide range."""
+    checks = Checks(dut, "coldstart_n14_n18")
+    worst = 0.0
+    for n in (14, 18):
+        loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=20 + n)
+        when = await lock_from_cold(loop, checks)
+        if when is None:
+            continue
+        worst = max(worst, when)
+        last = loop.records[-1]
+        checks.check(when < COLDSTART_LIMIT, f"N = {n}: lock at {when * 1e6:.2f} us")
+        checks.check(last["nsel"] == n, f"N = {n}: NSEL drives {last['nsel']}")
+        checks.check(abs(frequency_error(loop, last, n)) < 0.003,
+                     f"N = {n}: ring {frequency_error(loop, last, n) * 100:.3f}% off N x REF")
+    checks.finish(worst_lock_us=worst * 1e6)
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    """A ring that no band reaches: CAL_FAIL set, no LOCK, no injection claimed."""
+    checks = Checks(dut, "calibration_fails")
+    data = dict(PARAMETERS.data)
+    tuning = dict(data["tuning"])
+    tuning["base_s"] = 3 * tuning["base_s"]
+    tuning["per_band_s"] = 3 * tuning["per_band_s"]
+    data["tuning"] = tuning
+    loop = ilcm.LogicLoop(dut, ilcm.Parameters(data), n=16, seed=2)
+    await loop.power_up()
+    await loop.run(COLDSTART_CYCLES)
+    checks.check(loop.records[-1]["cal_fail"] == 1, "CAL_FAIL not set")
+    checks.check(all(r["lock"] != 1 for r in loop.records), "LOCK asserted")
+    checks.check(all(r["inj_en"] != 1 for r in loop.records[-100:]), "injection left on after the failure")
+    checks.finish()
+
+
+def preset_for(loop, frequency):
+    """Band and code putting the ring (injection on) nearest frequency, with the code inside the DAC."""
+    tuning = loop.p.tuning
+    best = None
+    for band in range(32):
+        code = tuning.code_for(band, frequency / (1 + loop.p.inj_shift), loop.p.temperature)
+        if 0 <= code <= 1023 and (best is None or abs(code - 512) < abs(best[1] - 512)):
+            best = (band, code)
+    if best is None:
+        raise ilcm.ModelError("no band reaches that frequency")
+    return best[0], int(round(best[1]))
+
+
+async def false_lock(dut, case, ratio):
+    checks = Checks(dut, case)
+    n = 16
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=3)
+    band, code = preset_for(loop, ratio * ilcm.F_REF)
+    # skip_cal with band and code overrides: injection on, the ring held at the false ratio
+    await loop.power_up({2: band, 3: code, 0: 0x1 | 0x2 | 0x4 | 0x8})
+    await loop.run(800)
+    tail = loop.records[-200:]
+    held = max(abs(r["phase_error_s"]) for r in tail if r["phase_error_s"] is not None)
+    # the injection must really hold the ring there, or the case proves nothing
+    checks.check(held < 2e-12, f"ring not held at {ratio} x REF (phase spread {held * 1e12:.1f} ps)")
+    checks.check(all(r["lock"] != 1 for r in loop.records), f"LOCK asserted at {ratio} x REF")
+    checks.finish(ratio=ratio, band=band, code=code, phase_spread_ps=held * 1e12)
+
+
+@cocotb.test()
+async def false_lock_n_plus_one(dut):
+    """Ring injection-locked at (N + 1) x REF: the count must keep LOCK low."""
+    await false_lock(dut, "false_lock_n_plus_one", 17)
+
+
+@cocotb.test()
+async def false_lock_n_plus_half(dut):
+    """Ring at (N + 1/2) x REF, held by the T/2-periodic injection: LOCK must stay low."""
+    await false_lock(dut, "false_lock_n_plus_half", 16.5)
+
+
+@cocotb.test()
+async def slip_beyond_lock_range(dut):
+    """In lock, the ring jumps 30% beyond the fast side of the lock range and slips: LOCK must drop."""
+    checks = Checks(dut, "slip_beyond_lock_range")
+    n = 16
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=12)
+    if await lock_from_cold(loop, checks) is not None:
+        retard, _ = PARAMETERS.ptc.peaks()
+        loop.ring.offset += 1.3 * retard / n
+        records = await loop.run(1250)
+        phases = [r["ring_phase"] for r in records[250:]]
+        spread = max(phases) - min(phases)
+        checks.check(spread > 0.5, f"ring held after all (phase spread {spread:.2f} of a period)")
+        high = sum(1 for r in records[250:] if r["lock"] == 1)
+        checks.check(high == 0, f"LOCK high in {high} of 1000 cycles while the ring slips")
+    checks.finish()
+
+
+def return_phases(parameters, n):
+    """32 ring phases across one output period, and the two unstable zeros +-1 ps (cycles from the lock phase)."""
+    phases = [k / 32 for k in range(32)]
+    one_ps = 1e-12 * n * ilcm.F_REF
+    for zero in parameters.ptc.unstable_zeros()[:2]:
+        phases += [zero - one_ps, zero + one_ps]
+    return phases
+
+
+async def relock_sweep(dut, case, n):
+    checks = Checks(dut, case)
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=4)
+    if await lock_from_cold(loop, checks) is None:
+        checks.finish()
+        return
+    cycles = []
+    for phase in return_phases(PARAMETERS, n):
+        band_before = loop.records[-1]["band"]
+        await loop.gap(GAP, return_phase=phase)
+        checks.check(loop.records[-1]["lock"] == 0, f"return phase {phase:.4f}: LOCK high at the end of the gap")
+        start = len(loop.records)
+        await loop.run(60)
+        count = ilcm.relock_cycles(loop.records, start)
+        cycles.append(count)
+        tail = loop.records[start:]
+        checks.check(count is not None and count <= RELOCK_LIMIT,
+                     f"return phase {phase:.4f}: relock in {count} cycles")
+        checks.check(all(r["band"] == band_before for r in tail) and all(r["inj_en"] == 1 for r in tail),
+                     f"return phase {phase:.4f}: a search started (band or injection changed)")
+    worst = None if None in cycles else max(cycles)
+    checks.finish(worst_relock_cycles=worst)
+
+
+@cocotb.test()
+async def relock_n14(dut):
+    """100 ns without REF at N = 14, over 34 return phases: LOCK low in the gap and back within 20 cycles."""
+    await relock_sweep(dut, "relock_n14", 14)
+
+
+@cocotb.test()
+async def relock_n18(dut):
+    """As relock_n14 at N = 18."""
+    await relock_sweep(dut, "relock_n18", 18)
+
+
+@cocotb.test()
+async def return_at_half_ratio(dut):
+    """REF returns with the ring moved to (N + 1/2) x REF during the gap: LOCK must stay low."""
+    checks = Checks(dut, "return_at_half_ratio")
+    n = 16
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=5)
+    if await lock_from_cold(loop, checks) is not None:
+        record = loop.records[-1]
+        now = loop.ring.frequency(record["band"], record["code"], True)
+        loop.ring.offset = (1 + loop.ring.offset) * (n + 0.5) * ilcm.F_REF / now - 1
+        await loop.gap(GAP)
+        start = len(loop.records)
+        await loop.run(120)
+        checks.check(all(r["lock"] != 1 for r in loop.records[start:]), "LOCK asserted after the return")
+    checks.finish()
+
+
+@cocotb.test()
+async def div_sampling_errors(dut):
+    """Random one-count errors in the sampled DIV count, one cycle in ten, must leave LOCK high."""
+    checks = Checks(dut, "div_sampling_errors")
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=16, seed=6)
+    if await lock_from_cold(loop, checks) is not None:
+        pick = np.random.default_rng(6)
+        first = loop.cycle_index
+        loop.div_slips = {first + k for k in range(600) if pick.random() < 0.1}
+        records = await loop.run(600)
+        drops = sum(1 for r in records if r["lock"] != 1)
+        checks.check(drops == 0, f"LOCK low in {drops} of 600 cycles with {len(loop.div_slips)} slips")
+        checks.check(all(r["lol"] != 1 for r in records), "LOL raised by one-count errors")
+    checks.finish()
+
+
+@cocotb.test()
+async def band_hop_15_16(dut):
+    """Drift pushes the code past the DAC's end in band 15: the logic hops to band 16 with lock held.
+
+    A drift the product meets over milliseconds would take too many cycles
+    here, so the tracking shift is raised to 8 (1/16 code a cycle) and the
+    ring drifts at a quarter of that slew.
+    """
+    checks = Checks(dut, "band_hop_15_16")
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=16, seed=7)
+    if await lock_from_cold(loop, checks) is not None:
+        checks.check(loop.records[-1]["band"] == 15, f"calibrated to band {loop.records[-1]['band']}, not 15")
+        landing = await loop.read_register(13)
+        checks.check(landing >> 15 == 1, f"no valid landing code for band 16 (LAND_UP 0x{landing:04x})")
+        await loop.set_tracking_shift(8)
+        await loop.run(200)
+        codes_needed = (1023 - loop.records[-1]["code"]) + 60
+        ramp = int(codes_needed * 64)
+        start_offset = loop.ring.offset
+        for k in range(ramp):
+            loop.ring.offset = start_offset + codes_needed * PARAMETERS.tuning.per_code * (k + 1) / ramp
+            await loop.cycle()
+        records = loop.records[-ramp:]
+        bands = sorted({r["band"] for r in records})
+        checks.check(16 in bands, f"bands during the drift: {bands}, highest code {max(r['code'] for r in records)}")
+        drops = sum(1 for r in records if r["lock"] != 1)
+        checks.check(drops == 0, f"LOCK low in {drops} of {ramp} cycles of the drift")
+        worst = ilcm.largest_phase_step(records, n=16)
+        checks.check(worst < 5e-12, f"the ring's phase at REF jumped by {worst * 1e12:.1f} ps in one cycle")
+        # a band and its code must reach the ring on the same CKR edge
+        split = [r["index"] for a, r in zip(records, records[1:]) if r["band"] != a["band"] and r["code"] == a["code"]]
+        checks.check(not split, f"band changed a cycle ahead of its code at cycles {split}")
+    checks.finish()
+
+
+@cocotb.test()
+async def reset_mid_run(dut):
+    """Reset in lock: every output known in reset, LOCK low, and a new cold lock after release."""
+    checks = Checks(dut, "reset_mid_run")
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=16, seed=8)
+    if await lock_from_cold(loop, checks) is not None:
+        dut.rst_n.value = 0
+        records = await loop.run(3)
+        checks.check(all(r["lock"] == 0 for r in records), "LOCK high in reset")
+        unknown = unknown_outputs(dut)
+        checks.check(not unknown, f"unknown in reset: {unknown}")
+        dut.rst_n.value = 1
+        loop.write(1, 16)
+        loop.write(0, PARAMETERS.registers.get("CTRL", 1) | 0x80)
+        start = len(loop.records)
+        held = 0
+        for _ in range(COLDSTART_CYCLES):
+            record = await loop.cycle()
+            held = held + 1 if record["lock"] == 1 else 0
+            if held >= 60:
+                break
+        checks.check(held >= 60, "no lock after the reset")
+        checks.check(ilcm.lock_time(loop.records[start:]) is not None, "LOCK not held after the reset")
+    checks.finish()
+
+
+@cocotb.test()
+async def illegal_n(dut):
+    """N = 13 and 19: CAL_FAIL set and nothing started."""
+    checks = Checks(dut, "illegal_n")
+    for n in (13, 19):
+        dut.rst_n.value = 0
+        loop = ilcm.LogicLoop(dut, PARAMETERS, n=16, seed=9)
+        await loop.power_up({1: n})
+        records = await loop.run(600)
+        checks.check(records[-1]["cal_fail"] == 1, f"N = {n}: CAL_FAIL not set")
+        checks.check(all(r["lock"] != 1 for r in records), f"N = {n}: LOCK asserted")
+        checks.check(all(r["inj_en"] != 1 for r in records), f"N = {n}: injection enabled")
+    checks.finish()
