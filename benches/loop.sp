@@ -88,6 +88,5 @@ wrdata loop.txt v(REF) v(CKP) v(CKN) i(VDD) v(xtop.VBN)
 wrdata samples.txt v(CKR) v(S0) v(S1) v(S2) v(LOCK)
 let code = 64*((v(T0) gt half) + (v(T1) gt half) + (v(T2) gt half) + (v(T3) gt half) + (v(T4) gt half) + (v(T5) gt half) + (v(T6) gt half) + (v(T7) gt half) + (v(T8) gt half) + (v(T9) gt half) + (v(T10) gt half) + (v(T11) gt half) + (v(T12) gt half) + (v(T13) gt half) + (v(T14) gt half)) + (v(L0) gt half) + 2*(v(L1) gt half) + 4*(v(L2) gt half) + 8*(v(L3) gt half) + 16*(v(L4) gt half) + 32*(v(L5) gt half)
 wrdata code.txt code
-rusage totcputime
 .endc
 .end

@@ -6,9 +6,8 @@ $SIGNOFF_NETLIST; standalone runs take --corner and build both from the
 project's own files.
 """
 import argparse
-import math
 import os
-import re
+import resource
 import subprocess
 import sys
 
@@ -20,6 +19,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import measure  # noqa: E402
+from ilcm import ModelError  # noqa: E402
 import corner_header  # noqa: E402
 
 F_REF = 400e6
@@ -238,7 +238,7 @@ CTRL_SKIP_CAL = 1 << 1
 TRACK_SHIFT = 6
 ACQUISITION_STEP = 1
 POLARITY = 0
-TARGET_BOUNDARY = 0
+TARGET_BOUNDARY = 2
 SMP_TRIM = 0
 PULSE_WIDTH = 4
 
@@ -295,8 +295,10 @@ def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP)
 def run_folder_deck(folder, deck, name):
     """Run a deck in its folder; repeat at a finer step where Newton stalls; return log text and CPU s."""
     log = os.path.join(folder, name + ".log")
+    before = child_cpu_seconds()
     result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    cpu = child_cpu_seconds() - before
     with open(log, errors="replace") as handle:
         text = handle.read()
     lowered = text.lower()
@@ -306,14 +308,20 @@ def run_folder_deck(folder, deck, name):
     if "timestep too small" in lowered and f" 0 {MAX_STEP}\n" in run_text:
         print(f"naplock_bench: {name}: time step collapsed at {MAX_STEP}, repeating at {FINE_STEP}",
               file=sys.stderr)
+        os.replace(log, os.path.join(folder, f"{name}.{MAX_STEP}.log"))
         with open(run_inc, "w") as handle:
             handle.write(run_text.replace(f" 0 {MAX_STEP}\n", f" 0 {FINE_STEP}\n"))
-        return run_folder_deck(folder, deck, name)
+        text, again = run_folder_deck(folder, deck, name)
+        return text, cpu + again
     marks = [mark for mark in FAILURE_MARKS if mark in lowered]
     if result.returncode != 0 or marks:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
-    cpu = re.findall(r"Total CPU time \(seconds\) = ([0-9.]+)", text)
-    return text, float(cpu[-1]) if cpu else math.nan
+    return text, cpu
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # (S0, S1, S2) by sextant of the ring's period, from P1's rising crossing
@@ -322,7 +330,7 @@ SEXTANT = {(1, 1, 0): 0, (1, 0, 0): 1, (1, 0, 1): 2, (0, 0, 1): 3, (0, 1, 1): 4,
 LOCK_CYCLES = 6
 HELD_CYCLES = 10
 AFTER_CYCLES = 24
-DIRECTION_CYCLES = 12
+DIRECTION_CYCLES = 10
 DIRECTION_OFFSET = 0.003
 DIRECTION_MOVE = 3
 FIRST_EDGE = 1.0e-9
@@ -392,7 +400,7 @@ def loop_figures(setup, folder, n, step_cycle, cpu):
         "spur_dbc": lambda: measure.spur_both_edges_dbc(record.rise[record.rise > tail],
                                                         record.fall[record.fall > tail], F_REF),
         ("half_period_min_pct", "half_period_max_pct"): half_periods,
-        "period_step_pct": lambda: 100 * measure.period_step(record.rise, record.ref[LOCK_CYCLES:step_cycle + 1], n),
+        "period_step_pct": lambda: 100 * measure.period_step(record.rise, record.ref[LOCK_CYCLES:step_cycle], n),
         "vbn_ripple_mv": lambda: 1e3 * float(np.max(vbn) - np.min(vbn)),
     }
     # A figure that can't be measured (an unlocked ring has no half-periods in lock) is left
@@ -463,6 +471,50 @@ def plot_lock(record, phase, path):
     figure.savefig(path)
 
 
+def settled_codes(setup, n):
+    """The model fitted at this corner, and the band and code where its FTL settles.
+
+    The loop bench needs the tuning and the phase-transfer curve; the start-up
+    ramp and the divider count belong to bench model, so their typical values
+    stand in here.
+    """
+    import ilcm
+    import model_bench
+
+    stand_in = {"startup", "divider"}
+    parameters, stand_ins, block_figures = model_bench.measure_corner(setup, model_bench.Steps(), stand_in, n)
+    for name, value in block_figures.items():
+        print(f"model_{name} = {value:.6g}" if isinstance(value, float) else f"model_{name} = {value}")
+    missing = set(stand_ins) - stand_in
+    if missing:
+        raise SimulationError(f"the model's fit stood in typical values for {sorted(missing)}")
+    band, code = ilcm.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
+    codes_per_pct = 0.01 / abs(ilcm.Tuning.from_dict(parameters["tuning"]).per_code)
+    return band, code, codes_per_pct, parameters
+
+
+def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):
+    """Largest gap between the model's and the transistors' response to the T/4 step, as a share of it.
+
+    Each response is taken against its own mean over the last ten cycles, so
+    the constant offset between CKP and the model's P1 crossing drops out. A
+    model that settles into the other lock state misses by half a period, 200%.
+    """
+    import ilcm
+
+    period = T_REF / n
+    delays, step_index = ilcm.phase_step_response(parameters, n, band, code, period / 4, folder,
+                                                  before=step_cycle, after=AFTER_CYCLES)
+    model = np.array(delays[step_index:])
+    transistor = np.array(phase[step_cycle:])
+    count = min(len(model), len(transistor))
+    if count < HELD_CYCLES + 2:
+        raise measure.MeasurementError(f"only {count} cycles after the step to compare")
+    model, transistor = model[:count], transistor[:count]
+    gap = (transistor - np.mean(transistor[-HELD_CYCLES:])) - (model - np.mean(model[-HELD_CYCLES:]))
+    return 100 * float(np.max(np.abs(gap))) / (period / 4)
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -493,22 +545,28 @@ def main():
             print(f"preset_band = {band}")
             print(f"preset_code = {code}")
             return
+        parameters = None
         if args.band is not None and args.code is not None:
             band, code, codes_per_pct = args.band, args.code, args.codes_per_pct
         else:
-            band, code, codes_per_pct = settled_codes(setup, args.n)
+            band, code, codes_per_pct, parameters = settled_codes(setup, args.n)
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
         figures, phase, record = run_loop(setup, args.n, band, code, state_b=args.state_b)
+        if parameters is not None:
+            figures["model_error_pct"] = model_error_pct(parameters, args.n, band, code, phase, record[2],
+                                                         os.path.join(setup.folder, "model_step"))
         if not args.no_direction:
             if not codes_per_pct:
                 raise SimulationError("the direction runs need the DAC's codes per percent")
             figures.update(ftl_direction(setup, args.n, band, code, codes_per_pct))
             figures["locked"] = int(figures["locked"] and figures["ftl_direction"])
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        figures["bench_cpu_s"] = child_cpu_seconds() + own.ru_utime + own.ru_stime
         print_figures(figures)
         if args.plot:
             plot_lock(record, phase, args.plot)
-    except (SimulationError, measure.MeasurementError) as error:
+    except (SimulationError, measure.MeasurementError, ModelError) as error:
         print(f"naplock_bench: {error}", file=sys.stderr)
         sys.exit(1)
 
