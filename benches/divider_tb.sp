@@ -1,16 +1,18 @@
-divider testbench: stand-in CML clock through its own outbuf, division ratio from power-up
+divider testbench: its own outbuf driven at the ring's tap swing, division ratio from power-up
 
 .include ../build/corners/tt.inc
 .include ../circuits/outbuf.sp
 .include ../circuits/divider.sp
 
-.param fin=8.3e9
+* P3's swing and common mode on the fastest band (band 0, code 0) at tt, and 1.15 times
+* that band's frequency. Each corner's values are in the divider's design note.
+.param fin=9.57e9
 .param n=16
 .param start=0
 .param tstop={3n + 7*n/fin}
 .param tstep=1p
-.param swing=0.3
-.param cm=0.5
+.param swing=0.165
+.param cm=0.583
 .csparam fin={fin}
 .csparam n={n}
 .csparam tstop={tstop}
@@ -23,7 +25,7 @@ divider testbench: stand-in CML clock through its own outbuf, division ratio fro
 Vdd VDD 0 pwl(0 {start*vdd} 100p {vdd})
 Vss VSS 0 0
 
-* stand-in CML tap pair
+* tap pair through the load resistance of a ring stage
 Vcm cmsrc 0 pwl(0 0 100p {cm})
 Vsigp srcp cmsrc sin(0 {swing/2} {fin})
 Vsign srcn cmsrc sin(0 {-swing/2} {fin})
@@ -63,7 +65,13 @@ Xload VSS VDD DIV DIVB INVx1_ASAP7_75t_R
 .control
 set num_threads=1
 
-* command-line overrides, e.g. ngspice -D n=14 -D fin=13e9 -b divider_tb.sp
+* command-line overrides, e.g. ngspice -D n=14 -D fin=13e9 -D swing=0.15 -b divider_tb.sp
+if $?swing
+  alterparam swing=$swing
+end
+if $?cm
+  alterparam cm=$cm
+end
 if $?fin
   alterparam fin=$fin
 end

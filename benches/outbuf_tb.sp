@@ -1,11 +1,13 @@
-outbuf testbench: stand-in CML input, 20 fF loads, duty cycle and settling from power-up
+outbuf testbench: tap pair at the ring's swing, 20 fF loads, duty cycle and settling from power-up
 
 .include ../build/corners/tt.inc
 .include ../circuits/outbuf.sp
 
 .param fin=6.4e9
-.param swing=0.3
-.param cm=0.5
+* P3's swing and common mode near 6.4 GHz at tt. Each corner's values are in the
+* buffer's design note, and the ring itself drives the buffer in model/divider_check.py.
+.param swing=0.245
+.param cm=0.58
 .param tstop=8n
 .csparam fin={fin}
 .csparam tstop={tstop}
@@ -15,7 +17,7 @@ outbuf testbench: stand-in CML input, 20 fF loads, duty cycle and settling from 
 Vdd VDD 0 pwl(0 0 100p {vdd})
 Vss VSS 0 0
 
-* stand-in CML tap pair
+* tap pair
 * The common mode ramps with the supply, and each side sees the 1 kohm
 * source impedance of a resistor-loaded CML stage.
 Vcm cmsrc 0 pwl(0 0 100p {cm})

@@ -2,10 +2,20 @@
 
 .subckt bbpd VDD VSS SMP CKR P1 N1 P2 N2 P3 N3 S0 S1 S2
 
+* preamplifier 0, always on
+* The taps see only this pair, whose bias never changes. Straight into the sense amplifiers,
+* the taps carried 1 fF while sampling and 0.36 fF in reset, and the ring's period stepped when
+* REF fell.
+Npre_tail0 pre_tail0 VDD VSS VSS nmos_lvt l=40n nfin=3  $ triode tail, about 100 uA at the taps' common mode
+Npre_p0 pre_n0 P1 pre_tail0 VSS nmos_lvt l=20n nfin=8  $ 8 fins: offset as the 16-fin sampler referred through its gain
+Npre_n0 pre_p0 N1 pre_tail0 VSS nmos_lvt l=20n nfin=8  $ as Npre_p0
+Rpre_p0 VDD pre_p0 {2k*rfac}  $ gain near 1.7, a 5 ps pole on the sampler's gates
+Rpre_n0 VDD pre_n0 {2k*rfac}  $ as Rpre_p0
+
 * sense amplifier 0, P1 over N1
 Ntail0 tail0 SMP VSS VSS nmos_lvt l=20n nfin=8  $ 8 fins: 1 mV decided within 30 ps of SMP
-Ninput_p0 drain_p0 P1 tail0 VSS nmos_lvt l=20n nfin=16  $ 16 fins: 1 fF on the tap, 3-sigma offset near 16 mV
-Ninput_n0 drain_n0 N1 tail0 VSS nmos_lvt l=20n nfin=16  $ as the P side
+Ninput_p0 drain_p0 pre_p0 tail0 VSS nmos_lvt l=20n nfin=16  $ 16 fins: 3-sigma offset near 16 mV, 9 mV at the taps
+Ninput_n0 drain_n0 pre_n0 tail0 VSS nmos_lvt l=20n nfin=16  $ as the P side
 Nlatch_np0 sense_p0 sense_n0 drain_p0 VSS nmos_lvt l=20n nfin=4  $ latch, a quarter of the input pair
 Nlatch_nn0 sense_n0 sense_p0 drain_n0 VSS nmos_lvt l=20n nfin=4  $ latch, a quarter of the input pair
 Nlatch_pp0 sense_p0 sense_n0 VDD VDD pmos_lvt l=20n nfin=4  $ latch, as its NMOS
@@ -31,10 +41,17 @@ Nhold_bar_bn0 hold_bar0 hold0 VSS VSS nmos_lvt l=20n nfin=1  $ as the others
 Nhold_bar_ap0 hold_bar_stack0 set0 VDD VDD pmos_lvt l=20n nfin=2  $ series pull-up, doubled
 Nhold_bar_bp0 hold_bar0 hold0 hold_bar_stack0 VDD pmos_lvt l=20n nfin=2  $ series pull-up, doubled
 
+* preamplifier 1, always on
+Npre_tail1 pre_tail1 VDD VSS VSS nmos_lvt l=40n nfin=3  $ as preamplifier 0
+Npre_p1 pre_n1 P2 pre_tail1 VSS nmos_lvt l=20n nfin=8  $ as preamplifier 0
+Npre_n1 pre_p1 N2 pre_tail1 VSS nmos_lvt l=20n nfin=8  $ as preamplifier 0
+Rpre_p1 VDD pre_p1 {2k*rfac}  $ as preamplifier 0
+Rpre_n1 VDD pre_n1 {2k*rfac}  $ as preamplifier 0
+
 * sense amplifier 1, P2 over N2
 Ntail1 tail1 SMP VSS VSS nmos_lvt l=20n nfin=8  $ as amplifier 0
-Ninput_p1 drain_p1 P2 tail1 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
-Ninput_n1 drain_n1 N2 tail1 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
+Ninput_p1 drain_p1 pre_p1 tail1 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
+Ninput_n1 drain_n1 pre_n1 tail1 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
 Nlatch_np1 sense_p1 sense_n1 drain_p1 VSS nmos_lvt l=20n nfin=4  $ as amplifier 0
 Nlatch_nn1 sense_n1 sense_p1 drain_n1 VSS nmos_lvt l=20n nfin=4  $ as amplifier 0
 Nlatch_pp1 sense_p1 sense_n1 VDD VDD pmos_lvt l=20n nfin=4  $ as amplifier 0
@@ -58,10 +75,17 @@ Nhold_bar_bn1 hold_bar1 hold1 VSS VSS nmos_lvt l=20n nfin=1  $ as hold 0
 Nhold_bar_ap1 hold_bar_stack1 set1 VDD VDD pmos_lvt l=20n nfin=2  $ as hold 0
 Nhold_bar_bp1 hold_bar1 hold1 hold_bar_stack1 VDD pmos_lvt l=20n nfin=2  $ as hold 0
 
+* preamplifier 2, always on
+Npre_tail2 pre_tail2 VDD VSS VSS nmos_lvt l=40n nfin=3  $ as preamplifier 0
+Npre_p2 pre_n2 P3 pre_tail2 VSS nmos_lvt l=20n nfin=8  $ as preamplifier 0
+Npre_n2 pre_p2 N3 pre_tail2 VSS nmos_lvt l=20n nfin=8  $ as preamplifier 0
+Rpre_p2 VDD pre_p2 {2k*rfac}  $ as preamplifier 0
+Rpre_n2 VDD pre_n2 {2k*rfac}  $ as preamplifier 0
+
 * sense amplifier 2, P3 over N3
 Ntail2 tail2 SMP VSS VSS nmos_lvt l=20n nfin=8  $ as amplifier 0
-Ninput_p2 drain_p2 P3 tail2 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
-Ninput_n2 drain_n2 N3 tail2 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
+Ninput_p2 drain_p2 pre_p2 tail2 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
+Ninput_n2 drain_n2 pre_n2 tail2 VSS nmos_lvt l=20n nfin=16  $ as amplifier 0
 Nlatch_np2 sense_p2 sense_n2 drain_p2 VSS nmos_lvt l=20n nfin=4  $ as amplifier 0
 Nlatch_nn2 sense_n2 sense_p2 drain_n2 VSS nmos_lvt l=20n nfin=4  $ as amplifier 0
 Nlatch_pp2 sense_p2 sense_n2 VDD VDD pmos_lvt l=20n nfin=4  $ as amplifier 0
@@ -93,6 +117,15 @@ Xretime1 VSS VDD CKR hold_bar1 S1 DFFLQNx1_ASAP7_75t_R
 Xretime2 VSS VDD CKR hold_bar2 S2 DFFLQNx1_ASAP7_75t_R
 
 * wire
+Cw_pre_tail0 pre_tail0 VSS {cwire}
+Cw_pre_p0 pre_p0 VSS {cwire}
+Cw_pre_n0 pre_n0 VSS {cwire}
+Cw_pre_tail1 pre_tail1 VSS {cwire}
+Cw_pre_p1 pre_p1 VSS {cwire}
+Cw_pre_n1 pre_n1 VSS {cwire}
+Cw_pre_tail2 pre_tail2 VSS {cwire}
+Cw_pre_p2 pre_p2 VSS {cwire}
+Cw_pre_n2 pre_n2 VSS {cwire}
 Cw_tail0 tail0 VSS {cwire}
 Cw_drain_p0 drain_p0 VSS {cwire}
 Cw_drain_n0 drain_n0 VSS {cwire}

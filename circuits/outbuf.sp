@@ -38,9 +38,9 @@ Nm8n thirdn secondn VDD VDD pmos_lvt l=20n nfin=6  $ as Nm7p
 
 * output drivers
 Nm9p OUTP thirdp VSS VSS nmos_lvt l=20n nfin=20  $ 20 fF in about 20 ps (20 to 80 %)
-Nm10p OUTP thirdp VDD VDD pmos_lvt l=20n nfin=20  $ as Nm9p
+Nm10p OUTP thirdp VDD VDD pmos_lvt l=20n nfin=23  $ 3 fins over Nm9p even out rise and fall, at 20 they cost 2.5 duty points at ss_hot
 Nm9n OUTN thirdn VSS VSS nmos_lvt l=20n nfin=20  $ as Nm9p
-Nm10n OUTN thirdn VDD VDD pmos_lvt l=20n nfin=20  $ as Nm9p
+Nm10n OUTN thirdn VDD VDD pmos_lvt l=20n nfin=23  $ as Nm10p
 
 * wire load
 Cw_gatep gatep VSS {cwire}

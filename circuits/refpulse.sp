@@ -24,50 +24,72 @@ Nkeep_n2 enable_bar ref_buf keep_n VSS nmos_lvt l=20n nfin=1  $ holds while REF 
 Nkeep_n1 keep_n enable VSS VSS nmos_lvt l=20n nfin=1  $ keeper, minimum
 
 * pulse delay line
-Ndelay1_n delay1 ref_buf VSS VSS nmos_slvt l=40n nfin=2  $ slvt at 40 nm spreads least over corners
-Ndelay1_p delay1 ref_buf VDD VDD pmos_slvt l=40n nfin=2  $ as NMOS
-Ndelay2_n delay2 delay1 VSS VSS nmos_slvt l=40n nfin=2  $ line stage
-Ndelay2_p delay2 delay1 VDD VDD pmos_slvt l=40n nfin=2  $ line stage
-Ndelay3_n delay3 delay2 VSS VSS nmos_slvt l=40n nfin=2  $ line stage
-Ndelay3_p delay3 delay2 VDD VDD pmos_slvt l=40n nfin=2  $ line stage
-Ndelay4_n delay4 delay3 VSS VSS nmos_slvt l=40n nfin=2  $ line stage
-Ndelay4_p delay4 delay3 VDD VDD pmos_slvt l=40n nfin=2  $ line stage
-Ndelay5_n delay5 delay4 VSS VSS nmos_slvt l=40n nfin=2  $ line stage
-Ndelay5_p delay5 delay4 VDD VDD pmos_slvt l=40n nfin=2  $ line stage
-Ndelay6_n delay6 delay5 VSS VSS nmos_slvt l=40n nfin=2  $ line stage
-Ndelay6_p delay6 delay5 VDD VDD pmos_slvt l=40n nfin=2  $ line stage
-Ndelay7_n delay7 delay6 VSS VSS nmos_slvt l=40n nfin=2  $ line stage
-Ndelay7_p delay7 delay6 VDD VDD pmos_slvt l=40n nfin=2  $ line stage
+Ndelay1_n delay1 ref_buf VSS VSS nmos_slvt l=40n nfin=4  $ slvt at 40 nm spreads least over corners, 4 fins against the trim loads
+Ndelay1_p delay1 ref_buf VDD VDD pmos_slvt l=40n nfin=4  $ as NMOS
+Ndelay2_n delay2 delay1 VSS VSS nmos_slvt l=40n nfin=4  $ line stage
+Ndelay2_p delay2 delay1 VDD VDD pmos_slvt l=40n nfin=4  $ line stage
+Ndelay3_n delay3 delay2 VSS VSS nmos_slvt l=40n nfin=4  $ line stage
+Ndelay3_p delay3 delay2 VDD VDD pmos_slvt l=40n nfin=4  $ line stage
+Ndelay4_n delay4 delay3 VSS VSS nmos_slvt l=40n nfin=4  $ line stage
+Ndelay4_p delay4 delay3 VDD VDD pmos_slvt l=40n nfin=4  $ line stage
+Ndelay5_n delay5 delay4 VSS VSS nmos_slvt l=40n nfin=4  $ line stage
+Ndelay5_p delay5 delay4 VDD VDD pmos_slvt l=40n nfin=4  $ line stage
 
-* pulse gate, INJ = ref_buf and not delay7 and enable
+* pulse width trim, binary varactor loads on stages 1 to 4
+* Each load is an NMOS gate on a line node with source and drain on an inverted PW bit. With
+* the bit low they sit at VDD, the channel never forms and only overlap remains. Gate
+* capacitance rather than {cfac} capacitors keeps the loads on the line's own corner.
+Npw0_bar_n pw0_bar PW0 VSS VSS nmos_lvt l=20n nfin=2  $ holds the varactor channels against the line edges
+Npw0_bar_p pw0_bar PW0 VDD VDD pmos_lvt l=20n nfin=2  $ as NMOS
+Npw0_cap1 pw0_bar delay1 pw0_bar VSS nmos_slvt l=100n nfin=2  $ 4.3 ps of width a step at tt
+Npw0_cap2 pw0_bar delay2 pw0_bar VSS nmos_slvt l=100n nfin=2
+Npw0_cap3 pw0_bar delay3 pw0_bar VSS nmos_slvt l=100n nfin=2
+Npw0_cap4 pw0_bar delay4 pw0_bar VSS nmos_slvt l=100n nfin=2
+Npw1_bar_n pw1_bar PW1 VSS VSS nmos_lvt l=20n nfin=2
+Npw1_bar_p pw1_bar PW1 VDD VDD pmos_lvt l=20n nfin=2
+Npw1_cap1 pw1_bar delay1 pw1_bar VSS nmos_slvt l=100n nfin=4
+Npw1_cap2 pw1_bar delay2 pw1_bar VSS nmos_slvt l=100n nfin=4
+Npw1_cap3 pw1_bar delay3 pw1_bar VSS nmos_slvt l=100n nfin=4
+Npw1_cap4 pw1_bar delay4 pw1_bar VSS nmos_slvt l=100n nfin=4
+Npw2_bar_n pw2_bar PW2 VSS VSS nmos_lvt l=20n nfin=2
+Npw2_bar_p pw2_bar PW2 VDD VDD pmos_lvt l=20n nfin=2
+Npw2_cap1 pw2_bar delay1 pw2_bar VSS nmos_slvt l=100n nfin=8
+Npw2_cap2 pw2_bar delay2 pw2_bar VSS nmos_slvt l=100n nfin=8
+Npw2_cap3 pw2_bar delay3 pw2_bar VSS nmos_slvt l=100n nfin=8
+Npw2_cap4 pw2_bar delay4 pw2_bar VSS nmos_slvt l=100n nfin=8
+
+* pulse gate, INJ = ref_buf and not delay5 and enable
 Npulse_a_n pulse_bar ref_buf pulse_stack1 VSS nmos_slvt l=20n nfin=8  $ top of the stack, starts the pulse
-Npulse_b_n pulse_stack1 delay7 pulse_stack2 VSS nmos_slvt l=20n nfin=8  $ stack of three into 48 fins
+Npulse_b_n pulse_stack1 delay5 pulse_stack2 VSS nmos_slvt l=20n nfin=8  $ stack of three into 48 fins
 Npulse_c_n pulse_stack2 enable VSS VSS nmos_slvt l=20n nfin=8  $ stack of three into 48 fins
 Npulse_a_p pulse_bar ref_buf VDD VDD pmos_slvt l=20n nfin=5  $ parallel pull-up
-Npulse_b_p pulse_bar delay7 VDD VDD pmos_slvt l=20n nfin=7  $ ends the pulse, sets the width to 39 ps
+Npulse_b_p pulse_bar delay5 VDD VDD pmos_slvt l=20n nfin=7  $ ends the pulse
 Npulse_c_p pulse_bar enable VDD VDD pmos_slvt l=20n nfin=5  $ parallel pull-up
 Ninj_n INJ pulse_bar VSS VSS nmos_slvt l=20n nfin=24  $ 320 switch fins in the ring, full swing in 39 ps
 Ninj_p INJ pulse_bar VDD VDD pmos_slvt l=20n nfin=24  $ as NMOS
 
 * replica of the pulse gate at a fifth to a third of its size
-* The replica starts from delay2, so its edge comes out near the pulse centre after the two
-* SMP stages below.
+* The replica starts from delay2, so it sees half the PW loads' delay, as the pulse's centre does.
 Nreplica_a_n replica_bar delay2 replica_stack1 VSS nmos_slvt l=20n nfin=3  $ a third of the pulse gate
-Nreplica_b_n replica_stack1 VDD replica_stack2 VSS nmos_slvt l=20n nfin=3  $ held on, as delay7 is
+Nreplica_b_n replica_stack1 VDD replica_stack2 VSS nmos_slvt l=20n nfin=3  $ held on, as delay5 is
 Nreplica_c_n replica_stack2 VDD VSS VSS nmos_slvt l=20n nfin=3  $ held on, as enable is
 Nreplica_a_p replica_bar delay2 VDD VDD pmos_slvt l=20n nfin=1  $ a fifth of the pulse gate
 Nreplica_b_p replica_bar VDD VDD VDD pmos_slvt l=20n nfin=1  $ off, kept for its drain load
 Nreplica_c_p replica_bar VDD VDD VDD pmos_slvt l=20n nfin=1  $ off, kept for its drain load
 Nreplica_n replica replica_bar VSS VSS nmos_slvt l=20n nfin=5  $ a fifth of the INJ driver
 Nreplica_p replica replica_bar VDD VDD pmos_slvt l=20n nfin=5  $ a fifth of the INJ driver
-Nreplica_load_n replica_load replica VSS VSS nmos_lvt l=100n nfin=13  $ dummy gate, matches INJ's edge on the ring
-Nreplica_load_p replica_load replica VDD VDD pmos_lvt l=100n nfin=13  $ dummy gate, matches INJ's edge on the ring
+Nreplica_load_n replica_load replica VSS VSS nmos_lvt l=100n nfin=4  $ dummy gate, puts SMP on the locked crossing at tt
+Nreplica_load_p replica_load replica VDD VDD pmos_lvt l=100n nfin=4  $ as NMOS
 
 * sampling edge
-Nsmp_bar_n smp_bar replica VSS VSS nmos_slvt l=20n nfin=4  $ fanout near 2.5 with the trim at 4
+Nsmp_bar_n smp_bar replica VSS VSS nmos_slvt l=20n nfin=4  $ fanout near 2.5 with the SD loads off
 Nsmp_bar_p smp_bar replica VDD VDD pmos_slvt l=20n nfin=4  $ as NMOS
-Nsmp_trim_n smp_trim smp_bar VSS VSS nmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.5 ps a fin, same fins in both
-Nsmp_trim_p smp_trim smp_bar VDD VDD pmos_lvt l=20n nfin=4  $ SMP DELAY TRIM: 0.5 ps a fin, same fins in both
+Nsd_bar0_n sd_bar0 SD0 VSS VSS nmos_lvt l=20n nfin=2  $ SMP DELAY TRIM, as the PW varactors
+Nsd_bar0_p sd_bar0 SD0 VDD VDD pmos_lvt l=20n nfin=2  $ as NMOS
+Nsd_bar1_n sd_bar1 SD1 VSS VSS nmos_lvt l=20n nfin=2  $ as SD0
+Nsd_bar1_p sd_bar1 SD1 VDD VDD pmos_lvt l=20n nfin=2  $ as SD0
+Nsd_cap0 sd_bar0 smp_bar sd_bar0 VSS nmos_slvt l=100n nfin=4  $ SMP DELAY TRIM: one step
+Nsd_cap1 sd_bar1 smp_bar sd_bar1 VSS nmos_slvt l=100n nfin=8  $ SMP DELAY TRIM: two steps
 Nsmp_n SMP smp_bar VSS VSS nmos_slvt l=20n nfin=6  $ clocks three sense amplifiers, 48 gate fins
 Nsmp_p SMP smp_bar VDD VDD pmos_slvt l=20n nfin=6  $ as NMOS
 
@@ -91,8 +113,9 @@ Cw_delay2 delay2 VSS {cwire}
 Cw_delay3 delay3 VSS {cwire}
 Cw_delay4 delay4 VSS {cwire}
 Cw_delay5 delay5 VSS {cwire}
-Cw_delay6 delay6 VSS {cwire}
-Cw_delay7 delay7 VSS {cwire}
+Cw_pw0_bar pw0_bar VSS {cwire}
+Cw_pw1_bar pw1_bar VSS {cwire}
+Cw_pw2_bar pw2_bar VSS {cwire}
 Cw_pulse_bar pulse_bar VSS {cwire}
 Cw_pulse_stack1 pulse_stack1 VSS {cwire}
 Cw_pulse_stack2 pulse_stack2 VSS {cwire}
@@ -102,7 +125,8 @@ Cw_replica_stack2 replica_stack2 VSS {cwire}
 Cw_replica replica VSS {cwire}
 Cw_replica_load replica_load VSS {cwire}
 Cw_smp_bar smp_bar VSS {cwire}
-Cw_smp_trim smp_trim VSS {cwire}
+Cw_sd_bar0 sd_bar0 VSS {cwire}
+Cw_sd_bar1 sd_bar1 VSS {cwire}
 Cw_ckr_bar ckr_bar VSS {cwire}
 
 .ends refpulse

@@ -560,7 +560,6 @@ def main():
             if not codes_per_pct:
                 raise SimulationError("the direction runs need the DAC's codes per percent")
             figures.update(ftl_direction(setup, args.n, band, code, codes_per_pct))
-            figures["locked"] = int(figures["locked"] and figures["ftl_direction"])
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["bench_cpu_s"] = child_cpu_seconds() + own.ru_utime + own.ru_stime
         print_figures(figures)

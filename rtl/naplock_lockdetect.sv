@@ -4,7 +4,8 @@
 // must match the window within one, with early and late both common; a larger
 // mismatch, or a run of windows whose mismatches sum to two (a slip), raises
 // lol. After a REF pause in lock, lock returns once the raw sextant has held
-// within two neighbouring sextants for 8 cycles, and the count restarts then.
+// within two neighbouring sextants on the target boundary for 8 cycles, and
+// the count restarts then.
 module naplock_lockdetect (
   input  logic       ckr,
   input  logic       rst_n,
@@ -108,7 +109,12 @@ module naplock_lockdetect (
     end
   end
 
-  assign hold_met = &held_valid && adjacent && |held_early && |held_late;
+  // Every sample must sit on the target boundary, but early and late need not
+  // both appear: the code held through the pause can leave the ring a fraction
+  // of a picosecond to one side, and a sample on the other side may then take
+  // hundreds of cycles. The balance is left to the count window that follows.
+  // A ring at (N + 1/2) x REF moves three sextants a cycle and never passes.
+  assign hold_met = &held_valid && adjacent && &(held_early | held_late);
 
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin

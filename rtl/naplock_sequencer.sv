@@ -99,6 +99,8 @@ module naplock_sequencer (
 
   logic [1:0]         step;
   logic [4:0]         band_setting;
+  logic [4:0]         band_applied;
+  logic               preset_selected;
   logic [15:0]        timer;
   logic [2:0]         search_bit;
   logic [4:0]         search_band;
@@ -218,8 +220,12 @@ module naplock_sequencer (
 
   assign search_trial = search_band | (5'd1 << search_bit);
 
-  // The band register drives the band until the search starts, from reset on.
-  assign band = (state == IDLE || state == WAIT || state == FAIL) ? preset_band : band_setting;
+  // The band register drives the band in IDLE, WAIT and FAIL, from reset on.
+  // Every band decision goes out one cycle after it is made, because a code
+  // set on the same edge reaches the DAC only once the FTL has loaded it. A
+  // band ahead of its code leaves the ring a whole reference cycle at the
+  // wrong frequency, which on a hop is enough to lose the lock state.
+  assign band = preset_selected ? preset_band : band_applied;
 
   // outputs by state
   assign injection      = state == ACQUIRE || state == TRACK || state == RELOCK;
@@ -235,6 +241,8 @@ module naplock_sequencer (
       step               <= ENTER;
       timer              <= '0;
       band_setting       <= '0;
+      band_applied       <= '0;
+      preset_selected    <= 1'b1;
       code_load          <= 1'b0;
       code_value         <= '0;
       measure_start      <= 1'b0;
@@ -268,9 +276,11 @@ module naplock_sequencer (
       for (int i = 0; i < 4; i++)
         slot_code[i] <= '0;
     end else begin
-      measure_start <= 1'b0;
-      divide_start  <= 1'b0;
-      code_load     <= 1'b0;
+      measure_start   <= 1'b0;
+      divide_start    <= 1'b0;
+      code_load       <= 1'b0;
+      band_applied    <= band_setting;
+      preset_selected <= state == IDLE || state == WAIT || state == FAIL;
 
       if (measure_done && (state == FINE || state == LAND))
         last_error <= measure_error;

@@ -63,6 +63,8 @@ module naplock_cosim_tb;
 
   initial begin
     int step;
+    int boundary;
+    int raising;
 
 `ifndef PRESETS_GIVEN
     check(dut.logic_core.RESET_CTRL === reference.RESET_CTRL && dut.logic_core.RESET_NSEL === reference.RESET_NSEL
@@ -80,16 +82,20 @@ module naplock_cosim_tb;
     #1 check_fields(CODE[9:0], 1'b0, "after reset");
 
     if (CTRL[1:0] == 2'b11) begin
-      // skip_cal: injection on and the acquisition gear from the presets
+      // Skip_cal: injection on and the acquisition gear from the presets. The
+      // class that raises the code is early (on the target boundary) for
+      // polarity 0 and late (the class before it) for polarity 1.
       step = (FTL[7:4] == 4'd0) ? 1 : int'(FTL[7:4]);
+      boundary = (FTL[10:9] == 2'd3) ? 0 : int'(FTL[10:9]);
+      raising = FTL[8] ? (boundary + 2) % 3 : boundary;
       @(negedge ckr);
-      s = FTL[8] ? sextant_code(5) : sextant_code(0);
+      s = sextant_code(raising);
       repeat (6) @(posedge ckr);
       @(negedge ckr);
-      s = FTL[8] ? sextant_code(2) : sextant_code(3);
+      s = sextant_code(raising + 3);
       repeat (4) @(posedge ckr);
       @(negedge ckr);
-      s = sextant_code(1);
+      s = sextant_code((boundary + 1) % 3);
       repeat (3) @(posedge ckr);
       #100 check_fields(10'(int'(CODE[9:0]) + 10 * step), 1'b1, "after ten cycles that raise the code");
     end

@@ -55,7 +55,7 @@ module naplock_ftl_tb;
   logic [15:0] top_wdata = 16'd0;
   logic [3:0]  top_addr = 4'd4;
 
-  naplock_logic #(.RESET_CTRL(16'h0003), .RESET_CODE(16'd600), .RESET_FTL(16'h0024)) top (
+  naplock_logic #(.RESET_CTRL(16'h0003), .RESET_CODE(16'd600), .RESET_FTL(16'h0424)) top (
     .ckr(ckr), .rst_n(rst_n), .div(top_div), .s(top_s), .reg_write(top_write), .reg_addr(top_addr),
     .reg_wdata(top_wdata), .reg_rdata(top_rdata), .band(top_band), .therm(top_therm), .lsb(top_lsb),
     .inj_en(top_inj_en), .sd(top_sd), .pw(top_pw), .nsel(top_nsel), .lock(top_lock), .lol(top_lol),
@@ -145,11 +145,12 @@ module naplock_ftl_tb;
         end
       end
     end
-    target = 2'd0;
+    // the rest at the product's target boundary
+    target = 2'd2;
 
     // step sizes: acquisition 0 acts as 1, tracking 2^shift / 4096
     polarity = 1'b0;
-    hold_sextant(0);
+    hold_sextant(2);
     for (int step = 0; step < 16; step++) begin
       load_value(10'd100);
       acquire_step = 4'(step);
@@ -192,13 +193,13 @@ module naplock_ftl_tb;
     end
 
     // both rails
-    hold_sextant(0);
+    hold_sextant(2);
     acquire_step = 4'd15;
     load_value(10'd1000);
     acquire = 1'b1;
     cycles(4);
     check(code === 10'd1023, $sformatf("top rail holds at 1023, got %0d", code));
-    hold_sextant(5);
+    hold_sextant(1);
     cycles(2);
     check(code < 10'd1023, "and leaves it");
     load_value(10'd20);
@@ -207,12 +208,12 @@ module naplock_ftl_tb;
     check(code === 10'd0, $sformatf("bottom rail holds at 0, got %0d", code));
     acquire = 1'b0;
 
-    // acquisition gear through the logic: step 2, polarity 0, N unused
+    // acquisition gear through the logic: step 2, polarity 0, target 2, N unused
     begin
       int start;
 
       @(negedge ckr);
-      top_s = sextant_code(0);
+      top_s = sextant_code(2);
       cycles(3);
       check(top_state === 4'd5 && top_inj_en === 1'b1, "skip_cal starts in ACQUIRE with injection on");
       start = int'(top_code);
@@ -220,19 +221,19 @@ module naplock_ftl_tb;
       check(int'(top_code) == start + 20, $sformatf("early in state A raises the code by 2 a cycle: %0d to %0d",
                                                     start, top_code));
       @(negedge ckr);
-      top_s = sextant_code(3);
+      top_s = sextant_code(5);
       cycles(2);
       start = int'(top_code);
       cycles(10);
       check(int'(top_code) == start + 20, "early in state B raises it too");
       @(negedge ckr);
-      top_s = sextant_code(2);
+      top_s = sextant_code(4);
       cycles(2);
       start = int'(top_code);
       cycles(10);
       check(int'(top_code) == start - 20, "late in state B lowers it");
       @(negedge ckr);
-      top_s = sextant_code(5);
+      top_s = sextant_code(1);
       cycles(2);
       start = int'(top_code);
       cycles(10);
@@ -240,7 +241,7 @@ module naplock_ftl_tb;
 
       // polarity 1 turns it round
       @(negedge ckr);
-      top_wdata = 16'h0124;
+      top_wdata = 16'h0524;
       top_write = 1'b1;
       @(negedge ckr);
       top_write = 1'b0;

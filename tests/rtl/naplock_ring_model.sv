@@ -5,16 +5,19 @@
 // slows as band and code rise. A testbench may change f_band0, code_gain and
 // offset at any time. Time advances in 10 ps steps. At each REF edge (CKR's
 // rising edge) the taps are sampled with a little jitter and, with injection
-// on, the phase is pulled toward the nearer of the two lock points, 0 and
-// half a period, by a clipped phase-transfer curve. S follows 100 ps after
-// CKR's falling edge. DIV toggles every N/2 ring periods.
+// on, the phase is pulled toward the nearer of the two lock points, LOCK_PHASE
+// and half a period later, by a clipped phase-transfer curve. The default puts
+// them on tap boundaries 2 and 5, where the product's FTL target expects SMP.
+// S follows 100 ps after CKR's falling edge. DIV toggles every N/2 ring
+// periods.
 module naplock_ring_model #(
   parameter real F_BAND0    = 11.6e9,
   parameter real BAND_RATIO = 1.04,
   parameter real CODE_GAIN  = 1.0e-4,
   parameter real BETA       = 0.8,
   parameter real PTC_PEAK   = 0.1,
-  parameter real JITTER     = 0.004
+  parameter real JITTER     = 0.004,
+  parameter real LOCK_PHASE = 2.0 / 6.0
 ) (
   input  logic       ckr,
   input  logic [4:0] band,
@@ -90,7 +93,7 @@ module naplock_ring_model #(
     s_next   = sextant_code(int'($floor(sampled * 6.0)) % 6);
     if (inj_en) begin
       // distance to the nearer lock point, in periods, within +-1/4
-      error = fraction * 2.0;
+      error = (fraction - LOCK_PHASE) * 2.0;
       error = (error - $floor(error + 0.5)) / 2.0;
       correction = -BETA * error;
       if (correction > PTC_PEAK)

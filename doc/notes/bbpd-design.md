@@ -2,9 +2,11 @@
 
 ## Design
 
-Each of the three taps (P1/N1, P2/N2, P3/N3) has a StrongARM sense amplifier clocked by SMP.
-The input pair has 16 lvt fins a side, which puts about 1 fF on each tap while sampling and
-0.36 fF in reset. The tail has 8 fins and the cross-coupled pairs 4 fins. Four PMOS devices
+Each of the three tap pairs (P1/N1, P2/N2, P3/N3) drives an always-on preamplifier, an 8-fin
+lvt pair with 2 kOhm loads and a triode tail of about 100 uA, whose outputs feed a StrongARM
+sense amplifier clocked by SMP. The taps see only the preamplifier gates, so their load does not
+change with SMP (0.395 fF while sampling, 0.401 fF in reset, see the tap-load note). The
+sense amplifier's input pair has 16 lvt fins a side. The tail has 8 fins and the cross-coupled pairs 4 fins. Four PMOS devices
 precharge both sense nodes and both drains of the input pair while SMP is low, so no charge is
 left over from the previous decision. A tap's bit is 1 when P was above N at the sampling
 instant.
@@ -79,11 +81,17 @@ for both crossing directions and for all three taps, so the SMP trim in refpulse
 one corner. Over the corners it moves by 1.9 ps, mostly in the same direction as refpulse's
 SMP delay, so the two add.
 
-Mismatch was not simulated. With 16 fins a side and 15 mV of threshold sigma for one fin, the
-input pair's offset sigma is about 5.3 mV, so 16 mV at 3 sigma. A 300 mV tap at 6.4 GHz crosses
-at 12 mV/ps differentially, so this is about 1.3 ps of timing error (1.6 ps at 250 mV), against
-the budget of about 1 ps for the whole alignment. The 20-fin pair that would reach 1.2 ps puts
-1.2 fF on each tap.
+The table above is from the first detector, without preamplifiers. With them, at tt, the
+testbench reads no wrong code, 1 mV resolution, 30.3 ps from SMP to `hold` at 1 mV, and a
+sampling offset of 0.96 ps for both crossing directions, about 156 uW in all. The other corners
+were not rerun.
+
+Mismatch was not simulated. With 8 fins a side in the preamplifier and 15 mV of threshold sigma
+for one fin, its offset sigma is about 7.5 mV, so 22 mV at 3 sigma, and the sense amplifier's
+own 16 mV is divided by the preamplifier's gain of about 1.7. A 300 mV tap at 6.4 GHz crosses
+at 12 mV/ps differentially, so this is about 2 ps of timing error, against the budget of about
+1 ps for the whole alignment. A 16-fin preamplifier pair would bring it to 1.4 ps at about
+0.8 fF of constant load on each tap.
 
 ## Open points
 

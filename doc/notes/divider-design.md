@@ -40,39 +40,77 @@ state, and each MOD pulse is sampled exactly once on its way up the chain, so th
 division after the clocks run is already correct. A cycle-level model of the cell equations reaches
 the right period from all 256 flop states for every N from 14 to 18 after at most one wrong period.
 
-## Results at tt
+## Results
 
-`benches/divider_tb.sp` drives the outbuf from a stand-in CML pair (300 mV, common mode 0.5 V,
-1 kohm) and the NS inputs from kit BUFx2 cells. It prints `ratio`, the input periods per DIV period
-averaged over every DIV period after the first two, with the smallest and largest single period,
-the number of wrong periods before the count settles, and the divider's own supply power. Run it
-from `benches/` as `ngspice -D n=14 -D fin=13e9 -b divider_tb.sp`. The option `start=1` begins
-with the supply up and the flops in a mixed state, while the default ramps the supply from 0 V.
-The transient length follows N and the input frequency. The runs at 20 GHz used `-D tstep=0.5p`,
-and those at 45 and 50 GHz `-D tstep=0.2p -D tstop=6n`. The testbench sets `abstol=1e-10` for the
-same reason as the ring testbench (Newton stalls on the kit cells at the default current
-tolerance).
+The divider is checked with the ring itself driving it, at the ring's own tap swing. Two
+functions in `model/` do this. `divider_check.divider_count(setup, band, code, n)` runs the whole
+analog top at full supply (bias, ring, DAC, refpulse, bbpd, both output buffers and the divider as
+transistors, REF held low, injection off) from its operating point with the taps kicked, skips the
+first DIV period, and counts the cycles of P3 - N3 in each following DIV period. It returns the
+mean ratio and a pass flag that needs every counted period to be exactly N, together with CKP's
+duty cycle and P3's swing and common mode. `divider_check.margin_count` drives the divider's own
+outbuf and the divider alone from a tap pair (two sine sources through 1 kohm times rfac) at a
+given frequency, swing and common mode. Both print their CPU time. Run them standalone as
 
-Every run below divides exactly. The largest deviation of a single period from N is 0.002 input
-cycles, which is the time resolution of the runs.
+```
+python3 model/divider_check.py ring --corner ss_hot --run build/startup/fast_ss_hot --band 0 --code 0 --n 14 15 16 17 18 --frequency 7.6e9
+python3 model/divider_check.py margin --corner ss_hot --run build/startup/margin_ss_hot --frequency 8.74e9 --swing 0.127 --cm 0.55 --n 14 18
+```
 
-| input | N = 14 | 15 | 16 | 17 | 18 | power at N = 16 |
-|---|---|---|---|---|---|---|
-| 4 GHz | 14.000 | 15.000 | 16.000 | 17.000 | 18.000 | 9.5 uW |
-| 5.6 GHz | 14.000 | 15.000 | 16.000 | 17.000 | 18.000 | 13.2 uW |
-| 8.3 GHz | 14.000 | 15.000 | 16.000 | 17.000 | 18.000 | 19.5 uW |
-| 13 GHz | 14.000 | 15.000 | 16.000 | 17.000 | 18.000 | 30.3 uW |
-| 20 GHz | 14.000 | 15.000 | 16.000 | 17.000 | 18.000 | 46.1 uW |
-| 45 GHz | 14.000 | | | | 18.000 | |
+### Fastest band, driven by the ring
 
-At 50 GHz neither N = 14 nor N = 18 gives a DIV edge, because the outbuf stops toggling. The divider
-itself has not been pushed further alone. From a supply ramp no period is wrong. From the mixed
-state (`start=1`) exactly one period is wrong for every N at 8.3 and 13 GHz, and the count is
-correct from 1.0 to 2.6 ns on.
+Band 0 at code 0 is the fastest setting of the ring, faster than any the band search can visit.
+Transistor runs `fast_<corner>`, and `fast3_ss_hot` for N = 14 to 17 at ss_hot, where the top's
+operating point failed and the run started from preset nodes (see the note on the operating
+point). The ring netlist is the one with 190-fin fixed load devices at tt and ss_cold and 198 fins
+at the other corners (the tuning range was being changed while these ran), with the 63-fin DAC
+bias diode. Each run counts at least two DIV periods after the first, and every counted period
+holds exactly N ring cycles.
 
-One run at each other corner divides N = 14 and N = 18 correctly at 8.3 and 13 GHz, and ff_hot does
-so at 2 GHz as well, where the dynamic nodes of cell 3 hold their charge for about 2 ns. At the hot
-corners the first period after the supply ramp is wrong.
+| corner | band 0 frequency (GHz) | P3 swing (mV) | P3 common mode (V) | N = 14 | 15 | 16 | 17 | 18 | CPU a run (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.3186 | 165 | 0.583 | right | right | right | right | right | 44 to 137 |
+| ss_hot | 7.5991 | 127 | 0.549 | right | right | right | right | right | 129 to 164 |
+| ss_cold | 8.4076 | 149 | 0.565 | right | right | right | right | right | 94 to 124 |
+| ff_cold | 7.9195 | 196 | 0.607 | right | right | right | right | right | 93 to 135 |
+| ff_hot | 8.1652 | 152 | 0.599 | right | right | right | right | right | 109 to 132 |
+
+### 1.15 times the fastest band, at the ring's swing
+
+The ring can't run faster than band 0, so for the margin the tap pair takes P3's swing and common
+mode measured on band 0 at that corner (table above) and runs at 1.15 times that band's frequency.
+Transistor runs `margin115_<corner>` (`margin115b_` at tt and ss_hot), with the output driver of
+23 PMOS fins. The ring's swing at 1.15 times its top frequency would be smaller still, so this is
+a check of the divider and its buffer at the measured swing, not a bound.
+
+| corner | input (GHz) | swing (mV) | N = 14 | 15 | 16 | 17 | 18 |
+|---|---|---|---|---|---|---|---|
+| tt | 9.57 | 165 | right | right | right | right | right |
+| ss_hot | 8.74 | 127 | right | right | right | right | right |
+| ss_cold | 9.67 | 149 | right | right | right | right | right |
+| ff_cold | 9.107 | 196 | right | right | right | right | right |
+| ff_hot | 9.39 | 152 | right | right | right | right | right |
+
+The slowest setting matters too, since cell 3's dynamic nodes must hold their charge for the
+longest time there. At ff_hot, where they leak most, band 31 at code 1023 runs at 5.03 GHz and
+N = 18 counts right over six DIV periods (run `slow_ff_hot`).
+
+Each ring-driven count costs 95 to 165 s of CPU at 1 ps (44 to 63 s where a 2 ps step held), and
+each margin count 24 to 33 s, with four or five other simulations on the machine.
+
+### From a supply ramp
+
+In the start-up runs (band 13, code 512, N = 16, see the start-up note) the count is right from
+the second DIV period after the ring starts, 20 to 27 ns after the start of a 20 ns ramp, at every
+corner.
+
+`benches/divider_tb.sp` drives the buffer and divider from the tap pair at tt, by default at the
+band-0 swing (165 mV, common mode 0.583 V) and 9.57 GHz. Run it from `benches/` as
+`ngspice -D n=14 -b divider_tb.sp` (likewise `fin`, `swing`, `cm`, `start`, `tstop`, `tstep`).
+With N = 18 it divides exactly from the supply ramp on, with the divider drawing 21 uW. Earlier
+runs from a 300 mV pair at tt divided every N from 14 to 18 correctly from 4 to 20 GHz. That swing
+is about twice what the ring gives at the cold corners, so those runs no longer stand for the
+product.
 
 ## Open points
 
