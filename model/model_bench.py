@@ -38,7 +38,7 @@ def typical_parameters():
         "ptc": {"kind": "parametric", "peak_fast": 0.16, "peak_slow": 0.16, "beta": 1.0,
                 "unstable_slope": 1.5, "unstable_zero": 0.22},
         "inj_shift": -0.002,
-        "lock_phase": 0.0,
+        "lock_phase": 2 / 6,
         "sampler_offsets": [0.0, 0.0, 0.0],
         "jitter": {"ring_per_cycle_s": 0.3e-12, "sample_s": 0.5e-12},
         "startup_s": 0.3e-6,

@@ -161,6 +161,7 @@ class RingPhase(unittest.TestCase):
     def setUp(self):
         data = model_bench.typical_parameters()
         data["jitter"] = {"ring_per_cycle_s": 0.0, "sample_s": 0.0}
+        data["lock_phase"] = 0.0
         self.p = ilcm.Parameters(data)
 
     def test_free_run_gives_n_div_periods(self):
@@ -310,7 +311,7 @@ class ParameterSets(unittest.TestCase):
     def test_typical_file_matches_its_generator(self):
         stored = ilcm.Parameters.load(os.path.join(ROOT, "tests", "cases", "model_typical.json"))
         self.assertEqual(stored.data, model_bench.typical_parameters())
-        self.assertEqual(stored.stable_zeros, [0.0, 0.5])
+        np.testing.assert_allclose(stored.stable_zeros, [2 / 6, 5 / 6], atol=1e-12)
 
     def test_missing_or_garbled_sets_fail(self):
         data = model_bench.typical_parameters()

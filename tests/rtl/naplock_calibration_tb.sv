@@ -91,29 +91,65 @@ module naplock_calibration_tb;
     end
   endtask
 
+  // Band and code must reach the ring on the same edge, and the code loaded
+  // must be the landing code plus the code's change since it was measured.
+  // The sequencer decides a hop from the values of the cycle before the edge
+  // that applies it, so those are kept two samples back.
   task automatic check_hop(input real fraction, input int expected_band, input string name);
     int          drops;
     int          hops;
+    int          jumps;
+    int          split;
+    int          expected_code;
+    int          loaded_code;
     logic [4:0]  start_band;
     real         error;
 
     start_band = band;
     drops = 0;
     hops = 0;
+    jumps = 0;
+    split = 0;
+    expected_code = -1;
+    loaded_code = -1;
     fork
       drift(fraction, 8000);
-      for (int i = 0; i < 8000; i++) begin
-        logic [4:0] last_band;
+      begin
+        logic [4:0]  last_band;
+        logic [9:0]  last_code;
+        int          sum_now;
+        int          sum_before;
 
-        last_band = band;
-        @(posedge ckr);
-        #100;
-        if (lock !== 1'b1 || lol !== 1'b0)
-          drops++;
-        if (band !== last_band)
-          hops++;
+        sum_now = 0;
+        for (int i = 0; i < 8000; i++) begin
+          last_band = band;
+          last_code = code;
+          sum_before = sum_now;
+          // the top end hops up, the bottom end down (polarity 0)
+          sum_now = int'(code >= 10'd512 ? dut.sequencer.landing_up : dut.sequencer.landing_down)
+                    + int'(code) - int'(dut.sequencer.reference_code);
+          @(posedge ckr);
+          #100;
+          if (lock !== 1'b1 || lol !== 1'b0)
+            drops++;
+          if (band !== last_band)
+            hops++;
+          if (int'(code) - int'(last_code) > 32 || int'(last_code) - int'(code) > 32)
+            jumps++;
+          if ((band !== last_band) != (int'(code) - int'(last_code) > 32 || int'(last_code) - int'(code) > 32))
+            split++;
+          if (band !== last_band) begin
+            expected_code = sum_before;
+            loaded_code = int'(code);
+          end
+        end
       end
     join
+    check(hops == jumps && split == 0,
+          $sformatf("%s: band and code change on the same edge (%0d band changes, %0d code jumps, %0d apart)",
+                    name, hops, jumps, split));
+    check(loaded_code == expected_code,
+          $sformatf("%s: code %0d loaded, landing code plus drift %0d", name, loaded_code, expected_code));
     repeat (200) @(posedge ckr);
     #100;
     error = ring.ring_frequency(band, code) / 6.4e9 - 1.0;
@@ -186,7 +222,7 @@ module naplock_calibration_tb;
     // drift toward a faster ring, tracking at 1/16 code a cycle: the code climbs to the top
     ring.f_band0 = 11.6e9;
     check_calibration(16, "before the hop up");
-    write_register(4, 16'h0019);
+    write_register(4, 16'h0419);
     check_hop((1037.0 - real'(code)) * ring.code_gain, int'(band) + 1, "hop up");
 
     // Drift toward a slower ring, with a DAC whose landing code in the band
@@ -197,7 +233,7 @@ module naplock_calibration_tb;
     check_calibration(16, "before the hop down");
     read_register(12, value);
     check($signed(value[11:0]) > 12'sd1023, $sformatf("landing code below off the DAC: %0d", $signed(value[11:0])));
-    write_register(4, 16'h0019);
+    write_register(4, 16'h0419);
     check_hop(-(real'(code) + 14.0) * ring.code_gain, int'(band) - 1, "hop down");
     ring.offset = 0.0;
     ring.code_gain = 1.0e-4;

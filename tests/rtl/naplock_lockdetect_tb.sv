@@ -2,8 +2,8 @@
 
 // Lock detector on a synthetic DIV count: one-count sampling errors in lock,
 // the N +- 1/2 false ratio, a two-count mismatch, a slow slip, the balance of early and
-// late, the 6N floor on the window, the relock check after a pause and the
-// missing-REF gate.
+// late, the 6N floor on the window, the relock check after a pause (balanced,
+// one-sided, off the boundary and at N + 1/2) and the missing-REF gate.
 module naplock_lockdetect_tb;
 
   `include "naplock_check.svh"
@@ -251,6 +251,49 @@ module naplock_lockdetect_tb;
       @(negedge ckr);
       check(lock === 1'b0, $sformatf("no relock at N + 1/2, cycle %0d", i));
     end
+
+    // Relock with every sample early, as a held code leaves the ring a little
+    // to one side of the boundary: LOCK returns after the 8-cycle check.
+    start(1.0, 0, 0);
+    cycles(110);
+    check(lock === 1'b1, "locked before the one-sided pause");
+    balance_mode = 1;
+    @(negedge ckr);
+    restart = 1'b1;
+    sextant = 3'd2;
+    @(negedge ckr);
+    restart = 1'b0;
+    first_lock = -1;
+    for (int i = 0; i < 12; i++) begin
+      @(posedge ckr);
+      #10;
+      if (lock && first_lock < 0)
+        first_lock = i;
+    end
+    check(first_lock >= 7 && first_lock <= 9, $sformatf("relock with early samples only, at %0d", first_lock));
+
+    // the count window behind that relock still catches a ring two counts off
+    ratio = 1.0 + 2.0 / 96.0;
+    lol_rises = 0;
+    cycles(2 * 96 + 10);
+    check(lock === 1'b0 && lol === 1'b1 && lol_rises == 1,
+          $sformatf("two counts off behind the relock: LOCK %b, LOL %b", lock, lol));
+
+    // samples off the boundary, neither early nor late, never relock
+    start(1.0, 0, 0);
+    cycles(110);
+    check(lock === 1'b1, "locked before the pause off the boundary");
+    balance_mode = 2;
+    @(negedge ckr);
+    restart = 1'b1;
+    sextant = 3'd3;
+    @(negedge ckr);
+    restart = 1'b0;
+    for (int i = 0; i < 40; i++) begin
+      @(posedge ckr);
+      #10 check(lock === 1'b0, $sformatf("no relock off the boundary, cycle %0d", i));
+    end
+    balance_mode = 0;
 
     // relock mode off: a pause restarts the window, no short check
     relock = 1'b0;

@@ -101,8 +101,8 @@ each margin count 24 to 33 s, with four or five other simulations on the machine
 ### From a supply ramp
 
 In the start-up runs (band 13, code 512, N = 16, see the start-up note) the count is right from
-the second DIV period after the ring starts, 20 to 27 ns after the start of a 20 ns ramp, at every
-corner.
+the second DIV period after the ring starts, 22.5 to 26.3 ns after the start of a 20 ns ramp, at
+every corner.
 
 `benches/divider_tb.sp` drives the buffer and divider from the tap pair at tt, by default at the
 band-0 swing (165 mV, common mode 0.583 V) and 9.57 GHz. Run it from `benches/` as

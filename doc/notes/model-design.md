@@ -128,7 +128,8 @@ product's register values, so a wrong target shows up as a cold start that never
 `tests/logic/run_logic.py` (bench `logic`) runs `tests/logic/logic_cases.py` with the typical
 set `tests/cases/model_typical.json`, which `python3 model/model_bench.py typical` writes from
 round numbers (6.4 GHz at band 15 code 850, 3.4% band steps with 1% more at the carry into band
-16, a parametric curve with peaks of 0.16 T, beta 1 and an unstable zero of slope 1.5 at 0.22 T).
+16, a parametric curve with peaks of 0.16 T, beta 1 and an unstable zero of slope 1.5 at 0.22 T, and
+SMP on tap boundary 2, where the transistor runs put it).
 It builds in `build/logic/` and prints `failures` (failed checks, plus any case that ended before
 recording its checks) and `reset_unknown_outputs`, with one `miss:` line for each failure. A case
 that misses stays in the bench.
@@ -186,6 +187,6 @@ the divider count 171 s and the model with the RTL 35 s. Standalone runs at othe
 | ss_hot | the PTC sweep failed (the curve has no stable zero: the ring does not lock), so the typical curve stood in; start-up 47 ns; 6.6% faster at -40 C | with the typical curve: cold start 2.47 us, relock 18, 10 band changes and LOCK lost in the drift | 1588 s |
 | ff_cold | boundary 5 (SMP 1.8 ps before it), lock range 1.73% slow and none fast, start-up 31 ns | cold start fails at N = 16 and 17, relock 61, drift LOCK lost | 1633 s |
 
-The logic bench with the typical set (`python3 tests/logic/run_logic.py`) passes every case
-except `band_hop_15_16`, which misses on the band reaching the ring a cycle ahead of its code (see
-the note on the hop glitch). Reset leaves no output unknown.
+With the FTL target at boundary 2 and the hop and relock repairs in the logic, the logic bench with
+the typical set (`python3 tests/logic/run_logic.py`) passes every case (0 failures of 285 checks,
+worst relock 14 cycles). Reset leaves no output unknown.

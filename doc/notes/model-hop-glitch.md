@@ -7,6 +7,6 @@ runs in band 16 at the old code, about 4% slow, and falls 75 ps behind. The next
 that back, and the ring settles in the other lock state, half a period away, with LOCK high
 throughout. The model bench's drift case shows the same on a hop down (29 ps in one cycle).
 
-Fix, in the logic: present the band and the loaded code on the same CKR edge, for example by
-delaying the band output by the FTL's load latency on a hop. The case stays in the bench as a
-listed miss until the logic changes.
+Fix, in the logic: the band output now follows the sequencer's band a cycle late, so the band
+and the code that the FTL loads reach the ring on the same CKR edge (`rtl-hop-band-latency.md`).
+The case passes since.

@@ -13,4 +13,5 @@ Fix, in the logic: let the relock check accept eight samples within two neighbou
 without the balance, because the (N + 1/2) case that it must reject jumps by three sextants a
 cycle anyway, and leave the balance to the count window that follows. Aligning SMP to the stable
 zero (the lock bench's SMP error) narrows the gap but does not close it, since the held code still
-leaves up to one code's worth of phase. The sweep stays in the model bench as it is.
+leaves up to one code's worth of phase. The relock check was changed this way
+(`rtl-relock-one-sided.md`), and the same tt fit then relocked within 12 cycles.

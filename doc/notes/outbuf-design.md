@@ -38,10 +38,17 @@ at each corner's band-0 swing and frequency (runs `tb_vP23_<corner>` of `benches
 where the swing is smallest. The last column is the ring-driven band-0 runs of the divider note
 (`fast_<corner>`), made with the earlier driver of 20 PMOS fins.
 
-DUTY_TABLE
+| corner | P3 swing on band 13 (mV) | ring, band 13 | tap pair at the band-0 swing and frequency | earlier 20-fin driver, ring on band 0 |
+|---|---|---|---|---|
+| tt | 221 | 50.41% | 50.46% | 49.10% |
+| ss_hot | 181 | 49.58% | 49.54% | 47.45% |
+| ss_cold | 196 | 50.43% | 50.59% | 48.81% |
+| ff_cold | 256 | 50.86% | 50.84% | 50.07% |
+| ff_hot | 226 | 50.49% | 50.48% | 49.41% |
 
 With the 23-fin driver every corner is within 0.9 points of 50% without mismatch, against 2.55
-points at ss_hot before. With the earlier driver a tap pair at the band-0 swing gave
+points at ss_hot before. Driven by the ring on band 0 at ss_hot, the new driver gives 49.45%
+(run `after_ss_hot`) against 47.45% with the old one. With the earlier driver a tap pair at the band-0 swing gave
 the ring-driven duty within 0.1 points (47.55 against 47.45% at ss_hot, 49.12 against 49.10% at tt),
 so the buffer bench at the measured swing stands for the ring. The 25-seed duty bench still has to
 show the spread from mismatch.

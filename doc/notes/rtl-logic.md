@@ -11,6 +11,12 @@
   [11:0], since a landing code off the DAC at calibration can come onto it with drift. Bit 15 is
   valid whenever the band exists and was measured.
 - CAL (register 8) has a search code in [15:12], and its reset value is 0x5420.
+- The FTL register resets to 0x0414, so the target tap boundary is 2. On transistors SMP sits
+  just past boundary 2 (or 5, the same modulo 3) when the ring is on the curve's stable zero, at
+  tt, ss_cold and ff_cold, and with target 0 the loop did not settle.
+- The band output follows the sequencer's band one cycle late, so that a band and the code set
+  with it reach the ring on the same CKR edge.
+- The relock check after a REF pause no longer needs both an early and a late sample.
 
 ## Design
 
@@ -74,7 +80,7 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 | 1 | NSEL | 16 | [4:0] N, 14 to 18 |
 | 2 | BAND | 16 | [4:0] preset or override band |
 | 3 | CODE | 512 | [9:0] preset or override DAC code |
-| 4 | FTL | 0x0014 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
+| 4 | FTL | 0x0414 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
 | 5 | TRIM | 0x0000 | [1:0] SD, [4:2] PW override value, [5] PW override |
 | 6 | WAIT | 200 | start-up wait in CKR cycles |
 | 7 | LOCK | 0x3200 | [7:0] lock window in CKR cycles, [11:8] LOL threshold in counts, [14:12] balance shift |
@@ -94,7 +100,15 @@ outside 14 to 18 sends the sequencer to FAIL. A hop margin of 0 disables hops.
 
 The FTL polarity says which way early moves the code. With polarity 0, early raises the code,
 which suits the transistor ring because it slows as the code rises. With polarity 1, late raises
-the code, for a ring that speeds up (the behavioural stand-in). Hops follow the same field.
+the code, for a ring that speeds up. Hops follow the same field.
+
+The target field names the tap boundary (in sixths of a period after P1's rising crossing, modulo
+3) that SMP must sit on when the ring is locked. A sample just past it is early, one just before
+it is late, and the third class moves nothing. The tracking gear therefore holds the ring where
+SMP straddles that boundary, and the boundary must be the one nearest SMP at the curve's stable
+zero, or the gear pulls the ring off the zero. The model bench prints that boundary as
+`smp_boundary`. It was 2 at tt and ss_cold and 5 at ff_cold, so the reset value is 2. For example,
+at target 2 a sample in sextant 2 or 5 is early and one in sextant 1 or 4 is late.
 
 ## Sequencer
 
@@ -160,16 +174,18 @@ band measured 146, the last division 26, and the lock check 6N + 6.
 
 ### Band hops
 
-In TRACK, a code within the hop margin of either end of the DAC hops one band when the landing
-code for that band is valid. For polarity 0 the top end goes to band + 1 and the bottom end to
-band - 1. The code loaded is the landing code plus the change of the code since the landing code
-was measured, because drift moves the code alike in neighbouring bands, and the hop goes only if
-that sum is on the DAC. For example, with the code calibrated at 958 in band 14 and 576 measured
-as the landing code in band 15, a drift that has carried the code to 1008 loads 576 + 50 = 626 in
-band 15. The
-code left behind becomes the landing code for the way back, and the landing code beyond the new
-band becomes not valid. A hop is armed again only once the code has left both margins, so a
-landing code near an end cannot bounce.
+In TRACK, a code within the hop margin of either end of the DAC hops one band when the landing code
+for that band is valid. The new band and its code reach the ring on the same CKR edge, one cycle
+after the hop is decided, because the FTL loads a code one edge after the sequencer sets it and the
+band output is delayed to match. This holds for every band the sequencer sets. Only the band
+register in IDLE, WAIT and FAIL and the band override go straight to the output. For polarity 0 the
+top end goes to band + 1 and the bottom end to band - 1. The code loaded is the landing code plus
+the change of the code since the landing code was measured, because drift moves the code alike in
+neighbouring bands, and the hop goes only if that sum is on the DAC. For example, with the code
+calibrated at 958 in band 14 and 576 measured as the landing code in band 15, a drift that has
+carried the code to 1008 loads 576 + 50 = 626 in band 15. The code left behind becomes the landing
+code for the way back, and the landing code beyond the new band becomes not valid. A hop is armed
+again only once the code has left both margins, so a landing code near an end cannot bounce.
 
 ## Lock detection
 
@@ -195,10 +211,15 @@ that ends just after CKR returns has counted DIV edges from the gap.
 
 On a pause during TRACK the sequencer goes to RELOCK with the codes held and the acquisition gear
 off. The lock detector keeps the last eight raw sextants and asserts LOCK when all eight are valid,
-fall within two neighbouring sextants, and include at least one early and one late. The count
-window then restarts and drops LOCK with LOL if the counts disagree. At (N + 1/2) x REF the
-sextant moves by three a cycle, so the check never passes. In the pause testbench LOCK returned
-12 cycles after CKR did, at each of eight return phases.
+fall within two neighbouring sextants, and are each early or late, that is on the two sides of
+the target boundary in one lock state. The count window then restarts and drops LOCK with LOL if
+the counts disagree, and the balance of early and late is judged there. The relock check does not
+ask for both, because the code held through the pause can leave the ring a fraction of a
+picosecond to one side of the boundary, where a sample on the other side may not come for
+hundreds of cycles. A ring parked away from the boundary (for example at the curve's unstable
+zero) gives samples that are neither and does not pass. At (N + 1/2) x REF the sextant moves by
+three a cycle, so the check never passes either. In the pause testbench LOCK returned 12 cycles
+after CKR did, at each of eight return phases.
 
 ## d_cosim wrapper
 
@@ -213,37 +234,42 @@ the product's.
 | PRESET_NSEL | 16 | NSEL |
 | PRESET_BAND | 16 | BAND |
 | PRESET_CODE | 512 | CODE |
-| PRESET_FTL | 0x0014 | FTL |
+| PRESET_FTL | 0x0414 | FTL |
 | PRESET_TRIM | 0x0000 | TRIM |
 | PRESET_WAIT | 200 | WAIT |
 
 The transistor loop bench starts in ACQUIRE from its presets with `-DPRESET_CTRL=3` (run and
-skip_cal). The behavioural loop, whose ring speeds up as the code rises, also needs polarity 1
-(`-DPRESET_FTL=276`, 0x114).
+skip_cal) and gives the whole FTL register, target 2 included. A ring that speeds up as the code
+rises needs polarity 1, which is 0x0514 with the other fields at their reset values.
 
 ## Unit tests
 
 `tests/rtl/run.sh` compiles each testbench with `iverilog -g2012 -Wall`, runs it under a time-out,
 and exits non-zero unless every one prints `failures = 0`. The testbenches that need a ring use
 `naplock_ring_model`, a behavioural ring in the testbench whose frequency falls by 4% a band and
-0.01% a code, with a clipped phase-transfer curve, a little sampling jitter and a divider.
+0.01% a code, with a clipped phase-transfer curve, a little sampling jitter and a divider. Its
+lock points sit on tap boundaries 2 and 5 by default, where the product's FTL target expects them.
 
 | testbench | checks |
 |---|---|
 | `naplock_reset_tb` | no x or z on any output or register read at time zero, in reset, through a cold start and after a second reset |
 | `naplock_regs_tb` | reset values from the parameters, two patterns in every writable register, read-only status, the restart bit, band, code, injection, SD and PW overrides, an illegal N |
-| `naplock_ftl_tb` | DAC decode for all 1024 codes; both gears' direction and size for every target boundary, both lock states and both polarities; step sizes; invalid samples; both rails; the acquisition gear and FTL hold through the whole logic |
-| `naplock_lockdetect_tb` | one-count sampling errors in a third of the samples over 40 windows; the 6N floor; N +- 1/2 at N = 14 and 18; a two-count mismatch; slips of 1.2 and 0.5 counts a window; balance; the relock check; a window across a pause; the N + 1/2 return |
+| `naplock_ftl_tb` | DAC decode for all 1024 codes; both gears' direction and size for every target boundary, both lock states and both polarities; step sizes; invalid samples; both rails; the acquisition gear (target 2) and FTL hold through the whole logic |
+| `naplock_lockdetect_tb` | one-count sampling errors in a third of the samples over 40 windows; the 6N floor; N +- 1/2 at N = 14 and 18; a two-count mismatch; slips of 1.2 and 0.5 counts a window; balance; the relock check with early and late samples, with early samples only (and a count two off behind it, which must raise LOL), and with samples off the boundary; a window across a pause; the N + 1/2 return |
 | `naplock_divcount_tb` | the count against the DIV edges; no false alarm with DIV from 0.5 to 2.5 times CKR; detection within 12 DIV cycles; one pause pulse for each pause |
-| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC; CAL_FAIL for rings too slow and too fast |
+| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC, each with band and code changing on the same edge and the code loaded equal to the landing code plus the drift; CAL_FAIL for rings too slow and too fast |
 | `naplock_refpause_tb` | 4000 locked cycles with DIV's edge 1 ps either side of CKR's; eight 100 ns pauses (LOCK low in the pause, back within 20 cycles, no search, no acquisition gear, no LOL after); no LOCK on a return at (N + 1/2) x REF |
-| `naplock_cosim_tb` | the packing of the output vector with unusual presets, and the wrapper's defaults against the logic's |
+| `naplock_cosim_tb` | the packing of the output vector with unusual presets (target 1, polarity 1), and the wrapper's defaults against the logic's |
 
 All print `failures = 0`. The set was also run against copies of the RTL with one deliberate fault
 each, and every one of these made at least one testbench fail: the FTL sign, the thermometer
 decode, the lock tolerance, the slip sum, the relock check's adjacency, the verdict delay, the
 missing-REF threshold, the search direction, three faults in the fine measurement, injection in
-RELOCK, the hop's drift term and a register decode. The known-output
+RELOCK, the hop's drift term and a register decode. After the target, band-latency and relock
+changes, three faults were run again or added: the relock check without its adjacency (the N + 1/2
+returns fail in the lock-detector and pause testbenches), without its early-or-late condition
+(the off-boundary case fails), and the band output without its one-cycle delay (both hops fail in
+the calibration testbench). The rest of the list was not rerun. The known-output
 check uses a reduction XOR, because Icarus 13 returns a wrong value for `!$isunknown(...)` passed
 as a task argument. A testbench that starts with reset low must set it from x, so that the
 asynchronous reset sees an edge at time zero.
@@ -251,6 +277,6 @@ asynchronous reset sees an edge at time zero.
 ## Synthesis
 
 Yosys (`read_slang`, generic `synth -top naplock_logic`, `check -assert`) maps the ten modules to
-771 flops and 5336 cells in all, with no latch and no problem reported. Every flop has a constant
+777 flops and 5306 cells in all, with no latch and no problem reported. Every flop has a constant
 reset value. The DIV domain holds the Gray counter, its reset synchronizer and the missing-REF
 detector, 31 flops.
