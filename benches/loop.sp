@@ -78,8 +78,9 @@ Cload_p CKP 0 20f
 Cload_n CKN 0 20f
 
 * The kit cells' nodes stall Newton at the default abstol, and the divider's dynamic nodes
-* leave the operating point singular without a shunt.
-.option rshunt=1e8 abstol=1e-10
+* leave the operating point singular without a shunt. With the default solver the time step
+* collapsed between REF edges at tt (2 ps and 1 ps alike); KLU runs through.
+.option klu rshunt=1e8 abstol=1e-10
 .include run.inc
 
 .control

@@ -375,7 +375,7 @@ def main():
     parser.add_argument("--run", default=None, help="run folder for a standalone run")
     parser.add_argument("--divides", default=None, help="comma-separated N, default 14,16,18")
     parser.add_argument("--codes", default=None, help="N:band:code,... skipping the tuning run")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--tune-only", action="store_true", help="stop after the tuning run")
     parser.add_argument("--reuse", action="store_true", help="read the sweeps already in the run folder")
     parser.add_argument("--pw", type=int, default=None, help="PW setting in place of the table")
@@ -390,7 +390,7 @@ def main():
     PW_OVERRIDE = args.pw
     if args.netlist:
         setup.netlist = os.path.abspath(args.netlist)
-    divides = tuple(int(n) for n in args.divides.split(",")) if args.divides else DIVIDES
+    divides = tuple(int(n) for n in args.divides.split(",")) if args.divides else default_divides(setup)
     if args.reuse and not args.codes:
         parser.error("--reuse needs --codes")
     try:
@@ -420,6 +420,15 @@ def main():
     report(divides, chosen, results)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+
+
+def default_divides(setup):
+    """N = 14, 16 and 18 at the slow corners, where the lock-range row is held; N = 16 elsewhere.
+
+    The three sweeps cost about 18 CPU-minutes a corner, so outside the slow
+    corners one sweep gives the curve's shape within the CI budget.
+    """
+    return DIVIDES if setup.corner.startswith("ss") else (16,)
 
 
 def report(divides, chosen, results):
@@ -460,9 +469,12 @@ def report(divides, chosen, results):
             print(f"n{n}_zero{index}_beta = {-slope:.3f}")
             print(f"n{n}_zero{index}_boundary = {boundary}")
             print(f"n{n}_zero{index}_smp_error_ps = {error * 1e12:.2f}")
-    print(f"range_low_pct = {min(lows):.3f}")
-    print(f"range_high_pct = {min(highs):.3f}")
-    print(f"range_pct = {min(min(lows), min(highs)):.3f}")
+    # the row's figure is the lesser side over N = 14, 16 and 18, so it is printed only from all three
+    whole = set(DIVIDES) <= set(divides)
+    suffix = "" if whole else "_" + "_".join(f"n{n}" for n in divides)
+    print(f"range_low{suffix}_pct = {min(lows):.3f}")
+    print(f"range_high{suffix}_pct = {min(highs):.3f}")
+    print(f"range{suffix}_pct = {min(min(lows), min(highs)):.3f}")
     print(f"locks_all = {int(all(results[n]['curve'].locks for n in divides))}")
     print(f"inj_shift_pct = {max(shifts):.3f}")
     print(f"period_step_pct = {100 * max(steps):.3f}")

@@ -474,14 +474,16 @@ def plot_lock(record, phase, path):
 def settled_codes(setup, n):
     """The model fitted at this corner, and the band and code where its FTL settles.
 
-    The loop bench needs the tuning and the phase-transfer curve; the start-up
-    ramp and the divider count belong to bench model, so their typical values
-    stand in here.
+    The settled code rests on the tuning, measured here on the corner's
+    transistors. The phase-transfer curve, the start-up ramp and the divider
+    count are measured by the benches lock and model; within the loop bench's
+    CPU budget their typical values stand in, so the settled code carries the
+    typical curve's frequency shift and the model's step response is not taken.
     """
     import ilcm
     import model_bench
 
-    stand_in = {"startup", "divider"}
+    stand_in = {"ptc", "startup", "divider"}
     parameters, stand_ins, block_figures = model_bench.measure_corner(setup, model_bench.Steps(), stand_in, n)
     for name, value in block_figures.items():
         print(f"model_{name} = {value:.6g}" if isinstance(value, float) else f"model_{name} = {value}")
@@ -490,7 +492,8 @@ def settled_codes(setup, n):
         raise SimulationError(f"the model's fit stood in typical values for {sorted(missing)}")
     band, code = ilcm.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
     codes_per_pct = 0.01 / abs(ilcm.Tuning.from_dict(parameters["tuning"]).per_code)
-    return band, code, codes_per_pct, parameters
+    # the phase-step comparison needs the corner's own curve, so none is made on a stand-in
+    return band, code, codes_per_pct, None if "ptc" in stand_ins else parameters
 
 
 def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):
