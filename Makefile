@@ -8,7 +8,9 @@ KIT_CELLS = build/kit/asap7_cells_R.sp
 CORNERS = build/corners/tt.inc
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all deps kit rtl loop loop-both test unit rtl-test signoff clean
+.PHONY: all deps kit rtl loop loop-both model-corners lock-corners test unit rtl-test signoff clean
+
+CORNER_NAMES = tt ss_hot ss_cold ff_cold ff_hot
 
 all: loop
 
@@ -39,6 +41,13 @@ loop: deps kit rtl
 loop-both: deps kit rtl
 	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_a
 	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_b --state-b
+
+# benches that CI's budget does not hold yet, one corner after another
+model-corners: deps kit rtl
+	for corner in $(CORNER_NAMES); do $(PYTHON) model/model_bench.py model --corner $$corner --run build/model/$$corner > build/model_$$corner.log || echo "model: $$corner failed"; done
+
+lock-corners: deps kit
+	for corner in $(CORNER_NAMES); do $(PYTHON) model/lock_bench.py --corner $$corner --run build/lock/$$corner > build/lock_$$corner.log || echo "lock: $$corner failed"; done
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -110,3 +110,153 @@ the covering test does not exist yet, the row says so and the gap is listed in
      - The ring bench takes DAC steps as DC currents over 25 seeds. Not
        built yet.
      - dac_step row: pending.
+   * - DR12
+     - At a fixed band and code the first ring spread 2.9 times between
+       ss_hot and ff_cold, so no band reached 6.4 GHz at ff_cold.
+     - blocker
+     - Every tap capacitor is an nmos_slvt gate, whose capacitance in the
+       kit's models moves against rfac, so R*C holds over corners (7.5%
+       spread at band 0, code 0), and the stage 3 tail copies a replica of
+       its own loads.
+     - Ring bench rows f_low, f_high and band_overlap, met at all five
+       corners (``model/ring_bench.py``, transistors).
+   * - DR13
+     - The sense amplifiers loaded the taps differently while evaluating,
+       so the locked period stepped 1.3% when REF fell (-22 dBc alone).
+     - blocker
+     - An always-on preamplifier on each tap pair, so the taps see the same
+       load in both SMP states. The injection sources have their own
+       decoupled bias VBI.
+     - Lock bench ``period_step_pct`` (0.04 to 0.16% over the corners) and
+       ``vbn_ripple_mv``; the loop bench prints the period step in lock.
+   * - DR14
+     - The FTL moved 1/256 code a cycle, so its sign was never seen on
+       transistors.
+     - blocker
+     - Acquisition gear of one code a cycle until lock, tracking gear after,
+       polarity from the measured tuning sign.
+     - Row ftl_direction (loop bench, two short runs 0.3% either side of the
+       settled code); model row ftl_bandwidth.
+   * - DR15
+     - The lock range was short and lopsided (+0.29..0.52%, -0.76% at tt).
+     - major
+     - Not fixed. On the ring with MOS capacitors the pulses only advance the
+       ring: the common-mode drop of each pulse moves the gate capacitance.
+       It needs a change of tap load or injection topology.
+     - Row lock_range (lock bench, N = 14, 16, 18 at both slow corners):
+       missed, listed in ``signoff/pending``.
+   * - DR16, DR19
+     - The pulse width followed inverter delay (30.9 to 51.5 ps), and one
+       width cannot fit N = 14 and 18 at every corner.
+     - major
+     - A five-stage line with PW[2:0] varactor loads (25.8 to 56.0 ps at
+       tt) and a table of PW against N in the logic.
+     - Refpulse bench at all corners and the lock bench's
+       ``pulse_ratio_min`` and ``pulse_ratio_max``: 0.21 to 0.27 of T
+       except ss_hot (0.32 to 0.33), listed as budget-pulse-width.
+   * - DR17, DR22
+     - The loop bench left no room in CI, and its budget rested on an
+       unmeasured speed-up.
+     - major
+     - The loop deck was profiled: device evaluation dominates, KLU gives
+       nothing, and the kit cells' extracted views doubled the cost, so the
+       benches use the kit's schematic cells (``doc/sim_rates.rst``).
+     - ``doc/sim_rates.rst`` and the CI wall time in the closing note.
+   * - DR18
+     - After a REF pause LOCK needed a fresh 6N window, far beyond the relock
+       row.
+     - blocker
+     - A DIV-clocked missing-REF detector clears LOCK; on return, with codes
+       held and no search, LOCK comes back once the raw sextant holds for 8
+       cycles, and the count window restarts behind it.
+     - Logic bench cases relock_n14 and relock_n18 (32 return phases and the
+       unstable zeros +-1 ps) and return_at_half_ratio; model row relock.
+   * - DR20
+     - A band hop would land on a code nothing measured.
+     - major
+     - The landing codes of both neighbouring bands are measured after the
+       fine measurement, and a hop loads the landing code plus the drift
+       since calibration, band and code on the same CKR edge.
+     - Logic bench case band_hop_15_16; model bench drift case.
+   * - DR21
+     - The sampler's offset moves the lock point by +d in one state and -d
+       in the other.
+     - major
+     - SD trims the path; the offset's share is not measured yet.
+     - Spur runs with 3-sigma offsets in both states: pending (next issue).
+   * - DR23
+     - The FTL's decision point was not where the ring locks, and its sign
+       was inverted.
+     - blocker
+     - Polarity from the measured tuning sign; the target tap boundary is 2,
+       where the PTC's stable zero lies at every corner measured.
+     - Row ftl_direction; the lock bench's ``smp_error_ps`` (1.8 ps at tt
+       after SD, 7.7 ps at ss_cold, listed as budget-smp-alignment).
+   * - DR24
+     - The injected cycle's half-periods were 14% off.
+     - major
+     - Weighed in the injection's sizing; the loop bench prints the
+       shortest and longest half-period of CKP in lock.
+     - Rows half_period_min and half_period_max of the project's own
+       configuration (loop bench).
+   * - DR25
+     - The spur was measured on rising edges only.
+     - major
+     - The spur figure is the worse of separate rising- and falling-edge
+       fits.
+     - ``tests/test_measure.py`` (a sawtooth on the falling edges alone).
+   * - DR26
+     - The ring bench ran 2.4% slower than the ring inside the top.
+     - major
+     - The ring bench drives the ring with the detector and both output
+       buffers as transistors and the top's wire.
+     - Checked once: 6.3987 GHz on the bench against 6.3982 GHz in the whole
+       top at tt, band 15, code 512 (transistors).
+   * - DR27
+     - The buffer and divider benches drove twice the ring's swing.
+     - major
+     - Both are driven by the ring itself; the output driver's PMOS was
+       widened after CKP read 47.45% at ss_hot on the ring's swing.
+     - ``model/divider_check.py`` (N = 14 to 18 at every corner, and 1.15
+       times each corner's fastest band), in bench model.
+   * - Case 1
+     - A 100 ns REF pause left LOCK high and then read as loss of lock.
+     - blocker
+     - As DR18.
+     - As DR18.
+   * - Case 2
+     - The DAC range had no room for drift after calibration.
+     - major
+     - Drift at a fixed setting is measured (-6.4% to +1.9% from -40 to 125 C
+       over the corners, more than the DAC range at the slow corners), so
+       drift is followed by band hops to measured landing codes.
+     - Ring bench ``drift_pct``; the model bench's drift case, which
+       calibrates at one end of the range and runs to the other.
+   * - Case 3
+     - No gating run showed the FTL correcting the right way on
+       transistors.
+     - blocker
+     - Two short locked transistor runs with the code 0.3% either side of
+       the settled code.
+     - Row ftl_direction at every corner (loop bench).
+   * - Case 4
+     - Start-up from 0 V was never simulated.
+     - major
+     - The whole top starts from a 20 ns ramp at every corner: the ring
+       settles within 0.1% by 28 to 48 ns and the DIV count is right by 23 to
+       26 ns, inside the sequencer's 200-cycle wait.
+     - ``model/startup.py`` in bench model; its time goes into the model's
+       cold start.
+   * - Case 5
+     - A DIV edge in the sampling flop's aperture could drop LOCK.
+     - major
+     - LOCK allows a difference of one count over a window of at least 6N.
+     - Logic bench case div_sampling_errors; planted fault
+       ``tests/faults/lock_window_n.patch`` (a window of N) is caught by
+       case false_lock_n_plus_half.
+   * - Case 6
+     - The spur budget left out the INJ-to-SMP path mismatch.
+     - major
+     - SD0 and SD1 exist on refpulse with their register field; the
+       mismatch run over seeds is not built.
+     - Pending (next issue).

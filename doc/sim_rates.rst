@@ -36,20 +36,19 @@ each. The 42 kit buffers that carry the logic's outputs and the REF and input-lo
 account for a quarter of the devices, and their extracted views add several hundred resistor
 nodes. KLU gives nothing here, because the matrix solve is a small share of an iteration.
 
-The benches therefore take the kit's cells from its schematic netlists (``tools/kit_cells.py``
-writes them with the extracted view's port order), like the IP's own blocks, which are schematic
-too. The extracted cells halved the loop's rate. The detector's three retiming flops are kit
-cells inside the IP and are simulated from the same schematic view.
+The schematic cells would have doubled the loop's rate, but with the revised blocks they made
+the time step collapse at REF edges at several corners (``doc/notes/loop-kit-cell-view.md``), so
+the benches keep the kit's extracted cells, and the loop deck keeps ``.option klu``, which ran
+where the default solver collapsed.
 
 Loop bench
 ----------
 
 One loop run (6 cycles to lock, 10 held, the T/4 step and 24 more, 101 ns) took 8.2 minutes of
-CPU at tt (``model/naplock_bench.py loop --corner tt``, 2026-12-21, seven other simulations
-running), 12 ns a CPU minute. The two FTL direction runs add 31 ns each. A corner's whole loop
-bench therefore stays near 14 CPU-minutes plus the model's settling, well inside the 30 minutes a
-corner beyond which the specification asks for the two-run alternative, so the loop runs whole on
-transistors at every corner.
+CPU at tt with the schematic cells (``model/naplock_bench.py loop --corner tt``, 2026-12-21, seven
+other simulations running), 12 ns a CPU minute. The two FTL direction runs add 21 ns each, and
+the model's fit at the corner (tuning and phase-transfer curve) comes first. The CPU time of each
+part is printed by the bench, and the closing note of each landing gives the CI run's figures.
 
 The time step of the loop deck sits at its 2 ps limit throughout, which is 78 points an output
 cycle at 6.4 GHz. A 3 ps limit stalled Newton at a REF edge in the first loop.

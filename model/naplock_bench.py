@@ -330,7 +330,7 @@ SEXTANT = {(1, 1, 0): 0, (1, 0, 0): 1, (1, 0, 1): 2, (0, 0, 1): 3, (0, 1, 1): 4,
 LOCK_CYCLES = 6
 HELD_CYCLES = 10
 AFTER_CYCLES = 24
-DIRECTION_CYCLES = 10
+DIRECTION_CYCLES = 8
 DIRECTION_OFFSET = 0.003
 DIRECTION_MOVE = 3
 FIRST_EDGE = 1.0e-9
@@ -474,26 +474,33 @@ def plot_lock(record, phase, path):
 def settled_codes(setup, n):
     """The model fitted at this corner, and the band and code where its FTL settles.
 
-    The settled code rests on the tuning, measured here on the corner's
-    transistors. The phase-transfer curve, the start-up ramp and the divider
-    count are measured by the benches lock and model; within the loop bench's
-    CPU budget their typical values stand in, so the settled code carries the
-    typical curve's frequency shift and the model's step response is not taken.
+    The fit takes the corner's tuning and phase-transfer curve on transistors.
+    The start-up ramp, the divider count and the drift belong to bench model,
+    so typical values stand in for them here. Where the curve can't be
+    measured (no stable zero), the typical curve stands in for the settled
+    code and no step comparison is made.
     """
     import ilcm
     import model_bench
+    import tuning as fit
 
-    stand_in = {"ptc", "startup", "divider"}
-    parameters, stand_ins, block_figures = model_bench.measure_corner(setup, model_bench.Steps(), stand_in, n)
-    for name, value in block_figures.items():
-        print(f"model_{name} = {value:.6g}" if isinstance(value, float) else f"model_{name} = {value}")
-    missing = set(stand_ins) - stand_in
-    if missing:
-        raise SimulationError(f"the model's fit stood in typical values for {sorted(missing)}")
+    tuning, band, _ = model_bench.measure_tuning(setup, n)
+    code = int(min(1023, max(0, round(tuning.code_for(band, n * F_REF)))))
+    print(f"model_tune_band = {band}")
+    print(f"model_tune_code = {code}")
+    print(f"model_dac_gain_ppm = {tuning.per_code * 1e6:.4g}")
+    try:
+        ptc = model_bench.measure_ptc(setup, n, band, code)
+        low, high = ptc["lock_range_pct"]
+        print(f"model_lock_range_low_pct = {low:.4g}")
+        print(f"model_lock_range_high_pct = {high:.4g}")
+    except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
+        print(f"naplock_bench: the phase-transfer curve stands in: {error}", file=sys.stderr)
+        ptc = None
+    parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
     band, code = ilcm.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
-    codes_per_pct = 0.01 / abs(ilcm.Tuning.from_dict(parameters["tuning"]).per_code)
-    # the phase-step comparison needs the corner's own curve, so none is made on a stand-in
-    return band, code, codes_per_pct, None if "ptc" in stand_ins else parameters
+    codes_per_pct = 0.01 / abs(tuning.per_code)
+    return band, code, codes_per_pct, parameters if ptc is not None else None
 
 
 def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):

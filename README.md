@@ -11,87 +11,60 @@ few reference cycles.
 The detector samples all three differential taps at the injection instant. Tail injection is
 common-mode, so the ring can lock in either of two states half a period apart. The three samples
 give the ring's phase in sixths of a period, and the logic reads early or late the same way in both
-states.
+states. With injection off, the same samples and the divided clock measure the ring's frequency
+to about 0.02% in 64 reference cycles, so the logic calibrates band and code by itself.
 
 ```
- REF ─►[refpulse]──INJ (pulse, ~T/4)──────────────────────► tails of ring stages 1, 2
- INJ_EN ─►│ ├─SMP (replica of the INJ edge)─►[bbpd]◄── P1 N1 P2 N2 P3 N3    S[2:0] (CKR domain)
-          │ └─CKR (logic clock) ────────────►[retime]─────────────────────────────────────┐
- [bias]─VBN,VBN3,VBP3,VBD─►[ring, BAND[4:0] caps]─P3/N3─►[outbuf]─CKP/CKN─► serializer (20 fF each)
-                             ▲ stage-3 tail          └──P3/N3─►[outbuf]─►[divider /N]─DIV─┐
- [dac, 10 b]── IDAC ─────────┘                                                            ▼
-    ▲ T[14:0] L[5:0]   [logic @ CKR: FTL integrator, sextant decode, presets]             │
-    └──────────────────────────────── BAND, DAC, INJ_EN, NSEL ◄──────────────────────────┘
+ REF ─►[refpulse]──INJ (pulse, 0.2 to 0.3 T)─────────────► tails of ring stages 1, 2 (bias VBI)
+ INJ_EN, SD, PW ─►│ ├─SMP (replica of the INJ edge, SD trim)─►[bbpd]◄── P1 N1 P2 N2 P3 N3   S[2:0]
+                  │ └─CKR (logic clock) ────────────────────►[retime]─────────────────────────┐
+ [bias]─VBN,VBI,VBN3,VBP3,VBD─►[ring, BAND[4:0] caps]─P3/N3─►[outbuf]─CKP/CKN─► serializer (20 fF each)
+                              ▲ stage-3 tail          └──P3/N3─►[outbuf]─►[divider /N]─DIV──────┐
+ [dac, 10 b]── IDAC ──────────┘                                                                 ▼
+    ▲ T[14:0] L[5:0]   [logic @ CKR: sequencer, band search, fine frequency, FTL, lock/LOL, registers;
+    │                   @ DIV: Gray counter and missing-REF detector]
+    └───────────────────────────── BAND, DAC, INJ_EN, SD, PW, NSEL, LOCK ◄───────────────────┘
 ```
 
 ## Results
 
-This is a first cut: every block is in transistors and the whole loop locks at the typical
-corner. Most rows of the specification are not met or not measured yet, and each of them is
-listed in `signoff/pending`.
+RESULTS_TABLE
 
-The loop figures below come from `signoff run signoff/naplock.toml` on 2026-12-21 (the `loop`
-bench: the whole transistor deck with the logic in d_cosim, N = 16, from preset codes, ten
-reference cycles after lock-in, a REF step of T/4, then 30 cycles). Every figure is from
-transistors.
+## How it works
 
-| corner | preset band, code | locked | settle after T/4 (cycles) | power (mW) | spur (dBc) |
-|---|---|---|---|---|---|
-| tt | 13, 710 | yes | 4 | 1.28 | -22.2 |
-| ss_hot | 3, 431 | no | not settled | 0.94 | -22.0 |
-| ss_cold | 7, 415 | yes | 3 | 0.86 | -22.7 |
-| ff_cold | 31, 1023 | no | not settled | 1.66 | -16.5 |
-| ff_hot | 24, 743 | yes | 4 | 1.91 | -20.3 |
-
-The limits are: lock at every corner, settling within 20 cycles, at most 7 mW at tt and at most
--35 dBc at the slow corners. The settle count is taken against the mean of the last ten cycles.
-After the quarter-period step the ring moved into its other lock state, as the review of the plan
-expected for a step that lands next to the unstable zero. A standalone run at tt started half a
-period later (`make loop-both`, same presets) locked in the other state, settled in 4 cycles after
-the step and then sat in the first state. In these runs CKP's locked delay after REF is 104 ps in
-one state and 36.5 ps in the other, 67.5 ps apart instead of T/2 = 78.1 ps, so the two states are
-not exact mirror images at the output.
-
-At ff_cold no band reaches 6.4 GHz, because the ring's tuning range does not cover the corner
-spread yet. At ss_hot, and as the spur everywhere, the loop suffers from presets taken with the
-injection off: each injection pulse kicks the bias of the stage tails, so the ring's mean
-frequency under injection differs from the free-running one by 0.3% at tt and by more than the
-lock range at ss_hot (see `doc/notes/loop-preset-offset.md`). The FTL is far too slow to remove
-that within the run.
-
-![Lock transient at tt](doc/lock_transient.png)
-
-The plot is the `make` run at tt (transistors, band 13, code 710): CKP's delay after each REF
-edge, and the DAC code that the logic drives. The ring locks within four cycles, and the step
-moves it into its other lock state within four more. The FTL's gain is far too low to move the
-code within the run.
-
-Block figures at tt, from the block testbenches (transistors):
-
-| figure | value | testbench |
+| block | design | notes |
 |---|---|---|
-| ring tuning, band 0 code 0 to band 31 code 1023 | 11.90 to 3.44 GHz | `benches/ring_tb.sp` sweep |
-| injection pulse width | 38.9 ps | `benches/refpulse_tb.sp` |
-| SMP after the pulse centre | 4.5 ps | `benches/refpulse_tb.sp` |
-| sampler resolution | 1 mV | `benches/bbpd_tb.sp` |
-| output buffer duty cycle at 6.4 GHz | 49.45% | `benches/outbuf_tb.sp` |
-| divider, N = 14 to 18 | divides correctly from 4 to 20 GHz | `benches/divider_tb.sp` sweep |
+| ring | three CML stages; stages 1 and 2 with 1 kohm loads, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md` |
+| bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md` |
+| dac | 15 unary cells and 6 binary LSBs, 4 fins a LSB, sinking from stage 3's tail | `doc/notes/dac-design.md` |
+| refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate, a replica path for SMP with a 2-bit trim SD, and CKR | `doc/notes/refpulse-design.md` |
+| bbpd | an always-on preamplifier on each tap pair, three sense amplifiers clocked by SMP, hold latches and retiming on CKR's falling edge | `doc/notes/bbpd-design.md` |
+| outbuf | AC-coupled, self-biased CML to CMOS converter driving 20 fF | `doc/notes/outbuf-design.md` |
+| divider | TSPC chain of 2/3 cells for N = 14 to 18 | `doc/notes/divider-design.md` |
+| logic | sequencer, band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, lock and loss of lock, missing-REF detector, registers | `doc/notes/rtl-logic.md` |
+| model | edge by edge, the measured tuning and phase-transfer curve, with the RTL running inside it through cocotb | `doc/notes/model-design.md` |
+
+Every design failure met on the way has a short note in `doc/notes/`, and `doc/design_review.rst`
+keeps the review's findings with the test or run that covers each.
 
 ## Using it
 
 | command | does |
 |---|---|
-| `make` | the whole transistor loop at tt, and `doc/lock_transient.png` |
-| `make test` | what CI runs: unit tests, the logic's Icarus test and `signoff run` |
+| `make` | the loop bench at tt on transistors, and `doc/lock_transient.png` |
+| `make test` | what CI runs: unit tests, the logic's Icarus tests and `signoff run` |
 | `make loop-both` | the tt loop started from each lock state |
+| `make deps` | installs the Python packages of `requirements.txt` and checks every tool and kit file |
 | `make kit` | run-time copies of the kit's cell netlists and the corner headers, under `build/` |
+| `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench (ring, lock, model, loop, logic) at one corner |
 
 The project needs ngspice 45 with its OSDI and d_cosim support, Icarus Verilog 13, Python 3.11 with
-NumPy (and Matplotlib for the plot), ASAP7 under `$PDK_ROOT`, and `signoff`, the sign-off command.
-`signoff run signoff/naplock.toml` runs every bench at the five corners of the specification and
-holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-While rows stay open it ends with SIGNOFF OPEN. `signoff sim signoff/naplock.toml loop --corner tt`
-runs one bench at one corner while designing.
+the packages in `requirements.txt` (NumPy, Matplotlib, cocotb), ASAP7 under `$PDK_ROOT`, and
+`signoff`, the sign-off command. `make` and `make test` install the Python packages and check the
+rest before any simulation starts. `signoff run signoff/naplock.toml` runs every bench at the five
+corners of the specification and holds each figure to its limit. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN, and
+`signoff/pending` lists each open row with its reason.
 
 ## Layout
 
@@ -99,9 +72,9 @@ runs one bench at one corner while designing.
 |---|---|
 | `circuits/` | one block a file as a SPICE subcircuit, and the analog top `naplock.sp` |
 | `rtl/` | the loop logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | block testbenches, and the behavioural stand-ins used to close the loop first |
-| `model/` | the loop bench and the waveform measurements |
-| `tests/` | unit tests of the measurements and the logic |
+| `benches/` | block testbenches, the whole-loop deck `loop.sp` and the logic's d_cosim include |
+| `model/` | the command benches (ring, lock, model, loop), the measurements and the model |
+| `tests/` | unit tests, the logic's Icarus tests, the cocotb logic bench, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, simulation rates and design notes |
-| `tools/` | generators for the run-time kit cell copy and the corner headers |
+| `tools/` | generators for the run-time kit cell copy and the corner headers, and the tool check |
