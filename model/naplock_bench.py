@@ -327,10 +327,11 @@ def child_cpu_seconds():
 # (S0, S1, S2) by sextant of the ring's period, from P1's rising crossing
 SEXTANT = {(1, 1, 0): 0, (1, 0, 0): 1, (1, 0, 1): 2, (0, 0, 1): 3, (0, 1, 1): 4, (0, 1, 0): 5}
 
-LOCK_CYCLES = 6
-HELD_CYCLES = 10
+LOCK_CYCLES = 4
+HELD_CYCLES = 6
+TAIL_CYCLES = 10
 AFTER_CYCLES = 24
-DIRECTION_CYCLES = 8
+DIRECTION_CYCLES = 7
 DIRECTION_OFFSET = 0.003
 DIRECTION_MOVE = 3
 FIRST_EDGE = 1.0e-9
@@ -393,7 +394,7 @@ def loop_figures(setup, folder, n, step_cycle, cpu):
         return 100 * min(low for low, _ in halves), 100 * max(high for _, high in halves)
 
     vbn = record.wave["vbn"][(record.time > held[0]) & (record.time < held[1])]
-    window = (record.ref[-HELD_CYCLES - 1], record.ref[-1])
+    window = (record.ref[-TAIL_CYCLES - 1], record.ref[-1])
     measurements = {
         "settle_cycles": settle,
         "power_mw": lambda: 1e3 * measure.supply_power(record.time, record.wave["supply"], setup.vdd, *window),
@@ -415,7 +416,7 @@ def loop_figures(setup, folder, n, step_cycle, cpu):
             figures.update(zip(names, values))
         else:
             figures[names] = values
-    held_sextants = record.sextants[-HELD_CYCLES:]
+    held_sextants = record.sextants[-TAIL_CYCLES:]
     figures["sextant_last"] = max(set(held_sextants), key=held_sextants.count)
     figures["code_first"] = int(record.codes[0])
     figures["code_last"] = int(record.codes[-1])
@@ -518,10 +519,10 @@ def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):
     model = np.array(delays[step_index:])
     transistor = np.array(phase[step_cycle:])
     count = min(len(model), len(transistor))
-    if count < HELD_CYCLES + 2:
+    if count < TAIL_CYCLES + 2:
         raise measure.MeasurementError(f"only {count} cycles after the step to compare")
     model, transistor = model[:count], transistor[:count]
-    gap = (transistor - np.mean(transistor[-HELD_CYCLES:])) - (model - np.mean(model[-HELD_CYCLES:]))
+    gap = (transistor - np.mean(transistor[-TAIL_CYCLES:])) - (model - np.mean(model[-TAIL_CYCLES:]))
     return 100 * float(np.max(np.abs(gap))) / (period / 4)
 
 
