@@ -48,7 +48,14 @@ One loop run (6 cycles to lock, 10 held, the T/4 step and 24 more, 101 ns) took 
 CPU at tt with the schematic cells (``model/naplock_bench.py loop --corner tt``, 2026-12-21, seven
 other simulations running), 12 ns a CPU minute. The two FTL direction runs add 21 ns each, and
 the model's fit at the corner (tuning and phase-transfer curve) comes first. The CPU time of each
-part is printed by the bench, and the closing note of each landing gives the CI run's figures.
+part is printed by the bench.
+
+In the clean-clone CI run of 2026-12-22 (eight jobs at a time on 8 cores, extracted kit cells),
+the loop bench took 2397 to 2479 CPU-seconds a corner: tuning 5 minutes, the phase-transfer curve
+11, the step run 17 and the two direction runs 4 each. The ring bench took 546 to 595 seconds a
+corner against its 4-minute budget, and the whole CI run 51 minutes against 40. The loop bench
+is therefore over the 30 minutes a corner beyond which the specification asks for the two-run
+alternative, which is not built yet (``signoff/pending``).
 
 The time step of the loop deck sits at its 2 ps limit throughout, which is 78 points an output
 cycle at 6.4 GHz. A 3 ps limit stalled Newton at a REF edge in the first loop.

@@ -142,13 +142,8 @@ TOP_PINS = ("REF INJ_EN SD0 SD1 PW0 PW1 PW2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 
 
 
 def ref_source(edges, slope=20e-12):
-    """REF as a PWL with real edges, rising at each time in edges, 50% duty."""
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + slope, 1.0), (edge + T_REF / 2, 1.0),
-                   (edge + T_REF / 2 + slope, 0.0)]
-    text = " ".join(f"{time:.6e} {{vdd*{value:g}}}" for time, value in points)
-    return f"Vsrc SRC 0 PWL({text})\nXr1 0 VDDL SRC REFB INVx1_ASAP7_75t_R\nXr2 0 VDDL REFB REF INVx2_ASAP7_75t_R"
+    """REF through kit inverters from a PWL with real edges, rising at each time in edges."""
+    return ref_pwl(edges, slope) + "\nXr1 0 VDDL SRC REFB INVx1_ASAP7_75t_R\nXr2 0 VDDL REFB REF INVx2_ASAP7_75t_R"
 
 
 def ring_kick(state_b=False):
@@ -235,6 +230,7 @@ RTL_DIR = os.path.join(ROOT, "rtl")
 # logic registers for a loop run from preset codes (the layout is the logic's register map)
 CTRL_RUN = 1 << 0
 CTRL_SKIP_CAL = 1 << 1
+CTRL_FTL_HOLD = 1 << 6
 TRACK_SHIFT = 6
 ACQUISITION_STEP = 1
 POLARITY = 0
@@ -251,10 +247,11 @@ def trim_register(sd=SMP_TRIM, pw=PULSE_WIDTH, override=True):
     return sd | pw << 2 | int(override) << 5
 
 
-def compile_logic(folder, band, code, n):
+def compile_logic(folder, band, code, n, hold=False):
     """One vvp of the logic for this run, started from preset codes with injection on."""
     sources = sorted(os.path.join(RTL_DIR, name) for name in os.listdir(RTL_DIR) if name.endswith(".sv"))
-    presets = {"PRESET_CTRL": CTRL_RUN | CTRL_SKIP_CAL, "PRESET_NSEL": n, "PRESET_BAND": band,
+    control = CTRL_RUN | CTRL_SKIP_CAL | (CTRL_FTL_HOLD if hold else 0)
+    presets = {"PRESET_CTRL": control, "PRESET_NSEL": n, "PRESET_BAND": band,
                "PRESET_CODE": code, "PRESET_FTL": ftl_register(), "PRESET_TRIM": trim_register()}
     target = os.path.join(folder, "naplock_cosim.vvp")
     command = ["iverilog", "-g2012", "-s", "naplock_cosim", "-o", target]
@@ -275,7 +272,7 @@ def ref_pwl(edges, slope=20e-12):
     return f"Vsrc SRC 0 PWL(\n{pairs})"
 
 
-def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP):
+def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP, hold=False):
     """A run folder for benches/loop.sp: includes, the logic's vvp and run.inc."""
     folder = os.path.join(setup.folder, name)
     os.makedirs(folder, exist_ok=True)
@@ -288,7 +285,7 @@ def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP)
         handle.write(f"set num_threads=1\nosdi {OSDI}\n")
     with open(os.path.join(folder, "run.inc"), "w") as handle:
         handle.write("\n".join([ref_pwl(edges), ring_kick(state_b), f".tran 1p {stop:.4e} 0 {step}", ""]))
-    compile_logic(folder, band, code, n)
+    compile_logic(folder, band, code, n, hold)
     return folder
 
 
@@ -365,7 +362,10 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
     total = step_cycle + AFTER_CYCLES
     edges = [FIRST_EDGE + k * T_REF + (period / 4 if k >= step_cycle else 0.0) for k in range(total + 1)]
     stop = edges[-1] + 0.6 * T_REF
-    folder = loop_folder(setup, name, band, code, n, edges, stop, state_b)
+    # The acquisition gear moves the code a step a cycle until the lock window of 6N cycles
+    # has passed, which would walk the locked phase through this short run; the tracking gear
+    # moves 1/256 of a code a cycle. The FTL is held here, and its direction has runs of its own.
+    folder = loop_folder(setup, name, band, code, n, edges, stop, state_b, hold=True)
     _, cpu = run_folder_deck(folder, LOOP_DECK, name)
     return loop_figures(setup, folder, n, step_cycle, cpu)
 
@@ -501,7 +501,16 @@ def settled_codes(setup, n):
     parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
     band, code = ilcm.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
     codes_per_pct = 0.01 / abs(tuning.per_code)
-    return band, code, codes_per_pct, parameters if ptc is not None else None
+    start = code
+    if ptc is not None:
+        # The FTL balances at the curve's stable zero, which on a one-sided curve lies at the
+        # fast edge of the lock range, so the step run starts from the centre of the measured
+        # range instead, where the ring locks from any phase.
+        slow = (low - high) / 2
+        start = int(min(1023, max(0, round(tuning.code_for(band, n * F_REF * (1 - slow / 100))))))
+        print(f"model_settled_code = {code}")
+        print(f"model_range_centre_pct = {slow:.4g}")
+    return band, start, code, codes_per_pct, parameters if ptc is not None else None
 
 
 def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):
@@ -559,8 +568,9 @@ def main():
         parameters = None
         if args.band is not None and args.code is not None:
             band, code, codes_per_pct = args.band, args.code, args.codes_per_pct
+            settled = code
         else:
-            band, code, codes_per_pct, parameters = settled_codes(setup, args.n)
+            band, code, settled, codes_per_pct, parameters = settled_codes(setup, args.n)
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
         figures, phase, record = run_loop(setup, args.n, band, code, state_b=args.state_b)
@@ -570,7 +580,7 @@ def main():
         if not args.no_direction:
             if not codes_per_pct:
                 raise SimulationError("the direction runs need the DAC's codes per percent")
-            figures.update(ftl_direction(setup, args.n, band, code, codes_per_pct))
+            figures.update(ftl_direction(setup, args.n, band, settled, codes_per_pct))
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["bench_cpu_s"] = child_cpu_seconds() + own.ru_utime + own.ru_stime
         print_figures(figures)

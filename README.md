@@ -28,7 +28,50 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 
 ## Results
 
-RESULTS_TABLE
+Every figure here is from transistors unless it says model. The table is the clean-clone CI run
+of 2026-12-22 (`.ci/run`, `signoff run signoff/naplock.toml`, commit a80fa01), which ended SIGNOFF
+FAIL because lock_typical, met by the first loop, was missed; `signoff/pending` lists every other
+open row with its reason.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| f_low | ≤ 5.6 GHz | 5.15 | 5.02 | 5.30 | 4.92 | 5.03 | ring |
+| f_high | ≥ 7.2 GHz | 8.03 | 7.59 | 8.12 | 7.91 | 8.16 | ring |
+| band_overlap | ≥ 3% | 4.92 | 3.96 | 4.76 | 5.52 | 7.49 | ring |
+| dac_step (nominal devices) | ≤ 0.05% | 0.0082 | 0.0071 | 0.0088 | 0.0086 | 0.0106 | ring |
+| locked | 1 | 0 | no operating point | 0 | 0 | 0 | loop |
+| settle (cycles) | ≤ 20 | 25 (not settled) | | 25 | 25 | 25 | loop |
+| power (mW) | ≤ 7 at tt | 1.46 | | 1.04 | 2.02 | 2.07 | loop |
+| spur (dBc) | ≤ -35 at ss | -31.6 | | -21.8 | -20.1 | -10.2 | loop |
+| half-period min, max (%) | 45, 55 | 36.2, 54.1 | | 36.9, 53.9 | 38.8, 51.5 | 35.8, 56.6 | loop |
+| ftl_direction | 1 | 0 | | 0 | 0 | 0 | loop |
+| model_match (%) | ≤ 20 | 285 | | 1345 | 968 | no curve | loop |
+| logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
+
+The ring covers 5.6 to 7.2 GHz at every corner with more than 5% to spare, and the logic passes
+every case of its bench (14 cases, 285 checks, with the model's typical set) and its Icarus tests.
+The loop does not lock: the injection only ever advances the ring. Its phase-transfer curve peaks
+at 34 to 50 ps of advance but retards by at most a few picoseconds, so the lock range above the
+free-running frequency is 0.08% at tt and 0.25% at ss_cold against 1.6 to 1.7% below it (model
+fit in the loop bench). The ring started from the model's settled code, where the FTL balances,
+which on such a curve is the fast edge of the lock range, and drifted out. The cause is the ring's
+MOS tap capacitance: each pulse lowers the taps' common mode, and the capacitance moves with it
+(`doc/notes/lock-one-sided-ptc.md`). At ss_hot the loop deck found no operating point.
+
+HOLD_RESULTS
+
+Benches outside CI, each from a recorded run on transistors (with the model where it says so):
+
+| bench | figures |
+|---|---|
+| lock, all corners | lock range below the free-running frequency 1.35 to 1.68%, above it -0.09 to 0.18%; injection's own shift 0.77 to 0.97%; period step in a reference cycle 0.04 to 0.16% (was 1.3%); pulse width 0.21 to 0.27 T with the PW table (0.32 to 0.33 T at ss_hot) |
+| model, tt (model with the RTL) | cold start 2.49 us, relock 12 cycles after a 100 ns pause, FTL bandwidth 0.092 MHz, drift from -40 to 125 C followed by band hops with LOCK held |
+| model, ss_cold and ff_cold | relock 14 cycles at ss_cold; at ff_cold cold starts at N = 16 and 17 never lock and one return takes 61 cycles (the one-sided curve) |
+| start-up, all corners | from a 20 ns ramp the ring settles within 0.1% by 28 to 48 ns and DIV counts right by 23 to 26 ns |
+| divider, all corners | N = 14 to 18 count right on the ring's own swing up to 1.15 times the fastest band |
+
+The model and lock benches take 20 to 40 CPU-minutes a corner, more than CI's budget holds, so
+they run as `make model-corners` and `make lock-corners` until they are cut down.
 
 ## How it works
 
