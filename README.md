@@ -58,7 +58,27 @@ which on such a curve is the fast edge of the lock range, and drifted out. The c
 MOS tap capacitance: each pulse lowers the taps' common mode, and the capacitance moves with it
 (`doc/notes/lock-one-sided-ptc.md`). At ss_hot the loop deck found no operating point.
 
-HOLD_RESULTS
+After that run the step run was changed to start from the centre of the measured lock range
+(0.80% slow at tt, 0.66% at ss_cold) with the FTL held, because the acquisition gear walks the
+locked phase through so short a run; the direction runs still show the FTL. Runs of the step
+alone (`model/naplock_bench.py loop --corner C --band B --code K --no-direction`, presets from the
+loop bench's own fit, 2026-12-22):
+
+| figure | tt (band 14, code 760) | ss_cold (band 16, code 709) |
+|---|---|---|
+| locked | 1 | 1 |
+| settle after T/4 (cycles) | 4 | 5 |
+| power (mW) | 1.47 | 1.04 |
+| spur, worse edge (dBc) | -20.0 | -23.7 |
+| half-period min, max (%) | 45.6, 50.5 | 44.95, 50.5 |
+| period step within a reference cycle (%) | 0.37 | 0.07 |
+
+The spur stays high because a ring locked 0.7 to 0.8% slow gets the same large advance every
+cycle; it needs the two-sided curve first.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The plot is the tt step run above: CKP's delay after each REF edge, and the DAC code.
 
 Benches outside CI, each from a recorded run on transistors (with the model where it says so):
 
