@@ -744,8 +744,8 @@ def settled_codes(parameters, n, folder):
     return settle[0]["band"], settle[0]["code"]
 
 
-def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0):
-    """The model's response to a REF step, started as the transistor loop is (skip_cal from band and code).
+def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0, control=0x3):
+    """The model's response to a REF step, started as the transistor loop is (CTRL `control`, from band and code).
 
     REF's edges move `step` seconds later after `before` cycles. Returns
     (delays, step_index): the delay from each REF edge to the next rising
@@ -755,7 +755,7 @@ def phase_step_response(parameters, n, band, code, step, folder, before=40, afte
     import model_bench
 
     runs = model_bench.run_model(parameters, "phase_step", folder, n=n, band=band, code=code, step=step,
-                                 before=before, after=after, phase=phase)
+                                 before=before, after=after, phase=phase, control=control)
     if not runs or any(delay is None for delay in runs[0]["delays"]):
         raise ModelError("the phase-step run reported no phase for some cycle")
     return unwrap(runs[0]["delays"], 1 / (n * F_REF)), runs[0]["step_index"]

@@ -365,7 +365,7 @@ if cocotb is not None:
         n, band, code, step = request["n"], request["band"], request["code"], request["step"]
         loop = ilcm.LogicLoop(dut, parameters, n=n, seed=500, phase=request.get("phase", 0.0))
         loop.running = True
-        await loop.power_up({2: band, 3: code, 0: 0x3})
+        await loop.power_up({2: band, 3: code, 0: request.get("control", 0x3)})
         await loop.run(request.get("before", 40))
         await loop.cycle(duration=ilcm.T_REF + step, ref=True)
         await loop.run(request.get("after", 30))

@@ -247,11 +247,15 @@ def trim_register(sd=SMP_TRIM, pw=PULSE_WIDTH, override=True):
     return sd | pw << 2 | int(override) << 5
 
 
+def start_control(hold):
+    """CTRL for a run from preset codes: skip calibration, injection on, the FTL held or free."""
+    return CTRL_RUN | CTRL_SKIP_CAL | (CTRL_FTL_HOLD if hold else 0)
+
+
 def compile_logic(folder, band, code, n, hold=False):
     """One vvp of the logic for this run, started from preset codes with injection on."""
     sources = sorted(os.path.join(RTL_DIR, name) for name in os.listdir(RTL_DIR) if name.endswith(".sv"))
-    control = CTRL_RUN | CTRL_SKIP_CAL | (CTRL_FTL_HOLD if hold else 0)
-    presets = {"PRESET_CTRL": control, "PRESET_NSEL": n, "PRESET_BAND": band,
+    presets = {"PRESET_CTRL": start_control(hold), "PRESET_NSEL": n, "PRESET_BAND": band,
                "PRESET_CODE": code, "PRESET_FTL": ftl_register(), "PRESET_TRIM": trim_register()}
     target = os.path.join(folder, "naplock_cosim.vvp")
     command = ["iverilog", "-g2012", "-s", "naplock_cosim", "-o", target]
@@ -327,6 +331,7 @@ SEXTANT = {(1, 1, 0): 0, (1, 0, 0): 1, (1, 0, 1): 2, (0, 0, 1): 3, (0, 1, 1): 4,
 LOCK_CYCLES = 4
 HELD_CYCLES = 6
 TAIL_CYCLES = 10
+STEP_HOLD = True
 AFTER_CYCLES = 24
 DIRECTION_CYCLES = 7
 DIRECTION_OFFSET = 0.003
@@ -365,7 +370,7 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
     # The acquisition gear moves the code a step a cycle until the lock window of 6N cycles
     # has passed, which would walk the locked phase through this short run; the tracking gear
     # moves 1/256 of a code a cycle. The FTL is held here, and its direction has runs of its own.
-    folder = loop_folder(setup, name, band, code, n, edges, stop, state_b, hold=True)
+    folder = loop_folder(setup, name, band, code, n, edges, stop, state_b, hold=STEP_HOLD)
     _, cpu = run_folder_deck(folder, LOOP_DECK, name)
     return loop_figures(setup, folder, n, step_cycle, cpu)
 
@@ -524,7 +529,8 @@ def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):
 
     period = T_REF / n
     delays, step_index = ilcm.phase_step_response(parameters, n, band, code, period / 4, folder,
-                                                  before=step_cycle, after=AFTER_CYCLES)
+                                                  before=step_cycle, after=AFTER_CYCLES,
+                                                  control=start_control(STEP_HOLD))
     model = np.array(delays[step_index:])
     transistor = np.array(phase[step_cycle:])
     count = min(len(model), len(transistor))
