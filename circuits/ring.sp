@@ -6,18 +6,26 @@ R1p VDD P1 {1000*rfac}
 R1n VDD N1 {1000*rfac}
 Nm1p P1 P3 tail1 VSS nmos_lvt l=20n nfin=64  $ gm/Id about 17 at 225 uA, gm*R above 3
 Nm1n N1 N3 tail1 VSS nmos_lvt l=20n nfin=64  $ as Nm1p
-Nt1 tail1 VBN VSS VSS nmos_lvt l=40n nfin=40  $ 20 times the bias diode, 450 uA
-Ni1 tail1 VBI inject1 VSS nmos_lvt l=40n nfin=160  $ peaks at twice the tail during a 39 ps pulse
-Ns1 inject1 INJ VSS VSS nmos_lvt l=20n nfin=160  $ as wide as Ni1 to keep its drop small
+Nt1 tail1 VBN VSS VSS nmos_lvt l=40n nfin=10  $ with Nr1 about 450 uA, 20 times the bias diode
+Nr1 tail1 VBI rest1 VSS nmos_lvt l=40n nfin=39  $ as stage 2's, so the two tails match at rest
+Nsr1 rest1 VDD VSS VSS nmos_lvt l=20n nfin=78  $ always on, as Nsr2 between pulses
+Ni1 tail1 VBI inject1 VSS nmos_lvt l=40n nfin=120  $ adds about as much as stage 2 loses during the pulse
+Ns1 inject1 INJ VSS VSS nmos_lvt l=20n nfin=160  $ wide, to keep its drop small
 
 * stage 2
 R2p VDD P2 {1000*rfac}
 R2n VDD N2 {1000*rfac}
 Nm2p P2 P1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
 Nm2n N2 N1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
-Nt2 tail2 VBN VSS VSS nmos_lvt l=40n nfin=40  $ as stage 1
-Ni2 tail2 VBI inject2 VSS nmos_lvt l=40n nfin=160  $ as stage 1
-Ns2 inject2 INJ VSS VSS nmos_lvt l=20n nfin=160  $ as stage 1
+* The pulse takes current out of this tail while it adds to stage 1's. A tail pulse
+* alone speeds the ring whatever its phase, so the injection only advanced it. With the
+* two opposite, their frequency pulls cancel and their phase pulls, a sixth of a period
+* apart, add.
+Nt2 tail2 VBN VSS VSS nmos_lvt l=40n nfin=10  $ as stage 1
+Nr2 tail2 VBI remove2 VSS nmos_lvt l=40n nfin=39  $ four fifths of the tail, off during the pulse
+Nsr2 remove2 injb VSS VSS nmos_lvt l=20n nfin=78  $ twice Nr2, small drop
+Ninjb_n injb INJ VSS VSS nmos_slvt l=20n nfin=12  $ local inverter, a few ps behind INJ
+Ninjb_p injb INJ VDD VDD pmos_slvt l=20n nfin=12  $ as NMOS
 
 * stage 3
 Np3p P3 VBP3 VDD VDD pmos_lvt l=20n nfin=16  $ triode, 16 times the bias replica that sets the tail
@@ -90,9 +98,11 @@ Nb4n3 band4 N3 band4 VSS nmos_slvt l=80n nfin=64  $ as Nb4p1
 
 * wire
 Cw_tail1 tail1 VSS {cwire}
+Cw_rest1 rest1 VSS {cwire}
 Cw_inject1 inject1 VSS {cwire}
 Cw_tail2 tail2 VSS {cwire}
-Cw_inject2 inject2 VSS {cwire}
+Cw_remove2 remove2 VSS {cwire}
+Cw_injb injb VSS {cwire}
 Cw_band0 band0 VSS {cwire}
 Cw_band1 band1 VSS {cwire}
 Cw_band2 band2 VSS {cwire}

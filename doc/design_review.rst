@@ -260,3 +260,61 @@ the covering test does not exist yet, the row says so and the gap is listed in
      - SD0 and SD1 exist on refpulse with their register field; the
        mismatch run over seeds is not built.
      - Pending (next issue).
+
+Review of the opposite-pulse injection
+--------------------------------------
+
+The pulse now adds current to stage 1's tail and takes it from stage 2's
+(``doc/notes/ring-opposite-injection.md``). This changes the architecture, so
+it was reviewed in the same way, from the specification, the plan and the
+changed ring alone. The reviewer's runs used bias, ring, DAC and refpulse at
+the five corners with the ring locked by REF at 16 times its own period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR28
+     - Half-periods of P3-N3 around the pulse reach 57.3% at ff_hot and
+       55.3% at ss_hot. The long half-period follows the pulse, when stage 2
+       falls to a fifth of its tail.
+     - major
+     - Not fixed in this change. A shallower removal, with the strength made
+       up by stage 1's source or the width, is the first thing to try; at
+       ss_hot the PW table's 0.31 T pulse is also over its budget.
+     - Rows half_period_min and half_period_max (loop bench), pending.
+   * - DR29
+     - At rest stage 2 carried 17 to 21% less tail current than stage 1
+       (369 against 452 uA at tt), from the drop across its switch, so the
+       two stages were no longer alike and the cancelling of their mean
+       pulls depended on that ratio.
+     - major
+     - Both stages now take their rest tail the same way: 10 fins on VBN and
+       39 on VBI behind a 78-fin switch, always on in stage 1 and opened by
+       the pulse in stage 2. The mismatch of the VBI and VBN branches is not
+       yet run over seeds.
+     - Ring and loop benches at every corner; the seeded run is pending
+       (next issue).
+   * - DR30
+     - SD steps of 2.2 ps can't put SMP on the new stable zero at every
+       corner: the sampled boundary sits 2 to 9 ps after the zero at SD = 2,
+       so beta x d is 2.5 ps or more, and the spur about -30 dBc.
+     - major
+     - SD resets to 0, which leaves -2.4 to +4.8 ps. A per-part SD
+       calibration from the gap between the FTL's settled code and the
+       fine measurement's code, with 1 ps steps, is proposed and not built.
+     - Lock bench ``smp_error_ps`` (from the samples at SMP); row spur,
+       pending.
+   * - DR31
+     - The plan's pulse budget of 1.5 to 3 times the tail current can't hold:
+       stage 2 loses at most four fifths of its tail, and stage 1's added
+       peak was 1.40 to 1.45 times, set by the tail's headroom.
+     - minor
+     - The budget is read as the added and removed charge together; the lock
+       bench's range, beta and shift stand for it.
+     - Lock bench, pending row budget-injection.

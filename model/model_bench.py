@@ -38,7 +38,7 @@ def typical_parameters():
         "ptc": {"kind": "parametric", "peak_fast": 0.16, "peak_slow": 0.16, "beta": 1.0,
                 "unstable_slope": 1.5, "unstable_zero": 0.22},
         "inj_shift": -0.002,
-        "lock_phase": 2 / 6,
+        "lock_phase": 3 / 6,
         "sampler_offsets": [0.0, 0.0, 0.0],
         "jitter": {"ring_per_cycle_s": 0.3e-12, "sample_s": 0.5e-12},
         "startup_s": 0.3e-6,
@@ -93,13 +93,13 @@ def measure_tuning(setup, n=16):
 
     target = n * ilcm.F_REF
     coarse = [(band, code, 1 / period)
-              for (band, code), period, _ in lock_bench.tuning_run(setup, [(6, 512), (22, 512)], "model_tune_coarse")]
+              for (band, code), period in lock_bench.tuning_run(setup, [(6, 512), (22, 512)], "model_tune_coarse")]
     (b0, _, f0), (b1, _, f1) = coarse
     per_band = (1 / f1 - 1 / f0) / (b1 - b0)
     guess = ilcm.Tuning(1 / f0 - per_band * b0, per_band, 7e-5)
     band = fit.choose_points(target, guess)
     local = [(b, c, 1 / period)
-             for (b, c), period, _ in lock_bench.tuning_run(setup, [(band, 256), (band, 768)], "model_tune_local")]
+             for (b, c), period in lock_bench.tuning_run(setup, [(band, 256), (band, 768)], "model_tune_local")]
     return fit.fit_tuning(coarse, local), band, coarse + local
 
 

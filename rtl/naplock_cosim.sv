@@ -16,7 +16,7 @@
 `define PRESET_CODE 16'd512
 `endif
 `ifndef PRESET_FTL
-`define PRESET_FTL 16'h0414
+`define PRESET_FTL 16'h0014
 `endif
 `ifndef PRESET_TRIM
 `define PRESET_TRIM 16'h0000

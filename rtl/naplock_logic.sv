@@ -11,7 +11,7 @@ module naplock_logic #(
   parameter logic [15:0] RESET_NSEL = 16'd16,
   parameter logic [15:0] RESET_BAND = 16'd16,
   parameter logic [15:0] RESET_CODE = 16'd512,
-  parameter logic [15:0] RESET_FTL  = 16'h0414,
+  parameter logic [15:0] RESET_FTL  = 16'h0014,
   parameter logic [15:0] RESET_TRIM = 16'h0000,
   parameter logic [15:0] RESET_WAIT = 16'd200,
   parameter logic [15:0] RESET_LOCK = 16'h3200,

@@ -311,7 +311,7 @@ class ParameterSets(unittest.TestCase):
     def test_typical_file_matches_its_generator(self):
         stored = ilcm.Parameters.load(os.path.join(ROOT, "tests", "cases", "model_typical.json"))
         self.assertEqual(stored.data, model_bench.typical_parameters())
-        np.testing.assert_allclose(stored.stable_zeros, [2 / 6, 5 / 6], atol=1e-12)
+        np.testing.assert_allclose(stored.stable_zeros, [0.0, 3 / 6], atol=1e-12)
 
     def test_missing_or_garbled_sets_fail(self):
         data = model_bench.typical_parameters()

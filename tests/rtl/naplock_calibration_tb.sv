@@ -222,7 +222,7 @@ module naplock_calibration_tb;
     // drift toward a faster ring, tracking at 1/16 code a cycle: the code climbs to the top
     ring.f_band0 = 11.6e9;
     check_calibration(16, "before the hop up");
-    write_register(4, 16'h0419);
+    write_register(4, 16'h0019);
     check_hop((1037.0 - real'(code)) * ring.code_gain, int'(band) + 1, "hop up");
 
     // Drift toward a slower ring, with a DAC whose landing code in the band
@@ -233,7 +233,7 @@ module naplock_calibration_tb;
     check_calibration(16, "before the hop down");
     read_register(12, value);
     check($signed(value[11:0]) > 12'sd1023, $sformatf("landing code below off the DAC: %0d", $signed(value[11:0])));
-    write_register(4, 16'h0419);
+    write_register(4, 16'h0019);
     check_hop(-(real'(code) + 14.0) * ring.code_gain, int'(band) - 1, "hop down");
     ring.offset = 0.0;
     ring.code_gain = 1.0e-4;

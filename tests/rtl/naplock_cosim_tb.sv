@@ -49,7 +49,13 @@ module naplock_cosim_tb;
   task automatic check_fields(input logic [9:0] code, input logic injection, input string when);
     logic [2:0] pw_expected;
 
-    pw_expected = TRIM[5] ? TRIM[4:2] : 3'd4;
+    case (NSEL[4:0])
+      5'd14:         pw_expected = 3'd4;
+      5'd15, 5'd16:  pw_expected = 3'd3;
+      5'd17, 5'd18:  pw_expected = 3'd2;
+      default:       pw_expected = 3'd4;
+    endcase
+    if (TRIM[5]) pw_expected = TRIM[4:2];
     check((^dout) !== 1'bx, $sformatf("dout known %s: %b", when, dout));
     check(dout[37] === 1'b0, $sformatf("LOCK in dout[37] low %s", when));
     check(dout[36] === injection, $sformatf("INJ_EN in dout[36] %s", when));

@@ -145,7 +145,7 @@ module naplock_ftl_tb;
         end
       end
     end
-    // the rest at the product's target boundary
+    // the rest at target boundary 2
     target = 2'd2;
 
     // step sizes: acquisition 0 acts as 1, tracking 2^shift / 4096

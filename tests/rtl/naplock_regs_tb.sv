@@ -149,7 +149,7 @@ module naplock_regs_tb;
     check(sd === 2'd1 && pw === 3'd0, "SD 1 and PW override 0");
     write_register(5, 16'h0003);
     cycles(1);
-    check(sd === 2'd3 && pw === 3'd4, "PW from the table without the override");
+    check(sd === 2'd3 && pw === 3'd2, "PW from the N 17 row without the override");
     write_register(1, 16'd18);
     cycles(1);
     check(nsel === 5'd18, "NSEL reaches the divider");

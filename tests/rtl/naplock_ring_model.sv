@@ -7,7 +7,7 @@
 // rising edge) the taps are sampled with a little jitter and, with injection
 // on, the phase is pulled toward the nearer of the two lock points, LOCK_PHASE
 // and half a period later, by a clipped phase-transfer curve. The default puts
-// them on tap boundaries 2 and 5, where the product's FTL target expects SMP.
+// them on tap boundaries 3 and 0, where the product's FTL target expects SMP.
 // S follows 100 ps after CKR's falling edge. DIV toggles every N/2 ring
 // periods.
 module naplock_ring_model #(
@@ -17,7 +17,7 @@ module naplock_ring_model #(
   parameter real BETA       = 0.8,
   parameter real PTC_PEAK   = 0.1,
   parameter real JITTER     = 0.004,
-  parameter real LOCK_PHASE = 2.0 / 6.0
+  parameter real LOCK_PHASE = 3.0 / 6.0
 ) (
   input  logic       ckr,
   input  logic [4:0] band,

@@ -30,3 +30,6 @@ No size of the injection devices fixes this. It needs a change of topology or of
 load, for example tap capacitance that does not follow the common mode, injection into one
 stage only at twice the current, or stage 2's pulse delayed by T/6 so that the two pulls line
 up.
+
+The fix that was built is the third kind: opposite pulses in the two tails
+(`ring-opposite-injection.md`).
