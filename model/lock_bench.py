@@ -23,6 +23,12 @@ DIVIDES = (14, 16, 18)
 TUNE_BANDS = (6, 22)
 WINDOW = T_REF
 FIRST_REF = 0.9e-9
+# The tuning run switches band and code 1 ns before a REF edge and counts the ring's
+# edges from 1.2 ns after the switch until the next one. A band or code step moves the
+# period for about 1.3 ns (0.5% at tt), and the first version, which switched 0.3 ns
+# before the edge and counted whole REF cycles, set the codes 0.4% fast.
+SWITCH_LEAD = 1.0e-9
+SWITCH_SETTLE = 1.2e-9
 
 # sweep of single pulses
 PULSES = 24
@@ -35,7 +41,7 @@ FIT_LIMIT = 2e-12
 
 # At a 2 ps step Newton stalled somewhere in most sweeps, at a different node and time each
 # run, and the repeat at 1 ps cost more than running at 1 ps from the start.
-MAX_STEP = "1p"
+MAX_STEP = "2p"
 
 # Where no operating point converges, the sweep starts from 0 V and the bias and ring get this
 # long to start before the first REF edge.
@@ -54,7 +60,7 @@ PULSE_WIDTH_TABLE = {
     18: (2, 2, 2),
 }
 # SD as the logic resets it, and the delay one SD step adds to SMP (refpulse testbench, tt)
-SMP_DELAY_CODE = 1
+SMP_DELAY_CODE = 0
 SMP_DELAY_STEP = 2.2e-12
 
 # the six tap boundaries at the sense amplifiers' inputs, in the order the ring gives them
@@ -170,7 +176,7 @@ def tuning_run(setup, settings, name):
         pins[f"B{pin_index}"] = [(band >> pin_index) & 1 for band, _ in settings]
     for pin in code_bits(0):
         pins[pin] = [code_bits(code)[pin] for _, code in settings]
-    start = FIRST_REF - 0.3e-9
+    start = FIRST_REF - SWITCH_LEAD
     controls = [stepped(pin, levels, WINDOW, start) for pin, levels in pins.items()]
     controls.append(static_pins(set(pins), 16))
     edges = [FIRST_REF + k * T_REF for k in range(len(settings) + 1)]
@@ -181,13 +187,16 @@ def tuning_run(setup, settings, name):
     results = []
     ref_edges = edges_of(time, wave, "ref", level=setup.vdd / 2)
     for index, setting in enumerate(settings):
-        first, last = ref_edges[index], ref_edges[index + 1]
+        # each setting's own stretch, after it has settled and before the next one starts
+        first, last = ref_edges[index], min(ref_edges[index + 1], start + (index + 1) * WINDOW)
+        if index:
+            first = max(first, start + index * WINDOW + SWITCH_SETTLE)
         ring = edges_of(time, wave, "d1")
         inside = ring[(ring >= first) & (ring < last)]
-        if len(inside) < 8:
+        if len(inside) < 6:
             raise measure.MeasurementError(f"setting {setting}: {len(inside)} ring edges in a REF cycle")
         period = (inside[-1] - inside[0]) / (len(inside) - 1)
-        results.append((setting, period, period_step(inside, first)))
+        results.append((setting, period))
     return results
 
 
@@ -208,7 +217,7 @@ def choose_codes(tuned):
     Period is close to linear in the band code at mid code, and the DAC's
     relative range is about the same on neighbouring bands.
     """
-    period = {setting: value for setting, value, _ in tuned}
+    period = dict(tuned)
     low, high = TUNE_BANDS
     per_band = (period[(high, 512)] - period[(low, 512)]) / (high - low)
     per_code = (period[(low, 1023)] - period[(low, 512)]) / 511 / period[(low, 512)]
@@ -319,24 +328,21 @@ def analyse_sweep(setup, record, free_edges, n):
     free = ring[(ring > free_edges[-1]) & (ring < free_edges[-1] + T_REF)]
     step = period_step(free, free_edges[-1])
     free_period = (free[-1] - free[0]) / (len(free) - 1)
-    offsets = []
-    for key, edge in CROSSINGS:
-        crossing = edges_of(time, wave, key, edge)
-        crossing = crossing[(crossing > first) & (crossing < last)]
-        reference_edges = ring[(ring > first) & (ring < last)]
-        lag = [(c - reference_edges[reference_edges <= c][-1]) % free_period
-               for c in crossing if np.any(reference_edges <= c)]
-        if not lag:
-            raise measure.MeasurementError(f"N {n}: no {key} {edge} crossings in the free stretch")
-        offsets.append(float(np.median(lag)))
 
-    # sampler against the locked crossing, at each stable zero
+    # sampler against the locked crossing, at each stable zero, from what the sense amplifiers
+    # saw at each pulse: the taps move during the pulse, so the free-running crossings mislead
+    phase, _ = curve.points
+    boundaries = sampled_boundaries(time, wave, smp, phase, period)
     errors = []
     for zero, _ in curve.stable:
-        instant = (zero + smp_delay) % period
-        distance = [((instant - offset + period / 2) % period) - period / 2 for offset in offsets]
+        distance = [(((zero - where) + period / 2) % period) - period / 2 for _, where in boundaries]
         nearest = int(np.argmin(np.abs(distance)))
-        errors.append((distance[nearest], nearest))
+        errors.append((distance[nearest], boundaries[nearest][0]))
+    if curve.stable:
+        # the delay that puts the model's sampler on the same boundary as the transistors'
+        zero = curve.stable[0][0]
+        boundary, where = min(boundaries, key=lambda item: abs(((zero - item[1] + period / 2) % period) - period / 2))
+        smp_delay = (boundary / 6 * period - where) % period
 
     # half-periods at the pulse nearest each stable zero
     halves = half_periods(time, wave, centres, curve, period) if curve.locks else None
@@ -348,6 +354,35 @@ def analyse_sweep(setup, record, free_edges, n):
         "free_period": free_period, "width": (widths.min(), widths.max()), "period": period,
         "vbn_ripple": float(vbn.max() - vbn.min()), "halves": halves,
     }
+
+
+def sampled_boundaries(time, wave, smp, phase, period):
+    """Pulse phases at which each tap's sample at SMP changes sign, as (boundary, phase).
+
+    Boundary k is the crossing that starts sextant k. Each tap's differential
+    value at SMP is interpolated to zero between the two neighbouring pulse
+    phases on either side of its sign change.
+    """
+    order = np.argsort(phase)
+    phase = np.asarray(phase)[order]
+    values = {key: np.interp(smp, time, wave[key])[order] for key in ("sense1", "sense2", "sense3")}
+    found = []
+    for boundary, (key, edge) in enumerate(CROSSINGS):
+        value = values[key]
+        for index in range(len(phase)):
+            after = (index + 1) % len(phase)
+            low, high = value[index], value[after]
+            if (edge == "rise" and low < 0 <= high) or (edge == "fall" and low > 0 >= high):
+                span = (phase[after] - phase[index]) % period
+                found.append((boundary, (phase[index] + span * low / (low - high)) % period))
+    if sorted(boundary for boundary, _ in found) != list(range(6)):
+        raise measure.MeasurementError(f"the samples at SMP show boundaries {sorted(b for b, _ in found)}, "
+                                       "not each of the six once")
+    order = [boundary for boundary, _ in sorted(found, key=lambda item: item[1])]
+    start = order.index(0)
+    if order[start:] + order[:start] != list(range(6)):
+        raise measure.MeasurementError(f"the boundaries at SMP come in the order {order}, not around the period")
+    return found
 
 
 def half_periods(time, wave, centres, curve, period):
@@ -400,7 +435,7 @@ def main():
         else:
             tuned = tuning_run(setup, tune_settings(), "tune")
             chosen = choose_codes(tuned)
-        for setting, period, _ in tuned:
+        for setting, period in tuned:
             print(f"tune_b{setting[0]}_c{setting[1]}_ghz = {1e-9 / period:.4f}")
         if args.tune_only:
             for n in divides:

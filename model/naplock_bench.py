@@ -7,6 +7,8 @@ project's own files.
 """
 import argparse
 import os
+import re
+from concurrent.futures import ThreadPoolExecutor
 import resource
 import subprocess
 import sys
@@ -95,7 +97,7 @@ def run_ngspice(setup, name, deck):
         text = handle.read()
     lowered = text.lower()
     coarse = f" 0 {MAX_STEP}\n"
-    if "timestep too small" in lowered and coarse in deck:
+    if "timestep too small" in lowered and coarse in deck and "transient op failed" not in lowered:
         print(f"naplock_bench: {name}: time step collapsed at {MAX_STEP}, repeating at {FINE_STEP}",
               file=sys.stderr)
         return run_ngspice(setup, name, deck.replace(coarse, f" 0 {FINE_STEP}\n"))
@@ -234,16 +236,16 @@ CTRL_FTL_HOLD = 1 << 6
 TRACK_SHIFT = 6
 ACQUISITION_STEP = 1
 POLARITY = 0
-TARGET_BOUNDARY = 2
+TARGET_BOUNDARY = 0
 SMP_TRIM = 0
-PULSE_WIDTH = 4
 
 
 def ftl_register(track_shift=TRACK_SHIFT, step=ACQUISITION_STEP, polarity=POLARITY, target=TARGET_BOUNDARY):
     return track_shift | step << 4 | polarity << 8 | target << 9
 
 
-def trim_register(sd=SMP_TRIM, pw=PULSE_WIDTH, override=True):
+def trim_register(sd=SMP_TRIM, pw=0, override=False):
+    """TRIM as the logic resets it: SD, and PW from the sequencer's table unless overridden."""
     return sd | pw << 2 | int(override) << 5
 
 
@@ -276,7 +278,7 @@ def ref_pwl(edges, slope=20e-12):
     return f"Vsrc SRC 0 PWL(\n{pairs})"
 
 
-def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP, hold=False):
+def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP, hold=False, uic=False):
     """A run folder for benches/loop.sp: includes, the logic's vvp and run.inc."""
     folder = os.path.join(setup.folder, name)
     os.makedirs(folder, exist_ok=True)
@@ -287,36 +289,65 @@ def loop_folder(setup, name, band, code, n, edges, stop, state_b, step=MAX_STEP,
             handle.write(f".include {path}\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    tran = f".tran 1p {stop:.4e} 0 {step}" + (" uic" if uic else "")
     with open(os.path.join(folder, "run.inc"), "w") as handle:
-        handle.write("\n".join([ref_pwl(edges), ring_kick(state_b), f".tran 1p {stop:.4e} 0 {step}", ""]))
+        handle.write("\n".join([ref_pwl(edges), ring_kick(state_b), tran, ""]))
     compile_logic(folder, band, code, n, hold)
     return folder
 
 
+# Where the loop deck's operating point fails (ss_hot), the run starts from 0 V instead and the
+# bias and ring get this long before the first REF edge, as in the lock bench.
+UIC_SETTLE = 4e-9
+
+
+def run_loop_deck(setup, name, band, code, n, edges, stop, state_b=False, hold=False):
+    """Run benches/loop.sp in its folder; returns the folder and the CPU seconds."""
+    folder = loop_folder(setup, name, band, code, n, edges, stop, state_b, hold=hold)
+    try:
+        _, cpu = run_folder_deck(folder, LOOP_DECK, name)
+        return folder, cpu
+    except SimulationError as error:
+        with open(os.path.join(folder, name + ".log"), errors="replace") as handle:
+            if "operating point could not be simulated" not in handle.read():
+                raise
+        print(f"naplock_bench: {name}: no operating point, starting from 0 V ({error})", file=sys.stderr)
+    edges = [edge + UIC_SETTLE for edge in edges]
+    folder = loop_folder(setup, name, band, code, n, edges, stop + UIC_SETTLE, state_b, hold=hold, uic=True)
+    _, cpu = run_folder_deck(folder, LOOP_DECK, name)
+    return folder, cpu
+
+
 def run_folder_deck(folder, deck, name):
-    """Run a deck in its folder; repeat at a finer step where Newton stalls; return log text and CPU s."""
+    """Run a deck in its folder; repeat at a finer step where Newton stalls; return log text and CPU s.
+
+    The CPU time is the child's own, so runs in parallel threads each count their own.
+    """
     log = os.path.join(folder, name + ".log")
-    before = child_cpu_seconds()
-    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    cpu = child_cpu_seconds() - before
+    process = subprocess.Popen(["ngspice", "-b", "-o", log, deck], cwd=folder,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     with open(log, errors="replace") as handle:
         text = handle.read()
     lowered = text.lower()
     run_inc = os.path.join(folder, "run.inc")
     with open(run_inc) as handle:
         run_text = handle.read()
-    if "timestep too small" in lowered and f" 0 {MAX_STEP}\n" in run_text:
+    coarse = re.search(rf" 0 {MAX_STEP}( uic)?\n", run_text)
+    in_transient = "transient op failed" not in lowered
+    if "timestep too small" in lowered and coarse and in_transient:
         print(f"naplock_bench: {name}: time step collapsed at {MAX_STEP}, repeating at {FINE_STEP}",
               file=sys.stderr)
         os.replace(log, os.path.join(folder, f"{name}.{MAX_STEP}.log"))
         with open(run_inc, "w") as handle:
-            handle.write(run_text.replace(f" 0 {MAX_STEP}\n", f" 0 {FINE_STEP}\n"))
+            handle.write(run_text.replace(coarse.group(0), coarse.group(0).replace(MAX_STEP, FINE_STEP)))
         text, again = run_folder_deck(folder, deck, name)
         return text, cpu + again
     marks = [mark for mark in FAILURE_MARKS if mark in lowered]
-    if result.returncode != 0 or marks:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
+    if process.returncode != 0 or marks:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}, {marks or 'no mark'}; see {log}")
     return text, cpu
 
 
@@ -332,7 +363,7 @@ LOCK_CYCLES = 4
 HELD_CYCLES = 6
 TAIL_CYCLES = 10
 STEP_HOLD = True
-AFTER_CYCLES = 24
+AFTER_CYCLES = 16
 DIRECTION_CYCLES = 7
 DIRECTION_OFFSET = 0.003
 DIRECTION_MOVE = 3
@@ -370,8 +401,7 @@ def run_loop(setup, n, band, code, state_b=False, name="loop"):
     # The acquisition gear moves the code a step a cycle until the lock window of 6N cycles
     # has passed, which would walk the locked phase through this short run; the tracking gear
     # moves 1/256 of a code a cycle. The FTL is held here, and its direction has runs of its own.
-    folder = loop_folder(setup, name, band, code, n, edges, stop, state_b, hold=STEP_HOLD)
-    _, cpu = run_folder_deck(folder, LOOP_DECK, name)
+    folder, cpu = run_loop_deck(setup, name, band, code, n, edges, stop, state_b, hold=STEP_HOLD)
     return loop_figures(setup, folder, n, step_cycle, cpu)
 
 
@@ -382,14 +412,12 @@ def loop_figures(setup, folder, n, step_cycle, cpu):
     phase = measure.phase_per_cycle(record.ref, record.rise, period)
     figures = {"locked": int(measure.is_locked(record.ref, record.rise, n))}
     held = (record.ref[LOCK_CYCLES], record.ref[step_cycle])
-    tail = record.ref[-17]
+    tail = record.ref[-TAIL_CYCLES - 1]
 
     def settle():
-        try:
-            return measure.settle_cycles(phase, step_cycle)
-        except measure.NotSettledError:
-            # still moving at the end of the record: one past the record, so the row fails
-            return AFTER_CYCLES + 1
+        # A phase still moving at the end of the record raises NotSettledError, and the
+        # figure is left out, so the row fails.
+        return measure.settle_cycles(phase, step_cycle)
 
     def half_periods():
         spans = [(held[0], held[1]), (tail, record.ref[-1])]
@@ -433,21 +461,27 @@ def run_direction(setup, n, band, code, name):
     """A short locked run from a detuned code; returns the DAC code at each REF edge and CPU s."""
     edges = [FIRST_EDGE + k * T_REF for k in range(DIRECTION_CYCLES + 1)]
     stop = edges[-1] + 0.6 * T_REF
-    folder = loop_folder(setup, name, band, code, n, edges, stop, False)
-    _, cpu = run_folder_deck(folder, LOOP_DECK, name)
+    folder, cpu = run_loop_deck(setup, name, band, code, n, edges, stop)
     return LoopRecord(folder, setup.vdd).codes, cpu
 
 
-def ftl_direction(setup, n, band, code, codes_per_pct):
-    """1 when the code moves toward the settled code from 0.3% above and 0.3% below it.
+def direction_runs(pool, setup, n, band, code, codes_per_pct):
+    """Start the runs from 0.3% fast and 0.3% slow of the settled code; returns side: (start, future).
 
     The ring slows as the code rises, so a ring 0.3% fast starts below the
     settled code and must climb.
     """
     offset = max(1, int(round(100 * DIRECTION_OFFSET * codes_per_pct)))
+    starts = {"fast": code - offset, "slow": code + offset}
+    return {side: (start, pool.submit(run_direction, setup, n, band, start, f"direction_{side}"))
+            for side, start in starts.items()}
+
+
+def ftl_direction(runs, code):
+    """1 when the code moved toward the settled code from both sides."""
     figures, right = {}, 0
-    for side, start in (("fast", code - offset), ("slow", code + offset)):
-        codes, cpu = run_direction(setup, n, band, start, f"direction_{side}")
+    for side, (start, run) in runs.items():
+        codes, cpu = run.result()
         moved = int(codes[-1] - codes[0])
         toward = moved if start < code else -moved
         figures[f"ftl_move_{side}_codes"] = toward
@@ -504,18 +538,35 @@ def settled_codes(setup, n):
         print(f"naplock_bench: the phase-transfer curve stands in: {error}", file=sys.stderr)
         ptc = None
     parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
-    band, code = ilcm.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
+    settled_band, settled_code = ilcm.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
+    print(f"model_settled_band = {settled_band}")
+    print(f"model_settled_code = {settled_code}")
+
+    # The runs stay on the band whose tuning was measured, since the fit extrapolates to
+    # the others, at the model's balance point on it.
+    balance = balance_offset(ilcm.Parameters(parameters), n)
+    settled = int(min(1023, max(0, round(tuning.code_for(band, n * F_REF * (1 + balance))))))
+    print(f"model_balance_pct = {100 * balance:.4g}")
     codes_per_pct = 0.01 / abs(tuning.per_code)
-    start = code
-    if ptc is not None:
-        # The FTL balances at the curve's stable zero, which on a one-sided curve lies at the
-        # fast edge of the lock range, so the step run starts from the centre of the measured
-        # range instead, where the ring locks from any phase.
-        slow = (low - high) / 2
-        start = int(min(1023, max(0, round(tuning.code_for(band, n * F_REF * (1 - slow / 100))))))
-        print(f"model_settled_code = {code}")
-        print(f"model_range_centre_pct = {slow:.4g}")
-    return band, start, code, codes_per_pct, parameters if ptc is not None else None
+    return band, settled, settled, codes_per_pct, parameters if ptc is not None else None
+
+
+def balance_offset(parameters, n):
+    """Frequency offset from N x REF, as a fraction, at which the FTL balances in the model.
+
+    The FTL holds still when SMP samples the target boundary, at the tap
+    boundary of the target class nearest a stable zero. There each pulse
+    corrects the phase by c cycles, which a ring slow by c / N cycles a
+    cycle needs.
+    """
+    boundaries = [(TARGET_BOUNDARY + 3 * half) / 6 - parameters.smp_delay for half in (0, 1)]
+
+    def distance(phase):
+        return min(abs((phase - zero + 0.5) % 1.0 - 0.5) for zero in parameters.stable_zeros)
+
+    phase = min(boundaries, key=distance)
+    correction = float(parameters.ptc(phase - parameters.lock_phase))
+    return -correction / n
 
 
 def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):
@@ -579,14 +630,21 @@ def main():
             band, code, settled, codes_per_pct, parameters = settled_codes(setup, args.n)
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
-        figures, phase, record = run_loop(setup, args.n, band, code, state_b=args.state_b)
+        if not args.no_direction and not codes_per_pct:
+            raise SimulationError("the direction runs need the DAC's codes per percent")
+
+        # the step run and the two direction runs are independent decks
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            step = pool.submit(run_loop, setup, args.n, band, code, state_b=args.state_b)
+            sides = {}
+            if not args.no_direction:
+                sides = direction_runs(pool, setup, args.n, band, settled, codes_per_pct)
+            figures, phase, record = step.result()
+            if sides:
+                figures.update(ftl_direction(sides, settled))
         if parameters is not None:
             figures["model_error_pct"] = model_error_pct(parameters, args.n, band, code, phase, record[2],
                                                          os.path.join(setup.folder, "model_step"))
-        if not args.no_direction:
-            if not codes_per_pct:
-                raise SimulationError("the direction runs need the DAC's codes per percent")
-            figures.update(ftl_direction(setup, args.n, band, settled, codes_per_pct))
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["bench_cpu_s"] = child_cpu_seconds() + own.ru_utime + own.ru_stime
         print_figures(figures)

@@ -123,7 +123,7 @@ class BenchSteps(unittest.TestCase):
 
         def fake(setup, settings, name):
             self.calls.append(list(settings))
-            return [(setting, self.law.period(*setting), 0.0) for setting in settings]
+            return [(setting, self.law.period(*setting)) for setting in settings]
 
         lock_bench.tuning_run = fake
 

@@ -4,7 +4,8 @@ naplock is the 6.4 GHz transmit clock of a 12.8 Gb/s half-rate serializer on ASA
 -40 to 125 °C). It is an injection-locked ring clock multiplier: a three-stage differential CML
 ring runs near N × 400 MHz (N = 14 to 18, 5.6 to 7.2 GHz), and a short pulse on each rising REF
 edge, switched into the tails of two ring stages, pulls the ring's phase onto the reference once
-a cycle. A frequency-tracking loop (FTL) holds the ring's own frequency on N × REF through a
+a cycle. The pulse adds current to stage 1's tail and takes about as much from stage 2's, so its
+mean frequency pulls cancel and only the phase pull remains. A frequency-tracking loop (FTL) holds the ring's own frequency on N × REF through a
 10-bit current DAC, so the injection only has to remove phase error, and lock and relock take a
 few reference cycles.
 
@@ -15,7 +16,7 @@ states. With injection off, the same samples and the divided clock measure the r
 to about 0.02% in 64 reference cycles, so the logic calibrates band and code by itself.
 
 ```
- REF ─►[refpulse]──INJ (pulse, 0.2 to 0.3 T)─────────────► tails of ring stages 1, 2 (bias VBI)
+ REF ─►[refpulse]──INJ (pulse, 0.2 to 0.3 T)────────► tails of ring stages 1 (+), 2 (-) (bias VBI)
  INJ_EN, SD, PW ─►│ ├─SMP (replica of the INJ edge, SD trim)─►[bbpd]◄── P1 N1 P2 N2 P3 N3   S[2:0]
                   │ └─CKR (logic clock) ────────────────────►[retime]─────────────────────────┐
  [bias]─VBN,VBI,VBN3,VBP3,VBD─►[ring, BAND[4:0] caps]─P3/N3─►[outbuf]─CKP/CKN─► serializer (20 fF each)
@@ -28,63 +29,50 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 
 ## Results
 
-Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of 2026-12-22 (`.ci/run`, `signoff run signoff/naplock.toml`, commit a80fa01), which ended SIGNOFF
-FAIL because lock_typical, met by the first loop, was missed; `signoff/pending` lists every other
-open row with its reason.
+Every figure here is from transistors unless it says model. The loop figures are from standalone
+runs of the loop bench on the final circuits (`model/naplock_bench.py loop --corner C`, one run a
+corner, 2026-12-22), the same command that `signoff run signoff/naplock.toml` runs in CI;
+`signoff/pending` lists every open row with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| f_low | ≤ 5.6 GHz | 5.15 | 5.02 | 5.30 | 4.92 | 5.03 | ring |
-| f_high | ≥ 7.2 GHz | 8.03 | 7.59 | 8.12 | 7.91 | 8.16 | ring |
-| band_overlap | ≥ 3% | 4.92 | 3.96 | 4.76 | 5.52 | 7.49 | ring |
-| dac_step (nominal devices) | ≤ 0.05% | 0.0082 | 0.0071 | 0.0088 | 0.0086 | 0.0106 | ring |
-| locked | 1 | 0 | no operating point | 0 | 0 | 0 | loop |
-| settle (cycles) | ≤ 20 | 25 (not settled) | | 25 | 25 | 25 | loop |
-| power (mW) | ≤ 7 at tt | 1.46 | | 1.04 | 2.02 | 2.07 | loop |
-| spur (dBc) | ≤ -35 at ss | -31.6 | | -21.8 | -20.1 | -10.2 | loop |
-| half-period min, max (%) | 45, 55 | 36.2, 54.1 | | 36.9, 53.9 | 38.8, 51.5 | 35.8, 56.6 | loop |
-| ftl_direction | 1 | 0 | | 0 | 0 | 0 | loop |
-| model_match (%) | ≤ 20 | 285 | | 1345 | 968 | no curve | loop |
+| f_low (GHz) | ≤ 5.6 | | 5.02 | | 4.94 | | ring |
+| f_high (GHz) | ≥ 7.2 | | 7.63 | | 7.93 | | ring |
+| band_overlap (%) | ≥ 3 | | 4.80 | | 5.57 | | ring |
+| dac_step, nominal devices (%) | ≤ 0.05 | | 0.0079 | | 0.0087 | | ring |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | loop |
+| settle after T/4 (cycles) | ≤ 20 | 3 | 3 | 3 | 4 | 3 | loop |
+| power (mW) | ≤ 7 at tt | 1.46 | 1.05 | 1.03 | 2.03 | 2.09 | loop |
+| spur, worse edge (dBc) | ≤ -35 at ss | -26.3 | -25.0 | -22.3 | -45.4 | -31.1 | loop |
+| half-period min, max (%) | 45, 55 | 48.4, 56.6 | 45.8, 65.7 | 48.6, 62.3 | 49.7, 50.9 | 47.2, 55.8 | loop |
+| ftl_direction | 1 | 0 | 0 | 0 | 0 | 0 | loop |
+| model_match (%) | ≤ 20 | 240 | 132 | 216 | 50 | 72 | loop |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
 
-The ring covers 5.6 to 7.2 GHz at every corner with more than 5% to spare, and the logic passes
-every case of its bench (14 cases, 285 checks, with the model's typical set) and its Icarus tests.
-The loop does not lock: the injection only ever advances the ring. Its phase-transfer curve peaks
-at 34 to 50 ps of advance but retards by at most a few picoseconds, so the lock range above the
-free-running frequency is 0.08% at tt and 0.25% at ss_cold against 1.6 to 1.7% below it (model
-fit in the loop bench). The ring started from the model's settled code, where the FTL balances,
-which on such a curve is the fast edge of the lock range, and drifted out. The cause is the ring's
-MOS tap capacitance: each pulse lowers the taps' common mode, and the capacitance moves with it
-(`doc/notes/lock-one-sided-ptc.md`). At ss_hot the loop deck found no operating point.
+The whole transistor loop now locks at every corner and settles from a quarter-period step
+within 3 to 4 reference cycles. The pulse adds current to stage 1's tail and takes it from
+stage 2's, so each pulse advances or retards the ring by its phase, where the first version only
+ever advanced it (`doc/notes/ring-opposite-injection.md`). The loop bench's own phase-transfer
+curves at N = 16 give 0.62 to 1.28% of lock range each side, beta 1.00 to 1.21 and an injection
+shift of 0.07 to 0.37%.
 
-After that run the step run was changed to start from the centre of the measured lock range
-(0.80% slow at tt, 0.66% at ss_cold) with the FTL held, because the acquisition gear walks the
-locked phase through so short a run; the direction runs still show the FTL. Runs of the step
-alone (`model/naplock_bench.py loop --corner C --band B --code K --no-direction`, presets from the
-loop bench's own fit, 2026-12-22):
-
-| figure | tt (band 14, code 760) | ss_cold (band 16, code 709) |
-|---|---|---|
-| locked | 1 | 1 |
-| settle after T/4 (cycles) | 4 | 5 |
-| power (mW) | 1.47 | 1.04 |
-| spur, worse edge (dBc) | -20.0 | -23.7 |
-| half-period min, max (%) | 45.6, 50.5 | 44.95, 50.5 |
-| period step within a reference cycle (%) | 0.37 | 0.07 |
-
-The spur stays high because a ring locked 0.7 to 0.8% slow gets the same large advance every
-cycle; it needs the two-sided curve first.
+Three things stay open in the loop. The sampler decides about 2 ps after SMP's edge, and SMP
+already sits at the early end of its trim, so a ring 0.3% slow still reads early and the FTL
+direction runs fail. The same offset, with SD's coarse steps, leaves the spur at -22 to -25 dBc
+at the slow corners. And the T/4 step lands within a few picoseconds of the curve's unstable
+zero, so model and transistors can settle into different lock states (model_match). The
+injected cycle's long half-period (up to 65.7% at ss_hot) follows stage 2's dip during the pulse.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is the tt step run above: CKP's delay after each REF edge, and the DAC code.
+The plot is the tt step run: CKP's delay after each REF edge, and the DAC code.
 
-Benches outside CI, each from a recorded run on transistors (with the model where it says so):
+Benches outside CI, each from a recorded run on transistors (with the model where it says so).
+The model and lock runs predate the opposite pulses:
 
 | bench | figures |
 |---|---|
-| lock, all corners | lock range below the free-running frequency 1.35 to 1.68%, above it -0.09 to 0.18%; injection's own shift 0.77 to 0.97%; period step in a reference cycle 0.04 to 0.16% (was 1.3%); pulse width 0.21 to 0.27 T with the PW table (0.32 to 0.33 T at ss_hot) |
+| lock, all corners | lock range below the free-running frequency 1.35 to 1.68%, above it -0.09 to 0.18%; injection's own shift 0.77 to 0.97%; pulse width 0.21 to 0.27 T with the PW table (0.32 to 0.33 T at ss_hot) |
 | model, tt (model with the RTL) | cold start 2.49 us, relock 12 cycles after a 100 ns pause, FTL bandwidth 0.092 MHz, drift from -40 to 125 C followed by band hops with LOCK held |
 | model, ss_cold and ff_cold | relock 14 cycles at ss_cold; at ff_cold cold starts at N = 16 and 17 never lock and one return takes 61 cycles (the one-sided curve) |
 | start-up, all corners | from a 20 ns ramp the ring settles within 0.1% by 28 to 48 ns and DIV counts right by 23 to 26 ns |
@@ -97,7 +85,7 @@ they run as `make model-corners` and `make lock-corners` until they are cut down
 
 | block | design | notes |
 |---|---|---|
-| ring | three CML stages; stages 1 and 2 with 1 kohm loads, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md` |
+| ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 10 fins on VBN and 39 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 120 fins to stage 1's tail and switches off stage 2's 39; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md`, `doc/notes/ring-opposite-injection.md` |
 | bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md` |
 | dac | 15 unary cells and 6 binary LSBs, 4 fins a LSB, sinking from stage 3's tail | `doc/notes/dac-design.md` |
 | refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate, a replica path for SMP with a 2-bit trim SD, and CKR | `doc/notes/refpulse-design.md` |
@@ -119,7 +107,8 @@ keeps the review's findings with the test or run that covers each.
 | `make loop-both` | the tt loop started from each lock state |
 | `make deps` | installs the Python packages of `requirements.txt` and checks every tool and kit file |
 | `make kit` | run-time copies of the kit's cell netlists and the corner headers, under `build/` |
-| `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench (ring, lock, model, loop, logic) at one corner |
+| `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench of the sign-off (ring, loop, logic) at one corner |
+| `make model-corners`, `make lock-corners` | benches model and lock at every corner, outside CI |
 
 The project needs ngspice 45 with its OSDI and d_cosim support, Icarus Verilog 13, Python 3.11 with
 the packages in `requirements.txt` (NumPy, Matplotlib, cocotb), ASAP7 under `$PDK_ROOT`, and
