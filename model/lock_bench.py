@@ -63,6 +63,13 @@ PULSE_WIDTH_TABLE = {
 SMP_DELAY_CODE = 0
 SMP_DELAY_STEP = 2.2e-12
 
+# The FTL aims at this boundary (and the one half a period on), so the lag printed is its amplifier's.
+TARGET_BOUNDARY = 0
+
+# decisions are read this long before the next SMP edge, and no sooner than this after their own
+DECISION_LEAD = 50e-12
+DECISION_SETTLE = 200e-12
+
 # the six tap boundaries at the sense amplifiers' inputs, in the order the ring gives them
 CROSSINGS = (("sense1", "rise"), ("sense2", "fall"), ("sense3", "rise"), ("sense1", "fall"), ("sense2", "rise"),
              ("sense3", "fall"))
@@ -115,8 +122,10 @@ def reference(edges, high=None):
 # must meet are taken there.
 SAVES = ("v(REF) v(xtop.P1)-v(xtop.N1) v(xtop.P3)-v(xtop.N3) v(xtop.INJ) v(xtop.SMP) v(xtop.VBN) "
          "v(xtop.xpd.pre_p0)-v(xtop.xpd.pre_n0) v(xtop.xpd.pre_p1)-v(xtop.xpd.pre_n1) "
-         "v(xtop.xpd.pre_p2)-v(xtop.xpd.pre_n2)")
-SAVE_NAMES = ["ref", "d1", "d3", "inj", "smp", "vbn", "sense1", "sense2", "sense3"]
+         "v(xtop.xpd.pre_p2)-v(xtop.xpd.pre_n2) "
+         "v(xtop.xpd.hold0)-v(xtop.xpd.hold_bar0) v(xtop.xpd.hold1)-v(xtop.xpd.hold_bar1) "
+         "v(xtop.xpd.hold2)-v(xtop.xpd.hold_bar2)")
+SAVE_NAMES = ["ref", "d1", "d3", "inj", "smp", "vbn", "sense1", "sense2", "sense3", "hold1", "hold2", "hold3"]
 
 
 def deck(setup, title, controls, ref, stop, name):
@@ -330,19 +339,32 @@ def analyse_sweep(setup, record, free_edges, n):
     free_period = (free[-1] - free[0]) / (len(free) - 1)
 
     # sampler against the locked crossing, at each stable zero, from what the sense amplifiers
-    # saw at each pulse: the taps move during the pulse, so the free-running crossings mislead
+    # decided at each pulse: the taps move during the pulse, so the free-running crossings mislead,
+    # and the amplifiers decide a few picoseconds after SMP rises
     phase, _ = curve.points
-    boundaries = sampled_boundaries(time, wave, smp, phase, period)
+    analog = sampled_boundaries(time, wave, smp, phase, period)
+    bits = decisions_at(time, wave, smp, half)
+    brackets = decision_boundaries(phase, bits, period)
+    # Each amplifier gets its own lag, from its rising and falling boundary: with the same
+    # inputs the three differed by half a picosecond or more, which one shared lag would hide.
+    lags = {tap: decision_lag(analog, [item for item in brackets if item[0] % 3 == tap], period)
+            for tap in range(3)}
+    boundaries = [(boundary, (where - lags[boundary % 3][0]) % period) for boundary, where in analog]
+    lag, lag_bracket = lags[TARGET_BOUNDARY % 3]
     errors = []
     for zero, _ in curve.stable:
         distance = [(((zero - where) + period / 2) % period) - period / 2 for _, where in boundaries]
         nearest = int(np.argmin(np.abs(distance)))
         errors.append((distance[nearest], boundaries[nearest][0]))
+    smp_delay_analog = smp_delay
+    smp_delay += lag
     if curve.stable:
         # the delay that puts the model's sampler on the same boundary as the transistors'
         zero = curve.stable[0][0]
-        boundary, where = min(boundaries, key=lambda item: abs(((zero - item[1] + period / 2) % period) - period / 2))
-        smp_delay = (boundary / 6 * period - where) % period
+        boundary = min(boundaries, key=lambda item: abs(((zero - item[1] + period / 2) % period) - period / 2))[0]
+        lag, lag_bracket = lags[boundary % 3]
+        smp_delay_analog = smp_delay_for(boundary, dict(analog)[boundary], period)
+        smp_delay = smp_delay_for(boundary, dict(boundaries)[boundary], period)
 
     # half-periods at the pulse nearest each stable zero
     halves = half_periods(time, wave, centres, curve, period) if curve.locks else None
@@ -350,7 +372,8 @@ def analyse_sweep(setup, record, free_edges, n):
     mask = time > sweep_start
     vbn = wave["vbn"][mask]
     return {
-        "curve": curve, "smp_delay": smp_delay, "errors": errors, "step": step,
+        "curve": curve, "smp_delay": smp_delay, "smp_delay_analog": smp_delay_analog, "decision_lag": lag,
+        "decision_lag_bracket": lag_bracket, "errors": errors, "step": step,
         "free_period": free_period, "width": (widths.min(), widths.max()), "period": period,
         "vbn_ripple": float(vbn.max() - vbn.min()), "halves": halves,
     }
@@ -375,14 +398,96 @@ def sampled_boundaries(time, wave, smp, phase, period):
             if (edge == "rise" and low < 0 <= high) or (edge == "fall" and low > 0 >= high):
                 span = (phase[after] - phase[index]) % period
                 found.append((boundary, (phase[index] + span * low / (low - high)) % period))
+    check_order(found, "the samples at SMP")
+    return found
+
+
+def check_order(found, what):
     if sorted(boundary for boundary, _ in found) != list(range(6)):
-        raise measure.MeasurementError(f"the samples at SMP show boundaries {sorted(b for b, _ in found)}, "
+        raise measure.MeasurementError(f"{what} show boundaries {sorted(b for b, _ in found)}, "
                                        "not each of the six once")
     order = [boundary for boundary, _ in sorted(found, key=lambda item: item[1])]
     start = order.index(0)
     if order[start:] + order[:start] != list(range(6)):
-        raise measure.MeasurementError(f"the boundaries at SMP come in the order {order}, not around the period")
+        raise measure.MeasurementError(f"{what} come in the order {order}, not around the period")
+
+
+def smp_delay_for(boundary, where, period):
+    """Delay from the pulse's centre at which the sampler meets this boundary, for a pulse at ``where``."""
+    return (boundary / 6 * period - where) % period
+
+
+def decisions_at(time, wave, smp, level):
+    """(3, pulses) array of the sense amplifiers' decisions (1 where P over N) at each SMP edge.
+
+    The hold latches keep a decision from its own SMP edge until the next
+    one, so each is read shortly before the next edge (the last one a
+    median gap after its own). A latch nearer than ``level`` to balance
+    at that time has not decided.
+    """
+    smp = np.asarray(smp, float)
+    if len(smp) < 2 or np.any(np.diff(smp) <= 0):
+        raise measure.MeasurementError("the decisions need two or more SMP edges in order")
+    gaps = np.diff(smp)
+    reads = smp + np.append(gaps, np.median(gaps)) - DECISION_LEAD
+    if reads[-1] > time[-1]:
+        raise measure.MeasurementError("the record ends before the last decision is read")
+    if np.any(reads - smp < DECISION_SETTLE):
+        raise measure.MeasurementError("SMP edges too close for the decisions to settle")
+    bits = []
+    for key in ("hold1", "hold2", "hold3"):
+        value = np.interp(reads, time, wave[key])
+        if not np.all(np.abs(value) > level):
+            undecided = int(np.sum(~(np.abs(value) > level)))
+            raise measure.MeasurementError(f"{key}: {undecided} of {len(reads)} decisions not resolved")
+        bits.append((value > 0).astype(int))
+    return np.array(bits)
+
+
+def decision_boundaries(phase, bits, period):
+    """Pulse-phase brackets in which each decision flips, as (boundary, low, high).
+
+    Boundary k flips between the neighbouring pulse phases ``low`` and
+    ``high`` (``high`` may pass the period). Each of the six must flip
+    exactly once, in order around the period.
+    """
+    phase = np.asarray(phase, float)
+    bits = np.asarray(bits)
+    if bits.shape != (3, len(phase)) or not np.all(np.isin(bits, (0, 1))):
+        raise measure.MeasurementError("the decisions need one bit per tap and pulse")
+    order = np.argsort(phase)
+    phase = phase[order]
+    found = []
+    for boundary, (key, edge) in enumerate(CROSSINGS):
+        value = bits[int(key[-1]) - 1][order]
+        for index in range(len(phase)):
+            after = (index + 1) % len(phase)
+            if value[index] != value[after] and value[after] == (edge == "rise"):
+                span = (phase[after] - phase[index]) % period
+                found.append((boundary, phase[index], phase[index] + span))
+    check_order([(boundary, low) for boundary, low, _ in found], "the decisions")
     return found
+
+
+def decision_lag(analog, brackets, period):
+    """How much later the decisions sample the taps than SMP's edge, with its bracket.
+
+    A decision that samples later flips at an earlier pulse phase than the
+    taps at SMP do. Each boundary in ``brackets`` brackets the lag between
+    its neighbouring pulses, and the lag is taken where the brackets meet,
+    or at the middle of the gap where they miss. The bracket is (low, high),
+    with low > high where they miss.
+    """
+    if not brackets:
+        raise measure.MeasurementError("no decision boundary to take the lag from")
+    analog = dict(analog)
+    lows, highs = [], []
+    for boundary, low, high in brackets:
+        middle = ((analog[boundary] - (low + high) / 2) + period / 2) % period - period / 2
+        lows.append(middle - (high - low) / 2)
+        highs.append(middle + (high - low) / 2)
+    low, high = max(lows), min(highs)
+    return (low + high) / 2, (low, high)
 
 
 def half_periods(time, wave, centres, curve, period):
@@ -491,6 +596,10 @@ def report(divides, chosen, results):
         print(f"n{n}_fit_rms_ps = {curve.residual * 1e12:.2f}")
         print(f"n{n}_locks = {int(curve.locks)}")
         print(f"n{n}_smp_delay_ps = {result['smp_delay'] * 1e12:.2f}")
+        print(f"n{n}_smp_delay_analog_ps = {result['smp_delay_analog'] * 1e12:.2f}")
+        print(f"n{n}_decision_lag_ps = {result['decision_lag'] * 1e12:.2f}")
+        print(f"n{n}_decision_lag_low_ps = {result['decision_lag_bracket'][0] * 1e12:.2f}")
+        print(f"n{n}_decision_lag_high_ps = {result['decision_lag_bracket'][1] * 1e12:.2f}")
         if not curve.locks:
             continue
         betas += curve.betas
@@ -516,6 +625,8 @@ def report(divides, chosen, results):
     print(f"vbn_ripple_mv = {1e3 * max(ripples):.2f}")
     print(f"pulse_ratio_min = {min(ratios):.3f}")
     print(f"pulse_ratio_max = {max(ratios):.3f}")
+    lag = max((results[n]["decision_lag"] for n in divides), key=abs)
+    print(f"decision_lag_ps = {lag * 1e12:.2f}")
 
     # figures at the stable zero exist only for the N that lock
     if not betas:

@@ -364,7 +364,7 @@ HELD_CYCLES = 6
 TAIL_CYCLES = 10
 STEP_HOLD = True
 AFTER_CYCLES = 16
-DIRECTION_CYCLES = 7
+DIRECTION_CYCLES = 11
 DIRECTION_OFFSET = 0.003
 DIRECTION_MOVE = 3
 FIRST_EDGE = 1.0e-9
@@ -478,13 +478,22 @@ def direction_runs(pool, setup, n, band, code, codes_per_pct):
 
 
 def ftl_direction(runs, code):
-    """1 when the code moved toward the settled code from both sides."""
+    """1 when the code moved toward the settled code from both sides once the ring had locked.
+
+    While the injection pulls the ring in over the first cycles, the samples
+    read the pull-in's own direction and the acquisition gear follows it a
+    code a cycle, whatever the frequency error. The move is therefore counted
+    from the end of the lock cycles, and the whole run's move is printed too.
+    """
     figures, right = {}, 0
     for side, (start, run) in runs.items():
         codes, cpu = run.result()
-        moved = int(codes[-1] - codes[0])
-        toward = moved if start < code else -moved
+        if len(codes) < DIRECTION_CYCLES + 1:
+            raise measure.MeasurementError(f"the {side} direction run holds {len(codes)} REF edges")
+        sign = 1 if start < code else -1
+        toward = sign * int(codes[-1] - codes[LOCK_CYCLES])
         figures[f"ftl_move_{side}_codes"] = toward
+        figures[f"ftl_move_{side}_whole_codes"] = sign * int(codes[-1] - codes[0])
         figures[f"direction_{side}_cpu_s"] = cpu
         right += int(toward >= DIRECTION_MOVE)
     figures["ftl_direction"] = int(right == 2)
@@ -588,6 +597,12 @@ def model_error_pct(parameters, n, band, code, phase, step_cycle, folder):
     if count < TAIL_CYCLES + 2:
         raise measure.MeasurementError(f"only {count} cycles after the step to compare")
     model, transistor = model[:count], transistor[:count]
+
+    # lock state after the step, as the move of the mean delay across it
+    for name, delays, index in (("model", delays, step_index), ("transistor", phase, step_cycle)):
+        before = np.mean(delays[max(0, index - TAIL_CYCLES):index])
+        after = np.mean(delays[-TAIL_CYCLES:])
+        print(f"step_move_{name}_ps = {1e12 * (after - before):.4g}")
     gap = (transistor - np.mean(transistor[-TAIL_CYCLES:])) - (model - np.mean(model[-TAIL_CYCLES:]))
     return 100 * float(np.max(np.abs(gap))) / (period / 4)
 

@@ -1,4 +1,4 @@
-"""The sampler's tap boundaries read from the sense amplifiers' inputs at SMP."""
+"""The sampler's tap boundaries, read from the sense amplifiers' inputs at SMP and from their decisions."""
 import os
 import sys
 import unittest
@@ -61,6 +61,95 @@ class SampledBoundaries(unittest.TestCase):
         wave["sense2"][:] = np.nan
         with self.assertRaises(measure.MeasurementError):
             lock_bench.sampled_boundaries(smp, wave, smp, self.phase, PERIOD)
+
+
+def decided(phase, lag):
+    """Decisions of sense amplifiers that sample the taps ``lag`` after SMP."""
+    _, wave = sampled_taps(phase, lag)
+    return np.array([(wave[key] > 0).astype(int) for key in ("sense1", "sense2", "sense3")])
+
+
+class DecisionBoundaries(unittest.TestCase):
+    def setUp(self):
+        self.phase = np.random.default_rng(5).random(240) * PERIOD
+        smp, wave = sampled_taps(self.phase, 0.0)
+        self.analog = lock_bench.sampled_boundaries(smp, wave, smp, self.phase, PERIOD)
+
+    def lag(self, lag):
+        brackets = lock_bench.decision_boundaries(self.phase, decided(self.phase, lag), PERIOD)
+        return lock_bench.decision_lag(self.analog, brackets, PERIOD)
+
+    def test_late_decision(self):
+        lag, (low, high) = self.lag(3 * PS)
+        self.assertAlmostEqual(lag, 3 * PS, delta=0.5 * PS)
+        self.assertLessEqual(low, high)
+        where = dict(self.analog)[0] - lag
+        self.assertAlmostEqual(lock_bench.smp_delay_for(0, where, PERIOD), 3 * PS, delta=0.5 * PS)
+
+    def test_early_decision(self):
+        lag, _ = self.lag(-3 * PS)
+        self.assertAlmostEqual(lag, -3 * PS, delta=0.5 * PS)
+        where = dict(self.analog)[3] - lag
+        self.assertAlmostEqual(lock_bench.smp_delay_for(3, where, PERIOD), PERIOD - 3 * PS, delta=0.5 * PS)
+
+    def test_one_amplifier(self):
+        brackets = lock_bench.decision_boundaries(self.phase, decided(self.phase, 2 * PS), PERIOD)
+        lag, _ = lock_bench.decision_lag(self.analog, [item for item in brackets if item[0] % 3 == 0], PERIOD)
+        self.assertAlmostEqual(lag, 2 * PS, delta=1.2 * PS)
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.decision_lag(self.analog, [], PERIOD)
+
+    def test_brackets_hold_the_flips(self):
+        brackets = lock_bench.decision_boundaries(self.phase, decided(self.phase, 2 * PS), PERIOD)
+        for boundary, low, high in brackets:
+            flip = (boundary / 6 * PERIOD - 2 * PS) % PERIOD
+            self.assertTrue(low <= flip <= high or low <= flip + PERIOD <= high, (boundary, low, flip, high))
+
+    def test_extra_flip_fails(self):
+        bits = decided(self.phase, 0.0)
+        bits[1, np.argmin(np.abs(self.phase - 0.6 * PERIOD))] ^= 1
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.decision_boundaries(self.phase, bits, PERIOD)
+
+    def test_garbled_bits_fail(self):
+        bits = decided(self.phase, 0.0)
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.decision_boundaries(self.phase, bits[:2], PERIOD)
+        bits = bits * 2
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.decision_boundaries(self.phase, bits, PERIOD)
+
+
+class DecisionsAt(unittest.TestCase):
+    def setUp(self):
+        self.smp = 1e-9 + np.arange(6) * 1e-9
+        self.bits = np.array([[1, 0, 1, 1, 0, 0], [0, 0, 1, 0, 1, 1], [1, 1, 1, 0, 0, 1]])
+        self.time = np.arange(0, 8e-9, 1e-12)
+        self.wave = {}
+        for tap, key in enumerate(("hold1", "hold2", "hold3")):
+            # each decision lands 30 ps after its SMP edge
+            index = np.searchsorted(self.smp + 30e-12, self.time) - 1
+            level = np.where(index >= 0, 2 * self.bits[tap][np.maximum(index, 0)] - 1, 1)
+            self.wave[key] = 0.7 * level
+
+    def test_reads_each_decision(self):
+        np.testing.assert_array_equal(lock_bench.decisions_at(self.time, self.wave, self.smp, 0.35), self.bits)
+
+    def test_undecided_fails(self):
+        self.wave["hold2"][(self.time > 3.5e-9) & (self.time < 4.2e-9)] = 0.05
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.decisions_at(self.time, self.wave, self.smp, 0.35)
+
+    def test_missing_or_garbled_input_fails(self):
+        wave = dict(self.wave)
+        del wave["hold3"]
+        with self.assertRaises(KeyError):
+            lock_bench.decisions_at(self.time, wave, self.smp, 0.35)
+        self.wave["hold1"][:] = np.nan
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.decisions_at(self.time, self.wave, self.smp, 0.35)
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.decisions_at(self.time[:5000], self.wave, self.smp, 0.35)
 
 
 if __name__ == "__main__":

@@ -15,3 +15,7 @@ boundary. At the same records SMP then sat 2 to 9 ps after boundary 3 or 0 at th
 (SD = 2): 6.4 ps at tt, 2.2 ps at ss_cold, 4.4 ps at ss_hot, 3.5 to 7.0 ps at ff_cold, 9.2 ps at
 ff_hot. SD now resets to 0, and the model takes its sampling delay from the same boundaries, so
 its FTL balances where the transistors' does.
+
+The taps at SMP's edge still read the boundary too early, because the sense amplifiers decide
+2 to 3 ps after that edge. The bench now takes `smp_delay` from the decisions themselves and keeps
+the tap figure under its own name (see lock-smp-decision.md).
