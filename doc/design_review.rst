@@ -308,8 +308,11 @@ the five corners with the ring locked by REF at 16 times its own period.
      - SD resets to 0, which leaves -2.4 to +4.8 ps. A per-part SD
        calibration from the gap between the FTL's settled code and the
        fine measurement's code, with 1 ps steps, is proposed and not built.
-     - Lock bench ``smp_error_ps`` (from the samples at SMP); row spur,
-       pending.
+     - Lock bench ``smp_error_ps``, now from the sense amplifiers'
+       decisions, which come 2 to 3 ps after SMP's edge: at SD = 0 the
+       decision sits 0.6 to 3.1 ps ahead of the stable zero at tt, ss_cold
+       and ss_hot. An earlier SMP with 1.5 ps SD steps is proposed and not
+       built. Row spur, pending.
    * - DR31
      - The plan's pulse budget of 1.5 to 3 times the tail current can't hold:
        stage 2 loses at most four fifths of its tail, and stage 1's added
@@ -318,3 +321,15 @@ the five corners with the ring locked by REF at 16 times its own period.
      - The budget is read as the added and removed charge together; the lock
        bench's range, beta and shift stand for it.
      - Lock bench, pending row budget-injection.
+   * - DR32
+     - The loop's FTL direction runs moved the code the same way from both
+       starts. The model's balance ignored the sampler's decision lag
+       (0.06 to 0.13% of frequency), and the 7-cycle runs counted the
+       acquisition gear's moves while the injection was still pulling the
+       ring in.
+     - major
+     - The model's SMP comes from the decisions, and the runs last 11 cycles
+       with the move counted after the 4 lock cycles. Both runs move toward
+       the settled code at tt. At ss_cold the slow start still climbs.
+     - Row ftl_direction (loop bench), pending at the corners that miss;
+       unit test of the count in ``tests/test_ftl_direction.py``.

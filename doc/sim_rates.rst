@@ -46,12 +46,15 @@ Loop bench
 
 The loop bench fits the model at the corner first: two tuning runs and one phase-transfer sweep,
 now at a 2 ps step like the loop deck, with a repeat at 1 ps where Newton stalls. The step run
-(4 cycles to lock, 6 held, the T/4 step and 16 more, 26 cycles) and the two 7-cycle FTL direction
+(4 cycles to lock, 6 held, the T/4 step and 16 more, 26 cycles) and the two 11-cycle FTL direction
 runs then go in parallel, each in its own ngspice.
 
 Standalone runs of all five corners at once on 8 cores (``model/naplock_bench.py loop --corner
 C``, 2026-12-22, final circuits) took 1685 to 1839 CPU-seconds a corner and 1416 to 1470 s of
 wall time: the fit about 7 minutes, the step run 768 to 797 s and each direction run 243 to 249 s.
+With the 11-cycle direction runs, standalone runs of tt and ss_cold side by side (2026-12-22,
+beside one other bench) took 1551 and 1560 CPU-seconds: the step run 631 and 641 s and each
+direction run 285 to 291 s.
 Where the loop deck's operating point fails (one of the three decks at ss_hot in these runs),
 the run starts from 0 V with 4 ns for the bias and ring before the first REF edge.
 

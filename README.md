@@ -29,51 +29,54 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 
 ## Results
 
-Every figure here is from transistors unless it says model. The loop figures are from standalone
-runs of the loop bench on the final circuits (`model/naplock_bench.py loop --corner C`, one run a
-corner, 2026-12-22), the same command that `signoff run signoff/naplock.toml` runs in CI;
+Every figure here is from transistors unless it says model. The table is the clean-clone CI run
+of commit 6251608 (`signoff run signoff/naplock.toml`, 2026-12-22, 26 minutes on 8 cores);
 `signoff/pending` lists every open row with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| f_low (GHz) | ≤ 5.6 | | 5.02 | | 4.94 | | ring |
-| f_high (GHz) | ≥ 7.2 | | 7.63 | | 7.93 | | ring |
-| band_overlap (%) | ≥ 3 | | 4.80 | | 5.57 | | ring |
-| dac_step, nominal devices (%) | ≤ 0.05 | | 0.0079 | | 0.0087 | | ring |
+| f_low (GHz) | ≤ 5.6 | 5.14 | 5.02 | 5.29 | 4.94 | 5.04 | ring |
+| f_high (GHz) | ≥ 7.2 | 8.04 | 7.63 | 8.07 | 7.93 | 8.24 | ring |
+| band_overlap (%) | ≥ 3 | 5.63 | 4.80 | 4.70 | 5.57 | 8.90 | ring |
+| dac_step, nominal devices (%) | ≤ 0.05 | 0.0089 | 0.0079 | 0.0090 | 0.0087 | 0.0122 | ring |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | loop |
-| settle after T/4 (cycles) | ≤ 20 | 3 | 3 | 3 | 4 | 3 | loop |
-| power (mW) | ≤ 7 at tt | 1.46 | 1.05 | 1.03 | 2.03 | 2.09 | loop |
-| spur, worse edge (dBc) | ≤ -35 at ss | -26.3 | -25.0 | -22.3 | -45.4 | -31.1 | loop |
-| half-period min, max (%) | 45, 55 | 48.4, 56.6 | 45.8, 65.7 | 48.6, 62.3 | 49.7, 50.9 | 47.2, 55.8 | loop |
-| ftl_direction | 1 | 0 | 0 | 0 | 0 | 0 | loop |
-| model_match (%) | ≤ 20 | 240 | 132 | 216 | 50 | 72 | loop |
+| settle after T/4 (cycles) | ≤ 20 | 4 | 3 | 3 | 3 | 3 | loop |
+| power (mW) | ≤ 7 at tt | 1.46 | 1.05 | 1.04 | 2.03 | 2.09 | loop |
+| spur, worse edge (dBc) | ≤ -35 at ss | -28.3 | -29.2 | -27.1 | -34.9 | -31.1 | loop |
+| half-period min, max (%) | 45, 55 | 48.5, 55.6 | 47.5, 63.3 | 49.4, 54.1 | 49.2, 50.1 | 47.2, 55.8 | loop |
+| ftl_direction | 1 | 1 | 0 | 0 | 1 | 1 | loop |
+| model_match (%) | ≤ 20 | 223 | 148 | 199 | 38 | 72 | loop |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
 
-The whole transistor loop now locks at every corner and settles from a quarter-period step
-within 3 to 4 reference cycles. The pulse adds current to stage 1's tail and takes it from
-stage 2's, so each pulse advances or retards the ring by its phase, where the first version only
-ever advanced it (`doc/notes/ring-opposite-injection.md`). The loop bench's own phase-transfer
-curves at N = 16 give 0.62 to 1.28% of lock range each side, beta 1.00 to 1.21 and an injection
-shift of 0.07 to 0.37%.
+The whole transistor loop locks at every corner and settles from a quarter-period step within
+3 to 4 reference cycles. The pulse adds current to stage 1's tail and takes it from stage 2's, so
+each pulse advances or retards the ring by its phase (`doc/notes/ring-opposite-injection.md`).
+The loop bench's own phase-transfer curves at N = 16 give 0.62 to 1.28% of lock range each side,
+beta 1.00 to 1.21 and an injection shift of 0.07 to 0.37%.
 
-Three things stay open in the loop. The sampler decides about 2 ps after SMP's edge, and SMP
-already sits at the early end of its trim, so a ring 0.3% slow still reads early and the FTL
-direction runs fail. The same offset, with SD's coarse steps, leaves the spur at -22 to -25 dBc
-at the slow corners. And the T/4 step lands within a few picoseconds of the curve's unstable
-zero, so model and transistors can settle into different lock states (model_match). The
-injected cycle's long half-period (up to 65.7% at ss_hot) follows stage 2's dip during the pulse.
+The model now places SMP where the sense amplifiers decide, 2 to 3 ps after SMP's edge
+(`doc/notes/lock-smp-decision.md`), and the FTL moves the code toward its settled value from
+both sides at tt, ff_cold and ff_hot (`doc/notes/loop-ftl-direction.md`). At both slow corners
+the run from 0.3% slow still raises the code, so the transistors' balance there is slower than
+the model's by more than the lag explains. SMP's decision sits 0.6 to 3.1 ps ahead of the stable
+zero, which with the residual frequency offset keeps the spur at -27 to -29 dBc at the slow
+corners. The T/4 step lands within a few picoseconds of the curve's unstable zero, so at tt,
+ss_hot and ss_cold model and transistors settle into different lock states (model_match). The
+injected cycle's long half-period (63.3% at ss_hot) follows stage 2's dip during the pulse.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is the tt step run: CKP's delay after each REF edge, and the DAC code.
+The plot is the tt step run of a standalone loop run on commit 140acea (FTL held): CKP's delay
+after each REF edge, and the DAC code.
 
 Benches outside CI, each from a recorded run on transistors (with the model where it says so).
-The model and lock runs predate the opposite pulses:
+The lock runs and the model runs at ss_cold and ff_cold predate the opposite pulses:
 
 | bench | figures |
 |---|---|
-| lock, all corners | lock range below the free-running frequency 1.35 to 1.68%, above it -0.09 to 0.18%; injection's own shift 0.77 to 0.97%; pulse width 0.21 to 0.27 T with the PW table (0.32 to 0.33 T at ss_hot) |
-| model, tt (model with the RTL) | cold start 2.49 us, relock 12 cycles after a 100 ns pause, FTL bandwidth 0.092 MHz, drift from -40 to 125 C followed by band hops with LOCK held |
+| lock, N = 16 at tt, ss_cold, ss_hot (current circuits) | lock range, lesser side, 0.64, 0.80 and 0.67%; injection's own shift 0.25, 0.06 and 0.20%; beta 1.06 to 1.15; the sense amplifiers decide 2 to 3 ps after SMP's edge |
+| lock, all corners, earlier ring | lock range below the free-running frequency 1.35 to 1.68%, above it -0.09 to 0.18%; injection's own shift 0.77 to 0.97%; pulse width 0.21 to 0.27 T with the PW table (0.32 to 0.33 T at ss_hot) |
+| model, tt (model with the RTL) | on the current circuits, before the decision lag (`model/model_bench.py model --corner tt`, 34 CPU-min): cold start 2.49 us, relock 14 cycles after a 100 ns pause, FTL bandwidth 0.033 MHz, drift from -40 to 125 C with LOCK held |
 | model, ss_cold and ff_cold | relock 14 cycles at ss_cold; at ff_cold cold starts at N = 16 and 17 never lock and one return takes 61 cycles (the one-sided curve) |
 | start-up, all corners | from a 20 ns ramp the ring settles within 0.1% by 28 to 48 ns and DIV counts right by 23 to 26 ns |
 | divider, all corners | N = 14 to 18 count right on the ring's own swing up to 1.15 times the fastest band |
