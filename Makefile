@@ -8,7 +8,7 @@ KIT_CELLS = build/kit/asap7_cells_R.sp
 CORNERS = build/corners/tt.inc
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all deps kit rtl loop loop-both model-corners lock-corners test unit rtl-test signoff clean
+.PHONY: all deps kit rtl loop plots loop-both loop-sd supply-step model-corners lock-corners test unit rtl-test signoff clean
 
 CORNER_NAMES = tt ss_hot ss_cold ff_cold ff_hot
 
@@ -33,24 +33,36 @@ build/rtl/naplock_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s naplock_cosim $(RTL)
 
-# typical loop on transistors, with the lock transient plotted
+# typical loop on transistors
 loop: deps kit rtl
-	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt --plot doc/lock_transient.png
+	$(PYTHON) -m benches.loop_bench loop --corner tt --run build/loop_tt
+
+# the committed plots, from their own runs
+plots: deps kit rtl
+	$(PYTHON) -m benches.loop_bench loop --corner tt --run build/plots_tt --plot doc/lock_transient.png
 
 # the same loop from each of the two lock states
 loop-both: deps kit rtl
-	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_a
-	$(PYTHON) model/naplock_bench.py loop --corner tt --run build/loop_tt_b --state-b
+	$(PYTHON) -m benches.loop_bench loop --corner tt --run build/loop_tt_a
+	$(PYTHON) -m benches.loop_bench loop --corner tt --run build/loop_tt_b --state-b
 
-# benches that CI's budget does not hold yet, one corner after another
+# read after a dropped pulse at two SD codes either side of the model's choice, tt
+loop-sd: deps kit rtl
+	$(PYTHON) -m benches.loop_bench sd --corner tt --run build/loop_sd_tt
+
+# supply steps of +10 and -10 mV in lock on the ring's lock deck
+supply-step: deps kit
+	for corner in tt ss_hot; do $(PYTHON) -m benches.supply_step --corner $$corner --run build/supply/$$corner > build/supply_$$corner.log || echo "supply step: $$corner failed"; done
+
+# benches of the sign-off run standalone, one corner after another
 model-corners: deps kit rtl
-	for corner in $(CORNER_NAMES); do $(PYTHON) model/model_bench.py model --corner $$corner --run build/model/$$corner > build/model_$$corner.log || echo "model: $$corner failed"; done
+	for corner in $(CORNER_NAMES); do $(PYTHON) -m benches.model_bench model --corner $$corner --run build/model/$$corner > build/model_$$corner.log || echo "model: $$corner failed"; done
 
 lock-corners: deps kit
-	for corner in $(CORNER_NAMES); do $(PYTHON) model/lock_bench.py --corner $$corner --run build/lock/$$corner > build/lock_$$corner.log || echo "lock: $$corner failed"; done
+	for corner in ss_hot ss_cold; do $(PYTHON) -m benches.lock_bench --corner $$corner --run build/lock/$$corner > build/lock_$$corner.log || echo "lock: $$corner failed"; done
 
 unit:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) -m unittest discover -t . -s tests -p 'test_*.py'
 
 rtl-test:
 	sh tests/rtl/run.sh

@@ -5,7 +5,7 @@ outbuf testbench: tap pair at the ring's swing, 20 fF loads, duty cycle and sett
 
 .param fin=6.4e9
 * P3's swing and common mode near 6.4 GHz at tt. Each corner's values are in the
-* buffer's design note, and the ring itself drives the buffer in model/divider_check.py.
+* buffer's design note, and the ring itself drives the buffer in benches/divider_check.py.
 .param swing=0.245
 .param cm=0.58
 .param tstop=8n

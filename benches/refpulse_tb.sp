@@ -1,4 +1,4 @@
-refpulse testbench: pulse width, sampling edge and logic clock
+refpulse testbench: pulse width, sampling edge, SD trim and a dropped pulse
 
 .include ../build/corners/tt.inc
 .include ../circuits/refpulse.sp
@@ -12,33 +12,173 @@ refpulse testbench: pulse width, sampling edge and logic clock
 * the operating point singular. A 100 Mohm shunt on every node, as in the top-level decks, holds them.
 .options rshunt=1e8
 
-Vsupply VDD 0 {vdd}
+* drop: INJ_EN low for one CKR cycle. sweep: SD steps 0 to 15, one code a REF cycle.
+.param pw=3 sd=8 sweep=0 tref=2.5n
+.param tfirst=1n
+Vinfo_tref info_tref 0 {tref*1e9}
+Vinfo_sweep info_sweep 0 {sweep}
+Vinfo_tfirst info_tfirst 0 {tfirst*1e9}
 
-* reference with real edges through kit inverters, first rising edge at 2.8 ns
-Vref ref_source 0 pulse({vdd} 0 1.55n 20p 20p 1230p 2500p)
+* The supply ramps up because the kit flops and the width varactors leave no operating point
+* at the cold corners.
+Vsupply VDD 0 pwl(0 0 200p {vdd})
+Vdut_supply dut_supply 0 pwl(0 0 200p {vdd})
+
+* reference with real edges through kit inverters, REF edge k near tfirst + k*tref
+Vref ref_source 0 pulse(0 {vdd} {tfirst} 20p 20p {tref/2 - 20p} {tref})
 Xref_inv1 0 VDD ref_source ref_mid INVx1_ASAP7_75t_R
 Xref_inv2 0 VDD ref_mid REF INVx2_ASAP7_75t_R
 
-* injection enable from the logic, low for the second rising edge
-Venable enable_source 0 pwl(0 {vdd} 3.1n {vdd} 3.12n 0 5.6n 0 5.62n {vdd})
+* injection enable from the logic
+* In drop runs it falls just after CKR's rising edge 2, as a CKR flop would switch it, and
+* rises again just after edge 3.
+Venable enable_source 0 pwl(0 0 200p {vdd}
++ {tfirst + 2*tref + 60p} {vdd} {tfirst + 2*tref + 80p} {vdd*sweep}
++ {tfirst + 3*tref + 60p} {vdd*sweep} {tfirst + 3*tref + 80p} {vdd})
 Xenable_buf 0 VDD enable_source INJ_EN BUFx2_ASAP7_75t_R
 
-* own supply for the block, to measure its power
-Vdut_supply dut_supply 0 {vdd}
 * trims from the logic, through kit buffers
-.param pw=0 sd=0
-Vpw0 pw0_source 0 {vdd*(pw - 2*floor(pw/2))}
+Vpw0 pw0_source 0 {vdd*(floor(pw/1) - 2*floor(pw/2))}
 Xpw0_buf 0 VDD pw0_source PW0 BUFx2_ASAP7_75t_R
 Vpw1 pw1_source 0 {vdd*(floor(pw/2) - 2*floor(pw/4))}
 Xpw1_buf 0 VDD pw1_source PW1 BUFx2_ASAP7_75t_R
 Vpw2 pw2_source 0 {vdd*(floor(pw/4) - 2*floor(pw/8))}
 Xpw2_buf 0 VDD pw2_source PW2 BUFx2_ASAP7_75t_R
-Vsd0 sd0_source 0 {vdd*(sd - 2*floor(sd/2))}
+* SD holds sd, or in sweep runs takes code k - 1 in REF's low half before edge k.
+Vsd0 sd0_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/1) - 2*floor(sd*(1 - sweep)/2))}
++ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/1) - 2*floor((sd*(1 - sweep) + 0*sweep)/2))}
++ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/1) - 2*floor((sd*(1 - sweep) + 1*sweep)/2))}
++ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/1) - 2*floor((sd*(1 - sweep) + 1*sweep)/2))}
++ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/1) - 2*floor((sd*(1 - sweep) + 2*sweep)/2))}
++ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/1) - 2*floor((sd*(1 - sweep) + 2*sweep)/2))}
++ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/1) - 2*floor((sd*(1 - sweep) + 3*sweep)/2))}
++ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/1) - 2*floor((sd*(1 - sweep) + 3*sweep)/2))}
++ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/1) - 2*floor((sd*(1 - sweep) + 4*sweep)/2))}
++ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/1) - 2*floor((sd*(1 - sweep) + 4*sweep)/2))}
++ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/1) - 2*floor((sd*(1 - sweep) + 5*sweep)/2))}
++ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/1) - 2*floor((sd*(1 - sweep) + 5*sweep)/2))}
++ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/1) - 2*floor((sd*(1 - sweep) + 6*sweep)/2))}
++ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/1) - 2*floor((sd*(1 - sweep) + 6*sweep)/2))}
++ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/1) - 2*floor((sd*(1 - sweep) + 7*sweep)/2))}
++ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/1) - 2*floor((sd*(1 - sweep) + 7*sweep)/2))}
++ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/1) - 2*floor((sd*(1 - sweep) + 8*sweep)/2))}
++ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/1) - 2*floor((sd*(1 - sweep) + 8*sweep)/2))}
++ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/1) - 2*floor((sd*(1 - sweep) + 9*sweep)/2))}
++ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/1) - 2*floor((sd*(1 - sweep) + 9*sweep)/2))}
++ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/1) - 2*floor((sd*(1 - sweep) + 10*sweep)/2))}
++ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/1) - 2*floor((sd*(1 - sweep) + 10*sweep)/2))}
++ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/1) - 2*floor((sd*(1 - sweep) + 11*sweep)/2))}
++ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/1) - 2*floor((sd*(1 - sweep) + 11*sweep)/2))}
++ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/1) - 2*floor((sd*(1 - sweep) + 12*sweep)/2))}
++ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/1) - 2*floor((sd*(1 - sweep) + 12*sweep)/2))}
++ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/1) - 2*floor((sd*(1 - sweep) + 13*sweep)/2))}
++ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/1) - 2*floor((sd*(1 - sweep) + 13*sweep)/2))}
++ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/1) - 2*floor((sd*(1 - sweep) + 14*sweep)/2))}
++ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/1) - 2*floor((sd*(1 - sweep) + 14*sweep)/2))}
++ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/1) - 2*floor((sd*(1 - sweep) + 15*sweep)/2))}
++ )
 Xsd0_buf 0 VDD sd0_source SD0 BUFx2_ASAP7_75t_R
-Vsd1 sd1_source 0 {vdd*(floor(sd/2) - 2*floor(sd/4))}
+Vsd1 sd1_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/2) - 2*floor(sd*(1 - sweep)/4))}
++ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/2) - 2*floor((sd*(1 - sweep) + 0*sweep)/4))}
++ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/2) - 2*floor((sd*(1 - sweep) + 1*sweep)/4))}
++ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/2) - 2*floor((sd*(1 - sweep) + 1*sweep)/4))}
++ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/2) - 2*floor((sd*(1 - sweep) + 2*sweep)/4))}
++ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/2) - 2*floor((sd*(1 - sweep) + 2*sweep)/4))}
++ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/2) - 2*floor((sd*(1 - sweep) + 3*sweep)/4))}
++ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/2) - 2*floor((sd*(1 - sweep) + 3*sweep)/4))}
++ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/2) - 2*floor((sd*(1 - sweep) + 4*sweep)/4))}
++ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/2) - 2*floor((sd*(1 - sweep) + 4*sweep)/4))}
++ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/2) - 2*floor((sd*(1 - sweep) + 5*sweep)/4))}
++ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/2) - 2*floor((sd*(1 - sweep) + 5*sweep)/4))}
++ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/2) - 2*floor((sd*(1 - sweep) + 6*sweep)/4))}
++ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/2) - 2*floor((sd*(1 - sweep) + 6*sweep)/4))}
++ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/2) - 2*floor((sd*(1 - sweep) + 7*sweep)/4))}
++ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/2) - 2*floor((sd*(1 - sweep) + 7*sweep)/4))}
++ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/2) - 2*floor((sd*(1 - sweep) + 8*sweep)/4))}
++ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/2) - 2*floor((sd*(1 - sweep) + 8*sweep)/4))}
++ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/2) - 2*floor((sd*(1 - sweep) + 9*sweep)/4))}
++ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/2) - 2*floor((sd*(1 - sweep) + 9*sweep)/4))}
++ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/2) - 2*floor((sd*(1 - sweep) + 10*sweep)/4))}
++ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/2) - 2*floor((sd*(1 - sweep) + 10*sweep)/4))}
++ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/2) - 2*floor((sd*(1 - sweep) + 11*sweep)/4))}
++ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/2) - 2*floor((sd*(1 - sweep) + 11*sweep)/4))}
++ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/2) - 2*floor((sd*(1 - sweep) + 12*sweep)/4))}
++ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/2) - 2*floor((sd*(1 - sweep) + 12*sweep)/4))}
++ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/2) - 2*floor((sd*(1 - sweep) + 13*sweep)/4))}
++ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/2) - 2*floor((sd*(1 - sweep) + 13*sweep)/4))}
++ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/2) - 2*floor((sd*(1 - sweep) + 14*sweep)/4))}
++ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/2) - 2*floor((sd*(1 - sweep) + 14*sweep)/4))}
++ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/2) - 2*floor((sd*(1 - sweep) + 15*sweep)/4))}
++ )
 Xsd1_buf 0 VDD sd1_source SD1 BUFx2_ASAP7_75t_R
+Vsd2 sd2_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/4) - 2*floor(sd*(1 - sweep)/8))}
++ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/4) - 2*floor((sd*(1 - sweep) + 0*sweep)/8))}
++ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/4) - 2*floor((sd*(1 - sweep) + 1*sweep)/8))}
++ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/4) - 2*floor((sd*(1 - sweep) + 1*sweep)/8))}
++ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/4) - 2*floor((sd*(1 - sweep) + 2*sweep)/8))}
++ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/4) - 2*floor((sd*(1 - sweep) + 2*sweep)/8))}
++ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/4) - 2*floor((sd*(1 - sweep) + 3*sweep)/8))}
++ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/4) - 2*floor((sd*(1 - sweep) + 3*sweep)/8))}
++ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/4) - 2*floor((sd*(1 - sweep) + 4*sweep)/8))}
++ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/4) - 2*floor((sd*(1 - sweep) + 4*sweep)/8))}
++ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/4) - 2*floor((sd*(1 - sweep) + 5*sweep)/8))}
++ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/4) - 2*floor((sd*(1 - sweep) + 5*sweep)/8))}
++ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/4) - 2*floor((sd*(1 - sweep) + 6*sweep)/8))}
++ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/4) - 2*floor((sd*(1 - sweep) + 6*sweep)/8))}
++ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/4) - 2*floor((sd*(1 - sweep) + 7*sweep)/8))}
++ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/4) - 2*floor((sd*(1 - sweep) + 7*sweep)/8))}
++ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/4) - 2*floor((sd*(1 - sweep) + 8*sweep)/8))}
++ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/4) - 2*floor((sd*(1 - sweep) + 8*sweep)/8))}
++ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/4) - 2*floor((sd*(1 - sweep) + 9*sweep)/8))}
++ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/4) - 2*floor((sd*(1 - sweep) + 9*sweep)/8))}
++ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/4) - 2*floor((sd*(1 - sweep) + 10*sweep)/8))}
++ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/4) - 2*floor((sd*(1 - sweep) + 10*sweep)/8))}
++ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/4) - 2*floor((sd*(1 - sweep) + 11*sweep)/8))}
++ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/4) - 2*floor((sd*(1 - sweep) + 11*sweep)/8))}
++ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/4) - 2*floor((sd*(1 - sweep) + 12*sweep)/8))}
++ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/4) - 2*floor((sd*(1 - sweep) + 12*sweep)/8))}
++ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/4) - 2*floor((sd*(1 - sweep) + 13*sweep)/8))}
++ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/4) - 2*floor((sd*(1 - sweep) + 13*sweep)/8))}
++ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/4) - 2*floor((sd*(1 - sweep) + 14*sweep)/8))}
++ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/4) - 2*floor((sd*(1 - sweep) + 14*sweep)/8))}
++ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/4) - 2*floor((sd*(1 - sweep) + 15*sweep)/8))}
++ )
+Xsd2_buf 0 VDD sd2_source SD2 BUFx2_ASAP7_75t_R
+Vsd3 sd3_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/8) - 2*floor(sd*(1 - sweep)/16))}
++ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/8) - 2*floor((sd*(1 - sweep) + 0*sweep)/16))}
++ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/8) - 2*floor((sd*(1 - sweep) + 1*sweep)/16))}
++ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/8) - 2*floor((sd*(1 - sweep) + 1*sweep)/16))}
++ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/8) - 2*floor((sd*(1 - sweep) + 2*sweep)/16))}
++ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/8) - 2*floor((sd*(1 - sweep) + 2*sweep)/16))}
++ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/8) - 2*floor((sd*(1 - sweep) + 3*sweep)/16))}
++ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/8) - 2*floor((sd*(1 - sweep) + 3*sweep)/16))}
++ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/8) - 2*floor((sd*(1 - sweep) + 4*sweep)/16))}
++ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/8) - 2*floor((sd*(1 - sweep) + 4*sweep)/16))}
++ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/8) - 2*floor((sd*(1 - sweep) + 5*sweep)/16))}
++ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/8) - 2*floor((sd*(1 - sweep) + 5*sweep)/16))}
++ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/8) - 2*floor((sd*(1 - sweep) + 6*sweep)/16))}
++ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/8) - 2*floor((sd*(1 - sweep) + 6*sweep)/16))}
++ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/8) - 2*floor((sd*(1 - sweep) + 7*sweep)/16))}
++ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/8) - 2*floor((sd*(1 - sweep) + 7*sweep)/16))}
++ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/8) - 2*floor((sd*(1 - sweep) + 8*sweep)/16))}
++ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/8) - 2*floor((sd*(1 - sweep) + 8*sweep)/16))}
++ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/8) - 2*floor((sd*(1 - sweep) + 9*sweep)/16))}
++ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/8) - 2*floor((sd*(1 - sweep) + 9*sweep)/16))}
++ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/8) - 2*floor((sd*(1 - sweep) + 10*sweep)/16))}
++ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/8) - 2*floor((sd*(1 - sweep) + 10*sweep)/16))}
++ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/8) - 2*floor((sd*(1 - sweep) + 11*sweep)/16))}
++ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/8) - 2*floor((sd*(1 - sweep) + 11*sweep)/16))}
++ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/8) - 2*floor((sd*(1 - sweep) + 12*sweep)/16))}
++ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/8) - 2*floor((sd*(1 - sweep) + 12*sweep)/16))}
++ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/8) - 2*floor((sd*(1 - sweep) + 13*sweep)/16))}
++ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/8) - 2*floor((sd*(1 - sweep) + 13*sweep)/16))}
++ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/8) - 2*floor((sd*(1 - sweep) + 14*sweep)/16))}
++ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/8) - 2*floor((sd*(1 - sweep) + 14*sweep)/16))}
++ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/8) - 2*floor((sd*(1 - sweep) + 15*sweep)/16))}
++ )
+Xsd3_buf 0 VDD sd3_source SD3 BUFx2_ASAP7_75t_R
 
-Xdut dut_supply 0 REF INJ_EN SD0 SD1 PW0 PW1 PW2 INJ SMP CKR refpulse
+Xdut dut_supply 0 REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 INJ SMP CKR refpulse
 
 * INJ load: the ring's injection switches, lowest band, no DAC current
 Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
@@ -49,52 +189,121 @@ Cw_inj INJ 0 {cwire}
 * The capacitors stand for transistor gates, so they are not scaled by cfac.
 Csmp SMP 0 3f
 Cckr CKR 0 10f
+Xflop1 0 VDD CKR 0 flop1_q DFFHQNx1_ASAP7_75t_R
+Xflop2 0 VDD CKR 0 flop2_q DFFHQNx1_ASAP7_75t_R
+Xflop3 0 VDD CKR 0 flop3_q DFFHQNx1_ASAP7_75t_R
+Xflop4 0 VDD CKR 0 flop4_q DFFHQNx1_ASAP7_75t_R
 
-* The load flops get their own supply, ramped up after the operating point, because four kit
-* flops with no defined state leave no operating point at the cold corners.
-Vflop_supply flop_supply 0 pwl(0 0 200p {vdd})
-Xflop1 0 flop_supply CKR 0 flop1_q DFFHQNx1_ASAP7_75t_R
-Xflop2 0 flop_supply CKR 0 flop2_q DFFHQNx1_ASAP7_75t_R
-Xflop3 0 flop_supply CKR 0 flop3_q DFFHQNx1_ASAP7_75t_R
-Xflop4 0 flop_supply CKR 0 flop4_q DFFHQNx1_ASAP7_75t_R
-
-.tran 0.5p 9n
+* time to the last edge measured: 4 in drop runs, 16 in sweep runs
+.tran 0.5p {tfirst + (4 + 12*sweep)*tref + 0.6*tref}
 
 .control
 set num_threads=1
 run
 let half = vecmax(v(VDD))/2
 let quarter = vecmax(v(VDD))/4
+let tref = v(info_tref)[0]*1e-9
+let tfirst = v(info_tfirst)[0]*1e-9
 
-* first rising edge, injection on
-meas tran ref_rise when v(REF)=$&half rise=1 td=2.5n
-meas tran inj_rise when v(INJ)=$&half rise=1 td=2.5n
-meas tran inj_fall when v(INJ)=$&half fall=1 td=2.5n
-meas tran smp_rise when v(SMP)=$&half rise=1 td=2.5n
-meas tran ckr_rise when v(CKR)=$&half rise=1 td=2.5n
-meas tran inj_quarter when v(INJ)=$&quarter rise=1 td=2.5n
-let pulse_ps = (inj_fall - inj_rise)*1e12
-let smp_delay_ps = (smp_rise - (inj_rise + inj_fall)/2)*1e12
-let ckr_delay_ps = (ckr_rise - ref_rise)*1e12
-let inj_edge_ps = (inj_rise - inj_quarter)*2e12
-meas tran inj_peak max v(INJ) from=2.8n to=3.0n
-let inj_swing = inj_peak/vecmax(v(VDD))
+* A failed measure keeps its old value, so each result is cleared first and checked against
+* its window after.
+if v(info_sweep)[0] > 0.5
 
-* second rising edge, injection off and SMP still running
-meas tran inj_peak_off max v(INJ) from=5.3n to=7.8n
-meas tran smp_rise_off when v(SMP)=$&half rise=1 from=5.3n
-let inj_off = inj_peak_off lt quarter
-let smp_when_off = (smp_rise_off gt 5.3n) and (smp_rise_off lt 5.5n)
+* SD sweep: code k on REF edge k + 1
+  set sweep_ok = 1
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let from = tfirst + ($code + 1)*tref - 0.2*tref
+    let to = from + 0.6*tref
+    let ref_rise = 0
+    let smp_rise = 0
+    let inj_rise = 0
+    let inj_fall = 0
+    meas tran ref_rise when v(REF)=$&half rise=1 from=$&from to=$&to
+    meas tran smp_rise when v(SMP)=$&half rise=1 from=$&from to=$&to
+    meas tran inj_rise when v(INJ)=$&half rise=1 from=$&from to=$&to
+    meas tran inj_fall when v(INJ)=$&half fall=1 from=$&from to=$&to
+    let good = (ref_rise gt from) and (smp_rise gt ref_rise) and (inj_rise gt ref_rise) and (inj_fall gt inj_rise)
+    if good = 0
+      set sweep_ok = 0
+    end
+    let smp_ps = (smp_rise - ref_rise)*1e12
+    let smp_centre_ps = (smp_rise - (inj_rise + inj_fall)/2)*1e12
+    let width_ps = (inj_fall - inj_rise)*1e12
+    echo "sd $code smp_from_ref_ps $&smp_ps smp_from_centre_ps $&smp_centre_ps pulse_ps $&width_ps"
+  end
+  echo "sweep_ok = $sweep_ok"
 
-* third rising edge, injection back on
-meas tran inj_rise_on when v(INJ)=$&half rise=1 from=7.8n
-meas tran inj_fall_on when v(INJ)=$&half fall=1 from=7.8n
-let pulse_again_ps = (inj_fall_on - inj_rise_on)*1e12
+else
 
-* power over the first full cycle with injection on, loads included
-meas tran dut_current avg i(Vdut_supply) from=2.7n to=5.2n
+* dropped pulse: INJ_EN falls just after CKR's rising edge 2 and rises just after edge 3
+  set drop_ok = 1
+  foreach edge 1 2 3 4
+    let from = tfirst + $edge*tref - 0.2*tref
+    let to = from + 0.6*tref
+    let ref_rise = 0
+    let smp_rise = 0
+    let ckr_rise = 0
+    meas tran ref_rise when v(REF)=$&half rise=1 from=$&from to=$&to
+    meas tran smp_rise when v(SMP)=$&half rise=1 from=$&from to=$&to
+    meas tran ckr_rise when v(CKR)=$&half rise=1 from=$&from to=$&to
+    meas tran inj_peak max v(INJ) from=$&from to=$&to
+    let good = (ref_rise gt from) and (smp_rise gt ref_rise) and (ckr_rise gt ref_rise)
+    if good = 0
+      set drop_ok = 0
+    end
+    let smp_ps = (smp_rise - ref_rise)*1e12
+    let ckr_ps = (ckr_rise - ref_rise)*1e12
+    let inj_on = inj_peak gt half
+    let inj_peak_rel = inj_peak/vecmax(v(VDD))
+    set smp_edge$edge = "$&smp_ps"
+    set ckr_edge$edge = "$&ckr_ps"
+    set inj_on$edge = "$&inj_on"
+    echo "edge $edge smp_from_ref_ps $&smp_ps ckr_from_ref_ps $&ckr_ps inj_peak_over_supply $&inj_peak_rel"
+  end
+
+* pulses on edges 2 and 4, with SMP measured from the pulse's centre on edge 2
+  foreach edge 2 4
+    let from = tfirst + $edge*tref - 0.2*tref
+    let to = from + 0.6*tref
+    let inj_rise = 0
+    let inj_fall = 0
+    meas tran inj_rise when v(INJ)=$&half rise=1 from=$&from to=$&to
+    meas tran inj_fall when v(INJ)=$&half fall=1 from=$&from to=$&to
+    meas tran smp_rise when v(SMP)=$&half rise=1 from=$&from to=$&to
+    if (inj_rise lt from) or (inj_fall lt inj_rise)
+      set drop_ok = 0
+    end
+    let width_ps = (inj_fall - inj_rise)*1e12
+    let smp_centre_ps = (smp_rise - (inj_rise + inj_fall)/2)*1e12
+    echo "edge $edge pulse_ps $&width_ps smp_from_centre_ps $&smp_centre_ps"
+  end
+
+* INJ_EN against CKR's rising edge 2
+  let from = tfirst + 2*tref - 0.2*tref
+  let to = from + 0.6*tref
+  let enable_fall = 0
+  meas tran ckr_two when v(CKR)=$&half rise=1 from=$&from to=$&to
+  meas tran enable_fall when v(INJ_EN)=$&half fall=1 from=$&from to=$&to
+  if enable_fall lt from
+    set drop_ok = 0
+  end
+  let enable_after_ckr_ps = (enable_fall - ckr_two)*1e12
+
+* shifts against edge 2, the last normal cycle
+  let smp_shift_dropped_ps = $smp_edge3 - $smp_edge2
+  let smp_shift_next_ps = $smp_edge4 - $smp_edge2
+  let ckr_shift_dropped_ps = $ckr_edge3 - $ckr_edge2
+  let ckr_shift_next_ps = $ckr_edge4 - $ckr_edge2
+  let dropped_only_edge3 = ($inj_on1 = 1) and ($inj_on2 = 1) and ($inj_on3 = 0) and ($inj_on4 = 1)
+  print enable_after_ckr_ps smp_shift_dropped_ps smp_shift_next_ps ckr_shift_dropped_ps ckr_shift_next_ps dropped_only_edge3
+  echo "drop_ok = $drop_ok"
+end
+
+* power over REF cycle 1, loads included
+let from = tfirst + tref - 0.2*tref
+let to = from + tref
+meas tran dut_current avg i(Vdut_supply) from=$&from to=$&to
 let power_uw = -dut_current*vecmax(v(VDD))*1e6
-
-print pulse_ps smp_delay_ps ckr_delay_ps inj_off inj_swing inj_edge_ps smp_when_off pulse_again_ps power_uw
+print power_uw
 .endc
 .end

@@ -4,10 +4,10 @@ ring_lock: injection lock of bias, ring and DAC at 16 x 400 MHz (ngspice -b ring
 .include ../circuits/ring.sp
 .include ../circuits/dac.sp
 
-.param band=13 code=472 inject=1
+.param band=13 code=472 inject=1 dv=0 tstep=1
 
-* supply
-Vdd VDD 0 {vdd}
+* supply, stepped by dv at tstep (supply_step.py)
+Vdd VDD 0 PWL(0 {vdd} {tstep} {vdd} {tstep+100p} {vdd+dv})
 Vss VSS 0 0
 
 * blocks

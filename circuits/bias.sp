@@ -27,9 +27,16 @@ Np7 dacref dacref VDD VDD pmos_lvt l=40n nfin=4  $ Np4 copies it four times
 Np4 VBD dacref VDD VDD pmos_lvt l=40n nfin=16  $ twice the replica current, 41 uA at tt
 Nn4 VBD VBD VSS VSS nmos_lvt l=200n nfin=1008  $ 0.04 uA a fin, four fins make the DAC's LSB
 
-* stage 3 loads
-Np5 VBP3 pgate VDD VDD pmos_lvt l=40n nfin=1  $ about 4.7 uA, 0.1 V across Rp
-Rp VBP3 VSS {21k*rfac}  $ 0.1 V at 4.7 uA
+* stage 3 loads, gate drive held against VDD
+* The loop sets VBP3 so that Npd, source on VDD, passes Nk1's current, and the follower Nf
+* drives the loads' gates. VDD - VBP3 then moves only as much as the reference current does.
+* The reference rises about 2.2% per 10 mV of VDD (CLM in Np2 and Nn2), so Npd is a
+* high-threshold device, whose gate drive moves least for that change.
+Npd sense VBP3 VDD VDD pmos_sram l=160n nfin=4  $ about 0.6 V gate drive at 12.5 uA
+Nk1 sense VBN VSS VSS nmos_lvt l=40n nfin=1  $ half the reference
+Nf VDD sense VBP3 VSS nmos_slvt l=20n nfin=2  $ follower, sense sits about 0.25 V above VBP3
+Nk2 VBP3 VBN VSS VSS nmos_lvt l=40n nfin=1  $ follower's bias
+Cs sense VSS {50f*cfac}  $ dominant pole, small enough to settle within 10 ns of the supply ramp
 
 * decoupling
 Cbn VBN VSS {200f*cfac}
@@ -49,5 +56,6 @@ Cw_pgate pgate VSS {cwire}
 Cw_degen degen VSS {cwire}
 Cw_kick kick VSS {cwire}
 Cw_dacref dacref VSS {cwire}
+Cw_sense sense VSS {cwire}
 
 .ends bias

@@ -1,6 +1,6 @@
 * refpulse: reference buffer, injection pulse and sampling edge
 
-.subckt refpulse VDD VSS REF INJ_EN SD0 SD1 PW0 PW1 PW2 INJ SMP CKR
+.subckt refpulse VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 INJ SMP CKR
 
 * input buffer
 Nref_bar_n ref_bar REF VSS VSS nmos_lvt l=20n nfin=2  $ light load on the kit inverter driving REF
@@ -68,30 +68,29 @@ Npulse_c_p pulse_bar enable VDD VDD pmos_slvt l=20n nfin=5  $ parallel pull-up
 Ninj_n INJ pulse_bar VSS VSS nmos_slvt l=20n nfin=24  $ 320 switch fins in the ring, full swing in 39 ps
 Ninj_p INJ pulse_bar VDD VDD pmos_slvt l=20n nfin=24  $ as NMOS
 
-* replica of the pulse gate at a fifth to a third of its size
-* The replica starts from delay2, so it sees half the PW loads' delay, as the pulse's centre does.
-Nreplica_a_n replica_bar delay2 replica_stack1 VSS nmos_slvt l=20n nfin=3  $ a third of the pulse gate
-Nreplica_b_n replica_stack1 VDD replica_stack2 VSS nmos_slvt l=20n nfin=3  $ held on, as delay5 is
-Nreplica_c_n replica_stack2 VDD VSS VSS nmos_slvt l=20n nfin=3  $ held on, as enable is
-Nreplica_a_p replica_bar delay2 VDD VDD pmos_slvt l=20n nfin=1  $ a fifth of the pulse gate
-Nreplica_b_p replica_bar VDD VDD VDD pmos_slvt l=20n nfin=1  $ off, kept for its drain load
-Nreplica_c_p replica_bar VDD VDD VDD pmos_slvt l=20n nfin=1  $ off, kept for its drain load
-Nreplica_n replica replica_bar VSS VSS nmos_slvt l=20n nfin=5  $ a fifth of the INJ driver
-Nreplica_p replica replica_bar VDD VDD pmos_slvt l=20n nfin=5  $ a fifth of the INJ driver
-Nreplica_load_n replica_load replica VSS VSS nmos_lvt l=100n nfin=4  $ dummy gate, puts SMP on the locked crossing at tt
-Nreplica_load_p replica_load replica VDD VDD pmos_lvt l=100n nfin=4  $ as NMOS
+* replica of the pulse gate's input and the sampling edge
+* The replica keeps the old gate's input devices on delay2, so the line and the pulse see the
+* same load as before. It now drives the trim node directly, and SMP follows after one inverter.
+Nreplica_n replica_bar delay2 VSS VSS nmos_slvt l=20n nfin=3  $ same gate load on delay2 as the old replica
+Nreplica_p replica_bar delay2 VDD VDD pmos_slvt l=20n nfin=1  $ same gate load on delay2 as the old replica
+Nsmp_n SMP replica_bar VSS VSS nmos_rvt l=20n nfin=10  $ rvt slows SMP at the slow corners, where the stable zero lies later
+Nsmp_p SMP replica_bar VDD VDD pmos_rvt l=20n nfin=10  $ as NMOS, 3 fF and 48 sense amplifier fins
 
-* sampling edge
-Nsmp_bar_n smp_bar replica VSS VSS nmos_slvt l=20n nfin=4  $ fanout near 2.5 with the SD loads off
-Nsmp_bar_p smp_bar replica VDD VDD pmos_slvt l=20n nfin=4  $ as NMOS
-Nsd_bar0_n sd_bar0 SD0 VSS VSS nmos_lvt l=20n nfin=2  $ SMP DELAY TRIM, as the PW varactors
-Nsd_bar0_p sd_bar0 SD0 VDD VDD pmos_lvt l=20n nfin=2  $ as NMOS
-Nsd_bar1_n sd_bar1 SD1 VSS VSS nmos_lvt l=20n nfin=2  $ as SD0
-Nsd_bar1_p sd_bar1 SD1 VDD VDD pmos_lvt l=20n nfin=2  $ as SD0
-Nsd_cap0 sd_bar0 smp_bar sd_bar0 VSS nmos_slvt l=100n nfin=4  $ SMP DELAY TRIM: one step
-Nsd_cap1 sd_bar1 smp_bar sd_bar1 VSS nmos_slvt l=100n nfin=8  $ SMP DELAY TRIM: two steps
-Nsmp_n SMP smp_bar VSS VSS nmos_slvt l=20n nfin=6  $ clocks three sense amplifiers, 48 gate fins
-Nsmp_p SMP smp_bar VDD VDD pmos_slvt l=20n nfin=6  $ as NMOS
+* SMP delay trim, binary varactors on replica_bar
+* As the PW loads: with a bit high the channel node is at VSS and the gate adds its capacitance
+* while replica_bar falls. Code 8 is the mid code.
+Nsd_bar0_n sd_bar0 SD0 VSS VSS nmos_lvt l=20n nfin=2
+Nsd_bar0_p sd_bar0 SD0 VDD VDD pmos_lvt l=20n nfin=2
+Nsd_bar1_n sd_bar1 SD1 VSS VSS nmos_lvt l=20n nfin=2
+Nsd_bar1_p sd_bar1 SD1 VDD VDD pmos_lvt l=20n nfin=2
+Nsd_bar2_n sd_bar2 SD2 VSS VSS nmos_lvt l=20n nfin=4  $ sized with its load, so the channel charge does not lift the node
+Nsd_bar2_p sd_bar2 SD2 VDD VDD pmos_lvt l=20n nfin=4
+Nsd_bar3_n sd_bar3 SD3 VSS VSS nmos_lvt l=20n nfin=8  $ scaled with the bit's load, see the MSB driver note
+Nsd_bar3_p sd_bar3 SD3 VDD VDD pmos_lvt l=20n nfin=8
+Nsd_cap0 sd_bar0 replica_bar sd_bar0 VSS nmos_slvt l=100n nfin=1  $ one step
+Nsd_cap1 sd_bar1 replica_bar sd_bar1 VSS nmos_slvt l=100n nfin=2  $ two steps
+Nsd_cap2 sd_bar2 replica_bar sd_bar2 VSS nmos_slvt l=100n nfin=4  $ four steps
+Nsd_cap3 sd_bar3 replica_bar sd_bar3 VSS nmos_slvt l=100n nfin=8  $ eight steps
 
 * logic clock
 Nckr_bar_n ckr_bar ref_buf VSS VSS nmos_lvt l=20n nfin=3  $ predriver, fanout near 3
@@ -120,13 +119,10 @@ Cw_pulse_bar pulse_bar VSS {cwire}
 Cw_pulse_stack1 pulse_stack1 VSS {cwire}
 Cw_pulse_stack2 pulse_stack2 VSS {cwire}
 Cw_replica_bar replica_bar VSS {cwire}
-Cw_replica_stack1 replica_stack1 VSS {cwire}
-Cw_replica_stack2 replica_stack2 VSS {cwire}
-Cw_replica replica VSS {cwire}
-Cw_replica_load replica_load VSS {cwire}
-Cw_smp_bar smp_bar VSS {cwire}
 Cw_sd_bar0 sd_bar0 VSS {cwire}
 Cw_sd_bar1 sd_bar1 VSS {cwire}
+Cw_sd_bar2 sd_bar2 VSS {cwire}
+Cw_sd_bar3 sd_bar3 VSS {cwire}
 Cw_ckr_bar ckr_bar VSS {cwire}
 
 .ends refpulse

@@ -6,24 +6,24 @@ R1p VDD P1 {1000*rfac}
 R1n VDD N1 {1000*rfac}
 Nm1p P1 P3 tail1 VSS nmos_lvt l=20n nfin=64  $ gm/Id about 17 at 225 uA, gm*R above 3
 Nm1n N1 N3 tail1 VSS nmos_lvt l=20n nfin=64  $ as Nm1p
-Nt1 tail1 VBN VSS VSS nmos_lvt l=40n nfin=10  $ with Nr1 about 450 uA, 20 times the bias diode
-Nr1 tail1 VBI rest1 VSS nmos_lvt l=40n nfin=39  $ as stage 2's, so the two tails match at rest
-Nsr1 rest1 VDD VSS VSS nmos_lvt l=20n nfin=78  $ always on, as Nsr2 between pulses
-Ni1 tail1 VBI inject1 VSS nmos_lvt l=40n nfin=120  $ adds about as much as stage 2 loses during the pulse
-Ns1 inject1 INJ VSS VSS nmos_lvt l=20n nfin=160  $ wide, to keep its drop small
+Nt1 tail1 VBN VSS VSS nmos_lvt l=40n nfin=25  $ with Nr1 about 450 uA, 20 times the bias diode
+Nr1 tail1 VBI rest1 VSS nmos_lvt l=40n nfin=24  $ as stage 2's, so the two tails match at rest
+Nsr1 rest1 VDD VSS VSS nmos_lvt l=20n nfin=48  $ always on, as Nsr2 between pulses
+* Stage 1's added current moves the phase and hardly the frequency, so it carries most of
+* the lock range. It also pulls P1 and N1 down, which starves stage 2's tail for a few ps.
+Ni1 tail1 VBI inject1 VSS nmos_lvt l=40n nfin=240  $ peak about 2.6 times the rest tail at ss_hot
+Ns1 inject1 INJ VSS VSS nmos_lvt l=20n nfin=240  $ as Ni1, small drop
 
 * stage 2
 R2p VDD P2 {1000*rfac}
 R2n VDD N2 {1000*rfac}
 Nm2p P2 P1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
 Nm2n N2 N1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
-* The pulse takes current out of this tail while it adds to stage 1's. A tail pulse
-* alone speeds the ring whatever its phase, so the injection only advanced it. With the
-* two opposite, their frequency pulls cancel and their phase pulls, a sixth of a period
-* apart, add.
-Nt2 tail2 VBN VSS VSS nmos_lvt l=40n nfin=10  $ as stage 1
-Nr2 tail2 VBI remove2 VSS nmos_lvt l=40n nfin=39  $ four fifths of the tail, off during the pulse
-Nsr2 remove2 injb VSS VSS nmos_lvt l=20n nfin=78  $ twice Nr2, small drop
+* The pulse switches off Nr2 only, half the tail. With a fifth left, stage 2's swing
+* collapsed, stage 3 stopped switching and the injected cycle tore.
+Nt2 tail2 VBN VSS VSS nmos_lvt l=40n nfin=25  $ as stage 1, stays on
+Nr2 tail2 VBI remove2 VSS nmos_lvt l=40n nfin=24  $ half the tail, off during the pulse
+Nsr2 remove2 injb VSS VSS nmos_lvt l=20n nfin=48  $ twice Nr2, small drop
 Ninjb_n injb INJ VSS VSS nmos_slvt l=20n nfin=12  $ local inverter, a few ps behind INJ
 Ninjb_p injb INJ VDD VDD pmos_slvt l=20n nfin=12  $ as NMOS
 
@@ -33,6 +33,10 @@ Np3n N3 VBP3 VDD VDD pmos_lvt l=20n nfin=16  $ as Np3p
 Nm3p P3 P2 IDAC VSS nmos_lvt l=20n nfin=64  $ as stage 1
 Nm3n N3 N2 IDAC VSS nmos_lvt l=20n nfin=64  $ as stage 1
 Nt3 IDAC VBN3 VSS VSS nmos_lvt l=40n nfin=40  $ 20 times the replica diode, about 360 uA at tt
+* Added current slows this stage, against the advance that stage 2's removal and stage 1's
+* addition give, so the injection's mean pull stays near zero.
+Ni3 IDAC VBN3 inject3 VSS nmos_lvt l=40n nfin=40  $ sets the curve's mean
+Ns3 inject3 INJ VSS VSS nmos_lvt l=20n nfin=80  $ twice Ni3
 
 * fixed load
 * Gate capacitance, not ideal capacitors: the ss and ff models move the oxide capacitance
@@ -103,6 +107,7 @@ Cw_inject1 inject1 VSS {cwire}
 Cw_tail2 tail2 VSS {cwire}
 Cw_remove2 remove2 VSS {cwire}
 Cw_injb injb VSS {cwire}
+Cw_inject3 inject3 VSS {cwire}
 Cw_band0 band0 VSS {cwire}
 Cw_band1 band1 VSS {cwire}
 Cw_band2 band2 VSS {cwire}

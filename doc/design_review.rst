@@ -333,3 +333,133 @@ the five corners with the ring locked by REF at 16 times its own period.
        the settled code at tt. At ss_cold the slow start still climbs.
      - Row ftl_direction (loop bench), pending at the corners that miss;
        unit test of the count in ``tests/test_ftl_direction.py``.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop was reviewed again from a clean-clone CI run of its landed
+main, its lock waveforms, the netlists, the RTL, the model and model runs with
+the RTL inside at N = 15 and 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR33
+     - In settled lock CKP drifts against N x REF by 0.39 ps a cycle at
+       ss_cold, so each pulse pulls the ring back by 6.2 ps (-28 dBc). The
+       FTL balances the sampler, whose point misses the PTC's stable zero by
+       the SMP path's error and the sampler's offset, which flips with the
+       lock state.
+     - blocker
+     - Self-aligned sampling. SD is 4 bits, 0.61 to 0.93 ps a code, spanning
+       -5.5 to -6.8 and +4.4 to +5.2 ps around its mid code over the corners
+       (short of +-8 ps). Every 32nd cycle in TRACK the logic drops one
+       pulse, reads the sample one reference cycle later, and an up/down
+       count of 16 agreeing reads steps SD. The FTL resets to tracking shift
+       7 so that it follows each SD step before the next vote. The loop
+       bench starts from the code that its own sweep puts on N x REF. Open:
+       SMP's place against the tap boundaries moves with N and the corner,
+       so the FTL's target and SD's start are written per N by the host, and
+       in the model the alignment loop still ends at an end of SD in some
+       cases.
+     - Loop bench ``correction_ps`` at every corner and row spur; the model
+       bench's alignment case from +-5 ps in both lock states; the make
+       target for the transistor sign run; logic-bench cases from SD at
+       either end.
+   * - DR34
+     - During the pulse stage 2 kept a fifth of its tail, so stage 3 stopped
+       switching. The first edge after REF sat 8 ps late at ss_hot and
+       ff_hot, and half-periods reached 57% in lock.
+     - blocker
+     - Stage 2 keeps half its own tail (25 of 49 fins) during the pulse,
+       stage 1 gains 240 fins on VBI and stage 3 40 fins on VBN3, which
+       evens the curve's two sides. Open: stage 1's common-mode drop still
+       takes stage 2's tail current to about 20% of rest for a few
+       picoseconds, and the lock range at ss_hot is 0.53 to 0.59%. Matched
+       PMOS sources feeding P1 and N1 during the pulse are proposed.
+     - Loop bench ``edge_shift_ps`` and rows half_period_min and
+       half_period_max; the pulse table at ss_hot in the ring's notes.
+   * - DR35
+     - With ideal tap resistors that follow rfac and slvt gate capacitors
+       that follow the process, the ring reaches only 6.21 GHz at ff_cold
+       with rfac 1.2, and its slowest setting is about 6.3 GHz at ss_hot
+       with rfac 0.8.
+     - major
+     - Pending (next issue): loads that follow the devices, an R trim or
+       more band range, with the crossings as rows of the project's own
+       configuration.
+     - Ring bench at ff_cold and ff_hot with rfac 1.2 and at ss_hot and
+       ss_cold with rfac 0.8: pending.
+   * - DR36
+     - VBP3 was a voltage across a resistor to VSS, so a VDD step moved the
+       stage-3 loads' gate drive one to one: 0.057% per mV at tt, a 10 mV
+       droop 70% of the lock range.
+     - major
+     - VBP3 is held a set gate drive below VDD by a sense loop in the bias
+       cell. Open: 0.027% per mV at tt and 0.062% at ss_hot, because the
+       reference current itself rises 2.2% per 10 mV, and the drift over
+       temperature at a fixed setting grew to 13 to 14% at ff.
+     - The supply-step make target at tt and ss_hot (pushing, phase
+       excursion, lock held), recorded in the ring's notes.
+   * - DR37
+     - The DAC's unary cells run in weak inversion, so a carry spreads about
+       2.5 LSB (1 sigma) and the worst of 25 seeds nears the 0.05% row.
+     - major
+     - Pending (next issue): moderate inversion or more unary bits.
+     - The ring bench's 25-seed DAC steps: pending.
+   * - DR38
+     - A hop up cleared the landing for the next hop up, and hops armed only
+       outside both hop zones, so a second hop never came and a loop locked
+       inside a hop zone sat at code 1023 with LOCK high.
+     - blocker
+     - Hops arm on entry to TRACK, only the immediate reverse hop is
+       blocked, and the next landing is estimated from the code step just
+       taken. Open: a first hop across a binary carry makes that estimate
+       miss the next band by the carry's extra step (listed logic-bench
+       case).
+     - Logic-bench case locking inside a hop zone and drifting through two
+       hops; the model bench's drift runs both ways at every corner.
+   * - DR39
+     - LOCK accepted a DIV count within one of the CKR count, so a slip at
+       1.05 times the lock range (0.76 counts a window) kept LOCK high.
+     - major
+     - LOCK also needs the raw sextant held within one sextant over its
+       window.
+     - Logic-bench cases at 1.05 and 1.1 times the lock range with the FTL
+       held.
+   * - DR40
+     - A step of exactly T/4 lands within picoseconds of the PTC's unstable
+       zero, so model and transistors went to different lock states, and
+       the model's ring ran 400 ppm slow from a 1 ps short step.
+     - major
+     - model_match compares REF steps of +T/8 and -T/8, each started from
+       the transistors' own codes, SD and phase. The model advances by the
+       whole reference period. T/4 stays for row settle. Open: the model's
+       response to the steps differs from the transistors' (the transistors
+       overshoot on the +T/8 step and are pushed further on the -T/8 step).
+     - Row model_match (loop bench); the unit test of the model's
+       free-running period.
+   * - DR41
+     - Benches model and lock ran outside CI, and CI took 330 CPU-minutes,
+       which two cores can't finish inside CI's 120 minutes.
+     - blocker
+     - Every bench runs in CI inside 220 CPU-minutes and 40 minutes of wall
+       time on 8 cores.
+     - Each bench's CPU time in ``doc/sim_rates.rst`` and CI's wall and CPU
+       time in the closing note.
+   * - DR42
+     - An illegal N was flagged only in IDLE, the CKR domain's reset was
+       released without a synchronizer, the model used N = 16's PTC and
+       tuning for N = 14 and 18, and a note gave the FTL reset wrongly.
+     - minor
+     - An illegal N is flagged and holds the loop whenever it is written,
+       the reset's release is synchronized, and the PTC and tuning are
+       measured at N = 14 and 18.
+     - Logic-bench case of an illegal N mid-run; the Icarus reset test; the
+       model bench.

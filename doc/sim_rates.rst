@@ -41,25 +41,60 @@ the time step collapse at REF edges at several corners (``doc/notes/loop-kit-cel
 the benches keep the kit's extracted cells, and the loop deck keeps ``.option klu``, which ran
 where the default solver collapsed.
 
-Loop bench
-----------
+Bench CPU in CI
+---------------
 
-The loop bench fits the model at the corner first: two tuning runs and one phase-transfer sweep,
-now at a 2 ps step like the loop deck, with a repeat at 1 ps where Newton stalls. The step run
-(4 cycles to lock, 6 held, the T/4 step and 16 more, 26 cycles) and the two 11-cycle FTL direction
-runs then go in parallel, each in its own ngspice.
+Each bench prints its own CPU time (``bench_cpu_s``: its ngspice children and itself). These are
+the figures of the clean-clone CI run of commit 53f0b7d, on 8 cores with every bench of the
+sign-off running at once (load average 9 to 12), which took 239.8 CPU-minutes (user 14327 s,
+system 62 s from ``/usr/bin/time`` around ``.ci/run``) and 45.6 minutes of wall time. Bench lock
+simulates only at the slow corners, where its row is judged.
 
-Standalone runs of all five corners at once on 8 cores (``model/naplock_bench.py loop --corner
-C``, 2026-12-22, final circuits) took 1685 to 1839 CPU-seconds a corner and 1416 to 1470 s of
-wall time: the fit about 7 minutes, the step run 768 to 797 s and each direction run 243 to 249 s.
-With the 11-cycle direction runs, standalone runs of tt and ss_cold side by side (2026-12-22,
-beside one other bench) took 1551 and 1560 CPU-seconds: the step run 631 and 641 s and each
-direction run 285 to 291 s.
-Where the loop deck's operating point fails (one of the three decks at ss_hot in these runs),
-the run starts from 0 V with 4 ns for the bias and ring before the first REF edge.
+.. list-table::
+   :header-rows: 1
 
-The loop bench is therefore at the 30 minutes a corner beyond which the specification asks for
-the two-run alternative, which is not built yet (``signoff/pending``).
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Budget a corner
+   * - loop
+     - 25.3 min
+     - 25.3 min
+     - 25.5 min
+     - 29.2 min
+     - 25.3 min
+     - 18 min
+   * - model
+     - 13.2 min
+     - 12.4 min
+     - 12.9 min
+     - ended at its 20-minute limit
+     - 10.2 min
+     - 6 min
+   * - ring
+     - 4.5 min
+     - 3.9 min
+     - 4.0 min
+     - 6.2 min
+     - 4.4 min
+     - 3 min
+   * - lock
+     -
+     - 6.7 min
+     - 6.2 min
+     -
+     -
+     - 5 min
 
-The time step of the loop deck sits at its 2 ps limit throughout, which is 78 points an output
-cycle at 6.4 GHz. A 3 ps limit stalled Newton at a REF edge in the first loop.
+The logic bench took about 1.1 CPU-minutes and the planted fault 73 s. Alone on the machine the
+loop bench at tt took 18.5 CPU-minutes and 12.8 minutes of wall time (standalone run, two
+transistor decks at once), so about a quarter of the CI figures above is the load. The loop
+bench's split at tt is 15% fit, 52% step run and 32% direction run
+(``doc/notes/loop-cpu-budget.md``); bench model's three curve sweeps are 45% of it
+(``doc/notes/model-design.md``).
+
+The whole CI is over its 220 CPU-minutes and 40 minutes of wall time; ``signoff/pending`` lists
+it with the next cuts.

@@ -273,7 +273,10 @@ class Parameters:
     """Everything the model needs at one corner, kept as a JSON-able dictionary."""
 
     REQUIRED = ("tuning", "ptc", "inj_shift", "lock_phase", "sampler_offsets", "jitter",
-                "startup_s", "supply_ramp_s", "divider_ratio_offset", "temperature", "registers")
+                "startup_s", "supply_ramp_s", "divider_ratio_offset", "temperature", "registers",
+                "sd_step_s", "sd_mid")
+    # keys that a divide ratio's own block runs may replace
+    PER_DIVIDE = ("tuning", "ptc", "inj_shift", "lock_phase", "smp_delay", "registers")
 
     def __init__(self, data):
         missing = [key for key in self.REQUIRED if key not in data]
@@ -302,10 +305,35 @@ class Parameters:
             raise ModelError("registers must map register names to values")
         self.registers = {name: int(value) for name, value in data["registers"].items()}
         self.smp_delay = _finite(data.get("smp_delay", 0.0), "smp_delay")
+        self.sd_step = _finite(data["sd_step_s"], "sd_step_s")
+        self.sd_mid = _finite(data["sd_mid"], "sd_mid")
+        if self.sd_step < 0:
+            raise ModelError("sd_step_s must not be negative")
+        by_n = data.get("by_n", {})
+        if not isinstance(by_n, dict):
+            raise ModelError("by_n must map divide ratios to parameter overrides")
+        self.by_n = {}
+        for key, override in by_n.items():
+            try:
+                n = int(key)
+            except ValueError:
+                raise ModelError(f"by_n: {key!r} is not a divide ratio") from None
+            if not isinstance(override, dict) or set(override) - set(self.PER_DIVIDE):
+                raise ModelError(f"by_n {key}: overrides only {', '.join(self.PER_DIVIDE)}")
+            self.by_n[n] = override
         zeros = self.ptc.stable_zeros()
         if not zeros:
             raise ModelError("the phase-transfer curve has no stable zero")
         self.stable_zeros = sorted((self.lock_phase + zero) % 1.0 for zero in zeros)
+
+    def for_n(self, n):
+        """The parameters at divide ratio n, with that ratio's own block runs where there are any."""
+        override = self.by_n.get(int(n))
+        if not override:
+            return self
+        data = {key: value for key, value in self.data.items() if key != "by_n"}
+        data.update(override)
+        return Parameters(data)
 
     @classmethod
     def load(cls, path):
@@ -332,7 +360,7 @@ class Ring:
     """
 
     def __init__(self, parameters, n, seed=1, phase=0.0, divider_start=0):
-        self.p = parameters
+        self.p = parameters.for_n(n)
         self.n = n
         self.phase = float(phase)
         self.edges = math.floor(self.phase)
@@ -340,6 +368,7 @@ class Ring:
         self.random = np.random.default_rng(seed)
         self.offset = 0.0
         self.temperature = parameters.temperature
+        self.correction = 0.0
 
     def frequency(self, band, code, injecting):
         f = self.p.tuning.frequency(band, code, self.temperature) * (1 + self.offset)
@@ -352,13 +381,25 @@ class Ring:
         return min(distances, key=abs)
 
     def pulse(self):
-        """One injection pulse. Returns the phase at its centre, which SMP samples."""
+        """One injection pulse. Returns the phase from which SMP's delay counts.
+
+        A measured smp_delay is where the sense amplifiers' decisions flip,
+        taken against the ring's phase before the pulse, so the part of the
+        pulse ahead of SMP is already in it and the phase returned is the one
+        before the pulse. With a parametric curve SMP sees half the
+        correction, as at the pulse's centre.
+        """
         correction = float(self.p.ptc(self.phase - self.p.lock_phase))
         self.phase += correction
+        self.correction = correction
+        if self.p.ptc.source == "measured":
+            return self.phase - correction
         return self.phase - correction / 2
 
-    def sample(self, phase):
-        """Tap bits at SMP, which follows the pulse's centre by smp_delay."""
+    def sample(self, phase, sd=None):
+        """Tap bits at SMP, which follows the pulse's centre by smp_delay and SD's steps from its middle code."""
+        if sd is not None:
+            phase = phase + (sd - self.p.sd_mid) * self.p.sd_step * self._f_nominal()
         phase = phase + self.p.smp_delay
         noisy = phase + self.random.normal(0.0, self.p.sample_jitter) * self._f_nominal()
         return tap_bits(noisy % 1.0, [o * self._f_nominal() for o in self.p.sampler_offsets])
@@ -398,22 +439,37 @@ def lock_time(records):
     return None if index is None else records[index]["time"]
 
 
-def relock_cycles(records, start, tolerance=2e-12, tail=10):
+def relock_cycles(records, start, tolerance=2e-12, tail=10, recovery=2):
     """Cycles after records[start] until the phase stays within tolerance of its final value and LOCK stays high.
 
     The final value is the mean phase error of the last `tail` cycles, so a
     ring that settles off the curve's zero (a residual frequency error) or in
-    the other lock state counts as settled. Returns None when LOCK does not
-    stay high to the end, or the phase is still outside at the end.
+    the other lock state counts as settled. A single dropped pulse (the
+    alignment loop's) leaves the ring off by one cycle's correction by design,
+    so its cycle and the `recovery` cycles after it are not judged. Returns
+    None when LOCK does not stay high to the end, or the phase is still
+    outside at the end.
     """
     after = records[start:]
     if len(after) < tail:
         raise ModelError(f"fewer than {tail} cycles recorded after the return")
     if any(r["phase_error_s"] is None for r in after):
         raise ModelError("a cycle after the return has no phase (REF missing)")
-    final = sum(r["phase_error_s"] for r in after[-tail:]) / tail
+    drops = [k for k, r in enumerate(after) if r.get("pulse") is False
+             and (k == 0 or after[k - 1].get("pulse") is not False)
+             and (k + 1 == len(after) or after[k + 1].get("pulse") is not False)]
+    single = [False] * len(after)
+    for k in drops:
+        for j in range(k, min(k + 1 + recovery, len(after))):
+            single[j] = True
+    judged = [r for r, skip in zip(after, single) if not skip]
+    if len(judged) < tail:
+        raise ModelError(f"fewer than {tail} cycles with a pulse after the return")
+    final = sum(r["phase_error_s"] for r in judged[-tail:]) / tail
     phase_ok = lock_ok = None
     for k in range(len(after) - 1, -1, -1):
+        if single[k]:
+            continue
         if abs(after[k]["phase_error_s"] - final) > tolerance:
             break
         phase_ok = k
@@ -491,7 +547,8 @@ def worst(cases):
 # Running the RTL against the model
 
 REGISTER = {"CTRL": 0, "NSEL": 1, "BAND": 2, "CODE": 3, "FTL": 4, "TRIM": 5, "WAIT": 6}
-RTL_DIR = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL_DIR = os.path.join(ROOT, "rtl")
 TOPLEVEL = "naplock_logic"
 
 
@@ -513,7 +570,7 @@ def run_cocotb(test_module, module_dir, build_dir, testcases=None, env=None, rtl
                  timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
                  log_file=os.path.join(build_dir, "build.log"))
     env = dict(env or {})
-    search = [module_dir, os.path.dirname(os.path.abspath(__file__)), env.get("PYTHONPATH", "")]
+    search = [module_dir, ROOT, env.get("PYTHONPATH", "")]
     env["PYTHONPATH"] = os.pathsep.join(part for part in search if part)
     return runner.test(test_module=test_module, hdl_toplevel=TOPLEVEL, build_dir=build_dir,
                        test_dir=build_dir, testcase=testcases, extra_env=env,
@@ -534,6 +591,7 @@ class LogicLoop:
 
     def __init__(self, dut, parameters, n=16, seed=1, phase=0.0, divider_start=0):
         self.dut = dut
+        parameters = parameters.for_n(n)
         self.p = parameters
         self.ring = Ring(parameters, n, seed=seed, phase=phase, divider_start=divider_start)
         self.time = 0.0
@@ -544,6 +602,7 @@ class LogicLoop:
         self.carry = []
         self.cycle_index = 0
         self.origin = None
+        self.shift_phase = 0.0
 
     # signal access
 
@@ -627,6 +686,8 @@ class LogicLoop:
         phase_error = None
         ring_phase = None
         bits = None
+        correction = None
+        pulse = None
         if ref:
             if self.writes:
                 address, value = self.writes.pop(0)
@@ -636,9 +697,15 @@ class LogicLoop:
             else:
                 dut.reg_write.value = 0
             if self.running:
+                # refpulse latches INJ_EN while REF is low, so the level set at the last CKR edge
+                # decides this pulse, and a cycle of INJ_EN low drops exactly one
                 injecting = before["inj_en"] == 1
+                pulse = injecting
                 centre = self.ring.pulse() if injecting else self.ring.phase
-                bits = self.ring.sample(centre)
+                # the injection's own shift over the cycle that led here is part of what this pulse does
+                correction = ((self.ring.correction + self.shift_phase) / (self.ring.n * F_REF)
+                              if injecting else None)
+                bits = self.ring.sample(centre, before["sd"])
                 phase_error = self.ring.phase_error() / (self.ring.n * F_REF)
                 ring_phase = self.ring.phase % 1.0
             else:
@@ -654,8 +721,12 @@ class LogicLoop:
             if after["band"] is None or after["code"] is None:
                 raise ModelError(f"cycle {self.cycle_index}: the logic drives an unknown band or code")
             frequency = self.ring.frequency(after["band"], after["code"], after["inj_en"] == 1)
-            for when, level in self.ring.advance(duration - 1e-12, frequency):
-                events.append((start + 1e-12 + when, "div", level))
+            self.shift_phase = (frequency * duration * self.p.inj_shift / (1 + self.p.inj_shift)
+                                if after["inj_en"] == 1 else 0.0)
+            # The new setting is read 1 ps after the edge but counts from the edge, so the ring
+            # advances by the whole period each cycle.
+            for when, level in self.ring.advance(duration, frequency):
+                events.append((start + max(when, 1e-12), "div", level))
         if ref:
             events.append((start + T_REF / 2, "ckr", 0))
             value = bits[0] | (bits[1] << 1) | (bits[2] << 2)
@@ -672,7 +743,8 @@ class LogicLoop:
 
         record = dict(after)
         record.update({"time": start, "ref": ref, "phase_error_s": phase_error, "ring_phase": ring_phase,
-                       "sextant": sextant_of(bits) if bits else None, "index": self.cycle_index})
+                       "sextant": sextant_of(bits) if bits else None, "index": self.cycle_index,
+                       "correction_s": correction, "pulse": pulse, "sd_sampled": before["sd"]})
         self.records.append(record)
         self.cycle_index += 1
         return record
@@ -717,48 +789,6 @@ class LogicLoop:
             extra = ((wanted - reached) % 1.0) / frequency
             last += extra
         await self.cycle(ref=False, duration=last)
-
-
-# Entry points for the loop bench
-
-def fit(setup, n=16, stand_in=()):
-    """Measure the blocks at the setup's corner on transistors and fit the model.
-
-    Returns (parameters, stand_ins, figures): the parameter dictionary that
-    Parameters() takes, the measurements replaced by typical values, and the
-    block figures of the fit.
-    """
-    import model_bench
-
-    return model_bench.measure_corner(setup, model_bench.Steps(), set(stand_in), n)
-
-
-def settled_codes(parameters, n, folder):
-    """(band, code) that the logic settles on at N from a cold start in the model."""
-    import model_bench
-
-    runs = model_bench.run_model(parameters, "settle", folder, n=n, bandwidth=False)
-    settle = [run for run in runs if run["kind"] == "settle"]
-    if not settle or settle[0]["band"] is None:
-        raise ModelError(f"the model does not lock at N = {n}, so it has no settled codes")
-    return settle[0]["band"], settle[0]["code"]
-
-
-def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0, control=0x3):
-    """The model's response to a REF step, started as the transistor loop is (CTRL `control`, from band and code).
-
-    REF's edges move `step` seconds later after `before` cycles. Returns
-    (delays, step_index): the delay from each REF edge to the next rising
-    crossing of P1 (seconds), unwrapped so that it moves by less than half a
-    period from cycle to cycle, and the index of the first edge after the step.
-    """
-    import model_bench
-
-    runs = model_bench.run_model(parameters, "phase_step", folder, n=n, band=band, code=code, step=step,
-                                 before=before, after=after, phase=phase, control=control)
-    if not runs or any(delay is None for delay in runs[0]["delays"]):
-        raise ModelError("the phase-step run reported no phase for some cycle")
-    return unwrap(runs[0]["delays"], 1 / (n * F_REF)), runs[0]["step_index"]
 
 
 def unwrap(delays, period):

@@ -3,7 +3,7 @@ import math
 import os
 import re
 
-import ilcm
+from model import ilcm
 
 
 def _period(point, what):

@@ -1,11 +1,12 @@
 `timescale 1ps/1ps
 
 // Lock and loss-of-lock. Over a window of at least 6N CKR cycles the DIV count
-// must match the window within one, with early and late both common; a larger
-// mismatch, or a run of windows whose mismatches sum to two (a slip), raises
-// lol. After a REF pause in lock, lock returns once the raw sextant has held
-// within two neighbouring sextants on the target boundary for 8 cycles, and
-// the count restarts then.
+// must match the window within one, early and late must both be common, and
+// the raw sextant must stay within two neighbouring sextants. A larger
+// mismatch, a run of windows whose mismatches sum to two, or a wider sextant
+// spread in lock (a slip, fast or slow) raises lol. After a REF pause in lock,
+// lock returns once the raw sextant has held within two neighbouring sextants
+// on the target boundary for 8 cycles, and the count restarts then.
 module naplock_lockdetect (
   input  logic       ckr,
   input  logic       rst_n,
@@ -49,6 +50,9 @@ module naplock_lockdetect (
   logic       probation;
   logic signed [3:0] run_sum;
   logic [1:0] run_length;
+  logic [5:0] visited;
+  logic       verdict_wide;
+  logic [8:0] unjudged;
 
   logic [9:0]        count;
   logic signed [10:0] difference;
@@ -62,6 +66,11 @@ module naplock_lockdetect (
   logic [1:0]        run_length_next;
   logic              slipped;
   logic              good;
+  logic [5:0]        sample_sextant;
+  logic [5:0]        visited_next;
+  logic              held_still;
+  logic              wandered;
+  logic [4:0]        n_floor;
 
   logic [HOLD_CYCLES-1:0] held_valid;
   logic [HOLD_CYCLES-1:0] held_early;
@@ -72,7 +81,8 @@ module naplock_lockdetect (
   logic                   hold_met;
 
   // window of at least 6N, LOL threshold of at least 2
-  assign window_minimum = 8'(6 * int'(nsel));
+  assign n_floor        = (nsel < 5'd14) ? 5'd14 : nsel;
+  assign window_minimum = 8'(6 * int'(n_floor));
   assign window         = (window_setting < window_minimum) ? window_minimum : window_setting;
   assign lol_threshold  = (lol_setting < 4'd2) ? 4'd2 : lol_setting;
 
@@ -90,7 +100,30 @@ module naplock_lockdetect (
   assign run_sum_next     = matched ? 5'(run_sum) + 5'(difference_small) : 5'sd0;
   assign run_length_next  = !matched ? 2'd0 : (run_length == 2'd2) ? 2'd2 : run_length + 1'b1;
   assign slipped          = run_sum_next >= 5'sd2 || run_sum_next <= -5'sd2;
-  assign good             = matched && balanced && !slipped && (!probation || run_length_next == 2'd2);
+  assign good             = matched && balanced && held_still && !slipped
+                            && (!probation || run_length_next == 2'd2);
+
+  // sextants visited in the window
+  assign sample_sextant = sextant_valid ? 6'b000001 << sextant : 6'd0;
+  assign visited_next   = visited | sample_sextant;
+  assign held_still     = within_pair(visited);
+
+  // Out of lock, a window whose sextant has already wandered cannot pass, so
+  // it starts again at once. A pull-in at the start of ACQUIRE then costs the
+  // few cycles it lasts rather than a whole window. A ring that wanders for
+  // two whole windows without one ending raises LOL, as a miscount would.
+  assign wandered = counting && !waiting && !window_end && !lock_held && !within_pair(visited_next);
+
+  // one-hot sextants that all fall within two neighbours
+  function automatic logic within_pair(input logic [5:0] sextants);
+    within_pair = 1'b0;
+    for (int k = 0; k < 6; k++) begin
+      logic [5:0] pair;
+      pair = 6'b000001 << k | 6'b000001 << ((k + 1) % 6);
+      if ((sextants & ~pair) == 6'd0)
+        within_pair = 1'b1;
+    end
+  endfunction
 
   // last eight samples, one-hot, for the relock check
   always_comb begin
@@ -99,15 +132,7 @@ module naplock_lockdetect (
       occupied |= held_sextants[i];
   end
 
-  always_comb begin
-    adjacent = 1'b0;
-    for (int k = 0; k < 6; k++) begin
-      logic [5:0] pair;
-      pair = 6'b000001 << k | 6'b000001 << ((k + 1) % 6);
-      if ((occupied & ~pair) == 6'd0)
-        adjacent = 1'b1;
-    end
-  end
+  assign adjacent = within_pair(occupied);
 
   // Every sample must sit on the target boundary, but early and late need not
   // both appear: the code held through the pause can leave the ring a fraction
@@ -132,6 +157,9 @@ module naplock_lockdetect (
       verdict_off   <= 1'b0;
       verdict_lol   <= 1'b0;
       verdict_slip  <= 1'b0;
+      verdict_wide  <= 1'b0;
+      unjudged      <= '0;
+      visited       <= '0;
       probation     <= 1'b0;
       run_sum       <= '0;
       run_length    <= '0;
@@ -146,7 +174,7 @@ module naplock_lockdetect (
       held_valid <= {held_valid[HOLD_CYCLES-2:0], sextant_valid};
       held_early <= {held_early[HOLD_CYCLES-2:0], early};
       held_late  <= {held_late[HOLD_CYCLES-2:0], late};
-      held_sextants[0] <= sextant_valid ? 6'b000001 << sextant : 6'd0;
+      held_sextants[0] <= sample_sextant;
       for (int i = 1; i < HOLD_CYCLES; i++)
         held_sextants[i] <= held_sextants[i-1];
 
@@ -156,11 +184,11 @@ module naplock_lockdetect (
       if (verdict_delay != 2'd0)
         verdict_delay <= verdict_delay - 1'b1;
       if (verdict_delay == 2'd1) begin
-        if (verdict_slip || verdict_off)
+        if (verdict_slip || verdict_wide || verdict_off)
           lock_held <= 1'b0;
         else if (verdict_good)
           lock_held <= 1'b1;
-        if (verdict_lol || verdict_slip) begin
+        if (verdict_lol || verdict_slip || verdict_wide) begin
           lol       <= 1'b1;
           probation <= 1'b1;
         end else if (verdict_good) begin
@@ -170,6 +198,7 @@ module naplock_lockdetect (
       end
 
       if (!enable) begin
+        unjudged      <= '0;
         counting      <= 1'b0;
         waiting       <= 1'b0;
         lock_held     <= 1'b0;
@@ -180,6 +209,7 @@ module naplock_lockdetect (
         run_length    <= '0;
       end else if (restart) begin
         // the samples before a pause say nothing about the ring after it
+        unjudged      <= '0;
         verdict_delay <= '0;
         run_sum       <= '0;
         run_length    <= '0;
@@ -191,6 +221,7 @@ module naplock_lockdetect (
         count_start   <= div_count;
         early_count   <= 8'(early);
         late_count    <= 8'(late);
+        visited       <= sample_sextant;
       end else if (waiting && relock) begin
         if (hold_met) begin
           waiting     <= 1'b0;
@@ -203,14 +234,27 @@ module naplock_lockdetect (
           count_start <= div_count;
           early_count <= 8'(early);
           late_count  <= 8'(late);
+          visited     <= sample_sextant;
         end
-      end else if (!counting || waiting || window_end) begin
+      end else if (!counting || waiting || window_end || wandered) begin
+        if (wandered) begin
+          run_sum    <= '0;
+          run_length <= '0;
+          unjudged <= unjudged + 1'b1;
+          if (unjudged >= {window, 1'b0}) begin
+            lol       <= 1'b1;
+            probation <= 1'b1;
+            unjudged  <= '0;
+          end
+        end
         if (window_end) begin
+          unjudged      <= '0;
           verdict_delay <= VERDICT_DELAY;
           verdict_good  <= good;
           verdict_off   <= !matched;
           verdict_lol   <= mismatch >= 10'(lol_threshold);
           verdict_slip  <= lock_held && slipped;
+          verdict_wide  <= lock_held && !held_still;
           run_sum       <= slipped ? 4'sd0 : 4'(run_sum_next);
           run_length    <= slipped ? 2'd0 : run_length_next;
         end
@@ -220,10 +264,13 @@ module naplock_lockdetect (
         count_start <= div_count;
         early_count <= 8'(early);
         late_count  <= 8'(late);
+        visited     <= sample_sextant;
       end else begin
+        unjudged    <= (unjudged == 9'h1ff) ? unjudged : unjudged + 1'b1;
         elapsed     <= elapsed + 1'b1;
         early_count <= early_count + 8'(early);
         late_count  <= late_count + 8'(late);
+        visited     <= visited_next;
       end
     end
   end

@@ -3,20 +3,22 @@
 // naplock's loop logic on CKR, with a DIV-clocked edge counter and missing-REF
 // detector. The sequencer calibrates band and DAC code with injection off from
 // DIV counts and the sampled sextant's advance, then hands the code to the FTL,
-// whose early/late comes from the sextant decoder in either lock state. The
-// lock detector compares DIV against CKR over a window and shortens the relock
-// after a REF pause. Registers set the presets, overrides and trims.
+// whose early/late comes from the sextant decoder in either lock state. In
+// tracking, the alignment loop drops a pulse now and then and steps SD from
+// the sample that follows. The lock detector compares DIV against CKR over a
+// window and shortens the relock after a REF pause.
 module naplock_logic #(
   parameter logic [15:0] RESET_CTRL = 16'h0001,
   parameter logic [15:0] RESET_NSEL = 16'd16,
   parameter logic [15:0] RESET_BAND = 16'd16,
   parameter logic [15:0] RESET_CODE = 16'd512,
-  parameter logic [15:0] RESET_FTL  = 16'h0014,
-  parameter logic [15:0] RESET_TRIM = 16'h0000,
+  parameter logic [15:0] RESET_FTL  = 16'h0017,
+  parameter logic [15:0] RESET_TRIM = 16'h4108,
   parameter logic [15:0] RESET_WAIT = 16'd200,
   parameter logic [15:0] RESET_LOCK = 16'h3200,
   parameter logic [15:0] RESET_CAL  = 16'h5420,
-  parameter logic [15:0] RESET_HOP  = 16'h0110
+  parameter logic [15:0] RESET_HOP  = 16'h0110,
+  parameter int          ALIGN_READS = 16
 ) (
   input  logic        ckr,
   input  logic        rst_n,
@@ -30,7 +32,7 @@ module naplock_logic #(
   output logic [14:0] therm,
   output logic [5:0]  lsb,
   output logic        inj_en,
-  output logic [1:0]  sd,
+  output logic [3:0]  sd,
   output logic [2:0]  pw,
   output logic [4:0]  nsel,
   output logic        lock,
@@ -52,6 +54,10 @@ module naplock_logic #(
   logic [15:0] cal_reg;
   logic [15:0] hop_reg;
   logic [15:0] status;
+
+  // reset release
+  logic [1:0]  reset_sync;
+  logic        loop_rst_n;
 
   // sampling and decode
   logic [2:0]  s_q;
@@ -98,6 +104,16 @@ module naplock_logic #(
   logic        landing_up_valid;
   logic signed [15:0] last_error;
   logic        lock_raw;
+  logic        loop_hold;
+
+  // alignment loop
+  logic        align_run;
+  logic        align_load;
+  logic        drop;
+  logic        skip;
+  logic        normal_early;
+  logic        normal_late;
+  logic        normal_valid;
 
   // control fields
   logic        run;
@@ -119,6 +135,19 @@ module naplock_logic #(
   assign ftl_hold           = ctrl_reg[6];
   assign restart            = ctrl_reg[7];
   assign polarity           = ftl_reg[8];
+
+  // Reset asserts at once and is released on CKR through two flops. The
+  // register file keeps the raw reset: with no write under way each of its
+  // flops loads its own value, so a release near the edge cannot upset it,
+  // and writes issued just after the release are kept.
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign loop_rst_n = reset_sync[1];
 
   naplock_regs #(
     .RESET_CTRL (RESET_CTRL),
@@ -157,8 +186,8 @@ module naplock_logic #(
   );
 
   // S changes on CKR's falling edge in the detector, half a cycle clear of here
-  always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ckr or negedge loop_rst_n) begin
+    if (!loop_rst_n) begin
       s_q              <= 3'b000;
       ref_missing_sync <= 2'b00;
     end else begin
@@ -176,9 +205,36 @@ module naplock_logic #(
     .late    (late)
   );
 
+  // The alignment loop runs only in TRACK, holds through a REF pause and an
+  // illegal N, and hands SD back to the register outside the injection states.
+  assign align_run  = track && trim_reg[8] && !injection_override && !ftl_hold && !loop_hold;
+  assign align_load = !injection || !trim_reg[8];
+
+  naplock_align #(
+    .READS (ALIGN_READS)
+  ) alignment (
+    .ckr     (ckr),
+    .rst_n   (loop_rst_n),
+    .run     (align_run),
+    .load    (align_load),
+    .clear   (acquire),
+    .preset  (trim_reg[3:0]),
+    .period  (trim_reg[15:9]),
+    .early   (early),
+    .late    (late),
+    .drop    (drop),
+    .skip    (skip),
+    .sd      (sd)
+  );
+
+  // the two samples around a dropped pulse are not normal samples
+  assign normal_early = early && !skip;
+  assign normal_late  = late && !skip;
+  assign normal_valid = sextant_valid && !skip;
+
   naplock_divcount div_counter (
     .ckr         (ckr),
-    .rst_n       (rst_n),
+    .rst_n       (loop_rst_n),
     .div         (div),
     .div_count   (div_count),
     .ref_missing (ref_missing),
@@ -187,7 +243,7 @@ module naplock_logic #(
 
   naplock_freqmeter frequency (
     .ckr           (ckr),
-    .rst_n         (rst_n),
+    .rst_n         (loop_rst_n),
     .start         (measure_start),
     .cycles        (measure_cycles),
     .div_count     (div_count),
@@ -202,7 +258,7 @@ module naplock_logic #(
 
   naplock_divider interpolation (
     .ckr         (ckr),
-    .rst_n       (rst_n),
+    .rst_n       (loop_rst_n),
     .start       (divide_start),
     .numerator   (divide_numerator),
     .denominator (divide_denominator),
@@ -214,7 +270,7 @@ module naplock_logic #(
 
   naplock_sequencer sequencer (
     .ckr                (ckr),
-    .rst_n              (rst_n),
+    .rst_n              (loop_rst_n),
     .run                (run),
     .skip_cal           (skip_cal),
     .restart            (restart),
@@ -253,6 +309,7 @@ module naplock_logic #(
     .track              (track),
     .lock_enable        (lock_enable),
     .relock_allowed     (relock_allowed),
+    .hold               (loop_hold),
     .cal_fail           (cal_fail),
     .calibrated_band    (calibrated_band),
     .calibrated_code    (calibrated_code),
@@ -265,15 +322,15 @@ module naplock_logic #(
 
   naplock_lockdetect lock_detector (
     .ckr            (ckr),
-    .rst_n          (rst_n),
+    .rst_n          (loop_rst_n),
     .enable         (lock_enable),
     .relock         (relock_allowed),
     .restart        (pause),
     .div_count      (div_count),
-    .early          (early),
-    .late           (late),
+    .early          (normal_early),
+    .late           (normal_late),
     .sextant        (sextant),
-    .sextant_valid  (sextant_valid),
+    .sextant_valid  (normal_valid),
     .nsel           (nsel_reg[4:0]),
     .window_setting (lock_reg[7:0]),
     .lol_setting    (lock_reg[11:8]),
@@ -289,11 +346,11 @@ module naplock_logic #(
     .RESET_CODE (RESET_CODE[9:0])
   ) ftl (
     .ckr          (ckr),
-    .rst_n        (rst_n),
-    .acquire      (acquire && !ftl_hold),
-    .track        (track && !ftl_hold),
-    .early        (early),
-    .late         (late),
+    .rst_n        (loop_rst_n),
+    .acquire      (acquire && !ftl_hold && !loop_hold),
+    .track        (track && !ftl_hold && !loop_hold),
+    .early        (normal_early),
+    .late         (normal_late),
     .polarity     (polarity),
     .acquire_step (ftl_reg[7:4]),
     .track_shift  (ftl_reg[3:0]),
@@ -307,19 +364,18 @@ module naplock_logic #(
   naplock_pwtable pulse_width (
     .nsel           (nsel_reg[4:0]),
     .band           (band),
-    .override       (trim_reg[5]),
-    .override_value (trim_reg[4:2]),
+    .override       (trim_reg[7]),
+    .override_value (trim_reg[6:4]),
     .pw             (pw)
   );
 
   // analog controls
   assign band   = band_override ? band_reg[4:0] : sequencer_band;
-  assign inj_en = injection_override ? injection_value : injection;
-  assign sd     = trim_reg[1:0];
+  assign inj_en = injection_override ? injection_value : injection && !drop;
   assign nsel   = nsel_reg[4:0];
   assign lock   = lock_raw;
 
-  assign status = {4'd0, state, 2'd0, landing_up_valid, landing_down_valid,
+  assign status = {sd, state, 1'b0, loop_hold, landing_up_valid, landing_down_valid,
                    ref_missing_sync[1], cal_fail, lol, lock};
 
 endmodule

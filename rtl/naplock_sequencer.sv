@@ -10,7 +10,8 @@
 // the lock detector agrees, and the FTL tracks. In tracking, a code near
 // either end of the DAC hops one band onto its landing code, moved by the
 // drift since it was measured, and a REF pause goes through RELOCK, which
-// keeps the codes and waits for the lock detector's short check.
+// keeps the codes and waits for the lock detector's short check. An illegal N
+// stops calibration in FAIL and holds the loop where it stands.
 module naplock_sequencer (
   input  logic        ckr,
   input  logic        rst_n,
@@ -59,6 +60,7 @@ module naplock_sequencer (
   output logic        track,
   output logic        lock_enable,
   output logic        relock_allowed,
+  output logic        hold,
   output logic        cal_fail,
   output logic [4:0]  calibrated_band,
   output logic [9:0]  calibrated_code,
@@ -106,7 +108,9 @@ module naplock_sequencer (
   logic [4:0]         search_band;
   logic               second_point;
   logic signed [15:0] first_error;
-  logic               armed;
+  logic               block_up;
+  logic               block_down;
+  logic [1:0]         hop_settle;
   logic [9:0]         reference_code;
   logic [11:0]        acquire_timer;
   logic [7:0]         relock_timer;
@@ -140,10 +144,15 @@ module naplock_sequencer (
   logic               home_ready;
   logic               zone_high;
   logic               zone_low;
+  logic               zone_up;
+  logic               zone_down;
   logic signed [12:0] hop_sum;
   logic               hop_fits;
   logic               hop_up;
   logic               hop_down;
+  logic               hop_go;
+  logic signed [12:0] hop_step;
+  logic signed [12:0] landing_next;
   logic [4:0]         search_trial;
 
   assign legal_n = nsel >= 5'd14 && nsel <= 5'd18;
@@ -212,11 +221,19 @@ module naplock_sequencer (
   // over to the landing code, and goes only where that lands on the DAC.
   assign zone_high = {1'b0, code} + {3'd0, hop_margin} >= 11'd1024;
   assign zone_low  = code < {2'd0, hop_margin};
-  assign hop_up    = (polarity ? zone_low : zone_high) && landing_up_valid && band != 5'd31;
-  assign hop_down  = (polarity ? zone_high : zone_low) && landing_down_valid && band != 5'd0 && !hop_up;
+  assign zone_up   = polarity ? zone_low : zone_high;
+  assign zone_down = polarity ? zone_high : zone_low;
+  assign hop_up    = zone_up && landing_up_valid && band != 5'd31 && !block_up;
+  assign hop_down  = zone_down && landing_down_valid && band != 5'd0 && !block_down && !hop_up;
   assign hop_sum   = 13'(hop_up ? landing_up : landing_down) + $signed({3'b000, code})
                      - $signed({3'b000, reference_code});
   assign hop_fits  = hop_sum >= 0 && hop_sum <= 13'sd1023;
+  assign hop_go    = hop_enable && hop_settle == 2'd0 && (hop_up || hop_down) && hop_fits;
+
+  // Neighbouring bands step by similar amounts, so the next landing in the
+  // same direction is guessed one more step of the same size away.
+  assign hop_step     = hop_sum - $signed({3'b000, code});
+  assign landing_next = hop_sum + hop_step;
 
   assign search_trial = search_band | (5'd1 << search_bit);
 
@@ -231,9 +248,10 @@ module naplock_sequencer (
   assign injection      = state == ACQUIRE || state == TRACK || state == RELOCK;
   assign acquire        = state == ACQUIRE;
   assign track          = state == TRACK;
-  assign lock_enable    = injection;
+  assign lock_enable    = injection && legal_n;
   assign relock_allowed = state == TRACK || state == RELOCK;
-  assign cal_fail       = state == FAIL;
+  assign hold           = !legal_n;
+  assign cal_fail       = state == FAIL || !legal_n;
 
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
@@ -254,7 +272,9 @@ module naplock_sequencer (
       search_band        <= '0;
       second_point       <= 1'b0;
       first_error        <= '0;
-      armed              <= 1'b0;
+      block_up           <= 1'b0;
+      block_down         <= 1'b0;
+      hop_settle         <= '0;
       reference_code     <= '0;
       acquire_timer      <= '0;
       relock_timer       <= '0;
@@ -298,6 +318,10 @@ module naplock_sequencer (
       if (restart) begin
         state <= IDLE;
         step  <= ENTER;
+      end else if (!legal_n && (state == ACQUIRE || state == TRACK || state == RELOCK)) begin
+        // an illegal N freezes the loop with injection on and the codes held
+      end else if (!legal_n && state != IDLE && state != FAIL) begin
+        state <= FAIL;
       end else begin
         case (state)
           // registers drive band and code until the sequencer runs
@@ -472,8 +496,10 @@ module naplock_sequencer (
           ACQUIRE: begin
             acquire_timer <= acquire_timer + 1'b1;
             if (locked) begin
-              state <= TRACK;
-              armed <= 1'b0;
+              state      <= TRACK;
+              block_up   <= 1'b0;
+              block_down <= 1'b0;
+              hop_settle <= '0;
             end else if (acquire_timer == ACQUIRE_LIMIT && !skip_cal) begin
               state       <= SEARCH;
               step        <= ENTER;
@@ -482,31 +508,46 @@ module naplock_sequencer (
             end
           end
 
+          // Hops are armed from TRACK's entry. After a hop only the way back is
+          // blocked, until the code has left that end, so a landing code near
+          // the other end cannot bounce. The loaded code reaches `code` two
+          // edges after the decision, and no hop is judged before then.
           TRACK: begin
+            if (hop_settle != 2'd0)
+              hop_settle <= hop_settle - 1'b1;
+            if (hop_settle == 2'd0 && !zone_down)
+              block_down <= 1'b0;
+            if (hop_settle == 2'd0 && !zone_up)
+              block_up <= 1'b0;
+
             if (pause) begin
               state        <= RELOCK;
               relock_timer <= '0;
             end else if (!locked) begin
               state         <= ACQUIRE;
               acquire_timer <= '0;
-            end else if (hop_enable && armed && (hop_up || hop_down) && hop_fits) begin
-              armed          <= 1'b0;
+            end else if (hop_go) begin
               band_setting   <= hop_up ? band_setting + 1'b1 : band_setting - 1'b1;
               code_load      <= 1'b1;
               code_value     <= 10'(hop_sum);
               reference_code <= 10'(hop_sum);
+              hop_settle     <= 2'd2;
               // the code left behind is where the old band meets N x REF now
               if (hop_up) begin
                 landing_down       <= $signed({2'b00, code});
                 landing_down_valid <= 1'b1;
-                landing_up_valid   <= 1'b0;
+                landing_up         <= 12'(landing_next);
+                landing_up_valid   <= landing_next >= -13'sd2048 && landing_next <= 13'sd2047;
+                block_down         <= 1'b1;
+                block_up           <= 1'b0;
               end else begin
                 landing_up         <= $signed({2'b00, code});
                 landing_up_valid   <= 1'b1;
-                landing_down_valid <= 1'b0;
+                landing_down       <= 12'(landing_next);
+                landing_down_valid <= landing_next >= -13'sd2048 && landing_next <= 13'sd2047;
+                block_up           <= 1'b1;
+                block_down         <= 1'b0;
               end
-            end else if (!zone_high && !zone_low) begin
-              armed <= 1'b1;
             end
           end
 

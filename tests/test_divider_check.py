@@ -3,7 +3,7 @@ import unittest
 
 import numpy as np
 
-from model import divider_check, startup
+from benches import divider_check, startup
 
 MeasurementError = startup.measure.MeasurementError
 

@@ -7,8 +7,8 @@ import unittest
 
 import numpy as np
 
-from model import measure
-from model.measure import MeasurementError, NotSettledError
+from benches import measure
+from benches.measure import MeasurementError, NotSettledError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 RC_SAMPLE = CASES / "wrdata_rc.txt"
@@ -617,3 +617,79 @@ class SupplyPowerTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def locked_edges(n, cycles, own_period, bump=0.0, bump_index=0):
+    """Edges of a ring that runs at own_period between pulses and is pulled back onto REF at each one.
+
+    One edge a cycle, bump_index after the pulse, sits bump seconds late.
+    """
+    t_ref = 2.5e-9
+    ref = np.arange(cycles + 1) * t_ref
+    out = []
+    for start in ref[:-1]:
+        edges = start + 10e-12 + own_period * np.arange(n)
+        edges[bump_index] += bump
+        out.extend(edges)
+    return np.array(out), ref
+
+
+class EdgeShiftTest(unittest.TestCase):
+
+    def test_steady_offset_reads_zero(self):
+        out, ref = locked_edges(16, 5, 2.5e-9 / 16 * 1.002)
+        self.assertLess(measure.edge_shift(out, ref, 16), 1e-15)
+
+    def test_one_late_edge(self):
+        # the line through 16 edges, one 8 ps late at index 1, leaves it 7.6 ps off
+        out, ref = locked_edges(16, 5, 2.5e-9 / 16, bump=8e-12, bump_index=1)
+        shift = measure.edge_shift(out, ref, 16)
+        self.assertGreater(shift, 6.5e-12)
+        self.assertLess(shift, 8e-12)
+
+    def test_worst_cycle_in_either_order(self):
+        small, ref = locked_edges(16, 2, 2.5e-9 / 16, bump=2e-12, bump_index=0)
+        large, _ = locked_edges(16, 2, 2.5e-9 / 16, bump=6e-12, bump_index=0)
+        for first, second in ((small, large), (large, small)):
+            out = np.concatenate((first[:16], second[16:32]))
+            ref3 = np.array([0.0, 2.5e-9, 5e-9])
+            self.assertGreater(measure.edge_shift(out, ref3, 16), 4e-12)
+        self.assertLess(measure.edge_shift(small, ref, 16), 2e-12)
+
+    def test_wrong_count_or_garbled_input(self):
+        out, ref = locked_edges(16, 3, 2.5e-9 / 16)
+        with self.assertRaises(MeasurementError):
+            measure.edge_shift(out, ref, 15)
+        with self.assertRaises(MeasurementError):
+            measure.edge_shift(out[:-1], ref, 16)
+        with self.assertRaises(MeasurementError):
+            measure.edge_shift([], ref, 16)
+        with self.assertRaises(MeasurementError):
+            measure.edge_shift(np.append(out[:-1], np.nan), ref, 16)
+
+
+class CorrectionTest(unittest.TestCase):
+
+    def test_slow_ring_is_advanced(self):
+        # 0.39 ps a cycle slow over 16 cycles: each pulse takes back 6.24 ps
+        out, ref = locked_edges(16, 6, 2.5e-9 / 16 + 0.39e-12)
+        self.assertAlmostEqual(measure.correction(out, ref, 16) * 1e12, 6.24, places=6)
+
+    def test_fast_ring_is_retarded(self):
+        out, ref = locked_edges(16, 6, 2.5e-9 / 16 - 0.2e-12)
+        self.assertAlmostEqual(measure.correction(out, ref, 16) * 1e12, -3.2, places=6)
+
+    def test_torn_edges_after_the_pulse_are_left_out(self):
+        out, ref = locked_edges(16, 6, 2.5e-9 / 16 + 0.1e-12, bump=8e-12, bump_index=1)
+        self.assertAlmostEqual(measure.correction(out, ref, 16) * 1e12, 1.6, places=6)
+
+    def test_bad_input(self):
+        out, ref = locked_edges(16, 3, 2.5e-9 / 16)
+        with self.assertRaises(MeasurementError):
+            measure.correction(out, ref, 16, skip=14)
+        with self.assertRaises(MeasurementError):
+            measure.correction(out, ref, 16, skip=-1)
+        with self.assertRaises(MeasurementError):
+            measure.correction(out, ref[:1], 16)
+        with self.assertRaises(MeasurementError):
+            measure.correction(out[::-1], ref, 16)

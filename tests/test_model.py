@@ -1,16 +1,15 @@
 """The edge-by-edge model's parts against known answers."""
+import asyncio
 import math
 import os
-import sys
 import unittest
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
 
-import ilcm  # noqa: E402
-import model_bench  # noqa: E402
+from benches import model_bench
+from model import ilcm
 
 T = 1 / 6.4e9
 
@@ -186,6 +185,15 @@ class RingPhase(unittest.TestCase):
         ring.pulse()
         self.assertLess(abs(ring.phase_error()), 0.1)
 
+    def test_smp_counts_from_the_phase_before_a_measured_pulse(self):
+        ring = ilcm.Ring(self.p, 16, phase=0.02)
+        self.assertAlmostEqual(ring.pulse(), 0.02 + ring.correction / 2, places=12)
+        data = dict(self.p.data, ptc=self.p.ptc.to_dict())
+        data["ptc"]["kind"] = "measured"
+        measured = ilcm.Ring(ilcm.Parameters(data), 16, phase=0.02)
+        self.assertAlmostEqual(measured.pulse(), 0.02, places=12)
+        self.assertLess(measured.correction, -0.01)
+
     def test_injection_shift_and_offset(self):
         ring = ilcm.Ring(self.p, 16)
         free = ring.frequency(15, 850, False)
@@ -198,6 +206,139 @@ class RingPhase(unittest.TestCase):
         data = dict(self.p.data, smp_delay=0.25)
         ring = ilcm.Ring(ilcm.Parameters(data), 16)
         self.assertEqual(ilcm.sextant_of(ring.sample(0.0)), 1)
+
+
+class FakeValue:
+    def __init__(self, value):
+        self.value = value
+        self.is_resolvable = value is not None
+
+    def __int__(self):
+        return int(self.value)
+
+
+class FakeSignal:
+    def __init__(self, value=0, on_set=None):
+        self._value = value
+        self.on_set = on_set
+        self.history = []
+
+    @property
+    def value(self):
+        return FakeValue(self._value)
+
+    @value.setter
+    def value(self, value):
+        self._value = value
+        if self.on_set:
+            self.on_set(value)
+
+
+class FakeLogic:
+    """Outputs that change at each rising CKR edge from a script of INJ_EN levels."""
+
+    def __init__(self, band, code, inj_en, sd=8):
+        self.script = list(inj_en)
+        self.edges = 0
+        for name in ("rst_n", "div", "s", "reg_write", "reg_addr", "reg_wdata"):
+            setattr(self, name, FakeSignal())
+        self.ckr = FakeSignal(on_set=self._edge)
+        self.band, self.code, self.sd = FakeSignal(band), FakeSignal(code), FakeSignal(sd)
+        self.inj_en = FakeSignal(self.script[0])
+        for name in ("pw", "nsel", "lock", "lol", "cal_fail", "state"):
+            setattr(self, name, FakeSignal(0))
+
+    def _edge(self, level):
+        if level == 1:
+            self.edges += 1
+            self.inj_en._value = self.script[min(self.edges, len(self.script) - 1)]
+
+
+def run_loop(parameters, dut, cycles, n=16, phase=0.0):
+    loop = ilcm.LogicLoop(dut, parameters, n=n, phase=phase)
+    loop.running = True
+
+    async def wait_until(when):
+        loop.time = max(loop.time, when)
+
+    loop._wait_until = wait_until
+
+    async def body():
+        await loop.run(cycles)
+
+    asyncio.run(body())
+    return loop
+
+
+class LoopCycles(unittest.TestCase):
+    def setUp(self):
+        data = model_bench.typical_parameters()
+        data["jitter"] = {"ring_per_cycle_s": 0.0, "sample_s": 0.0}
+        data["inj_shift"] = 0.0
+        self.data = data
+        self.p = ilcm.Parameters(data)
+
+    def test_free_run_is_exactly_n_reference_periods(self):
+        # the typical set puts 16 x REF at band 15 code 850 exactly
+        self.assertAlmostEqual(self.p.tuning.code_for(15, 16 * ilcm.F_REF), 850, places=9)
+        loop = run_loop(self.p, FakeLogic(15, 850, [0]), 50, phase=0.25)
+        self.assertAlmostEqual(loop.ring.phase, 0.25 + 16 * 50, delta=1e-9)
+        # one code slower loses 7e-5 of a cycle a cycle
+        slow = run_loop(self.p, FakeLogic(15, 851, [0]), 50, phase=0.25)
+        self.assertAlmostEqual(slow.ring.phase - loop.ring.phase, -16 * 50 * 7e-5 / (1 + 7e-5 * 339), delta=1e-6)
+
+    def test_one_low_cycle_drops_exactly_the_next_pulse(self):
+        script = [1, 1, 1, 0, 1, 1, 1, 0, 0, 1, 1]
+        loop = run_loop(self.p, FakeLogic(15, 850, script), len(script), phase=0.01)
+        pulses = [record["correction_s"] is not None for record in loop.records]
+        # the script gives the level set at the CKR edge before each REF edge
+        self.assertEqual(pulses, [level == 1 for level in script])
+        self.assertLess(loop.records[0]["correction_s"], 0)
+
+    def test_sd_delays_the_sample(self):
+        ring = ilcm.Ring(self.p, 16)
+        step = self.p.sd_step * 16 * ilcm.F_REF
+        # SMP sits two and a half codes before the boundary at 1/6 of the period
+        where = 1 / 6 - 2.5 * step
+        self.assertEqual(ilcm.sextant_of(ring.sample(where, 8)), 0)
+        self.assertEqual(ilcm.sextant_of(ring.sample(where, 10)), 0)
+        self.assertEqual(ilcm.sextant_of(ring.sample(where, 11)), 1)
+        self.assertEqual(ilcm.sextant_of(ring.sample(1 / 6 + 0.5 * step, 7)), 0)
+        self.assertEqual(ilcm.sextant_of(ring.sample(1 / 6 + 0.5 * step, 8)), 1)
+
+    def test_sampler_offset_in_seconds(self):
+        data = dict(self.data, sampler_offsets=[2e-12, 0.0, 0.0])
+        ring = ilcm.Ring(ilcm.Parameters(data), 16)
+        one_ps = 1e-12 * 16 * ilcm.F_REF
+        self.assertEqual(ring.sample(1.5 * one_ps)[0], 0)
+        self.assertEqual(ring.sample(2.5 * one_ps)[0], 1)
+        self.assertEqual(ring.sample(0.5 - 2.5 * one_ps)[0], 1)
+        self.assertEqual(ring.sample(0.5 - 1.5 * one_ps)[0], 0)
+
+
+class DivideRatios(unittest.TestCase):
+    def test_own_runs_replace_the_sixteen(self):
+        data = model_bench.typical_parameters()
+        other = ilcm.Tuning(80e-12, 5e-12, 9e-5).to_dict()
+        data["by_n"] = {"14": {"tuning": other, "lock_phase": 1 / 6}}
+        parameters = ilcm.Parameters(data)
+        self.assertIs(parameters.for_n(16), parameters)
+        at14 = parameters.for_n(14)
+        self.assertAlmostEqual(at14.tuning.per_code, 9e-5)
+        self.assertAlmostEqual(at14.lock_phase, 1 / 6)
+        self.assertAlmostEqual(parameters.for_n(18).lock_phase, 0.5)
+        self.assertAlmostEqual(ilcm.Ring(parameters, 14).p.tuning.base, 80e-12)
+
+    def test_garbled_overrides_fail(self):
+        for by_n in ({"fourteen": {}}, {"14": {"temperature": 25.0}}, {"14": 3}, [1]):
+            data = model_bench.typical_parameters()
+            data["by_n"] = by_n
+            with self.assertRaises(ilcm.ModelError):
+                ilcm.Parameters(data)
+        data = model_bench.typical_parameters()
+        data["by_n"] = {"14": {"ptc": {"kind": "parametric", "beta": 1.0}}}
+        with self.assertRaises(ilcm.ModelError):
+            ilcm.Parameters(data).for_n(14)
 
 
 class Records(unittest.TestCase):
@@ -226,6 +367,17 @@ class Records(unittest.TestCase):
         errors = [40e-12, 20e-12, 8e-12, 6.5e-12, 5.2e-12] + [5e-12] * 12
         self.assertEqual(ilcm.relock_cycles(self.records([1] * 17, errors), 0), 3)
         self.assertEqual(ilcm.relock_cycles(self.records([1] * 17, errors), 2), 1)
+
+    def test_a_single_dropped_pulse_is_not_judged(self):
+        errors = [30e-12, 10e-12, 1e-12, 0.0, 0.0, 6e-12, -3e-12, 0.0] + [0.0] * 10
+        records = self.records([1] * 18, errors)
+        self.assertEqual(ilcm.relock_cycles(records, 0), 7)
+        records[5]["pulse"] = False
+        self.assertEqual(ilcm.relock_cycles(records, 0), 2)
+        self.assertEqual(ilcm.relock_cycles(records, 0, recovery=0), 7)
+        # two in a row are no alignment drop
+        records[6]["pulse"] = False
+        self.assertEqual(ilcm.relock_cycles(records, 0), 7)
 
     def test_relock_needs_a_record(self):
         with self.assertRaises(ilcm.ModelError):
@@ -323,14 +475,184 @@ class ParameterSets(unittest.TestCase):
         with self.assertRaises(ilcm.ModelError):
             typical(jitter={"ring": 1e-12})
         with self.assertRaises(ilcm.ModelError):
+            typical(sd_step_s="one")
+        data = model_bench.typical_parameters()
+        del data["sd_mid"]
+        with self.assertRaises(ilcm.ModelError):
+            ilcm.Parameters(data)
+        with self.assertRaises(ilcm.ModelError):
             ilcm.Parameters.load(os.path.join(ROOT, "tests", "cases", "nothing_here.json"))
 
-    def test_drift_ramp_length(self):
+    def test_drift_ramp_rate(self):
         tuning = ilcm.Tuning(76e-12, 5e-12, 1e-4, drift=[(-40, 0.98), (125, 1.02)])
-        # 0.02/0.98 over 1e-4 a code is about 408 codes, at 1/64 code a cycle
-        self.assertEqual(model_bench.drift_cycles(tuning), 26122)
-        self.assertEqual(model_bench.drift_cycles(tuning, rate=0.02), 20408)
+        # 0.02/0.98 over 1e-4 a code is about 408 codes over 165 C, at 1/16 code a cycle
+        rate, limit = model_bench.drift_rate(tuning)
+        self.assertAlmostEqual(rate, 165 / (0.04 / 0.98 / 1e-4) / 16, places=9)
+        # a band step of 5 ps at 156.25 ps is 320 codes, and the leg may run three past the range
+        # after crossing the whole DAC
+        self.assertEqual(limit, int((0.04 / 0.98 / 1e-4 + 1024 + 3 * 320) * 16) + model_bench.DRIFT_SETTLE)
+        slower, _ = model_bench.drift_rate(tuning, rate=1 / 64)
+        self.assertAlmostEqual(rate / slower, 4.0, places=9)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.drift_rate(ilcm.Tuning(76e-12, 5e-12, 1e-4))
+
+
+class Alignment(unittest.TestCase):
+    @staticmethod
+    def records(corrections):
+        return [{"correction_s": c} for c in corrections]
+
+    def test_window_means_and_dropped_pulses(self):
+        records = self.records([1e-12] * 4 + [None, -3e-12, -3e-12, -3e-12] + [2e-12] * 4)
+        self.assertAlmostEqual(model_bench.window_worst(records, 4), -3e-12, delta=1e-18)
+        self.assertAlmostEqual(model_bench.window_worst(records[:4] + records[8:], 4), 2e-12, delta=1e-18)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.window_worst(records[:3], 4)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.window_worst(self.records([None] * 4), 4)
+
+    def test_cases_cover_both_states_and_signs(self):
+        cases = model_bench.align_cases(16, 5e-12, 3.7e-12)
+        self.assertEqual(sorted((c["state"], c["smp_error_s"] > 0) for c in cases),
+                         [(0, False), (0, True), (1, False), (1, True)])
+        for case in cases:
+            self.assertEqual(case["offsets_s"], [3.7e-12, -3.7e-12, 3.7e-12])
+
+    def run_of(self, state, c, sd=(7, 8), lock=True, final_state=None):
+        case = {"n": 16, "state": state, "smp_error_s": 5e-12, "offsets_s": [0.0] * 3}
+        return {"case": case, "lock_held": lock, "sd_settled": list(sd), "c_worst_ps": c,
+                "state": state if final_state is None else final_state}
+
+    def test_worst_in_both_orders(self):
+        runs = [self.run_of(0, 0.4), self.run_of(1, -1.9)]
+        for order in (runs, runs[::-1]):
+            (label, worst), converged = model_bench.align_summary(order)
+            self.assertAlmostEqual(worst, 1.9)
+            self.assertIn("state 1", label)
+            self.assertTrue(converged)
+
+    def test_not_converged(self):
+        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(6, 9))])[1])
+        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, final_state=1)])[1])
+        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(15, 15))])[1])
+        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(0, 1))])[1])
+        self.assertTrue(model_bench.align_summary([self.run_of(0, 0.4, sd=(1, 2))])[1])
+        (label, worst), converged = model_bench.align_summary([self.run_of(0, 0.4), self.run_of(1, 0.0, lock=False)])
+        self.assertEqual(worst, math.inf)
+        self.assertFalse(converged)
+
+    def test_lock_state(self):
+        ring = ilcm.Ring(typical(), 16, phase=0.52)
+        self.assertEqual(model_bench.lock_state(ring), 0)
+        ring.phase = 3.01
+        self.assertEqual(model_bench.lock_state(ring), 1)
+        ring.phase = 2.78
+        self.assertEqual(model_bench.lock_state(ring), 1)
+        ring.phase = 2.72
+        self.assertEqual(model_bench.lock_state(ring), 0)
+
+class BenchFigures(unittest.TestCase):
+    """The bench's figures from the cocotb runs' reports, run_model replaced by canned reports."""
+
+    def setUp(self):
+        self.original = model_bench.run_model
+        self.reports = []
+        model_bench.run_model = lambda data, kind, folder, **request: self.reports
+
+    def tearDown(self):
+        model_bench.run_model = self.original
+
+    def figures(self, group):
+        data = model_bench.typical_parameters()
+        figures, misses = {}, []
+        group(data, ilcm.Parameters(data), "unused", figures, misses, (16,), (16,))
+        return figures, misses
+
+    @staticmethod
+    def leg(name, hops, held, step, reached=True):
+        return {"kind": "drift", "leg": name, "hops": hops, "hops_in_range": hops, "reached": reached,
+                "end_temperature": -40.0, "lock_held": held, "bands": [14, 15], "codes": [10, 1000],
+                "phase_step_ps": step}
+
+    def test_drift_both_ways(self):
+        self.reports = [self.leg("125 to -40 C", 2, True, 1.5), self.leg("-40 to 125 C", 3, False, 40.0)]
+        figures, misses = self.figures(model_bench._drift_figures)
+        self.assertEqual((figures["drift_hops_cooling"], figures["drift_hops_heating"]), (2, 3))
+        self.assertEqual((figures["drift_lock_held_cooling"], figures["drift_lock_held_heating"]), (1, 0))
+        self.assertEqual(figures["drift_phase_step_ps"], 40.0)
+        self.assertEqual(figures["drift_past_range_pct_cooling"], 0.0)
+        self.assertEqual(len(misses), 1)
+
+    def test_run_past_the_range(self):
+        tuning = ilcm.Tuning(76e-12, 5e-12, 1e-4, drift=[(-40, 0.98), (125, 1.02)])
+        self.assertEqual(model_bench.past_range_pct(tuning, 60.0), 0.0)
+        # 0.04 over 165 C, 82.5 C beyond the cold end
+        self.assertAlmostEqual(model_bench.past_range_pct(tuning, -122.5), 2 / 98 * 100, places=9)
+        self.assertAlmostEqual(model_bench.past_range_pct(tuning, 207.5), 2 / 102 * 100, places=9)
+
+    def test_drift_without_its_way_back_fails(self):
+        self.reports = [self.leg("125 to -40 C", 2, True, 1.5, reached=False)]
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._drift_figures)
+        self.reports = [{"kind": "drift", "leg": None, "note": "no lock"}]
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._drift_figures)
+
+    def test_alignment_figures(self):
+        cases = model_bench.align_cases()
+        self.reports = [{"case": case, "lock_held": True, "sd_settled": [7, 8], "c_worst_ps": 0.2 * k,
+                         "state": case["state"], "sd_start": 8, "c_ps": 0.1} for k, case in enumerate(cases)]
+        figures, misses = self.figures(model_bench._align_figures)
+        self.assertAlmostEqual(figures["align_c_ps"], 0.6)
+        self.assertEqual(figures["align_converged"], 1)
+        self.reports = self.reports[:3]
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._align_figures)
 
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RequiredFigures(unittest.TestCase):
+    """Cold start, relock and FTL bandwidth: a case without a figure fails its group."""
+
+    setUp, tearDown, figures = BenchFigures.setUp, BenchFigures.tearDown, BenchFigures.figures
+
+    def test_coldstart_worst_and_no_lock(self):
+        self.reports = [{"n": 16, "state": 0, "lock_s": 2.1e-6, "run_s": 2.5e-6, "band": 15, "code": 600,
+                         "cal_fail": 0},
+                        {"n": 16, "state": 1, "lock_s": 2.6e-6, "run_s": 3e-6, "band": 15, "code": 600,
+                         "cal_fail": 0}]
+        self.assertAlmostEqual(self.figures(model_bench._coldstart_figures)[0]["coldstart_us"], 2.6)
+        self.reports.reverse()
+        self.assertAlmostEqual(self.figures(model_bench._coldstart_figures)[0]["coldstart_us"], 2.6)
+        self.reports[0]["lock_s"] = None
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._coldstart_figures)
+
+    def test_relock_not_relocked_fails(self):
+        self.reports = [{"n": 16, "phase": 0.1, "cycles": 12, "searched": False},
+                        {"n": 16, "phase": 0.2, "cycles": 17, "searched": False}]
+        self.assertEqual(self.figures(model_bench._relock_figures)[0]["relock_cycles"], 17)
+        self.reports[1]["cycles"] = None
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._relock_figures)
+
+    def bandwidth(self, response, held=True):
+        return [{"kind": "settle", "n": 16, "band": 15, "code": 600},
+                {"kind": "bandwidth", "n": 16, "tracking_shift": 4, "step_codes": 3.0, "response": response,
+                 "lock_held": held, "band_held": True}]
+
+    def test_ftl_bandwidth(self):
+        time = np.arange(8000) * ilcm.T_REF
+        tau = 2e-6
+        self.reports = self.bandwidth((1 - np.exp(-time / tau)).tolist())
+        figures, _ = self.figures(model_bench._settle_figures)
+        self.assertAlmostEqual(figures["ftl_bw_mhz"], 1 / (2 * math.pi * tau) / 1e6, delta=0.003)
+        self.reports = self.bandwidth((1 - np.exp(-time / tau)).tolist(), held=False)
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._settle_figures)
+        self.reports = self.bandwidth((2.5 * time / time[-1]).tolist())
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._settle_figures)

@@ -1,14 +1,12 @@
 """The logic bench's reading of cocotb's results file."""
 import os
-import sys
 import tempfile
 import unittest
 import xml.etree.ElementTree as ElementTree
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
 
-import run_logic  # noqa: E402
+from tests.logic import run_logic
 
 RESULTS = """<testsuites name="results">
   <testsuite name="all" package="all">

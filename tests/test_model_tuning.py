@@ -1,14 +1,13 @@
 """Fit of the ring's tuning and drift from free-running points with a known law."""
 import os
-import sys
 import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+import numpy as np
 
-import ilcm  # noqa: E402
-import tuning  # noqa: E402
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+from model import ilcm, tuning
 
 
 def points(law, settings):
@@ -113,15 +112,15 @@ class BenchSteps(unittest.TestCase):
     """The model bench's tuning and fit steps against a fake lock-bench run with a known law."""
 
     def setUp(self):
-        import lock_bench
-        import model_bench
+        from benches import lock_bench
+        from benches import model_bench
 
         self.lock_bench, self.model_bench = lock_bench, model_bench
         self.law = ilcm.Tuning(76e-12, 5.3e-12, 7e-5, {15: 0.004})
         self.original = lock_bench.tuning_run
         self.calls = []
 
-        def fake(setup, settings, name):
+        def fake(setup, settings, name, **options):
             self.calls.append(list(settings))
             return [(setting, self.law.period(*setting)) for setting in settings]
 
@@ -133,10 +132,44 @@ class BenchSteps(unittest.TestCase):
     def test_tuning_step_recovers_the_law(self):
         fitted, band, found = self.model_bench.measure_tuning(None, 16)
         self.assertEqual(band, 15)
-        self.assertEqual(self.calls, [[(6, 512), (22, 512)], [(15, 256), (15, 768)]])
+        self.assertEqual(self.calls, [[(6, 512), (22, 512), (6, 1023)], [(15, 256), (15, 768)]])
         for code in (100, 600, 1000):
             self.assertAlmostEqual(fitted.period(15, code) / self.law.period(15, code), 1.0, places=9)
-        self.assertEqual(len(found), 4)
+        self.assertEqual(len(found), 5)
+
+    def test_each_ratio_gets_its_own_band(self):
+        self.law.band_error.update({19: -0.006, 12: 0.003})
+        tunings, bands, _ = self.model_bench.measure_tunings(None, (14, 16, 18))
+        self.assertEqual(bands, {14: 19, 16: 15, 18: 12})
+        self.assertEqual(self.calls[1], [(15, 256), (15, 768), (19, 256), (19, 768), (12, 256), (12, 768)])
+        for n, band in bands.items():
+            self.assertAlmostEqual(tunings[n].code_for(band, n * ilcm.F_REF),
+                                   self.law.code_for(band, n * ilcm.F_REF), places=6)
+        # N = 16's fit knows nothing of band 19's own error
+        self.assertGreater(abs(tunings[16].code_for(19, 14 * ilcm.F_REF) - self.law.code_for(19, 14 * ilcm.F_REF)), 50)
+
+    def test_drift_repeats_the_first_local_setting(self):
+        from benches import spice as bench
+
+        folder = tempfile.mkdtemp()
+        header = os.path.join(folder, "header.spice")
+        with open(header, "w") as handle:
+            handle.write(".temp 25\n")
+        setup = bench.Setup("tt", 0.7, folder, header, "cells.spice")
+        law = self.law
+
+        def fake(setup, settings, name, **options):
+            self.calls.append((name, list(settings)))
+            with open(setup.header) as handle:
+                temperature = float(handle.read().split()[1])
+            return [(setting, law.period(*setting) * (1 + 2e-4 * (temperature - 25))) for setting in settings]
+
+        self.lock_bench.tuning_run = fake
+        points = self.model_bench.measure_drift(setup, (15, 256), 1 / law.period(15, 256))
+        self.assertEqual([call[1] for call in self.calls], [[(15, 256)], [(15, 256)]])
+        self.assertEqual([t for t, _ in points], [-40.0, 25.0, 125.0])
+        self.assertAlmostEqual(dict(points)[-40.0], 1 - 0.013, places=9)
+        self.assertAlmostEqual(dict(points)[125.0], 1.02, places=9)
 
     def test_fit_marks_stand_ins(self):
         data, stand_ins = self.model_bench.fit_parameters(self.law, 25.0)
@@ -150,10 +183,23 @@ class BenchSteps(unittest.TestCase):
         self.assertEqual(data["startup_s"], 80e-9)
         self.assertEqual(ilcm.Parameters(data).stable_zeros[0], 0.1)
 
+    def test_other_ratios_carry_their_own_runs(self):
+        curve = ilcm.PhaseTransfer.parametric(0.1, 0.1, 1.0, 1.2, 0.25)
+        ptc = {"ptc": curve, "lock_phase": 0.1, "smp_delay": 0.02}
+        own = ilcm.Tuning(70e-12, 5.3e-12, 8e-5)
+        data, stand_ins = self.model_bench.fit_parameters(
+            self.law, 25.0, ptc, 80e-9, 0, others={14: (own, dict(ptc, lock_phase=0.3)), 18: (own, None)})
+        self.assertEqual(stand_ins, ["ptc at N = 18 (N = 16's curve)"])
+        parameters = ilcm.Parameters(data)
+        self.assertAlmostEqual(parameters.for_n(14).lock_phase, 0.3)
+        self.assertAlmostEqual(parameters.for_n(18).lock_phase, 0.1)
+        self.assertAlmostEqual(parameters.for_n(18).tuning.base, 70e-12)
+        self.assertAlmostEqual(parameters.for_n(16).tuning.base, 76e-12)
+
 
 class SamplerBoundary(unittest.TestCase):
     def test_nearest_boundary_and_error(self):
-        import model_bench
+        from benches import model_bench
 
         boundary, error = model_bench.smp_boundary(0.2547, 0.0797)
         self.assertEqual(boundary, 2)
@@ -167,41 +213,218 @@ class SamplerBoundary(unittest.TestCase):
 
 
 class StartupAndDivider(unittest.TestCase):
-    """The model bench's reading of the start-up and divider runs, on fake results."""
+    """The model bench's reading of one ramp run for the start-up time and the divider's count."""
 
     def setUp(self):
-        import divider_check
-        import model_bench
-        import startup
+        from benches import model_bench
+        from benches import startup
 
         self.model_bench = model_bench
-        self.modules = (startup, divider_check)
-        self.saved = (startup.startup_time, divider_check.divider_count)
+        self.startup = startup
+        self.saved = startup.settle_figures
 
     def tearDown(self):
-        self.modules[0].startup_time, self.modules[1].divider_count = self.saved
+        self.startup.settle_figures = self.saved
 
     def fake_startup(self, **figures):
         base = {"bias_settle": 20e-9, "ring_settle": 35e-9, "count_settle": 31e-9, "count_right": True,
                 "counts": [16, 16, 16]}
         base.update(figures)
-        self.modules[0].startup_time = lambda setup, band, code, n: base
+        self.startup.settle_figures = lambda record, n: base
+
+    def ramp(self, periods, f=6.4e9, stop=60e-9):
+        """A record whose DIV periods hold these ring cycles, the last one ending near stop."""
+        total = sum(periods)
+        ring = stop - (total + 4 - np.arange(total + 5)) / f
+        div = ring[np.concatenate(([0], np.cumsum(periods)))] + 0.3 / f
+        return {"ring_edges": ring, "div_edges": div, "stop": stop}
 
     def test_startup_is_the_latest_settling(self):
         self.fake_startup()
-        self.assertAlmostEqual(self.model_bench.measure_startup(None, 15, 500, 16)[0], 35e-9)
+        self.assertAlmostEqual(self.model_bench.measure_startup({}, 16)[0], 35e-9)
         self.fake_startup(bias_settle=50e-9)
-        self.assertAlmostEqual(self.model_bench.measure_startup(None, 15, 500, 16)[0], 50e-9)
+        self.assertAlmostEqual(self.model_bench.measure_startup({}, 16)[0], 50e-9)
 
     def test_startup_without_a_right_count_fails(self):
         self.fake_startup(count_right=False, count_settle=None, counts=[15, 17])
         with self.assertRaises(ilcm.ModelError):
-            self.model_bench.measure_startup(None, 15, 500, 16)
+            self.model_bench.measure_startup({}, 16)
 
-    def test_divider_ratio_error(self):
-        self.modules[1].divider_count = lambda setup, band, code, n: {"ratio": 16.0, "pass": True}
-        self.assertEqual(self.model_bench.measure_divider(None, 15, 500, 16)[0], 0)
-        self.modules[1].divider_count = lambda setup, band, code, n: {"ratio": 15.0, "pass": False}
-        self.assertEqual(self.model_bench.measure_divider(None, 15, 500, 16)[0], -1)
-        self.modules[1].divider_count = lambda setup, band, code, n: {"ratio": 17.0, "pass": False}
-        self.assertEqual(self.model_bench.measure_divider(None, 15, 500, 16)[0], 1)
+    def test_divider_ratio_error_from_the_end_of_the_ramp(self):
+        # 20 ns at 6.4 GHz holds 8 periods of 16, so the wrong periods before it are left out
+        offset, figures = self.model_bench.measure_divider(self.ramp([15] * 10 + [16] * 12), 16)
+        self.assertEqual(offset, 0)
+        self.assertTrue(figures["pass"])
+        self.assertEqual(self.model_bench.measure_divider(self.ramp([15] * 14), 16)[0], -1)
+        self.assertEqual(self.model_bench.measure_divider(self.ramp([17] * 12), 16)[0], 1)
+
+    def test_short_or_garbled_ramp_fails(self):
+        record = self.ramp([16] * 12)
+        record["div_edges"] = record["div_edges"][-2:]
+        with self.assertRaises(self.startup.measure.MeasurementError):
+            self.model_bench.measure_divider(record, 16)
+        record = self.ramp([16] * 12)
+        record["ring_edges"] = record["ring_edges"][::-1]
+        with self.assertRaises(self.startup.measure.MeasurementError):
+            self.model_bench.measure_divider(record, 16)
+
+class FtlAim(unittest.TestCase):
+    def data(self):
+        from benches import model_bench
+
+        data = model_bench.typical_parameters()
+        # N = 16 with SMP 9.7 ps past boundary 2, N = 18 with SMP 2 ps before boundary 4
+        period16, period18 = 1 / (16 * ilcm.F_REF), 1 / (18 * ilcm.F_REF)
+        data["lock_phase"], data["smp_delay"] = 0.3, 2 / 6 - 0.3 + 9.7e-12 / period16
+        data["by_n"] = {"18": {"lock_phase": 0.6, "smp_delay": 4 / 6 - 0.6 - 2e-12 / period18}}
+        return data
+
+    def test_target_is_the_boundary_modulo_3(self):
+        from benches import model_bench
+
+        data = self.data()
+        chosen = model_bench.aim_ftl(data)
+        self.assertEqual(chosen, {16: (2, 8), 18: (1, 8)})
+        self.assertEqual(data["registers"]["FTL"], 0x0417)
+        self.assertEqual(data["by_n"]["18"]["registers"]["FTL"], 0x0217)
+        parameters = ilcm.Parameters(data)
+        self.assertEqual(parameters.for_n(18).registers["FTL"], 0x0217)
+        self.assertEqual(parameters.for_n(15).registers["FTL"], 0x0417)
+        self.assertNotIn("TRIM", data["registers"])
+
+    def test_shift_and_sd_preset(self):
+        from benches import model_bench
+
+        data = self.data()
+        chosen = model_bench.aim_ftl(data, shift=8, preset_sd=True)
+        # SMP late needs a lower SD; 9.7 codes down from 8 stops at 0
+        self.assertEqual(chosen, {16: (2, 0), 18: (1, 10)})
+        self.assertEqual(data["registers"]["FTL"], 0x0418)
+        self.assertEqual(data["registers"]["TRIM"], 0x4100)
+        self.assertEqual(data["by_n"]["18"]["registers"]["TRIM"], 0x410A)
+
+    def test_bad_fields_fail(self):
+        from benches import model_bench
+
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.ftl_value(3)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.ftl_value(0, shift=16)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.trim_value(-1)
+
+
+class RiseBandwidth(unittest.TestCase):
+    time = np.arange(8000) * ilcm.T_REF
+
+    def test_first_order_step(self):
+        from benches import model_bench
+
+        for tau in (2e-6, 5e-6):
+            bandwidth, bound = model_bench.rise_bandwidth(self.time, 1 - np.exp(-self.time / tau))
+            self.assertFalse(bound)
+            self.assertAlmostEqual(bandwidth * 2 * np.pi * tau, 1.0, delta=0.03)
+
+    def test_dithered_integer_code(self):
+        from benches import model_bench
+
+        rng = np.random.default_rng(1)
+        tau = 3e-6
+        codes = np.floor(3 * (1 - np.exp(-self.time / tau)) + rng.random(len(self.time))) / 3
+        bandwidth, _ = model_bench.rise_bandwidth(self.time, codes)
+        self.assertAlmostEqual(bandwidth * 2 * np.pi * tau, 1.0, delta=0.1)
+
+    def test_overshoot_after_the_level_counts_not(self):
+        from benches import model_bench
+
+        tau = 2e-6
+        ringing = 1 - np.exp(-self.time / tau) + 0.4 * np.exp(-self.time / 6e-6) * np.sin(self.time / 3e-6)
+        plain, _ = model_bench.rise_bandwidth(self.time, 1 - np.exp(-self.time / tau))
+        ringing_bw, _ = model_bench.rise_bandwidth(self.time, ringing)
+        self.assertGreater(ringing_bw, plain)
+        self.assertLess(ringing_bw, 2 * plain)
+
+    def test_slow_loop_gives_an_upper_bound(self):
+        from benches import model_bench
+
+        tau = 100e-6
+        bandwidth, bound = model_bench.rise_bandwidth(self.time, 1 - np.exp(-self.time / tau))
+        self.assertTrue(bound)
+        self.assertAlmostEqual(bandwidth, 1 / (2 * np.pi * self.time[-1]))
+        self.assertGreater(bandwidth, 1 / (2 * np.pi * tau))
+
+    def test_wrong_way_runaway_and_garbled_fail(self):
+        from benches import model_bench
+
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.rise_bandwidth(self.time, -(1 - np.exp(-self.time / 2e-6)))
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.rise_bandwidth(self.time, self.time / self.time[-1] * 2.5)
+        bad = 1 - np.exp(-self.time / 2e-6)
+        bad[100] = np.nan
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.rise_bandwidth(self.time, bad)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.rise_bandwidth(self.time[:50], bad[:50])
+
+
+class OneTuningRun(unittest.TestCase):
+    """Tuning from the one short run, and each band's error from the period its sweep ran at."""
+
+    def setUp(self):
+        from benches import lock_bench
+
+        self.lock_bench = lock_bench
+        self.saved = lock_bench.tuning_run
+        self.law = ilcm.Tuning(1 / 5.2e9, -2.2e-12, 8e-5)
+        self.settings = []
+
+        def fake(setup, settings, name, **options):
+            self.settings.append(list(settings))
+            return [(setting, self.law.period(*setting)) for setting in settings]
+
+        lock_bench.tuning_run = fake
+
+    def tearDown(self):
+        self.lock_bench.tuning_run = self.saved
+
+    def test_one_run_and_the_refined_band(self):
+        from benches import model_bench
+
+        tunings, bands, points = model_bench.measure_coarse(None)
+        self.assertEqual(len(self.settings), 1)
+        self.assertEqual(len(points), 4)
+        for n in (14, 16, 18):
+            self.assertAlmostEqual(tunings[n].per_band, self.law.per_band, delta=1e-18)
+            self.assertAlmostEqual(tunings[n].per_code, self.law.per_code, delta=1e-9)
+            self.assertLess(abs(tunings[n].code_for(bands[n], n * ilcm.F_REF) - 512), 400, n)
+            self.assertGreater(tunings[n].period(0, 512), tunings[n].period(31, 512))
+        band = bands[16]
+        self.law.band_error[band] = 0.012
+        refined = model_bench.refine_tuning(tunings[16], band, 600, self.law.period(band, 600))
+        for code in (100, 512, 900):
+            self.assertAlmostEqual(refined.period(band, code) / self.law.period(band, code), 1.0, delta=2e-9)
+        self.assertNotIn(band, tunings[16].band_error)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.refine_tuning(tunings[16], band, 600, -1e-12)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.refine_tuning(tunings[16], band, 600, float("nan"))
+
+    def test_gain_interpolated_between_the_bands(self):
+        from benches import model_bench
+
+        # relative DAC gain 1e-4 on band 6 and 6e-5 on band 22
+        saved_period = self.law.period
+
+        def period(band, code, temperature=None):
+            gain = 1e-4 + (band - 6) / 16 * (6e-5 - 1e-4)
+            return (self.law.base + self.law.per_band * band) * (1 + gain * (code - 512))
+
+        self.law.period = period
+        try:
+            tunings, bands, _ = model_bench.measure_coarse(None)
+        finally:
+            self.law.period = saved_period
+        for n in (14, 16, 18):
+            expected = 1e-4 + (bands[n] - 6) / 16 * (6e-5 - 1e-4)
+            self.assertAlmostEqual(tunings[n].per_code, expected, delta=2e-7)

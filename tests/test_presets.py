@@ -1,11 +1,7 @@
 """Preset search of the loop bench against a ring with a known tuning law."""
-import os
-import sys
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
-
-import naplock_bench  # noqa: E402
+from benches import loop_bench as naplock_bench
 
 F_REF = 400e6
 

@@ -5,7 +5,7 @@ import unittest
 
 import numpy as np
 
-from model import ptc
+from benches import ptc
 
 PS = 1e-12
 T_REF = 2.5e-9
@@ -91,6 +91,18 @@ class Corrections(unittest.TestCase):
         np.testing.assert_allclose(correction / PS, clean / PS, atol=1e-6)
         with self.assertRaises(ptc.MeasurementError):
             ptc.corrections(edges, pulses, starts=pulses + 1 * PS)
+
+    def test_period_from_intervals_before_each_start(self):
+        # each pulse starts 0.1 period before an edge that it pulls 4 ps early, and is centred
+        # 0.1 period after it, so the interval ending there looks clean against the centres only
+        period = PERIOD
+        edges = np.arange(120) * period
+        centres = (8 + 5 * np.arange(20)) * period + 0.1 * period
+        starts = centres - 0.2 * period
+        for centre in centres:
+            edges[int(round(centre / period - 0.1))] -= 4 * PS
+        _, _, measured = ptc.corrections(edges, centres, before=2, skip=2, after=1, starts=starts)
+        self.assertAlmostEqual(measured / PS, period / PS, delta=0.01)
 
     def test_pulses_too_close(self):
         pulses = ptc.pulse_times(10 * PERIOD, 20, PERIOD, 3, 1)

@@ -5,8 +5,8 @@ import unittest
 
 import numpy as np
 
-from model import ring_tuning
-from model.ring_tuning import TuningError
+from benches import ring_tuning
+from benches.ring_tuning import TuningError
 
 GHZ = 1e9
 
@@ -43,6 +43,20 @@ class ScheduleTest(unittest.TestCase):
         with self.assertRaises(TuningError):
             ring_tuning.schedule(["a"], 0.3e-9, 0.0, 1e-9)
 
+    def test_settling_time_for_each_setting(self):
+        slots = ring_tuning.schedule(["a", "b", "c"], [0.0, 0.5e-9, 0.2e-9], 0.4e-9, 1e-9)
+        self.assertEqual(slots[0][:3], ("a", 1e-9, 1e-9))
+        self.assertAlmostEqual(slots[0][3], 1.4e-9)
+        self.assertAlmostEqual(slots[1][2], 1.9e-9)
+        self.assertAlmostEqual(slots[2][1], 2.3e-9)
+        self.assertAlmostEqual(slots[2][3], 2.9e-9)
+
+    def test_bad_settling_times_fail(self):
+        with self.assertRaises(TuningError):
+            ring_tuning.schedule(["a", "b"], [0.1e-9], 0.4e-9, 1e-9)
+        with self.assertRaises(TuningError):
+            ring_tuning.schedule(["a", "b"], [0.1e-9, -0.1e-9], 0.4e-9, 1e-9)
+
 
 class FrequenciesTest(unittest.TestCase):
     def test_each_slot_reads_its_own_tone(self):
@@ -56,6 +70,13 @@ class FrequenciesTest(unittest.TestCase):
         settings = [(0, 5.3), (1, 8.1)]
         time, signal, slots = tone(settings, 0.5e-9, 0.3e-9, 0.45e-9)
         result = ring_tuning.frequencies(time, signal + 0.4, slots)
+        for setting in settings:
+            self.assertAlmostEqual(result[setting] / GHZ, setting[1], delta=5e-3)
+
+    def test_period_and_a_half_is_enough(self):
+        settings = [(0, 5.0), (1, 7.0)]
+        time, signal, slots = tone(settings, 0.5e-9, 0.3e-9, 0.31e-9)
+        result = ring_tuning.frequencies(time, signal + 0.3, slots)
         for setting in settings:
             self.assertAlmostEqual(result[setting] / GHZ, setting[1], delta=5e-3)
 
@@ -242,3 +263,24 @@ class DriftTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SweepDeckTest(unittest.TestCase):
+    def test_settling_grows_with_the_bits_that_flip(self):
+        from benches import ring_bench
+        settings = [(14, 0), (15, 0), (16, 0), (24, 0), (23, 0), (20, 0)]
+        times = ring_bench.settle_times(settings)
+        base, extra = ring_bench.SETTLE, ring_bench.SETTLE_PER_BIT
+        expected = [base, base, base + 2 * extra, base, base + extra, base]
+        for got, want in zip(times, expected):
+            self.assertAlmostEqual(got, want)
+        self.assertEqual(ring_bench.settle_times([(3, 512)]), [0.0])
+
+    def test_held_pins_are_tied(self):
+        from benches import ring_bench
+        slots = ring_tuning.schedule([(2, 0), (3, 0)], [0.0, 0.3e-9], 0.4e-9, 1e-9)
+        lines = ring_bench.control_lines(slots).splitlines()
+        self.assertIn("Rb_B1 B1 VDDL {1k*rfac}", lines)
+        self.assertIn("Rb_T0 T0 0 {1k*rfac}", lines)
+        self.assertIn("Xb_B0 0 VDDL B0_L B0 BUFx2_ASAP7_75t_R", lines)
+        self.assertFalse(any(line.startswith("Xb_B1 ") for line in lines))

@@ -6,7 +6,7 @@ import unittest
 
 import numpy as np
 
-from model import startup
+from benches import startup
 
 # startup imports measure as a top-level module, so take its class from there
 MeasurementError = startup.measure.MeasurementError
@@ -146,6 +146,32 @@ class CountSettle(unittest.TestCase):
             startup.count_settle(ring, div[::-1], 16)
 
 
+class TiedControls(unittest.TestCase):
+    def test_each_driver_becomes_a_tie_to_its_level(self):
+        controls = "Xb_B0 0 VDDL VDDL B0 BUFx2_ASAP7_75t_R\nXb_INJ_EN 0 VDDL 0 INJ_EN BUFx2_ASAP7_75t_R"
+        self.assertEqual(startup.tied(controls).splitlines(),
+                         ["Rb_B0 B0 VDDL {1k*rfac}", "Rb_INJ_EN INJ_EN 0 {1k*rfac}"])
+
+    def test_band_and_code_bits(self):
+        from benches import spice
+
+        ties = startup.tied(spice.static_controls(5, 130, 16, 0)).splitlines()
+        self.assertEqual(len(ties), 39)
+        self.assertIn("Rb_SD3 SD3 VDDL {1k*rfac}", ties)
+        self.assertIn("Rb_SD0 SD0 0 {1k*rfac}", ties)
+        self.assertIn("Rb_B0 B0 VDDL {1k*rfac}", ties)
+        self.assertIn("Rb_B1 B1 0 {1k*rfac}", ties)
+        self.assertIn("Rb_T1 T1 VDDL {1k*rfac}", ties)
+        self.assertIn("Rb_T2 T2 0 {1k*rfac}", ties)
+        self.assertIn("Rb_NS4 NS4 VDDL {1k*rfac}", ties)
+
+    def test_anything_else_fails(self):
+        with self.assertRaises(startup.StartupError):
+            startup.tied("Xb_B0 0 VDDL src_B0 B0 BUFx2_ASAP7_75t_R")
+        with self.assertRaises(startup.StartupError):
+            startup.tied("Xb_B0 0 VDDL 0 B0 BUFx2_ASAP7_75t_R\nV_B0 src_B0 0 PWL(0 0 1n 0.7)")
+
+
 class ReadOperatingPoint(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
@@ -169,3 +195,37 @@ class ReadOperatingPoint(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StartupDeck(unittest.TestCase):
+    """The start-up top: the detector's preamplifiers only, and no reference-path pins."""
+
+    def netlist(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".sp", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_preamplifiers_kept_and_sense_amplifiers_left_out(self):
+        path = self.netlist(".subckt ring A B\nNpre_x a b c d nmos_lvt l=20n nfin=1\n.ends\n"
+                            ".subckt bbpd VDD VSS SMP CKR P1 N1 P2 N2 P3 N3 S0 S1 S2\n"
+                            "Npre_tail0 pre_tail0 VDD VSS VSS nmos_lvt l=40n nfin=3  $ tail\n"
+                            "Rpre_p0 VDD pre_p0 {2k*rfac}\nNtail0 tail0 SMP VSS VSS nmos_lvt l=20n nfin=8\n"
+                            "Cw_pre_p0 pre_p0 VSS {cwire}\nCw_tail0 tail0 VSS {cwire}\n.ends bbpd\n")
+        lines = startup.tap_load(path).splitlines()
+        self.assertEqual(lines, ["Npre_tail0 pre_tail0 VDD VSS VSS nmos_lvt l=40n nfin=3", "Rpre_p0 VDD pre_p0 {2k*rfac}",
+                                 "Cw_pre_p0 pre_p0 VSS {cwire}"])
+
+    def test_netlist_without_the_detector_fails(self):
+        with self.assertRaises(startup.StartupError):
+            startup.tap_load(self.netlist(".subckt ring A B\n.ends\n"))
+        with self.assertRaises(startup.StartupError):
+            startup.tap_load(os.path.join(tempfile.gettempdir(), "nokit_missing.sp"))
+
+    def test_only_the_start_up_top_pins_are_tied(self):
+        controls = startup.startup_controls(16, 539, 16)
+        pins = {line.split()[1] for line in controls.splitlines()}
+        self.assertEqual(pins, set(startup.STARTUP_PINS.split()) - {"CKP", "CKN", "DIV"})
+        self.assertIn("Rb_B4 B4 VDDL", controls)
+        self.assertIn("Rb_B0 B0 0", controls)

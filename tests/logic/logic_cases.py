@@ -5,14 +5,19 @@ import os
 import cocotb
 import numpy as np
 
-import ilcm
+from model import ilcm
 
 PARAMETERS = ilcm.Parameters.load(os.environ["NAPLOCK_PARAMETERS"])
 RESULTS = os.environ["NAPLOCK_RESULTS"]
 
+TRACK = 6
+SEARCHING = (2, 3, 4)
 COLDSTART_LIMIT = 3e-6
 COLDSTART_CYCLES = 1600
 RELOCK_LIMIT = 20
+CORRECTION_LIMIT = 1.5e-12
+# SD steps below the sampler's jitter let SD wander a few codes about the zero
+SD_WANDER = 3
 GAP = 100e-9
 OUTPUT_PORTS = ("reg_rdata", "band", "therm", "lsb", "inj_en", "sd", "pw", "nsel", "lock", "lol",
                 "cal_fail", "state", "code")
@@ -101,6 +106,50 @@ def lock_state(loop):
     return 0 if min(offset, 1 - offset) < 0.25 else 1
 
 
+def dropped_pulses(records):
+    """Positions in records of cycles whose pulse the alignment loop dropped, and of the cycle after each.
+
+    INJ_EN low through one cycle in TRACK drops the next cycle's pulse. That
+    cycle's phase misses a whole correction and the next one catches it up,
+    so neither is a normal cycle for phase checks.
+    """
+    skipped = set()
+    for k, record in enumerate(records[:-1]):
+        if record["inj_en"] == 0 and record["state"] == TRACK:
+            skipped |= {k + 1, k + 2}
+    return skipped
+
+
+def steady(records):
+    """The records of normal cycles, without those around a dropped pulse."""
+    skipped = dropped_pulses(records)
+    return [record for k, record in enumerate(records) if k not in skipped]
+
+
+def relock_count(records, start, tolerance=2e-12, tail=10):
+    """As ilcm.relock_cycles, with the cycles around a dropped pulse left out of the phase test."""
+    after = records[start:]
+    skipped = dropped_pulses(after)
+    normal = [record for k, record in enumerate(after) if k not in skipped]
+    if len(normal) < tail or any(r["phase_error_s"] is None for r in normal):
+        raise ilcm.ModelError("too few cycles with a phase after the return")
+    final = sum(r["phase_error_s"] for r in normal[-tail:]) / tail
+    phase_ok = lock_ok = None
+    for k in range(len(after) - 1, -1, -1):
+        if k in skipped:
+            continue
+        if abs(after[k]["phase_error_s"] - final) > tolerance:
+            break
+        phase_ok = k
+    for k in range(len(after) - 1, -1, -1):
+        if after[k]["lock"] != 1:
+            break
+        lock_ok = k
+    if phase_ok is None or lock_ok is None:
+        return None
+    return max(phase_ok, lock_ok)
+
+
 def frequency_error(loop, record, n):
     band, code = record["band"], record["code"]
     return loop.ring.frequency(band, code, True) / (n * ilcm.F_REF) - 1
@@ -117,7 +166,7 @@ async def coldstart_both_states(dut):
         if when is None:
             continue
         worst = max(worst, when)
-        last = loop.records[-1]
+        last = steady(loop.records)[-1]
         checks.check(when < COLDSTART_LIMIT, f"start phase {phase}: lock at {when * 1e6:.2f} us")
         checks.check(abs(last["phase_error_s"]) < 2e-12,
                      f"start phase {phase}: phase {last['phase_error_s'] * 1e12:.2f} ps off the stable zero")
@@ -180,13 +229,22 @@ def preset_for(loop, frequency):
     return best[0], int(round(best[1]))
 
 
-async def false_lock(dut, case, ratio):
+async def false_lock(dut, case, ratio, code_override=True):
     checks = Checks(dut, case)
     n = 16
     loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=3)
     band, code = preset_for(loop, ratio * ilcm.F_REF)
-    # skip_cal with band and code overrides: injection on, the ring held at the false ratio
-    await loop.power_up({2: band, 3: code, 0: 0x1 | 0x2 | 0x4 | 0x8})
+    # skip_cal with the band overridden: injection on, the ring held at the false ratio by the
+    # code override, or by the FTL, which then balances early and late there
+    control = 0x1 | 0x2 | 0x4 | (0x8 if code_override else 0)
+    if code_override:
+        await loop.power_up({2: band, 3: code, 0: control})
+    else:
+        # Run only once the ring has started, so that no count from the start-up raises LOL
+        # first and the windows at the false ratio are judged without its probation.
+        await loop.power_up({2: band, 3: code, 0: control & ~0x1})
+        await loop.run(int(PARAMETERS.startup / ilcm.T_REF) + 20)
+        loop.write(0, control)
     await loop.run(800)
     tail = loop.records[-200:]
     held = max(abs(r["phase_error_s"]) for r in tail if r["phase_error_s"] is not None)
@@ -200,6 +258,12 @@ async def false_lock(dut, case, ratio):
 async def false_lock_n_plus_one(dut):
     """Ring injection-locked at (N + 1) x REF: the count must keep LOCK low."""
     await false_lock(dut, "false_lock_n_plus_one", 17)
+
+
+@cocotb.test()
+async def false_lock_n_plus_one_ftl(dut):
+    """As false_lock_n_plus_one with the FTL holding the ring there, so early and late balance."""
+    await false_lock(dut, "false_lock_n_plus_one_ftl", 17, code_override=False)
 
 
 @cocotb.test()
@@ -248,13 +312,16 @@ async def relock_sweep(dut, case, n):
         checks.check(loop.records[-1]["lock"] == 0, f"return phase {phase:.4f}: LOCK high at the end of the gap")
         start = len(loop.records)
         await loop.run(60)
-        count = ilcm.relock_cycles(loop.records, start)
+        count = relock_count(loop.records, start)
         cycles.append(count)
         tail = loop.records[start:]
         checks.check(count is not None and count <= RELOCK_LIMIT,
                      f"return phase {phase:.4f}: relock in {count} cycles")
-        checks.check(all(r["band"] == band_before for r in tail) and all(r["inj_en"] == 1 for r in tail),
-                     f"return phase {phase:.4f}: a search started (band or injection changed)")
+        # INJ_EN falls for one cycle at a time where the alignment loop drops a pulse
+        injection_off = any(a["inj_en"] != 1 and b["inj_en"] != 1 for a, b in zip(tail, tail[1:]))
+        checks.check(all(r["band"] == band_before and r["state"] not in SEARCHING for r in tail)
+                     and not injection_off,
+                     f"return phase {phase:.4f}: a search started (band, state or injection changed)")
     worst = None if None in cycles else max(cycles)
     checks.finish(worst_relock_cycles=worst)
 
@@ -331,7 +398,7 @@ async def band_hop_15_16(dut):
         checks.check(16 in bands, f"bands during the drift: {bands}, highest code {max(r['code'] for r in records)}")
         drops = sum(1 for r in records if r["lock"] != 1)
         checks.check(drops == 0, f"LOCK low in {drops} of {ramp} cycles of the drift")
-        worst = ilcm.largest_phase_step(records, n=16)
+        worst = ilcm.largest_phase_step(steady(records), n=16)
         checks.check(worst < 5e-12, f"the ring's phase at REF jumped by {worst * 1e12:.1f} ps in one cycle")
         # a band and its code must reach the ring on the same CKR edge
         split = [r["index"] for a, r in zip(records, records[1:]) if r["band"] != a["band"] and r["code"] == a["code"]]
@@ -377,4 +444,210 @@ async def illegal_n(dut):
         checks.check(records[-1]["cal_fail"] == 1, f"N = {n}: CAL_FAIL not set")
         checks.check(all(r["lock"] != 1 for r in records), f"N = {n}: LOCK asserted")
         checks.check(all(r["inj_en"] != 1 for r in records), f"N = {n}: injection enabled")
+    checks.finish()
+
+
+async def drift_codes(loop, codes, cycles_per_code):
+    """The ring made faster by `codes` DAC codes' worth, evenly, one small step a cycle."""
+    steps = int(codes * cycles_per_code)
+    start_offset = loop.ring.offset
+    for k in range(steps):
+        loop.ring.offset = start_offset + codes * PARAMETERS.tuning.per_code * (k + 1) / steps
+        await loop.cycle()
+    return loop.records[-steps:]
+
+
+@cocotb.test()
+async def hop_zone_two_hops(dut):
+    """LOCK reached with the code inside the hop zone, then drift through two hops up.
+
+    The hop margin is widened so that the calibrated code lies in the zone.
+    The first hop must go as soon as TRACK is entered, the second must land
+    on the code estimated from the first one's step, and LOCK must hold from
+    TRACK's entry to the end.
+    """
+    checks = Checks(dut, "hop_zone_two_hops")
+    n = 16
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=13)
+    calibrated = PARAMETERS.tuning.code_for(15, n * ilcm.F_REF / (1 + loop.p.inj_shift), loop.p.temperature)
+    margin = int(1024 - calibrated) + 24
+    checks.check(0 < margin < 400, f"calibrated code {calibrated:.0f} leaves no sensible hop margin")
+    await loop.power_up({9: 0x100 | (margin & 0xFF)})
+    held = 0
+    for _ in range(COLDSTART_CYCLES):
+        record = await loop.cycle()
+        held = held + 1 if record["lock"] == 1 else 0
+        if held >= 200:
+            break
+    records = loop.records
+    entry = next((k for k, r in enumerate(records) if r["state"] == TRACK), None)
+    checks.check(entry is not None, "TRACK never entered")
+    if entry is not None:
+        entry_record = records[entry - 1]
+        checks.check(entry_record["band"] == 15 and entry_record["code"] + margin >= 1024,
+                     f"locked in band {entry_record['band']} at code {entry_record['code']}, outside the zone")
+        hops = [k for k in range(entry, len(records)) if records[k]["band"] != records[k - 1]["band"]]
+        checks.check(bool(hops) and hops[0] - entry <= 4,
+                     f"first hop {hops[0] - entry if hops else None} cycles after TRACK's entry")
+        checks.check(records[-1]["band"] == 16 and records[-1]["lock"] == 1,
+                     f"after the first hop: band {records[-1]['band']}, LOCK {records[-1]['lock']}")
+    first_step = None
+    if records[-1]["band"] == 16:
+        hop = next(k for k in range(1, len(records)) if records[k]["band"] == 16 and records[k - 1]["band"] == 15)
+        first_step = records[hop]["code"] - records[hop - 1]["code"]
+    await loop.set_tracking_shift(10)
+    await loop.run(100)
+    start = len(loop.records)
+    codes = (1024 - margin) - loop.records[-1]["code"] + 40
+    records = await drift_codes(loop, codes, 16)
+    bands = [r["band"] for r in records]
+    checks.check(17 in bands, f"no second hop: bands {sorted(set(bands))}, highest code {max(r['code'] for r in records)}")
+    if 17 in bands and first_step is not None:
+        k = bands.index(17)
+        second_step = records[k]["code"] - records[k - 1]["code"]
+        checks.check(abs(second_step - first_step) <= 3,
+                     f"second hop stepped {second_step} codes, the first {first_step}")
+        ideal = PARAMETERS.tuning.code_for(17, n * ilcm.F_REF / (1 + loop.p.inj_shift) / (1 + loop.ring.offset),
+                                           loop.p.temperature)
+        checks.check(abs(records[k]["code"] - ideal) < 40,
+                     f"second landing at code {records[k]['code']}, the ring needs {ideal:.0f}")
+    checks.check(bands.count(17) and bands[-1] == 17, f"band at the end {bands[-1]}")
+    drops = sum(1 for r in loop.records[start:] if r["lock"] != 1)
+    checks.check(drops == 0, f"LOCK low in {drops} cycles of the drift")
+    worst = ilcm.largest_phase_step(steady(loop.records[start:]), n=n)
+    checks.check(worst < 5e-12, f"the ring's phase at REF jumped by {worst * 1e12:.1f} ps in one cycle")
+    checks.finish(margin=margin, first_step=first_step, phase_step_ps=worst * 1e12)
+
+
+async def slow_slip(dut, case, ratio):
+    checks = Checks(dut, case)
+    n = 16
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=14)
+    if await lock_from_cold(loop, checks) is not None:
+        control = PARAMETERS.registers.get("CTRL", 1)
+        loop.write(0, control | 0x40)
+        await loop.run(4)
+        retard, _ = PARAMETERS.ptc.peaks()
+        loop.ring.offset += ratio * retard / n
+        records = await loop.run(1500)
+        phases = [r["ring_phase"] for r in records[500:]]
+        spread = max(phases) - min(phases)
+        checks.check(spread > 0.5, f"ring held after all (phase spread {spread:.2f} of a period)")
+        first_low = next((k for k, r in enumerate(records) if r["lock"] != 1), None)
+        checks.check(first_low is not None and first_low < 400, f"LOCK first low {first_low} cycles into the slip")
+        high = sum(1 for r in records[500:] if r["lock"] == 1)
+        checks.check(high == 0, f"LOCK high in {high} of 1000 cycles while the ring slips")
+    checks.finish(ratio=ratio)
+
+
+@cocotb.test()
+async def slip_1p05_lock_range(dut):
+    """The FTL held, the ring 5% beyond the lock range slips slowly: LOCK must drop and stay low."""
+    await slow_slip(dut, "slip_1p05_lock_range", 1.05)
+
+
+@cocotb.test()
+async def slip_1p1_lock_range(dut):
+    """As slip_1p05_lock_range, 10% beyond the lock range."""
+    await slow_slip(dut, "slip_1p1_lock_range", 1.1)
+
+
+def mean_correction(records):
+    values = [r["correction_s"] for r in steady(records) if r.get("correction_s") is not None]
+    if not values:
+        raise ilcm.ModelError("no pulse corrections recorded")
+    return sum(values) / len(values)
+
+
+async def alignment_runs(dut, case, parameters):
+    """The alignment loop from SD 0 and from SD 15, tracking at 1/64 code a cycle.
+
+    Both starts must lock, settle on the same SD within SD_WANDER codes, stay there,
+    and leave the mean correction a pulse within the 1.5 ps budget, with LOCK
+    high throughout. A start three or more codes from where it settles must begin
+    with a correction above 2 ps.
+    """
+    checks = Checks(dut, case)
+    n = 16
+    settled = {}
+    for start_sd in (0, 15):
+        loop = ilcm.LogicLoop(dut, parameters, n=n, seed=15 + start_sd)
+        await loop.power_up({5: 0x4100 | start_sd})
+        held = 0
+        for _ in range(COLDSTART_CYCLES):
+            record = await loop.cycle()
+            held = held + 1 if record["lock"] == 1 else 0
+            if held >= 10:
+                break
+        if not checks.check(held >= 10, f"SD {start_sd}: no lock from the cold start"):
+            continue
+        await loop.set_tracking_shift(6)
+        early = await loop.run(300)
+        checks.check(all(r["sd"] == start_sd for r in early[:100]), f"SD {start_sd}: SD did not start there")
+        before = mean_correction(early[100:])
+        records = await loop.run(9000)
+        tail = records[-2000:]
+        values = sorted({r["sd"] for r in tail})
+        after = mean_correction(records[-1000:])
+        settled[start_sd] = tail[-1]["sd"]
+        if abs(settled[start_sd] - start_sd) >= 3:
+            checks.check(abs(before) > 2e-12,
+                         f"SD {start_sd}: correction {before * 1e12:.2f} ps before alignment, "
+                         f"{settled[start_sd] - start_sd} codes from where it settles")
+        checks.check(values[-1] - values[0] <= SD_WANDER,
+                     f"SD {start_sd}: SD still moving over the last 2000 cycles ({values})")
+        checks.check(abs(after) < CORRECTION_LIMIT,
+                     f"SD {start_sd}: mean correction {after * 1e12:.2f} ps after alignment")
+        low = sum(1 for r in records if r["lock"] != 1)
+        checks.check(low == 0, f"SD {start_sd}: LOCK low in {low} cycles during alignment")
+    if len(settled) == 2:
+        checks.check(abs(settled[0] - settled[15]) <= SD_WANDER, f"the two starts settle apart: {settled}")
+    checks.finish(settled_sd={str(k): v for k, v in settled.items()})
+
+
+@cocotb.test()
+async def alignment_from_either_end(dut):
+    """The alignment loop from either end of SD on the typical set."""
+    await alignment_runs(dut, "alignment_from_either_end", PARAMETERS)
+
+
+@cocotb.test()
+async def alignment_fine_step(dut):
+    """As alignment_from_either_end with SD steps of 0.3 ps, SMP's path 2.2 ps longer.
+
+    SMP samples the ring at the pulse's centre, after part of the correction,
+    so near the stable zero a SD step moves the lock point by several steps,
+    and on the typical curve the ends of 1 ps steps ask for more than its
+    peak. The longer path puts zero correction near SD's middle code.
+    """
+    data = dict(PARAMETERS.data)
+    data["sd_step_s"] = 0.3e-12
+    data["smp_delay"] = 2.2e-12 * 16 * ilcm.F_REF
+    await alignment_runs(dut, "alignment_fine_step", ilcm.Parameters(data))
+
+
+@cocotb.test()
+async def illegal_n_mid_run(dut):
+    """N = 13, then 0, written in lock: flagged at once, the loop held with its codes and injection; N = 16 back relocks."""
+    checks = Checks(dut, "illegal_n_mid_run")
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=16, seed=16)
+    if await lock_from_cold(loop, checks) is not None:
+        for value in (13, 0):
+            held = loop.records[-1]
+            loop.write(1, value)
+            records = await loop.run(300)
+            flagged = next((k for k, r in enumerate(records) if r["cal_fail"] == 1), None)
+            checks.check(flagged is not None and flagged <= 2, f"N = {value}: CAL_FAIL after {flagged} cycles")
+            later = records[3:]
+            checks.check(all(r["cal_fail"] == 1 and r["lock"] == 0 for r in later),
+                         f"N = {value}: CAL_FAIL not held, or LOCK high")
+            checks.check(all(r["band"] == held["band"] and r["code"] == held["code"] and r["inj_en"] == 1
+                             and r["state"] == held["state"] for r in later),
+                         f"N = {value}: band, code, injection or state moved while held")
+            spread = max(abs(r["phase_error_s"]) for r in later)
+            checks.check(spread < 5e-12, f"N = {value}: phase off by {spread * 1e12:.1f} ps while held")
+        loop.write(1, 16)
+        records = await loop.run(600)
+        checks.check(records[-1]["cal_fail"] == 0 and all(r["lock"] == 1 for r in records[-100:]),
+                     "no relock after N = 16 was written back")
     checks.finish()

@@ -13,6 +13,10 @@ module naplock_calibration_tb;
   localparam real F_REF = 400.0e6;
   localparam int  COLD_START_LIMIT = 2000;
 
+  // HOP and CAL as written at each cold start
+  logic [15:0] hop_setting = 16'h0110;
+  logic [15:0] cal_setting = 16'h5420;
+
   logic        ckr = 1'b0;
   logic        rst_n;
   logic        div;
@@ -25,7 +29,7 @@ module naplock_calibration_tb;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
-  logic [1:0]  sd;
+  logic [3:0]  sd;
   logic [2:0]  pw;
   logic [4:0]  nsel;
   logic        lock;
@@ -37,7 +41,7 @@ module naplock_calibration_tb;
   naplock_logic #(.RESET_WAIT(16'd20)) dut (.*);
 
   naplock_ring_model ring (.ckr(ckr), .band(band), .code(code), .nsel(nsel), .inj_en(inj_en),
-                           .s(s), .div(div));
+                           .sd(sd), .s(s), .div(div));
 
   always #1250 ckr = ~ckr;
 
@@ -75,7 +79,9 @@ module naplock_calibration_tb;
     @(negedge ckr);
     rst_n = 1'b1;
     write_register(1, 16'(n));
-    elapsed = 2;
+    write_register(9, hop_setting);
+    write_register(8, cal_setting);
+    elapsed = 6;
     while (elapsed < COLD_START_LIMIT && state != 4'd6 && state != 4'd8) begin
       @(posedge ckr);
       elapsed++;
@@ -237,6 +243,69 @@ module naplock_calibration_tb;
     check_hop(-(real'(code) + 14.0) * ring.code_gain, int'(band) - 1, "hop down");
     ring.offset = 0.0;
     ring.code_gain = 1.0e-4;
+
+    // Lock inside the hop zone. With a wide margin the calibrated code (870 in
+    // band 15) lies in the top zone, and the hop must go on TRACK's entry. Its
+    // landing (84 in band 16) lies in the bottom zone, where the way back must
+    // stay blocked. A drift then carries the code to the top again, and the
+    // second hop lands on the landing code estimated from the first step.
+    ring.code_gain = 0.5e-4;
+    ring.f_band0 = 6.5166e9 * (1.04 ** 15);
+    hop_setting = 16'h01c8;
+    cal_setting = 16'h2420;
+    cold_start(16, elapsed);
+    check(state === 4'd6 && band === 5'd15 && code >= 10'd824,
+          $sformatf("hop zone: TRACK in band %0d at code %0d", band, code));
+    begin
+      int hop_cycle;
+      int second_code;
+      int first_step;
+      real ideal;
+
+      hop_cycle = -1;
+      for (int i = 0; i < 8; i++) begin
+        @(posedge ckr);
+        #100;
+        if (band === 5'd16 && hop_cycle < 0)
+          hop_cycle = i;
+      end
+      check(hop_cycle >= 0 && hop_cycle <= 4, $sformatf("hop zone: hop %0d cycles after TRACK's entry", hop_cycle));
+      first_step = int'(code) - 870;
+      check(near(int'(code), ideal_code(16, 6.4e9)),
+            $sformatf("hop zone: landed at %0d, ideal %.1f", code, ideal_code(16, 6.4e9)));
+      for (int i = 0; i < 200; i++) begin
+        @(posedge ckr);
+        #100;
+        check(band === 5'd16 && lock === 1'b1, "hop zone: the way back stays blocked with LOCK held");
+      end
+      write_register(4, 16'h0019);
+      second_code = -1;
+      ideal = 0.0;
+      fork
+        drift(0.04, 9000);
+        for (int i = 0; i < 9000; i++) begin
+          @(posedge ckr);
+          #100;
+          check(lock === 1'b1 && lol === 1'b0, "hop zone: LOCK held through the drift");
+          if (band === 5'd17 && second_code < 0) begin
+            second_code = int'(code);
+            ideal = ideal_code(17, 6.4e9);
+          end
+        end
+      join
+      // The drift adds a frequency, which moves the code of the slower band
+      // a few percent more, so the estimate may miss by about 20 codes.
+      check(second_code >= 0 && real'(second_code) > ideal - 20.0 && real'(second_code) < ideal + 20.0,
+            $sformatf("hop zone: second hop landed at %0d, ideal %.1f (first step %0d)", second_code, ideal,
+                      first_step));
+      check(band === 5'd17 && state === 4'd6, $sformatf("hop zone: band %0d after the drift", band));
+      $display("hop zone: first step %0d, second landing %0d, ideal %.1f", first_step, second_code, ideal);
+    end
+    hop_setting = 16'h0110;
+    cal_setting = 16'h5420;
+    ring.offset = 0.0;
+    ring.code_gain = 1.0e-4;
+    ring.f_band0 = 11.6e9;
 
     // no band reaches: too slow, then too fast
     ring.f_band0 = 3.0e9;

@@ -10,16 +10,16 @@ module naplock_cosim_tb;
   logic        ckr = 1'b0;
   logic        div = 1'b0;
   logic [2:0]  s = 3'b000;
-  logic [37:0] dout;
+  logic [39:0] dout;
 
-  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout_high(dout[37:31]), .dout_low(dout[30:0]));
+  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout_high(dout[39:31]), .dout_low(dout[30:0]));
 
   // the logic with no parameters given, for its defaults
   logic [15:0] unused_rdata;
   logic [4:0]  unused_band;
   logic [14:0] unused_therm;
   logic [5:0]  unused_lsb;
-  logic [1:0]  unused_sd;
+  logic [3:0]  unused_sd;
   logic [2:0]  unused_pw;
   logic [4:0]  unused_nsel;
   logic [3:0]  unused_state;
@@ -55,15 +55,15 @@ module naplock_cosim_tb;
       5'd17, 5'd18:  pw_expected = 3'd2;
       default:       pw_expected = 3'd4;
     endcase
-    if (TRIM[5]) pw_expected = TRIM[4:2];
+    if (TRIM[7]) pw_expected = TRIM[6:4];
     check((^dout) !== 1'bx, $sformatf("dout known %s: %b", when, dout));
-    check(dout[37] === 1'b0, $sformatf("LOCK in dout[37] low %s", when));
-    check(dout[36] === injection, $sformatf("INJ_EN in dout[36] %s", when));
-    check(dout[35:31] === BAND[4:0], $sformatf("B in dout[35:31] %s: %b", when, dout[35:31]));
-    check(dout[30:26] === NSEL[4:0], $sformatf("NS in dout[30:26] %s: %b", when, dout[30:26]));
-    check(dout[25:11] === thermometer(code), $sformatf("T in dout[25:11] %s: %b", when, dout[25:11]));
-    check(dout[10:5] === code[5:0], $sformatf("L in dout[10:5] %s: %b", when, dout[10:5]));
-    check(dout[4:3] === TRIM[1:0], $sformatf("SD in dout[4:3] %s: %b", when, dout[4:3]));
+    check(dout[39] === 1'b0, $sformatf("LOCK in dout[39] low %s", when));
+    check(dout[38] === injection, $sformatf("INJ_EN in dout[38] %s", when));
+    check(dout[37:33] === BAND[4:0], $sformatf("B in dout[37:33] %s: %b", when, dout[37:33]));
+    check(dout[32:28] === NSEL[4:0], $sformatf("NS in dout[32:28] %s: %b", when, dout[32:28]));
+    check(dout[27:13] === thermometer(code), $sformatf("T in dout[27:13] %s: %b", when, dout[27:13]));
+    check(dout[12:7] === code[5:0], $sformatf("L in dout[12:7] %s: %b", when, dout[12:7]));
+    check(dout[6:3] === TRIM[3:0], $sformatf("SD in dout[6:3] %s: %b", when, dout[6:3]));
     check(dout[2:0] === pw_expected, $sformatf("PW in dout[2:0] %s: %b", when, dout[2:0]));
   endtask
 
@@ -94,7 +94,8 @@ module naplock_cosim_tb;
       step = (FTL[7:4] == 4'd0) ? 1 : int'(FTL[7:4]);
       boundary = (FTL[10:9] == 2'd3) ? 0 : int'(FTL[10:9]);
       raising = FTL[8] ? (boundary + 2) % 3 : boundary;
-      @(negedge ckr);
+      // the loop leaves reset two edges after the pin does
+      repeat (3) @(negedge ckr);
       s = sextant_code(raising);
       repeat (6) @(posedge ckr);
       @(negedge ckr);

@@ -312,6 +312,42 @@ module naplock_lockdetect_tb;
     cycles(10);
     check(lock === 1'b1, "and locks after it");
 
+    // A slow slip: every window counts within one, but the sextant walks a
+    // step every 20 cycles. LOCK must drop with LOL within two windows.
+    sextant = 3'd0;
+    start(1.0, 0, 0);
+    cycles(110);
+    check(lock === 1'b1, "locked before the slow slip");
+    fork
+      begin
+        for (int i = 0; i < 600; i++) begin
+          sextant = 3'((i / 20) % 6);
+          @(negedge ckr);
+        end
+      end
+      begin
+        first_lock = -1;
+        for (int i = 0; i < 600; i++) begin
+          @(posedge ckr);
+          #10;
+          if (!lock && first_lock < 0)
+            first_lock = i;
+        end
+      end
+    join
+    check(first_lock >= 0 && first_lock <= 200 && lock === 1'b0 && lol === 1'b1,
+          $sformatf("slow slip: LOCK dropped after %0d cycles, LOCK %b, LOL %b", first_lock, lock, lol));
+
+    // samples spread over two neighbouring sextants, across the wrap, keep LOCK
+    sextant = 3'd0;
+    start(1.0, 33, 0);
+    for (int i = 0; i < 96 * 6; i++) begin
+      sextant = ($urandom(seed) % 2 == 0) ? 3'd5 : 3'd0;
+      @(negedge ckr);
+    end
+    check(lock === 1'b1 && lock_drops == 0 && lol_rises == 0,
+          $sformatf("sextants 5 and 0: LOCK %b, %0d drops, %0d LOL", lock, lock_drops, lol_rises));
+
     report("naplock_lockdetect_tb");
   end
 

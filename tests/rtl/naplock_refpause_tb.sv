@@ -31,7 +31,7 @@ module naplock_refpause_tb;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
-  logic [1:0]  sd;
+  logic [3:0]  sd;
   logic [2:0]  pw;
   logic [4:0]  nsel;
   logic        lock;
@@ -43,7 +43,7 @@ module naplock_refpause_tb;
   naplock_logic #(.RESET_WAIT(16'd20), .RESET_NSEL(16'd18)) dut (.*);
 
   naplock_ring_model ring (.ckr(ckr), .band(band), .code(code), .nsel(nsel), .inj_en(inj_en),
-                           .s(s), .div(ring_div));
+                           .sd(sd), .s(s), .div(ring_div));
 
   // DIV rising 1 ps either side of the next CKR edge
   always @(posedge ckr) begin
@@ -65,6 +65,7 @@ module naplock_refpause_tb;
   int   lol_rises = 0;
   int   searches = 0;
   int   acquisitions = 0;
+  int   relock_drops = 0;
   logic lock_last = 1'b0;
   logic lol_last = 1'b0;
 
@@ -82,6 +83,8 @@ module naplock_refpause_tb;
       searches++;
     if (state == 4'd5)
       acquisitions++;
+    if (state == 4'd7 && inj_en !== 1'b1)
+      relock_drops++;
     lock_last = lock;
     lol_last = lol;
   end
@@ -118,6 +121,11 @@ module naplock_refpause_tb;
     check(lock === 1'b1 && lol === 1'b0, "locked on the ring's DIV again");
 
     for (int phase = 0; phase < 8; phase++) begin
+      logic [3:0] sd_before;
+      logic [3:0] sd_back;
+
+      sd_before = sd;
+      relock_drops = 0;
       searches = 0;
       acquisitions = 0;
       lol_rises = 0;
@@ -136,6 +144,7 @@ module naplock_refpause_tb;
         #100;
         relock_cycles++;
       end
+      sd_back = sd;
       check(relock_cycles <= RELOCK_LIMIT,
             $sformatf("pause %0d: LOCK back after %0d cycles", phase, relock_cycles));
       cycles(4 * 108);
@@ -143,6 +152,9 @@ module naplock_refpause_tb;
             $sformatf("pause %0d: count windows after the relock agree", phase));
       check(searches == 0 && acquisitions == 0,
             $sformatf("pause %0d: no search and no acquisition gear", phase));
+      check(relock_drops == 0, $sformatf("pause %0d: %0d pulses dropped in RELOCK", phase, relock_drops));
+      check(sd_back === sd_before, $sformatf("pause %0d: SD %0d before, %0d at LOCK's return", phase, sd_before,
+                                             sd_back));
       $display("pause %0d: LOCK back after %0d cycles", phase, relock_cycles);
     end
 
@@ -153,12 +165,14 @@ module naplock_refpause_tb;
     #(PAUSE_PS);
     ref_on = 1'b1;
     lock_drops = 0;
+    relock_drops = 0;
     for (int i = 0; i < 600; i++) begin
       @(posedge ckr);
       #100;
       check(lock === 1'b0, $sformatf("no LOCK at N + 1/2, cycle %0d after the return", i));
     end
     check(lol === 1'b1, "LOL at N + 1/2");
+    check(relock_drops == 0, $sformatf("%0d pulses dropped in the long RELOCK at N + 1/2", relock_drops));
 
     report("naplock_refpause_tb");
   end

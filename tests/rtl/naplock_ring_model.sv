@@ -8,8 +8,9 @@
 // on, the phase is pulled toward the nearer of the two lock points, LOCK_PHASE
 // and half a period later, by a clipped phase-transfer curve. The default puts
 // them on tap boundaries 3 and 0, where the product's FTL target expects SMP.
-// S follows 100 ps after CKR's falling edge. DIV toggles every N/2 ring
-// periods.
+// The taps are read sd_step periods later for each SD code above 8, plus
+// sampler_offset. S follows 100 ps after CKR's falling edge. DIV toggles
+// every N/2 ring periods.
 module naplock_ring_model #(
   parameter real F_BAND0    = 11.6e9,
   parameter real BAND_RATIO = 1.04,
@@ -24,6 +25,7 @@ module naplock_ring_model #(
   input  logic [9:0] code,
   input  logic [4:0] nsel,
   input  logic       inj_en,
+  input  logic [3:0] sd,
   output logic [2:0] s,
   output logic       div
 );
@@ -35,6 +37,8 @@ module naplock_ring_model #(
   real phase = 0.0;
   real div_phase = 0.0;
   real offset = 0.0;
+  real sd_step = 1.0e-12 * 6.4e9;
+  real sampler_offset = 0.0;
   real sampled = 0.0;
   real frequency;
   int  seed = 7;
@@ -88,7 +92,7 @@ module naplock_ring_model #(
     real correction;
 
     fraction = phase - $floor(phase);
-    sampled  = fraction + JITTER * noise();
+    sampled  = fraction + sd_step * (real'(sd) - 8.0) + sampler_offset + JITTER * noise();
     sampled  = sampled - $floor(sampled);
     s_next   = sextant_code(int'($floor(sampled * 6.0)) % 6);
     if (inj_en) begin

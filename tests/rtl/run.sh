@@ -10,6 +10,7 @@ status=0
 rtl="$root/rtl/naplock_sextant.sv $root/rtl/naplock_ftl.sv $root/rtl/naplock_divcount.sv
   $root/rtl/naplock_freqmeter.sv $root/rtl/naplock_divider.sv $root/rtl/naplock_lockdetect.sv
   $root/rtl/naplock_regs.sv $root/rtl/naplock_pwtable.sv $root/rtl/naplock_sequencer.sv
+  $root/rtl/naplock_align.sv
   $root/rtl/naplock_logic.sv"
 
 run() {
@@ -33,14 +34,14 @@ run() {
 
 # shellcheck disable=SC2086
 for bench in naplock_reset_tb naplock_regs_tb naplock_ftl_tb naplock_lockdetect_tb \
-             naplock_divcount_tb naplock_calibration_tb naplock_refpause_tb; do
+             naplock_divcount_tb naplock_calibration_tb naplock_refpause_tb naplock_align_tb; do
   run $bench $rtl "$here/naplock_ring_model.sv" "$here/$bench.sv"
 done
 
 # the wrapper with unusual presets, so that a swapped field shows, and with none
 # shellcheck disable=SC2086
 run naplock_cosim_tb -DPRESETS_GIVEN -DPRESET_CTRL=3 -DPRESET_BAND=21 -DPRESET_CODE=700 \
-  -DPRESET_NSEL=18 -DPRESET_FTL=804 -DPRESET_TRIM=54 -DPRESET_WAIT=7 \
+  -DPRESET_NSEL=18 -DPRESET_FTL=804 -DPRESET_TRIM=16854 -DPRESET_WAIT=7 \
   $rtl "$root/rtl/naplock_cosim.sv" "$here/naplock_cosim_tb.sv"
 # shellcheck disable=SC2086
 run naplock_cosim_tb $rtl "$root/rtl/naplock_cosim.sv" "$here/naplock_cosim_tb.sv"

@@ -4,10 +4,7 @@ import math
 
 import numpy as np
 
-try:
-    from . import measure
-except ImportError:
-    import measure
+from benches import measure
 
 BANDS = 32
 CODES = 1024
@@ -22,40 +19,48 @@ class TuningError(measure.MeasurementError):
 # Stepped sweep
 
 def schedule(settings, settle, window, start):
-    """Start, measuring start and stop of each setting in a sweep that holds each for settle + window."""
-    if not settle >= 0 or not window > 0:
+    """Start, measuring start and stop of each setting in a sweep that holds each for settle + window.
+
+    settle is one time for every setting or a list with one for each.
+    """
+    settles = list(settle) if np.ndim(settle) else [settle] * len(settings)
+    if len(settles) != len(settings):
+        raise TuningError(f"{len(settles)} settling times for {len(settings)} settings")
+    if not all(value >= 0 for value in settles) or not window > 0:
         raise TuningError("settle must be at least 0 and the window positive")
     slots = []
     time = start
-    for setting in settings:
-        slots.append((setting, time, time + settle, time + settle + window))
-        time += settle + window
+    for setting, wait in zip(settings, settles):
+        slots.append((setting, time, time + wait, time + wait + window))
+        time += wait + window
     return slots
 
 
-def frequencies(t, v, slots, minimum_periods=2):
+def frequencies(t, v, slots, minimum_halves=1):
     """Mean frequency of v's zero crossings inside each slot's measuring window.
 
-    Rising and falling crossings are taken separately, each from its first to its last
-    crossing in the window, and their periods are pooled, so a window of two periods gives
-    two whole periods whatever its phase. Returns {setting: frequency}. A window with fewer
-    than minimum_periods periods raises TuningError, since a stopped or slow ring must never
-    read as a figure.
+    The crossings split the window into high and low half-periods, and the period is the
+    mean high half-period plus the mean low one, so an uneven duty reads true and three
+    crossings (a window of one and a half periods) are enough. Returns {setting: frequency}.
+    A window with fewer than minimum_halves half-periods of either kind raises TuningError,
+    since a stopped or slow ring must never read as a figure.
     """
     rising = measure.crossings(t, v, 0.0, "rise")
     falling = measure.crossings(t, v, 0.0, "fall")
     result = {}
     for setting, _, begin, end in slots:
-        count, span = 0, 0.0
-        for edges in (rising, falling):
-            inside = edges[(edges >= begin) & (edges <= end)]
-            if len(inside) >= 2:
-                count += len(inside) - 1
-                span += inside[-1] - inside[0]
-        if count < minimum_periods:
-            raise TuningError(f"setting {setting}: {count} periods in "
-                              f"[{begin:.4e}, {end:.4e}], at least {minimum_periods} needed")
-        result[setting] = count / span
+        rises = rising[(rising >= begin) & (rising <= end)]
+        falls = falling[(falling >= begin) & (falling <= end)]
+        times = np.concatenate([rises, falls])
+        kinds = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
+        order = np.argsort(times)
+        times, kinds = times[order], kinds[order]
+        gaps = np.diff(times)
+        high, low = gaps[kinds[:-1]], gaps[~kinds[:-1]]
+        if min(len(high), len(low)) < minimum_halves:
+            raise TuningError(f"setting {setting}: {len(high)} high and {len(low)} low half-periods in "
+                              f"[{begin:.4e}, {end:.4e}], at least {minimum_halves} of each needed")
+        result[setting] = 1 / (high.mean() + low.mean())
     return result
 
 

@@ -284,6 +284,61 @@ def half_periods(rise_edges, fall_edges, period):
     return float(np.min(halves)), float(np.max(halves))
 
 
+# Edges within each reference cycle in settled lock
+
+def _cycle_edges(out_edges, ref_edges, n):
+    """The output edges of each whole reference cycle, n to a cycle, from its first edge after REF."""
+    out = _edges(out_edges, "output edges", minimum=0)
+    ref = _edges(ref_edges, "reference edges", minimum=2)
+    if not isinstance(n, (int, np.integer)) or n < 6:
+        raise MeasurementError("n must be a whole number, at least 6")
+    cycles = []
+    for start, stop in zip(ref[:-1], ref[1:]):
+        first = np.searchsorted(out, start, side="left")
+        last = np.searchsorted(out, stop, side="left")
+        if last - first != n:
+            raise MeasurementError(f"the reference cycle at {start:.4e} s holds {last - first} output edges, not {n}")
+        cycles.append((start, stop, out[first:last]))
+    return cycles
+
+
+def edge_shift(out_edges, ref_edges, n):
+    """Largest distance of an output edge from the straight line through its reference cycle's edges.
+
+    A pulse that stalls a stage tears the injected cycle: the edges after it
+    sit off the line that the rest of the cycle follows. A steady frequency
+    offset keeps every cycle's edges on a line and reads zero here.
+    """
+    worst = 0.0
+    for _, _, edges in _cycle_edges(out_edges, ref_edges, n):
+        index = np.arange(len(edges))
+        slope, intercept = np.polyfit(index, edges, 1)
+        worst = max(worst, float(np.max(np.abs(edges - (intercept + slope * index)))))
+    return worst
+
+
+def correction(out_edges, ref_edges, n, skip=3):
+    """Phase correction that each pulse makes in settled lock, from the edges' drift against n x REF.
+
+    Between pulses the ring runs at its own period, which the edges of each
+    reference cycle give once the first `skip` edges after the pulse are left
+    out. Over a reference period it drifts from the reference by
+    n x (own period) - T_REF, and the pulse must take that back. Positive: the
+    ring runs slow and each pulse advances it. Returns the mean over the
+    cycles, in seconds.
+    """
+    if not isinstance(skip, (int, np.integer)) or skip < 0:
+        raise MeasurementError("skip must be a whole number, at least 0")
+    drifts = []
+    for start, stop, edges in _cycle_edges(out_edges, ref_edges, n):
+        kept = edges[skip:]
+        if len(kept) < 3:
+            raise MeasurementError(f"only {len(kept)} edges are left in a cycle after skipping {skip}")
+        slope = np.polyfit(np.arange(len(kept)), kept, 1)[0]
+        drifts.append(n * slope - (stop - start))
+    return float(np.mean(drifts))
+
+
 # Supply power
 
 def supply_power(t, i_vdd, vdd, start=None, stop=None):

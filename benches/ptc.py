@@ -4,10 +4,7 @@ import math
 
 import numpy as np
 
-try:
-    from model.measure import MeasurementError
-except ImportError:
-    from measure import MeasurementError
+from benches.measure import MeasurementError
 
 
 # Pulse phases of the sweep
@@ -62,7 +59,9 @@ def corrections(edges, pulses, before=3, skip=2, after=3, period=None, starts=No
     ``skip`` edges past those, both on the undisturbed period. The phase is the time from the last edge's fitted position to the
     pulse, in [0, T). The correction is how much earlier the edges come after
     the pulse than the free-running ring would have put them, so a positive
-    correction advances the ring. Returns ``(phase, correction, period)``.
+    correction advances the ring. The undisturbed period, unless given, comes
+    from the intervals that end before a pulse starts. Returns
+    ``(phase, correction, period)``.
     """
     edges = _increasing(edges, "edges", before + skip + after + 1)
     pulses = _increasing(pulses, "pulses", 1)
@@ -72,7 +71,7 @@ def corrections(edges, pulses, before=3, skip=2, after=3, period=None, starts=No
     if min(before, after) < 1 or skip < 0:
         raise ValueError("before and after need at least one edge, skip none or more")
     if period is None:
-        period = free_period(edges, pulses, skip + 1)
+        period = free_period(edges, starts, skip + 1)
     index = np.arange(len(edges))
     residual = edges - index * period
 

@@ -8,31 +8,38 @@ import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+from benches import measure, ring_tuning
+from benches import spice
+from benches.spice import KIT_CELLS, OSDI, SimulationError
+from tools import corner_header
 
-import measure  # noqa: E402
-import naplock_bench  # noqa: E402
-import corner_header  # noqa: E402
-import ring_tuning  # noqa: E402
-from naplock_bench import KIT_CELLS, OSDI, SimulationError  # noqa: E402
 
 TARGET = 6.4e9
-GAIN_CODES = (0, 256, 512, 768, 1023)
+# The DAC's gain between codes, from the ends and the middle. The middle run also gives the
+# drift's figure at the corner's own temperature.
+GAIN_CODES = (0, 512, 1023)
 DRIFT_CODE = 512
 COLD, HOT = -40, 125
 
-# Each setting is held for SETTLE and then measured over WINDOW. After a band change the
-# period is within 0.05% by the third cycle, and the first window waits for VBD, which moves
-# once the ring oscillates, to settle from the operating point. A 2 ps step reads 0.05% to
-# 0.08% below 1 ps, the same at every band.
+# Each setting is held for its settling time and then measured over WINDOW. A window that
+# starts 0.15 ns after a band change that flips up to three bits reads within 0.03% of one
+# that starts 0.3 ns later, but after four bits flip (band 8 or 24) it is still 0.1% to 0.25%
+# off, and after all five (band 15 to 16) 3%, so each bit past the third adds
+# SETTLE_PER_BIT. The first window waits for VBD, which moves once the ring oscillates, to
+# settle from the operating point. A 3 ps step (about 50 points a cycle at 6.4 GHz) reads
+# 0.04% to 0.13% below 2 ps, within 0.03% of that at neighbouring bands.
 START = 2.0e-9
 START_CODE0 = 1.2e-9  # no DAC current, so VBD does not matter
-SETTLE = 0.3e-9
-WINDOW = 0.45e-9
-STEP = "2p"
-RETRY_STEPS = ("1.5p", "1p")
+SETTLE = 0.15e-9
+SETTLE_PER_BIT = 0.25e-9
+# three crossings, so a whole period of each half, down to 4.6 GHz
+WINDOW = 0.33e-9
+# The single-setting runs give the DAC's gain and the drift as ratios of runs that all
+# start alike, so they measure before VBD has quite settled (the period still about 0.1%
+# long at 1.5 ns, band 13, code 1023, tt).
+START_SINGLE = 1.5e-9
+STEP = "3p"
+RETRY_STEPS = ("2p", "1p")
 SELECT_STEP = 0.25
 SLOPE = 20e-12
 REF_SLOPE = 30e-12
@@ -68,6 +75,11 @@ def control_lines(slots):
             levels[pin].append((begin, bit))
     lines = []
     for pin, changes in levels.items():
+        if all(bit == changes[0][1] for _, bit in changes):
+            # a pin held through the run is tied to its level through about a kit buffer's
+            # output resistance, which spares the deck the buffer's devices
+            lines.append(f"Rb_{pin} {pin} {'VDDL' if changes[0][1] else '0'} {{1k*rfac}}")
+            continue
         points = [(0.0, changes[0][1])]
         for begin, bit in changes[1:]:
             if bit != points[-1][1]:
@@ -95,6 +107,7 @@ Xs3 0 VDDL SMPB SMP INVx8_ASAP7_75t_R"""
 def ring_deck(setup, title, controls, stop, saves, temperature=None):
     """Bias, ring and DAC with the detector, both output buffers and the top's wire."""
     temp_line = f".temp {temperature}" if temperature is not None else ""
+    nodes = " ".join(dict.fromkeys(term for term in saves.replace("-", " ").split() if term.startswith("v(")))
     return f"""{title}
 .include {setup.header}
 .include {KIT_CELLS}
@@ -154,6 +167,7 @@ Xi2 0 VDDL INJB INJ INVx11_ASAP7_75t_R
 {controls}
 
 {TRAN_OPTIONS}
+.save {nodes}
 .ic v(P1)={{vdd}} v(N1)={{vdd-0.3}}
 .tran 1p {stop:.5e} 0 {STEP}
 .control
@@ -193,7 +207,7 @@ def sweep(setup, name, settings, temperature=None, extra_saves="", start=START):
 
     A single setting needs no settling time beyond start.
     """
-    slots = ring_tuning.schedule(settings, SETTLE if len(settings) > 1 else 0.0, WINDOW, start)
+    slots = ring_tuning.schedule(settings, settle_times(settings), WINDOW, start)
     stop = slots[-1][3] + 10e-12
     wave = f"{name}.txt"
     saves = f"wrdata {wave} v(P3)-v(N3)\n{extra_saves}"
@@ -201,6 +215,17 @@ def sweep(setup, name, settings, temperature=None, extra_saves="", start=START):
     run_deck(setup, name, deck)
     time, values = measure.read_wrdata(os.path.join(setup.folder, wave), ["ring"])
     return ring_tuning.frequencies(time, values["ring"], slots), slots
+
+
+def settle_times(settings):
+    """Settling time of each setting in a sweep, longer where more band bits flip; none for a single one."""
+    if len(settings) == 1:
+        return [0.0]
+    times = [SETTLE]
+    for (band, _), (previous, _) in zip(settings[1:], settings[:-1]):
+        flips = bin(band ^ previous).count("1")
+        times.append(SETTLE + SETTLE_PER_BIT * max(0, flips - 3))
+    return times
 
 
 def bias_levels(setup, name, slot):
@@ -293,7 +318,7 @@ def run_bench(setup):
 
     gain = {0: freqs[(reference, 0)], ring_tuning.TOP_CODE: freqs[(reference, ring_tuning.TOP_CODE)]}
     for code in GAIN_CODES[1:-1]:
-        result, _ = sweep(setup, f"gain{code}", [(reference, code)])
+        result, _ = sweep(setup, f"gain{code}", [(reference, code)], start=START_SINGLE)
         gain[code] = result[(reference, code)]
     currents = dac_currents(setup, levels[0][reference], levels[ring_tuning.TOP_CODE][reference])
     reference_range = np.log(gain[0] / gain[ring_tuning.TOP_CODE])
@@ -315,7 +340,8 @@ def run_bench(setup):
         if temperature == here:
             drift[temperature] = gain[DRIFT_CODE]
             continue
-        result, _ = sweep(setup, f"drift{temperature}", [(reference, DRIFT_CODE)], temperature=temperature)
+        result, _ = sweep(setup, f"drift{temperature}", [(reference, DRIFT_CODE)], temperature=temperature,
+                          start=START_SINGLE)
         drift[temperature] = result[(reference, DRIFT_CODE)]
     figures["f_drift_cold_ghz"] = drift[COLD] / 1e9
     figures["f_drift_hot_ghz"] = drift[HOT] / 1e9
@@ -335,10 +361,10 @@ def main():
     parser.add_argument("--table", action="store_true", help="also print every band's frequencies")
     args = parser.parse_args()
     if args.corner:
-        folder = args.run or os.path.join(naplock_bench.ROOT, "build", "ring", "bench", args.corner)
-        setup = naplock_bench.setup_standalone(args.corner, folder)
+        folder = args.run or os.path.join(spice.ROOT, "build", "ring", "bench", args.corner)
+        setup = spice.setup_standalone(args.corner, folder)
     else:
-        setup = naplock_bench.setup_from_signoff()
+        setup = spice.setup_from_signoff()
     try:
         figures, freqs = run_bench(setup)
     except (SimulationError, measure.MeasurementError) as error:

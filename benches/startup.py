@@ -2,25 +2,28 @@
 """Start-up of the analog top from a 0 V supply ramp: bias, ring frequency and divider count."""
 import argparse
 import os
+import re
 import resource
 import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-
-import measure  # noqa: E402
-import naplock_bench as bench  # noqa: E402
+from benches import measure
+from benches import spice as bench
 
 RAMP = 20e-9
-STOP = 70e-9
+# The latest settling recorded was 51 ns (VBP3 at ss_cold), and the ring's check needs 5 ns of
+# settled record after it, so the run ends four REF cycles after that. A run that has not
+# settled by then fails.
+STOP = 60e-9
+MAX_STEP = "3p"
 BIAS_NETS = ("VBN", "VBI", "VBN3", "VBP3", "VBD")
 BIAS_TOLERANCE = 0.01
 FREQUENCY_TOLERANCE = 1e-3
 FINAL_WINDOW = 5e-9
 BLOCK_CYCLES = 16
 GOOD_PERIODS = 3
+COUNT_WINDOW = 20e-9
 
 
 class StartupError(measure.MeasurementError):
@@ -158,28 +161,126 @@ def count_settle(ring_edges, div_edges, n, good=GOOD_PERIODS):
 
 # deck and run
 
-def ramp_deck(setup, band, code, n, ramp, stop):
-    # At 2 ps the step collapsed near the end of the record at tt (trouble at REF), and
-    # the repeat at 1 ps cost more than running at 1 ps from the start.
+DRIVER = re.compile(r"^Xb_(\w+) 0 VDDL (0|VDDL) (\S+) BUFx2_ASAP7_75t_R$")
+
+
+def tied(controls):
+    """The static control drivers as resistors to the level each one holds.
+
+    A kit buffer with a fixed input only holds its output at a rail once the
+    supply is up, and the 37 of them were a third of the deck's devices.
+    """
+    lines = []
+    for line in controls.splitlines():
+        match = DRIVER.match(line)
+        if not match:
+            raise StartupError(f"not a static control driver: {line!r}")
+        pin, source, output = match.groups()
+        lines.append(f"Rb_{pin} {output} {source} {{1k*rfac}}")
+    return "\n".join(lines)
+
+
+TAP_LOAD = re.compile(r"^(Npre_|Rpre_|Cw_pre_)\S*")
+STARTUP_PINS = ("B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
+                "L0 L1 L2 L3 L4 L5 NS0 NS1 NS2 NS3 NS4 CKP CKN DIV")
+
+
+def tap_load(netlist):
+    """The detector's preamplifiers, as the bbpd subcircuit in `netlist` has them.
+
+    They are all that the taps see of the detector. The sense amplifiers
+    behind them, the hold latches and the retiming play no part in start-up.
+    """
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise StartupError(f"{netlist}: {error}") from None
+    inside, lines = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "bbpd"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and TAP_LOAD.match(line):
+            lines.append(line.split("$")[0].rstrip())
+    if not inside or not any(line.startswith("Npre_") for line in lines):
+        raise StartupError(f"{netlist}: no bbpd preamplifiers found")
+    return "\n".join(lines)
+
+
+def startup_top(netlist):
+    """The analog top without the reference path, the sense amplifiers and the logic's loads.
+
+    Injection is off through a start-up, so the pulse gate's output stage is
+    kept with its input held high: the ring's INJ node then sees the same
+    drains as in the top. The node names match the top's, so the probes are
+    the same.
+    """
+    return f"""* start-up top: bias, ring, DAC, the detector's preamplifiers, both output buffers, divider
+.subckt naplock_startup VDD VSS {STARTUP_PINS}
+Xbias VDD VSS VBN VBI VBN3 VBP3 VBD bias
+Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
+Xdac VDD VSS VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
++ L0 L1 L2 L3 L4 L5 IDAC dac
+
+* pulse gate's output stage, held off
+Rpulse_off pulse_bar VDD {{1k*rfac}}
+Ninj_n INJ pulse_bar VSS VSS nmos_slvt l=20n nfin=24
+Ninj_p INJ pulse_bar VDD VDD pmos_slvt l=20n nfin=24
+
+* taps' load
+{tap_load(netlist)}
+
+Xout VDD VSS P3 N3 CKP CKN outbuf
+Xdbuf VDD VSS P3 N3 DCK DCKB outbuf
+Xdiv VDD VSS DCK NS0 NS1 NS2 NS3 NS4 DIV divider
+Cdckb DCKB VSS {{2f*cfac}}
+
+Cw_vbn VBN VSS {{cwire}}
+Cw_vbi VBI VSS {{cwire}}
+Cw_vbn3 VBN3 VSS {{cwire}}
+Cw_vbp3 VBP3 VSS {{cwire}}
+Cw_vbd VBD VSS {{cwire}}
+Cw_idac IDAC VSS {{cwire}}
+Cw_inj INJ VSS {{cwire}}
+Cw_p1 P1 VSS {{cwire}}
+Cw_n1 N1 VSS {{cwire}}
+Cw_p2 P2 VSS {{cwire}}
+Cw_n2 N2 VSS {{cwire}}
+Cw_p3 P3 VSS {{cwire}}
+Cw_n3 N3 VSS {{cwire}}
+Cw_dck DCK VSS {{cwire}}
+Cw_dckb DCKB VSS {{cwire}}
+.ends naplock_startup"""
+
+
+def startup_controls(band, code, n):
+    """Band, code and N tied to their levels; the reference path's pins are not in the start-up top."""
+    kept = [line for line in bench.static_controls(band, code, n, 0).splitlines()
+            if DRIVER.match(line) and DRIVER.match(line).group(3) in STARTUP_PINS.split()]
+    return tied("\n".join(kept))
+
+
+def ramp_deck(setup, band, code, n, ramp, stop, step=MAX_STEP):
+    # A 3 ps step keeps 50 points an output cycle. Where it collapses, the run is
+    # repeated at 2 ps, and run_ngspice takes that one down to 1 ps if it must.
     probes = " ".join(f"v(xtop.{net})" for net in BIAS_NETS)
     return f"""naplock start-up from a supply ramp, band {band} code {code} N {n}
 {bench.includes(setup)}
+{startup_top(setup.netlist)}
 Vdd VDD 0 PWL(0 0 {ramp:.4e} {{vdd}})
 Vddl VDDL VDD 0
-
-* REF held low, injection off
-Vsrc SRC 0 0
-Xr1 0 VDDL SRC REFB INVx1_ASAP7_75t_R
-Xr2 0 VDDL REFB REF INVx2_ASAP7_75t_R
-{bench.static_controls(band, code, n, 0)}
-Xtop VDD 0 {bench.TOP_PINS} naplock
+{startup_controls(band, code, n)}
+Xtop VDD 0 {STARTUP_PINS} naplock_startup
 Cload_p CKP 0 20f
 Cload_n CKN 0 20f
-{bench.logic_input_loads()}
+Xin_div 0 VDDL DIV DIV_in INVx1_ASAP7_75t_R
 {bench.OPTIONS}
 .option klu
 .control
-tran 1p {stop:.4e} 0 {bench.FINE_STEP}
+tran 1p {stop:.4e} 0 {step}
 wrdata bias.txt {probes}
 wrdata ring.txt v(xtop.P3)-v(xtop.N3) v(DIV) v(xtop.DCK) v(CKP)
 .endc
@@ -221,8 +322,31 @@ def read_op(path, names):
     return dict(zip(names, values[1::2]))
 
 
-def startup_time(setup, band, code, n, ramp=RAMP, stop=STOP, name=None):
-    """Settle times from a 0 V supply ramp at one band, code and N, in seconds from the ramp's start.
+def ramp_run(setup, band, code, n, ramp=RAMP, stop=STOP, name=None):
+    """The bias's operating point at full supply, then the ramp run; returns the record.
+
+    The record holds the bias outputs' finals and waves, the ring's and DIV's
+    rising edges, DCK and CKP, the run's stop time and its CPU time.
+    """
+    from benches import lock_bench
+
+    # The lock bench's runner repeats a run with a stronger shunt where the operating point
+    # fails (ss_hot), and at 2 ps where the step collapses.
+    cpu = child_cpu()
+    name = name or f"startup_b{band}_c{code}_n{n}"
+    lock_bench.run(setup, name + "_op", bias_deck(setup))
+    lock_bench.run(setup, name, ramp_deck(setup, band, code, n, ramp, stop), MAX_STEP)
+    finals = read_op(os.path.join(setup.folder, "bias_op.txt"), BIAS_NETS)
+    bias_time, bias = measure.read_wrdata(os.path.join(setup.folder, "bias.txt"), BIAS_NETS)
+    time, wave = measure.read_wrdata(os.path.join(setup.folder, "ring.txt"), ["ring", "div", "dck", "ckp"])
+    return {"finals": finals, "bias_time": bias_time, "bias": bias, "time": time, "dck": wave["dck"],
+            "ckp": wave["ckp"], "ring_edges": measure.crossings(time, wave["ring"], 0.0, "rise"),
+            "div_edges": measure.crossings(time, wave["div"], setup.vdd / 2, "rise"), "stop": stop,
+            "vdd": setup.vdd, "cpu": child_cpu() - cpu}
+
+
+def settle_figures(record, n):
+    """Settle times from the ramp's start, from a ramp run's record.
 
     Returns bias_settle (every bias output within 1% of its operating point
     at full supply), ring_settle (blocks of 16 cycles within 0.1% of the
@@ -230,25 +354,33 @@ def startup_time(setup, band, code, n, ramp=RAMP, stop=STOP, name=None):
     count_right, f_final, the duty-cycle settling of the divider's clock
     (dck) and of CKP (within one point of final), and the CPU time of the run.
     """
-    cpu = child_cpu()
-    name = name or f"startup_b{band}_c{code}_n{n}"
-    bench.run_ngspice(setup, name + "_op", bias_deck(setup))
-    bench.run_ngspice(setup, name, ramp_deck(setup, band, code, n, ramp, stop))
-    finals = read_op(os.path.join(setup.folder, "bias_op.txt"), BIAS_NETS)
-    time, bias = measure.read_wrdata(os.path.join(setup.folder, "bias.txt"), BIAS_NETS)
-    bias_time, slowest = bias_settle(time, bias, finals)
-
-    time, wave = measure.read_wrdata(os.path.join(setup.folder, "ring.txt"), ["ring", "div", "dck", "ckp"])
-    ring_edges = measure.crossings(time, wave["ring"], 0.0, "rise")
-    div_edges = measure.crossings(time, wave["div"], setup.vdd / 2, "rise")
+    bias_time, slowest = bias_settle(record["bias_time"], record["bias"], record["finals"])
+    ring_edges, div_edges = record["ring_edges"], record["div_edges"]
     f_final, ring_settle = frequency_settle(ring_edges)
     count_time, right, counts = count_settle(ring_edges, div_edges, n)
-    dck_duty, dck_settle = duty_settle(time, wave["dck"], setup.vdd / 2)
-    ckp_duty, ckp_settle = duty_settle(time, wave["ckp"], setup.vdd / 2)
+    level = record["vdd"] / 2
+    dck_duty, dck_settle = duty_settle(record["time"], record["dck"], level)
+    ckp_duty, ckp_settle = duty_settle(record["time"], record["ckp"], level)
     return {"bias_settle": bias_time, "bias_slowest": slowest, "ring_settle": ring_settle,
             "count_settle": count_time, "count_right": right, "f_final": f_final,
             "dck_settle": dck_settle, "dck_duty": dck_duty, "ckp_settle": ckp_settle, "ckp_duty": ckp_duty,
-            "counts": counts, "bias_op": finals, "cpu": child_cpu() - cpu}
+            "counts": counts, "bias_op": record["finals"], "cpu": record["cpu"]}
+
+
+def final_count(record, n, window=COUNT_WINDOW):
+    """Ring cycles per DIV period over the last `window` of a ramp run, as the divider check counts them.
+
+    Returns the mean ratio, whether every period holds exactly n cycles, and
+    the counts.
+    """
+    from benches import divider_check
+
+    return divider_check.division_ratio(record["ring_edges"], record["div_edges"], n, record["stop"] - window)
+
+
+def startup_time(setup, band, code, n, ramp=RAMP, stop=STOP, name=None):
+    """Settle times from a 0 V supply ramp at one band, code and N (see settle_figures)."""
+    return settle_figures(ramp_run(setup, band, code, n, ramp, stop, name), n)
 
 
 def main():
@@ -263,7 +395,9 @@ def main():
     args = parser.parse_args()
     setup = bench.setup_standalone(args.corner, args.run)
     try:
-        figures = startup_time(setup, args.band, args.code, args.n, args.ramp, args.stop)
+        record = ramp_run(setup, args.band, args.code, args.n, args.ramp, args.stop)
+        ratio, right, _ = final_count(record, args.n)
+        figures = settle_figures(record, args.n)
     except (bench.SimulationError, measure.MeasurementError) as error:
         print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)
@@ -279,6 +413,8 @@ def main():
     print(f"ckp_duty_pct = {100 * figures['ckp_duty']:.2f}")
     print(f"f_final_ghz = {1e-9 * figures['f_final']:.4f}")
     print(f"counts = {' '.join(str(int(c)) for c in figures['counts'])}")
+    print(f"final_ratio = {ratio:.4f}")
+    print(f"final_count_pass = {int(right)}")
     print(f"startup_cpu_s = {figures['cpu']:.1f}")
     if not figures["count_right"]:
         sys.exit(1)

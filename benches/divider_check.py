@@ -6,12 +6,8 @@ import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-
-import measure  # noqa: E402
-import naplock_bench as bench  # noqa: E402
-import startup  # noqa: E402
+from benches import measure, startup
+from benches import spice as bench
 
 PERIODS = 4
 WARMUP = 0.6e-9

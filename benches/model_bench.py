@@ -1,0 +1,1120 @@
+#!/usr/bin/env python3
+"""Command bench `model`: block measurements on transistors, the model's fit, and its figures with the RTL in the loop."""
+import argparse
+import json
+import math
+import os
+import resource
+import sys
+
+import numpy as np
+
+from benches import measure
+from model import ilcm
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+
+TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.json")
+# divide ratios with their own tuning and curve; the others take N = 16's
+RATIOS = (14, 16, 18)
+RTL = ilcm.RTL_DIR
+
+
+def typical_parameters():
+    """A typical parameter set for the logic bench, in round numbers within the architecture's budgets.
+
+    6.4 GHz sits at band 15 code 850 and nowhere else, band steps are 3.4%
+    with an extra 1% at the carry into band 16, and the ring slows as the
+    code rises. Band 16 reaches 6.4 GHz at about code 220.
+    """
+    per_code = 7e-5
+    band_step = 0.034
+    at_target = 1 / (16 * ilcm.F_REF) / (1 + per_code * (850 - ilcm.CODE_MID))
+    per_band = band_step * at_target
+    tuning = ilcm.Tuning(at_target - 15 * per_band, per_band, per_code,
+                         {band: 0.01 for band in range(16, 32)},
+                         [(-40.0, 0.97), (25.0, 1.0), (125.0, 1.05)])
+    return {
+        "generator": "python3 -m benches.model_bench typical (writes this file; round numbers, no simulation)",
+        "tuning": tuning.to_dict(),
+        "ptc": {"kind": "parametric", "peak_fast": 0.16, "peak_slow": 0.16, "beta": 1.0,
+                "unstable_slope": 1.5, "unstable_zero": 0.22},
+        "inj_shift": -0.002,
+        "lock_phase": 3 / 6,
+        "sampler_offsets": [0.0, 0.0, 0.0],
+        "sd_step_s": 1.0e-12,
+        "sd_mid": 8,
+        "jitter": {"ring_per_cycle_s": 0.3e-12, "sample_s": 0.5e-12},
+        "startup_s": 0.3e-6,
+        "supply_ramp_s": 20e-9,
+        "divider_ratio_offset": 0,
+        "temperature": 25.0,
+        "registers": {},
+    }
+
+
+def write_typical(path=TYPICAL):
+    data = typical_parameters()
+    ilcm.Parameters(data)
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
+        handle.write("\n")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Steps:
+    """CPU time of each measurement step, printed as figures."""
+
+    def __init__(self):
+        self.start = cpu_seconds()
+        self.last = self.start
+        self.spent = {}
+
+    def done(self, name):
+        now = cpu_seconds()
+        self.spent[name] = self.spent.get(name, 0.0) + now - self.last
+        self.last = now
+
+    def total(self):
+        return cpu_seconds() - self.start
+
+
+# Transistor measurements
+
+def measure_tuning(setup, n=16):
+    """Free-running ring with the sampler clocked, a whole REF cycle a setting (lock bench's tuning run).
+
+    Two bands at mid code place the band for N x REF, then two codes on that
+    band give the DAC's gain. Returns the fitted tuning, the band and the points.
+    """
+    tunings, bands, points = measure_tunings(setup, (n,))
+    return tunings[n], bands[n], points
+
+
+def tune_options(short=False, step="2p"):
+    """Window, settling and step of a tuning run: a short window that only places the bands, or a whole REF cycle.
+
+    The short window counts 1 ns, about five periods of band 22 at mid code;
+    band 26 at code 768 gave four at tt, too few for a fit. The lock bench's
+    4 ps step collapsed in both tuning runs at tt, and each was repeated at
+    2 ps, so these start there.
+    """
+    from benches import lock_bench
+
+    if short:
+        return {"window": 1.9e-9, "settle": 0.9e-9, "step": step}
+    return {"window": lock_bench.WINDOW, "settle": lock_bench.SWITCH_SETTLE, "step": step}
+
+
+# The bench's own runs take 3 ps, as the lock bench's sweeps do; a run whose step collapses is
+# repeated at 2 ps by the lock bench's runner.
+COARSE_STEP = "3p"
+
+
+def measure_tunings(setup, divides=RATIOS):
+    """Tuning near N x REF for each N, each from its own band's two codes.
+
+    One run places the bands (bands 6 and 22 at mid code, and band 6 at the
+    DAC's top for a first DAC gain), and a second run sets two codes on each
+    N's band. Returns {n: tuning}, {n: band} and every point measured.
+    """
+    from benches import lock_bench
+    from model import tuning as fit
+
+    settings = lock_bench.tune_settings()
+    coarse = {setting: 1 / period for setting, period in
+              lock_bench.tuning_run(setup, settings, "model_tune_coarse", **tune_options(short=True))}
+    (b0, c0), (b1, c1), (b2, c2) = settings
+    per_band = (1 / coarse[(b1, c1)] - 1 / coarse[(b0, c0)]) / (b1 - b0)
+    per_code = (coarse[(b0, c0)] / coarse[(b2, c2)] - 1) / (c2 - c0)
+    guess = ilcm.Tuning(1 / coarse[(b0, c0)] - per_band * b0, per_band, per_code)
+    bands = {n: fit.choose_points(n * ilcm.F_REF, guess) for n in divides}
+    # N = 16's setting first, where the drift runs repeat it
+    order = sorted(divides, key=lambda ratio: (ratio != 16, ratio))
+    local = [(bands[n], code) for n in order for code in (256, 768)]
+    measured = {setting: 1 / period for setting, period in
+                lock_bench.tuning_run(setup, list(dict.fromkeys(local)), "model_tune_local", **tune_options())}
+    mids = [(b, c, coarse[(b, c)]) for b, c in settings[:2]]
+    tunings = {n: fit.fit_tuning(mids, [(bands[n], code, measured[(bands[n], code)]) for code in (256, 768)])
+               for n in divides}
+    points = [(b, c, f) for (b, c), f in coarse.items()] + [(b, c, f) for (b, c), f in measured.items()]
+    return tunings, bands, points
+
+
+# one tuning run: two bands at mid code and at the DAC's top, the first one also the drift's setting
+COARSE_SETTINGS = ((22, 512), (6, 512), (6, 1023), (22, 1023))
+
+
+def measure_coarse(setup, divides=RATIOS, settings=COARSE_SETTINGS):
+    """Tuning for each N from one short run of two bands at two codes, and the band for each N.
+
+    The DAC's relative gain is taken at both bands and interpolated in the
+    band. Each N's own band error is left to `refine_tuning`, from the period
+    that the curve's sweep measures. Returns {n: tuning}, {n: band} and the
+    points.
+    """
+    from benches import lock_bench
+    from model import tuning as fit
+
+    measured = {setting: 1 / period for setting, period in
+                lock_bench.tuning_run(setup, list(settings), "model_tune", **tune_options(True, COARSE_STEP))}
+    (high, mid), (low, _), (_, top), _ = settings
+    period = {setting: 1 / frequency for setting, frequency in measured.items()}
+    per_band = (period[(high, mid)] - period[(low, mid)]) / (high - low)
+    gains = {band: (period[(band, top)] / period[(band, mid)] - 1) / (top - mid) for band in (low, high)}
+    tunings, bands = {}, {}
+    for n in divides:
+        guess = ilcm.Tuning(period[(low, mid)] - per_band * low, per_band, gains[low])
+        band = fit.choose_points(n * ilcm.F_REF, guess)
+        weight = (band - low) / (high - low)
+        per_code = gains[low] + weight * (gains[high] - gains[low])
+        tunings[n] = ilcm.Tuning(period[(low, mid)] - per_band * low, per_band, per_code)
+        bands[n] = fit.choose_points(n * ilcm.F_REF, tunings[n])
+    return tunings, bands, [(b, c, f) for (b, c), f in measured.items()]
+
+
+def refine_tuning(tuning, band, code, period):
+    """The tuning with `band`'s own error, from the ring's period measured at (band, code)."""
+    line = tuning.period(band, code)
+    if not period > 0 or not line > 0:
+        raise ilcm.ModelError(f"band {band}: no positive period to refine the tuning with")
+    refined = ilcm.Tuning.from_dict(tuning.to_dict())
+    refined.band_error[band] = (1 + tuning.band_error.get(band, 0.0)) * period / line - 1
+    return refined
+
+
+def measure_drift(setup, setting, frequency, short=False):
+    """Period factors at the ends of the temperature range at one setting.
+
+    Each end repeats the first setting of the local tuning run, alone, with
+    the same deck and window, so `frequency` (that setting's result at the
+    corner's temperature) is the reference and the sampler's load, which
+    differs between REF's two halves, cancels in the ratio.
+    """
+    from benches import lock_bench
+    from benches import spice as bench
+    from model import tuning as fit
+
+    here = fit.corner_temperature(setup.header)
+    others = []
+    for temperature in ilcm.TEMPERATURE_RANGE:
+        if abs(temperature - here) < 1:
+            continue
+        header = fit.header_at(setup.header, temperature, setup.folder)
+        shifted = bench.Setup(setup.corner, setup.vdd, setup.folder, header, setup.netlist)
+        (_, period), = lock_bench.tuning_run(shifted, [setting], f"model_drift_{int(temperature)}",
+                                             **tune_options(short, COARSE_STEP if short else "2p"))
+        others.append((temperature, 1 / period))
+    return fit.drift_points(here, frequency, others)
+
+
+def measure_ptc(setup, n, band, code):
+    """The phase-transfer curve over one ring period, through the lock bench's sweep of single pulses."""
+    return measure_ptcs(setup, {n: (band, code)})[n]
+
+
+def measure_ptcs(setup, chosen, failed=None):
+    """The curve for each N of {n: (band, code)}, from the lock bench's sweeps in one run.
+
+    An N whose sweep can't be read is left out and listed in `failed`
+    (without `failed` it raises), so the others still count.
+    """
+    from benches import lock_bench
+
+    divides = sorted(chosen)
+    record, segments = lock_bench.sweeps_run(setup, chosen, divides, "model_ptc")
+    results = {}
+    for n, segment in zip(divides, segments):
+        try:
+            result = lock_bench.analyse_sweep(setup, record, segment, n)
+            results[n] = curve_figures(result)
+        except (ilcm.ModelError, measure.MeasurementError) as error:
+            if failed is None:
+                raise
+            failed.append(f"ptc at N = {n}: {error}")
+    return results
+
+
+def curve_figures(result):
+    """The model's curve and the lock bench's figures from one analysed sweep."""
+    curve = result["curve"]
+    shape, lock_phase = ilcm.PhaseTransfer.from_fourier(curve.coefficients, curve.period)
+    return {"ptc": shape, "lock_phase": lock_phase, "smp_delay": result["smp_delay"] / curve.period,
+            "period": curve.period, "free_period": result["free_period"], "lock_range_pct": curve.lock_range_pct(),
+            "betas": curve.betas, "unstable_slopes": curve.unstable_slopes}
+
+
+def measure_startup(ramp, n):
+    """Start-up time from a ramp run's record: the latest of bias, ring frequency and DIV count settling."""
+    from benches import startup
+
+    figures = startup.settle_figures(ramp, n)
+    if not figures["count_right"] or figures["count_settle"] is None:
+        raise ilcm.ModelError(f"start-up: the divider count is not right by the end of the run ({figures['counts']})")
+    return max(figures["bias_settle"], figures["ring_settle"], figures["count_settle"]), figures
+
+
+def measure_divider(ramp, n):
+    """Divide ratio error from the DIV periods at the end of the ramp run, where the blocks have settled."""
+    from benches import startup
+
+    ratio, right, counts = startup.final_count(ramp, n)
+    return int(round(ratio)) - n if not right else 0, {"ratio": ratio, "pass": right, "counts": counts}
+
+
+def smp_boundary(lock_phase, smp_delay):
+    """Tap boundary (0..5, in sixths of the period after P1's rising crossing) nearest SMP at the stable zero.
+
+    The FTL's target field must name this boundary modulo 3. Returns the
+    boundary and SMP's distance past it (fraction of the period).
+    """
+    where = (lock_phase + smp_delay) % 1.0
+    boundary = int(round(where * 6)) % 6
+    return boundary, (where - boundary / 6 + 0.5) % 1.0 - 0.5
+
+
+# FTL register: [3:0] tracking shift, [7:4] acquisition step, [8] polarity, [10:9] target boundary
+FTL_RESET = 0x0017
+
+
+def ftl_value(target, shift=None, base=FTL_RESET):
+    """The FTL register with its target field (and optionally its tracking shift) replaced."""
+    if not 0 <= target <= 2:
+        raise ilcm.ModelError(f"FTL target {target} is not a tap boundary modulo 3")
+    value = (base & ~(0x3 << 9)) | target << 9
+    if shift is not None:
+        if not 0 <= shift <= 15:
+            raise ilcm.ModelError(f"tracking shift {shift} does not fit the FTL register")
+        value = (value & ~0xF) | shift
+    return value
+
+
+# TRIM: [3:0] SD, [8] alignment enable, [15:9] alignment period
+TRIM_RESET = 0x4108
+SD_TOP = 15
+
+
+def trim_value(sd, base=TRIM_RESET):
+    if not 0 <= sd <= SD_TOP:
+        raise ilcm.ModelError(f"SD code {sd} is outside 0..{SD_TOP}")
+    return (base & ~0xF) | sd
+
+
+def boundaries(data):
+    """{n: (boundary, SMP past it in seconds)} at the stable zero, for N = 16 and each ratio in by_n."""
+    def one(values):
+        period = 1 / (values["n"] * ilcm.F_REF)
+        boundary, error = smp_boundary(values["lock_phase"], values.get("smp_delay", 0.0))
+        return boundary, error * period
+
+    found = {16: one(dict(data, n=16))}
+    for key, override in data.get("by_n", {}).items():
+        found[int(key)] = one(dict(data, **override, n=int(key)))
+    return found
+
+
+def aim_ftl(data, shift=None, preset_sd=False):
+    """Write each N's FTL target into the model's registers, as a host does after characterisation.
+
+    With `preset_sd` the SD start code in TRIM is also set to the code that
+    puts SMP nearest that boundary. N = 16's registers are the base ones, so
+    15 and 17 run with them. Returns {n: (target, SD start code)}.
+    """
+    chosen = {}
+    for n, (boundary, error) in boundaries(data).items():
+        sd = int(round(data["sd_mid"] - error / data["sd_step_s"])) if preset_sd else int(data["sd_mid"])
+        chosen[n] = (boundary % 3, min(SD_TOP, max(0, sd)))
+    base = data.setdefault("registers", {})
+
+    def write(registers, n):
+        target, sd = chosen[n]
+        registers["FTL"] = ftl_value(target, shift, registers.get("FTL", FTL_RESET))
+        if preset_sd:
+            registers["TRIM"] = trim_value(sd, registers.get("TRIM", TRIM_RESET))
+
+    write(base, 16)
+    for key, override in data.get("by_n", {}).items():
+        own = dict(base, **override.get("registers", {}))
+        write(own, int(key))
+        override["registers"] = own
+    ilcm.Parameters(data)
+    return chosen
+
+
+def fit_parameters(tuning, temperature, ptc=None, startup_s=None, divider_offset=0, registers=None, others=None):
+    """Model parameters from the measured blocks; typical values stand in where a measurement is missing.
+
+    The measured curve carries the injection's own frequency shift in its
+    mean, so inj_shift is zero with it. `others` maps further divide ratios
+    to their own (tuning, curve), the curve None where it is missing.
+    Returns the dictionary and the list of stand-ins used.
+    """
+    data = typical_parameters()
+    stand_ins = []
+    data["generator"] = "python3 -m benches.model_bench model (fit at one corner)"
+    data["tuning"] = tuning.to_dict()
+    data["temperature"] = temperature
+    if ptc is not None:
+        data["ptc"] = ptc["ptc"].to_dict()
+        data["lock_phase"] = ptc["lock_phase"]
+        data["smp_delay"] = ptc["smp_delay"]
+        data["inj_shift"] = 0.0
+    else:
+        stand_ins.append("ptc")
+    if startup_s is not None:
+        data["startup_s"] = startup_s
+    else:
+        stand_ins.append("startup")
+    data["divider_ratio_offset"] = divider_offset
+    data["registers"] = dict(registers or {})
+    by_n = {}
+    for n, (own_tuning, own_ptc) in sorted((others or {}).items()):
+        override = {"tuning": own_tuning.to_dict()}
+        if own_ptc is not None:
+            override.update({"ptc": own_ptc["ptc"].to_dict(), "lock_phase": own_ptc["lock_phase"],
+                             "smp_delay": own_ptc["smp_delay"], "inj_shift": 0.0})
+        else:
+            stand_ins.append(f"ptc at N = {n} (N = 16's curve)" if ptc is not None else f"ptc at N = {n}")
+        by_n[str(n)] = override
+    if by_n:
+        data["by_n"] = by_n
+    ilcm.Parameters(data)
+    return data, stand_ins
+
+
+# Figures with the RTL in the loop (cocotb test entry points)
+
+COLDSTART_CYCLES = 2000
+RELOCK_RECORD = 60
+GAP = 100e-9
+DIVIDES = (14, 15, 16, 17, 18)
+DRIFT_TRACKING_SHIFT = 10
+DRIFT_LEGS = (125.0, -40.0)
+DRIFT_HOPS = 2
+DRIFT_SETTLE = 500
+# Alignment: SMP's path off by this much at SD's middle code, with the sampler's 3-sigma offset
+# (the preamplifier pair's estimate at ss_cold), judged over windows of the tail.
+ALIGN_SMP_ERROR = 5e-12
+ALIGN_OFFSET = 3.7e-12
+ALIGN_CYCLES = 8192
+ALIGN_TAIL = 4096
+ALIGN_WINDOW = 1024
+# figures the bench must print at every corner; any one missing fails the bench
+REQUIRED = ("coldstart_us", "relock_cycles", "ftl_bw_mhz")
+
+
+def _request():
+    with open(os.environ["NAPLOCK_REQUEST"]) as handle:
+        return json.load(handle)
+
+
+def _report(**figures):
+    with open(os.environ["NAPLOCK_RESULTS"], "a") as handle:
+        handle.write(json.dumps(figures) + "\n")
+
+
+async def _cold_lock(dut, parameters, n, phase, divider_start, seed, hold=60, limit=COLDSTART_CYCLES):
+    loop = ilcm.LogicLoop(dut, parameters, n=n, seed=seed, phase=phase, divider_start=divider_start)
+    await loop.power_up()
+    held = 0
+    for _ in range(limit):
+        record = await loop.cycle()
+        held = held + 1 if record["lock"] == 1 else 0
+        if held >= hold:
+            break
+    return loop, (ilcm.lock_time(loop.records) if held >= hold else None)
+
+
+try:
+    import cocotb
+except ImportError:  # the bench's measurement half runs without cocotb
+    cocotb = None
+
+if cocotb is not None:
+
+    @cocotb.test()
+    async def model_coldstart(dut):
+        """Cold start from the supply ramp at each N and both start states."""
+        request = _request()
+        parameters = ilcm.Parameters(request["parameters"])
+        for n in request.get("divides", DIVIDES):
+            for state in (0, 1):
+                loop, when = await _cold_lock(dut, parameters, n, 0.5 * state, state * (n // 2), seed=100 + n)
+                last = loop.records[-1]
+                _report(kind="coldstart", n=n, state=state, lock_s=when, band=last["band"], code=last["code"],
+                        cal_fail=last["cal_fail"], run_s=loop.time)
+                if request.get("dump"):
+                    with open(f"{request['dump']}_n{n}_s{state}.json", "w") as handle:
+                        json.dump(loop.records, handle)
+
+    @cocotb.test()
+    async def model_relock(dut):
+        """100 ns without REF, codes held, over 32 return phases and the unstable zeros +-1 ps."""
+        request = _request()
+        parameters = ilcm.Parameters(request["parameters"])
+        for n in request.get("divides", (16,)):
+            loop, when = await _cold_lock(dut, parameters, n, 0.0, 0, seed=200 + n)
+            if when is None:
+                _report(kind="relock", n=n, phase=None, cycles=None, note="no lock before the gap")
+                continue
+            phases = [k / 32 for k in range(32)]
+            one_ps = 1e-12 * n * ilcm.F_REF
+            for zero in parameters.for_n(n).ptc.unstable_zeros()[:2]:
+                phases += [zero - one_ps, zero + one_ps]
+            for phase in phases:
+                await loop.gap(GAP, return_phase=phase)
+                start = len(loop.records)
+                await loop.run(RELOCK_RECORD)
+                # the alignment loop's single dropped pulses are part of TRACK
+                after = loop.records[start:]
+                _report(kind="relock", n=n, phase=phase, cycles=ilcm.relock_cycles(loop.records, start),
+                        searched=any(a["inj_en"] != 1 and b["inj_en"] != 1 for a, b in zip(after, after[1:])),
+                        lock_cycles=lock_after(after))
+            if request.get("dump"):
+                with open(request["dump"], "w") as handle:
+                    json.dump(loop.records, handle)
+
+    @cocotb.test()
+    async def model_settle(dut):
+        """Cold start, then the tracking gear's settled band and code, and its step response."""
+        request = _request()
+        parameters = ilcm.Parameters(request["parameters"])
+        n = request.get("n", 16)
+        loop, when = await _cold_lock(dut, parameters, n, 0.0, 0, seed=300)
+        if when is None:
+            _report(kind="settle", n=n, band=None, code=None)
+            return
+        await loop.run(400)
+        tail = loop.records[-100:]
+        codes = sorted(r["code"] for r in tail)
+        _report(kind="settle", n=n, band=tail[-1]["band"], code=codes[len(codes) // 2])
+        if not request.get("bandwidth", True):
+            return
+
+        # tracking gear: ring frequency steps of +-step_codes, each response over the code change it needs
+        shift = (await loop.read_register(ilcm.REGISTER["FTL"])) & 0xF
+        step_codes = request.get("bw_step_codes", 3.0)
+        length = request.get("bw_cycles", 8000)
+        band = loop.records[-1]["band"]
+
+        # SD held where the alignment loop left it, since each SD step moves the FTL's balance by
+        # many codes and would show up in the response
+        if request.get("hold_sd", True):
+            trim = await loop.read_register(ilcm.REGISTER["TRIM"])
+            loop.write(ilcm.REGISTER["TRIM"], (trim & ~0x10F) | loop.records[-1]["sd"])
+            await loop.run(400)
+
+        def needed():
+            f = n * ilcm.F_REF / ((1 + loop.ring.offset) * (1 + loop.p.inj_shift))
+            return loop.p.tuning.code_for(band, f, loop.ring.temperature)
+
+        responses = []
+        for k in range(request.get("bw_steps", 4)):
+            sign = 1 if k % 2 == 0 else -1
+            before, start_code = needed(), loop.records[-1]["code"]
+            loop.ring.offset += sign * step_codes * loop.p.tuning.per_code
+            change = needed() - before
+            records = await loop.run(length)
+            responses.append([(r["code"] - start_code) / change for r in records])
+        lock_held = all(r["lock"] == 1 for r in loop.records[-length * len(responses):])
+        _report(kind="bandwidth", n=n, tracking_shift=shift, step_codes=step_codes,
+                response=np.mean(responses, axis=0).tolist(), lock_held=lock_held,
+                band_held=all(r["band"] == band for r in loop.records[-length * len(responses):]))
+
+    @cocotb.test()
+    async def model_drift(dut):
+        """Calibrate at one end of the temperature range, run to the other and back, each way through band hops."""
+        request = _request()
+        parameters = ilcm.Parameters(request["parameters"])
+        n = request.get("n", 16)
+        first, last = request.get("temperatures", DRIFT_LEGS)
+        rate = request["degrees_per_cycle"]
+        wanted = request.get("hops", DRIFT_HOPS)
+        loop = ilcm.LogicLoop(dut, parameters, n=n, seed=400)
+        loop.ring.temperature = first
+        await loop.power_up()
+        held = 0
+        for _ in range(COLDSTART_CYCLES):
+            record = await loop.cycle()
+            held = held + 1 if record["lock"] == 1 else 0
+            if held >= 60:
+                break
+        if held < 60:
+            _report(kind="drift", leg=None, note="no lock at the first temperature")
+            return
+
+        # time compressed: a faster tracking gear once locked, and a ramp at a quarter of its slew
+        await loop.set_tracking_shift(request.get("tracking_shift", DRIFT_TRACKING_SHIFT))
+        await loop.run(400)
+        low, high = sorted((first, last))
+        temperature = first
+        for start_temperature, end in ((first, last), (last, first)):
+            sign = 1 if end > start_temperature else -1
+            start = len(loop.records)
+            hops = in_range = 0
+            settled = None
+            # the way back first undoes any run past the range
+            allowance = request["leg_cycles"] + int(max(0.0, sign * (start_temperature - temperature)) / rate)
+            for _ in range(allowance):
+                # Past the range's end the drift goes on along its last slope, until the hops are seen.
+                if sign * (end - temperature) > 0 or hops < wanted:
+                    temperature += sign * rate
+                loop.ring.temperature = temperature
+                band = loop.records[-1]["band"]
+                record = await loop.cycle()
+                if record["band"] != band:
+                    hops += 1
+                    in_range += int(low <= temperature <= high)
+                if settled is None and hops >= wanted and sign * (end - temperature) <= 0:
+                    settled = len(loop.records)
+                if settled is not None and len(loop.records) - settled >= DRIFT_SETTLE:
+                    break
+            records = loop.records[start:]
+            bands = [r["band"] for r in records]
+            codes = [r["code"] for r in records]
+            _report(kind="drift", leg=f"{start_temperature:g} to {end:g} C", hops=hops, hops_in_range=in_range,
+                    reached=settled is not None, end_temperature=temperature,
+                    lock_held=all(r["lock"] == 1 for r in records), bands=sorted(set(bands)),
+                    codes=[min(codes), max(codes)], phase_step_ps=ilcm.largest_phase_step(records, n) * 1e12)
+        if request.get("dump"):
+            with open(request["dump"], "w") as handle:
+                json.dump(loop.records, handle)
+
+    @cocotb.test()
+    async def model_align(dut):
+        """SD's alignment loop from an SMP path that is off, with the sampler's offsets, in a chosen lock state."""
+        request = _request()
+        base = ilcm.Parameters(request["parameters"])
+        for case in request["cases"]:
+            n = case["n"]
+            data = dict(base.for_n(n).data)
+            data["smp_delay"] = data.get("smp_delay", 0.0) + case["smp_error_s"] * n * ilcm.F_REF
+            data["sampler_offsets"] = case["offsets_s"]
+            parameters = ilcm.Parameters(data)
+            loop, when = await _cold_lock(dut, parameters, n, 0.0, 0, seed=600 + n)
+            if when is None:
+                _report(kind="align", case=case, lock_held=False, note="no lock")
+                continue
+            flipped = lock_state(loop.ring) != case["state"]
+            if flipped:
+                loop.ring.phase += 0.5
+
+            # optionally time compressed as the drift run is, then the product's gear for the tail
+            start = len(loop.records)
+            if request.get("tracking_shift") is not None:
+                shift = await loop.set_tracking_shift(request["tracking_shift"])
+                await loop.run(request["cycles"])
+                await loop.set_tracking_shift(shift)
+            elif request.get("stop_when_settled"):
+                # ends once SD has stayed within two neighbouring codes over a whole settle span
+                await loop.run(request["settle"])
+                while len(loop.records) - start < request["cycles"] + request["settle"]:
+                    recent = loop.records[-request["settle"]:]
+                    codes = [r["sd"] for r in recent]
+                    if max(codes) - min(codes) <= 1 and all(r["lock"] == 1 for r in recent):
+                        break
+                    await loop.run(ALIGN_WINDOW)
+            else:
+                await loop.run(request["cycles"])
+            if not request.get("stop_when_settled"):
+                await loop.run(request["settle"])
+            records = loop.records[start:]
+            if request.get("dump"):
+                with open(request["dump"], "w") as handle:
+                    json.dump(loop.records, handle)
+            tail = records[-request["tail"]:]
+            settled = records[-request["settle"]:]
+            corrections = [r["correction_s"] for r in tail if r["correction_s"] is not None]
+            pulses = [r["correction_s"] for r in records]
+            windows = [[c for c in pulses[k:k + 1024] if c is not None] for k in range(0, len(pulses), 1024)]
+            _report(kind="align", case=case, flipped=flipped, sd_start=records[0]["sd"], cycles=len(records),
+                    sd_trace=[r["sd"] for r in records[::256]],
+                    sd_settled=[min(r["sd"] for r in settled), max(r["sd"] for r in settled)],
+                    c_trace_ps=[round(float(np.mean(w)) * 1e12, 2) for w in windows if w],
+                    c_ps=float(np.mean(corrections)) * 1e12, c_rms_ps=float(np.std(corrections)) * 1e12,
+                    c_worst_ps=window_worst(tail, ALIGN_WINDOW) * 1e12,
+                    lock_held=all(r["lock"] == 1 for r in settled), state=lock_state(loop.ring))
+
+    @cocotb.test()
+    async def model_phase_step(dut):
+        """From preset codes with skip_cal, lock, then REF steps later by `step`; the ring's delay after REF."""
+        request = _request()
+        parameters = ilcm.Parameters(request["parameters"])
+        n, band, code, step = request["n"], request["band"], request["code"], request["step"]
+        loop = ilcm.LogicLoop(dut, parameters, n=n, seed=500, phase=request.get("phase", 0.0))
+        loop.running = True
+        await loop.power_up({2: band, 3: code, 0: request.get("control", 0x3)})
+        await loop.run(request.get("before", 40))
+        await loop.cycle(duration=ilcm.T_REF + step, ref=True)
+        await loop.run(request.get("after", 30))
+        period = 1 / (n * ilcm.F_REF)
+        delays = [(1.0 - r["ring_phase"]) % 1.0 * period if r["ring_phase"] is not None else None
+                  for r in loop.records]
+        _report(kind="phase_step", delays=delays, step_index=request.get("before", 40) + 1,
+                lock=[r["lock"] for r in loop.records])
+
+
+def lock_after(records):
+    """Cycles until LOCK stays high to the end of the record, or None."""
+    for k in range(len(records) - 1, -1, -1):
+        if records[k]["lock"] != 1:
+            return None if k == len(records) - 1 else k + 1
+    return 0
+
+
+def window_worst(records, window):
+    """Mean correction of each whole window of cycles, dropped pulses left out; the one furthest from zero."""
+    means = []
+    for k in range(0, len(records) - window + 1, window):
+        pulses = [r["correction_s"] for r in records[k:k + window] if r["correction_s"] is not None]
+        if not pulses:
+            raise ilcm.ModelError(f"no pulse in cycles {k} to {k + window}")
+        means.append(float(np.mean(pulses)))
+    if not means:
+        raise ilcm.ModelError(f"fewer than {window} cycles to judge")
+    return max(means, key=abs)
+
+
+def align_cases(n=16, error=ALIGN_SMP_ERROR, offset=ALIGN_OFFSET):
+    """Both lock states with SMP late and early, the taps' offsets of alternate signs.
+
+    The offset moves a tap's rising and falling crossings opposite ways, so
+    the two lock states see it with opposite signs and the four cases cover
+    both signs of the path error with both signs of the offset.
+    """
+    return [{"n": n, "state": state, "smp_error_s": sign * error, "offsets_s": [offset, -offset, offset]}
+            for sign in (1, -1) for state in (0, 1)]
+
+
+def align_label(case):
+    return f"N {case['n']} state {case['state']} SMP {case['smp_error_s'] * 1e12:+.1f} ps"
+
+
+def align_summary(runs):
+    """((label, c in ps) of the largest window correction, whether every case converged).
+
+    A case converged when LOCK held through its tail, the ring stayed in the
+    wanted lock state and SD moved within two neighbouring codes, neither of
+    them an end of SD's range (there the loop has run out of range rather than
+    found the zero). A case that did not lock counts as the worst.
+    """
+    cases, converged = [], True
+    for run in runs:
+        label = align_label(run["case"])
+        if not run.get("lock_held"):
+            cases.append((label, None))
+            converged = False
+            continue
+        low, high = run["sd_settled"]
+        converged &= run["state"] == run["case"]["state"] and high - low <= 1 and low > 0 and high < SD_TOP
+        cases.append((label, abs(run["c_worst_ps"])))
+    label, worst = ilcm.worst(cases)
+    return (label, math.inf if worst is None else worst), converged
+
+
+def lock_state(ring):
+    """0 near the curve's first stable zero, 1 near the one half a period on."""
+    return int(round(((ring.phase - ring.p.lock_phase) % 1.0) * 2)) % 2
+
+
+def run_model(parameters, kind, folder, **request):
+    """Run one cocotb entry point of this file on the RTL with these parameters; returns its reports."""
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    results = os.path.join(folder, f"{kind}.jsonl")
+    if os.path.exists(results):
+        os.remove(results)
+    request_path = os.path.join(folder, f"{kind}_request.json")
+    with open(request_path, "w") as handle:
+        json.dump(dict(request, parameters=parameters), handle)
+    env = {"NAPLOCK_REQUEST": request_path, "NAPLOCK_RESULTS": results}
+    ilcm.run_cocotb("benches.model_bench", HERE, os.path.join(folder, "sim_" + kind), testcases=[f"model_{kind}"], env=env,
+                    rtl=RTL)
+    if not os.path.exists(results):
+        raise ilcm.ModelError(f"model_{kind} reported nothing; see {folder}/sim_{kind}/test.log")
+    with open(results) as handle:
+        return [json.loads(line) for line in handle if line.strip()]
+
+
+# Entry points for the loop bench
+
+def settled_codes(parameters, n, folder):
+    """(band, code) that the logic settles on at N from a cold start in the model."""
+    runs = run_model(parameters, "settle", folder, n=n, bandwidth=False)
+    settle = [run for run in runs if run["kind"] == "settle"]
+    if not settle or settle[0]["band"] is None:
+        raise ilcm.ModelError(f"the model does not lock at N = {n}, so it has no settled codes")
+    return settle[0]["band"], settle[0]["code"]
+
+
+def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0, control=0x3):
+    """The model's response to a REF step, started as the transistor loop is (CTRL `control`, from band and code).
+
+    REF's edges move `step` seconds later after `before` cycles. Returns
+    (delays, step_index): the delay from each REF edge to the next rising
+    crossing of P1 (seconds), unwrapped so that it moves by less than half a
+    period from cycle to cycle, and the index of the first edge after the step.
+    """
+    runs = run_model(parameters, "phase_step", folder, n=n, band=band, code=code, step=step,
+                     before=before, after=after, phase=phase, control=control)
+    if not runs or any(delay is None for delay in runs[0]["delays"]):
+        raise ilcm.ModelError("the phase-step run reported no phase for some cycle")
+    return ilcm.unwrap(runs[0]["delays"], 1 / (n * ilcm.F_REF)), runs[0]["step_index"]
+
+
+def drift_rate(tuning, n=16, rate=2.0 ** DRIFT_TRACKING_SHIFT / 4096 / 4, hops=DRIFT_HOPS):
+    """Degrees a cycle that move the code at `rate` codes a cycle, and the cycles a leg may take.
+
+    A leg may run past the range's end by as many band steps as the hops need,
+    plus one, and the whole DAC range, since the leg can start anywhere on it.
+    """
+    temperatures = [t for t, _ in tuning.drift]
+    factors = [f for _, f in tuning.drift]
+    span = max(temperatures) - min(temperatures)
+    codes = abs(max(factors) / min(factors) - 1) / abs(tuning.per_code)
+    if span <= 0 or codes <= 0:
+        raise ilcm.ModelError("the drift needs two temperatures with different periods")
+    period = 1 / (n * ilcm.F_REF)
+    band_codes = tuning.per_band / period / abs(tuning.per_code)
+    # The first hop comes only once the code reaches the DAC's end. Where the range moves the
+    # code little (ss_hot: 0.14%, about 20 codes), that distance sets the leg's length.
+    limit = (codes + 2 * ilcm.CODE_MID + (hops + 1) * band_codes) / rate + DRIFT_SETTLE
+    return rate * span / codes, int(limit)
+
+
+def model_figures(data, folder, divides=DIVIDES, relock_divides=RATIOS, workers=2):
+    """Cold start, relock, settled codes, FTL bandwidth, drift and alignment, with the RTL in the loop.
+
+    Returns the figures, the misses, and the groups that could not give a
+    figure; each group runs even when another failed. The groups run as
+    separate simulations, `workers` at a time, longest first.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    figures, misses, failed = {}, [], []
+    parameters = ilcm.Parameters(data)
+    groups = (("align", _align_figures), ("drift", _drift_figures), ("relock", _relock_figures),
+              ("settle", _settle_figures), ("coldstart", _coldstart_figures))
+
+    def one(name, group):
+        try:
+            group(data, parameters, folder, figures, misses, divides, relock_divides)
+        except ilcm.ModelError as error:
+            failed.append(f"{name}: {error}")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for future in [pool.submit(one, name, group) for name, group in groups]:
+            future.result()
+    return figures, misses, failed
+
+
+def _coldstart_figures(data, parameters, folder, figures, misses, divides, relock_divides):
+    runs = run_model(data, "coldstart", folder, divides=list(divides))
+    cases = []
+    for run in runs:
+        label = f"N {run['n']} state {run['state']}"
+        cases.append((label, run["lock_s"]))
+        if run["lock_s"] is None:
+            misses.append(f"coldstart {label}: no lock in {run['run_s'] * 1e6:.2f} us (band {run['band']}, "
+                          f"code {run['code']}, CAL_FAIL {run['cal_fail']})")
+    label, worst = ilcm.worst(cases)
+    longest = max(run["run_s"] for run in runs)
+    figures["coldstart_us"] = (worst if worst is not None else longest) * 1e6
+    print(f"model: slowest cold start {label}", file=sys.stderr)
+    if worst is None:
+        raise ilcm.ModelError(f"{label} did not lock, so coldstart_us is only the run's length")
+
+
+def _relock_figures(data, parameters, folder, figures, misses, divides, relock_divides):
+    runs = run_model(data, "relock", folder, divides=list(relock_divides))
+    cases = []
+    for run in runs:
+        label = f"N {run['n']} return phase {run['phase']}"
+        cases.append((label, run["cycles"]))
+        if run["cycles"] is None:
+            misses.append(f"relock {label}: not relocked within {RELOCK_RECORD} cycles")
+        elif run.get("searched"):
+            misses.append(f"relock {label}: injection dropped after the return")
+    label, worst = ilcm.worst(cases)
+    figures["relock_cycles"] = worst if worst is not None else RELOCK_RECORD + 1
+    print(f"model: slowest relock {label}", file=sys.stderr)
+    if worst is None:
+        raise ilcm.ModelError(f"{label} not relocked within {RELOCK_RECORD} cycles, so relock_cycles is a bound")
+
+
+BW_LEVEL = 1 - math.exp(-1)
+BW_SMOOTH = 64
+
+
+def rise_bandwidth(time, response, smooth=BW_SMOOTH, level=BW_LEVEL):
+    """-3 dB bandwidth (Hz) of the tracking gear from its averaged, normalised step response.
+
+    The response (0 before the step, 1 at the change the loop must make) is
+    smoothed over `smooth` samples, since the code is an integer and dithers,
+    and the first time it reaches 1 - 1/e is taken as the time constant of a
+    first-order loop. Overshoot after that time does not change the figure.
+    A response that never gets there within the record gives the bandwidth
+    of a time constant as long as the record, an upper bound; the second
+    value returned says so.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.ndim != 1 or time.shape != response.shape or len(time) < 2 * smooth:
+        raise ilcm.ModelError(f"step response needs two equal 1-D arrays of at least {2 * smooth} points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(response))):
+        raise ilcm.ModelError("step response has a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ilcm.ModelError("step response time does not increase")
+    smoothed = np.convolve(response, np.ones(smooth) / smooth, mode="valid")
+    centres = time[smooth // 2:smooth // 2 + len(smoothed)]
+    end = float(np.mean(smoothed[-len(smoothed) // 4:]))
+    if end < 0.1:
+        raise ilcm.ModelError(f"the code ends at {end:+.2f} of the change it needs: it does not follow the step")
+    above = np.flatnonzero(smoothed >= level)
+    if not len(above):
+        return 1 / (2 * math.pi * (time[-1] - time[0])), True
+    # a code that runs on past the change is tracking something other than the step
+    if not 0.5 <= end <= 1.5:
+        raise ilcm.ModelError(f"the code ends at {end:+.2f} of the change it needs")
+    k = above[0]
+    if k == 0:
+        tau = centres[0] - time[0]
+    else:
+        fraction = (level - smoothed[k - 1]) / (smoothed[k] - smoothed[k - 1])
+        tau = centres[k - 1] + fraction * (centres[k] - centres[k - 1]) - time[0]
+    if tau <= 0:
+        raise ilcm.ModelError("the step response is at its level before the step")
+    return 1 / (2 * math.pi * tau), False
+
+
+def _settle_figures(data, parameters, folder, figures, misses, divides, relock_divides):
+    runs = run_model(data, "settle", folder, n=16)
+    settle = [run for run in runs if run["kind"] == "settle"][0]
+    if settle["band"] is None:
+        raise ilcm.ModelError("no lock at N = 16, so no settled codes")
+    figures["settled_band"] = settle["band"]
+    figures["settled_code"] = settle["code"]
+    bandwidth = [run for run in runs if run["kind"] == "bandwidth"][0]
+    if not (bandwidth["lock_held"] and bandwidth["band_held"]):
+        raise ilcm.ModelError("ftl bandwidth: LOCK or the band did not hold through the frequency steps")
+    response = bandwidth["response"]
+    time = [k * ilcm.T_REF for k in range(len(response))]
+    value, bound = rise_bandwidth(time, response)
+    figures["ftl_bw_mhz"] = value / 1e6
+    if bound:
+        print("model: ftl bandwidth is an upper bound, the code did not reach 1 - 1/e of its step", file=sys.stderr)
+
+
+def _drift_figures(data, parameters, folder, figures, misses, divides, relock_divides):
+    rate, limit = drift_rate(parameters.tuning)
+    runs = run_model(data, "drift", folder, n=16, degrees_per_cycle=rate, leg_cycles=limit)
+    if not runs or runs[0]["leg"] is None:
+        raise ilcm.ModelError("drift: no lock at the first temperature")
+    steps = []
+    for run, name in zip(runs, ("cooling", "heating")):
+        figures[f"drift_hops_{name}"] = run["hops"]
+        figures[f"drift_lock_held_{name}"] = int(bool(run["lock_held"]))
+        figures[f"drift_past_range_pct_{name}"] = past_range_pct(parameters.tuning, run["end_temperature"])
+        steps.append(run["phase_step_ps"])
+        if not run["reached"]:
+            misses.append(f"drift {run['leg']}: {run['hops']} hops, the end not reached within the leg")
+        if not run["lock_held"]:
+            misses.append(f"drift {run['leg']}: LOCK lost")
+        print(f"model: drift {run['leg']}: {run['hops']} hops ({run['hops_in_range']} inside the range), "
+              f"bands {run['bands']}, codes {run['codes'][0]} to {run['codes'][1]}, "
+              f"ended at {run['end_temperature']:.0f} C", file=sys.stderr)
+    if len(runs) < 2:
+        raise ilcm.ModelError("drift: the way back reported nothing")
+    figures["drift_phase_step_ps"] = max(steps)
+
+
+def past_range_pct(tuning, temperature, span=ilcm.TEMPERATURE_RANGE):
+    """How far a drift leg ran past the temperature range, as the change of the ring's period (%)."""
+    edge = min(max(temperature, min(span)), max(span))
+    return abs(tuning.drift_factor(temperature) / tuning.drift_factor(edge) - 1) * 100
+
+
+def _align_figures(data, parameters, folder, figures, misses, divides, relock_divides):
+    cases = align_cases()
+    runs = run_model(data, "align", folder, cases=cases, cycles=ALIGN_CYCLES, settle=ALIGN_TAIL, tail=ALIGN_TAIL,
+                     tracking_shift=None, stop_when_settled=True)
+    if len(runs) != len(cases):
+        raise ilcm.ModelError(f"align: {len(runs)} cases reported of {len(cases)}")
+    worst, converged = align_summary(runs)
+    figures["align_c_ps"] = worst[1]
+    figures["align_converged"] = int(converged)
+    print(f"model: largest alignment c in {worst[0]}", file=sys.stderr)
+    for run in runs:
+        label = align_label(run["case"])
+        if not run.get("lock_held"):
+            misses.append(f"align {label}: LOCK not held{' (' + run['note'] + ')' if run.get('note') else ''}")
+        else:
+            print(f"model: align {label}: {run.get('cycles')} cycles, SD {run['sd_start']} to {run['sd_settled']}, "
+                  f"c {run['c_ps']:+.2f} ps, "
+                  f"worst window {run['c_worst_ps']:+.2f} ps", file=sys.stderr)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["typical", "model"])
+    parser.add_argument("--corner", help="standalone run at this corner of the limits file")
+    parser.add_argument("--run", default=None, help="run folder for a standalone run")
+    parser.add_argument("--parameters", help="model parameters to run instead of measuring the blocks")
+    parser.add_argument("--stand-in", action="append", default=[], choices=["ptc", "startup", "divider"],
+                        help="use the typical value instead of this measurement (listed in the output)")
+    parser.add_argument("--rtl", default=ilcm.RTL_DIR, help="folder of the logic's sources")
+    parser.add_argument("--workers", type=int, default=2, help="model runs at a time")
+    parser.add_argument("--tracking-shift", type=int, help="the FTL's tracking shift in the model's registers")
+    parser.add_argument("--no-preset-sd", dest="preset_sd", action="store_false",
+                        help="start SD at its middle code, not at the code nearest the FTL's target boundary")
+    args = parser.parse_args()
+    if args.bench == "typical":
+        write_typical()
+        return
+
+    from benches import spice as bench
+
+    global RTL
+    RTL = args.rtl
+    steps = Steps()
+    misses = []
+    failed = []
+    figures = {}
+    try:
+        if args.parameters:
+            folder = os.path.abspath(args.run or os.path.join(ROOT, "build", "model", "parameters"))
+            os.makedirs(folder, exist_ok=True)
+            data = ilcm.Parameters.load(args.parameters).data
+            stand_ins = ["all blocks (parameters from a file)"]
+        else:
+            if args.corner:
+                setup = bench.setup_standalone(args.corner, args.run or os.path.join(ROOT, "build", "model", args.corner))
+            else:
+                setup = bench.setup_from_signoff()
+            folder = setup.folder
+            data, stand_ins, measured = measure_corner(setup, steps, set(args.stand_in), failed=failed)
+            figures.update(measured)
+        for ratio, (target, sd) in sorted(aim_ftl(data, args.tracking_shift, args.preset_sd).items()):
+            figures[f"ftl_target_n{ratio}"] = target
+            if args.preset_sd:
+                figures[f"sd_preset_n{ratio}"] = sd
+        if args.tracking_shift is not None:
+            figures["ftl_tracking_shift"] = args.tracking_shift
+        path = os.path.join(folder, "model_parameters.json")
+        with open(path, "w") as handle:
+            json.dump(data, handle, indent=1)
+        model, missed, unmeasured = model_figures(data, os.path.join(folder, "model_runs"), workers=args.workers)
+        steps.done("model")
+        figures.update(model)
+        failed += [f"{name}: no figure" for name in REQUIRED if name not in figures]
+        misses += missed
+        failed += unmeasured
+    except (ilcm.ModelError, bench.SimulationError, measure.MeasurementError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    for miss in misses:
+        print(f"model: miss: {miss}", file=sys.stderr)
+    for failure in failed:
+        print(f"model_bench: failed: {failure}", file=sys.stderr)
+    for name in stand_ins:
+        print(f"model: stand-in: {name} (typical value, not measured)", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"model_stand_ins = {len(stand_ins)}")
+    for name, spent in steps.spent.items():
+        print(f"cpu_{name}_s = {spent:.1f}")
+    print(f"bench_cpu_s = {steps.total():.1f}")
+    if failed:
+        sys.exit(1)
+
+
+def measure_corner(setup, steps, stand_in, n=16, failed=None):
+    """Every block measurement at the setup's corner, and the fitted parameters.
+
+    Tuning and curve come from each of RATIOS' own runs, drift, start-up and
+    the divider from N = 16's setting. A failed start-up, PTC or divider
+    measurement is listed in `failed` and replaced by its typical value, so
+    that the remaining figures still print; the bench then exits non-zero.
+    Without `failed` such a failure raises.
+    """
+    from benches import spice as bench
+    from model import tuning as fit
+
+    figures = {}
+    tunings, bands, points = measure_coarse(setup, RATIOS)
+    steps.done("tuning")
+
+    def code_for(ratio):
+        return int(min(1023, max(0, round(tunings[ratio].code_for(bands[ratio], ratio * ilcm.F_REF)))))
+
+    codes = {ratio: code_for(ratio) for ratio in RATIOS}
+    figures["dac_gain_ppm"] = tunings[n].per_code * 1e6
+    first = COARSE_SETTINGS[0]
+    drift = measure_drift(setup, first, next(f for b, c, f in points if (b, c) == first), short=True)
+    for tuning in tunings.values():
+        tuning.drift = drift
+    for temperature, factor in drift:
+        figures[f"drift_{'m' if temperature < 0 else ''}{abs(int(temperature))}_pct"] = (1 / factor - 1) * 100
+    steps.done("drift")
+
+    def attempt(name, run, needed=True):
+        if name in stand_in or not needed:
+            return None
+        try:
+            return run()
+        except (ilcm.ModelError, bench.SimulationError, measure.MeasurementError) as error:
+            if failed is None:
+                raise
+            failed.append(f"{name}: {error}")
+            return None
+        finally:
+            steps.done(name)
+
+    ptcs = attempt("ptc", lambda: measure_ptcs(setup, {ratio: (bands[ratio], codes[ratio]) for ratio in RATIOS},
+                                               failed))
+    ptcs = ptcs or {}
+    # each N's band error from the period its sweep ran at; a failed sweep is listed already
+    for ratio in RATIOS:
+        if ratio in ptcs:
+            tunings[ratio] = refine_tuning(tunings[ratio], bands[ratio], codes[ratio], ptcs[ratio]["period"])
+        figures[f"tune_band_n{ratio}"] = bands[ratio]
+        figures[f"sweep_code_n{ratio}"] = codes[ratio]
+        figures[f"tune_code_n{ratio}"] = code_for(ratio)
+    for ratio, ptc in ptcs.items():
+        low, high = ptc["lock_range_pct"]
+        figures[f"lock_range_low_pct_n{ratio}"], figures[f"lock_range_high_pct_n{ratio}"] = low, high
+        boundary, error = smp_boundary(ptc["lock_phase"], ptc["smp_delay"])
+        figures[f"smp_boundary_n{ratio}"] = boundary
+        figures[f"smp_boundary_error_ps_n{ratio}"] = error * ptc["period"] * 1e12
+
+    # one ramp run gives both the start-up time and the divider's count
+    from benches import startup as ramp_bench
+
+    ramp = None
+    if not {"startup", "divider"} <= stand_in:
+        ramp = attempt("ramp", lambda: ramp_bench.ramp_run(setup, bands[n], code_for(n), n))
+    startup = attempt("startup", lambda: measure_startup(ramp, n), ramp is not None)
+    if startup is not None:
+        figures["startup_us"] = startup[0] * 1e6
+    divider = attempt("divider", lambda: measure_divider(ramp, n), ramp is not None)
+    if divider is not None:
+        figures["divider_ratio"] = divider[1]["ratio"]
+    others = {ratio: (tunings[ratio], ptcs.get(ratio)) for ratio in RATIOS if ratio != n}
+    data, stand_ins = fit_parameters(tunings[n], fit.corner_temperature(setup.header), ptcs.get(n),
+                                     startup[0] if startup else None, divider[0] if divider else 0,
+                                     others=others)
+    if divider is None:
+        stand_ins.append("divider")
+    stand_ins.append("sampler offsets (zero) and SD step (typical)")
+    return data, stand_ins, figures
+
+
+if __name__ == "__main__":
+    main()

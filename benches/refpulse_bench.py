@@ -1,0 +1,222 @@
+"""refpulse and bbpd: SD sweep, dropped pulse and seeded detector offset, run standalone.
+
+python3 -m benches.refpulse_bench sweep --corner tt --run build/refpulse/sweep_tt
+python3 -m benches.refpulse_bench drop --corner tt --run build/refpulse/drop_tt
+python3 -m benches.refpulse_bench offset --corner tt --seeds 1 8 --run build/bbpd/offset_tt
+"""
+import argparse
+import math
+import os
+import random
+import re
+import statistics
+import sys
+
+from benches import spice
+
+SD_CODES = 16
+SD_MID = 8
+SIGMA_ONE_FIN = 0.015
+
+# detector offset run: one decision every 0.5 ns, levels in mV
+OFFSET_PERIOD = 500e-12
+OFFSET_FIRST = 1.0e-9
+OFFSET_SPAN_MV = 36.0
+OFFSET_STEP_MV = 2.0
+TAP_COMMON_MODE = {"tt": 0.583, "ss_hot": 0.549, "ss_cold": 0.565, "ff_cold": 0.607, "ff_hot": 0.599}
+
+
+def seeded_netlist(text, seed, sigma_one_fin=SIGMA_ONE_FIN):
+    """Every transistor with delvtrand drawn at sigma_one_fin / sqrt(nfin), in netlist order."""
+    rng = random.Random(seed)
+    lines = []
+    devices = 0
+    for line in text.splitlines():
+        match = re.match(r"^(N\S+\s[^$]*?\bnfin=(\d+))(.*)$", line)
+        if match:
+            devices += 1
+            shift = rng.gauss(0.0, sigma_one_fin / math.sqrt(int(match.group(2))))
+            line = f"{match.group(1)} delvtrand={shift:.6f}{match.group(3)}"
+        lines.append(line)
+    if devices == 0:
+        raise ValueError("no transistor with nfin in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def trip_point(levels, decisions):
+    """Input halfway between the last 0 and the first 1 of a rising sweep."""
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise ValueError("levels and decisions must pair up, two at least")
+    if any(b - a <= 0 for a, b in zip(levels, levels[1:])):
+        raise ValueError("levels must rise")
+    if set(decisions) - {0, 1}:
+        raise ValueError("decisions must be 0 or 1")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise ValueError("sweep does not span the trip point")
+    flips = [k for k in range(1, len(decisions)) if decisions[k] != decisions[k - 1]]
+    if len(flips) != 1:
+        raise ValueError(f"{len(flips)} flips in one sweep")
+    k = flips[0]
+    return (levels[k - 1] + levels[k]) / 2
+
+
+def three_sigma(values):
+    if len(values) < 2:
+        raise ValueError("sigma needs two values at least")
+    return 3 * statistics.stdev(values)
+
+
+def sd_summary(delays):
+    """Steps and span of SMP's delay over the sixteen SD codes."""
+    if len(delays) != SD_CODES:
+        raise ValueError(f"expected {SD_CODES} delays, got {len(delays)}")
+    if not all(math.isfinite(d) for d in delays):
+        raise ValueError("delays must be finite")
+    steps = [b - a for a, b in zip(delays, delays[1:])]
+    return {"largest_step": max(steps), "smallest_step": min(steps),
+            "mean_step": (delays[-1] - delays[0]) / (SD_CODES - 1),
+            "below_mid": delays[SD_MID] - delays[0], "above_mid": delays[-1] - delays[SD_MID],
+            "monotonic": all(step > 0 for step in steps)}
+
+
+def code_at(delays, target):
+    """Fractional code at which the delay reaches target."""
+    for k in range(len(delays) - 1):
+        low, high = delays[k], delays[k + 1]
+        if high <= low:
+            raise ValueError("delays must rise with the code")
+        if low <= target <= high:
+            return k + (target - low) / (high - low)
+    raise ValueError("target outside the trim's range")
+
+
+def parse_sweep(log):
+    if not re.search(r"^sweep_ok = 1\s*$", log, re.M):
+        raise ValueError("sweep run failed or incomplete")
+    rows = re.findall(r"^sd (\d+) smp_from_ref_ps (\S+) smp_from_centre_ps (\S+) pulse_ps (\S+)", log, re.M)
+    if [int(row[0]) for row in rows] != list(range(SD_CODES)):
+        raise ValueError("sweep log lacks codes")
+    return [float(row[1]) for row in rows], [float(row[2]) for row in rows]
+
+
+def parse_drop(log):
+    if not re.search(r"^drop_ok = 1\s*$", log, re.M):
+        raise ValueError("drop run failed or incomplete")
+    figures = {}
+    for name in ("enable_after_ckr_ps", "smp_shift_dropped_ps", "smp_shift_next_ps",
+                 "ckr_shift_dropped_ps", "ckr_shift_next_ps", "dropped_only_edge3"):
+        match = re.search(rf"^{name} = (\S+)", log, re.M)
+        if not match:
+            raise ValueError(f"drop log lacks {name}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+def testbench(setup, sweep):
+    with open(os.path.join(spice.ROOT, "benches", "refpulse_tb.sp")) as handle:
+        deck = handle.read()
+    blocks = ".include ../circuits/refpulse.sp\n.include ../circuits/ring.sp\n.include ../circuits/bias.sp\n"
+    if ".include ../build/corners/tt.inc\n" not in deck or blocks not in deck:
+        raise ValueError("refpulse_tb.sp no longer has the includes this bench replaces")
+    deck = deck.replace(".include ../build/corners/tt.inc\n",
+                        f".include {setup.header}\n.include {spice.KIT_CELLS}\n")
+    deck = deck.replace(blocks, f".include {setup.netlist}\n")
+    if sweep:
+        default = ".param pw=3 sd=8 sweep=0 tref=2.5n"
+        if default not in deck:
+            raise ValueError("refpulse_tb.sp no longer has the parameter line this bench replaces")
+        deck = deck.replace(default, ".param pw=3 sd=8 sweep=1 tref=1.25n")
+    return deck
+
+
+def offset_deck(setup, netlist, levels):
+    points = [f"0 {levels[0] * 1e-3:.5f}"]
+    for k in range(1, len(levels)):
+        time = OFFSET_FIRST + (k - 0.5) * OFFSET_PERIOD
+        points += [f"{time:.5e} {levels[k - 1] * 1e-3:.5f}", f"{time + 10e-12:.5e} {levels[k] * 1e-3:.5f}"]
+    common = TAP_COMMON_MODE[setup.corner]
+    stop = OFFSET_FIRST + len(levels) * OFFSET_PERIOD
+    lines = ["bbpd offset run", f".include {setup.header}", f".include {spice.KIT_CELLS}",
+             f".include {netlist}", ".options abstol=1e-10",
+             "Vsupply VDD 0 pwl(0 0 200p {vdd})",
+             f"Vclock clock_source 0 pulse(0 {{vdd}} {OFFSET_FIRST} 15p 15p {OFFSET_PERIOD / 2 - 15e-12} {OFFSET_PERIOD})",
+             "Xclock_inv 0 VDD clock_source clock_bar INVx2_ASAP7_75t_R",
+             "Xsmp_inv 0 VDD clock_bar SMP INVx5_ASAP7_75t_R",
+             "Xckr_inv 0 VDD clock_bar CKR INVx2_ASAP7_75t_R",
+             "Csmp SMP 0 1f",
+             "Vdiff diff 0 pwl(" + " ".join(points) + ")",
+             f"Bp tap_p 0 V={common} + v(diff)/2", f"Bn tap_n 0 V={common} - v(diff)/2"]
+    for tap in (1, 2, 3):
+        lines += [f"Rp{tap} tap_p P{tap} 1k", f"Rn{tap} tap_n N{tap} 1k",
+                  f"Cw_p{tap} P{tap} 0 {{cwire}}", f"Cw_n{tap} N{tap} 0 {{cwire}}"]
+    lines += ["Xdut VDD 0 SMP CKR P1 N1 P2 N2 P3 N3 S0 S1 S2 bbpd"]
+    lines += [f"Xload{k} 0 VDD S{k} load{k} INVx1_ASAP7_75t_R" for k in range(3)]
+    lines += [f".tran 1p {stop:.5e}", ".control", "set num_threads=1", "run"]
+    lines += [f"let d{k} = v(xdut.hold{k}) - v(xdut.hold_bar{k})" for k in range(3)]
+    lines += ["linearize d0 d1 d2", "wrdata decisions.txt d0 d1 d2", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decisions_from(path, count, vdd):
+    """Each latch's decision 30 ps before the next SMP edge, one list a tap."""
+    import numpy as np
+    data = np.loadtxt(path)
+    times = [OFFSET_FIRST + (k + 1) * OFFSET_PERIOD - 30e-12 for k in range(count)]
+    taps = []
+    for column in (1, 3, 5):
+        values = np.interp(times, data[:, 0], data[:, column])
+        if np.any(np.abs(values) < vdd / 2):
+            raise ValueError("a hold latch is within half the supply of balance")
+        taps.append([int(value > 0) for value in values])
+    return taps
+
+
+def run_offset(setup, seeds):
+    count = int(round(2 * OFFSET_SPAN_MV / OFFSET_STEP_MV)) + 1
+    levels = [-OFFSET_SPAN_MV + k * OFFSET_STEP_MV for k in range(count)]
+    with open(os.path.join(spice.ROOT, "circuits", "bbpd.sp")) as handle:
+        text = handle.read()
+    offsets = []
+    for seed in seeds:
+        name = f"seed{seed}"
+        folder = os.path.join(setup.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        netlist = os.path.join(folder, "bbpd_seeded.sp")
+        with open(netlist, "w") as handle:
+            handle.write(seeded_netlist(text, seed))
+        seed_setup = spice.Setup(setup.corner, setup.vdd, folder, setup.header, setup.netlist)
+        spice.run_ngspice(seed_setup, "offset", offset_deck(setup, netlist, levels))
+        for tap, seen in enumerate(decisions_from(os.path.join(folder, "decisions.txt"), count, setup.vdd)):
+            offset = trip_point(levels, seen)
+            offsets.append(offset)
+            print(f"seed{seed}_tap{tap}_offset_mv = {offset:+.1f}")
+    print(f"offset_3sigma_mv = {three_sigma(offsets):.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("mode", choices=("sweep", "drop", "offset"))
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--seeds", type=int, nargs=2, default=(1, 8), metavar=("FIRST", "LAST"))
+    args = parser.parse_args(argv)
+    setup = spice.setup_standalone(args.corner, os.path.abspath(args.run))
+
+    if args.mode == "offset":
+        run_offset(setup, range(args.seeds[0], args.seeds[1] + 1))
+        return
+
+    log = spice.run_ngspice(setup, args.mode, testbench(setup, args.mode == "sweep"))
+    if args.mode == "sweep":
+        from_ref, from_centre = parse_sweep(log)
+        for code, (delay, centre) in enumerate(zip(from_ref, from_centre)):
+            print(f"sd{code}_smp_from_ref_ps = {delay:.2f}  (from INJ centre {centre:+.2f})")
+        for name, value in sd_summary(from_ref).items():
+            print(f"sd_{name} = {value}")
+    else:
+        for name, value in parse_drop(log).items():
+            print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

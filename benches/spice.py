@@ -1,0 +1,186 @@
+"""Deck building and ngspice runs shared by naplock's command benches.
+
+Under signoff the corner comes from $SIGNOFF_HEADER and the blocks from
+$SIGNOFF_NETLIST; standalone runs take --corner and build both from the
+project's own files.
+"""
+import os
+import subprocess
+import sys
+
+from tools import corner_header
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+F_REF = 400e6
+T_REF = 1 / F_REF
+BLOCKS = ["bias", "ring", "dac", "refpulse", "bbpd", "outbuf", "divider"]
+KIT_CELLS = os.path.join(ROOT, "build", "kit", "asap7_cells_R.sp")
+TOP = os.path.join(ROOT, "circuits", "naplock.sp")
+COSIM = os.path.join(ROOT, "benches", "cosim.inc")
+OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
+
+# The divider's dynamic nodes leave the operating point singular without a
+# shunt (1e9 still failed at ff_hot), and the kit cells' parasitic networks
+# stall Newton at the default abstol. A 2 ps step gives 78 points an output
+# cycle; where Newton stalls at an edge, the run is repeated at 1 ps.
+OPTIONS = ".option rshunt=1e8 abstol=1e-10"
+MAX_STEP = "2p"
+FINE_STEP = "1p"
+
+FAILURE_MARKS = ("error", "aborted", "timestep too small", "simulation interrupted",
+                 "no such vector", "cannot open", "mismatched")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Corner, run folder and netlists of one bench run."""
+
+    def __init__(self, corner, vdd, folder, header, netlist):
+        self.corner = corner
+        self.vdd = vdd
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+
+
+def setup_from_signoff():
+    folder = os.environ["SIGNOFF_DIR"]
+    return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), folder,
+                 os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def setup_standalone(corner_name, folder):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SystemExit("benches: PDK_ROOT is not set")
+    corner = corner_header.corners()[corner_name]
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(corner_header.header(corner, pdk_root, kit=False))
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for block in BLOCKS:
+            with open(os.path.join(ROOT, "circuits", block + ".sp")) as source:
+                handle.write(source.read() + "\n")
+    return Setup(corner_name, float(corner["vdd"]), folder, header, netlist)
+
+
+def run_ngspice(setup, name, deck):
+    """Run one deck in the run folder; raise on any sign of a failed simulation."""
+    with open(os.path.join(setup.folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    path = os.path.join(setup.folder, name + ".sp")
+    log = os.path.join(setup.folder, name + ".log")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=setup.folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    lowered = text.lower()
+    coarse = f" 0 {MAX_STEP}\n"
+    if "timestep too small" in lowered and coarse in deck and "transient op failed" not in lowered:
+        print(f"benches: {name}: time step collapsed at {MAX_STEP}, repeating at {FINE_STEP}",
+              file=sys.stderr)
+        return run_ngspice(setup, name, deck.replace(coarse, f" 0 {FINE_STEP}\n"))
+    marks = [mark for mark in FAILURE_MARKS if mark in lowered]
+    if result.returncode != 0 or marks:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
+    return text
+
+
+def includes(setup):
+    return "\n".join([f".include {setup.header}", f".include {KIT_CELLS}",
+                      f".include {setup.netlist}", f".include {TOP}"])
+
+
+def level(bit):
+    return "VDDL" if bit else "0"
+
+
+def static_controls(band, code, nsel, inj_en):
+    """Control pins of the top driven through kit buffers from fixed levels."""
+    bits = {f"B{k}": (band >> k) & 1 for k in range(5)}
+    bits.update({f"T{k}": int((code >> 6) > k) for k in range(15)})
+    bits.update({f"L{k}": (code >> k) & 1 for k in range(6)})
+    bits.update({f"NS{k}": (nsel >> k) & 1 for k in range(5)})
+    bits["INJ_EN"] = inj_en
+    bits.update(trim_bits())
+    return "\n".join(driver(pin, level(bit)) for pin, bit in bits.items())
+
+
+SD_MID = 8
+
+
+def trim_bits(sd=SD_MID, pw=0):
+    """SMP delay and pulse width trims, held static until the logic drives them."""
+    bits = {f"SD{k}": (sd >> k) & 1 for k in range(4)}
+    bits.update({f"PW{k}": (pw >> k) & 1 for k in range(3)})
+    return bits
+
+
+def driver(pin, source):
+    """The kit buffer that carries one logic output to the analog top."""
+    return f"Xb_{pin} 0 VDDL {source} {pin} BUFx2_ASAP7_75t_R"
+
+
+TOP_PINS = ("REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
+            "L0 L1 L2 L3 L4 L5 NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV")
+
+
+def ref_source(edges, slope=20e-12):
+    """REF through kit inverters from a PWL with real edges, rising at each time in edges."""
+    return ref_pwl(edges, slope) + "\nXr1 0 VDDL SRC REFB INVx1_ASAP7_75t_R\nXr2 0 VDDL REFB REF INVx2_ASAP7_75t_R"
+
+
+def ring_kick(state_b=False):
+    """Initial tap voltages that start the ring; state B starts it half a period later."""
+    high, low = "{vdd}", "{vdd-0.3}"
+    if state_b:
+        high, low = low, high
+    return f".ic v(xtop.P1)={high} v(xtop.N1)={low} v(xtop.P2)={low} v(xtop.N2)={high}"
+
+
+def logic_input_loads():
+    """A kit inverter on each net that the logic reads, standing for its input pin."""
+    return "\n".join(f"Xin_{pin} 0 VDDL {pin} {pin}_in INVx1_ASAP7_75t_R"
+                     for pin in ("CKR", "DIV", "S0", "S1", "S2"))
+
+
+def top_deck(setup, title, ref_edges, controls, kick, stop, saves):
+    """The analog top with its loads, REF and the given control drivers, in one transient."""
+    return f"""{title}
+{includes(setup)}
+VDD VDD 0 {{vdd}}
+VDDL VDDL 0 {{vdd}}
+{ref_source(ref_edges)}
+{controls}
+Xtop VDD 0 {TOP_PINS} naplock
+Cload_p CKP 0 20f
+Cload_n CKN 0 20f
+{logic_input_loads()}
+{kick}
+{OPTIONS}
+.tran 1p {stop:.4e} 0 {MAX_STEP}
+.control
+run
+{saves}
+.endc
+.end
+"""
+
+
+def ref_pwl(edges, slope=20e-12):
+    """REF's source: a PWL with real edges, rising at each time in edges, 50% duty."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + slope, 1.0), (edge + T_REF / 2, 1.0),
+                   (edge + T_REF / 2 + slope, 0.0)]
+    pairs = "\n".join(f"+ {time:.6e} {{vdd*{value:g}}}" for time, value in points)
+    return f"Vsrc SRC 0 PWL(\n{pairs})"

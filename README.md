@@ -30,72 +30,79 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 ## Results
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of commit 6251608 (`signoff run signoff/naplock.toml`, 2026-12-22, 26 minutes on 8 cores);
-`signoff/pending` lists every open row with its reason.
+of commit 53f0b7d (`bash .ci/run` with an empty HOME, 2026-12-23, 45.6 minutes of wall time and
+239.8 CPU-minutes on 8 cores), which ended SIGNOFF OPEN; `signoff/pending` lists every open row
+with its reason. Rows lock_range and spur are judged at the slow corners only, power at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| f_low (GHz) | ≤ 5.6 | 5.14 | 5.02 | 5.29 | 4.94 | 5.04 | ring |
-| f_high (GHz) | ≥ 7.2 | 8.04 | 7.63 | 8.07 | 7.93 | 8.24 | ring |
-| band_overlap (%) | ≥ 3 | 5.63 | 4.80 | 4.70 | 5.57 | 8.90 | ring |
-| dac_step, nominal devices (%) | ≤ 0.05 | 0.0089 | 0.0079 | 0.0090 | 0.0087 | 0.0122 | ring |
+| f_low (GHz) | ≤ 5.6 | 5.22 | 5.31 | 5.29 | 4.58 | 5.23 | ring |
+| f_high (GHz) | ≥ 7.2 | 8.20 | 8.06 | 8.06 | 7.47 | 8.66 | ring |
+| band_overlap (%) | ≥ 3 | 6.33 | 5.60 | 4.70 | 6.81 | 10.29 | ring |
+| dac_step, nominal devices (%) | ≤ 0.05 | 0.0087 | 0.0072 | 0.0079 | 0.0096 | 0.0138 | ring |
+| lock_range, lesser side over N = 14, 16, 18 (%) | ≥ 0.8 at ss | | 0.526 | 0.698 | | | lock |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | loop |
-| settle after T/4 (cycles) | ≤ 20 | 4 | 3 | 3 | 3 | 3 | loop |
-| power (mW) | ≤ 7 at tt | 1.46 | 1.05 | 1.04 | 2.03 | 2.09 | loop |
-| spur, worse edge (dBc) | ≤ -35 at ss | -28.3 | -29.2 | -27.1 | -34.9 | -31.1 | loop |
-| half-period min, max (%) | 45, 55 | 48.5, 55.6 | 47.5, 63.3 | 49.4, 54.1 | 49.2, 50.1 | 47.2, 55.8 | loop |
-| ftl_direction | 1 | 1 | 0 | 0 | 1 | 1 | loop |
-| model_match (%) | ≤ 20 | 223 | 148 | 199 | 38 | 72 | loop |
+| settle after T/4 (cycles) | ≤ 20 | 4 | 1 | 4 | 2 | 2 | loop |
+| power (mW) | ≤ 7 at tt | 1.50 | 1.09 | 1.06 | 1.99 | 2.15 | loop |
+| spur, worse edge (dBc) | ≤ -35 at ss | -43.6 | -36.3 | -40.8 | -40.5 | -41.1 | loop |
+| half-period min, max (%) | 45, 55 | 48.7, 50.7 | 48.2, 52.2 | 49.3, 51.0 | 48.5, 51.5 | 48.9, 51.9 | loop |
+| ftl_direction | 1 | 0 | 1 | 0 | 1 | 1 | loop |
+| model_match, worse of +-T/8 (%) | ≤ 20 | 84 | 31 | 79 | 51 | 60 | loop |
+| coldstart (us, model) | ≤ 3 | 2.50 | 2.50 | 2.50 | no figure | 5.02, N = 18 never locks | model |
+| relock (cycles, model) | ≤ 50 | 14 | 15 | no relock at N = 18 | no figure | no relock at N = 18 | model |
+| ftl_bandwidth (MHz, model) | ≤ 2 | 0.41 | 1.01 | 0.40 | no figure | 0.47 | model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
 
-The whole transistor loop locks at every corner and settles from a quarter-period step within
-3 to 4 reference cycles. The pulse adds current to stage 1's tail and takes it from stage 2's, so
-each pulse advances or retards the ring by its phase (`doc/notes/ring-opposite-injection.md`).
-The loop bench's own phase-transfer curves at N = 16 give 0.62 to 1.28% of lock range each side,
-beta 1.00 to 1.21 and an injection shift of 0.07 to 0.37%.
+Figures of the same run that are budgets rather than rows:
 
-The model now places SMP where the sense amplifiers decide, 2 to 3 ps after SMP's edge
-(`doc/notes/lock-smp-decision.md`), and the FTL moves the code toward its settled value from
-both sides at tt, ff_cold and ff_hot (`doc/notes/loop-ftl-direction.md`). At both slow corners
-the run from 0.3% slow still raises the code, so the transistors' balance there is slower than
-the model's by more than the lag explains. SMP's decision sits 0.6 to 3.1 ps ahead of the stable
-zero, which with the residual frequency offset keeps the spur at -27 to -29 dBc at the slow
-corners. The T/4 step lands within a few picoseconds of the curve's unstable zero, so at tt,
-ss_hot and ss_cold model and transistors settle into different lock states (model_match). The
-injected cycle's long half-period (63.3% at ss_hot) follows stage 2's dip during the pulse.
+| figure | budget | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| correction c of each pulse in settled lock (ps) | ≤ 1.5 | -0.57 | -1.91 | -1.20 | 0.61 | -1.20 |
+| largest CKP edge distance from its cycle's line (ps) | ≤ 3 | 1.68 | 3.87 | 2.16 | 2.94 | 2.04 |
+| alignment case, worst c (ps, model) | | 10.6 | 6.1 | 1.1 | | 10.1 |
+| beta, injection's own shift (%) | 0.7 to 1.6, ≤ 0.3 | | 0.99 to 1.07, -0.12 | 1.12 to 1.26, -0.36 | | |
+
+The whole transistor loop locks at every corner and settles from a quarter-period step within 1
+to 4 reference cycles. The loop bench now starts from the code at which its own phase-transfer
+sweep runs free at N x REF, so each pulse corrects less than 2 ps and the spur is -36 to -44 dBc
+at every corner (`doc/notes/loop-corner-figures.md`). The pulse keeps half of stage 2's tail and
+adds to stages 1 and 3, which brought the torn edge after the pulse from 8 ps to 2 to 4 ps and
+every half-period within 48 to 52.2% (`doc/notes/ring-injected-cycle-tear.md`).
+
+SMP aligns itself in the logic: every 32nd cycle one pulse is dropped, and the read after it steps
+SD (`doc/notes/rtl-alignment-loop.md`). On this design SMP at SD's mid code sits near the middle
+between two tap boundaries at some N and corners, beyond SD's range of -6 to +5 ps, so the model's
+alignment cases end at an end of SD, and the FTL direction runs fail at tt and ss_cold. The
+model's cold start, relock and bandwidth meet their rows at tt and ss_hot, but at N = 18 the model
+does not relock at ss_cold and ff_hot, and at ff_cold bench model ended at its time limit. The
+lock range is 0.53 to 0.70% on the lesser side, short of 0.8%.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is the tt step run of a standalone loop run on commit 140acea (FTL held): CKP's delay
-after each REF edge, and the DAC code.
+The plot is the tt step run of a standalone loop run on commit 140acea (FTL held), before this
+change: CKP's delay after each REF edge, and the DAC code. `make plots` redraws it.
 
-Benches outside CI, each from a recorded run on transistors (with the model where it says so).
-The lock runs and the model runs at ss_cold and ff_cold predate the opposite pulses:
+Runs outside CI, on transistors:
 
-| bench | figures |
+| run | figures |
 |---|---|
-| lock, N = 16 at tt, ss_cold, ss_hot (current circuits) | lock range, lesser side, 0.64, 0.80 and 0.67%; injection's own shift 0.25, 0.06 and 0.20%; beta 1.06 to 1.15; the sense amplifiers decide 2 to 3 ps after SMP's edge |
-| lock, all corners, earlier ring | lock range below the free-running frequency 1.35 to 1.68%, above it -0.09 to 0.18%; injection's own shift 0.77 to 0.97%; pulse width 0.21 to 0.27 T with the PW table (0.32 to 0.33 T at ss_hot) |
-| model, tt (model with the RTL) | on the current circuits, before the decision lag (`model/model_bench.py model --corner tt`, 34 CPU-min): cold start 2.49 us, relock 14 cycles after a 100 ns pause, FTL bandwidth 0.033 MHz, drift from -40 to 125 C with LOCK held |
-| model, ss_cold and ff_cold | relock 14 cycles at ss_cold; at ff_cold cold starts at N = 16 and 17 never lock and one return takes 61 cycles (the one-sided curve) |
-| start-up, all corners | from a 20 ns ramp the ring settles within 0.1% by 28 to 48 ns and DIV counts right by 23 to 26 ns |
-| divider, all corners | N = 14 to 18 count right on the ring's own swing up to 1.15 times the fastest band |
-
-The model and lock benches take 20 to 40 CPU-minutes a corner, more than CI's budget holds, so
-they run as `make model-corners` and `make lock-corners` until they are cut down.
+| supply steps of +-10 mV in lock (`make supply-step`) | pushing 0.027% per mV at tt and 0.062% at ss_hot, largest phase excursion 3.9 and 12.7 ps, lock held (`doc/notes/ring-supply-pushing.md`) |
+| pulse settings at ss_hot, N = 16 | a table of five settings against lock range, edge shift, half-periods and spur (`doc/notes/ring-injected-cycle-tear.md`) |
+| SD trim at every corner | 0.61 to 0.93 ps a code, monotonic, -5.5 to -6.8 and +4.4 to +5.2 ps around code 8; a pulse dropped by one cycle of INJ_EN low leaves SMP within 0.4 ps (`doc/notes/refpulse-sd-trim.md`) |
+| detector mismatch, 8 seeds at tt and ss_cold | sampler offset 33 and 29 mV (3 sigma), about 3.7 ps; INJ-to-SMP path 1.2 and 1.4 ps (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
 
 ## How it works
 
 | block | design | notes |
 |---|---|---|
-| ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 10 fins on VBN and 39 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 120 fins to stage 1's tail and switches off stage 2's 39; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md`, `doc/notes/ring-opposite-injection.md` |
-| bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md` |
+| ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 25 fins on VBN and 24 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 240 fins to stage 1's tail, switches off stage 2's 24 (half its tail) and adds 40 fins to stage 3's; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md`, `doc/notes/ring-injected-cycle-tear.md` |
+| bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, VBP3 held a set gate drive below VDD by a sense loop, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md`, `doc/notes/ring-supply-pushing.md` |
 | dac | 15 unary cells and 6 binary LSBs, 4 fins a LSB, sinking from stage 3's tail | `doc/notes/dac-design.md` |
-| refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate, a replica path for SMP with a 2-bit trim SD, and CKR | `doc/notes/refpulse-design.md` |
+| refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate gated by INJ_EN, a replica path for SMP with a 4-bit trim SD (0.6 to 0.9 ps a code), and CKR; SMP and CKR run on while a pulse is dropped | `doc/notes/refpulse-design.md`, `doc/notes/refpulse-sd-trim.md` |
 | bbpd | an always-on preamplifier on each tap pair, three sense amplifiers clocked by SMP, hold latches and retiming on CKR's falling edge | `doc/notes/bbpd-design.md` |
 | outbuf | AC-coupled, self-biased CML to CMOS converter driving 20 fF | `doc/notes/outbuf-design.md` |
 | divider | TSPC chain of 2/3 cells for N = 14 to 18 | `doc/notes/divider-design.md` |
-| logic | sequencer, band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, lock and loss of lock, missing-REF detector, registers | `doc/notes/rtl-logic.md` |
+| logic | sequencer, band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, the SMP alignment loop (one pulse dropped every 32nd cycle, SD stepped from the read after it), lock and loss of lock with a held-sextant check, missing-REF detector, registers | `doc/notes/rtl-logic.md`, `doc/notes/rtl-alignment-loop.md` |
 | model | edge by edge, the measured tuning and phase-transfer curve, with the RTL running inside it through cocotb | `doc/notes/model-design.md` |
 
 Every design failure met on the way has a short note in `doc/notes/`, and `doc/design_review.rst`
@@ -105,13 +112,16 @@ keeps the review's findings with the test or run that covers each.
 
 | command | does |
 |---|---|
-| `make` | the loop bench at tt on transistors, and `doc/lock_transient.png` |
+| `make` | the loop bench at tt on transistors (about 19 CPU-minutes, 13 minutes of wall time) |
 | `make test` | what CI runs: unit tests, the logic's Icarus tests and `signoff run` |
+| `make plots` | refreshes `doc/lock_transient.png` from its own tt loop run |
 | `make loop-both` | the tt loop started from each lock state |
+| `make loop-sd` | the read after a dropped pulse at two SD codes either side of the model's choice, tt |
+| `make supply-step` | supply steps of +10 and -10 mV in lock on the ring's lock deck, tt and ss_hot |
 | `make deps` | installs the Python packages of `requirements.txt` and checks every tool and kit file |
 | `make kit` | run-time copies of the kit's cell netlists and the corner headers, under `build/` |
-| `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench of the sign-off (ring, loop, logic) at one corner |
-| `make model-corners`, `make lock-corners` | benches model and lock at every corner, outside CI |
+| `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench of the sign-off (ring, lock, model, loop, logic) at one corner |
+| `make model-corners`, `make lock-corners` | benches model (every corner) and lock (slow corners) standalone |
 
 The project needs ngspice 45 with its OSDI and d_cosim support, Icarus Verilog 13, Python 3.11 with
 the packages in `requirements.txt` (NumPy, Matplotlib, cocotb), ASAP7 under `$PDK_ROOT`, and
@@ -127,8 +137,8 @@ only SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN,
 |---|---|
 | `circuits/` | one block a file as a SPICE subcircuit, and the analog top `naplock.sp` |
 | `rtl/` | the loop logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | block testbenches, the whole-loop deck `loop.sp` and the logic's d_cosim include |
-| `model/` | the command benches (ring, lock, model, loop), the measurements and the model |
+| `benches/` | block testbenches, the whole-loop deck `loop.sp`, and the command benches as a Python package (`ring_bench`, `lock_bench`, `model_bench`, `loop_bench`), with the shared deck building (`spice`) and waveform measurements (`measure`) |
+| `model/` | the edge-by-edge model, its tuning and its phase-transfer curve |
 | `tests/` | unit tests, the logic's Icarus tests, the cocotb logic bench, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, simulation rates and design notes |

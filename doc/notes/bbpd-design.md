@@ -86,12 +86,9 @@ testbench reads no wrong code, 1 mV resolution, 30.3 ps from SMP to `hold` at 1 
 sampling offset of 0.96 ps for both crossing directions, about 156 uW in all. The other corners
 were not rerun.
 
-Mismatch was not simulated. With 8 fins a side in the preamplifier and 15 mV of threshold sigma
-for one fin, its offset sigma is about 7.5 mV, so 22 mV at 3 sigma, and the sense amplifier's
-own 16 mV is divided by the preamplifier's gain of about 1.7. A 300 mV tap at 6.4 GHz crosses
-at 12 mV/ps differentially, so this is about 2 ps of timing error, against the budget of about
-1 ps for the whole alignment. A 16-fin preamplifier pair would bring it to 1.4 ps at about
-0.8 fF of constant load on each tap.
+Mismatch was first estimated from the fins (22 mV at 3 sigma at the taps). Seeded runs since
+give 33 mV at tt and 29 mV at ss_cold, about 3.7 ps at the taps' slope in lock (see the bbpd
+mismatch note).
 
 ## Open points
 
@@ -101,4 +98,5 @@ at 12 mV/ps differentially, so this is about 2 ps of timing error, against the b
 - The stand-in source is 1 kOhm with only the wire on the tap. The ring's taps carry 20 fF or more
   besides, which will take up more of the kickback and add its own delay, so the offset must be
   measured again on the ring.
-- The mismatch offset above is an estimate, and no seeded run has been made.
+- The offset in picoseconds rests on a sine's slope at the measured swing, since the taps were
+  not probed in lock.

@@ -9,7 +9,9 @@ still left gaps of a quarter of a half-period. A fit with every harmonic up to t
 put betas of 1.76 and 0.68 on the two stable zeros of a curve whose halves were, point by point,
 the same within a picosecond. The fit now uses the mean and harmonics 1, 2, 4 and 6 (nine
 terms) on 24 pulses. The even harmonics carry the half-period curve and the first harmonic the
-difference between the halves.
+difference between the halves. On 14 pulses a sweep the bench now fits harmonics 2, 4, 6 and 8
+instead, since the halves measured alike and the 8th harmonic was needed for beta (see the note
+on the lock and ring benches' CPU).
 
 Second, a pulse centred just after a P1 crossing had already begun before it, so the last edge
 taken as undisturbed had moved. The curve jumped by 7 ps within a picosecond of phase there. The

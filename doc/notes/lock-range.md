@@ -1,52 +1,70 @@
 # Lock range from the phase-transfer curve
 
-The lock bench (`model/lock_bench.py`, bench `lock` of the sign-off configuration) measures the
+The lock bench (`benches/lock_bench.py`, bench `lock` of the sign-off configuration) measures the
 injection's phase-transfer curve (PTC) on transistors and reads the lock range, beta and the
 sampler's timing from it. Every block is transistors: the analog top with bias, ring, DAC,
-refpulse, detector, both output buffers and the divider, its controls through kit BUFx2 cells,
-REF through kit inverters, 20 fF on CKP and CKN and a kit inverter on each logic input.
+refpulse, detector, both output buffers and the divider, REF through kit inverters, 20 fF on CKP
+and CKN and a kit inverter on each logic input. Controls that change during a run go through
+kit BUFx2 cells, and those that hold one level are tied to it through 1 kOhm.
+
+Row lock_range is held at ss_hot and ss_cold only, so the bench sweeps there alone. At tt,
+ff_cold and ff_hot it prints one line saying so and simulates nothing, since the model bench
+already measures the curve at N = 16 at every corner.
 
 ## How the bench works
 
 1. Tuning. One free-running transient with INJ_EN low and REF at 400 MHz steps the band and code
-   once a reference cycle: bands 6 and 22 at code 512 and band 6 at code 1023. The period is
-   close to linear in the band code, so these three settings place a band and code near
-   N x 400 MHz for N = 14, 16 and 18.
-2. Sweep, once for each N at its band and code. The ring runs free for one reference cycle with
-   the sampler clocked, which gives the period step within the reference cycle and the tap
-   crossings as the sense amplifiers see them (at the preamplifier outputs). INJ_EN then rises,
-   and 24 single REF pulses follow, each six ring periods plus a seeded random fraction after
-   the last, so the pulses land all over the ring's period whatever each one moves it.
-3. Curve. For each pulse, `model/ptc.py` fits the ring's phase from the two P1 crossings before
-   the pulse starts and from two crossings after it has settled (three crossings skipped), on the
-   undisturbed period. The correction is how much earlier the ring runs afterwards. A Fourier
-   series (mean and harmonics 1, 2, 4 and 6 of the ring frequency) over the whole period gives
-   the curve. Its zeros, slopes and each half's peaks follow.
+   every 1.6 ns: bands 6 and 22 at code 512 and band 6 at code 1023, each counted over the
+   0.9 ns after it has settled, at a 4 ps step. The period is close to linear in the band code,
+   so these three settings place a band and code near N x 400 MHz for N = 14, 16 and 18. They
+   land within a few tenths of a percent, which changes nothing in the curve.
+2. Sweep. One transient holds a segment for each N in turn (14, 16, 18). Each segment switches
+   band, code, N and PW with INJ_EN high, waits 1.1 ns (3 ns after the operating point), and
+   then gets 14 single REF pulses, each 3.3 ring periods plus a seeded random fraction after the
+   last, so the pulses land all over the ring's period whatever each one moves it. After the
+   last pulse INJ_EN falls, and the ring runs free for 0.8 ns with REF idle, which gives the
+   period without injection. The step is 3 ps, about 50 points a cycle.
+3. Curve. For each pulse, `benches/ptc.py` fits the ring's phase from the two P1 crossings before
+   the pulse starts and from the third crossing after it, on the undisturbed period.
+   The correction is how much earlier the ring runs afterwards. A Fourier series (mean and
+   harmonics 2, 4, 6 and 8 of the ring frequency) gives the curve, and its zeros, slopes and
+   peaks follow. The curve repeats every half period because the ring is differential.
 
 A positive correction advances the ring, so the largest advance sets how far below N x REF the
 ring can be and still lock, and the largest retard how far above. The lock range on each side is
-that peak over the reference period, and each side takes the weaker of the two halves, since
-the ring may lock in either state. Beta is minus the slope at a stable zero.
+that peak over the reference period. Beta is minus the slope at a stable zero.
+
+The sampler is placed from what the sense amplifiers decide. Each tap's differential input to
+its amplifier at SMP's edge is fitted over the pulse phases (harmonics 1 to 3), and the phases
+where the fits cross zero are SMP's tap boundaries at the edge. The amplifiers decide a few
+picoseconds after the edge, so the boundaries move earlier by that lag. The lag is the one most
+consistent with every decision at every N: for each trial lag the bench counts the decisions
+that disagree with the sign of the tap at SMP plus that lag, and takes the middle of the
+stretch with the fewest. The distance from each stable zero to the nearest boundary is the
+SMP error, at SD's mid code (8), where the logic resets it.
 
 | printed as | meaning |
 |---|---|
 | range_low_pct, range_high_pct | lock range below and above, least over N |
-| range_pct | the lesser of the two |
+| range_pct | the lesser of the two (row lock_range) |
 | locks_all | 1 when the curve crosses zero at every N |
-| beta_min, beta_max | slope at the stable zeros, over both halves and every N |
+| beta_min, beta_max | slope at the stable zeros, over every N |
 | unstable_slope_min | least slope at an unstable zero |
-| smp_error_ps | SMP's midpoint against the nearest tap crossing at each stable zero, worst |
-| target_boundary | that crossing modulo three, the FTL's target (-1 if N disagree) |
-| sd_best, smp_error_trimmed_ps | the SD setting that minimises the worst error, and that error |
-| inj_shift_pct | the curve's mean over the reference period plus the change of the undisturbed period, worst N |
-| period_step_pct | mean period after REF rises against after REF falls, injection off, sampler clocked |
-| vbn_ripple_mv | peak-to-peak VBN during the sweep |
+| smp_error_ps | stable zero less the nearest decision boundary, largest in size over N, signed |
+| target_boundary | that boundary modulo three, the FTL's target (-1 if N disagree) |
+| sd_code | SD during the sweep |
+| decision_lag_ps, decision_lag_low_ps, decision_lag_high_ps | the amplifiers' lag after SMP and the stretch it lies in |
+| amp0_lag_low_ps to amp2_lag_high_ps | each amplifier's own stretch, where its decisions alone leave one |
+| inj_shift_pct | the curve's mean over the reference period plus the change of the undisturbed period from the free-running one, largest in size over N |
+| vbn_ripple_mv | peak-to-peak VBN during the pulses |
 | pulse_ratio_min, pulse_ratio_max | INJ width at half the supply over the ring period |
 | half_period_min_pct, half_period_max_pct | P3-N3 half-periods around the pulse nearest each stable zero |
 | bench_cpu_s | CPU time of the simulations |
 
-A curve that never crosses zero at some N is printed with `n<N>_locks = 0` and a negative range
-on one side, and the figures at the stable zero come from the N that do lock.
+Each N also prints its band, code, PW, offset from N x REF, advance and retard peaks, mean, fit
+residual, SMP delay and each stable zero with its beta, boundary and SMP error. A curve that
+never crosses zero at some N is printed with `n<N>_locks = 0` and a negative range on one side,
+and the figures at the stable zero come from the N that do lock.
 
 ## Pulse width table
 
@@ -64,74 +82,49 @@ sequencer's table is:
 
 ## Results
 
-Transistors, `signoff sim signoff/naplock.toml lock --corner C` for each corner, on the blocks
-as they stood when each corner ran (ring with MOS-gate load and band capacitors, injection
-devices Ni1/Ni2 and Ns1/Ns2 at 160 fins, detector with preamplifiers, five-stage pulse line with
-the PW varactors, SD = 1). The ring netlist changed between the ff_hot and tt runs and the bias
-netlist before the ss_hot run, so the corners are not all on identical blocks. Each corner's
-printout is kept in `build/lock/final_C/command.log`.
+Transistors, standalone `python3 -m benches.lock_bench --corner C --run build/lock/final4_C`, on
+the blocks in the working tree at 00:01 and 00:02 (ring with the pulse that keeps half of stage 2's tail,
+refpulse with the four-bit SD, SD = 8). At ss_hot the tuning run found no operating point and
+the bench went on with `rshunt=1e7`. Each run's printout is in its folder's `out.txt`.
 
-| figure | printed as | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| lock range, lesser side (%) | range_pct | 0.039 | -0.009 | 0.181 | -0.032 | -0.090 |
-| below (%) | range_low_pct | 1.677 | 1.354 | 1.359 | 1.531 | 1.459 |
-| above (%) | range_high_pct | 0.039 | -0.009 | 0.181 | -0.032 | -0.090 |
-| curve crosses zero at every N | locks_all | 1 | 0 | 1 | 0 | 0 |
-| beta, least | beta_min | 0.221 | n/a | 0.649 | 0.141 | 0.201 |
-| beta, most | beta_max | 0.557 | n/a | 0.832 | 0.353 | 0.201 |
-| unstable zero's slope, least | unstable_slope_min | 0.514 | n/a | 1.256 | 0.213 | 0.279 |
-| SMP error, worst (ps) | smp_error_ps | 3.16 | n/a | 12.08 | 8.42 | 6.74 |
-| target boundary | target_boundary | 2 | n/a | 2 | 2 | 2 |
-| best SD | sd_best | 0 | n/a | 3 | 3 | 0 |
-| SMP error at best SD (ps) | smp_error_trimmed_ps | 1.81 | n/a | 7.68 | 4.02 | 4.54 |
-| injection's own shift (%) | inj_shift_pct | 0.893 | 0.774 | 0.830 | 0.901 | 0.965 |
-| period step in a REF cycle (%) | period_step_pct | 0.058 | 0.134 | 0.158 | 0.046 | 0.040 |
-| VBN ripple (mV) | vbn_ripple_mv | 1.98 | 1.49 | 1.33 | 2.34 | 3.04 |
-| pulse over period, least | pulse_ratio_min | 0.245 | 0.322 | 0.253 | 0.212 | 0.250 |
-| pulse over period, most | pulse_ratio_max | 0.260 | 0.331 | 0.274 | 0.218 | 0.259 |
-| shortest half-period (%) | half_period_min_pct | 45.6 | n/a | 43.1 | 45.0 | 46.5 |
-| longest half-period (%) | half_period_max_pct | 54.0 | n/a | 53.6 | 52.3 | 56.2 |
-| CPU (s) | bench_cpu_s | 1218 | 1125 | 1068 | 1032 | 1152 |
+| figure | printed as | ss_cold | ss_hot |
+|---|---|---|---|
+| lock range, lesser side (%) | range_pct | 0.698 | 0.526 |
+| below (%) | range_low_pct | 0.698 | 0.641 |
+| above (%) | range_high_pct | 0.739 | 0.526 |
+| curve crosses zero at every N | locks_all | 1 | 1 |
+| beta, least | beta_min | 1.118 | 0.990 |
+| beta, most | beta_max | 1.257 | 1.074 |
+| unstable zero's slope, least | unstable_slope_min | 2.568 | 1.917 |
+| SMP error at SD = 8, largest (ps) | smp_error_ps | +8.18 | -10.49 |
+| target boundary | target_boundary | 2 | -1 (N disagree) |
+| decision lag (ps) | decision_lag_ps | 3.30 (2.80 to 3.80) | 3.65 (3.10 to 4.20) |
+| injection's own shift (%) | inj_shift_pct | -0.362 | -0.123 |
+| pulse over period | pulse_ratio_min to _max | 0.253 to 0.272 | 0.302 to 0.323 |
+| half-periods around the pulse nearest a stable zero (%) | half_period_min_pct to _max | 46.1 to 51.5 | 48.1 to 56.6 |
+| CPU (s) | bench_cpu_s | 389 | 440 |
 
-At ss_hot no operating point converged for the N = 14 sweep, neither at its own setting nor
-from the tuning run's, and the fallback from 0 V left the bias still settling when the pulses
-came (fit residual 26 ps, VBN ripple 55 mV), so that curve is not valid and the ss_hot column
-is N = 16 and 18 alone, read again from the same run's waveforms with `--reuse`. The bench now
-stops with an error where the fit residual exceeds 2 ps. Neither ss_hot curve crosses zero, so
-the ring does not lock at its free-running frequency there, and the figures at the stable zero
-do not exist.
-
-Band, code, peaks and mean of each curve (advance / retard / mean in ps):
+Advance and retard peaks, mean of the curve and SMP error at each stable zero (ps):
 
 | corner | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| tt | band 27, code 524: 50.04 / 0.96 / 20.06 | band 14, code 606: 43.06 / 1.77 / 17.12 | band 5, code 395: 41.92 / 2.95 / 15.44 |
-| ss_hot | band 23, code 599: no valid curve | band 10, code 559: 36.80 / -0.22 / 16.03 | band 0, code 490: 33.84 / -0.20 / 14.41 |
-| ss_cold | band 29, code 548: 41.74 / 4.52 / 14.21 | band 16, code 548: 37.87 / 5.38 / 12.69 | band 6, code 535: 33.98 / 4.88 / 11.51 |
-| ff_cold | band 23, code 517: 48.50 / 0.27 / 19.68 | band 12, code 483: 44.79 / -0.80 / 18.42 | band 3, code 521: 38.28 / -0.81 / 15.92 |
-| ff_hot | band 25, code 562: 49.81 / -2.24 / 21.41 | band 13, code 515: 43.36 / -0.29 / 18.31 | band 3, code 599: 36.47 / -0.69 / 15.54 |
+| ss_cold | 22.38 / 24.23 / -6.25; +8.2, +7.9 | 18.84 / 20.86 / -5.83; +6.1, +6.1 | 17.44 / 18.47 / -5.39; +2.8, +2.5 |
+| ss_hot | 22.07 / 15.45 / -0.48; -10.1, -10.5 | 18.70 / 14.84 / -1.04; -9.5, +9.4 | 16.04 / 13.14 / -1.30; +7.4, +5.2 |
 
-The PTC is one-sided at every corner: the advance peaks at 34 to 50 ps while the retard stays
-between -2.2 and +5.4 ps, and the curve's mean is 12 to 21 ps. The lock range below the
-free-running frequency is therefore 1.35 to 1.68%, above it at most 0.18%, and at ff_cold and
-ff_hot some N do not cross zero at all. Beta and the unstable zero's slope are small for the
-same reason, since the stable zero sits on the curve's flat bottom. The lock-range row fails at
-both slow corners, and the cause and the sizes tried are in the note on the one-sided curve.
+The curve is two-sided at both slow corners now, but row lock_range still fails: the lesser
+side is the advance at N = 18 at ss_cold (0.698%) and the retard at N = 18 at ss_hot (0.526%).
+Both shrink as N grows. At ss_hot the pulse is also one PW step too wide (0.30 to 0.32 of the
+period), as before, and the long half-period next to the pulse reaches 56.6%. The injection's
+own shift at ss_cold (-0.36%) is over the 0.3% budget.
 
-The pulse width sits within 0.2 to 0.3 of the period at tt, ss_cold, ff_cold and ff_hot with
-the table above. At ss_hot it reads 0.32 to 0.33 (N = 16 and 18), one PW step too wide, which the band code cannot tell from ff_cold, where one step less
-would fall below 0.2. The half-periods around the pulse nearest a stable zero reach 43.1% at
-ss_cold and 56.2% at ff_hot, outside 45 to 55%.
+## Sampler timing
 
-The tap load no longer steps with SMP: the period step within the reference cycle is 0.04 to
-0.16% against the first detector's 1.24% (run `build/lock/tt0`) and the 0.17% budget.
-
-## Sampler timing, target boundary and SD
-
-The stable zero plus the SMP delay lands next to the P3 rising crossing (and N3's in the other
-state) at every corner and N, so the FTL's target boundary is 2. The error there is +0.4 to
-+3.2 ps at tt, but -6.8 to -12.1 ps at ss_cold and up to 8.4 ps elsewhere. The stable zero
-moves by more than 15 ps over the corners because it sits where a flat-bottomed curve just
-touches zero, so one SD setting cannot hold it within 1 ps. SD = 0 suits tt and ff_hot and
-SD = 3 suits ss_cold and ff_cold. Until the curve is two-sided, SD = 1 (the bench's default)
-is the compromise, and the logic should reset TRIM to SD = 1 with target boundary 2.
+A positive SMP error means the stable zero lies after the decision boundary, so in lock the
+amplifiers decide that long after the tap crossing and SMP should come earlier. At SD = 8 the
+error at ss_cold is +2.5 ps at N = 18, +6.1 ps at N = 16 and +8.2 ps at N = 14 (boundary 2,
+and 5 in the other state). At ss_hot it is -10.5 ps at N = 14 (boundary 3), +7.4 ps at N = 18
+(boundary 2), and at N = 16 the zero lies about midway between boundaries 2 and 3, some 9.5 ps
+from each, so the N do not agree on the target boundary there. One SD step moves SMP by 0.7 to
+0.9 ps, so a single SD setting cannot hold all N within a few picoseconds at either slow corner.
+The two stable zeros of one curve agree within 2 ps on this figure wherever the boundary is
+clear, which is its resolution with 14 pulses a sweep.

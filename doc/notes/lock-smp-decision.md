@@ -27,6 +27,18 @@ at ss_cold by 0.4 ps, and amplifier 1 (P2 over N2) was below 1.7 ps where amplif
 above 2.2 ps in the 24-pulse runs. One shared lag leans towards amplifier 1, so each amplifier now
 gets its own.
 
+## Lag from every decision
+
+With 14 pulses a sweep the brackets between neighbouring pulse phases spanned up to 23 ps, so the
+bench no longer brackets the flips. For each trial lag from -30 to +30 ps it counts, at every SMP
+edge and every amplifier, the decisions that disagree with the sign of the tap at SMP plus that
+lag, read from the tap's waveform. The lag is the middle of the stretch with the fewest, and one
+lag serves all three amplifiers and every N. Each amplifier's own stretch is still printed where
+its decisions alone close one. At ss_cold this put the lag at 3.95 ps (2.3 to 5.6) from 3 x 14
+pulses, against 2.95 ps (2.4 to 3.5) from 48 pulses at N = 16. The earlier one-lag-each finding
+still holds: the half picosecond between amplifiers is now inside the stretch, so it is not
+resolved.
+
 ## Results
 
 N = 16, tuned band and code, PW = 3, SD = 0, standalone lock bench (`--divides 16`), one run of

@@ -1,40 +1,42 @@
-# Loop bench: FTL direction runs
+# Loop bench: FTL direction
 
-The two direction runs start the whole transistor loop 0.3% fast and 0.3% slow of the code where
-the model's FTL settles, with the FTL free in its acquisition gear (a code a cycle), and must move
-the code toward that settled code. The settled code comes from the model's balance point, where
-SMP's decision falls on the target tap boundary in lock.
+The FTL's sign is shown on transistors by one run of the whole loop with the FTL free in its
+acquisition gear (a code a cycle). The run starts 0.3% fast of the code where the model says the
+loop settles, and after 9 cycles the bench's logic wrapper writes the code 0.3% slow of it (CODE,
+then one cycle of the code override). Each side gets its pull-in (4 cycles from the start kick, 3
+after the code load) and then 5 counted cycles, in which the code must move at least 3 codes toward
+the settled code. The whole move of each side is printed as well (`ftl_move_fast_whole_codes`,
+`ftl_move_slow_whole_codes`). Only the codes are read, so the run takes a 3 ps step.
 
-## Failure
+## Earlier failure
 
-In the runs of the previous loop, both runs at tt and ss_cold raised the code, so one of them
-always moved away. Two causes were found.
+In the calibrated loop the runs at ss_hot and ss_cold read 0: both sides moved the same way. The
+FTL balances where the sampler reads early and late equally, and with SD fixed that point missed
+the curve's stable zero by the SMP path's error and the sampler's offset, which changes sign with
+the lock state. The settled code then lay more than 0.3% from the model's balance.
 
-- The model placed the sampler on the taps at SMP's edge, while the sense amplifiers decide 2 to
-  3 ps later (lock-smp-decision.md). The predicted balance was 0.06 to 0.13% too fast.
-- The runs lasted 7 cycles and counted the move from the first cycle. For the first three or four
-  the injection is still pulling the ring in from its start-up phase, the samples read the pull-in,
-  and the acquisition gear follows them a code a cycle whatever the frequency error.
+## Start code and SD
 
-## Fix
+With self-aligned sampling the alignment loop moves SD until SMP sits on the stable zero, and the
+FTL follows it to the code where a pulse corrects nothing. The alignment loop needs 16 agreeing
+reads a step and reads once in 32 cycles, so it does not move within a transistor run, and the run
+starts from the SD and code where it would have settled. The model's settle run does not report
+SD yet, so the bench takes SD from the fitted model (the code that puts SMP on the target boundary
+at the stable zero, from `smp_delay`, `sd_step_s` and `sd_mid`) and the code where the ring under
+injection runs at N x REF on the measured band.
 
-The model now takes `smp_delay` from the decisions. The runs last 11 cycles, and the move is
-counted from the end of the 4 lock cycles, so 7 cycles in lock decide it (3 codes toward the
-settled code from each side). The whole run's move is printed as well
-(`ftl_move_fast_whole_codes`, `ftl_move_slow_whole_codes`).
+## Two runs at tt with SD at its mid code
 
-## Result
+At tt, before the curve was measured there (`build/loop/tt1` from code 451 and `build/loop/tt2`
+from 530, band 15, SD 8, transistors), the code moved as follows.
 
-Standalone loop runs (`model/naplock_bench.py loop --corner C`, transistors), codes toward the
-settled code in lock and over the whole run:
+| start | lock state (sextant) | read | move |
+|---|---|---|---|
+| 412 | 3 | early | up |
+| 490, after the load from 416 | 0 | early | up to 497 |
+| 491, from the start kick | 5 | late | down to 487 |
+| 569 | 5 | late | down |
 
-| corner | balance (model) | fast start | slow start | ftl_direction |
-|---|---|---|---|---|
-| tt | -0.100% | 5 (7) | 7 (5) | 1 |
-| ss_cold | -0.111% | 6 (7) | -5 (-7) | 0 |
-
-At tt both runs now move toward the settled code over the whole run too, so the pull-in was not
-what hid the direction there. At ss_cold the slow run still climbs, which puts the transistors'
-balance more than 0.3% slower than the model's. The lag's bracket at ss_cold is 0.9 to 3.4 ps,
-and even its far end moves the balance by only about 0.1%, so something else shifts the balance at
-ss_cold. This is open.
+Near 490 the sampler read early in one lock state and late in the other, so with SD at mid code
+the FTL's balance sits about 10 codes (2 ps) apart in the two states. This is the state-dependent
+offset that the alignment loop removes.

@@ -17,12 +17,13 @@ VDD and only overlap remains. The loads are gate capacitance rather than `{cfac}
 they move with the line's own corner. The sequencer sets PW from N and the band code (table in
 the lock-range note).
 
-SMP comes from a replica of the pulse gate and its driver at a third to a fifth of their size.
-The replica is driven from `delay2`, so it sees the first two stages' share of the PW loads,
-about half of what the pulse sees, and stays near the pulse's centre as PW changes. Two more
-inverters follow (`smp_bar`, SMP). SD[1:0] adds varactor load on `smp_bar` in the same way
-(4 and 8 fins), about 2.2 ps a step at tt. A corner that slows the line slows the replica path
-alike. The SMP edge runs whether INJ_EN is high or low.
+SMP starts from `delay2`, so it sees the first two stages' share of the PW loads, about half of
+what the pulse sees, and stays near the pulse's centre as PW changes. An inverter with the old
+replica gate's input devices (3 and 1 fins, so `delay2` carries the same load as before) drives
+`replica_bar`, and one rvt inverter of 10 fins turns it into SMP. SD[3:0] switches binary
+varactor load (1, 2, 4 and 8 fins at 100 nm) onto `replica_bar`, in the same way as the PW loads.
+Code 8 is the mid code, and a step moves SMP by 0.6 to 0.9 ps at every corner (see the SD trim
+note). The SMP edge runs whether INJ_EN is high or low.
 
 INJ_EN arrives from the logic just after CKR rises, which is inside the pulse. A latch of our own
 (clocked inverter and keeper) passes it only while REF is low, so a change takes effect on the
@@ -35,7 +36,7 @@ next whole pulse and never chops one. CKR is `ref_buf` through two more inverter
 |---|---|---|---|
 | REF | in | CMOS, 400 MHz | from a kit INVx2 |
 | INJ_EN | in | CMOS, static | from a kit BUFx2 |
-| SD0, SD1 | in | CMOS, static | from kit BUFx2, SMP delay trim |
+| SD0..SD3 | in | CMOS, static | from kit BUFx2, SMP delay trim, code 0 to 15 |
 | PW0..PW2 | in | CMOS, static | from kit BUFx2, pulse width trim |
 | INJ | out | CMOS pulse, 20 to 68 ps | the ring's injection switches |
 | SMP | out | CMOS, rising once a cycle | 3 fF, the three sense amplifiers |
@@ -43,27 +44,31 @@ next whole pulse and never chops one. CKR is `ref_buf` through two more inverter
 
 ## Results
 
-`cd benches && ngspice -b refpulse_tb.sp` (parameters `pw` and `sd` set the trims). The
-testbench drives REF from a 20 ps edge source through INVx1 and INVx2, INJ_EN and the trims from
-BUFx2. INJ drives the real ring with its bias block (band 0, no DAC current), so the switch gates
-see the ring's own operating point. Delays are taken at half the supply on the first rising edge
-with injection on. The figures below are from the five-stage line with the varactor trims and the
-replica's first dummy load (13 fins), run once a corner with `pw` at 0 and at 7 and `sd` at 0.
+`cd benches && ngspice -b refpulse_tb.sp`. The parameters `pw` and `sd` set the trims (3 and 8 by
+default), `tref` the REF period, and `sweep=1` steps SD through every code, one a REF cycle. The
+testbench ramps the supply, drives REF from a 20 ps edge source through INVx1 and INVx2, and
+INJ_EN and the trims from BUFx2. INJ drives the real ring with its bias block (band 0, no DAC
+current), so the switch gates see the ring's own operating point. Delays are taken at half the
+supply. A default run drops the pulse on REF edge 3 and checks that only that pulse goes, and that
+SMP and CKR run on. The SD table and the dropped-pulse figures are in the SD trim note.
+
+The pulse figures below are from the five-stage line with the varactor trims, run once a corner
+with `pw` at 0 and at 7, before the SMP path was rebuilt for the four-bit trim. The pulse gate, the
+line and the load on `delay2` are unchanged since, so the widths hold for the ring they were taken
+on. The SMP rows belong to the old replica path and are kept for the record.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | INJ width at PW = 0 (ps) | 25.8 | 34.3 | 28.6 | 19.8 | 23.8 |
 | INJ width at PW = 7 (ps) | 56.0 | 67.8 | 56.4 | 49.6 | 58.8 |
 | width a PW step (ps) | 4.3 | 4.8 | 4.0 | 4.3 | 5.0 |
-| INJ centre to SMP at PW = 0 (ps) | 10.9 | 14.3 | | 9.0 | 11.0 |
-| INJ centre to SMP at PW = 7 (ps) | 8.5 | 11.6 | 9.6 | 6.6 | 8.2 |
+| INJ centre to SMP at PW = 0, old path (ps) | 10.9 | 14.3 | | 9.0 | 11.0 |
+| INJ centre to SMP at PW = 7, old path (ps) | 8.5 | 11.6 | 9.6 | 6.6 | 8.2 |
 | INJ peak over the supply at PW = 0 | 0.93 | 0.94 | 0.95 | 0.90 | 0.90 |
 
-The ss_cold row at PW = 0 was taken after the shunt was added (see below), with the replica's
-present 4-fin dummy load, so its SMP delay (6.1 ps) is not comparable and is left out. An SD
-step adds 2.2 ps to SMP at tt (6.5 ps from SD = 0 to 3). The dummy load on `replica` was then
-cut from 13 to 4 fins, which moves SMP about 6.5 ps earlier at tt (PW = 3, SD = 1: 12.1 ps
-before, 5.9 ps after at PW = 2), to bring it onto the locked crossing measured in the lock bench.
+INJ's centre depends on the ring's switch load. The ring that keeps half of stage 2's tail during
+the pulse moved it 2.9 ps later at tt with PW = 3 and widened the pulse from 38.7 to 39.0 ps, so
+SMP's position against the centre must be read with the ring it was taken on.
 
 At the 0.25 T target a PW setting exists at every corner and N, but not one that serves all
 corners at once: for N = 16 ss_hot needs PW of 2 or less and ff_cold 3 or more. The line still
@@ -72,7 +77,9 @@ band code no longer tells those corners apart, so the sequencer cannot pick the 
 it. The lock-range note gives the table and the widths the lock bench measured in place.
 
 At ss_cold with PW low the width varactors' internal drain nodes left the testbench's operating
-point singular. The testbench now carries `.options rshunt=1e8`, as the top-level decks do.
+point singular. The testbench carries `.options rshunt=1e8`, as the top-level decks do, and now
+ramps the supply, because a design deck without the ring still found no operating point at
+ss_cold with every SD varactor off.
 
 ## Open points
 
@@ -81,4 +88,7 @@ point singular. The testbench now carries `.options rshunt=1e8`, as the top-leve
   so PW could follow N alone.
 - At PW = 0 INJ peaks at 90 to 95% of the supply, so the shortest settings narrow the injected
   current more than the width suggests.
-- The replica load and SD range were set from the lock bench at tt only.
+- SD's range reaches only about 1.5 ps past the estimated stable zero at ss_hot and ss_cold, and
+  the estimate predates the new ring (see the SD trim note).
+- At PW = 7 SD's first step reaches 1.07 ps at ff_hot on the design deck, over the 1 ps limit
+  (see the note on the SD step at PW = 7).

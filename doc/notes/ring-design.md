@@ -29,20 +29,24 @@ crossings (P above N) therefore come in a fixed order, which the detector logic 
 
 ## Stages
 
-Stages 1 and 2 are identical. Each has 1 kohm loads (ideal, scaled by rfac), a 64-fin pair
-(nmos_lvt, 20 nm) and a 40-fin tail (40 nm) that mirrors the bias diode 20 times, for about
-450 uA. The pair runs at a gm/Id of about 17, so the small-signal gain gm*R is about 3.3.
+Stages 1 and 2 are identical at rest. Each has 1 kohm loads (ideal, scaled by rfac), a 64-fin
+pair (nmos_lvt, 20 nm) and a 49-fin tail (40 nm, 25 fins on VBN and 24 on VBI behind a switch),
+for about 450 uA. The pair runs at a gm/Id of about 17, so the small-signal gain gm*R is about 3.3.
 
-Stage 3 has 16-fin PMOS loads with their gates at VBP3 (about 0.1 V), in triode over most of the
-swing. Its tail copies a one-fin replica of these loads 20 times (see the bias note), 362 uA at
+Stage 3 has 16-fin PMOS loads with their gates at VBP3 (about 0.6 V below VDD, held there by
+the bias block), in triode over most of the swing. Its tail copies a one-fin replica of these loads 20 times (see the bias note), 362 uA at
 tt, and the DAC adds up to 164 uA at IDAC. More current pushes the loads towards saturation and
 raises their resistance, so the ring slows as the DAC code rises, at every corner.
 
 ## Injection
 
-INJ switches an extra current source into the tails of stages 1 and 2: Ni1 and Ni2 on VBI, each
-in series with a switch (Ns1, Ns2) at the VSS end. They are sized with the pulse generator, and
-the injection notes give their sizes and the lock range.
+While INJ is high, every stage's tail changes. Stage 1 gains 240 fins on VBI (Ni1 behind Ns1),
+stage 2 loses its 24 switched fins (Nr2, whose switch a local inverter of INJ opens), and stage 3
+gains 40 fins on VBN3 (Ni3 behind Ns3). Stage 1's added current moves the phase, stage 2's
+removal speeds the ring and stage 3's addition slows it, so the injection's mean pull stays near
+zero. Stage 2 keeps at least its fixed 25 fins, so its swing never collapses. At rest stages 1 and
+2 carry the same tail, 25 fins on VBN and 24 on VBI behind a switch. The note on the torn injected
+cycle gives the settings compared and the lock range.
 
 ## Capacitance
 
@@ -73,41 +77,46 @@ at code 0 lies above band b at code 1023. Drift is the frequency change at the b
 
 | corner | f_low (GHz) | f_high (GHz) | overlap min | band step max | DAC range min | DAC step max | drift | bench CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.150 | 8.034 | 4.91% | 1.49% | 6.44% | 0.0082% | -2.55% | 270 s |
-| ss_hot | 5.023 | 7.588 | 4.09% | 1.74% | 5.50% | 0.0071% | -6.43% | 243 s |
-| ss_cold | 5.297 | 8.117 | 4.79% | 1.41% | 6.08% | 0.0086% | -6.26% | 262 s |
-| ff_cold | 4.924 | 7.913 | 5.52% | 1.60% | 7.19% | 0.0086% | +1.80% | 268 s |
-| ff_hot | 5.028 | 8.158 | 7.49% | 1.53% | 9.13% | 0.0106% | +1.87% | 224 s |
+| tt | 5.215 | 8.196 | 6.33% | 1.46% | 7.82% | 0.0087% | +6.66% | 256 s |
+| ss_hot | 5.311 | 8.059 | 5.60% | 1.31% | 6.86% | 0.0072% | -0.39% | 228 s |
+| ss_cold | 5.290 | 8.059 | 4.70% | 1.39% | 5.85% | 0.0079% | -0.39% | 261 s |
+| ff_cold | 4.583 | 7.468 | 6.81% | 1.59% | 8.49% | 0.0096% | +13.34% | 354 s |
+| ff_hot | 5.233 | 8.655 | 10.29% | 1.49% | 11.93% | 0.0138% | +13.95% | 269 s |
 
-The run was `signoff sim signoff/naplock.toml ring --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2
---out build/ring/signoff_v3`, and every row was met. The rows ask at most 5.6 GHz for f_low, at
-least 7.2 GHz for f_high, at least 3% of overlap and at most 0.05% a DAC step. The ends of the
-range keep 5.4% to spare at the worst corners (5.30 GHz at ss_cold, 7.59 GHz at ss_hot). The
-smallest overlap is at band 0 or at the B4 carry (band 15 to 16). The bench CPU time is that of
-its ngspice runs, measured by the bench itself, with a load average near 7 on the 8 cores. A run
-of nearly the same bench on a quieter machine took 165 to 206 s a corner.
+These are from `signoff sim signoff/naplock.toml ring --corner C`, one corner at a time, with the
+pulse that keeps half of stage 2's tail and VBP3 held against VDD, and every row was met. The
+rows ask at most 5.6 GHz for f_low, at least 7.2 GHz for f_high, at least 3% of overlap and at most
+0.05% a DAC step. The ends of the range keep 3.7% to spare at the worst corners (7.47 GHz at
+ff_cold, 5.31 GHz at ss_hot). The bench CPU time is that of its ngspice runs, measured by the
+bench itself, with about four other simulations on the 8 cores.
+
+With VBP3 fixed against VSS, the previous table read f_low 4.92 to 5.30 GHz, f_high 7.59 to
+8.16 GHz, overlap 4.09 to 7.49% and drift -6.43% (ss) to +1.87% (ff). Holding the loads' gate
+drive against VDD took away the supply's part of the corner spread, so the slow corners got faster
+and ff_cold slower, and it changed the drift (see the known limits).
 
 ## Tuning near 6.4 GHz
 
-For the model, the band nearest 6.4 GHz at mid code and its frequency at five codes, with the
+For the model, the band nearest 6.4 GHz at mid code and its frequency at three codes, with the
 band step there (mean of codes 0 and 1023) and the mean DAC gain over the whole code.
 
-| corner | band | code 0 | 256 | 512 | 768 | 1023 (GHz) | band step | mean %/code |
-|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 6.5661 | 6.5076 | 6.3987 | 6.2744 | 6.1657 | 1.40% | 0.0062 |
-| ss_hot | 11 | 6.5954 | 6.5199 | 6.4183 | 6.3102 | 6.2279 | 1.20% | 0.0056 |
-| ss_cold | 16 | 6.5972 | 6.5631 | 6.4612 | 6.3373 | 6.2111 | 1.02% | 0.0059 |
-| ff_cold | 12 | 6.6400 | 6.5549 | 6.4320 | 6.2987 | 6.1885 | 1.35% | 0.0069 |
-| ff_hot | 14 | 6.7118 | 6.5443 | 6.3802 | 6.2313 | 6.1312 | 1.27% | 0.0088 |
+| corner | band | code 0 | 512 | 1023 (GHz) | band step | mean %/code |
+|---|---|---|---|---|---|---|
+| tt | 16 | 6.6370 | 6.4158 | 6.1551 | 1.18% | 0.0074 |
+| ss_hot | 16 | 6.6271 | 6.4054 | 6.2019 | 1.09% | 0.0065 |
+| ss_cold | 16 | 6.5723 | 6.4303 | 6.2045 | 1.14% | 0.0056 |
+| ff_cold | 8 | 6.6238 | 6.3806 | 6.0987 | 1.43% | 0.0081 |
+| ff_hot | 18 | 6.8039 | 6.3617 | 6.0574 | 1.21% | 0.0114 |
 
 The period is close to linear in the band code, so between bands the model can interpolate the
 period. The binary carries stand out, most of all B4's (band 15 to 16): at ss_hot the steps range
-from 0.54% to 1.74%, the largest at that carry. Along the code it is not linear: at tt the four quarters of the code move the
-frequency by 0.9%, 1.7%, 1.9% and 1.7%, so the gain is lowest near code 0.
+from 0.54% to 1.74%, the largest at that carry (ring before the VBP3 loop). Along the code it is
+not linear: at tt the four quarters of the code moved the frequency by 0.9%, 1.7%, 1.9% and 1.7%
+on that ring, so the gain is lowest near code 0.
 
 ## Check against the whole top
 
-A free-running run of the whole analog top at tt (every block, injection off, REF running, kit
+This check was made on the ring before the present pulse and VBP3 loop. A free-running run of the whole analog top at tt (every block, injection off, REF running, kit
 buffers on every control, `free_running_frequency` of the loop bench, measured over one reference
 period from 1.2 to 3.7 ns) gives 6.3982 GHz at band 15, code 512. The ring bench gives 6.3987 GHz
 at the same setting (the tt run of `build/ring/signoff_v3`), 0.01% higher. The first ring's bench
@@ -115,15 +124,18 @@ was 2.4% slow.
 
 ## Supply
 
-At tt the operating point of bias, ring and DAC at code 0 draws 1.38 mA (0.96 mW), of which the
-bias takes 154 uA. The DAC adds up to 164 uA at code 1023. The detector and buffers are counted
+At tt the operating point of bias, ring and DAC at code 0 drew 1.38 mA (0.96 mW) before the VBP3
+loop, of which the bias took 154 uA. The loop adds about 20 uA. The DAC adds up to 164 uA at code 1023. The detector and buffers are counted
 in their own notes.
 
 ## Known limits
 
-- Drift from -40 to 125 C is -6.3 to -6.4% at the slow corners, more than the whole DAC range at
-  ss_hot (5.5%), so calibrating at one end and running at the other needs band hops. With band
-  steps near 1.2%, one hop each way does not cover it. The ff corners drift +1.8 to +1.9%.
+- Drift from -40 to 125 C is now -0.4% at the slow corners, +6.7% at tt and +13.3 to +13.9% at
+  the ff corners (it was -6.4% and +1.9%). The loop holds the loads at the sense device's gate
+  drive for the reference current, and that rises by 26 to 52 mV from -40 to 125 C (bias block
+  alone, DC), where the resistor's VBP3 made it fall by 25 to 41 mV. At ff this is more than the
+  DAC range, so calibrating at one end and running at the other needs several band hops. A sense
+  current that falls with temperature would fix it.
 - The DAC's gain still varies about twofold along the code. 18-fin loads on stage 3 gave a
   more even gain in a lumped-load run, but the swing at code 0 fell to about 120 mV at ss_hot and
   ff_hot, so the loads stayed at 16 fins.

@@ -60,3 +60,7 @@ at tt and makes the removal slightly stronger than v3's. The loop bench's own sw
 
 The stable zeros moved from tap boundaries 2 and 5 to 3 and 0, so the FTL's target boundary
 resets to 0, and SD resets to 0 (`lock-smp-from-samples.md`).
+
+This ring tore the injected cycle at ss_hot and ff_hot, since stage 2 kept a fifth of its tail
+during the pulse. The pulse now switches off half of stage 2's tail and adds current to stages 1
+and 3 (see the note on the torn injected cycle).

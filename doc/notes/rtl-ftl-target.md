@@ -13,3 +13,8 @@ wrapper's default. The testbenches that relied on target 0 were moved to target 
 behavioural ring in the testbenches now locks on boundaries 2 and 5. The typical parameter set of
 the logic bench put SMP on boundary 0 (lock phase 0), so it has to move to a lock phase of 2/6 to
 describe the same chip, and with it every logic-bench case passes.
+
+This held for the first ring only. With the opposite-pulse ring the stable zero moved, and the
+reset went back to 0x0014 (target 0) in the logic, the register file and the d_cosim wrapper. The
+alignment loop now trims SD so that the target boundary meets the stable zero, and the target
+field only has to name the nearest boundary.

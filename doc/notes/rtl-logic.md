@@ -2,18 +2,23 @@
 
 ## Interface changes since the first register map
 
-- The d_cosim wrapper has two output ports, `dout_high[37:31]` and `dout_low[30:0]`. ngspice's
-  Icarus shim moves each Verilog port as one 32-bit word, so a 38-bit `dout` port would lose bits
-  32 to 37. d_cosim chains the ports in declaration order, so the ngspice side still sees one
-  38-bit vector with LOCK first, exactly as a single `dout[37:0]` would give. A cocotb bench that
-  drives the wrapper reads `{dout_high, dout_low}`. The ports of `naplock_logic` are unchanged.
+- The d_cosim wrapper has two output ports, `dout_high[39:31]` and `dout_low[30:0]`. ngspice's
+  Icarus shim moves each Verilog port as one 32-bit word, so a 40-bit `dout` port would lose bits
+  32 to 39. d_cosim chains the ports in declaration order, so the ngspice side still sees one
+  40-bit vector with LOCK first, exactly as a single `dout[39:0]` would give. A cocotb bench that
+  drives the wrapper reads `{dout_high, dout_low}`.
+- SD is four bits, and TRIM is rearranged around it (SD in [3:0], PW in [7:4], the alignment loop
+  in [15:8]). Its reset is 0x4108: SD at its middle code 8, the loop on, one dropped pulse in 32.
+- STATUS gives the live SD in [15:12] and an illegal N in [6].
 - LAND_DOWN and LAND_UP (registers 12 and 13) hold the landing code as a signed 12-bit number in
   [11:0], since a landing code off the DAC at calibration can come onto it with drift. Bit 15 is
   valid whenever the band exists and was measured.
 - CAL (register 8) has a search code in [15:12], and its reset value is 0x5420.
-- The FTL register resets to 0x0414, so the target tap boundary is 2. On transistors SMP sits
-  just past boundary 2 (or 5, the same modulo 3) when the ring is on the curve's stable zero, at
-  tt, ss_cold and ff_cold, and with target 0 the loop did not settle.
+- The FTL register resets to 0x0017: target tap boundary 0 and a tracking shift of 7. At shift 4
+  the tracking gear took about 2,800 cycles to follow one SD step, so the alignment loop kept
+  stepping on stale reads; shift 7 lets SD settle within two codes in the model and keeps the FTL's
+  bandwidth near 0.5 MHz (the model's notes on the tracking shift). The target that suits a part
+  moves with N and the corner, so a host writes it per N after characterisation.
 - The band output follows the sequencer's band one cycle late, so that a band and the code set
   with it reach the ring on the same CKR edge.
 - The relock check after a REF pause no longer needs both an early and a late sample.
@@ -24,7 +29,13 @@ The logic runs on CKR (400 MHz) with an asynchronous active-low reset, and a sma
 DIV. From reset, the sequencer waits for the bias and ring, finds the band, sets the DAC code from
 two frequency measurements, measures the landing codes of the two neighbouring bands, and turns
 injection on. The FTL then runs in its acquisition gear until the lock detector reports lock, and
-in its tracking gear after that.
+in its tracking gear after that, while the alignment loop moves SMP onto the phase at which a pulse
+corrects nothing (see the note on the alignment loop).
+
+The asynchronous reset asserts at once and is released on CKR through two flops, so the loop
+leaves reset two CKR edges after the pin. The register file takes the pin's reset directly. Each of
+its flops reloads its own value when no write is under way, so a release close to an edge cannot
+upset it, and a write issued right after the release is kept.
 
 | module | clock | job |
 |---|---|---|
@@ -37,6 +48,7 @@ in its tracking gear after that.
 | `naplock_lockdetect` | CKR | LOCK, LOL, slip and relock checks |
 | `naplock_sextant` | none | S to sextant, early and late |
 | `naplock_ftl` | CKR | integrator with two gears, DAC decode |
+| `naplock_align` | CKR | dropped pulses, reads and SD |
 | `naplock_pwtable` | none | pulse width from N and band |
 | `naplock_cosim` | | d_cosim wrapper |
 
@@ -56,7 +68,7 @@ in its tracking gear after that.
 | therm | out | 15 | T14..T0, `therm[i] = code[9:6] > i` |
 | lsb | out | 6 | L5..L0, `code[5:0]` |
 | inj_en | out | 1 | INJ_EN |
-| sd | out | 2 | SD1, SD0 |
+| sd | out | 4 | SD3..SD0 |
 | pw | out | 3 | PW2..PW0 |
 | nsel | out | 5 | NS4..NS0 |
 | lock | out | 1 | LOCK |
@@ -80,13 +92,13 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 | 1 | NSEL | 16 | [4:0] N, 14 to 18 |
 | 2 | BAND | 16 | [4:0] preset or override band |
 | 3 | CODE | 512 | [9:0] preset or override DAC code |
-| 4 | FTL | 0x0414 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
-| 5 | TRIM | 0x0000 | [1:0] SD, [4:2] PW override value, [5] PW override |
+| 4 | FTL | 0x0017 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
+| 5 | TRIM | 0x4108 | [3:0] SD, [6:4] PW override value, [7] PW override, [8] alignment loop enable, [15:9] alignment period in reference cycles (at least 8) |
 | 6 | WAIT | 200 | start-up wait in CKR cycles |
 | 7 | LOCK | 0x3200 | [7:0] lock window in CKR cycles, [11:8] LOL threshold in counts, [14:12] balance shift |
 | 8 | CAL | 0x5420 | [7:0] band search window in CKR cycles, [11:8] settling cycles before each measurement, [15:12] search code in units of 64 codes |
 | 9 | HOP | 0x0110 | [7:0] hop margin in codes, [8] hop enable |
-| 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] landing code below valid, [5] landing code above valid, [11:8] state |
+| 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] landing code below valid, [5] landing code above valid, [6] illegal N, [11:8] state, [15:12] live SD |
 | 11 | MEASURED | | [9:0] calibrated code, [14:10] calibrated band |
 | 12 | LAND_DOWN | | [11:0] landing code in band - 1 (signed), [15] valid |
 | 13 | LAND_UP | | [11:0] landing code in band + 1 (signed), [15] valid |
@@ -95,8 +107,16 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 
 The lock window is never shorter than 6N, so the default setting of 0 means 6N (84 to 108
 cycles), and the LOL threshold is never below 2. An acquisition step of 0 acts as 1. The tracking
-gear moves 2^shift / 4096 code a cycle, so the default shift of 4 is 1/256 code a cycle. An N
-outside 14 to 18 sends the sequencer to FAIL. A hop margin of 0 disables hops.
+gear moves 2^shift / 4096 code a cycle, so the default shift of 4 is 1/256 code a cycle. A hop
+margin of 0 disables hops.
+
+An N outside 14 to 18 raises CAL_FAIL and STATUS[6] as soon as it is written, in any state, and
+they stay up until a legal N is written. Run in IDLE then goes to FAIL, and so does every
+calibration state at once, as the DIV counts mean nothing with that N. In ACQUIRE, TRACK and RELOCK the loop is held where it
+stands: injection stays on, band, code and SD keep their values, no state changes, no hop, no
+dropped pulse, and the lock detector is off, so LOCK is low. The ring then stays locked to REF, and
+once a legal N is written the sequencer goes from TRACK to ACQUIRE and locks again. The window's
+6N floor uses N = 14 for any smaller value.
 
 The FTL polarity says which way early moves the code. With polarity 0, early raises the code,
 which suits the transistor ring because it slows as the code rises. With polarity 1, late raises
@@ -107,8 +127,8 @@ The target field names the tap boundary (in sixths of a period after P1's rising
 it is late, and the third class moves nothing. The tracking gear therefore holds the ring where
 SMP straddles that boundary, and the boundary must be the one nearest SMP at the curve's stable
 zero, or the gear pulls the ring off the zero. The model bench prints that boundary as
-`smp_boundary`. It was 2 at tt and ss_cold and 5 at ff_cold, so the reset value is 2. For example,
-at target 2 a sample in sextant 2 or 5 is early and one in sextant 1 or 4 is late.
+`smp_boundary`. The alignment loop then trims SD so that the boundary sits exactly on that zero.
+For example, at target 0 a sample in sextant 0 or 3 is early and one in sextant 2 or 5 is late.
 
 ## Sequencer
 
@@ -120,7 +140,7 @@ at target 2 a sample in sextant 2 or 5 is early and one in sextant 1 or 4 is lat
 | FINE | 3 | found | 256, then 768 | 0 | loaded | LAND |
 | LAND | 4 | neighbours | 256, then 768 | 0 | loaded | ACQUIRE with the calibrated band and code, or FAIL when no band reaches |
 | ACQUIRE | 5 | held | FTL | 1 | acquisition gear | TRACK on LOCK. SEARCH after 4095 cycles without (not with skip_cal) |
-| TRACK | 6 | hops | FTL | 1 | tracking gear | RELOCK on a REF pause, ACQUIRE when lock is lost |
+| TRACK | 6 | hops | FTL | 1, one pulse in 32 dropped | tracking gear | RELOCK on a REF pause, ACQUIRE when lock is lost |
 | RELOCK | 7 | held | held | 1 | held | TRACK when the relock check passes, ACQUIRE after 255 cycles without |
 | FAIL | 8 | BAND | CODE | 0 | loaded | IDLE on restart |
 
@@ -164,10 +184,10 @@ model in the testbench, WAIT = 20):
 
 | case | CKR cycles | of which after the wait |
 |---|---|---|
-| N = 14 | 782 | 761 |
-| N = 16 | 794 | 773 |
-| N = 18 | 806 | 785 |
-| N = 16, band found misses | 820 | 799 |
+| N = 14 | 786 | 765 |
+| N = 16 | 799 | 778 |
+| N = 18 | 808 | 787 |
+| N = 16, band found misses | 822 | 801 |
 
 With the default WAIT of 200 cycles this is 2.4 to 2.5 us. The search takes about 206 cycles, each
 band measured 146, the last division 26, and the lock check 6N + 6.
@@ -183,9 +203,20 @@ top end goes to band + 1 and the bottom end to band - 1. The code loaded is the 
 the change of the code since the landing code was measured, because drift moves the code alike in
 neighbouring bands, and the hop goes only if that sum is on the DAC. For example, with the code
 calibrated at 958 in band 14 and 576 measured as the landing code in band 15, a drift that has
-carried the code to 1008 loads 576 + 50 = 626 in band 15. The code left behind becomes the landing
-code for the way back, and the landing code beyond the new band becomes not valid. A hop is armed
-again only once the code has left both margins, so a landing code near an end cannot bounce.
+carried the code to 1008 loads 576 + 50 = 626 in band 15.
+
+Hops are armed as soon as TRACK is entered, so a lock reached inside a hop zone hops at once. After
+a hop, the code left behind becomes the landing code for the way back, and that way is blocked
+until the code has left the zone that would take it, so a landing inside the other zone cannot
+bounce straight back. The way on stays open. Its landing code is estimated from the step just
+taken: a hop from 1008 to 626 expects the next band up at 626 - 382 = 244, counted from the new
+reference code 626. No hop is judged in the two cycles in which the loaded code reaches the FTL's
+output.
+
+The estimate assumes equal band steps. A step across a binary carry of the band code stands out
+(by 1% in the typical set of the logic bench, 15 to 16), and the estimate made from it misses the
+next band by that much, more than the lock range. LOCK then drops until the acquisition gear has
+found the code (see the note on the hop estimate after a carry).
 
 ## Lock detection
 
@@ -196,6 +227,15 @@ At N +- 1/2 the count is off by at least three. LOCK is set when the count is wi
 smaller of the early and late counts is at least the window shifted right by the balance shift
 (1/8 of the window by default). LOCK clears when the count is off by two or more, and LOL is set
 when it is off by the LOL threshold or more.
+
+LOCK also needs the raw sextant to stay within two neighbouring sextants over the window. A ring
+that slips slowly, by less than one count a window, walks through the sextants and fails this,
+which clears LOCK and raises LOL like a slip. Jitter around the target boundary stays within two
+neighbours. Out of lock, a window whose sextants have already spread further cannot pass, so it
+starts again at once. The pull-in at the start of ACQUIRE then costs only the cycles it lasts, and
+the cold start stays where it was. A ring whose windows keep starting again for two window lengths
+raises LOL, as a miscount would. The two samples around a pulse that the alignment loop drops are left out of the
+window's early and late counts and its sextants.
 
 Successive windows share their boundary samples, so sampling errors cannot add up. Over any run of
 windows that are each within one, the mismatches sum to -1, 0 or 1. A sum of two is a slip: the
@@ -224,7 +264,7 @@ after CKR did, at each of eight return phases.
 ## d_cosim wrapper
 
 `naplock_cosim` takes `din[5:0] = {rst_n, ckr, div, s2, s1, s0}` and gives
-`{dout_high, dout_low} = {lock, inj_en, band[4:0], nsel[4:0], therm[14:0], lsb[5:0], sd[1:0], pw[2:0]}`.
+`{dout_high, dout_low} = {lock, inj_en, band[4:0], nsel[4:0], therm[14:0], lsb[5:0], sd[3:0], pw[2:0]}`.
 The register port is tied off. The reset values come from the macros below, whose defaults are
 the product's.
 
@@ -234,13 +274,15 @@ the product's.
 | PRESET_NSEL | 16 | NSEL |
 | PRESET_BAND | 16 | BAND |
 | PRESET_CODE | 512 | CODE |
-| PRESET_FTL | 0x0414 | FTL |
-| PRESET_TRIM | 0x0000 | TRIM |
+| PRESET_FTL | 0x0017 | FTL |
+| PRESET_TRIM | 0x4108 | TRIM |
 | PRESET_WAIT | 200 | WAIT |
 
 The transistor loop bench starts in ACQUIRE from its presets with `-DPRESET_CTRL=3` (run and
-skip_cal) and gives the whole FTL register, target 2 included. A ring that speeds up as the code
-rises needs polarity 1, which is 0x0514 with the other fields at their reset values.
+skip_cal) and gives the whole FTL register, target included. A ring that speeds up as the code
+rises needs polarity 1, which is 0x0114 with the other fields at their reset values. The whole TRIM
+register is given the same way, so a bench that starts from a settled SD writes it in [3:0] and
+keeps [15:8] at 0x41 for the alignment loop, or clears [8] to hold SD.
 
 ## Unit tests
 
@@ -252,14 +294,15 @@ lock points sit on tap boundaries 2 and 5 by default, where the product's FTL ta
 
 | testbench | checks |
 |---|---|
-| `naplock_reset_tb` | no x or z on any output or register read at time zero, in reset, through a cold start and after a second reset |
-| `naplock_regs_tb` | reset values from the parameters, two patterns in every writable register, read-only status, the restart bit, band, code, injection, SD and PW overrides, an illegal N |
+| `naplock_reset_tb` | no x or z on any output or register read at time zero, in reset, through a cold start and after a second reset; the loop's release two edges after the pin; N = 13 and 0 written in lock (flagged, LOCK low, band, code, state and injection held for 200 cycles, lock again after N = 16) |
+| `naplock_regs_tb` | reset values from the parameters, two patterns in every writable register, read-only status with SD, the restart bit, band, code, injection, SD (0, 1, 15) and PW overrides, N = 13, 19 and 0 flagged in IDLE and on run |
 | `naplock_ftl_tb` | DAC decode for all 1024 codes; both gears' direction and size for every target boundary, both lock states and both polarities; step sizes; invalid samples; both rails; the acquisition gear (target 2) and FTL hold through the whole logic |
-| `naplock_lockdetect_tb` | one-count sampling errors in a third of the samples over 40 windows; the 6N floor; N +- 1/2 at N = 14 and 18; a two-count mismatch; slips of 1.2 and 0.5 counts a window; balance; the relock check with early and late samples, with early samples only (and a count two off behind it, which must raise LOL), and with samples off the boundary; a window across a pause; the N + 1/2 return |
+| `naplock_lockdetect_tb` | one-count sampling errors in a third of the samples over 40 windows; the 6N floor; N +- 1/2 at N = 14 and 18; a two-count mismatch; slips of 1.2 and 0.5 counts a window; balance; the relock check with early and late samples, with early samples only (and a count two off behind it, which must raise LOL), and with samples off the boundary; a window across a pause; the N + 1/2 return; a slow slip of one sextant every 20 cycles with the count matched (LOCK off and LOL within 200 cycles); samples across the 5-0 wrap keep LOCK |
 | `naplock_divcount_tb` | the count against the DIV edges; no false alarm with DIV from 0.5 to 2.5 times CKR; detection within 12 DIV cycles; one pause pulse for each pause |
-| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC, each with band and code changing on the same edge and the code loaded equal to the landing code plus the drift; CAL_FAIL for rings too slow and too fast |
-| `naplock_refpause_tb` | 4000 locked cycles with DIV's edge 1 ps either side of CKR's; eight 100 ns pauses (LOCK low in the pause, back within 20 cycles, no search, no acquisition gear, no LOL after); no LOCK on a return at (N + 1/2) x REF |
-| `naplock_cosim_tb` | the packing of the output vector with unusual presets (target 1, polarity 1), and the wrapper's defaults against the logic's |
+| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC, each with band and code changing on the same edge and the code loaded equal to the landing code plus the drift; lock inside a widened hop zone (hop within 4 cycles of TRACK, the way back blocked for 200 cycles, a second hop by drift onto the estimated landing code within 20 codes of ideal, LOCK held); CAL_FAIL for rings too slow and too fast |
+| `naplock_refpause_tb` | 4000 locked cycles with DIV's edge 1 ps either side of CKR's; eight 100 ns pauses (LOCK low in the pause, back within 20 cycles, no search, no acquisition gear, no LOL after); no LOCK on a return at (N + 1/2) x REF; SD unchanged from each pause to LOCK's return, and no pulse dropped in RELOCK (the long RELOCK at N + 1/2 fails when the alignment loop runs there) |
+| `naplock_cosim_tb` | the packing of the 40-bit output vector with unusual presets (target 1, polarity 1, SD 6, PW override 5), and the wrapper's defaults against the logic's |
+| `naplock_align_tb` | INJ_EN low for exactly one cycle in 32 in TRACK and never elsewhere; the FTL still on the two skipped samples; no drop and SD held with FTL hold; SD from the register with the loop off; SD settling within one code of the sampling point's zero from SD 0, 15 and 8, with the sampler 0, +3 and -3 ps off, which fixes the sign |
 
 All print `failures = 0`. The set was also run against copies of the RTL with one deliberate fault
 each, and every one of these made at least one testbench fail: the FTL sign, the thermometer
@@ -269,14 +312,17 @@ RELOCK, the hop's drift term and a register decode. After the target, band-laten
 changes, three faults were run again or added: the relock check without its adjacency (the N + 1/2
 returns fail in the lock-detector and pause testbenches), without its early-or-late condition
 (the off-boundary case fails), and the band output without its one-cycle delay (both hops fail in
-the calibration testbench). The rest of the list was not rerun. The known-output
+the calibration testbench). The rest of the list was not rerun. With the alignment loop, the
+sign of its step was reversed in a copy, and `naplock_align_tb` failed all four settling checks
+(SD stayed at 0 and 15, and the +-3 ps cases settled three codes on the wrong side), and the lock
+detector without the sextant condition failed the slow-slip case. The known-output
 check uses a reduction XOR, because Icarus 13 returns a wrong value for `!$isunknown(...)` passed
 as a task argument. A testbench that starts with reset low must set it from x, so that the
 asynchronous reset sees an edge at time zero.
 
 ## Synthesis
 
-Yosys (`read_slang`, generic `synth -top naplock_logic`, `check -assert`) maps the ten modules to
-777 flops and 5306 cells in all, with no latch and no problem reported. Every flop has a constant
+Yosys (`read_slang`, generic `synth -top naplock_logic`, `check -assert`) maps the eleven modules
+to 823 flops and 5902 cells in all, with no latch and no problem reported. Every flop has a constant
 reset value. The DIV domain holds the Gray counter, its reset synchronizer and the missing-REF
 detector, 31 flops.
