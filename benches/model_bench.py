@@ -392,6 +392,10 @@ def fit_parameters(tuning, temperature, ptc=None, startup_s=None, divider_offset
 
 COLDSTART_CYCLES = 2000
 RELOCK_RECORD = 60
+# Tracking-gear steps: each lasts about 11 time constants at the slowest corner (0.35 MHz), and
+# the code's dither averages out over the steps.
+BW_STEPS = 8
+BW_CYCLES = 2000
 GAP = 100e-9
 DIVIDES = (14, 15, 16, 17, 18)
 DRIFT_TRACKING_SHIFT = 10
@@ -500,7 +504,7 @@ if cocotb is not None:
         # tracking gear: ring frequency steps of +-step_codes, each response over the code change it needs
         shift = (await loop.read_register(ilcm.REGISTER["FTL"])) & 0xF
         step_codes = request.get("bw_step_codes", 3.0)
-        length = request.get("bw_cycles", 8000)
+        length = request.get("bw_cycles", BW_CYCLES)
         band = loop.records[-1]["band"]
 
         # SD held where the alignment loop left it, since each SD step moves the FTL's balance by
@@ -515,7 +519,7 @@ if cocotb is not None:
             return loop.p.tuning.code_for(band, f, loop.ring.temperature)
 
         responses = []
-        for k in range(request.get("bw_steps", 4)):
+        for k in range(request.get("bw_steps", BW_STEPS)):
             sign = 1 if k % 2 == 0 else -1
             before, start_code = needed(), loop.records[-1]["code"]
             loop.ring.offset += sign * step_codes * loop.p.tuning.per_code
@@ -837,7 +841,12 @@ def _relock_figures(data, parameters, folder, figures, misses, divides, relock_d
     for run in runs:
         label = f"N {run['n']} return phase {run['phase']}"
         cases.append((label, run["cycles"]))
-        if run["cycles"] is None:
+        if run.get("note"):
+            misses.append(f"relock N {run['n']}: {run['note']}")
+        elif run["cycles"] is None and run.get("lock_cycles") is not None:
+            misses.append(f"relock {label}: LOCK back after {run['lock_cycles']} cycles, but the phase not settled "
+                          f"within {RELOCK_RECORD} cycles")
+        elif run["cycles"] is None:
             misses.append(f"relock {label}: not relocked within {RELOCK_RECORD} cycles")
         elif run.get("searched"):
             misses.append(f"relock {label}: injection dropped after the return")
@@ -1006,6 +1015,14 @@ def main():
                 figures[f"sd_preset_n{ratio}"] = sd
         if args.tracking_shift is not None:
             figures["ftl_tracking_shift"] = args.tracking_shift
+        # a beta of 2 or more at any N makes that N's locked phase alternate, which the relock count shows
+        fitted = ilcm.Parameters(data)
+        for ratio in sorted({16} | {int(key) for key in data.get("by_n", {})}):
+            beta = fitted.for_n(ratio).ptc.beta()
+            figures[f"model_beta_n{ratio}"] = beta
+            if beta >= 2:
+                print(f"model: the curve at N = {ratio} has beta {beta:.2f}, so its locked phase alternates",
+                      file=sys.stderr)
         path = os.path.join(folder, "model_parameters.json")
         with open(path, "w") as handle:
             json.dump(data, handle, indent=1)

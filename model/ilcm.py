@@ -150,6 +150,17 @@ class PhaseTransfer:
     def unstable_zeros(self):
         return [phase for phase, slope in self.zeros() if slope > 0]
 
+    def beta(self):
+        """Slope magnitude at the stable zero nearest phase 0, where the model locks.
+
+        At 2 or more a small error changes sign and grows each pulse, so the
+        locked phase alternates from cycle to cycle.
+        """
+        stable = [(abs((phase + 0.5) % 1.0 - 0.5), -slope) for phase, slope in self.zeros() if slope < 0]
+        if not stable:
+            raise ModelError("the curve has no stable zero")
+        return min(stable)[1]
+
     def peaks(self):
         """Largest retarding and advancing corrections (fractions of the period)."""
         return float(-np.min(self.correction)), float(np.max(self.correction))

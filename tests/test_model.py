@@ -88,6 +88,14 @@ class ParametricCurve(unittest.TestCase):
         steep = ilcm.PhaseTransfer.parametric(0.16, 0.12, 2.0, 1.5, 0.22)
         self.assertAlmostEqual(float(steep(0.005)), -0.01, delta=0.001)
 
+    def test_beta_at_the_lock_point(self):
+        self.assertAlmostEqual(self.curve.beta(), 1.0, delta=0.06)
+        steep = ilcm.PhaseTransfer.parametric(0.16, 0.12, 2.4, 1.5, 0.22)
+        self.assertAlmostEqual(steep.beta(), 2.4, delta=0.12)
+        flat = ilcm.PhaseTransfer(np.arange(10) / 10, np.full(10, 0.05))
+        with self.assertRaises(ilcm.ModelError):
+            flat.beta()
+
     def test_impossible_shapes_fail(self):
         with self.assertRaises(ilcm.ModelError):
             ilcm.PhaseTransfer.parametric(0.01, 0.12, 1.0, 1.5, 0.22)
@@ -638,6 +646,17 @@ class RequiredFigures(unittest.TestCase):
         self.reports[1]["cycles"] = None
         with self.assertRaises(ilcm.ModelError):
             self.figures(model_bench._relock_figures)
+
+    def test_relock_misses_say_why(self):
+        self.reports = [{"n": 18, "phase": 0.1, "cycles": None, "searched": False, "lock_cycles": 11},
+                        {"n": 16, "phase": None, "cycles": None, "note": "no lock before the gap"}]
+        figures, misses = {}, []
+        data = model_bench.typical_parameters()
+        with self.assertRaises(ilcm.ModelError):
+            model_bench._relock_figures(data, ilcm.Parameters(data), "unused", figures, misses, (16,), (16,))
+        self.assertEqual(figures["relock_cycles"], model_bench.RELOCK_RECORD + 1)
+        self.assertIn("LOCK back after 11 cycles, but the phase not settled", misses[0])
+        self.assertEqual(misses[1], "relock N 16: no lock before the gap")
 
     def bandwidth(self, response, held=True):
         return [{"kind": "settle", "n": 16, "band": 15, "code": 600},
