@@ -34,12 +34,14 @@ The lock bench was rerun at N = 18 alone with 40 pulses (transistors,
 `python3 -m benches.lock_bench --corner C --divides 18 --codes 18:BAND:CODE --pulses 40`, PW from
 the table, on the band and code of that corner's model run). Its curve then went into the
 corner's fitted parameters in place of the 14-pulse one, and the model part of bench `model` was
-run on the result (`--parameters`, model with the RTL).
+run on the result (`--parameters`, model with the RTL, commit 4af8e83, so the FTL bandwidth comes
+from 8 steps of 2000 cycles). Every other N kept its 14-pulse curve, and both corners then gave
+every required figure.
 
 | corner | beta at N = 18, 14 pulses | beta at N = 18, 40 pulses | coldstart_us | relock_cycles | ftl_bw_mhz |
 |---|---|---|---|---|---|
 | ss_cold | 2.45 | 1.14 (`build/a/lock_ssc_n18_pw2`) | 2.503 | 15 | 0.348 |
-| ff_hot | none stable | 1.01 (`build/a/lock_ffh_n18_pw2`) | see below | see below | see below |
+| ff_hot | none stable | 1.01 (`build/a/lock_ffh_n18_pw2`) | 2.496 | 15 | 0.422 |
 
 With PW 1 in place of the table's 2 at ss_cold the 40-pulse curve gives beta 1.10
 (`build/a/lock_ssc_n18_pw1`), so the pulse width is not the lever. Refitting the ff_hot 14 points
@@ -51,8 +53,8 @@ and with harmonics 2, 4 and 6 (beta 2.02) the cold start locked but 34 of 36 ret
 The fix belongs in the sweep, which the model bench shares with the lock bench: the points must
 cover both sides of every zero before the fit can decide beta. Spacing the pulses so that their
 phases fall one in each fourteenth of the half period (with a random offset within it), or
-stepping by the golden ratio of the half period, bounds the gap at about T/24 for 14 pulses at
-no extra cost. A fit whose largest folded gap exceeds about T/12 should be refused as a failed
+aiming them at steps of the golden ratio of the half period, keeps the gap under about T/14
+for 14 pulses at no extra cost. A fit whose largest folded gap exceeds about T/12 should be refused as a failed
 measurement. Until then the model's figures at N = 18 depend on where the random phases fell.
 
 The bench now prints the model's beta at each N (`model_beta_nN`) and says so when one reaches 2,
