@@ -14,3 +14,18 @@ steps, and the bandwidth is taken from the time the smoothed response first reac
 response that ends below 0.1 or beyond 1.5 of its step fails the figure, and one that is still
 short of 1 - 1/e at the end gives an upper bound. The unit tests cover a first-order step, a
 dithered integer code, ringing, a slow loop, a wrong-way step, a ramp and garbled input.
+
+## Shorter steps
+
+The steps used to last 8000 cycles each, four of them, which made this the longest model run of
+the bench. The response reaches 1 - 1/e within about 200 cycles at every corner, so the run now
+takes 8 steps of 2000 cycles (half the cycles, and more steps to average the code's dither). On
+the ss_cold fit of the CI run of 070086c (with the 40-pulse N = 18 curve of `model-n18-relock.md`,
+model with the RTL, N = 16) the figure moved as below, and the group's run fell from 25.7 to
+15.3 s. The spread between the three shows how much the dither alone moves the figure.
+
+| steps | ftl_bw_mhz |
+|---|---|
+| 4 of 8000 cycles | 0.398 |
+| 4 of 2000 cycles | 0.348 |
+| 8 of 2000 cycles | 0.355 |
