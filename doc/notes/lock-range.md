@@ -128,3 +128,106 @@ from each, so the N do not agree on the target boundary there. One SD step moves
 0.9 ps, so a single SD setting cannot hold all N within a few picoseconds at either slow corner.
 The two stable zeros of one curve agree within 2 ps on this figure wherever the boundary is
 clear, which is its resolution with 14 pulses a sweep.
+
+## Attempts on the current ring
+
+The ring of 070086c reaches its range by starving stage 2. Stage 1's added current pulls P1 and
+N1 down, and stage 2's tail then falls to 16% of its rest current at ss_hot and 3% at ss_cold
+during the pulse, against DR34's floor of half. We tried to keep stage 2 at or above half and
+still raise the lesser side at N = 18. None of the attempts did, so `circuits/ring.sp` is
+unchanged. The stage tails were measured on a short deck of bias, ring and DAC
+(`build/c/taildeck.py CORNER RING 40e-12`, not committed): band 8, code 512, taps loaded with
+3 fF on stages 1 and 2 and 5 fF on stage 3, and three INJ pulses of 40 ps (42 ps in the first
+ss_hot runs) through INVx3 and INVx11.
+A 0 V source in each pair's common source gives the current, and the lowest value from the
+pulse's start to 150 ps after its end is taken against the mean over 1.0 to 1.45 ns. On the
+current ring this deck reads 16% at ss_hot, a little under the 19 to 21% of the whole top.
+
+### Attempt 1: PMOS sources feeding P1 and N1
+
+During the pulse a PMOS device from VDD feeds each of P1 and N1, so the loads carry less of
+stage 1's added current and the common mode holds. We tried three forms on copies of the ring:
+
+- pa: a plain PMOS switch on each tap, gate on the local inverter `injb`, 16 or 32 fins. It
+  works as a resistor in parallel with the load.
+- pb: a mirrored source on each tap. A replica (4 fins on VBI behind an always-on switch, into
+  a 2-fin PMOS diode) sets the gate `vbp1`, and each source (60 fins) sits under its own
+  switch on `injb`. With one switch shared by both sources, the two sources joined P1 to N1
+  whenever the switch was off, and the ring's swing at rest fell from 180 mV to 26 mV.
+- pf: as pb with an 8-fin replica and the switches on their own inverter of INJ (24 fins).
+  On `injb`, which also drives Nsr2, the sources came on after stage 1's current and the
+  common mode dipped first. pe, pg and ph are pf with Ni1 and Ns1 at 480 fins, sources and
+  switches at 120 fins and a 32-fin inverter, and Ni3 at 40, 60 and 80 fins.
+
+Transistors, `python3 -m benches.lock_bench --corner ss_hot --run build/c/lock_ss_hot_V
+--divides 18 --netlist build/c/V.spice`, run from the working tree at 03:45 to 04:20, with its
+uncommitted lock bench edits (tuning by `model_tune`). Every netlist holds the blocks of
+070086c with the ring copy in place. Stage 2's lowest tail is from the short deck.
+
+| variant | stage 2 lowest, ss_hot / ss_cold | advance / retard (ps) | mean (ps) | lesser side | beta | half-periods | b6 c512 (GHz) |
+|---|---|---|---|---|---|---|---|
+| current ring (base) | 16% / 3% | 15.90 / 13.94 | -0.94 | 0.557% | 0.99 | 48.7 to 53.6% | 7.221 |
+| pa16 | 52% / not run | 10.73 / 14.17 | -3.12 | 0.429% | 0.90 | 43.3 to 52.4% | 7.178 |
+| pa32 | 64% / not run | 15.43 / 8.73 | +2.08 | 0.349% | 0.85 | 39.2 to 53.5% | 7.166 |
+| pb60 | 52% / 42% | 9.11 / 11.22 | -2.17 | 0.364% | 0.79 | 45.6 to 54.0% | 7.016 |
+| pf | 55% / 53% | 12.55 / 10.96 | +0.01 | 0.438% | 0.81 | 44.2 to 54.5% | 6.987 |
+| pe | 59% / 51% | 18.21 / 0.40 | +8.60 | 0.016% | 0.32 | 43.9 to 51.4% | 6.812 |
+| pg | 60% / not run | 16.18 / 1.96 | +6.59 | 0.079% | 0.34 | 44.5 to 52.1% | 6.815 |
+| ph | 59% / not run | 14.49 / 2.65 | +5.87 | 0.106% | 0.62 | 42.2 to 52.1% | 6.817 |
+
+pa16 and pa32 ran with the bench's tuning as it was at 03:45 (the b6 c512 column is then from a
+different tuning run). With stage 2 held at half, the curve's phase-dependent part (half of
+advance plus retard) falls from 14.9 ps to 10 to 12.5 ps. A larger Ni1 (pe) adds mostly to the
+mean, not to the phase pull, and more current in stage 3 (pg, ph) takes back little of that
+mean. The sources also load P1 and N1: at band 6, code 512 the ring is 3.2% slower with pf and
+5.7% slower with pe, which the fixed load on P1 and N1 would have to give back before f_high
+could hold at ff_cold.
+
+Two runs on the pulse's split show where the phase pull comes from. Starting from pf, q2
+switches only 12 of Nr2's 24 fins (the other 12 always on) with 20-fin sources, and q3 switches
+none with 20-fin sources, so the common-mode drop alone starves stage 2 (to 56% and 64% at
+ss_hot). q2 gave 8.87 / 5.93 ps (0.237%) and q3 7.44 / 2.00 ps (0.080%). The pull therefore
+grows with how deep stage 2 is starved during the pulse, and DR34's floor bounds it.
+
+### Attempt 2: a narrower pulse at N = 18
+
+pf with PW 1 at N = 18 (`--pw 1`, same command with `--divides 18`) narrows the pulse from 0.31
+to 0.28 of the period at ss_hot and from 0.27 to 0.24 at ss_cold.
+
+| corner | PW | advance / retard (ps) | mean (ps) | lesser side | beta | half-periods |
+|---|---|---|---|---|---|---|
+| ss_hot | 2 | 12.55 / 10.96 | +0.01 | 0.438% | 0.81 | 44.2 to 54.5% |
+| ss_hot | 1 | 13.60 / 12.28 | -0.67 | 0.491% | 0.92 | 44.3 to 54.9% |
+| ss_cold | 2 | 16.17 / 24.01 | -6.54 | 0.647% | 1.40 | 38.7 to 57.2% |
+| ss_cold | 1 | 17.02 / 21.31 | -4.21 | 0.681% | 2.04 | 49.7 to 58.3% |
+
+At ss_hot the narrower pulse adds about 1 ps on each side, but it stays under the current ring's
+0.557% on the same bench, and at ss_cold beta reaches 2.04, past the slope where a locked phase
+error stops decaying.
+
+### Where this leaves row lock_range
+
+pf went through the whole lock bench at both slow corners, with PW from the table, and so did
+the committed ring on the same bench (`python3 -m benches.lock_bench --corner C --run
+build/c/lock_C_V_full --netlist build/c/V.spice`, V = pf or base, transistors).
+
+| corner | ring | below | above | lesser side | weakest | own shift | beta | half-periods | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | committed | 0.621% | 0.457% | 0.457% | retard at N = 18 | -0.29% | 0.48 to 1.01 | 48.2 to 53.5% | 354 s |
+| ss_hot | pf | 0.492% | 0.370% | 0.370% | retard at N = 16 | -0.35% | 0.79 to 0.91 | 42.8 to 54.6% | 376 s |
+| ss_cold | committed | 0.805% | 0.774% | 0.774% | retard at N = 18 | -0.36% | 1.06 to 2.45 | 42.0 to 51.4% | 437 s |
+| ss_cold | pf | 0.630% | 0.957% | 0.630% | advance at N = 18 | -0.45% | 1.13 to 1.27 | 38.8 to 58.5% | 365 s |
+
+pf loses 0.09% of the lesser side at ss_hot and 0.14% at ss_cold and moves the half-periods and the own
+shift further out of their budgets. Note that the same committed ring reads 0.557% at ss_hot
+when N = 18 is swept alone and 0.457% in the three-segment run, and 0.526% and 0.698% in the
+earlier version of the bench (results above), so one ring's lesser side moves by up to 0.1%
+between runs of different form. The comparisons in this section are drawn
+between runs of the same form.
+
+Within DR34 the tail pulse alone does not reach 0.8% at N = 18 on this ring. At ss_cold pf's
+phase pull (20.1 ps) would just reach 0.8% if the mean were near zero, but the same change moves
+ss_hot the other way, so a single stage 3 size cannot centre both corners. A pulse width that
+follows the calibrated period (the replica-stage option in the architecture) would help ss_hot
+by about 1 ps a side. The figures above are the only ones run on these variants: the ring bench
+and the loop bench were not run on any of them.
