@@ -131,17 +131,16 @@ clear, which is its resolution with 14 pulses a sweep.
 
 ## Attempts on the current ring
 
-The ring of 070086c reaches its range by starving stage 2. Stage 1's added current pulls P1 and
-N1 down, and stage 2's tail then falls to 16% of its rest current at ss_hot and 3% at ss_cold
-during the pulse, against DR34's floor of half. We tried to keep stage 2 at or above half and
-still raise the lesser side at N = 18. None of the attempts did, so `circuits/ring.sp` is
-unchanged. The stage tails were measured on a short deck of bias, ring and DAC
-(`build/c/taildeck.py CORNER RING 40e-12`, not committed): band 8, code 512, taps loaded with
-3 fF on stages 1 and 2 and 5 fF on stage 3, and three INJ pulses of 40 ps (42 ps in the first
-ss_hot runs) through INVx3 and INVx11.
-A 0 V source in each pair's common source gives the current, and the lowest value from the
-pulse's start to 150 ps after its end is taken against the mean over 1.0 to 1.45 ns. On the
-current ring this deck reads 16% at ss_hot, a little under the 19 to 21% of the whole top.
+The ring of 070086c reaches its range by starving stage 2. Stage 1's added current pulls P1 and N1
+down, and stage 2's tail then falls to 16% of its rest current at ss_hot and 3% at ss_cold during
+the pulse, against DR34's floor of half. We tried to keep stage 2 at or above half and still raise
+the lesser side at N = 18. None of the attempts did, so `circuits/ring.sp` is unchanged. The stage
+tails were measured on a short deck of bias, ring and DAC (`build/c/taildeck.py CORNER RING
+40e-12`, not committed): band 8, code 512, taps loaded with 3 fF on stages 1 and 2 and 5 fF on
+stage 3, and three INJ pulses of 40 ps (42 ps in the first ss_hot runs) through INVx3 and INVx11.
+A 0 V source in each pair's common source gives the current, and the lowest value from the pulse's
+start to 150 ps after its end is taken against the mean over 1.0 to 1.45 ns. On the current ring
+this deck reads 16% at ss_hot, a little under the 19 to 21% of the whole top.
 
 ### Attempt 1: PMOS sources feeding P1 and N1
 
@@ -218,12 +217,12 @@ build/c/lock_C_V_full --netlist build/c/V.spice`, V = pf or base, transistors).
 | ss_cold | committed | 0.805% | 0.774% | 0.774% | retard at N = 18 | -0.36% | 1.06 to 2.45 | 42.0 to 51.4% | 437 s |
 | ss_cold | pf | 0.630% | 0.957% | 0.630% | advance at N = 18 | -0.45% | 1.13 to 1.27 | 38.8 to 58.5% | 365 s |
 
-pf loses 0.09% of the lesser side at ss_hot and 0.14% at ss_cold and moves the half-periods and the own
-shift further out of their budgets. Note that the same committed ring reads 0.557% at ss_hot
-when N = 18 is swept alone and 0.457% in the three-segment run, and 0.526% and 0.698% in the
-earlier version of the bench (results above), so one ring's lesser side moves by up to 0.1%
-between runs of different form. The comparisons in this section are drawn
-between runs of the same form.
+pf loses 0.09% of the lesser side at ss_hot and 0.14% at ss_cold and moves the half-periods and
+the own shift further out of their budgets. Note that the same committed ring reads 0.557% at
+ss_hot when N = 18 is swept alone and 0.457% in the three-segment run, and 0.526% and 0.698% in
+the earlier version of the bench (results above), so one ring's lesser side moves by up to 0.1%
+between runs of different form. The comparisons in this section are drawn between runs of the same
+form.
 
 Within DR34 the tail pulse alone does not reach 0.8% at N = 18 on this ring. At ss_cold pf's
 phase pull (20.1 ps) would just reach 0.8% if the mean were near zero, but the same change moves
