@@ -12,50 +12,8 @@ import numpy as np
 
 from benches import measure
 from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, OSDI, ROOT, TOP, T_REF,
-                           SimulationError, ref_pwl, ring_kick, run_ngspice, setup_from_signoff,
-                           setup_standalone, static_controls, top_deck)
+                           SimulationError, ref_pwl, ring_kick, setup_from_signoff, setup_standalone)
 from model.ilcm import ModelError
-
-
-def free_running_frequency(setup, band, code, nsel, start=1.2e-9, stop=2.5e-9):
-    """Ring frequency with injection off, every block loaded as in the loop."""
-    deck = top_deck(setup, f"naplock free-running ring, band {band} code {code}",
-                    [0.5e-9 + k * T_REF for k in range(2)], static_controls(band, code, nsel, 0),
-                    ring_kick(), stop, f"wrdata ring_b{band}_c{code}.txt v(xtop.P3)-v(xtop.N3)")
-    run_ngspice(setup, f"ring_b{band}_c{code}", deck)
-    time, values = measure.read_wrdata(os.path.join(setup.folder, f"ring_b{band}_c{code}.txt"), ["ring"])
-    return measure.frequency(time, values["ring"], 0.0, "rise", start, stop)
-
-
-def choose_presets(setup, n):
-    """Band and DAC code that put the free-running ring nearest n x REF.
-
-    The band capacitors add linearly, so the period is close to linear in the
-    band code: two bands at mid code place the band, and two codes on it place
-    the code. A code beyond either end moves to the next band.
-    """
-    target = 1 / (n * F_REF)
-    seen = {}
-
-    def period(band, code):
-        if (band, code) not in seen:
-            seen[(band, code)] = free_running_frequency(setup, band, code, n)
-        return 1 / seen[(band, code)]
-
-    first, second = 8, 24
-    per_band = (period(second, 512) - period(first, 512)) / (second - first)
-    band = int(round(first + (target - period(first, 512)) / per_band))
-    band = max(0, min(31, band))
-    for _ in range(3):
-        low, high = period(band, 256), period(band, 768)
-        code = int(round(256 + 512 * (target - low) / (high - low)))
-        if 0 <= code <= 1023:
-            break
-        step = -1 if target < (low + high) / 2 else 1
-        if not 0 <= band + step <= 31:
-            break
-        band += step
-    return band, max(0, min(1023, code)), seen
 
 
 LOOP_DECK = os.path.join(ROOT, "benches", "loop.sp")
@@ -623,22 +581,31 @@ def settled_codes(setup, n):
     from model import ilcm
     from model import tuning as fit
 
-    tuning, band, _ = model_bench.measure_tuning(setup, n)
-    tuned = int(min(1023, max(0, round(tuning.code_for(band, n * F_REF)))))
+    # the model bench's tuning run and sweeps, which the benches at this corner share
+    failed = []
+    tunings, bands, _ = model_bench.measure_coarse(setup, model_bench.RATIOS)
+    codes = model_bench.sweep_codes(tunings, bands)
+    try:
+        ptcs = model_bench.measure_ptcs(setup, {ratio: (bands[ratio], codes[ratio]) for ratio in codes}, failed)
+    except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
+        failed.append(str(error))
+        ptcs = {}
+    tuning, band, tuned = tunings[n], bands[n], codes[n]
     print(f"model_tune_band = {band}")
     print(f"model_tune_code = {tuned}")
     print(f"model_dac_gain_ppm = {tuning.per_code * 1e6:.4g}")
     free_period = None
-    try:
-        ptc = model_bench.measure_ptc(setup, n, band, tuned)
+    ptc = ptcs.get(n)
+    if ptc is not None:
         free_period = ptc["free_period"]
         low, high = ptc["lock_range_pct"]
         print(f"model_lock_range_low_pct = {low:.4g}")
         print(f"model_lock_range_high_pct = {high:.4g}")
-    except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
-        print(f"loop_bench: the phase-transfer curve stands in: {error}", file=sys.stderr)
-        ptc = None
-    parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
+        fitted_tuning = model_bench.refine_tuning(tuning, band, tuned, ptc["period"])
+    else:
+        print(f"loop_bench: the phase-transfer curve stands in: {'; '.join(failed)}", file=sys.stderr)
+        fitted_tuning = tuning
+    parameters, _ = model_bench.fit_parameters(fitted_tuning, fit.corner_temperature(setup.header), ptc, None, 0)
     settled = model_bench.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
     settled_band, settled_code = settled[:2]
     print(f"model_settled_band = {settled_band}")
@@ -647,7 +614,7 @@ def settled_codes(setup, n):
     target = nearest_target(fitted)
     if len(settled) > 2:
         sd = int(settled[2])
-        frequency = tuning.frequency(settled_band, settled_code)
+        frequency = fitted_tuning.frequency(settled_band, settled_code)
     else:
         # Without the alignment loop's own SD, SMP goes where the model puts it on the stable
         # zero, and the ring where a pulse corrects nothing: N x REF with the injection's own
@@ -732,7 +699,7 @@ def print_figures(figures):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop", "sd", "tune"])
+    parser.add_argument("bench", choices=["loop", "sd"])
     parser.add_argument("--corner", help="standalone run at this corner of the limits file")
     parser.add_argument("--run", default=None, help="run folder for a standalone run")
     parser.add_argument("--n", type=int, default=16)
@@ -752,13 +719,6 @@ def main():
     else:
         setup = setup_from_signoff()
     try:
-        if args.bench == "tune":
-            band, code, seen = choose_presets(setup, args.n)
-            for (b, c), f in sorted(seen.items()):
-                print(f"f_b{b}_c{c}_ghz = {f / 1e9:.4f}")
-            print(f"preset_band = {band}")
-            print(f"preset_code = {code}")
-            return
         parameters = None
         if args.band is not None and args.code is not None:
             band, code, sd, codes_per_pct = args.band, args.code, args.sd, args.codes_per_pct

@@ -129,25 +129,6 @@ class BenchSteps(unittest.TestCase):
     def tearDown(self):
         self.lock_bench.tuning_run = self.original
 
-    def test_tuning_step_recovers_the_law(self):
-        fitted, band, found = self.model_bench.measure_tuning(None, 16)
-        self.assertEqual(band, 15)
-        self.assertEqual(self.calls, [[(6, 512), (22, 512), (6, 1023)], [(15, 256), (15, 768)]])
-        for code in (100, 600, 1000):
-            self.assertAlmostEqual(fitted.period(15, code) / self.law.period(15, code), 1.0, places=9)
-        self.assertEqual(len(found), 5)
-
-    def test_each_ratio_gets_its_own_band(self):
-        self.law.band_error.update({19: -0.006, 12: 0.003})
-        tunings, bands, _ = self.model_bench.measure_tunings(None, (14, 16, 18))
-        self.assertEqual(bands, {14: 19, 16: 15, 18: 12})
-        self.assertEqual(self.calls[1], [(15, 256), (15, 768), (19, 256), (19, 768), (12, 256), (12, 768)])
-        for n, band in bands.items():
-            self.assertAlmostEqual(tunings[n].code_for(band, n * ilcm.F_REF),
-                                   self.law.code_for(band, n * ilcm.F_REF), places=6)
-        # N = 16's fit knows nothing of band 19's own error
-        self.assertGreater(abs(tunings[16].code_for(19, 14 * ilcm.F_REF) - self.law.code_for(19, 14 * ilcm.F_REF)), 50)
-
     def test_drift_repeats_the_first_local_setting(self):
         from benches import spice as bench
 
@@ -409,6 +390,20 @@ class OneTuningRun(unittest.TestCase):
             model_bench.refine_tuning(tunings[16], band, 600, -1e-12)
         with self.assertRaises(ilcm.ModelError):
             model_bench.refine_tuning(tunings[16], band, 600, float("nan"))
+
+    def test_sweep_codes_put_each_ratio_on_its_frequency(self):
+        from benches import model_bench
+
+        tunings, bands, _ = model_bench.measure_coarse(None)
+        codes = model_bench.sweep_codes(tunings, bands)
+        self.assertEqual(sorted(codes), [14, 16, 18])
+        for n, code in codes.items():
+            self.assertIsInstance(code, int)
+            self.assertLess(abs(self.law.frequency(bands[n], code) / (n * ilcm.F_REF) - 1), 1e-4, n)
+        # a code past the DAC's ends is clamped, not wrapped
+        far = ilcm.Tuning(self.law.base, self.law.per_band, self.law.per_code)
+        self.assertEqual(model_bench.sweep_codes({16: far}, {16: 0}, (16,)), {16: 0})
+        self.assertEqual(model_bench.sweep_codes({16: far}, {16: 31}, (16,)), {16: 1023})
 
     def test_gain_interpolated_between_the_bands(self):
         from benches import model_bench
