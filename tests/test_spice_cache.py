@@ -103,3 +103,25 @@ class SharedDecks(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LockBenchRuns(unittest.TestCase):
+    """Only the tuning and sweep decks, which write NAME.txt alone, are shared."""
+
+    def test_plain_run_is_not_shared_and_sweeps_are(self):
+        from benches import lock_bench
+
+        seen = []
+        saved = spice.run_ngspice
+
+        def fake(setup, name, deck, shared=False):
+            seen.append((name, shared))
+            return ""
+
+        spice.run_ngspice = fake
+        try:
+            lock_bench.run(None, "startup_b16_c512_n16", ".tran 1p 1n 0 2p\n")
+            lock_bench.run(None, "model_ptc", ".tran 1p 1n 0 3p\n", shared=True)
+        finally:
+            spice.run_ngspice = saved
+        self.assertEqual(seen, [("startup_b16_c512_n16", False), ("model_ptc", True)])
