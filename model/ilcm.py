@@ -617,9 +617,9 @@ class LogicLoop:
 
     # signal access
 
-    def read(self):
+    def read(self, names=None):
         values = {}
-        for name in self.OUTPUTS:
+        for name in names or self.OUTPUTS:
             handle = getattr(self.dut, name, None)
             if handle is None:
                 values[name] = None
@@ -693,7 +693,8 @@ class LogicLoop:
         start = self.time
         if not self.running and start >= self.p.startup:
             self.running = True
-        before = self.read()
+        # Reading a handle is most of the model's own time, and only these two count before the edge.
+        before = self.read(("inj_en", "sd"))
         phase_error = None
         ring_phase = None
         bits = None
