@@ -7,8 +7,8 @@ start-up ramp 182 to 188 s, tuning 80 to 104 s and the drift runs 22 to 58 s.
 
 | group | cycles | seconds (ff_hot fit with the 40-pulse N = 18 curve, `build/a/m_ffh_dense`) |
 |---|---|---|
-| drift both ways | about 40,000 | 46.7 |
-| alignment, 4 cases | 16,000 to 24,000 | 27.5 |
+| drift both ways | about 48,000 | 46.7 |
+| alignment, 4 cases | about 28,000 | 27.5 |
 | settle and FTL bandwidth (8 steps of 2000 cycles) | about 18,000 | 17.0 |
 | relock, 36 returns at N = 14, 16, 18 | about 14,000 | 14.4 |
 | cold start, N = 14..18, both start states | about 11,000 | 7.2 |
