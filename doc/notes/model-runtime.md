@@ -24,3 +24,15 @@ The FTL bandwidth steps were cut from 4 of 8000 cycles to 8 of 2000 (`model-ftl-
 The drift legs are now the longest group. They ramp at a quarter of the slew of tracking shift
 10, so shift 11 at the same fraction would halve them, at the cost of a coarser dither while the
 hops are judged. That has not been tried.
+
+## ff_cold
+
+At ff_cold the bench took 1488 CPU-seconds in the CI run of 070086c, against 718 to 812 at the
+other corners. The sweep deck's time step collapsed at 3 ps and again at 2 ps before it ran
+through at 1 ps (942.8 s for the sweeps, against about 360), and the tuning and start-up ramp
+decks each repeated at 2 ps (151 s and 271 s, against about 80 and 185). Rerun from that run's
+sweep deck (transistors), the collapse came at 3.07 ns with a 3 ps step and at 11.0 ns with 2 ps
+(44 s and 129 s before each gave up), and in the tuning deck at 4.14 ns with 3 ps. Every time the
+node named is `xr1.n_m0_d`, inside the first kit inverter of the REF driver, and not at a REF
+edge. The failed attempts alone cost over a third of the ff_cold bench. In the earlier CI run of
+53f0b7d the same repeats took the bench past its 40-minute limit, so it printed nothing.
