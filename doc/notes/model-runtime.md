@@ -34,5 +34,5 @@ decks each repeated at 2 ps (151 s and 271 s, against about 80 and 185). Rerun f
 sweep deck (transistors), the collapse came at 3.07 ns with a 3 ps step and at 11.0 ns with 2 ps
 (44 s and 129 s before each gave up), and in the tuning deck at 4.14 ns with 3 ps. Every time the
 node named is `xr1.n_m0_d`, inside the first kit inverter of the REF driver, and not at a REF
-edge. The failed attempts alone cost over a third of the ff_cold bench. In the earlier CI run of
+edge. The repeats cost about 690 s, nearly half of the ff_cold bench. In the earlier CI run of
 53f0b7d the same repeats took the bench past its 40-minute limit, so it printed nothing.
