@@ -3,7 +3,7 @@
 In the clean-clone CI run of 53f0b7d, bench `model` missed at N = 18 only. At ff_hot no cold start
 at N = 18 locked within 5.02 us (the run's length), and at ss_cold and ff_hot no return after the
 REF pause relocked within 60 cycles. The CI run of 070086c (in `/work/ci-clone`) repeats this at
-ss_cold. The relock group cold-starts the loop before its gaps, so at ff_hot the two misses are
+ss_cold and ff_hot. The relock group cold-starts the loop before its gaps, so at ff_hot the two misses are
 one failure. In the CI run of 070086c ff_cold gave every figure (coldstart 2.481 us, relock 15
 cycles, FTL bandwidth 0.457 MHz) and its N = 18 curve has beta 1.02.
 
@@ -22,7 +22,7 @@ gap over the stable zero, and the fit swings inside it.
 | ss_cold (CI run of 070086c) | 18 ps, with the stable zero in it | 0.07 ps | 2.45 |
 | tt (CI run of 070086c) | 12 ps | 0.19 ps | 1.09 |
 | ss_hot (CI run of 070086c) | 16 ps | 0.15 ps | 0.91 |
-| ff_cold (CI run of 070086c) | | | 1.02 |
+| ff_cold (CI run of 070086c) | not reanalysed | not reanalysed | 1.02 |
 
 With beta at 2 or more a small error changes sign and grows each pulse. In the model at ss_cold
 the ring settles into a two-cycle alternation of about 7 ps (phase errors of +5 and -1.7 ps). LOCK
