@@ -197,30 +197,29 @@ def operating_point_failed(setup, name):
         return "transient op failed" in handle.read().lower()
 
 
-def run(setup, name, text, step=MAX_STEP, shared=False):
+def run(setup, name, text, step=MAX_STEP):
     """One run at ``step``, repeated where it fails in one of two known ways.
 
     Where the operating point fails, this run and every later one of the bench
     take OP_SHUNT. Where the step collapses, the run is repeated at the shared
-    2 ps step, which goes to 1 ps if it must. A shared run writes NAME.txt
-    alone, and other benches at the corner may read it (benches.spice).
+    2 ps step, which goes to 1 ps if it must.
     """
     if getattr(setup, "op_shunt", False):
         text = text.replace("rshunt=1e8", OP_SHUNT)
     try:
-        return bench.run_ngspice(setup, name, text, shared)
+        return bench.run_ngspice(setup, name, text)
     except bench.SimulationError as error:
         if operating_point_failed(setup, name):
             if getattr(setup, "op_shunt", False) or "rshunt=1e8" not in text:
                 raise
             print(f"lock_bench: {name}: no operating point, repeating with {OP_SHUNT}", file=sys.stderr)
             setup.op_shunt = True
-            return run(setup, name, text, step, shared)
+            return run(setup, name, text, step)
         coarse = f" 0 {step}\n"
         if "timestep too small" not in str(error) or coarse not in text or step == bench.MAX_STEP:
             raise
         print(f"lock_bench: {name}: time step collapsed at {step}, repeating at {bench.MAX_STEP}", file=sys.stderr)
-        return bench.run_ngspice(setup, name, text.replace(coarse, f" 0 {bench.MAX_STEP}\n"), shared)
+        return bench.run_ngspice(setup, name, text.replace(coarse, f" 0 {bench.MAX_STEP}\n"))
 
 
 def read(setup, name):
@@ -248,7 +247,7 @@ def tuning_run(setup, settings, name, window=WINDOW, settle=SWITCH_SETTLE, step=
     edges = list(np.arange(FIRST_REF, stop, T_REF))
     text = deck(setup, "naplock lock bench, tuning", controls(levels), reference(edges, [T_REF / 2] * len(edges)),
                 stop, name, step)
-    run(setup, name, text, step, shared=True)
+    run(setup, name, text, step)
     time, wave = read(setup, name)
     ring = edges_of(time, wave, "d1")
     results = []
@@ -315,7 +314,7 @@ def sweep_deck(setup, segments, name, step=MAX_STEP):
 def sweeps_run(setup, chosen, divides, name, pulses=PULSES, step=MAX_STEP):
     """The sweeps for every N in one transient; returns (record, segments)."""
     segments = plan_segments(chosen, divides, pulses=pulses)
-    run(setup, name, sweep_deck(setup, segments, name, step), step, shared=True)
+    run(setup, name, sweep_deck(setup, segments, name, step), step)
     return read(setup, name), segments
 
 

@@ -581,29 +581,23 @@ def settled_codes(setup, n):
     from model import ilcm
     from model import tuning as fit
 
-    # the model bench's tuning run and sweeps, which the benches at this corner share
-    failed = []
-    tunings, bands, _ = model_bench.measure_coarse(setup, model_bench.RATIOS)
-    codes = model_bench.sweep_codes(tunings, bands)
-    try:
-        ptcs = model_bench.measure_ptcs(setup, {ratio: (bands[ratio], codes[ratio]) for ratio in codes}, failed)
-    except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
-        failed.append(str(error))
-        ptcs = {}
-    tuning, band, tuned = tunings[n], bands[n], codes[n]
+    # the model bench's tuning run, and its sweep at this N alone
+    tunings, bands, _ = model_bench.measure_coarse(setup, (n,))
+    tuning, band, tuned = tunings[n], bands[n], model_bench.sweep_codes(tunings, bands, (n,))[n]
     print(f"model_tune_band = {band}")
     print(f"model_tune_code = {tuned}")
     print(f"model_dac_gain_ppm = {tuning.per_code * 1e6:.4g}")
     free_period = None
-    ptc = ptcs.get(n)
-    if ptc is not None:
+    try:
+        ptc = model_bench.measure_ptc(setup, n, band, tuned)
         free_period = ptc["free_period"]
         low, high = ptc["lock_range_pct"]
         print(f"model_lock_range_low_pct = {low:.4g}")
         print(f"model_lock_range_high_pct = {high:.4g}")
         fitted_tuning = model_bench.refine_tuning(tuning, band, tuned, ptc["period"])
-    else:
-        print(f"loop_bench: the phase-transfer curve stands in: {'; '.join(failed)}", file=sys.stderr)
+    except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
+        print(f"loop_bench: the phase-transfer curve stands in: {error}", file=sys.stderr)
+        ptc = None
         fitted_tuning = tuning
     parameters, _ = model_bench.fit_parameters(fitted_tuning, fit.corner_temperature(setup.header), ptc, None, 0)
     settled = model_bench.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))

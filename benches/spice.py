@@ -4,11 +4,7 @@ Under signoff the corner comes from $SIGNOFF_HEADER and the blocks from
 $SIGNOFF_NETLIST; standalone runs take --corner and build both from the
 project's own files.
 """
-import fcntl
-import hashlib
 import os
-import re
-import shutil
 import subprocess
 import sys
 
@@ -75,65 +71,8 @@ def setup_standalone(corner_name, folder):
     return Setup(corner_name, float(corner["vdd"]), folder, header, netlist)
 
 
-# Benches at one corner share their identical decks (the tuning and sweep runs of the lock and
-# model benches and the loop's fit) through this store, keyed by the deck with its included
-# files' contents, so the first bench to need a run makes it and the others read its output.
-CACHE = os.path.join(ROOT, "build", "cache", "ngspice")
-
-
-def deck_key(deck, name):
-    """Hash of a deck's text with each included file's contents in place of its path.
-
-    Comment lines of an included file are left out, since the sign-off names
-    the bench in the first line of each bench's netlist.
-    """
-    digest = hashlib.sha256()
-    for line in deck.replace(f"{name}.txt", "@output@.txt").splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            with open(match.group(1), errors="replace") as handle:
-                kept = [text for text in handle.read().splitlines() if not text.lstrip().startswith("*")]
-            line = ".include " + hashlib.sha256("\n".join(kept).encode()).hexdigest()
-        digest.update(line.encode() + b"\n")
-    return digest.hexdigest()[:32]
-
-
-def run_ngspice(setup, name, deck, shared=False):
-    """Run one deck in the run folder; raise on any sign of a failed simulation.
-
-    A shared deck writes its waveforms to NAME.txt only. Its log and that file
-    are kept in the store, and a later run of the same deck at the same corner
-    copies them back instead of simulating; one that starts while the first is
-    still simulating waits for it.
-    """
-    if not shared:
-        return simulate(setup, name, deck)
-    key = deck_key(deck, name)
-    os.makedirs(CACHE, exist_ok=True)
-    stored = os.path.join(CACHE, key)
-    output = os.path.join(setup.folder, name + ".txt")
-    with open(stored + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(stored + ".log") and os.path.exists(stored + ".txt"):
-            shutil.copyfile(stored + ".txt", output)
-            shutil.copyfile(stored + ".log", os.path.join(setup.folder, name + ".log"))
-            with open(os.path.join(setup.folder, name + ".sp"), "w") as handle:
-                handle.write(deck)
-            print(f"benches: {name}: output of an identical deck at this corner reused ({key})", file=sys.stderr)
-            with open(stored + ".log", errors="replace") as handle:
-                return handle.read()
-        text = simulate(setup, name, deck)
-        if not os.path.exists(output):
-            raise SimulationError(f"{name}: a shared deck wrote no {name}.txt")
-        shutil.copyfile(output, stored + ".part")
-        os.replace(stored + ".part", stored + ".txt")
-        with open(stored + ".part", "w") as handle:
-            handle.write(text)
-        os.replace(stored + ".part", stored + ".log")
-        return text
-
-
-def simulate(setup, name, deck):
+def run_ngspice(setup, name, deck):
+    """Run one deck in the run folder; raise on any sign of a failed simulation."""
     with open(os.path.join(setup.folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {OSDI}\n")
     path = os.path.join(setup.folder, name + ".sp")
@@ -149,7 +88,7 @@ def simulate(setup, name, deck):
     if "timestep too small" in lowered and coarse in deck and "transient op failed" not in lowered:
         print(f"benches: {name}: time step collapsed at {MAX_STEP}, repeating at {FINE_STEP}",
               file=sys.stderr)
-        return simulate(setup, name, deck.replace(coarse, f" 0 {FINE_STEP}\n"))
+        return run_ngspice(setup, name, deck.replace(coarse, f" 0 {FINE_STEP}\n"))
     marks = [mark for mark in FAILURE_MARKS if mark in lowered]
     if result.returncode != 0 or marks:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")

@@ -295,7 +295,7 @@ class OperatingPointFallback(unittest.TestCase):
         self.spice.run_ngspice = self.original
 
     def fake(self, fails):
-        def run_ngspice(setup, name, deck, shared=False):
+        def run_ngspice(setup, name, deck):
             self.decks.append(deck)
             converged = "rshunt=1e7" in deck and not fails
             with open(os.path.join(setup.folder, name + ".log"), "w") as handle:
