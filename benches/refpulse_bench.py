@@ -1,6 +1,6 @@
 """refpulse and bbpd: SD sweep, dropped pulse and seeded detector offset, run standalone.
 
-python3 -m benches.refpulse_bench sweep --corner tt --run build/refpulse/sweep_tt
+python3 -m benches.refpulse_bench sweep --corner tt --run build/refpulse/sweep_tt [--errors -4.8 -5.3]
 python3 -m benches.refpulse_bench drop --corner tt --run build/refpulse/drop_tt
 python3 -m benches.refpulse_bench offset --corner tt --seeds 1 8 --run build/bbpd/offset_tt
 """
@@ -88,6 +88,19 @@ def code_at(delays, target):
         if low <= target <= high:
             return k + (target - low) / (high - low)
     raise ValueError("target outside the trim's range")
+
+
+def room_around(delays, error):
+    """SD code that takes out SMP's error at the mid code, and the trim left either side of it.
+
+    A positive error is SMP late against its boundary, so SD has to bring it
+    earlier by that much. Returns (code, room earlier, room later) in ps.
+    """
+    if not math.isfinite(error):
+        raise ValueError("the error must be finite")
+    sd_summary(delays)
+    target = delays[SD_MID] - error
+    return code_at(delays, target), target - delays[0], delays[-1] - target
 
 
 def parse_sweep(log):
@@ -199,6 +212,8 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--run", required=True)
     parser.add_argument("--seeds", type=int, nargs=2, default=(1, 8), metavar=("FIRST", "LAST"))
+    parser.add_argument("--errors", type=float, nargs="*", default=(), metavar="PS",
+                        help="SMP's error against its boundary at the mid code (late positive), from the lock bench")
     args = parser.parse_args(argv)
     setup = spice.setup_standalone(args.corner, os.path.abspath(args.run))
 
@@ -213,6 +228,9 @@ def main(argv=None):
             print(f"sd{code}_smp_from_ref_ps = {delay:.2f}  (from INJ centre {centre:+.2f})")
         for name, value in sd_summary(from_ref).items():
             print(f"sd_{name} = {value}")
+        for index, error in enumerate(args.errors):
+            code, earlier, later = room_around(from_ref, error)
+            print(f"error{index}_ps = {error:+.2f}  code {code:.1f}, room {earlier:.2f} earlier, {later:.2f} later")
     else:
         for name, value in parse_drop(log).items():
             print(f"{name} = {value}")

@@ -94,6 +94,30 @@ class CodeAt(unittest.TestCase):
             bench.code_at(delays[::-1], 42.0)
 
 
+class RoomAround(unittest.TestCase):
+    DELAYS = [40 + 0.8 * code for code in range(16)]
+
+    def test_late_smp_takes_a_lower_code(self):
+        code, earlier, later = bench.room_around(self.DELAYS, 1.6)
+        self.assertAlmostEqual(code, 6.0)
+        self.assertAlmostEqual(earlier, 4.8)
+        self.assertAlmostEqual(later, 7.2)
+
+    def test_early_smp_takes_a_higher_code(self):
+        code, earlier, later = bench.room_around(self.DELAYS, -2.4)
+        self.assertAlmostEqual(code, 11.0)
+        self.assertAlmostEqual(earlier, 8.8)
+        self.assertAlmostEqual(later, 3.2)
+
+    def test_out_of_reach_or_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            bench.room_around(self.DELAYS, 7.0)
+        with self.assertRaises(ValueError):
+            bench.room_around(self.DELAYS, math.nan)
+        with self.assertRaises(ValueError):
+            bench.room_around(self.DELAYS[:15], 0.0)
+
+
 class SeededNetlist(unittest.TestCase):
     TEXT = "* block\n.subckt x a b\nNa a b 0 0 nmos_lvt l=20n nfin=1  $ one fin\nNb a b 0 0 nmos_lvt l=20n nfin=16\nRa a b 1k\n.ends x\n"
 

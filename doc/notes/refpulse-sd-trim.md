@@ -6,6 +6,11 @@ on top. SD[3:0] is a binary code from 0 to 15 with 8 as the mid code. This note 
 how its fixed part was chosen, the delay against code at the five corners, and the dropped-pulse
 timing that the logic relies on.
 
+The path and the delay table below are those of the trim on `delay2`. SMP now starts from
+`ref_buf` with a fixed varactor and a 116 nm unit, and its sweeps and the lock bench's figures for
+it are in the SMP centre note (`refpulse-smp-centre.md`). The dropped-pulse behaviour and the path
+mismatch figures have not been run again on the new path.
+
 ## Path
 
 The replica now starts from `delay2` through an inverter with the old replica gate's input
