@@ -17,6 +17,8 @@ DIVIDES = (14, 16, 18)
 # Row lock_range is held at the slow corners only, so the sweeps run there alone.
 SLOW_CORNERS = ("ss_hot", "ss_cold")
 
+# tuning run: bands at mid code, then one band at the DAC's far end
+TUNE_BANDS = (6, 22)
 WINDOW = T_REF
 FIRST_REF = 0.9e-9
 # The tuning run switches band and code 1 ns before a REF edge and counts the ring's
@@ -25,6 +27,12 @@ FIRST_REF = 0.9e-9
 # before the edge and counted whole REF cycles, set the codes 0.4% fast.
 SWITCH_LEAD = 1.0e-9
 SWITCH_SETTLE = 1.2e-9
+# The lock bench's own tuning only places the sweeps near N x REF, where a few tenths of a
+# percent change nothing in the curve, so each setting gets a shorter count.
+LOCK_TUNE_WINDOW = 1.6e-9
+LOCK_TUNE_SETTLE = 0.7e-9
+LOCK_TUNE_STEP = "4p"
+
 # sweep of single pulses, one segment for each N in one transient
 PULSES = 14
 # Each gap is this many ring periods plus a random fraction. The fit needs the 2 edges ahead
@@ -232,6 +240,10 @@ def edges_of(time, wave, key, edge="rise", level=0.0):
 
 # Tuning
 
+def tune_settings():
+    return [(band, 512) for band in TUNE_BANDS] + [(TUNE_BANDS[0], 1023)]
+
+
 def tuning_run(setup, settings, name, window=WINDOW, settle=SWITCH_SETTLE, step=bench.MAX_STEP):
     """Free-running ring with the sampler clocked, one setting per ``window``; returns [(setting, period)].
 
@@ -260,6 +272,34 @@ def tuning_run(setup, settings, name, window=WINDOW, settle=SWITCH_SETTLE, step=
         period = (inside[-1] - inside[0]) / (len(inside) - 1)
         results.append((setting, period))
     return results
+
+
+def choose_codes(tuned, divides=DIVIDES):
+    """Band and code for each N from the tuning run.
+
+    Period is close to linear in the band code at mid code, and the DAC's
+    relative range is about the same on neighbouring bands.
+    """
+    period = dict(tuned)
+    low, high = TUNE_BANDS
+    per_band = (period[(high, 512)] - period[(low, 512)]) / (high - low)
+    per_code = (period[(low, 1023)] - period[(low, 512)]) / 511 / period[(low, 512)]
+    chosen = {}
+    for n in divides:
+        target = 1 / (n * F_REF)
+        band = int(round(low + (target - period[(low, 512)]) / per_band))
+        band = max(0, min(31, band))
+        middle = period[(low, 512)] + per_band * (band - low)
+        code = int(round(512 + (target / middle - 1) / per_code))
+        while not 0 <= code <= 1023:
+            step = 1 if code > 1023 else -1
+            if not 0 <= band + step <= 31:
+                break
+            band += step
+            middle += step * per_band
+            code = int(round(512 + (target / middle - 1) / per_code))
+        chosen[n] = (band, max(0, min(1023, code)))
+    return chosen
 
 
 # Phase-transfer curve
@@ -600,14 +640,10 @@ def main():
             chosen = {int(n): (int(b), int(c)) for n, b, c in (item.split(":") for item in args.codes.split(","))}
             tuned = []
         else:
-            # the model bench's tuning run and codes, so that both benches sweep the same deck
-            from benches import model_bench
-
-            tunings, bands, tuned = model_bench.measure_coarse(setup, divides)
-            codes = model_bench.sweep_codes(tunings, bands, divides)
-            chosen = {n: (bands[n], codes[n]) for n in divides}
-        for band, code, frequency in tuned:
-            print(f"tune_b{band}_c{code}_ghz = {frequency / 1e9:.4f}")
+            tuned = tuning_run(setup, tune_settings(), "tune", LOCK_TUNE_WINDOW, LOCK_TUNE_SETTLE, LOCK_TUNE_STEP)
+            chosen = choose_codes(tuned, divides)
+        for setting, period in tuned:
+            print(f"tune_b{setting[0]}_c{setting[1]}_ghz = {1e-9 / period:.4f}")
         if args.tune_only:
             for n in divides:
                 print(f"n{n}_band = {chosen[n][0]}")

@@ -581,9 +581,8 @@ def settled_codes(setup, n):
     from model import ilcm
     from model import tuning as fit
 
-    # the model bench's tuning run, and its sweep at this N alone
-    tunings, bands, _ = model_bench.measure_coarse(setup, (n,))
-    tuning, band, tuned = tunings[n], bands[n], model_bench.sweep_codes(tunings, bands, (n,))[n]
+    tuning, band, _ = model_bench.measure_tuning(setup, n)
+    tuned = int(min(1023, max(0, round(tuning.code_for(band, n * F_REF)))))
     print(f"model_tune_band = {band}")
     print(f"model_tune_code = {tuned}")
     print(f"model_dac_gain_ppm = {tuning.per_code * 1e6:.4g}")
@@ -594,12 +593,10 @@ def settled_codes(setup, n):
         low, high = ptc["lock_range_pct"]
         print(f"model_lock_range_low_pct = {low:.4g}")
         print(f"model_lock_range_high_pct = {high:.4g}")
-        fitted_tuning = model_bench.refine_tuning(tuning, band, tuned, ptc["period"])
     except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"loop_bench: the phase-transfer curve stands in: {error}", file=sys.stderr)
         ptc = None
-        fitted_tuning = tuning
-    parameters, _ = model_bench.fit_parameters(fitted_tuning, fit.corner_temperature(setup.header), ptc, None, 0)
+    parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
     settled = model_bench.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
     settled_band, settled_code = settled[:2]
     print(f"model_settled_band = {settled_band}")
@@ -608,7 +605,7 @@ def settled_codes(setup, n):
     target = nearest_target(fitted)
     if len(settled) > 2:
         sd = int(settled[2])
-        frequency = fitted_tuning.frequency(settled_band, settled_code)
+        frequency = tuning.frequency(settled_band, settled_code)
     else:
         # Without the alignment loop's own SD, SMP goes where the model puts it on the stable
         # zero, and the ring where a pulse corrects nothing: N x REF with the injection's own

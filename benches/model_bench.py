@@ -87,6 +87,16 @@ class Steps:
 
 # Transistor measurements
 
+def measure_tuning(setup, n=16):
+    """Free-running ring with the sampler clocked, a whole REF cycle a setting (lock bench's tuning run).
+
+    Two bands at mid code place the band for N x REF, then two codes on that
+    band give the DAC's gain. Returns the fitted tuning, the band and the points.
+    """
+    tunings, bands, points = measure_tunings(setup, (n,))
+    return tunings[n], bands[n], points
+
+
 def tune_options(short=False, step="2p"):
     """Window, settling and step of a tuning run: a short window that only places the bands, or a whole REF cycle.
 
@@ -105,6 +115,36 @@ def tune_options(short=False, step="2p"):
 # The bench's own runs take 3 ps, as the lock bench's sweeps do; a run whose step collapses is
 # repeated at 2 ps by the lock bench's runner.
 COARSE_STEP = "3p"
+
+
+def measure_tunings(setup, divides=RATIOS):
+    """Tuning near N x REF for each N, each from its own band's two codes.
+
+    One run places the bands (bands 6 and 22 at mid code, and band 6 at the
+    DAC's top for a first DAC gain), and a second run sets two codes on each
+    N's band. Returns {n: tuning}, {n: band} and every point measured.
+    """
+    from benches import lock_bench
+    from model import tuning as fit
+
+    settings = lock_bench.tune_settings()
+    coarse = {setting: 1 / period for setting, period in
+              lock_bench.tuning_run(setup, settings, "model_tune_coarse", **tune_options(short=True))}
+    (b0, c0), (b1, c1), (b2, c2) = settings
+    per_band = (1 / coarse[(b1, c1)] - 1 / coarse[(b0, c0)]) / (b1 - b0)
+    per_code = (coarse[(b0, c0)] / coarse[(b2, c2)] - 1) / (c2 - c0)
+    guess = ilcm.Tuning(1 / coarse[(b0, c0)] - per_band * b0, per_band, per_code)
+    bands = {n: fit.choose_points(n * ilcm.F_REF, guess) for n in divides}
+    # N = 16's setting first, where the drift runs repeat it
+    order = sorted(divides, key=lambda ratio: (ratio != 16, ratio))
+    local = [(bands[n], code) for n in order for code in (256, 768)]
+    measured = {setting: 1 / period for setting, period in
+                lock_bench.tuning_run(setup, list(dict.fromkeys(local)), "model_tune_local", **tune_options())}
+    mids = [(b, c, coarse[(b, c)]) for b, c in settings[:2]]
+    tunings = {n: fit.fit_tuning(mids, [(bands[n], code, measured[(bands[n], code)]) for code in (256, 768)])
+               for n in divides}
+    points = [(b, c, f) for (b, c), f in coarse.items()] + [(b, c, f) for (b, c), f in measured.items()]
+    return tunings, bands, points
 
 
 # one tuning run: two bands at mid code and at the DAC's top, the first one also the drift's setting

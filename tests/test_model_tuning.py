@@ -129,6 +129,25 @@ class BenchSteps(unittest.TestCase):
     def tearDown(self):
         self.lock_bench.tuning_run = self.original
 
+    def test_tuning_step_recovers_the_law(self):
+        fitted, band, found = self.model_bench.measure_tuning(None, 16)
+        self.assertEqual(band, 15)
+        self.assertEqual(self.calls, [[(6, 512), (22, 512), (6, 1023)], [(15, 256), (15, 768)]])
+        for code in (100, 600, 1000):
+            self.assertAlmostEqual(fitted.period(15, code) / self.law.period(15, code), 1.0, places=9)
+        self.assertEqual(len(found), 5)
+
+    def test_each_ratio_gets_its_own_band(self):
+        self.law.band_error.update({19: -0.006, 12: 0.003})
+        tunings, bands, _ = self.model_bench.measure_tunings(None, (14, 16, 18))
+        self.assertEqual(bands, {14: 19, 16: 15, 18: 12})
+        self.assertEqual(self.calls[1], [(15, 256), (15, 768), (19, 256), (19, 768), (12, 256), (12, 768)])
+        for n, band in bands.items():
+            self.assertAlmostEqual(tunings[n].code_for(band, n * ilcm.F_REF),
+                                   self.law.code_for(band, n * ilcm.F_REF), places=6)
+        # N = 16's fit knows nothing of band 19's own error
+        self.assertGreater(abs(tunings[16].code_for(19, 14 * ilcm.F_REF) - self.law.code_for(19, 14 * ilcm.F_REF)), 50)
+
     def test_drift_repeats_the_first_local_setting(self):
         from benches import spice as bench
 
