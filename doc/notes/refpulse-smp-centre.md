@@ -6,7 +6,8 @@ trim node `replica_bar`, which carries a fixed 6-fin varactor and SD's four vara
 long in place of 100 nm. The 10-fin rvt inverter gives SMP as before. An inverter with the old
 replica's input devices stays on `delay2` as a dummy load, so the line and the pulse see what they
 saw before. With this path the lock bench places SMP within 0.8 to 5.1 ps of boundary 2 at SD's
-mid code at tt, ss_hot and ss_cold, at N = 14, 16 and 18 and in both lock states. Before the
+mid code at tt, ss_hot and ss_cold, at N = 14, 16 and 18 and in both lock states, and
+4.7 to 4.9 ps at ff_hot at N = 16. Before the
 change SMP sat up to 19.7 ps past boundary 2 and flipped between boundaries 2 and 3.
 
 ## Where SMP sat before
@@ -53,7 +54,7 @@ change SMP's delay from REF (within 0.01 ps at tt).
 | before | 49.71 | `build/b/x_v0_tt` | steps 0.67 to 0.82 ps |
 | A: one inverter from `ref_buf` | 32.02 | `build/b/x_vA_tt`, `x_vA_ffh` | steps 0.68 to 0.74 ps at tt, 0.71 to 0.82 at ff_hot |
 | D: two inverters (1 and 2 fins), 116 nm unit | 39.8 (estimate between B and C) | `build/b/lock_ss_*_cicodes` | SMP -5.3 to -4.8 ps at ss_cold, -4.7 to -3.9 at ss_hot |
-| F: D with a 6-fin fixed varactor | | `build/b/lock_ss_*_f`, `lock_tt_f` | SMP +0.8 to +2.0 ps at ss_cold, +1.0 to +2.6 at ss_hot, +3.6 to +5.1 at tt |
+| F: D with a 6-fin fixed varactor | 45.18 (ring deck, `build/b/sweep_tt`) | `build/b/lock_ss_*_f`, `lock_tt_f` | SMP +0.8 to +2.0 ps at ss_cold, +1.0 to +2.6 at ss_hot, +3.6 to +5.1 at tt |
 
 Variants B (two 2-fin inverters, 37.96 ps at tt) and C (two 1-fin inverters, 41.56 ps) were
 probed on the design deck only. F is the committed design.
@@ -66,13 +67,15 @@ states, every N on boundary 2 or 5):
 | tt | +5.08, +4.59 | +4.18, +3.86 | +4.33, +3.62 | `build/b/lock_tt_f` (own codes) |
 | ss_hot | +2.61, +2.55 | +2.18, +1.81 | +0.97, +1.25 | `build/b/lock_ss_hot_f` |
 | ss_cold | +1.73, +1.82 | +2.00, +1.86 | +1.00, +0.77 | `build/b/lock_ss_cold_f` |
+| ff_hot | not run | +4.72, +4.94 | not run | `build/b/lock_ff_hot_f` (`--divides 16`, own codes) |
 
-The tt run took its band and code from its own tuning (offsets -0.18 to -0.25%), and its sweep
-output was an identical deck that another run at tt had already simulated, so the bench reused it.
+The tt and ff_hot runs took their bands and codes from their own tuning (offsets -0.07 to -0.25%).
+The tt run's sweep output was an identical deck that another run at tt had already simulated, so the bench reused it.
 The spread over N is now 1.5 ps at most at a corner, against 5 to 13 ps before, and every corner
-names boundary 2. The spread between corners is 4.3 ps (0.8 to 5.1 ps). Removing about 2 of
-the fixed fins (some 1.1 ps a fin at the slow corners) would centre it at about +1 ps, with tt the
-latest. That is not made, because the fast corners have no lock bench figure yet.
+names boundary 2. The spread between corners is 4.3 ps (0.8 to 5.1 ps), with tt and ff_hot the
+latest. Removing about 2 of the fixed fins (some 1.1 ps a fin at the slow corners) would centre
+it near +0.5 ps, where SD's longer lower side (8 codes against 7) is best used. That is not made,
+because it was found after the loop runs and ff_cold has no lock bench figure.
 
 ## SD step and span
 
@@ -82,25 +85,26 @@ room is what SD has left either side once it has taken the error out. The bench 
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| SMP at SD = 8 from REF (ps) | 45.18 | 56.33 | 49.42 | | 42.68 |
-| SMP at SD = 8 from INJ centre (ps) | -5.01 | -7.89 | -3.58 | | -6.97 |
-| largest step (ps) | 0.755 | 0.740 | 0.700 | | 0.811 |
-| smallest step (ps) | 0.740 | 0.720 | 0.690 | | 0.760 |
-| span below and above code 8 (ps) | 5.99, 5.23 | 5.83, 5.10 | 5.57, 4.86 | | 6.30, 5.41 |
-| code that takes out the error | 1.2 to 3.2 | 4.4 to 6.7 | 5.1 to 6.9 | no lock figure | no lock figure |
-| room left earlier, later (ps) | 0.9 to 2.4, 8.9 to 10.3 | 3.2 to 4.9, 6.1 to 7.7 | 3.6 to 4.8, 5.6 to 6.9 | | |
+| SMP at SD = 8 from REF (ps) | 45.18 | 56.33 | 49.42 | 38.45 | 42.68 |
+| SMP at SD = 8 from INJ centre (ps) | -5.01 | -7.89 | -3.58 | -3.27 | -6.97 |
+| largest step (ps) | 0.755 | 0.740 | 0.700 | 0.811 | 0.811 |
+| smallest step (ps) | 0.740 | 0.720 | 0.690 | 0.790 | 0.760 |
+| span below and above code 8 (ps) | 5.99, 5.23 | 5.83, 5.10 | 5.57, 4.86 | 6.45, 5.62 | 6.30, 5.41 |
+| code that takes out the error | 1.2 to 3.2 | 4.4 to 6.7 | 5.1 to 6.9 | no lock figure | 1.7 to 2.0 (N = 16) |
+| room left earlier, later (ps) | 0.9 to 2.4, 8.9 to 10.3 | 3.2 to 4.9, 6.1 to 7.7 | 3.6 to 4.8, 5.6 to 6.9 | | 1.4 to 1.6, 10.1 to 10.4 |
 
-Every corner is monotonic. The steps are now even to within 0.02 ps over the codes, so the step
-no longer sets the span's shape, and at PW = 3 the mean step runs from 0.70 ps at ss_cold to
-0.75 ps at tt. SMP no longer follows PW, so the PW = 7 step note no longer applies.
+Every corner is monotonic. The steps are now even to within 0.02 ps over the codes (0.05 ps at
+ff_hot), so the step no longer sets the span's shape, and at PW = 3 the mean step runs from
+0.70 ps at ss_cold to 0.80 ps at ff_cold. SMP no longer follows PW, so the PW = 7 step note no longer applies.
 
 The span is still short of +-8 ps. Each side needs the 3-sigma sampler offset and the path's
 3-sigma mismatch together, about 3.6 ps at tt (2.4 and 1.2) and 5.1 ps at ss_cold (3.7 and 1.4).
-On the early side tt has only 0.9 to 2.4 ps, ss_hot 3.2 to 4.9 and ss_cold 3.6 to 4.8, while the
-late side has enough at every measured corner. Because the
-steps are now even, the unit can grow until the largest step reaches about 0.97 ps. The largest
-is 0.81 ps at ff_hot, so about 19% more (some 136 nm) would give a span near -7.1 and +6.2 ps at
-tt and -6.6 and +5.8 ps at ss_cold. Growing the unit also delays code 8, so the fixed varactor
+On the early side tt has only 0.9 to 2.4 ps, ff_hot 1.4 to 1.6, ss_hot 3.2 to 4.9 and ss_cold 3.6
+to 4.8, while the
+late side has enough at every measured corner. Because the steps are now even, the unit can grow
+until the largest step reaches about 0.97 ps. The largest is 0.81 ps at ff_cold and ff_hot, so
+about 19% more (some 136 nm) would give a span near -7.1 and +6.2 ps at tt and -6.6 and +5.8 ps
+at ss_cold. Growing the unit also delays code 8, so the fixed varactor
 would shrink to match. That is the next attempt and is not run.
 
 ## Loop bench, before and after
@@ -146,8 +150,13 @@ At ss_cold the after run is worse on several figures: the spur is 3.8 dB higher 
 runs do not start from the same place, though. The bench's own tuning now lands on band 16 (code
 611) where the CI run had band 17 (code 448), and the work tree's loop and model benches differ
 from those of 070086c. Since the FTL is held in the step run, SMP only changes what the sampler
-reads there, so the change in these figures more likely comes from the other band. The check is a
-step run on band 17 at code 448 with SD 6 (`build/b/loop_ss_cold_b17`).
+reads there, so the change in these figures more likely comes from the other band. A step run on
+band 17 at code 448 with SD 6 and target 2 (`python3 -m benches.loop_bench loop --corner ss_cold
+--band 17 --code 448 --sd 6 --target 2 --no-direction --workers 1 --run build/b/loop_ss_cold_b17`,
+640 CPU-seconds) confirms it. With F it gives settle_cycles 4, spur -40.61 dBc, correction
+-1.227 ps, edge shift 2.156 ps and half-periods 49.28 and 51.03%, against 4, -40.75, -1.199, 2.16
+and 49.3 and 51.04 before. So the refpulse change leaves the settled loop as it was, and the worse
+figures of the fitted run belong to band 16 at code 611.
 
 ## Side effects
 
@@ -161,5 +170,10 @@ settled loop, whose half-periods are in the loop table above.
 
 ## Open
 
-- The fast corners have no lock bench figure with F, so the centring rests on tt and the slow corners.
-- SD's span is short of +-8 ps with four bits, as the table shows.
+- ff_cold has no lock bench figure with F, and ff_hot only at N = 16.
+- SD's span is short of +-8 ps with four bits, and tt and the slow corners lack room on the early
+  side for the 3-sigma offset and mismatch. The larger unit above is the next attempt.
+- The dropped-pulse run and the seeded path mismatch were not run again on the new path, and the
+  path now shares only `ref_buf` with the pulse, so its mismatch can be larger than the 1.2 to
+  1.4 ps measured before.
+- ftl_direction still reads 0 at tt and ss_cold, for the reason given in the loop section.
