@@ -68,21 +68,13 @@ Npulse_c_p pulse_bar enable VDD VDD pmos_slvt l=20n nfin=5  $ parallel pull-up
 Ninj_n INJ pulse_bar VSS VSS nmos_slvt l=20n nfin=24  $ 320 switch fins in the ring, full swing in 39 ps
 Ninj_p INJ pulse_bar VDD VDD pmos_slvt l=20n nfin=24  $ as NMOS
 
-* sampling edge
-* SMP starts from ref_buf rather than the line, so PW does not move it. The tap boundaries at the
-* stable zero do not follow the pulse's centre as PW changes with N, and SMP taken from the line
-* spread its place against them by up to 13 ps over N. Two small inverters and a fixed varactor
-* set the delay (doc/notes/refpulse-smp-centre.md).
-Nline_load_n line_load delay2 VSS VSS nmos_slvt l=20n nfin=3  $ keeps delay2's load as it was with the old replica
-Nline_load_p line_load delay2 VDD VDD pmos_slvt l=20n nfin=1  $ keeps delay2's load as it was with the old replica
-Nsmp_delay1_n smp_delay1 ref_buf VSS VSS nmos_slvt l=20n nfin=1  $ minimum, light load on ref_buf
-Nsmp_delay1_p smp_delay1 ref_buf VDD VDD pmos_slvt l=20n nfin=1  $ as NMOS
-Nsmp_delay2_n smp_delay2 smp_delay1 VSS VSS nmos_slvt l=20n nfin=2  $ sized with smp_delay1 for the fixed delay
-Nsmp_delay2_p smp_delay2 smp_delay1 VDD VDD pmos_slvt l=20n nfin=2  $ as NMOS
-Nreplica_n replica_bar smp_delay2 VSS VSS nmos_slvt l=20n nfin=3  $ drives the trim node, its fall sets the step
-Nreplica_p replica_bar smp_delay2 VDD VDD pmos_slvt l=20n nfin=2  $ restores the trim node between edges
-Nsmp_n SMP replica_bar VSS VSS nmos_rvt l=20n nfin=10  $ 3 fF and 48 sense amplifier fins
-Nsmp_p SMP replica_bar VDD VDD pmos_rvt l=20n nfin=10  $ as NMOS
+* replica of the pulse gate's input and the sampling edge
+* The replica keeps the old gate's input devices on delay2, so the line and the pulse see the
+* same load as before. It now drives the trim node directly, and SMP follows after one inverter.
+Nreplica_n replica_bar delay2 VSS VSS nmos_slvt l=20n nfin=3  $ same gate load on delay2 as the old replica
+Nreplica_p replica_bar delay2 VDD VDD pmos_slvt l=20n nfin=1  $ same gate load on delay2 as the old replica
+Nsmp_n SMP replica_bar VSS VSS nmos_rvt l=20n nfin=10  $ rvt slows SMP at the slow corners, where the stable zero lies later
+Nsmp_p SMP replica_bar VDD VDD pmos_rvt l=20n nfin=10  $ as NMOS, 3 fF and 48 sense amplifier fins
 
 * SMP delay trim, binary varactors on replica_bar
 * As the PW loads: with a bit high the channel node is at VSS and the gate adds its capacitance
@@ -95,11 +87,10 @@ Nsd_bar2_n sd_bar2 SD2 VSS VSS nmos_lvt l=20n nfin=4  $ sized with its load, so 
 Nsd_bar2_p sd_bar2 SD2 VDD VDD pmos_lvt l=20n nfin=4
 Nsd_bar3_n sd_bar3 SD3 VSS VSS nmos_lvt l=20n nfin=8  $ scaled with the bit's load, see the MSB driver note
 Nsd_bar3_p sd_bar3 SD3 VDD VDD pmos_lvt l=20n nfin=8
-Nsd_fixed VSS replica_bar VSS VSS nmos_slvt l=116n nfin=6  $ fixed part of the delay, puts boundary 2 near code 8
-Nsd_cap0 sd_bar0 replica_bar sd_bar0 VSS nmos_slvt l=116n nfin=1  $ one step
-Nsd_cap1 sd_bar1 replica_bar sd_bar1 VSS nmos_slvt l=116n nfin=2  $ two steps
-Nsd_cap2 sd_bar2 replica_bar sd_bar2 VSS nmos_slvt l=116n nfin=4  $ four steps
-Nsd_cap3 sd_bar3 replica_bar sd_bar3 VSS nmos_slvt l=116n nfin=8  $ eight steps
+Nsd_cap0 sd_bar0 replica_bar sd_bar0 VSS nmos_slvt l=100n nfin=1  $ one step
+Nsd_cap1 sd_bar1 replica_bar sd_bar1 VSS nmos_slvt l=100n nfin=2  $ two steps
+Nsd_cap2 sd_bar2 replica_bar sd_bar2 VSS nmos_slvt l=100n nfin=4  $ four steps
+Nsd_cap3 sd_bar3 replica_bar sd_bar3 VSS nmos_slvt l=100n nfin=8  $ eight steps
 
 * logic clock
 Nckr_bar_n ckr_bar ref_buf VSS VSS nmos_lvt l=20n nfin=3  $ predriver, fanout near 3
@@ -127,9 +118,6 @@ Cw_pw2_bar pw2_bar VSS {cwire}
 Cw_pulse_bar pulse_bar VSS {cwire}
 Cw_pulse_stack1 pulse_stack1 VSS {cwire}
 Cw_pulse_stack2 pulse_stack2 VSS {cwire}
-Cw_line_load line_load VSS {cwire}
-Cw_smp_delay1 smp_delay1 VSS {cwire}
-Cw_smp_delay2 smp_delay2 VSS {cwire}
 Cw_replica_bar replica_bar VSS {cwire}
 Cw_sd_bar0 sd_bar0 VSS {cwire}
 Cw_sd_bar1 sd_bar1 VSS {cwire}

@@ -357,17 +357,21 @@ the RTL inside at N = 15 and 17.
        the SMP path's error and the sampler's offset, which flips with the
        lock state.
      - blocker
-     - Self-aligned sampling. SD is 4 bits, 0.61 to 0.93 ps a code, spanning
-       -5.5 to -6.8 and +4.4 to +5.2 ps around its mid code over the corners
-       (short of +-8 ps). Every 32nd cycle in TRACK the logic drops one
+     - Self-aligned sampling. Every 32nd cycle in TRACK the logic drops one
        pulse, reads the sample one reference cycle later, and an up/down
        count of 16 agreeing reads steps SD. The FTL resets to tracking shift
        7 so that it follows each SD step before the next vote. The loop
-       bench starts from the code that its own sweep puts on N x REF. Open:
-       SMP's place against the tap boundaries moves with N and the corner,
-       so the FTL's target and SD's start are written per N by the host, and
-       in the model the alignment loop still ends at an end of SD in some
-       cases.
+       bench starts from the code that its own sweep puts on N x REF. SD is
+       4 bits, 0.61 to 0.93 ps a code, spanning -5.5 to -6.8 and +4.4 to
+       +5.2 ps around its mid code (short of +-8 ps). Open: SMP is taken
+       from the pulse's delay line, so its place against the tap boundaries
+       moves by 5 to 13 ps over N with PW, and the FTL direction runs read 0
+       at tt and ss_cold. SMP taken from the reference buffer and centred on
+       boundary 2 by a fixed varactor (0.8 to 5.1 ps late over N at tt,
+       ss_hot and ss_cold) was tried and taken back: the direction runs
+       still read 0, and in the CI run of 2270737 the loop bench's fitted
+       model did not lock at N = 16 at ss_hot and ff_hot, so the loop did
+       not run there (``doc/notes/refpulse-smp-centre.md``).
      - Loop bench ``correction_ps`` at every corner and row spur; the model
        bench's alignment case from +-5 ps in both lock states; the make
        target for the transistor sign run; logic-bench cases from SD at
@@ -380,9 +384,13 @@ the RTL inside at N = 15 and 17.
      - Stage 2 keeps half its own tail (25 of 49 fins) during the pulse,
        stage 1 gains 240 fins on VBI and stage 3 40 fins on VBN3, which
        evens the curve's two sides. Open: stage 1's common-mode drop still
-       takes stage 2's tail current to about 20% of rest for a few
-       picoseconds, and the lock range at ss_hot is 0.53 to 0.59%. Matched
-       PMOS sources feeding P1 and N1 during the pulse are proposed.
+       takes stage 2's tail current to 16% of rest at ss_hot and 3% at
+       ss_cold during the pulse. Mirrored PMOS sources feeding P1 and N1
+       during the pulse held stage 2 at 53% or more at both slow corners,
+       but the lesser side of the lock range fell from 0.457 to 0.370% at
+       ss_hot and from 0.774 to 0.630% at ss_cold in lock-bench runs of one
+       form, so they were not adopted
+       (``doc/notes/lock-range.md``, attempts on the current ring).
      - Loop bench ``edge_shift_ps`` and rows half_period_min and
        half_period_max; the pulse table at ss_hot in the ring's notes.
    * - DR35

@@ -1,0 +1,117 @@
+Open rows and their attempts
+============================
+
+Each row below is still missed on the current design, the one with self-aligned sampling and the
+pulse that keeps half of stage 2's tail. An attempt is a change to the design or its
+characterisation that was simulated and recorded. Figures are transistors unless they say model.
+The figures of the landing's own CI run are in the README.
+
+lock_range
+----------
+
+The lesser side of the lock range over N = 14, 16 and 18 must reach 0.8% at ss_hot and ss_cold.
+N = 18 is the weakest at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Run and figure
+   * - 1
+     - The pulse keeps 25 of stage 2's 49 tail fins, adds 240 fins to stage 1 and 40 to stage 3.
+     - CI run of 53f0b7d: 0.526% at ss_hot, 0.698% at ss_cold.
+   * - 2
+     - PMOS sources feed P1 and N1 during the pulse, so stage 1's common mode holds and stage 2
+       keeps half its tail (forms pa, pb, pf, pe, pg and ph).
+     - Lock bench at N = 18, ss_hot: 0.016 to 0.438% against 0.557% for the committed ring. Full
+       bench with pf: 0.370% at ss_hot and 0.630% at ss_cold against 0.457 and 0.774% for the
+       committed ring in runs of the same form. Not adopted.
+   * - 3
+     - pf with a narrower pulse (PW 1) at N = 18.
+     - Lock bench at N = 18: 0.491% at ss_hot, 0.681% at ss_cold with beta 2.04. Not adopted.
+
+The phase pull grows with how deeply stage 2 is starved during the pulse (runs q2 and q3 of the
+ring attempts), and DR34 bounds that at half of stage 2's rest current. Within that floor the
+tail pulse alone did not reach 0.8% at N = 18. A pulse width that follows the calibrated period
+gained about 1 ps a side at ss_hot and is the next step, in refpulse and the sequencer. The runs
+and their folders are in ``doc/notes/lock-range.md``.
+
+ftl_direction
+-------------
+
+The FTL must move the code toward its settled value from 0.3% fast and from 0.3% slow at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Run and figure
+   * - 1
+     - Self-aligned sampling: SD of 4 bits taken from the pulse's delay line, the alignment loop
+       in the logic, SD and code preset where the loop settles.
+     - CI run of 53f0b7d: 1 at ss_hot, ff_cold and ff_hot, 0 at tt and ss_cold. SD was preset at
+       an end of its range at tt.
+   * - 2
+     - SMP from the reference buffer, centred on boundary 2 by a fixed varactor (commit
+       8ff8424), so SD presets inside its range at every corner.
+     - Standalone loop bench at tt and ss_cold: still 0. SD preset 2 and 6. The fast start
+       reads sextant 0 for 5 to 10 cycles, which counts neither early nor late for target 2, so
+       the FTL has nothing to act on in the counted window.
+
+The miss is no longer SD's range. Why the fast start's samples sit a whole sextant from the target
+boundary is not found yet (``doc/notes/refpulse-smp-centre.md``).
+
+model_match
+-----------
+
+Model and transistors must agree within 20% of the step on REF steps of +T/8 and -T/8 from the
+transistors' own state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Run and figure
+   * - 1
+     - Steps of +-T/8 from the transistors' codes, SD and phase, so both stay in one lock state.
+     - CI run of 53f0b7d: 31% at ss_hot to 84% at tt. The transistors overshoot on the +T/8 step.
+
+The model's curve comes from 14 pulses at random phases, and at N = 18 they leave gaps of about
+20 ps over the stable zero, where the nine-coefficient fit swings (``doc/notes/model-n18-relock.md``).
+The same curve shapes the model's step response at N = 16.
+
+coldstart, relock and ftl_bandwidth
+-----------------------------------
+
+Bench model exits 1 when a cold start or relock misses, which fails all three rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Run and figure
+   * - 1
+     - The model with the RTL inside, the curve and tuning measured at N = 14, 16 and 18 at each
+       corner.
+     - CI run of 53f0b7d: at N = 18 no relock at ss_cold and ff_hot, and no cold start at ff_hot.
+   * - 2
+     - The cause traced to the curve: the 14-pulse sweep at N = 18 leaves a gap over the stable
+       zero, and the fit there has beta 2.45 at ss_cold and no stable zero at ff_hot. A 40-pulse
+       sweep at N = 18 in its place (model runs from the saved parameters).
+     - With the 40-pulse curves (beta 1.14 at ss_cold, 1.01 at ff_hot): cold start 2.503 and
+       2.496 us, relock 15 and 15 cycles, FTL bandwidth 0.348 and 0.422 MHz (model). Not adopted
+       into the bench, because 40 pulses at N = 18 add about half to the sweep's CPU time.
+
+Pulses placed evenly over the half period, or a fit that refuses a gap over about T/12, are the
+next step. A light penalty on the fit's eighth harmonic, tried on the CI run's sweep records, gave
+ff_hot's N = 18 one stable zero (beta 1.3 to 1.4) but left ss_cold's at 1.9 to 2.3, so it was not
+taken.
