@@ -61,7 +61,9 @@ corner.
        8ff8424), so SD presets inside its range at every corner.
      - Standalone loop bench at tt and ss_cold: still 0. SD preset 2 and 6. The fast start
        reads sextant 0 for 5 to 10 cycles, which counts neither early nor late for target 2, so
-       the FTL has nothing to act on in the counted window.
+       the FTL has nothing to act on in the counted window. In the CI run of 2270737: 0 at tt
+       and ss_cold, 1 at ff_cold, and no figure at ss_hot and ff_hot, where the loop bench's
+       fitted model did not lock. Taken back.
 
 The miss is no longer SD's range. Why the fast start's samples sit a whole sextant from the target
 boundary is not found yet (``doc/notes/refpulse-smp-centre.md``).
@@ -112,6 +114,7 @@ Bench model exits 1 when a cold start or relock misses, which fails all three ro
        into the bench, because 40 pulses at N = 18 add about half to the sweep's CPU time.
 
 Pulses placed evenly over the half period, or a fit that refuses a gap over about T/12, are the
-next step. A light penalty on the fit's eighth harmonic, tried on the CI run's sweep records, gave
+next step. A light penalty on the fit's eighth harmonic, tried on the sweep records of the CI run
+of 070086c, gave
 ff_hot's N = 18 one stable zero (beta 1.3 to 1.4) but left ss_cold's at 1.9 to 2.3, so it was not
 taken.
