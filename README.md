@@ -30,9 +30,10 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 ## Results
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of commit 53f0b7d (`bash .ci/run` with an empty HOME, 2026-12-23, 45.6 minutes of wall time and
-239.8 CPU-minutes on 8 cores), which ended SIGNOFF OPEN; `signoff/pending` lists every open row
-with its reason. Rows lock_range and spur are judged at the slow corners only, power at tt.
+of commit 24e20ca (`bash .ci/run` with an empty HOME, 2026-12-23, 52.4 minutes of wall time and
+282.0 CPU-minutes on 8 cores), which ended SIGNOFF OPEN; `signoff/pending` lists every open row
+with its reason, and `doc/open_rows.rst` the attempts on each. Rows lock_range and spur are judged
+at the slow corners only, power at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -48,9 +49,9 @@ with its reason. Rows lock_range and spur are judged at the slow corners only, p
 | half-period min, max (%) | 45, 55 | 48.7, 50.7 | 48.2, 52.2 | 49.3, 51.0 | 48.5, 51.5 | 48.9, 51.9 | loop |
 | ftl_direction | 1 | 0 | 1 | 0 | 1 | 1 | loop |
 | model_match, worse of +-T/8 (%) | ≤ 20 | 84 | 31 | 79 | 51 | 60 | loop |
-| coldstart (us, model) | ≤ 3 | 2.50 | 2.50 | 2.50 | no figure | 5.02, N = 18 never locks | model |
-| relock (cycles, model) | ≤ 50 | 14 | 15 | no relock at N = 18 | no figure | no relock at N = 18 | model |
-| ftl_bandwidth (MHz, model) | ≤ 2 | 0.41 | 1.01 | 0.40 | no figure | 0.47 | model |
+| coldstart (us, model) | ≤ 3 | 2.50 | 2.50 | 2.50 | 2.48 | 5.02, N = 18 never locks | model |
+| relock (cycles, model) | ≤ 50 | 14 | 15 | no relock at N = 18 | 15 | no relock at N = 18 | model |
+| ftl_bandwidth (MHz, model) | ≤ 2 | 0.42 | 0.61 | 0.36 | 0.54 | 0.42 | model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
 
 Figures of the same run that are budgets rather than rows:
@@ -59,23 +60,22 @@ Figures of the same run that are budgets rather than rows:
 |---|---|---|---|---|---|---|
 | correction c of each pulse in settled lock (ps) | ≤ 1.5 | -0.57 | -1.91 | -1.20 | 0.61 | -1.20 |
 | largest CKP edge distance from its cycle's line (ps) | ≤ 3 | 1.68 | 3.87 | 2.16 | 2.94 | 2.04 |
-| alignment case, worst c (ps, model) | | 10.6 | 6.1 | 1.1 | | 10.1 |
+| alignment case, worst c (ps, model) | | 10.6 | 6.1 | 1.1 | 10.3 | 10.05 |
 | beta, injection's own shift (%) | 0.7 to 1.6, ≤ 0.3 | | 0.99 to 1.07, -0.12 | 1.12 to 1.26, -0.36 | | |
 
 The whole transistor loop locks at every corner and settles from a quarter-period step within 1
-to 4 reference cycles. The loop bench now starts from the code at which its own phase-transfer
-sweep runs free at N x REF, so each pulse corrects less than 2 ps and the spur is -36 to -44 dBc
-at every corner (`doc/notes/loop-corner-figures.md`). The pulse keeps half of stage 2's tail and
-adds to stages 1 and 3, which brought the torn edge after the pulse from 8 ps to 2 to 4 ps and
-every half-period within 48 to 52.2% (`doc/notes/ring-injected-cycle-tear.md`).
+to 4 reference cycles, with a spur of -36 to -44 dBc and every half-period within 48 to 52.2%.
+The loop, ring and lock figures are those of the CI runs of 53f0b7d and 070086c to the last digit.
 
-SMP aligns itself in the logic: every 32nd cycle one pulse is dropped, and the read after it steps
-SD (`doc/notes/rtl-alignment-loop.md`). On this design SMP at SD's mid code sits near the middle
-between two tap boundaries at some N and corners, beyond SD's range of -6 to +5 ps, so the model's
-alignment cases end at an end of SD, and the FTL direction runs fail at tt and ss_cold. The
-model's cold start, relock and bandwidth meet their rows at tt and ss_hot, but at N = 18 the model
-does not relock at ss_cold and ff_hot, and at ff_cold bench model ended at its time limit. The
-lock range is 0.53 to 0.70% on the lesser side, short of 0.8%.
+Three rows stay open on this design after recorded attempts. The lock range is 0.53 to 0.70% on
+the lesser side: holding stage 2 at half its tail with PMOS sources on stage 1's taps lowered it,
+because the phase pull comes from starving stage 2. The FTL direction runs read 0 at tt and
+ss_cold, where the fast start's samples sit a whole sextant from the target boundary. Taking SMP
+from the reference buffer put it on boundary 2 within 0.8 to 5.1 ps at tt and the slow corners,
+but did not move that, and in its CI run (2270737) the loop bench's fitted model did not lock at
+ss_hot and ff_hot, so the change was taken back. The model's cold start and relock miss at
+N = 18 at ss_cold and ff_hot because the 14-pulse curve at N = 18 leaves a gap over the stable
+zero. With a 40-pulse curve there both meet their rows (model runs, `doc/notes/model-n18-relock.md`).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -90,6 +90,9 @@ Runs outside CI, on transistors:
 | pulse settings at ss_hot, N = 16 | a table of five settings against lock range, edge shift, half-periods and spur (`doc/notes/ring-injected-cycle-tear.md`) |
 | SD trim at every corner | 0.61 to 0.93 ps a code, monotonic, -5.5 to -6.8 and +4.4 to +5.2 ps around code 8; a pulse dropped by one cycle of INJ_EN low leaves SMP within 0.4 ps (`doc/notes/refpulse-sd-trim.md`) |
 | detector mismatch, 8 seeds at tt and ss_cold | sampler offset 33 and 29 mV (3 sigma), about 3.7 ps; INJ-to-SMP path 1.2 and 1.4 ps (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
+| ring with PMOS sources on P1 and N1 during the pulse, lock bench at N = 18 and in full at ss | stage 2 held at 53% or more of its tail, lesser side 0.370% at ss_hot and 0.630% at ss_cold against 0.457 and 0.774% for the committed ring in runs of one form; not adopted (`doc/notes/lock-range.md`) |
+| SMP from the reference buffer, lock bench at tt and ss and loop bench at tt and ss_cold | SMP 0.8 to 5.1 ps late on boundary 2 over N = 14 to 18, ftl_direction still 0; taken back after its CI run (`doc/notes/refpulse-smp-centre.md`) |
+| N = 18 sweeps of 40 pulses at ss_cold and ff_hot, model from the saved parameters | beta 1.14 and 1.01, cold start 2.503 and 2.496 us, relock 15 and 15 cycles (model; `doc/notes/model-n18-relock.md`) |
 
 ## How it works
 
@@ -112,7 +115,7 @@ keeps the review's findings with the test or run that covers each.
 
 | command | does |
 |---|---|
-| `make` | the loop bench at tt on transistors (about 19 CPU-minutes, 13 minutes of wall time) |
+| `make` | the loop bench at tt on transistors (29.8 CPU-minutes in the CI run of 24e20ca, beside the other benches; alone on the machine an earlier version took 18.5 CPU-minutes and 12.8 minutes of wall time) |
 | `make test` | what CI runs: unit tests, the logic's Icarus tests and `signoff run` |
 | `make plots` | refreshes `doc/lock_transient.png` from its own tt loop run |
 | `make loop-both` | the tt loop started from each lock state |

@@ -36,3 +36,13 @@ sweep deck (transistors), the collapse came at 3.07 ns with a 3 ps step and at 1
 node named is `xr1.n_m0_d`, inside the first kit inverter of the REF driver, and not at a REF
 edge. The repeats cost about 690 s, nearly half of the ff_cold bench. In the earlier CI run of
 53f0b7d the same repeats took the bench past its 40-minute limit, so it printed nothing.
+
+The first REF edge of that sweep rises from 3.000 to 3.020 ns, so the 3 ps collapse at 3.0665 ns
+falls while the first inverter's output is still moving. The same deck at 3 ps was run again with
+one change at a time (transistors, `build/me/ffc`, not committed): `itl4` of 40 and of 100,
+`abstol` 1e-9, `vntol` 1e-5, `reltol` 2e-3, `gmin` 1e-13, the default sparse solver in place of
+KLU, gear integration, 30 ps REF edges, INVx2 in place of the first INVx1, and a 1 kohm series
+resistor with and without 2 fF at the inverter's input. Every one stopped at the same place
+(3.07 ns, or the next REF edge for INVx2), except gear, which stopped earlier at a band pin's
+buffer, and the RC, which moved the trouble to its own node. So the collapse is not a tolerance
+setting, and the benches keep the repeat at a finer step.
