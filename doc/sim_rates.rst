@@ -45,10 +45,11 @@ Bench CPU in CI
 ---------------
 
 Each bench prints its own CPU time (``bench_cpu_s``: its ngspice children and itself). These are
-the figures of the clean-clone CI run of commit 53f0b7d, on 8 cores with every bench of the
-sign-off running at once (load average 9 to 12), which took 239.8 CPU-minutes (user 14327 s,
-system 62 s from ``/usr/bin/time`` around ``.ci/run``) and 45.6 minutes of wall time. Bench lock
-simulates only at the slow corners, where its row is judged.
+the figures of the clean-clone CI run of commit 24e20ca, on 8 cores with every bench of the
+sign-off running at once, which took 282.0 CPU-minutes (user 16846 s, system 74 s from
+``/usr/bin/time`` around ``.ci/run``) and 52.4 minutes of wall time. In that run the loop and
+model benches made one simulation at a time (``--workers 1``). Bench lock simulates only at the
+slow corners, where its row is judged.
 
 .. list-table::
    :header-rows: 1
@@ -61,40 +62,42 @@ simulates only at the slow corners, where its row is judged.
      - ff_hot
      - Budget a corner
    * - loop
-     - 25.3 min
-     - 25.3 min
-     - 25.5 min
-     - 29.2 min
-     - 25.3 min
+     - 29.8 min
+     - 28.8 min
+     - 29.3 min
+     - 33.4 min
+     - 28.6 min
      - 18 min
    * - model
-     - 13.2 min
-     - 12.4 min
-     - 12.9 min
-     - ended at its 20-minute limit
-     - 10.2 min
+     - 14.9 min
+     - 13.9 min
+     - 13.7 min
+     - 27.9 min
+     - 13.7 min
      - 6 min
    * - ring
-     - 4.5 min
-     - 3.9 min
-     - 4.0 min
-     - 6.2 min
-     - 4.4 min
+     - 5.4 min
+     - 5.3 min
+     - 4.6 min
+     - 6.6 min
+     - 4.7 min
      - 3 min
    * - lock
      -
-     - 6.7 min
-     - 6.2 min
+     - 8.5 min
+     - 7.2 min
      -
      -
      - 5 min
 
-The logic bench took about 1.1 CPU-minutes and the planted fault 73 s. Alone on the machine the
-loop bench at tt took 18.5 CPU-minutes and 12.8 minutes of wall time (standalone run, two
-transistor decks at once), so about a quarter of the CI figures above is the load. The loop
-bench's split at tt is 15% fit, 52% step run and 32% direction run
-(``doc/notes/loop-cpu-budget.md``); bench model's three curve sweeps are 45% of it
-(``doc/notes/model-design.md``).
+The logic bench took about 1 CPU-minute and the planted fault 87 s. The loop bench's split at tt
+is 15% fit (4.5 minutes), 55% step run and 30% direction run. Bench model's three curve sweeps
+take 6.4 to 6.7 minutes of it, and 17.8 at ff_cold, where the sweep deck's time step collapses at
+3 ps and 2 ps inside the REF driver's first kit inverter and the deck runs again at 1 ps
+(``doc/notes/model-runtime.md``).
 
-The whole CI is over its 220 CPU-minutes and 40 minutes of wall time; ``signoff/pending`` lists
-it with the next cuts.
+One simulation at a time did not save CPU against two: the clean-clone CI run of 53f0b7d, with
+two at once, took 239.8 CPU-minutes and 45.6 minutes, with loop benches of 25.3 to 29.2
+CPU-minutes, and its model bench at ff_cold was cut at a 20-minute limit. So the benches make two
+at a time again. Either way the whole CI is over its 220 CPU-minutes and 40 minutes of wall time,
+and ``signoff/pending`` lists it.
