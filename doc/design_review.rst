@@ -457,10 +457,10 @@ the RTL inside at N = 15 and 17.
      - Benches model and lock ran outside CI, and CI took 330 CPU-minutes,
        which two cores can't finish inside CI's 120 minutes.
      - blocker
-     - Benches model and lock run in CI. Open: the CI run of 24e20ca took
-       282.0 CPU-minutes and 52.4 minutes of wall time, against 220 and 40.
-       The loop bench takes 28.6 to 33.4 CPU-minutes a corner and bench
-       model 13.7 to 27.9 (``doc/sim_rates.rst``). A store that let the
+     - Benches model and lock run in CI. Open: the CI run of 576621e took
+       244.6 CPU-minutes and 46.9 minutes of wall time, against 220 and 40.
+       The loop bench takes 25.1 to 28.4 CPU-minutes a corner and bench
+       model 9.8 to 20.5 (``doc/sim_rates.rst``). A store that let the
        benches at a corner share their identical tuning and sweep decks
        was built and removed again, because the benches share no results.
      - Each bench's CPU time in ``doc/sim_rates.rst`` and CI's wall and CPU

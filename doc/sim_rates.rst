@@ -45,11 +45,10 @@ Bench CPU in CI
 ---------------
 
 Each bench prints its own CPU time (``bench_cpu_s``: its ngspice children and itself). These are
-the figures of the clean-clone CI run of commit 24e20ca, on 8 cores with every bench of the
-sign-off running at once, which took 282.0 CPU-minutes (user 16846 s, system 74 s from
-``/usr/bin/time`` around ``.ci/run``) and 52.4 minutes of wall time. In that run the loop and
-model benches made one simulation at a time (``--workers 1``). Bench lock simulates only at the
-slow corners, where its row is judged.
+the figures of the clean-clone CI run of commit 576621e, on 8 cores with every bench of the
+sign-off running at once and the loop and model benches making two simulations at a time, which
+took 244.6 CPU-minutes (user 14610 s, system 65 s from ``/usr/bin/time`` around ``.ci/run``) and
+46.9 minutes of wall time. Bench lock simulates only at the slow corners, where its row is judged.
 
 .. list-table::
    :header-rows: 1
@@ -62,42 +61,41 @@ slow corners, where its row is judged.
      - ff_hot
      - Budget a corner
    * - loop
-     - 29.8 min
-     - 28.8 min
-     - 29.3 min
-     - 33.4 min
-     - 28.6 min
+     - 26.6 min
+     - 25.4 min
+     - 25.4 min
+     - 28.4 min
+     - 25.1 min
      - 18 min
    * - model
-     - 14.9 min
-     - 13.9 min
-     - 13.7 min
-     - 27.9 min
-     - 13.7 min
+     - 12.8 min
+     - 12.0 min
+     - 12.3 min
+     - 20.5 min
+     - 9.8 min
      - 6 min
    * - ring
-     - 5.4 min
-     - 5.3 min
-     - 4.6 min
-     - 6.6 min
      - 4.7 min
+     - 4.8 min
+     - 4.7 min
+     - 7.1 min
+     - 5.0 min
      - 3 min
    * - lock
      -
-     - 8.5 min
+     - 7.7 min
      - 7.2 min
      -
      -
      - 5 min
 
-The logic bench took about 1 CPU-minute and the planted fault 87 s. The loop bench's split at tt
-is 15% fit (4.5 minutes), 55% step run and 30% direction run. Bench model's three curve sweeps
-take 6.4 to 6.7 minutes of it, and 17.8 at ff_cold, where the sweep deck's time step collapses at
-3 ps and 2 ps inside the REF driver's first kit inverter and the deck runs again at 1 ps
-(``doc/notes/model-runtime.md``).
+The logic bench took about 1 CPU-minute and the planted fault 64 s. In the CI run of 24e20ca,
+with one simulation a bench, the loop bench's split at tt was 15% fit (4.5 minutes), 55% step run
+and 30% direction run, and bench model's three curve sweeps took 6.4 to 6.7 minutes of it, and
+17.8 at ff_cold, where the sweep deck's time step collapses at 3 ps and 2 ps inside the REF
+driver's first kit inverter and the deck runs again at 1 ps (``doc/notes/model-runtime.md``).
 
-One simulation at a time did not save CPU against two: the clean-clone CI run of 53f0b7d, with
-two at once, took 239.8 CPU-minutes and 45.6 minutes, with loop benches of 25.3 to 29.2
-CPU-minutes, and its model bench at ff_cold was cut at a 20-minute limit. So the benches make two
-at a time again. Either way the whole CI is over its 220 CPU-minutes and 40 minutes of wall time,
+One simulation at a time did not save CPU against two: that run of 24e20ca took 282.0
+CPU-minutes and 52.4 minutes of wall time, with loop benches of 28.6 to 33.4 CPU-minutes, for the
+same figures. Either way the whole CI is over its 220 CPU-minutes and 40 minutes of wall time,
 and ``signoff/pending`` lists it.

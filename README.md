@@ -30,8 +30,8 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 ## Results
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of commit 24e20ca (`bash .ci/run` with an empty HOME, 2026-12-23, 52.4 minutes of wall time and
-282.0 CPU-minutes on 8 cores), which ended SIGNOFF OPEN; `signoff/pending` lists every open row
+of commit 576621e (`bash .ci/run` with an empty HOME, 2026-12-23, 46.9 minutes of wall time and
+244.6 CPU-minutes on 8 cores), which ended SIGNOFF OPEN; `signoff/pending` lists every open row
 with its reason, and `doc/open_rows.rst` the attempts on each. Rows lock_range and spur are judged
 at the slow corners only, power at tt.
 
@@ -115,7 +115,7 @@ keeps the review's findings with the test or run that covers each.
 
 | command | does |
 |---|---|
-| `make` | the loop bench at tt on transistors (29.8 CPU-minutes in the CI run of 24e20ca, beside the other benches; alone on the machine an earlier version took 18.5 CPU-minutes and 12.8 minutes of wall time) |
+| `make` | the loop bench at tt on transistors (26.6 CPU-minutes in the CI run of 576621e, beside the other benches; alone on the machine an earlier version took 18.5 CPU-minutes and 12.8 minutes of wall time) |
 | `make test` | what CI runs: unit tests, the logic's Icarus tests and `signoff run` |
 | `make plots` | refreshes `doc/lock_transient.png` from its own tt loop run |
 | `make loop-both` | the tt loop started from each lock state |
