@@ -1023,7 +1023,12 @@ def main():
         # a beta of 2 or more at any N makes that N's locked phase alternate, which the relock count shows
         fitted = ilcm.Parameters(data)
         for ratio in sorted({16} | {int(key) for key in data.get("by_n", {})}):
-            beta = fitted.for_n(ratio).ptc.beta()
+            try:
+                beta = fitted.for_n(ratio).ptc.beta()
+            except ilcm.ModelError as error:
+                # the cold start and relock runs show what such a curve does, so they still run
+                print(f"model: the curve at N = {ratio}: {error}", file=sys.stderr)
+                continue
             figures[f"model_beta_n{ratio}"] = beta
             if beta >= 2:
                 print(f"model: the curve at N = {ratio} has beta {beta:.2f}, so its locked phase alternates",
