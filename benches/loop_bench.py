@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from benches import measure
+from benches.lock_bench import MAX_STEP as SWEEP_STEP
 from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, OSDI, ROOT, TOP, T_REF,
                            SimulationError, ref_pwl, ring_kick, setup_from_signoff, setup_standalone)
 from model.ilcm import ModelError
@@ -310,10 +311,17 @@ def step_edges(n):
     return [FIRST_EDGE + k * T_REF + shift for k, shift in enumerate(shifts)]
 
 
+# The held code comes from the curve sweep's free-running period, and the simulated ring's
+# frequency moves by about 0.05% for each picosecond of time step, so the step run takes the
+# sweep's own step (doc/notes/loop-time-step-accuracy.md).
+STEP_RUN_STEP = SWEEP_STEP
+
+
 def step_plan(n, band, code, sd, state_b=False, target=TARGET_BOUNDARY):
     # The FTL is held: its acquisition gear moves the code a step a cycle until the lock
     # window of 6N cycles has passed, which would walk the locked phase through the run.
-    return Plan("loop", n, band, code, sd, start_control(True), step_edges(n), state_b=state_b, target=target)
+    return Plan("loop", n, band, code, sd, start_control(True), step_edges(n), step=STEP_RUN_STEP,
+                state_b=state_b, target=target)
 
 
 # Direction run: from 0.3% fast of the settled code with the FTL free, then from 0.3% slow.
