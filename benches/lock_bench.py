@@ -42,6 +42,13 @@ PULSES = 14
 # lock range by 0.006% (ss_cold, 14 pulses at each N).
 SPACING_CYCLES = 3.3
 SEED = 11
+# Random phases leave a gap over the stable zero often enough (20 ps at N = 18 in the CI run of
+# 070086c) that the fit there gave beta 2.45 or no stable zero, so the shortest period gets four
+# more pulses with stepped gaps that land them across the zero (ptc.locked_times). They add
+# 6% to the sweep's simulated time. N = 14 and 16 keep 14 random pulses, so their segments
+# and the loop bench's N = 16 sweep are unchanged.
+LOCKED_PULSES = {18: 4}
+LOCKED_REACH = 0.08
 REF_HIGH = 0.4e-9
 FIT = {"before": 2, "skip": 2, "after": 1}
 # The ring is differential, so the curve repeats every half period. Against a 48-pulse sweep
@@ -307,12 +314,14 @@ def choose_codes(tuned, divides=DIVIDES):
 class Segment:
     """One N's stretch of a sweep run: switch, settling, a free-running stretch, then single pulses."""
 
-    def __init__(self, n, band, code, switch, pulses, seed, settle=SEGMENT_SETTLE):
+    def __init__(self, n, band, code, switch, pulses, seed, settle=SEGMENT_SETTLE, locked=0):
         self.n, self.band, self.code = n, band, code
         self.pw = pulse_width_code(n, band)
         self.period = 1 / (n * F_REF)
         self.switch = switch
-        self.pulses = ptc.pulse_times(switch + settle, pulses, self.period, SPACING_CYCLES, seed)
+        random = ptc.pulse_times(switch + settle, pulses, self.period, SPACING_CYCLES, seed)
+        held = ptc.locked_times(random[-1], locked, self.period, LOCKED_REACH)
+        self.pulses = np.concatenate([random, held])
         self.disable = self.pulses[-1] + TAIL_CYCLES * self.period
         self.free = self.disable + FREE_GAP
         self.end = self.free + FREE_SPAN
@@ -321,13 +330,14 @@ class Segment:
         return pin_levels(self.n, self.band, self.code, self.pw)
 
 
-def plan_segments(chosen, divides, pulses=PULSES, seed=SEED):
+def plan_segments(chosen, divides, pulses=PULSES, seed=SEED, locked=None):
     """Segments for each N in turn, the first from the operating point, each later one after a switch."""
+    locked = LOCKED_PULSES if locked is None else locked
     segments = []
     switch = 0.0
     for n in divides:
         settle = SEGMENT_SETTLE if segments else FIRST_SETTLE
-        segment = Segment(n, *chosen[n], switch, pulses, seed + n, settle)
+        segment = Segment(n, *chosen[n], switch, pulses, seed + n, settle, locked.get(n, 0))
         segments.append(segment)
         switch = segment.end
     return segments

@@ -24,6 +24,26 @@ def pulse_times(first, count, period, spacing_cycles, seed):
     return first + np.concatenate([[0.0], np.cumsum(gaps)])
 
 
+def locked_times(last, count, period, reach):
+    """Pulse times after ``last`` that hold the ring near a stable zero and step it across.
+
+    Each gap is a whole number of ring periods plus an offset that falls
+    evenly from ``reach`` to ``-reach`` periods. A pulse on the curve's
+    falling side leaves the ring near the stable zero whatever its own phase,
+    since the slope there is close to -1, so the next pulse lands about its
+    gap's offset away from the zero. The pulses then fall on both sides of
+    the zero without its place or slope being known. Every other gap has
+    half a period less, so the pulses alternate between the two halves.
+    """
+    if count < 0 or period <= 0 or not 0 <= reach < 0.25:
+        raise ValueError("count must be zero or more, period positive and reach under a quarter period")
+    if count == 0:
+        return np.zeros(0)
+    offsets = np.linspace(reach, -reach, count) if count > 1 else np.zeros(1)
+    whole = np.where(np.arange(count) % 2, 3.5, 4.0)
+    return last + np.cumsum((whole + offsets) * period)
+
+
 # Corrections from a record of edges
 
 def free_period(edges, pulses, settle_cycles):

@@ -250,7 +250,7 @@ class WorstFigures(unittest.TestCase):
 class SweepPlan(unittest.TestCase):
     def test_segments_in_turn(self):
         chosen = {14: (28, 500), 16: (16, 520), 18: (6, 540)}
-        segments = lock_bench.plan_segments(chosen, (14, 16, 18), pulses=10)
+        segments = lock_bench.plan_segments(chosen, (14, 16, 18), pulses=10, locked={})
         self.assertEqual(segments[0].switch, 0.0)
         self.assertEqual(segments[0].pulses[0], lock_bench.FIRST_SETTLE)
         for before, after in zip(segments, segments[1:]):
@@ -265,6 +265,19 @@ class SweepPlan(unittest.TestCase):
             self.assertGreater(segment.free, segment.disable)
             self.assertGreater(segment.end - segment.free, 4 * period)
         self.assertEqual(segments[1].pw, lock_bench.PULSE_WIDTH_TABLE[16][2])
+
+    def test_locked_pulses_at_18_only(self):
+        chosen = {14: (28, 500), 16: (16, 520), 18: (6, 540)}
+        plain = lock_bench.plan_segments(chosen, (14, 16, 18), locked={})
+        segments = lock_bench.plan_segments(chosen, (14, 16, 18))
+        for before, after in zip(plain[:2], segments[:2]):
+            np.testing.assert_array_equal(before.pulses, after.pulses)
+        last = segments[2]
+        self.assertEqual(len(last.pulses), lock_bench.PULSES + 4)
+        np.testing.assert_array_equal(last.pulses[:lock_bench.PULSES], plain[2].pulses)
+        gaps = np.diff(last.pulses[lock_bench.PULSES - 1:]) / last.period
+        np.testing.assert_allclose(gaps, [4.08, 3.5 + 0.08 / 3, 4 - 0.08 / 3, 3.42], atol=1e-6)
+        self.assertTrue(np.all(gaps >= lock_bench.SPACING_CYCLES))
 
     def test_controls_tie_static_pins(self):
         first = lock_bench.pin_levels(16, 5, 512, 3)

@@ -66,6 +66,34 @@ class PulseTimes(unittest.TestCase):
             ptc.pulse_times(0.0, 10, PERIOD, 0, 5)
 
 
+class LockedTimes(unittest.TestCase):
+    def test_gaps(self):
+        times = ptc.locked_times(1e-9, 4, PERIOD, 0.06)
+        gaps = np.diff(np.append(1e-9, times)) / PERIOD
+        np.testing.assert_allclose(gaps, [4.06, 3.52, 3.98, 3.44], atol=1e-9)
+
+    def test_pulses_follow_the_offset(self):
+        # beta 1.3, so each locked pulse lands where the correction makes up its gap's offset,
+        # about 1.7 ps before the one before
+        def curve(phase):
+            return skewed_curve(phase, peak=10 * PS, offset=1 * PS)
+
+        first = 10 * PERIOD
+        pulses = np.append(first, ptc.locked_times(first, 8, PERIOD, 0.05))
+        phase, correction, _ = ptc.corrections(ring_record(curve, list(pulses)), pulses, before=2, skip=2, after=1)
+        offsets = np.linspace(0.05, -0.05, 8) * PERIOD
+        np.testing.assert_allclose(correction[5:8], -offsets[5:8], atol=3 * PS)
+        steps = -np.diff(phase[5:] % (PERIOD / 2))
+        self.assertTrue(np.all(steps > 1 * PS) and np.all(steps < 3 * PS))
+
+    def test_none_and_bad_reach(self):
+        self.assertEqual(len(ptc.locked_times(0.0, 0, PERIOD, 0.08)), 0)
+        with self.assertRaises(ValueError):
+            ptc.locked_times(0.0, 4, PERIOD, 0.3)
+        with self.assertRaises(ValueError):
+            ptc.locked_times(0.0, -1, PERIOD, 0.08)
+
+
 class Corrections(unittest.TestCase):
     def test_known_corrections(self):
         edges, pulses = sweep()
