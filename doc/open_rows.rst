@@ -85,9 +85,10 @@ transistors' own state.
      - Steps of +-T/8 from the transistors' codes, SD and phase, so both stay in one lock state.
      - CI run of 53f0b7d: 31% at ss_hot to 84% at tt. The transistors overshoot on the +T/8 step.
 
-The model's curve comes from 14 pulses at random phases, and at N = 18 they leave gaps of about
+The model's curve comes from 14 pulses at random phases, and at N = 18 they left gaps of about
 20 ps over the stable zero, where the nine-coefficient fit swings (``doc/notes/model-n18-relock.md``).
-The same curve shapes the model's step response at N = 16.
+N = 18 now has four locked pulses as well (attempt 3 of coldstart, relock and ftl_bandwidth), but
+the curve that shapes the model's step response at N = 16 is unchanged.
 
 coldstart, relock and ftl_bandwidth
 -----------------------------------
@@ -112,9 +113,17 @@ Bench model exits 1 when a cold start or relock misses, which fails all three ro
      - With the 40-pulse curves (beta 1.14 at ss_cold, 1.01 at ff_hot): cold start 2.503 and
        2.496 us, relock 15 and 15 cycles, FTL bandwidth 0.348 and 0.422 MHz (model). Not adopted
        into the bench, because 40 pulses at N = 18 add about half to the sweep's CPU time.
+   * - 3
+     - Four locked pulses after the 14 random ones at N = 18, whose stepped gaps land them on
+       both sides of the stable zero (``ptc.locked_times``). 6.4% more simulated sweep time.
+     - Standalone bench model with the offset rising (``build/m/ssc_locked``,
+       ``build/m/ffh_locked``): beta at N = 18 1.61 at ss_cold and 1.36 at ff_hot, one stable
+       zero a half, cold start 2.503 and 2.496 us, relock 15 and 15 cycles, FTL bandwidth 0.355
+       and 0.422 MHz (model). With the offset falling, as committed (``build/m/ssc_locked_down``,
+       ss_cold): beta 0.95, cold start 2.506 us, relock 15 cycles, FTL bandwidth 0.355 MHz
+       (model). ff_hot not yet run with the falling offset.
 
-Pulses placed evenly over the half period, or a fit that refuses a gap over about T/12, are the
-next step. A light penalty on the fit's eighth harmonic, tried on the sweep records of the CI run
-of 070086c, gave
-ff_hot's N = 18 one stable zero (beta 1.3 to 1.4) but left ss_cold's at 1.9 to 2.3, so it was not
-taken.
+A light penalty on the fit's eighth harmonic, tried on the sweep records of the CI run of 070086c,
+gave ff_hot's N = 18 one stable zero (beta 1.3 to 1.4) but left ss_cold's at 1.9 to 2.3, so it was
+not taken. The placement of attempt 3 and the offline check behind it are in
+``doc/notes/lock-ptc-locked-pulses.md``. The rows stay open until a CI run gives every figure.

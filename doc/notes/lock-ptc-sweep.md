@@ -17,3 +17,6 @@ Second, a pulse centred just after a P1 crossing had already begun before it, so
 taken as undisturbed had moved. The curve jumped by 7 ps within a picosecond of phase there. The
 ring's phase before a pulse is now fitted from edges ahead of the pulse's start (INJ at half the
 supply less 5 ps), and the phase is still counted from the pulse's centre.
+
+At N = 18, where 14 random phases left the stable zero in a gap at two corners, four locked pulses
+follow the random ones (`lock-ptc-locked-pulses.md`).

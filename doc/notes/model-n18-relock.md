@@ -61,3 +61,6 @@ measurement. Until then the model's figures at N = 18 depend on where the random
 
 The bench now prints the model's beta at each N (`model_beta_nN`) and says so when one reaches 2,
 and a return whose LOCK came back but whose phase did not settle is named as such.
+
+The sweep at N = 18 now ends with four locked pulses that land on both sides of the stable zero
+(`lock-ptc-locked-pulses.md`).
