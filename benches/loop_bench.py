@@ -323,23 +323,39 @@ DIRECTION_COUNT = 5
 DIRECTION_MOVE = 3
 DIRECTION_STEP = "3p"
 SWITCH_AT = DIRECTION_PULL_IN + DIRECTION_COUNT
-SLOW_FROM = SWITCH_AT + 2
-SLOW_COUNT_FROM = SLOW_FROM + 3
+SLOW_FROM = SWITCH_AT + 1
+# the FTL still acts on two samples taken before the load
+SLOW_COUNT_FROM = SLOW_FROM + 2
 DIRECTION_CYCLES = SLOW_COUNT_FROM + DIRECTION_COUNT
+# REF starts a quarter of the ring's period after FIRST_EDGE. With REF at FIRST_EDGE the start
+# kick put the first pulse (REF edge 3) within 0.1 of a period of the curve's unstable zero at
+# every corner at N = 16, and at tt and ss_cold the fast side was still pulling in when its count
+# ended. From a 0 V start (UIC_SETTLE) the ring takes its phase from REF's first edge instead, so
+# the delay does not move that start.
+DIRECTION_REF_DELAY = 0.25
 
 
 def direction_starts(code, codes_per_pct):
     """Codes 0.3% fast and 0.3% slow of the settled code. The ring slows as the code rises."""
+    if not codes_per_pct or not codes_per_pct > 0:
+        raise ValueError(f"the DAC's codes per percent must be positive, not {codes_per_pct!r}")
     offset = max(1, int(round(100 * DIRECTION_OFFSET * codes_per_pct)))
     return {"fast": max(0, code - offset), "slow": min(1023, code + offset)}
+
+
+def direction_edges(n):
+    if not n > 0:
+        raise ValueError(f"N must be positive, not {n!r}")
+    start = FIRST_EDGE + DIRECTION_REF_DELAY * T_REF / n
+    return [start + k * T_REF for k in range(DIRECTION_CYCLES + 1)]
 
 
 def direction_plan(n, band, code, sd, codes_per_pct, target=TARGET_BOUNDARY):
     starts = direction_starts(code, codes_per_pct)
     control = start_control(False)
-    edges = [FIRST_EDGE + k * T_REF for k in range(DIRECTION_CYCLES + 1)]
-    # the slow start's code is loaded at the CKR edge after REF edge SWITCH_AT + 1
-    writes = code_writes(SWITCH_AT - 1, starts["slow"], control)
+    edges = direction_edges(n)
+    # the slow start's code is loaded at the CKR edge after REF edge SLOW_FROM - 1
+    writes = code_writes(SLOW_FROM - 3, starts["slow"], control)
     codes = set(reach(starts["fast"], DIRECTION_CYCLES)) | set(reach(starts["slow"], DIRECTION_CYCLES))
     return Plan("direction", n, band, starts["fast"], sd, control, edges, writes, step=DIRECTION_STEP,
                 codes=codes, target=target), starts
@@ -702,7 +718,9 @@ def main():
                         help="FTL target boundary, with --band and --code")
     parser.add_argument("--codes-per-pct", type=float, help="DAC codes for 1%% of frequency, skipping the model")
     parser.add_argument("--state-b", action="store_true", help="start the ring half a period away")
-    parser.add_argument("--no-direction", action="store_true", help="leave out the FTL direction run")
+    runs = parser.add_mutually_exclusive_group()
+    runs.add_argument("--no-direction", action="store_true", help="leave out the FTL direction run")
+    runs.add_argument("--direction-only", action="store_true", help="the FTL direction run alone")
     parser.add_argument("--workers", type=int, default=2, help="transistor runs at once")
     args = parser.parse_args()
     if args.corner:
@@ -728,27 +746,30 @@ def main():
             raise SimulationError("the direction run needs the DAC's codes per percent")
 
         # the step run and the direction run are independent decks
+        figures, record = {}, None
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            step = pool.submit(run_plan, setup, step_plan(args.n, band, code, sd, args.state_b, target))
-            direction = None
+            step = direction = None
+            if not args.direction_only:
+                step = pool.submit(run_plan, setup, step_plan(args.n, band, code, sd, args.state_b, target))
             if not args.no_direction:
                 plan, starts = direction_plan(args.n, band, code, sd, codes_per_pct, target)
                 direction = pool.submit(run_plan, setup, plan)
-            folder, cpu, shift = step.result()
-            record = LoopRecord(folder, setup.vdd, shift)
-            figures, phase = step_figures(setup, record, args.n, cpu)
+            if step is not None:
+                folder, cpu, shift = step.result()
+                record = LoopRecord(folder, setup.vdd, shift)
+                figures, phase = step_figures(setup, record, args.n, cpu)
             if direction is not None:
                 folder, direction_cpu, shift = direction.result()
                 figures.update(ftl_direction(LoopRecord(folder, setup.vdd, shift).codes, starts, code))
                 figures["direction_cpu_s"] = direction_cpu
-        if parameters is not None:
+        if parameters is not None and record is not None:
             figures["model_error_pct"] = model_error_pct(parameters, record, args.n, band, sd,
                                                          os.path.join(setup.folder, "model_step"))
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["fit_cpu_s"] = fit_cpu
         figures["bench_cpu_s"] = child_cpu_seconds() + own.ru_utime + own.ru_stime
         print_figures(figures)
-        if args.plot:
+        if args.plot and record is not None:
             plot_lock(record, phase, args.plot)
     except (SimulationError, measure.MeasurementError, ModelError) as error:
         print(f"loop_bench: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ def trace(fast_pull, fast_lock, slow_pull, slow_lock):
     codes = [STARTS["fast"]]
     for cycle in range(1, bench.SWITCH_AT + 1):
         codes.append(codes[-1] + (fast_pull if cycle <= bench.DIRECTION_PULL_IN else fast_lock))
-    codes.append(codes[-1])
+    codes += [codes[-1]] * (bench.SLOW_FROM - bench.SWITCH_AT - 1)
     codes.append(STARTS["slow"])
     for cycle in range(bench.SLOW_FROM + 1, bench.DIRECTION_CYCLES + 1):
         codes.append(codes[-1] + (slow_pull if cycle <= bench.SLOW_COUNT_FROM else slow_lock))
@@ -57,6 +57,37 @@ class FtlDirection(unittest.TestCase):
         # 140 codes a percent: 0.3% is 42 codes, the fast start below the settled code
         self.assertEqual(bench.direction_starts(SETTLED, 140.0), {"fast": 458, "slow": 542})
         self.assertEqual(bench.direction_starts(10, 140.0)["fast"], 0)
+
+    def test_starts_need_the_dac_gain(self):
+        for gain in (None, 0.0, -140.0, float("nan")):
+            with self.assertRaises(ValueError, msg=gain):
+                bench.direction_starts(SETTLED, gain)
+
+
+class DirectionEdges(unittest.TestCase):
+    def test_ref_a_quarter_period_late(self):
+        # at N = 16 the ring's period is 156.25 ps, so REF starts 39.0625 ps after FIRST_EDGE
+        edges = bench.direction_edges(16)
+        self.assertAlmostEqual((edges[0] - bench.FIRST_EDGE) * 1e12, 39.0625, places=6)
+        self.assertEqual(len(edges), bench.DIRECTION_CYCLES + 1)
+        self.assertAlmostEqual((edges[-1] - edges[0]) / bench.T_REF, bench.DIRECTION_CYCLES, places=9)
+
+    def test_delay_follows_n(self):
+        self.assertAlmostEqual((bench.direction_edges(14)[0] - bench.FIRST_EDGE) * 1e12, 2500 / 14 / 4, places=6)
+
+    def test_bad_n_fails(self):
+        for n in (0, -16, float("nan")):
+            with self.assertRaises(ValueError, msg=n):
+                bench.direction_edges(n)
+
+    def test_slow_load_lands_at_its_edge(self):
+        plan, starts = bench.direction_plan(16, 15, 500, 8, 131.0)
+        self.assertEqual(plan.edges, bench.direction_edges(16))
+        override = [cycle for cycle, address, value in plan.writes
+                    if address == bench.CTRL and value & bench.CTRL_CODE_OVERRIDE]
+        # an override written in cycle c loads the code seen at REF edge c + 2
+        self.assertEqual(override, [bench.SLOW_FROM - 2])
+        self.assertIn((bench.SLOW_FROM - 3, bench.CODE, starts["slow"]), plan.writes)
 
 
 if __name__ == "__main__":
