@@ -139,7 +139,8 @@ class Plan:
     """
 
     def __init__(self, name, n, band, code, sd, control, edges, writes=(), step=MAX_STEP,
-                 acquisition_step=ACQUISITION_STEP, state_b=False, codes=None, target=TARGET_BOUNDARY):
+                 acquisition_step=ACQUISITION_STEP, state_b=False, codes=None, target=TARGET_BOUNDARY,
+                 tail=0.6):
         self.name, self.n, self.edges, self.step, self.state_b = name, n, edges, step, state_b
         if codes is None and not control & CTRL_FTL_HOLD:
             raise ValueError("a run with the FTL free needs the codes it can reach")
@@ -148,7 +149,7 @@ class Plan:
                         "PRESET_FTL": ftl_register(step=acquisition_step, target=target),
                         "PRESET_TRIM": trim_register(sd)}
         self.writes = list(writes)
-        self.stop = edges[-1] + 0.6 * T_REF
+        self.stop = edges[-1] + tail * T_REF
 
 
 def loop_folder(setup, plan, settle=0.0):
@@ -318,7 +319,9 @@ def step_plan(n, band, code, sd, state_b=False, target=TARGET_BOUNDARY):
 
 # Direction run: from 0.3% fast of the settled code with the FTL free, then from 0.3% slow.
 DIRECTION_OFFSET = 0.003
-DIRECTION_PULL_IN = 4
+# The first pulse comes at REF edge 3. A sample reaches the code three REF edges after its own, so
+# the code at REF edge 6 is the last one moved by a sample that no pulse had corrected yet.
+DIRECTION_PULL_IN = 6
 DIRECTION_COUNT = 5
 DIRECTION_MOVE = 3
 DIRECTION_STEP = "3p"
@@ -333,6 +336,8 @@ DIRECTION_CYCLES = SLOW_COUNT_FROM + DIRECTION_COUNT
 # ended. From a 0 V start (UIC_SETTLE) the ring takes its phase from REF's first edge instead, so
 # the delay does not move that start.
 DIRECTION_REF_DELAY = 0.25
+# only the codes at REF edges are read, so the run stops soon after its last edge
+DIRECTION_TAIL = 0.1
 
 
 def direction_starts(code, codes_per_pct):
@@ -358,7 +363,7 @@ def direction_plan(n, band, code, sd, codes_per_pct, target=TARGET_BOUNDARY):
     writes = code_writes(SLOW_FROM - 3, starts["slow"], control)
     codes = set(reach(starts["fast"], DIRECTION_CYCLES)) | set(reach(starts["slow"], DIRECTION_CYCLES))
     return Plan("direction", n, band, starts["fast"], sd, control, edges, writes, step=DIRECTION_STEP,
-                codes=codes, target=target), starts
+                codes=codes, target=target, tail=DIRECTION_TAIL), starts
 
 
 def ftl_direction(codes, starts, code):

@@ -89,6 +89,12 @@ class DirectionEdges(unittest.TestCase):
         self.assertEqual(override, [bench.SLOW_FROM - 2])
         self.assertIn((bench.SLOW_FROM - 3, bench.CODE, starts["slow"]), plan.writes)
 
+    def test_stops_just_after_the_last_edge(self):
+        plan, _ = bench.direction_plan(16, 15, 500, 8, 131.0)
+        self.assertAlmostEqual((plan.stop - plan.edges[-1]) * 1e12, 250.0, places=3)
+        step = bench.step_plan(16, 15, 500, 8)
+        self.assertAlmostEqual((step.stop - step.edges[-1]) * 1e12, 1500.0, places=3)
+
 
 if __name__ == "__main__":
     unittest.main()
