@@ -64,9 +64,20 @@ corner.
        the FTL has nothing to act on in the counted window. In the CI run of 2270737: 0 at tt
        and ss_cold, 1 at ff_cold, and no figure at ss_hot and ff_hot, where the loop bench's
        fitted model did not lock. Taken back.
+   * - 3
+     - The direction run's REF starts a quarter of the ring's period later, so the first pulse
+       lands near the curve's stable zero instead of its unstable zero, and the fast side is
+       counted from REF edge 6 (bench change, commit dded388 and the one after it).
+     - Direction runs ``build/f/dir5_C`` with the CI run's presets (transistors): 1 at tt,
+       ss_cold, ff_cold and ff_hot with 5 codes a side, 0 at ss_hot with -2 fast and 5 slow
+       codes. Direction CPU 343 to 401 s, 589 s at ff_cold where the step repeats at 2 ps.
 
-The miss is no longer SD's range. Why the fast start's samples sit a whole sextant from the target
-boundary is not found yet (``doc/notes/refpulse-smp-centre.md``).
+With REF at ``FIRST_EDGE`` the start kick put the first pulse within 0.1 of a period of the
+unstable zero at every corner, and the fast side read the class opposite the target boundary
+while it pulled in. At ss_hot the run starts from 0 V, the ring follows REF's first edge, and the
+FTL's balance lies near the fast start because SMP sits about 5 ps early of the stable zero with
+SD at 14 (still so at SD 15). That corner needs SMP's path centred
+(``doc/notes/loop-ftl-direction-start.md``).
 
 model_match
 -----------

@@ -2,11 +2,15 @@
 
 The FTL's sign is shown on transistors by one run of the whole loop with the FTL free in its
 acquisition gear (a code a cycle). The run starts 0.3% fast of the code where the model says the
-loop settles, and after 9 cycles the bench's logic wrapper writes the code 0.3% slow of it (CODE,
-then one cycle of the code override). Each side gets its pull-in (4 cycles from the start kick, 3
-after the code load) and then 5 counted cycles, in which the code must move at least 3 codes toward
-the settled code. The whole move of each side is printed as well (`ftl_move_fast_whole_codes`,
-`ftl_move_slow_whole_codes`). Only the codes are read, so the run takes a 3 ps step.
+loop settles, and the bench's logic wrapper then writes the code 0.3% slow of it (CODE, then one
+cycle of the code override), which the FTL holds from REF edge 12. Each side gets its pull-in (6
+cycles from the start kick, with the first pulse at REF edge 3, and 2 after the code load) and then 5 counted cycles, in which the code must move at least 3 codes toward the settled
+code. The whole move of each side is printed as well (`ftl_move_fast_whole_codes`,
+`ftl_move_slow_whole_codes`). Only the codes are read, so the run takes a 3 ps step, and
+`--direction-only` runs it without the step run.
+
+REF starts a quarter of the ring's period after the other runs' first edge, so that the first pulse
+lands near the phase-transfer curve's stable zero. Why is in `loop-ftl-direction-start.md`.
 
 ## Earlier failure
 
