@@ -46,3 +46,9 @@ resistor with and without 2 fF at the inverter's input. Every one stopped at the
 (3.07 ns, or the next REF edge for INVx2), except gear, which stopped earlier at a band pin's
 buffer, and the RC, which moved the trouble to its own node. So the collapse is not a tolerance
 setting, and the benches keep the repeat at a finer step.
+
+Merging every resistor under 1 ohm in a copy of the run-time kit netlist (8279 of 44575, among
+them the 0.03 ohm source-drain pieces next to each device's drain, joined across the extracted
+sub-blocks' ports) did not move it either: the ff_cold sweep deck at 3 ps stopped at 3.0665 ns on
+`xr1.n_m0_d` as before (transistors, `build/me/merge/ffc`, not committed). The stiffness is in the
+device at that bias, not in the extracted wiring.
