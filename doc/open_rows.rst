@@ -67,7 +67,7 @@ corner.
    * - 3
      - The direction run's REF starts a quarter of the ring's period later, so the first pulse
        lands near the curve's stable zero instead of its unstable zero, and the fast side is
-       counted from REF edge 6 (bench change, commit dded388 and the one after it).
+       counted from REF edge 6 (bench change, commits dded388 and fbd54b1).
      - Direction runs ``build/f/dir5_C`` with the CI run's presets (transistors): 1 at tt,
        ss_cold, ff_cold and ff_hot with 5 codes a side, 0 at ss_hot with -2 fast and 5 slow
        codes. Direction CPU 343 to 401 s, 589 s at ff_cold where the step repeats at 2 ps.
