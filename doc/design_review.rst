@@ -365,8 +365,12 @@ the RTL inside at N = 15 and 17.
        4 bits, 0.61 to 0.93 ps a code, spanning -5.5 to -6.8 and +4.4 to
        +5.2 ps around its mid code (short of +-8 ps). Open: SMP is taken
        from the pulse's delay line, so its place against the tap boundaries
-       moves by 5 to 13 ps over N with PW, and the FTL direction runs read 0
-       at tt and ss_cold. SMP taken from the reference buffer and centred on
+       moves by 5 to 13 ps over N with PW. The FTL direction runs read 0 at
+       tt and ss_cold while their first pulse landed near the curve's
+       unstable zero; with REF started a quarter period later they read 1
+       at every corner but ss_hot, where SMP sits about 5 ps early of the
+       stable zero even at SD 15 (``doc/notes/loop-ftl-direction-start.md``).
+       SMP taken from the reference buffer and centred on
        boundary 2 by a fixed varactor (0.8 to 5.1 ps late over N at tt,
        ss_hot and ss_cold) was tried and taken back: the direction runs
        still read 0, and in the CI run of 2270737 the loop bench's fitted
@@ -449,20 +453,23 @@ the RTL inside at N = 15 and 17.
      - model_match compares REF steps of +T/8 and -T/8, each started from
        the transistors' own codes, SD and phase. The model advances by the
        whole reference period. T/4 stays for row settle. Open: the model's
-       response to the steps differs from the transistors' (the transistors
-       overshoot on the +T/8 step and are pushed further on the -T/8 step).
+       response to the steps differs from the transistors', worst on the
+       -T/8 step (34 to 411% in the CI run of 82f1e59, where at ss_cold the
+       model's response ends in the other lock state).
      - Row model_match (loop bench); the unit test of the model's
        free-running period.
    * - DR41
      - Benches model and lock ran outside CI, and CI took 330 CPU-minutes,
        which two cores can't finish inside CI's 120 minutes.
      - blocker
-     - Benches model and lock run in CI. Open: the CI run of 576621e took
-       244.6 CPU-minutes and 46.9 minutes of wall time, against 220 and 40.
-       The loop bench takes 25.1 to 28.4 CPU-minutes a corner and bench
-       model 9.8 to 20.5 (``doc/sim_rates.rst``). A store that let the
-       benches at a corner share their identical tuning and sweep decks
-       was built and removed again, because the benches share no results.
+     - Benches model and lock run in CI. The loop bench's step run takes
+       the curve sweep's 3 ps step, which also makes the held code match
+       the run's own ring (``doc/notes/loop-time-step-accuracy.md``). The
+       CI run of 82f1e59 took 199.7 CPU-minutes and 38.5 minutes of wall
+       time, inside 220 and 40. Open against the per-bench guidance: the
+       loop bench takes 18.1 to 19.8 CPU-minutes a corner and 24.9 at
+       ff_cold, bench model 8.5 to 10.7 and 19.3 at ff_cold
+       (``doc/sim_rates.rst``).
      - Each bench's CPU time in ``doc/sim_rates.rst`` and CI's wall and CPU
        time in the closing note.
    * - DR42

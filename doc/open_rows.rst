@@ -101,6 +101,13 @@ The model's curve comes from 14 pulses at random phases, and at N = 18 they left
 N = 18 now has four locked pulses as well (attempt 3 of coldstart, relock and ftl_bandwidth), but
 the curve that shapes the model's step response at N = 16 is unchanged.
 
+In the CI run of 82f1e59 the step run took the sweep's 3 ps step
+(``doc/notes/loop-time-step-accuracy.md``), which changed the transistor responses. That is not an
+attempt on this row. The figure was 94% at tt, 34% at ss_hot, 411% at ss_cold, 51% at ff_cold
+(where the run repeated at 2 ps, as before) and 147% at ff_hot, the -T/8 step the worse
+everywhere. At ss_cold the model's response to the -T/8 step ends 80.4 ps away, in the other lock state, which reads as 400%
+of the step.
+
 coldstart, relock and ftl_bandwidth
 -----------------------------------
 
@@ -137,4 +144,8 @@ Bench model exits 1 when a cold start or relock misses, which fails all three ro
 A light penalty on the fit's eighth harmonic, tried on the sweep records of the CI run of 070086c,
 gave ff_hot's N = 18 one stable zero (beta 1.3 to 1.4) but left ss_cold's at 1.9 to 2.3, so it was
 not taken. The placement of attempt 3 and the offline check behind it are in
-``doc/notes/lock-ptc-locked-pulses.md``. The rows stay open until a CI run gives every figure.
+``doc/notes/lock-ptc-locked-pulses.md``. In the CI run of 82f1e59 all three rows are met at every
+corner (model): cold start 2.481 to 2.506 us, relock 14 to 15 cycles and FTL bandwidth 0.355 to
+0.610 MHz. They have left the pending list. The lock bench's N = 18 sweep gained the same pulses,
+and its lesser side moved from 0.698 to 0.683% at ss_cold and from 0.526 to 0.527% at ss_hot
+(transistors).

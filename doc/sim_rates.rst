@@ -45,10 +45,10 @@ Bench CPU in CI
 ---------------
 
 Each bench prints its own CPU time (``bench_cpu_s``: its ngspice children and itself). These are
-the figures of the clean-clone CI run of commit 576621e, on 8 cores with every bench of the
+the figures of the clean-clone CI run of commit 82f1e59, on 8 cores with every bench of the
 sign-off running at once and the loop and model benches making two simulations at a time, which
-took 244.6 CPU-minutes (user 14610 s, system 65 s from ``/usr/bin/time`` around ``.ci/run``) and
-46.9 minutes of wall time. Bench lock simulates only at the slow corners, where its row is judged.
+took 199.7 CPU-minutes (user 11932 s, system 52 s from ``/usr/bin/time`` around ``.ci/run``) and
+38.5 minutes of wall time. Bench lock simulates only at the slow corners, where its row is judged.
 
 .. list-table::
    :header-rows: 1
@@ -61,41 +61,40 @@ took 244.6 CPU-minutes (user 14610 s, system 65 s from ``/usr/bin/time`` around 
      - ff_hot
      - Budget a corner
    * - loop
-     - 26.6 min
-     - 25.4 min
-     - 25.4 min
-     - 28.4 min
-     - 25.1 min
+     - 19.8 min
+     - 18.9 min
+     - 18.3 min
+     - 24.9 min
+     - 18.1 min
      - 18 min
    * - model
-     - 12.8 min
-     - 12.0 min
-     - 12.3 min
-     - 20.5 min
-     - 9.8 min
+     - 10.7 min
+     - 10.1 min
+     - 10.4 min
+     - 19.3 min
+     - 8.5 min
      - 6 min
    * - ring
-     - 4.7 min
-     - 4.8 min
-     - 4.7 min
-     - 7.1 min
-     - 5.0 min
+     - 4.4 min
+     - 3.5 min
+     - 4.4 min
+     - 6.3 min
+     - 4.3 min
      - 3 min
    * - lock
      -
-     - 7.7 min
-     - 7.2 min
+     - 6.9 min
+     - 6.6 min
      -
      -
      - 5 min
 
-The logic bench took about 1 CPU-minute and the planted fault 64 s. In the CI run of 24e20ca,
-with one simulation a bench, the loop bench's split at tt was 15% fit (4.5 minutes), 55% step run
-and 30% direction run, and bench model's three curve sweeps took 6.4 to 6.7 minutes of it, and
-17.8 at ff_cold, where the sweep deck's time step collapses at 3 ps and 2 ps inside the REF
-driver's first kit inverter and the deck runs again at 1 ps (``doc/notes/model-runtime.md``).
-
-One simulation at a time did not save CPU against two: that run of 24e20ca took 282.0
-CPU-minutes and 52.4 minutes of wall time, with loop benches of 28.6 to 33.4 CPU-minutes, for the
-same figures. Either way the whole CI is over its 220 CPU-minutes and 40 minutes of wall time,
-and ``signoff/pending`` lists it.
+The logic bench took about 1 CPU-minute and the planted fault 66 s. At tt the loop bench's split
+was 18% fit (3.6 minutes), 45% step run (9.0) and 36% direction run (7.1). Against the CI run of
+576621e (244.6 CPU-minutes, 46.9 minutes) the step run takes the sweep's 3 ps step in place of
+2 ps (``doc/notes/loop-time-step-accuracy.md``), and the loop bench fell by 6 to 7 CPU-minutes a
+corner. At ff_cold the step run's time step still collapses at 3 ps and the run repeats at 2 ps,
+and bench model's sweep deck runs at 1 ps after collapsing at 3 and 2 ps, inside the REF
+driver's first kit inverter (``doc/notes/model-runtime.md``). Measured CPU time depends on the
+load: the tt step run at 2 ps took 830 CPU-seconds inside CI and 581 alone beside two other
+simulations.

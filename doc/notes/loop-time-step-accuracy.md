@@ -35,3 +35,9 @@ ring. This also takes about 30% off the step run's CPU. The spur and correction 
 depend on how well the sweep's period and the tuning fit place the held code, by about 0.2 ps of
 c a code, and the bench prints c beside the spur for that reason. In the product the FTL and the
 alignment loop remove c, so a spur figure with c near zero is the one that describes lock.
+
+In the CI run of 82f1e59, the first with this change, the spur was -40.8 dBc at tt, -40.9 at
+ss_hot and -44.9 at ss_cold, with c of +1.51, -0.30 and +0.85 ps, and the loop bench took 18.1
+to 19.8 CPU-minutes a corner against 25.1 to 26.6 before. At ff_cold the step run still
+collapses at 3 ps and repeats at 2 ps, where the bench's own sweep also repeats at 2 ps, so that
+corner's figures are those of the earlier CI runs.
