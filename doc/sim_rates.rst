@@ -49,7 +49,7 @@ the figures of the clean-clone CI run of commit 82f1e59, on 8 cores with every b
 sign-off running at once and the loop and model benches making two simulations at a time, which
 took 199.7 CPU-minutes (user 11932 s, system 52 s from ``/usr/bin/time`` around ``.ci/run``) and
 38.5 minutes of wall time. The CI run of e060bd6 (pending rows only changed) took 193.7
-CPU-minutes and 38.3 minutes, with each bench within 1 CPU-minute of these figures. Bench lock simulates only at the slow corners, where its row is judged.
+CPU-minutes and 38.3 minutes, with each bench within 1.2 CPU-minutes of these figures. Bench lock simulates only at the slow corners, where its row is judged.
 
 .. list-table::
    :header-rows: 1
