@@ -466,7 +466,9 @@ the RTL inside at N = 15 and 17.
        the curve sweep's 3 ps step, which also makes the held code match
        the run's own ring (``doc/notes/loop-time-step-accuracy.md``). The
        CI run of 82f1e59 took 199.7 CPU-minutes and 38.5 minutes of wall
-       time, inside 220 and 40. Open against the per-bench guidance: the
+       time, inside 220 and 40, but a later run of the same code (c93e14b)
+       took 40.8 minutes, so the wall time sits at its limit. Open against
+       the per-bench guidance: the
        loop bench takes 18.1 to 19.8 CPU-minutes a corner and 24.9 at
        ff_cold, bench model 8.5 to 10.7 and 19.3 at ff_cold
        (``doc/sim_rates.rst``).

@@ -33,7 +33,7 @@ Every figure here is from transistors unless it says model. The table is the cle
 of commit 82f1e59 (`bash .ci/run` with an empty HOME, 2026-12-23, 38.5 minutes of wall time and
 199.7 CPU-minutes on 8 cores). That run listed rows coldstart, relock and ftl_bandwidth as pending
 although they were met, so it ended SIGNOFF FAIL on those three pending rows alone; the commit
-after it (e060bd6) takes them off the list, and its own CI run gave every figure again to the last digit and ended SIGNOFF OPEN (38.3 minutes, 193.7 CPU-minutes). `signoff/pending` lists every open row with its reason, and
+after it (e060bd6) takes them off the list, and its own CI run gave every figure again to the last digit and ended SIGNOFF OPEN (38.3 minutes, 193.7 CPU-minutes). A third run of the same figures, on c93e14b, took 40.8 minutes and 208.0 CPU-minutes, over the 40-minute limit, and `signoff/pending` lists that. `signoff/pending` lists every open row with its reason, and
 `doc/open_rows.rst` the attempts on each. Rows lock_range and spur are judged at the slow corners
 only, power at tt.
 
