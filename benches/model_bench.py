@@ -75,10 +75,29 @@ class Steps:
         self.start = cpu_seconds()
         self.last = self.start
         self.spent = {}
+        self.decks = {}
 
     def done(self, name):
         now = cpu_seconds()
         self.spent[name] = self.spent.get(name, 0.0) + now - self.last
+        self.last = now
+
+    def split(self, prefixes):
+        """Book the CPU since the last step to steps run in parallel, each by its decks' names.
+
+        What no deck took (the Python between the runs) goes to `analysis`.
+        """
+        from benches import spice as bench
+
+        now = cpu_seconds()
+        booked = 0.0
+        for name, prefix in prefixes.items():
+            spent = sum(cpu for deck, cpu in bench.DECK_CPU.items() if deck.startswith(prefix))
+            spent -= self.decks.get(prefix, 0.0)
+            self.decks[prefix] = self.decks.get(prefix, 0.0) + spent
+            self.spent[name] = self.spent.get(name, 0.0) + spent
+            booked += spent
+        self.spent["analysis"] = self.spent.get("analysis", 0.0) + max(0.0, now - self.last - booked)
         self.last = now
 
     def total(self):
@@ -1084,12 +1103,6 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
     codes = sweep_codes(tunings, bands)
     figures["dac_gain_ppm"] = tunings[n].per_code * 1e6
     first = COARSE_SETTINGS[0]
-    drift = measure_drift(setup, first, next(f for b, c, f in points if (b, c) == first), short=True)
-    for tuning in tunings.values():
-        tuning.drift = drift
-    for temperature, factor in drift:
-        figures[f"drift_{'m' if temperature < 0 else ''}{abs(int(temperature))}_pct"] = (1 / factor - 1) * 100
-    steps.done("drift")
 
     def attempt(name, run, needed=True):
         if name in stand_in or not needed:
@@ -1101,12 +1114,31 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
                 raise
             failed.append(f"{name}: {error}")
             return None
-        finally:
-            steps.done(name)
 
-    ptcs = attempt("ptc", lambda: measure_ptcs(setup, {ratio: (bands[ratio], codes[ratio]) for ratio in RATIOS},
-                                               failed))
-    ptcs = ptcs or {}
+    # Drift, curves and the start-up ramp need only the tuning, so their decks run at once. The
+    # ramp takes the sweep's code at N = 16, before the sweep refines the band's error.
+    from concurrent.futures import ThreadPoolExecutor
+
+    from benches import startup as ramp_bench
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        drift_run = pool.submit(measure_drift, setup, first, next(f for b, c, f in points if (b, c) == first),
+                                short=True)
+        ptc_run = pool.submit(attempt, "ptc", lambda: measure_ptcs(
+            setup, {ratio: (bands[ratio], codes[ratio]) for ratio in RATIOS}, failed))
+        ramp_run = None
+        if not {"startup", "divider"} <= stand_in:
+            ramp_run = pool.submit(attempt, "ramp", lambda: ramp_bench.ramp_run(setup, bands[n], codes[n], n))
+        drift = drift_run.result()
+        ptcs = ptc_run.result() or {}
+        ramp = ramp_run.result() if ramp_run is not None else None
+    steps.split({"drift": "model_drift_", "ptc": "model_ptc", "ramp": "startup_"})
+
+    for tuning in tunings.values():
+        tuning.drift = drift
+    for temperature, factor in drift:
+        figures[f"drift_{'m' if temperature < 0 else ''}{abs(int(temperature))}_pct"] = (1 / factor - 1) * 100
+
     # each N's band error from the period its sweep ran at; a failed sweep is listed already
     for ratio in RATIOS:
         if ratio in ptcs:
@@ -1122,17 +1154,13 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
         figures[f"smp_boundary_error_ps_n{ratio}"] = error * ptc["period"] * 1e12
 
     # one ramp run gives both the start-up time and the divider's count
-    from benches import startup as ramp_bench
-
-    ramp = None
-    if not {"startup", "divider"} <= stand_in:
-        ramp = attempt("ramp", lambda: ramp_bench.ramp_run(setup, bands[n], code_for(n), n))
     startup = attempt("startup", lambda: measure_startup(ramp, n), ramp is not None)
     if startup is not None:
         figures["startup_us"] = startup[0] * 1e6
     divider = attempt("divider", lambda: measure_divider(ramp, n), ramp is not None)
     if divider is not None:
         figures["divider_ratio"] = divider[1]["ratio"]
+    steps.done("analysis")
     others = {ratio: (tunings[ratio], ptcs.get(ratio)) for ratio in RATIOS if ratio != n}
     data, stand_ins = fit_parameters(tunings[n], fit.corner_temperature(setup.header), ptcs.get(n),
                                      startup[0] if startup else None, divider[0] if divider else 0,

@@ -7,6 +7,7 @@ project's own files.
 import os
 import subprocess
 import sys
+import threading
 
 from tools import corner_header
 
@@ -30,6 +31,11 @@ FINE_STEP = "1p"
 
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "simulation interrupted",
                  "no such vector", "cannot open", "mismatched")
+
+
+# CPU seconds of each deck by name, for benches whose decks run in parallel threads
+DECK_CPU = {}
+_deck_cpu_lock = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -71,16 +77,33 @@ def setup_standalone(corner_name, folder):
     return Setup(corner_name, float(corner["vdd"]), folder, header, netlist)
 
 
+def write_spiceinit(folder):
+    """The folder's .spiceinit, replaced whole so that a run starting in another thread never reads half of it."""
+    path = os.path.join(folder, ".spiceinit")
+    text = f"set num_threads=1\nosdi {OSDI}\n"
+    if os.path.exists(path):
+        with open(path) as handle:
+            if handle.read() == text:
+                return
+    temporary = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(temporary, "w") as handle:
+        handle.write(text)
+    os.replace(temporary, path)
+
+
 def run_ngspice(setup, name, deck):
     """Run one deck in the run folder; raise on any sign of a failed simulation."""
-    with open(os.path.join(setup.folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    write_spiceinit(setup.folder)
     path = os.path.join(setup.folder, name + ".sp")
     log = os.path.join(setup.folder, name + ".log")
     with open(path, "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=setup.folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", "-o", log, path], cwd=setup.folder,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    with _deck_cpu_lock:
+        DECK_CPU[name] = DECK_CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     with open(log, errors="replace") as handle:
         text = handle.read()
     lowered = text.lower()
@@ -90,8 +113,8 @@ def run_ngspice(setup, name, deck):
               file=sys.stderr)
         return run_ngspice(setup, name, deck.replace(coarse, f" 0 {FINE_STEP}\n"))
     marks = [mark for mark in FAILURE_MARKS if mark in lowered]
-    if result.returncode != 0 or marks:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
+    if returncode != 0 or marks:
+        raise SimulationError(f"{name}: ngspice exit {returncode}, {marks or 'no mark'}; see {log}")
     return text
 
 
