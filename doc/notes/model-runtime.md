@@ -50,5 +50,14 @@ setting, and the benches keep the repeat at a finer step.
 Merging every resistor under 1 ohm in a copy of the run-time kit netlist (8279 of 44575, among
 them the 0.03 ohm source-drain pieces next to each device's drain, joined across the extracted
 sub-blocks' ports) did not move it either: the ff_cold sweep deck at 3 ps stopped at 3.0665 ns on
-`xr1.n_m0_d` as before (transistors, `build/me/merge/ffc`, not committed). The stiffness is in the
-device at that bias, not in the extracted wiring.
+`xr1.n_m0_d` as before (transistors, `build/me/merge/ffc`, not committed).
+
+The node named is not the cause, though. It is only the first node in netlist order that fails
+the convergence test, and with `Xtop` ahead of the REF driver the same deck stops at the same
+3.0665 ns naming `xtop.xbias.pgate`. At that time point one Newton solve goes out to kilovolts
+across the ring, bias and detector, and every repeat at a smaller step finds the matrix singular,
+because the BSIM-CMG devices restart from that iterate. `cshunt`, `xmu`, `trtol`, gear of order 2,
+`chgtol`, `rshunt`, `gmin`, `itl4`, the pivot tolerances, REF edges of 5, 10 and 20 ps and tanh
+edges, and a REF driver started at its second stage each only moved the collapse (0.75 to
+3.68 ns) or left it where it was, so the benches keep the repeat at a finer step. The trials and
+the evidence are in `model-ffcold-step.md`.
