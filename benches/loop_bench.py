@@ -264,8 +264,8 @@ class LoopRecord:
         self.inj = measure.crossings(time, wave["inj"], vdd / 2, "rise")
         self.inj = self.inj[self.inj > FIRST_EDGE + shift]
         inj_fall = measure.crossings(time, wave["inj"], vdd / 2, "fall")
-        self.centres = np.array([(start + inj_fall[inj_fall > start][0]) / 2 for start in self.inj
-                                 if np.any(inj_fall > start)])
+        self.ends = np.array([inj_fall[inj_fall > start][0] for start in self.inj if np.any(inj_fall > start)])
+        self.centres = (self.inj[:len(self.ends)] + self.ends) / 2
         sample_time, sample = measure.read_wrdata(os.path.join(folder, "samples.txt"),
                                                   ["ckr", "s0", "s1", "s2", "lock"])
         self.ckr = measure.crossings(sample_time, sample["ckr"], vdd / 2, "rise")
@@ -300,7 +300,7 @@ BACK_AT = EIGHTH_AT + EIGHTH_CYCLES
 STEP_CYCLES = BACK_AT + EIGHTH_CYCLES
 MODEL_BEFORE = 4
 # The model's run turns injection on two cycles after its start, and then pulls in.
-MODEL_LEAD = 12
+MODEL_LEAD = 24
 END_CYCLES = 3
 
 
@@ -519,15 +519,34 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+# The model moves the phase at once at each pulse, while the ring's edges inside the pulse are still
+# being pulled and its amplitude takes a few periods to recover, which moves the phase a little
+# more. The response is read at the first rise this many periods after the pulse's end, where reads
+# at 4 and 8 periods agree within 0.1 ps.
+RESPONSE_AFTER = 4.0
+
+
 def transistor_response(record, n, step_at):
-    """Delay from each pulse centre to the ring's next rise, from MODEL_BEFORE cycles before the step on."""
+    """Delay from each pulse centre to the ring's first rise clear of it, MODEL_BEFORE cycles before the step on."""
     period = T_REF / n
-    centres = record.centres[(record.centres > record.ref[step_at - MODEL_BEFORE]) &
-                             (record.centres < record.ref[step_at + EIGHTH_CYCLES - 1] + T_REF / 2)]
-    delays = measure.phase_per_cycle(centres, record.ring, period)
+    if step_at < MODEL_BEFORE or step_at + EIGHTH_CYCLES > len(record.ref):
+        raise measure.MeasurementError(f"the record's {len(record.ref)} REF edges do not hold the step at {step_at}")
+    inside = ((record.centres > record.ref[step_at - MODEL_BEFORE]) &
+              (record.centres < record.ref[step_at + EIGHTH_CYCLES - 1] + T_REF / 2))
+    centres, clear = record.centres[inside], record.ends[inside] + RESPONSE_AFTER * period
+    delays = measure.phase_per_cycle(clear, record.ring, period) + clear - centres
     if len(delays) != MODEL_BEFORE + EIGHTH_CYCLES:
         raise measure.MeasurementError(f"{len(delays)} pulses around the step at REF edge {step_at}")
     return delays
+
+
+def ring_drift(record, n, step_at):
+    """The ring's drift from N x REF over a reference period, over the MODEL_BEFORE cycles ahead of the step."""
+    pulses = record.pulses(step_at - MODEL_BEFORE, step_at - 1)
+    if len(pulses) != MODEL_BEFORE:
+        raise measure.MeasurementError(f"{len(pulses)} pulses in the {MODEL_BEFORE} cycles before REF edge {step_at}")
+    edges = record.ring[(record.ring >= pulses[0]) & (record.ring < pulses[-1])]
+    return measure.correction(edges, pulses, n)
 
 
 def response_gap(model, transistor, before, step):
@@ -551,21 +570,30 @@ def model_error_pct(parameters, record, n, band, sd, folder):
 
     The model gets the transistors' code, SD and ring phase at the pulse
     MODEL_BEFORE cycles ahead of each step, so both stay in one lock state,
-    and MODEL_LEAD cycles to lock before its step.
+    and MODEL_LEAD cycles to lock before its step. Its ring also takes the
+    transistors' own drift between pulses at the held code, so that both lock
+    at one point of the curve, whose slope is steep on the early side.
     """
     from benches import model_bench
+    from model import ilcm
 
     period = T_REF / n
     data = dict(parameters)
     data["registers"] = dict(parameters.get("registers", {}), TRIM=trim_register(sd))
+    fitted = ilcm.Parameters(data).for_n(n)
     errors = {}
     for name, step_at, step in (("up", EIGHTH_AT, period / 8), ("down", BACK_AT, -period / 8)):
         transistor = transistor_response(record, n, step_at)
         phase = float(ring_phases(record, n, step_at - MODEL_BEFORE, step_at - MODEL_BEFORE + 1)[0])
         code = int(record.codes[step_at])
+        drift = ring_drift(record, n, step_at)
+        own = fitted.tuning.frequency(band, code, fitted.temperature) * (1 + fitted.inj_shift)
+        offset = n / (T_REF + drift) / own - 1
+        print(f"step_{name}_drift_ps = {1e12 * drift:.4g}")
+        print(f"step_{name}_model_offset_pct = {100 * offset:.4g}")
         delays, index = model_bench.phase_step_response(data, n, band, code, step, os.path.join(folder, name),
                                                         before=MODEL_LEAD, after=EIGHTH_CYCLES,
-                                                        phase=phase, control=start_control(True))
+                                                        phase=phase, control=start_control(True), offset=offset)
         model = np.asarray(delays[index - MODEL_BEFORE:index + EIGHTH_CYCLES])
         errors[name] = response_gap(model, transistor, MODEL_BEFORE, step)
         move = {"model": model, "transistor": transistor}
@@ -625,6 +653,12 @@ def settled_codes(setup, n):
     except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"loop_bench: the phase-transfer curve stands in: {error}", file=sys.stderr)
         ptc = None
+    if free_period is not None:
+        # The tuning fit misses the ring by up to a quarter percent, which each pulse would then
+        # have to pull back, in the model's loop and in the held code. The sweep ran free at the
+        # tuned code after its last pulse, so that period sets the band's own error.
+        print(f"model_tune_miss_pct = {100 * (T_REF / n / free_period - 1):.4g}")
+        tuning = model_bench.refine_tuning(tuning, band, tuned, free_period)
     parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
     settled = model_bench.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
     settled_band, settled_code = settled[:2]
@@ -646,27 +680,9 @@ def settled_codes(setup, n):
     print(f"model_settled_sd = {sd}")
     print(f"model_ftl_target = {target}")
     code = int(min(1023, max(0, round(tuning.code_for(band, frequency)))))
-    if free_period is not None:
-        # The tuning fit misses the ring by up to a quarter percent, which each pulse then has
-        # to pull back. The sweep ran free at the tuned code after its last pulse, so that
-        # period moves the start code onto N x REF.
-        miss = tuned_miss(free_period, n, tuning.per_code)
-        print(f"model_tune_miss_pct = {100 * (T_REF / n / free_period - 1):.4g}")
-        code = int(min(1023, max(0, round(code + miss))))
     print(f"model_offset_pct = {100 * (frequency / (n * F_REF) - 1):.4g}")
     codes_per_pct = 0.01 / abs(tuning.per_code)
     return band, code, sd, codes_per_pct, parameters if ptc is not None else None, target
-
-
-def tuned_miss(free_period, n, per_code):
-    """DAC codes that take a ring running free at free_period onto n x REF.
-
-    per_code is the relative period change of one code (positive for a ring
-    that slows as the code rises).
-    """
-    if not free_period > 0 or not per_code:
-        raise measure.MeasurementError("the free-running period must be positive and the DAC gain not zero")
-    return (T_REF / n / free_period - 1) / per_code
 
 
 def sd_check(setup, n, band, code, sd, workers=2):

@@ -676,6 +676,7 @@ if cocotb is not None:
         parameters = ilcm.Parameters(request["parameters"])
         n, band, code, step = request["n"], request["band"], request["code"], request["step"]
         loop = ilcm.LogicLoop(dut, parameters, n=n, seed=500, phase=request.get("phase", 0.0))
+        loop.ring.offset = request.get("offset", 0.0)
         loop.running = True
         await loop.power_up({2: band, 3: code, 0: request.get("control", 0x3)})
         await loop.run(request.get("before", 40))
@@ -781,16 +782,18 @@ def settled_codes(parameters, n, folder):
     return settle[0]["band"], settle[0]["code"]
 
 
-def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0, control=0x3):
+def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0, control=0x3,
+                        offset=0.0):
     """The model's response to a REF step, started as the transistor loop is (CTRL `control`, from band and code).
 
-    REF's edges move `step` seconds later after `before` cycles. Returns
+    REF's edges move `step` seconds later after `before` cycles. `offset` is
+    the ring's relative frequency error on top of its tuning. Returns
     (delays, step_index): the delay from each REF edge to the next rising
     crossing of P1 (seconds), unwrapped so that it moves by less than half a
     period from cycle to cycle, and the index of the first edge after the step.
     """
     runs = run_model(parameters, "phase_step", folder, n=n, band=band, code=code, step=step,
-                     before=before, after=after, phase=phase, control=control)
+                     before=before, after=after, phase=phase, control=control, offset=offset)
     if not runs or any(delay is None for delay in runs[0]["delays"]):
         raise ilcm.ModelError("the phase-step run reported no phase for some cycle")
     return ilcm.unwrap(runs[0]["delays"], 1 / (n * ilcm.F_REF)), runs[0]["step_index"]

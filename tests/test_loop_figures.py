@@ -53,6 +53,76 @@ class ResponseGap(unittest.TestCase):
             bench.response_gap(response(step, 0.5), broken, 4, step)
 
 
+class FakeRecord:
+    """Pulses 40 ps wide at each REF edge; the ring's rise inside each pulse is pulled, the later ones are not."""
+
+    def __init__(self, step_at, step, pull=0.8, inside_shift=8e-12, cycles=14):
+        self.ref = np.arange(cycles) * T_REF + 1e-9
+        self.ref[step_at:] += step
+        self.centres = self.ref + 100e-12
+        self.ends = self.centres + 20e-12
+        rises = []
+        error = 0.0
+        for k, centre in enumerate(self.centres):
+            if k == step_at:
+                error = -step
+            settled = centre + 10e-12 + error * (1 - pull)
+            # the edge during the pulse lands late by inside_shift on the step's cycle alone
+            rises.append(settled - PERIOD + (inside_shift if k == step_at else 0.0))
+            rises += [settled + m * PERIOD for m in range(1, 15)]
+            error *= 1 - pull
+        self.ring = np.array(rises)
+
+
+class TransistorResponse(unittest.TestCase):
+    """The response is read at the first rise a quarter period clear of each pulse."""
+
+    def test_step_read_clear_of_the_pulse(self):
+        step = PERIOD / 8
+        record = FakeRecord(bench.EIGHTH_AT - 10, step)
+        delays = bench.transistor_response(record, 16, bench.EIGHTH_AT - 10)
+        moves = delays - np.mean(delays[:bench.MODEL_BEFORE])
+        self.assertEqual(len(delays), bench.MODEL_BEFORE + bench.EIGHTH_CYCLES)
+        self.assertAlmostEqual(moves[bench.MODEL_BEFORE], -0.2 * step, delta=1e-14)
+        self.assertAlmostEqual(moves[bench.MODEL_BEFORE + 1], -0.04 * step, delta=1e-14)
+
+    def test_edge_inside_the_pulse_is_not_read(self):
+        step = -PERIOD / 8
+        pulled = bench.transistor_response(FakeRecord(4, step, inside_shift=30e-12), 16, 4)
+        plain = bench.transistor_response(FakeRecord(4, step, inside_shift=0.0), 16, 4)
+        self.assertTrue(np.allclose(pulled, plain, atol=1e-15))
+
+    def test_short_record_fails(self):
+        record = FakeRecord(4, PERIOD / 8, cycles=7)
+        with self.assertRaises(bench.measure.MeasurementError):
+            bench.transistor_response(record, 16, 4)
+
+
+class DriftRecord:
+    pulses = bench.LoopRecord.pulses
+
+    def __init__(self, drift, cycles=12):
+        self.ref = np.arange(cycles) * T_REF + 1e-9
+        self.inj = self.ref + 80e-12
+        own = (T_REF + drift) / 16
+        # each pulse puts the ring back on the grid, from which it drifts until the next
+        self.ring = np.concatenate([pulse + 10e-12 + np.arange(16) * own for pulse in self.inj])
+
+
+class RingDrift(unittest.TestCase):
+    """The ring's drift from N x REF over a reference period, ahead of a step."""
+
+    def test_slow_and_fast_ring(self):
+        self.assertAlmostEqual(bench.ring_drift(DriftRecord(1.5e-12), 16, 8), 1.5e-12, delta=1e-15)
+        self.assertAlmostEqual(bench.ring_drift(DriftRecord(-0.7e-12), 16, 8), -0.7e-12, delta=1e-15)
+
+    def test_missing_pulses_fail(self):
+        record = DriftRecord(1e-12)
+        record.inj = record.inj[:5]
+        with self.assertRaises(bench.measure.MeasurementError):
+            bench.ring_drift(record, 16, 8)
+
+
 class Picks(unittest.TestCase):
     def test_largest_magnitude_keeps_its_sign(self):
         self.assertEqual(bench.worst_magnitude([1.2e-12, -2.0e-12]), -2.0e-12)
@@ -140,30 +210,47 @@ if __name__ == "__main__":
     unittest.main()
 
 
-class TunedMiss(unittest.TestCase):
-    """Codes that move the start code from the sweep's free-running period onto N x REF."""
+class RefinedTuning(unittest.TestCase):
+    """The sweep's free-running period moves the code for N x REF by the tuning's miss."""
+
+    def tuning(self, per_code=70e-6):
+        from model import ilcm
+
+        return ilcm.Tuning(120e-12, 2.2e-12, per_code)
 
     def test_fast_ring_on_a_slowing_dac_takes_more_code(self):
-        from benches import loop_bench
+        from benches import model_bench
 
+        tuning = self.tuning()
+        tuned = round(tuning.code_for(16, 6.4e9))
         # 0.24% fast at 70 ppm a code: about 34 codes up
-        period = 2.5e-9 / 16 / 1.0024
-        self.assertAlmostEqual(loop_bench.tuned_miss(period, 16, 70e-6), 0.0024 / 70e-6, delta=0.2)
+        period = tuning.period(16, tuned) / 1.0024
+        refined = model_bench.refine_tuning(tuning, 16, tuned, period)
+        self.assertAlmostEqual(refined.code_for(16, 6.4e9) - tuning.code_for(16, 6.4e9), 0.0024 / 70e-6, delta=0.5)
+        self.assertAlmostEqual(refined.period(16, tuned), period, delta=1e-18)
 
     def test_slow_ring_or_a_speeding_dac_takes_less(self):
-        from benches import loop_bench
+        from benches import model_bench
 
-        period = 2.5e-9 / 16 * 1.001
-        self.assertLess(loop_bench.tuned_miss(period, 16, 70e-6), -13)
-        self.assertGreater(loop_bench.tuned_miss(period, 16, -70e-6), 13)
+        for per_code, sign in ((70e-6, -1), (-70e-6, 1)):
+            tuning = self.tuning(per_code)
+            tuned = round(tuning.code_for(16, 6.4e9))
+            refined = model_bench.refine_tuning(tuning, 16, tuned, tuning.period(16, tuned) * 1.001)
+            self.assertGreater(sign * (refined.code_for(16, 6.4e9) - tuning.code_for(16, 6.4e9)), 13)
+
+    def test_other_bands_keep_their_tuning(self):
+        from benches import model_bench
+
+        tuning = self.tuning()
+        refined = model_bench.refine_tuning(tuning, 16, 512, tuning.period(16, 512) * 1.002)
+        self.assertEqual(refined.period(15, 512), tuning.period(15, 512))
 
     def test_garbled_input(self):
-        from benches import loop_bench
+        from benches import model_bench
+        from model import ilcm
 
-        with self.assertRaises(loop_bench.measure.MeasurementError):
-            loop_bench.tuned_miss(0.0, 16, 70e-6)
-        with self.assertRaises(loop_bench.measure.MeasurementError):
-            loop_bench.tuned_miss(156e-12, 16, 0.0)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.refine_tuning(self.tuning(), 16, 512, 0.0)
 
 
 class NearestTarget(unittest.TestCase):

@@ -25,6 +25,22 @@ The drift legs are now the longest group. They ramp at a quarter of the slew of 
 10, so shift 11 at the same fraction would halve them, at the cost of a coarser dither while the
 hops are judged. That has not been tried.
 
+## Decks at once
+
+After the tuning run, the drift, the curve sweep and the start-up ramp need nothing from each
+other, so the bench now runs their decks in three threads, each ngspice on one thread. Each
+deck's CPU is booked by its name (`DECK_CPU` in `benches/spice.py`), so `cpu_drift_s`, `cpu_ptc_s`
+and `cpu_ramp_s` keep their meaning, and the Python between them goes to `cpu_analysis_s`. The
+ramp now takes the sweep's code at N = 16, since the sweep's refinement of the band error comes
+too late for it. That code moves the ring by a quarter percent at most, against a start-up time
+that counts the bias, the ring's frequency and DIV's count settling.
+
+Standalone at tt (`build/me/model_tt`, transistors and model, the machine shared with other
+runs): 364.7 CPU-seconds, of which tuning 38.6, drift 22.9, sweep 171.0, ramp 89.2 and the model
+runs 42.8. It took 3 minutes 52 seconds of wall time (15:50:55 to 15:54:46), against the 365
+CPU-seconds it would take one after another. Cold start 2.496 us, relock 14 cycles and FTL bandwidth 0.423 MHz came out as in
+the CI run of 82f1e59.
+
 ## ff_cold
 
 At ff_cold the bench took 1488 CPU-seconds in the CI run of 070086c, against 718 to 812 at the
