@@ -33,7 +33,7 @@ LOCK_TUNE_WINDOW = 1.6e-9
 LOCK_TUNE_SETTLE = 0.7e-9
 LOCK_TUNE_STEP = "4p"
 
-# sweep of single pulses, one segment for each N in one transient
+# sweep of single pulses, one transient for each N, all run at once
 PULSES = 14
 # Each gap is this many ring periods plus a random fraction. The fit needs the 2 edges ahead
 # of a pulse's start and the 3rd after it, so the next pulse must come 0.3 of a period past
@@ -361,17 +361,31 @@ def sweep_deck(setup, segments, name, step=MAX_STEP):
     return deck(setup, title, "\n".join(control_lines), reference(edges, highs), stop, name, step)
 
 
+def sweep_name(name, n, divides):
+    return name if len(divides) == 1 else f"{name}_n{n}"
+
+
 def sweeps_run(setup, chosen, divides, name, pulses=PULSES, step=MAX_STEP):
-    """The sweeps for every N in one transient; returns (record, segments)."""
-    segments = plan_segments(chosen, divides, pulses=pulses)
-    run(setup, name, sweep_deck(setup, segments, name, step), step)
-    return read(setup, name), segments
+    """The sweep for each N, each its own transient from the operating point, all at once.
+
+    Returns (records, segments), a record for each segment.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    segments = [plan_segments(chosen, (n,), pulses=pulses)[0] for n in divides]
+    names = [sweep_name(name, n, divides) for n in divides]
+    with ThreadPoolExecutor(max_workers=len(divides)) as pool:
+        runs = [pool.submit(run, setup, deck_name, sweep_deck(setup, [segment], deck_name, step), step)
+                for deck_name, segment in zip(names, segments)]
+        for future in runs:
+            future.result()
+    return [read(setup, deck_name) for deck_name in names], segments
 
 
 def sweep_run(setup, n, band, code, name):
     """The sweep at one N; returns (record, segment) for analyse_sweep."""
-    record, segments = sweeps_run(setup, {n: (band, code)}, (n,), name)
-    return record, segments[0]
+    records, segments = sweeps_run(setup, {n: (band, code)}, (n,), name)
+    return records[0], segments[0]
 
 
 def analyse_sweep(setup, record, segment, n):
@@ -660,10 +674,12 @@ def main():
                 print(f"n{n}_code = {chosen[n][1]}")
             return
         if args.reuse:
-            record, segments = read(setup, "ptc"), plan_segments(chosen, divides, pulses=args.pulses)
+            segments = [plan_segments(chosen, (n,), pulses=args.pulses)[0] for n in divides]
+            records = [read(setup, sweep_name("ptc", n, divides)) for n in divides]
         else:
-            record, segments = sweeps_run(setup, chosen, divides, "ptc", args.pulses, args.step)
-        results = {segment.n: analyse_sweep(setup, record, segment, segment.n) for segment in segments}
+            records, segments = sweeps_run(setup, chosen, divides, "ptc", args.pulses, args.step)
+        results = {segment.n: analyse_sweep(setup, record, segment, segment.n)
+                   for record, segment in zip(records, segments)}
         lags = pool_lags(results)
     except (bench.SimulationError, measure.MeasurementError, ptc.MeasurementError) as error:
         print(f"lock_bench: {error}", file=sys.stderr)

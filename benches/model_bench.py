@@ -244,7 +244,7 @@ def measure_ptc(setup, n, band, code):
 
 
 def measure_ptcs(setup, chosen, failed=None):
-    """The curve for each N of {n: (band, code)}, from the lock bench's sweeps in one run.
+    """The curve for each N of {n: (band, code)}, from the lock bench's sweeps, one deck each.
 
     An N whose sweep can't be read is left out and listed in `failed`
     (without `failed` it raises), so the others still count.
@@ -252,9 +252,9 @@ def measure_ptcs(setup, chosen, failed=None):
     from benches import lock_bench
 
     divides = sorted(chosen)
-    record, segments = lock_bench.sweeps_run(setup, chosen, divides, "model_ptc")
+    records, segments = lock_bench.sweeps_run(setup, chosen, divides, "model_ptc")
     results = {}
-    for n, segment in zip(divides, segments):
+    for n, record, segment in zip(divides, records, segments):
         try:
             result = lock_bench.analyse_sweep(setup, record, segment, n)
             results[n] = curve_figures(result)

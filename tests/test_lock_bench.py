@@ -279,6 +279,10 @@ class SweepPlan(unittest.TestCase):
         np.testing.assert_allclose(gaps, [4.08, 3.5 + 0.08 / 3, 4 - 0.08 / 3, 3.42], atol=1e-6)
         self.assertTrue(np.all(gaps >= lock_bench.SPACING_CYCLES))
 
+    def test_deck_for_each_divide(self):
+        self.assertEqual(lock_bench.sweep_name("ptc", 16, (16,)), "ptc")
+        self.assertEqual([lock_bench.sweep_name("ptc", n, (14, 18)) for n in (14, 18)], ["ptc_n14", "ptc_n18"])
+
     def test_controls_tie_static_pins(self):
         first = lock_bench.pin_levels(16, 5, 512, 3)
         second = lock_bench.pin_levels(16, 6, 512, 3)
