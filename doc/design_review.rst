@@ -452,10 +452,12 @@ the RTL inside at N = 15 and 17.
      - major
      - model_match compares REF steps of +T/8 and -T/8, each started from
        the transistors' own codes, SD and phase. The model advances by the
-       whole reference period. T/4 stays for row settle. Open: the model's
-       response to the steps differs from the transistors', worst on the
-       -T/8 step (34 to 411% in the CI run of 82f1e59, where at ss_cold the
-       model's response ends in the other lock state).
+       whole reference period. T/4 stays for row settle. The transistors
+       are read four periods after each pulse's end, where the ring carries
+       the phase that the model holds, and the model's ring takes the
+       sweep's free-running period and the transistors' drift between
+       pulses (``doc/notes/loop-model-match-operating-point.md``). The CI
+       run of 9c7a1dd gives 1.8 to 13.5%.
      - Row model_match (loop bench); the unit test of the model's
        free-running period.
    * - DR41
@@ -465,13 +467,13 @@ the RTL inside at N = 15 and 17.
      - Benches model and lock run in CI. The loop bench's step run takes
        the curve sweep's 3 ps step, which also makes the held code match
        the run's own ring (``doc/notes/loop-time-step-accuracy.md``). The
-       CI run of 82f1e59 took 199.7 CPU-minutes and 38.5 minutes of wall
-       time, inside 220 and 40, but a later run of the same code (c93e14b)
-       took 40.8 minutes, so the wall time sits at its limit. Open against
-       the per-bench guidance: the
-       loop bench takes 18.1 to 19.8 CPU-minutes a corner and 24.9 at
-       ff_cold, bench model 8.5 to 10.7 and 19.3 at ff_cold
-       (``doc/sim_rates.rst``).
+       curve sweep of each N is its own deck, and bench model runs its
+       drift, sweep and start-up decks at once. The CI run of 9c7a1dd took
+       112.7 CPU-minutes and 17.7 minutes of wall time on this machine,
+       inside 220 and 40. Every bench keeps to its guidance there but
+       bench model, which takes 6.0 to 6.6 CPU-minutes a corner against 6
+       and 10.0 at ff_cold, where its time step collapses
+       (``doc/sim_rates.rst``, pending row model-runtime).
      - Each bench's CPU time in ``doc/sim_rates.rst`` and CI's wall and CPU
        time in the closing note.
    * - DR42

@@ -2,7 +2,7 @@ Open rows and their attempts
 ============================
 
 Each row below is still missed on the current design, the one with self-aligned sampling and the
-pulse that keeps half of stage 2's tail. An attempt is a change to the design or its
+pulse that keeps half of stage 2's tail, or was met on it only after several attempts. An attempt is a change to the design or its
 characterisation that was simulated and recorded. Figures are transistors unless they say model.
 The figures of the landing's own CI run are in the README.
 
@@ -31,6 +31,11 @@ N = 18 is the weakest at both corners.
    * - 3
      - pf with a narrower pulse (PW 1) at N = 18.
      - Lock bench at N = 18: 0.491% at ss_hot, 0.681% at ss_cold with beta 2.04. Not adopted.
+
+The CI run of 9c7a1dd, in which each N's sweep is its own deck from the operating point, read
+0.495% at ss_hot and 0.696% at ss_cold on the committed ring. That bench change moves only the
+pulses' phases against the ring, so the difference from 0.527 and 0.683% is the sweep's own
+spread, and 0.527% at ss_hot stays the best figure.
 
 The phase pull grows with how deeply stage 2 is starved during the pulse (runs q2 and q3 of the
 ring attempts), and DR34 bounds that at half of stage 2's rest current. Within that floor the
@@ -83,7 +88,7 @@ model_match
 -----------
 
 Model and transistors must agree within 20% of the step on REF steps of +T/8 and -T/8 from the
-transistors' own state.
+transistors' own state. The row is met since attempt 2, and stays here with its record.
 
 .. list-table::
    :header-rows: 1
@@ -95,18 +100,23 @@ transistors' own state.
    * - 1
      - Steps of +-T/8 from the transistors' codes, SD and phase, so both stay in one lock state.
      - CI run of 53f0b7d: 31% at ss_hot to 84% at tt. The transistors overshoot on the +T/8 step.
+       In the CI run of 82f1e59, with the step run at the sweep's 3 ps step: 34 to 411%, the
+       -T/8 step the worse everywhere.
+   * - 2
+     - The transistors are read four periods after each pulse's end, where the ring carries the
+       phase that the model holds, instead of at the rise inside the pulse. The model's tuning
+       takes the sweep's own free-running period, its ring the transistors' drift between pulses
+       at the held code, and it pulls in for 24 cycles before its step (loop bench change,
+       commit ad94516).
+     - CI run of 9c7a1dd: 3.8% at tt, 13.5% at ss_hot, 11.5% at ss_cold, 3.2% at ff_cold and
+       1.8% at ff_hot, the -T/8 step the worse at every corner but ff_hot. Met.
 
-The model's curve comes from 14 pulses at random phases, and at N = 18 they left gaps of about
-20 ps over the stable zero, where the nine-coefficient fit swings (``doc/notes/model-n18-relock.md``).
-N = 18 now has four locked pulses as well (attempt 3 of coldstart, relock and ftl_bandwidth), but
-the curve that shapes the model's step response at N = 16 is unchanged.
-
-In the CI run of 82f1e59 the step run took the sweep's 3 ps step
-(``doc/notes/loop-time-step-accuracy.md``), which changed the transistor responses. That is not an
-attempt on this row. The figure was 94% at tt, 34% at ss_hot, 411% at ss_cold, 51% at ff_cold
-(where the run repeated at 2 ps, as before) and 147% at ff_hot, the -T/8 step the worse
-everywhere. At ss_cold the model's response to the -T/8 step ends 80.4 ps away, in the other lock state, which reads as 400%
-of the step.
+The rise inside the pulse is still being pulled, and the ring's phase keeps moving for a few
+periods while its amplitude recovers, so the old read took back 40% of the -T/8 step at ss_hot
+where the phase four periods on had taken back 91%. The model's ring had also run 0.24% slow at
+tt, where the sweep's period corrected the held code but not the model. Denser sweeps around the
+stable zero at N = 16 made the figure worse and were not kept
+(``doc/notes/loop-model-match-operating-point.md``).
 
 coldstart, relock and ftl_bandwidth
 -----------------------------------

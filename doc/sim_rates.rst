@@ -45,11 +45,11 @@ Bench CPU in CI
 ---------------
 
 Each bench prints its own CPU time (``bench_cpu_s``: its ngspice children and itself). These are
-the figures of the clean-clone CI run of commit 82f1e59, on 8 cores with every bench of the
-sign-off running at once and the loop and model benches making two simulations at a time, which
-took 199.7 CPU-minutes (user 11932 s, system 52 s from ``/usr/bin/time`` around ``.ci/run``) and
-38.5 minutes of wall time. The CI run of e060bd6 (pending rows only changed) took 193.7
-CPU-minutes and 38.3 minutes, with each bench within 1.2 CPU-minutes of these figures. Bench lock simulates only at the slow corners, where its row is judged.
+the figures of the clean-clone CI run of commit 9c7a1dd, on this machine's 8 cores (one thread a
+core) with every bench of the sign-off running at once, the loop bench making two simulations at
+a time and bench model up to five. The run took 112.7 CPU-minutes (user 6722 s, system 39 s from
+``/usr/bin/time`` around ``.ci/run``) and 17.7 minutes of wall time, of which the spec group took
+967 s. Bench lock simulates only at the slow corners, where its row is judged.
 
 .. list-table::
    :header-rows: 1
@@ -62,40 +62,43 @@ CPU-minutes and 38.3 minutes, with each bench within 1.2 CPU-minutes of these fi
      - ff_hot
      - Budget a corner
    * - loop
-     - 19.8 min
-     - 18.9 min
-     - 18.3 min
-     - 24.9 min
-     - 18.1 min
+     - 11.2 min
+     - 11.0 min
+     - 10.8 min
+     - 14.2 min
+     - 10.7 min
      - 18 min
    * - model
-     - 10.7 min
-     - 10.1 min
-     - 10.4 min
-     - 19.3 min
-     - 8.5 min
+     - 6.6 min
+     - 6.2 min
+     - 6.3 min
+     - 10.0 min
+     - 6.0 min
      - 6 min
    * - ring
-     - 4.4 min
-     - 3.5 min
-     - 4.4 min
-     - 6.3 min
-     - 4.3 min
+     - 2.1 min
+     - 1.9 min
+     - 1.9 min
+     - 3.0 min
+     - 2.0 min
      - 3 min
    * - lock
      -
-     - 6.9 min
-     - 6.6 min
+     - 3.3 min
+     - 3.1 min
      -
      -
      - 5 min
 
-The logic bench took about 1 CPU-minute and the planted fault 66 s. At tt the loop bench's split
-was 18% fit (3.6 minutes), 45% step run (9.0) and 36% direction run (7.1). Against the CI run of
-576621e (244.6 CPU-minutes, 46.9 minutes) the step run takes the sweep's 3 ps step in place of
-2 ps (``doc/notes/loop-time-step-accuracy.md``), and the loop bench fell by 6 to 7 CPU-minutes a
-corner. At ff_cold the step run's time step still collapses at 3 ps and the run repeats at 2 ps,
-and bench model's sweep deck runs at 1 ps after collapsing at 3 and 2 ps, inside the REF
-driver's first kit inverter (``doc/notes/model-runtime.md``). Measured CPU time depends on the
-load: the tt step run at 2 ps took 830 CPU-seconds inside CI and 581 alone beside two other
-simulations.
+The planted fault took 35 s. At tt the loop bench's split was 18% fit (2.0 minutes), 46% step run
+(5.1) and 36% direction run (4.0). Bench model's sweep at ff_cold took 5.4 CPU-minutes across its
+three decks, of which only N = 14's fell to 1 ps, against 15.7 minutes for the one deck in the
+CI run of 070086c.
+
+The earlier CI runs of this design (82f1e59, e060bd6 and c93e14b) took 193.7 to 208.0
+CPU-minutes and 38.3 to 40.8 minutes. The loop bench's tt run, whose decks did not change since,
+took 20.4 CPU-minutes in the run of c93e14b and 11.2 in the run of 9c7a1dd, so most of the fall is
+not in the benches' own work but in the machine and its load, which differ between those runs.
+The rest comes from bench model's split sweeps and decks at once. Measured CPU time depends on the
+load: the tt step run at 2 ps took 830 CPU-seconds inside an earlier CI run and 581 alone beside
+two other simulations.

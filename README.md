@@ -30,12 +30,10 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 ## Results
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of commit 82f1e59 (`bash .ci/run` with an empty HOME, 2026-12-23, 38.5 minutes of wall time and
-199.7 CPU-minutes on 8 cores). That run listed rows coldstart, relock and ftl_bandwidth as pending
-although they were met, so it ended SIGNOFF FAIL on those three pending rows alone; the commit
-after it (e060bd6) takes them off the list, and its own CI run gave every figure again to the last digit and ended SIGNOFF OPEN (38.3 minutes, 193.7 CPU-minutes). A third run of the same figures, on c93e14b, took 40.8 minutes and 208.0 CPU-minutes, over the 40-minute limit, and `signoff/pending` lists that. `signoff/pending` lists every open row with its reason, and
-`doc/open_rows.rst` the attempts on each. Rows lock_range and spur are judged at the slow corners
-only, power at tt.
+of commit 9c7a1dd (`bash .ci/run` with an empty HOME, 2026-12-23, 17.7 minutes of wall time and
+112.7 CPU-minutes on this machine's 8 cores). It ended SIGNOFF OPEN. `signoff/pending` lists every
+open row with its reason, and `doc/open_rows.rst` the attempts on each. Rows lock_range and spur
+are judged at the slow corners only, power at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -43,17 +41,17 @@ only, power at tt.
 | f_high (GHz) | ≥ 7.2 | 8.20 | 8.06 | 8.06 | 7.47 | 8.66 | ring |
 | band_overlap (%) | ≥ 3 | 6.33 | 5.60 | 4.70 | 6.81 | 10.29 | ring |
 | dac_step, nominal devices (%) | ≤ 0.05 | 0.0087 | 0.0072 | 0.0079 | 0.0096 | 0.0138 | ring |
-| lock_range, lesser side over N = 14, 16, 18 (%) | ≥ 0.8 at ss | | 0.527 | 0.683 | | | lock |
+| lock_range, lesser side over N = 14, 16, 18 (%) | ≥ 0.8 at ss | | 0.495 | 0.696 | | | lock |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | loop |
 | settle after T/4 (cycles) | ≤ 20 | 3 | 1 | 3 | 2 | 4 | loop |
 | power (mW) | ≤ 7 at tt | 1.50 | 1.09 | 1.06 | 1.99 | 2.15 | loop |
 | spur, worse edge (dBc) | ≤ -35 at ss | -40.8 | -40.9 | -44.9 | -40.5 | -43.6 | loop |
 | half-period min, max (%) | 45, 55 | 48.9, 50.5 | 46.7, 52.1 | 47.8, 51.7 | 48.5, 51.5 | 49.0, 51.3 | loop |
 | ftl_direction | 1 | 1 | 0 | 1 | 1 | 1 | loop |
-| model_match, worse of +-T/8 (%) | ≤ 20 | 94 | 34 | 411 | 51 | 147 | loop |
-| coldstart (us, model) | ≤ 3 | 2.50 | 2.50 | 2.51 | 2.48 | 2.50 | model |
-| relock (cycles, model) | ≤ 50 | 14 | 15 | 15 | 15 | 15 | model |
-| ftl_bandwidth (MHz, model) | ≤ 2 | 0.42 | 0.61 | 0.36 | 0.54 | 0.42 | model |
+| model_match, worse of +-T/8 (%) | ≤ 20 | 3.8 | 13.5 | 11.5 | 3.2 | 1.8 | loop |
+| coldstart (us, model) | ≤ 3 | 2.50 | 2.50 | 2.50 | 2.48 | 2.50 | model |
+| relock (cycles, model) | ≤ 50 | 15 | 16 | 15 | 15 | 16 | model |
+| ftl_bandwidth (MHz, model) | ≤ 2 | 0.44 | 0.38 | 0.45 | 0.47 | 0.53 | model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
 
 Figures of the same run that are budgets rather than rows:
@@ -62,30 +60,33 @@ Figures of the same run that are budgets rather than rows:
 |---|---|---|---|---|---|---|
 | correction c of each pulse in settled lock (ps) | ≤ 1.5 | 1.51 | -0.30 | 0.85 | 0.61 | 0.92 |
 | largest CKP edge distance from its cycle's line (ps) | ≤ 3 | 0.92 | 3.61 | 1.50 | 2.94 | 1.24 |
-| alignment case, worst c (ps, model) | | 10.6 | 6.1 | 1.1 | 10.3 | 10.05 |
-| beta, injection's own shift (%) | 0.7 to 1.6, ≤ 0.3 | | 0.99 to 1.07, -0.12 | 1.11 to 1.12, -0.36 | | |
+| alignment case, worst c (ps, model) | | 9.3 | 8.5 | 0.6 | 8.9 | 12.3 |
+| beta, injection's own shift (%) | 0.7 to 1.6, ≤ 0.3 | | 0.99 to 1.03, -0.135 | 0.92 to 1.12, -0.362 | | |
 
 The whole transistor loop locks at every corner and settles from a quarter-period step within 1
 to 4 reference cycles, with a spur of -40.5 to -44.9 dBc and every half-period within 46.7 to
-52.1%. The loop's step run now takes the curve sweep's 3 ps step, so that the code it holds and
-the run see the same simulated ring. With the code off by a few DAC codes the spur moves by up
-to 10 dB, and with the correction held near zero 3 ps and 1 ps agree within 0.5 dB
-(`doc/notes/loop-time-step-accuracy.md`). At ff_cold the step run still repeats at 2 ps, so its
-figures are those of the earlier runs.
+52.1%. The loop's step run takes the curve sweep's 3 ps step, so that the code it holds and the
+run see the same simulated ring (`doc/notes/loop-time-step-accuracy.md`). At ff_cold the step
+run still repeats at 2 ps.
 
-Three rows stay open on this design. The lock range
-is 0.53 to 0.68% on the lesser side: holding stage 2 at half its tail with PMOS sources on stage
-1's taps lowered it, because the phase pull comes from starving stage 2. The FTL direction run
-now starts its first pulse near the curve's stable zero and reads 1 at every corner but ss_hot,
-where SMP sits about 5 ps early of the stable zero even at the end of SD's range. The model and
-the transistors still differ on the -T/8 step, by up to 411% at ss_cold, where the model's
-response ends in the other lock state. Cold start, relock and the FTL bandwidth are met at every
-corner since four locked pulses joined the N = 18 sweep (`doc/notes/lock-ptc-locked-pulses.md`).
+The model now follows the transistors within 13.5% of a T/8 step at every corner. The bench reads
+the transistors four periods after each pulse, where the ring carries the phase that the
+edge-by-edge model holds, the model's tuning takes the sweep's own free-running period, and its
+ring the transistors' drift between pulses (`doc/notes/loop-model-match-operating-point.md`).
+Each N's curve sweep is now its own deck, and the decks of bench model run at once, which took
+bench model at ff_cold from 19.3 to 10.0 CPU-minutes.
+
+Two rows stay open on this design. The lock range is 0.50 to 0.70% on the lesser side; the best
+figure, 0.527% at ss_hot, came from the earlier sweep in one deck, and the two differ by the
+sweeps' pulse phases alone. Holding stage 2 at half its tail with PMOS sources on stage 1's taps
+lowered it, because the phase pull comes from starving stage 2. The FTL direction run reads 1 at
+every corner but ss_hot, where SMP sits about 5 ps early of the stable zero even at the end of
+SD's range. Cold start, relock and the FTL bandwidth are met at every corner.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is the tt step run of a standalone loop run on commit 140acea (FTL held), before this
-change: CKP's delay after each REF edge, and the DAC code. `make plots` redraws it.
+The plot is the tt step run of a standalone loop run on commit 140acea (FTL held), before the
+step run took the sweep's 3 ps step: CKP's delay after each REF edge, and the DAC code. `make plots` redraws it.
 
 Runs outside CI, on transistors:
 
@@ -121,7 +122,7 @@ keeps the review's findings with the test or run that covers each.
 
 | command | does |
 |---|---|
-| `make` | the loop bench at tt on transistors (19.8 CPU-minutes in the CI run of 82f1e59, beside the other benches) |
+| `make` | the loop bench at tt on transistors (11.2 CPU-minutes in the CI run of 9c7a1dd, beside the other benches) |
 | `make test` | what CI runs: unit tests, the logic's Icarus tests and `signoff run` |
 | `make plots` | refreshes `doc/lock_transient.png` from its own tt loop run |
 | `make loop-both` | the tt loop started from each lock state |

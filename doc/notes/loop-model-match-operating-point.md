@@ -61,3 +61,6 @@ period around the zero (`build/me/sw16_6_16`, `build/me/sw16_8_16`), and with pu
 apart instead of 3.3 at tt and ss_hot (`build/me/sp8_C`). With the quarter-period read they
 moved the -T/8 figure at tt to 19.3, 21.8 and 12.1%, and at ss_hot to 52.7%, so the sweep was
 left as it was.
+
+In the CI run of 9c7a1dd the bench gave 3.8% at tt, 13.5% at ss_hot, 11.5% at ss_cold, 3.2% at
+ff_cold and 1.8% at ff_hot, the offline figures above to the last digit where both exist.

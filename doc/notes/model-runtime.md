@@ -38,8 +38,13 @@ that counts the bias, the ring's frequency and DIV's count settling.
 Standalone at tt (`build/me/model_tt`, transistors and model, the machine shared with other
 runs): 364.7 CPU-seconds, of which tuning 38.6, drift 22.9, sweep 171.0, ramp 89.2 and the model
 runs 42.8. It took 3 minutes 52 seconds of wall time (15:50:55 to 15:54:46), against the 365
-CPU-seconds it would take one after another. Cold start 2.496 us, relock 14 cycles and FTL bandwidth 0.423 MHz came out as in
-the CI run of 82f1e59.
+CPU-seconds it would take one after another. Cold start 2.496 us, relock 14 cycles and FTL
+bandwidth 0.423 MHz came out as in the CI run of 82f1e59.
+
+Each N's curve sweep then became its own deck from the operating point, the three run at once.
+In the CI run of 9c7a1dd the bench took 6.0 to 6.6 CPU-minutes a corner and 10.0 at ff_cold,
+where the N = 16 and 18 sweeps ran through at 2 ps and only N = 14's went on to 1 ps (323.8
+CPU-seconds for the three, against 942.8 for the one deck in the CI run of 070086c).
 
 ## ff_cold
 
