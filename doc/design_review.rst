@@ -470,10 +470,11 @@ the RTL inside at N = 15 and 17.
        curve sweep of each N is its own deck, and bench model runs its
        drift, sweep and start-up decks at once. The CI run of 9c7a1dd took
        112.7 CPU-minutes and 17.7 minutes of wall time on this machine,
-       inside 220 and 40. Every bench keeps to its guidance there but
-       bench model, which takes 6.0 to 6.6 CPU-minutes a corner against 6
-       and 10.0 at ff_cold, where its time step collapses
-       (``doc/sim_rates.rst``, pending row model-runtime).
+       and the run of 0f6c116, with the same benches, 148.9 and 24.1,
+       both inside 220 and 40. Against the per-bench guidance bench model
+       is over in both (6.0 to 13.4 CPU-minutes), and the loop bench at
+       ff_cold and bench ring in the slower run (``doc/sim_rates.rst``,
+       pending rows loop-runtime, model-runtime and ring-bench-runtime).
      - Each bench's CPU time in ``doc/sim_rates.rst`` and CI's wall and CPU
        time in the closing note.
    * - DR42

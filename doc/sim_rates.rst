@@ -49,7 +49,11 @@ the figures of the clean-clone CI run of commit 9c7a1dd, on this machine's 8 cor
 core) with every bench of the sign-off running at once, the loop bench making two simulations at
 a time and bench model up to five. The run took 112.7 CPU-minutes (user 6722 s, system 39 s from
 ``/usr/bin/time`` around ``.ci/run``) and 17.7 minutes of wall time, of which the spec group took
-967 s. Bench lock simulates only at the slow corners, where its row is judged.
+967 s. Bench lock simulates only at the slow corners, where its row is judged. The CI run of
+0f6c116, whose benches are the same, gave every figure to the last digit and took 148.9
+CPU-minutes (user 8883 s, system 50 s) and 24.1 minutes, with each bench's CPU about a third above the
+table: loop 14.0 to 14.5 and 19.8 at ff_cold, model 7.6 to 8.5 and 13.4, ring 2.6 to 2.9 and 3.9,
+lock 4.3 and 4.4. The table's run is the faster of the two.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,9 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
 of commit 9c7a1dd (`bash .ci/run` with an empty HOME, 2026-12-23, 17.7 minutes of wall time and
-112.7 CPU-minutes on this machine's 8 cores). It ended SIGNOFF OPEN. `signoff/pending` lists every
+112.7 CPU-minutes on this machine's 8 cores). It ended SIGNOFF OPEN. The CI run of 0f6c116
+(README and docs changed) gave every figure again to the last digit, in 24.1 minutes and 148.9
+CPU-minutes. `signoff/pending` lists every
 open row with its reason, and `doc/open_rows.rst` the attempts on each. Rows lock_range and spur
 are judged at the slow corners only, power at tt.
 
