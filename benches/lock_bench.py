@@ -225,7 +225,7 @@ def run(setup, name, text, step=MAX_STEP):
         return bench.run_ngspice(setup, name, text)
     except bench.SimulationError as error:
         if operating_point_failed(setup, name):
-            if getattr(setup, "op_shunt", False) or "rshunt=1e8" not in text:
+            if "rshunt=1e8" not in text:
                 raise
             print(f"lock_bench: {name}: no operating point, repeating with {OP_SHUNT}", file=sys.stderr)
             setup.op_shunt = True
@@ -361,6 +361,11 @@ def sweep_deck(setup, segments, name, step=MAX_STEP):
     return deck(setup, title, "\n".join(control_lines), reference(edges, highs), stop, name, step)
 
 
+def sweep_segments(chosen, divides, pulses=PULSES):
+    """A segment for each N, each from the operating point."""
+    return [plan_segments(chosen, (n,), pulses=pulses)[0] for n in divides]
+
+
 def sweep_name(name, n, divides):
     return name if len(divides) == 1 else f"{name}_n{n}"
 
@@ -372,7 +377,7 @@ def sweeps_run(setup, chosen, divides, name, pulses=PULSES, step=MAX_STEP):
     """
     from concurrent.futures import ThreadPoolExecutor
 
-    segments = [plan_segments(chosen, (n,), pulses=pulses)[0] for n in divides]
+    segments = sweep_segments(chosen, divides, pulses)
     names = [sweep_name(name, n, divides) for n in divides]
     with ThreadPoolExecutor(max_workers=len(divides)) as pool:
         runs = [pool.submit(run, setup, deck_name, sweep_deck(setup, [segment], deck_name, step), step)
@@ -674,7 +679,7 @@ def main():
                 print(f"n{n}_code = {chosen[n][1]}")
             return
         if args.reuse:
-            segments = [plan_segments(chosen, (n,), pulses=args.pulses)[0] for n in divides]
+            segments = sweep_segments(chosen, divides, args.pulses)
             records = [read(setup, sweep_name("ptc", n, divides)) for n in divides]
         else:
             records, segments = sweeps_run(setup, chosen, divides, "ptc", args.pulses, args.step)

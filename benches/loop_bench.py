@@ -12,8 +12,9 @@ import numpy as np
 
 from benches import measure
 from benches.lock_bench import MAX_STEP as SWEEP_STEP
-from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, OSDI, ROOT, TOP, T_REF,
-                           SimulationError, ref_pwl, ring_kick, setup_from_signoff, setup_standalone)
+from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, ROOT, TOP, T_REF,
+                           SimulationError, ngspice_batch, ref_pwl, ring_kick, setup_from_signoff,
+                           setup_standalone, write_spiceinit)
 from model.ilcm import ModelError
 
 
@@ -162,8 +163,7 @@ def loop_folder(setup, plan, settle=0.0):
     for include, path in files.items():
         with open(os.path.join(folder, include), "w") as handle:
             handle.write(f".include {path}\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    write_spiceinit(folder)
     edges = [edge + settle for edge in plan.edges]
     tran = f".tran 1p {plan.stop + settle:.4e} 0 {plan.step}" + (" uic" if settle else "")
     with open(os.path.join(folder, "run.inc"), "w") as handle:
@@ -199,16 +199,9 @@ FINER = {"3p": "2p", "2p": FINE_STEP}
 
 
 def run_folder_deck(folder, deck, name):
-    """Run a deck in its folder; repeat at a finer step where Newton stalls; return log text and CPU s.
-
-    The CPU time is the child's own, so runs in parallel threads each count their own.
-    """
+    """Run a deck in its folder; repeat at a finer step where Newton stalls; return log text and CPU s."""
     log = os.path.join(folder, name + ".log")
-    process = subprocess.Popen(["ngspice", "-b", "-o", log, deck], cwd=folder,
-                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+    returncode, cpu = ngspice_batch(log, deck, folder)
     with open(log, errors="replace") as handle:
         text = handle.read()
     lowered = text.lower()
@@ -226,8 +219,8 @@ def run_folder_deck(folder, deck, name):
         text, again = run_folder_deck(folder, deck, name)
         return text, cpu + again
     marks = [mark for mark in FAILURE_MARKS if mark in lowered]
-    if process.returncode != 0 or marks:
-        raise SimulationError(f"{name}: ngspice exit {process.returncode}, {marks or 'no mark'}; see {log}")
+    if returncode != 0 or marks:
+        raise SimulationError(f"{name}: ngspice exit {returncode}, {marks or 'no mark'}; see {log}")
     return text, cpu
 
 

@@ -3,14 +3,13 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 from benches import measure, ring_tuning
 from benches import spice
-from benches.spice import KIT_CELLS, OSDI, SimulationError
+from benches.spice import KIT_CELLS, SimulationError
 from tools import corner_header
 
 
@@ -184,22 +183,20 @@ def run_deck(setup, name, deck, step=STEP, retry=RETRY_STEPS):
     Where Newton stalls at an edge of the detector's clocks, the run is repeated at the next
     step of retry.
     """
-    with open(os.path.join(setup.folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    spice.write_spiceinit(setup.folder)
     path = os.path.join(setup.folder, name + ".sp")
     log = os.path.join(setup.folder, name + ".log")
     with open(path, "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=setup.folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    returncode, _ = spice.ngspice_batch(log, path, setup.folder)
     with open(log, errors="replace") as handle:
         lowered = handle.read().lower()
     if "timestep too small" in lowered and f" 0 {step}\n" in deck and retry:
         print(f"ring_bench: {name}: time step collapsed at {step}, repeating at {retry[0]}", file=sys.stderr)
         return run_deck(setup, name, deck.replace(f" 0 {step}\n", f" 0 {retry[0]}\n"), retry[0], retry[1:])
     marks = [mark for mark in FAILURE_MARKS if mark in lowered]
-    if result.returncode != 0 or marks:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, {marks or 'no mark'}; see {log}")
+    if returncode != 0 or marks:
+        raise SimulationError(f"{name}: ngspice exit {returncode}, {marks or 'no mark'}; see {log}")
 
 
 def sweep(setup, name, settings, temperature=None, extra_saves="", start=START):

@@ -91,6 +91,17 @@ def write_spiceinit(folder):
     os.replace(temporary, path)
 
 
+def ngspice_batch(log, deck, folder):
+    """ngspice in batch mode on one deck; returns its exit code and its own CPU seconds.
+
+    The CPU time is the child's own, so runs in parallel threads each count their own.
+    """
+    process = subprocess.Popen(["ngspice", "-b", "-o", log, deck], cwd=folder,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(setup, name, deck):
     """Run one deck in the run folder; raise on any sign of a failed simulation."""
     write_spiceinit(setup.folder)
@@ -98,12 +109,9 @@ def run_ngspice(setup, name, deck):
     log = os.path.join(setup.folder, name + ".log")
     with open(path, "w") as handle:
         handle.write(deck)
-    process = subprocess.Popen(["ngspice", "-b", "-o", log, path], cwd=setup.folder,
-                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
+    returncode, cpu = ngspice_batch(log, path, setup.folder)
     with _deck_cpu_lock:
-        DECK_CPU[name] = DECK_CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        DECK_CPU[name] = DECK_CPU.get(name, 0.0) + cpu
     with open(log, errors="replace") as handle:
         text = handle.read()
     lowered = text.lower()
