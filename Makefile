@@ -19,7 +19,11 @@ deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	$(PYTHON) tools/check_env.py
 
-kit: $(KIT_CELLS) $(CORNERS)
+kit: $(KIT_CELLS) $(CORNERS) benches/.spiceinit
+
+# for decks run by hand from benches/
+benches/.spiceinit: benches/spice.py
+	$(PYTHON) -c "from benches.spice import write_spiceinit; write_spiceinit('benches')"
 
 $(KIT_CELLS): tools/kit_cells.py
 	$(PYTHON) tools/kit_cells.py $@

@@ -19,7 +19,7 @@ BLOCKS = ["bias", "ring", "dac", "refpulse", "bbpd", "outbuf", "divider"]
 KIT_CELLS = os.path.join(ROOT, "build", "kit", "asap7_cells_R.sp")
 TOP = os.path.join(ROOT, "circuits", "naplock.sp")
 COSIM = os.path.join(ROOT, "benches", "cosim.inc")
-OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
+OSDI_IN_KIT = os.path.join("asap7", "models", "osdi", "bsimcmg.osdi")
 
 # The divider's dynamic nodes leave the operating point singular without a
 # shunt (1e9 still failed at ff_hot), and the kit cells' parasitic networks
@@ -79,8 +79,11 @@ def setup_standalone(corner_name, folder):
 
 def write_spiceinit(folder):
     """The folder's .spiceinit, replaced whole so that a run starting in another thread never reads half of it."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SystemExit("benches: PDK_ROOT is not set")
     path = os.path.join(folder, ".spiceinit")
-    text = f"set num_threads=1\nosdi {OSDI}\n"
+    text = f"set num_threads=1\nosdi {os.path.join(pdk_root, OSDI_IN_KIT)}\n"
     if os.path.exists(path):
         with open(path) as handle:
             if handle.read() == text:

@@ -35,7 +35,7 @@ during the pulse.
 
 ## Runs
 
-`cd benches && python3 behavioural/run_loop.py --run /tmp/loop` compiles the logic with gain shift
+`cd benches && python3 behavioural/run_loop.py --run build/loop` compiles the logic with gain shift
 12 (one code a cycle), runs four cases of 400 ns and prints `case.figure = value` lines. Each case
 starts 0.5 rad (12.4 ps) from the lock point, on the side opposite to where its detune alone would
 hold the phase. The phase is read 30 ps ahead of each pulse's centre and carried to the centre, and

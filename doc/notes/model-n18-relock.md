@@ -2,7 +2,7 @@
 
 In the clean-clone CI run of 53f0b7d, bench `model` missed at N = 18 only. At ff_hot no cold start
 at N = 18 locked within 5.02 us (the run's length), and at ss_cold and ff_hot no return after the
-REF pause relocked within 60 cycles. The CI run of 070086c (in `/work/ci-clone`) repeats this at
+REF pause relocked within 60 cycles. The clean-clone CI run of 070086c repeats this at
 ss_cold and ff_hot. The relock group cold-starts the loop before its gaps, so at ff_hot the two misses are
 one failure. In the CI run of 070086c ff_cold gave every figure (coldstart 2.481 us, relock 15
 cycles, FTL bandwidth 0.457 MHz) and its N = 18 curve has beta 1.02.

@@ -21,8 +21,8 @@ change SMP sat up to 19.7 ps past boundary 2 and flipped between boundaries 2 an
 
 ## Where SMP sat before
 
-Lock bench at SD = 8 in the clean-clone CI run of 070086c (`/work/ci-clone/build/signoff/naplock/
-spec/lock/`, transistors, the same circuits as the CI run of 53f0b7d). The figure is SMP's
+Lock bench at SD = 8 in the clean-clone CI run of 070086c (its `build/signoff/naplock/spec/lock/`,
+transistors, the same circuits as the CI run of 53f0b7d). The figure is SMP's
 distance past its nearest decision boundary at each stable zero (late positive), for the two lock
 states. Boundaries 2 and 5 are the same boundary modulo 3, and 0 and 3 the next one.
 
