@@ -35,8 +35,8 @@ TRACK_SHIFT = 6
 ACQUISITION_STEP = 1
 POLARITY = 0
 TARGET_BOUNDARY = 0
-SD_MID = 8
-SD_TOP = 15
+SD_MID = 32
+SD_TOP = 63
 ALIGN_PERIOD = 32
 
 
@@ -48,7 +48,9 @@ def trim_register(sd=SD_MID, align=True, period=ALIGN_PERIOD):
     """TRIM with SD's start code, PW from the logic's table, and the alignment loop's enable and period."""
     if not 0 <= sd <= SD_TOP:
         raise ValueError(f"SD code {sd} is outside 0..{SD_TOP}")
-    return sd | int(align) << 8 | period << 9
+    if period % 4 or not 8 <= period <= 124:
+        raise ValueError(f"alignment period {period} is not a multiple of 4 from 8 to 124")
+    return sd | int(align) << 10 | period // 4 << 11
 
 
 def start_control(hold):
@@ -121,9 +123,9 @@ def drivers(codes, sd_moves=False):
     if not levels:
         raise ValueError("a run drives at least one code")
     moving = {pin for pin in levels[0] if len({level[pin] for level in levels}) > 1}
-    moving |= {f"SD{k}" for k in range(4)} if sd_moves else set()
+    moving |= {f"SD{k}" for k in range(6)} if sd_moves else set()
     lines = []
-    for pin in list(levels[0]) + [f"SD{k}" for k in range(4)]:
+    for pin in list(levels[0]) + [f"SD{k}" for k in range(6)]:
         lines.append(f"Xb_{pin} 0 VDDL {pin}_L {pin} BUFx2_ASAP7_75t_R" if pin in moving
                      else f"Rb_{pin} {pin}_L {pin} {HELD_DRIVE}")
     return "".join(line + "\n" for line in lines)

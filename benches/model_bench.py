@@ -18,6 +18,9 @@ ROOT = os.path.dirname(HERE)
 TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.json")
 # divide ratios with their own tuning and curve; the others take N = 16's
 RATIOS = (14, 16, 18)
+# SD's mid code, and its step until bench model measures it (the middle of refpulse's 0.4 to 0.8 ps)
+SD_MID = 32
+SD_STEP = 0.6e-12
 RTL = ilcm.RTL_DIR
 
 
@@ -43,8 +46,8 @@ def typical_parameters():
         "inj_shift": -0.002,
         "lock_phase": 3 / 6,
         "sampler_offsets": [0.0, 0.0, 0.0],
-        "sd_step_s": 1.0e-12,
-        "sd_mid": 8,
+        "sd_step_s": SD_STEP,
+        "sd_mid": SD_MID,
         "jitter": {"ring_per_cycle_s": 0.3e-12, "sample_s": 0.5e-12},
         "startup_s": 0.3e-6,
         "supply_ramp_s": 20e-9,
@@ -319,15 +322,16 @@ def ftl_value(target, shift=None, base=FTL_RESET):
     return value
 
 
-# TRIM: [3:0] SD, [8] alignment enable, [15:9] alignment period
-TRIM_RESET = 0x4108
-SD_TOP = 15
+# TRIM: [5:0] SD, [8:6] PW override value, [9] PW override, [10] alignment enable,
+# [15:11] alignment period in fours
+TRIM_RESET = 0x4420
+SD_TOP = 63
 
 
 def trim_value(sd, base=TRIM_RESET):
     if not 0 <= sd <= SD_TOP:
         raise ilcm.ModelError(f"SD code {sd} is outside 0..{SD_TOP}")
-    return (base & ~0xF) | sd
+    return (base & ~0x3F) | sd
 
 
 def boundaries(data):

@@ -13,7 +13,7 @@ module naplock_logic #(
   parameter logic [15:0] RESET_BAND = 16'd16,
   parameter logic [15:0] RESET_CODE = 16'd512,
   parameter logic [15:0] RESET_FTL  = 16'h0017,
-  parameter logic [15:0] RESET_TRIM = 16'h4108,
+  parameter logic [15:0] RESET_TRIM = 16'h4420,
   parameter logic [15:0] RESET_WAIT = 16'd200,
   parameter logic [15:0] RESET_LOCK = 16'h3200,
   parameter logic [15:0] RESET_CAL  = 16'h5420,
@@ -32,7 +32,7 @@ module naplock_logic #(
   output logic [14:0] therm,
   output logic [5:0]  lsb,
   output logic        inj_en,
-  output logic [3:0]  sd,
+  output logic [5:0]  sd,
   output logic [2:0]  pw,
   output logic [4:0]  nsel,
   output logic        lock,
@@ -207,8 +207,8 @@ module naplock_logic #(
 
   // The alignment loop runs only in TRACK, holds through a REF pause and an
   // illegal N, and hands SD back to the register outside the injection states.
-  assign align_run  = track && trim_reg[8] && !injection_override && !ftl_hold && !loop_hold;
-  assign align_load = !injection || !trim_reg[8];
+  assign align_run  = track && trim_reg[10] && !injection_override && !ftl_hold && !loop_hold;
+  assign align_load = !injection || !trim_reg[10];
 
   naplock_align #(
     .READS (ALIGN_READS)
@@ -218,8 +218,8 @@ module naplock_logic #(
     .run     (align_run),
     .load    (align_load),
     .clear   (acquire),
-    .preset  (trim_reg[3:0]),
-    .period  (trim_reg[15:9]),
+    .preset  (trim_reg[5:0]),
+    .period  (trim_reg[15:11]),
     .early   (early),
     .late    (late),
     .drop    (drop),
@@ -364,8 +364,8 @@ module naplock_logic #(
   naplock_pwtable pulse_width (
     .nsel           (nsel_reg[4:0]),
     .band           (band),
-    .override       (trim_reg[7]),
-    .override_value (trim_reg[6:4]),
+    .override       (trim_reg[9]),
+    .override_value (trim_reg[8:6]),
     .pw             (pw)
   );
 
@@ -375,7 +375,6 @@ module naplock_logic #(
   assign nsel   = nsel_reg[4:0];
   assign lock   = lock_raw;
 
-  assign status = {sd, state, 1'b0, loop_hold, landing_up_valid, landing_down_valid,
-                   ref_missing_sync[1], cal_fail, lol, lock};
+  assign status = {sd, state, 1'b0, loop_hold, ref_missing_sync[1], cal_fail, lol, lock};
 
 endmodule

@@ -284,7 +284,7 @@ class FtlAim(unittest.TestCase):
 
         data = self.data()
         chosen = model_bench.aim_ftl(data)
-        self.assertEqual(chosen, {16: (2, 8), 18: (1, 8)})
+        self.assertEqual(chosen, {16: (2, 32), 18: (1, 32)})
         self.assertEqual(data["registers"]["FTL"], 0x0417)
         self.assertEqual(data["by_n"]["18"]["registers"]["FTL"], 0x0217)
         parameters = ilcm.Parameters(data)
@@ -297,11 +297,11 @@ class FtlAim(unittest.TestCase):
 
         data = self.data()
         chosen = model_bench.aim_ftl(data, shift=8, preset_sd=True)
-        # SMP late needs a lower SD; 9.7 codes down from 8 stops at 0
-        self.assertEqual(chosen, {16: (2, 0), 18: (1, 10)})
+        # SMP late needs a lower SD: 9.7 ps is 16.2 codes of 0.6 ps down from 32, 2 ps early 3.3 up
+        self.assertEqual(chosen, {16: (2, 16), 18: (1, 35)})
         self.assertEqual(data["registers"]["FTL"], 0x0418)
-        self.assertEqual(data["registers"]["TRIM"], 0x4100)
-        self.assertEqual(data["by_n"]["18"]["registers"]["TRIM"], 0x410A)
+        self.assertEqual(data["registers"]["TRIM"], 0x4410)
+        self.assertEqual(data["by_n"]["18"]["registers"]["TRIM"], 0x4423)
 
     def test_bad_fields_fail(self):
         from benches import model_bench

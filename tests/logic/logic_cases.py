@@ -572,7 +572,7 @@ async def alignment_runs(dut, case, parameters):
     settled = {}
     for start_sd in (0, 15):
         loop = ilcm.LogicLoop(dut, parameters, n=n, seed=15 + start_sd)
-        await loop.power_up({5: 0x4100 | start_sd})
+        await loop.power_up({5: 0x4400 | start_sd})
         held = 0
         for _ in range(COLDSTART_CYCLES):
             record = await loop.cycle()

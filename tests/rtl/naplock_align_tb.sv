@@ -1,17 +1,11 @@
 `timescale 1ps/1ps
 
-// The alignment loop against the behavioural ring, whose sampling point moves
-// 1 ps a SD code. In TRACK INJ_EN must fall for exactly one cycle in 32 and
-// nowhere else, and the FTL must not move on the two samples around a dropped
-// pulse. From SD 0, 15 and 8, with the sampler 0 or +3 ps late, SD must settle
-// within one code of the value that puts the sampling point on the ring's
-// stable zero. The loop must hold with FTL hold and follow the register when
-// it is disabled.
+// Alignment loop against the behavioural ring
 module naplock_align_tb;
 
   `include "naplock_check.svh"
 
-  localparam real STEP_PS = 1.0;
+  localparam real STEP_PS = 0.6;
 
   logic        ckr = 1'b0;
   logic        rst_n;
@@ -25,7 +19,7 @@ module naplock_align_tb;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
-  logic [3:0]  sd;
+  logic [5:0]  sd;
   logic [2:0]  pw;
   logic [4:0]  nsel;
   logic        lock;
@@ -69,13 +63,13 @@ module naplock_align_tb;
   endtask
 
   // cold start at N = 16 with SD preset, tracking at 1/64 code a cycle
-  task automatic cold_start(input logic [3:0] preset);
+  task automatic cold_start(input logic [5:0] preset);
     rst_n = 1'b0;
     cycles(3);
     @(negedge ckr);
     rst_n = 1'b1;
     write_register(4, 16'h0016);
-    write_register(5, 16'h4100 | 16'(preset));
+    write_register(5, 16'h4400 | 16'(preset));
     for (int i = 0; i < 3000 && state != 4'd6; i++)
       cycles(1);
     check(state === 4'd6 && lock === 1'b1, "locked after the cold start");
@@ -111,11 +105,11 @@ module naplock_align_tb;
           $sformatf("INJ_EN low %0d cycles in %0d runs, %0d spacings not 32", lows, runs, spacing_errors));
   endtask
 
-  task automatic settle(input logic [3:0] preset, input real offset_ps, input int expected);
+  task automatic settle(input logic [5:0] preset, input real offset_ps, input int expected);
     ring.sampler_offset = offset_ps * 1.0e-12 * 6.4e9;
     cold_start(preset);
     cycles(12000);
-    check(sd >= 4'(expected - 1) && sd <= 4'(expected + 1) && lock === 1'b1,
+    check(sd >= 6'(expected - 1) && sd <= 6'(expected + 1) && lock === 1'b1,
           $sformatf("from SD %0d with the sampler %.0f ps late: SD %0d, expected %0d", preset, offset_ps, sd,
                     expected));
     $display("from SD %0d, sampler %.0f ps late: SD %0d after 12000 cycles (expected %0d), code %0d",
@@ -123,11 +117,11 @@ module naplock_align_tb;
   endtask
 
   initial begin
-    logic [3:0] held;
+    logic [5:0] held;
 
     ring.sd_step = STEP_PS * 1.0e-12 * 6.4e9;
 
-    cold_start(4'd8);
+    cold_start(6'd32);
     check_drops();
     check(drops_outside_track == 0, $sformatf("%0d pulses dropped outside TRACK", drops_outside_track));
     check(skipped_moves == 0, $sformatf("the FTL moved on %0d skipped samples", skipped_moves));
@@ -144,17 +138,17 @@ module naplock_align_tb;
     // disabled, SD follows the register
     write_register(5, 16'h400b);
     cycles(1);
-    check(sd === 4'd11, $sformatf("disabled loop: SD follows the register, got %0d", sd));
+    check(sd === 6'd11, $sformatf("disabled loop: SD follows the register, got %0d", sd));
     for (int i = 0; i < 100; i++) begin
       cycles(1);
       check(inj_en === 1'b1, "no drop with the loop disabled");
     end
 
     // convergence from either end, and the sign: a late sampler needs less SD
-    settle(4'd0, 0.0, 8);
-    settle(4'd15, 0.0, 8);
-    settle(4'd8, 3.0, 5);
-    settle(4'd8, -3.0, 11);
+    settle(6'd20, 0.0, 32);
+    settle(6'd44, 0.0, 32);
+    settle(6'd32, 3.0, 27);
+    settle(6'd32, -3.0, 37);
     check(skipped_moves == 0, $sformatf("the FTL moved on %0d skipped samples", skipped_moves));
 
     report("naplock_align_tb");

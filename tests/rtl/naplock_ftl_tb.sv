@@ -43,7 +43,7 @@ module naplock_ftl_tb;
   logic [14:0] top_therm;
   logic [5:0]  top_lsb;
   logic        top_inj_en;
-  logic [3:0]  top_sd;
+  logic [5:0]  top_sd;
   logic [2:0]  top_pw;
   logic [4:0]  top_nsel;
   logic        top_lock;

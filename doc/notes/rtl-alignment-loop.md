@@ -12,13 +12,13 @@ steps SD until the correction C of each pulse is zero. The loop is `naplock_alig
 
 | field | bits | reset | use |
 |---|---|---|---|
-| SD | TRIM[3:0] | 8 | SD while the loop is off or outside ACQUIRE, TRACK and RELOCK, and its start value |
-| alignment enable | TRIM[8] | 1 | drops and reads in TRACK |
-| period | TRIM[15:9] | 32 | reference cycles from one dropped pulse to the next, at least 8 |
+| SD | TRIM[5:0] | 32 | SD while the loop is off or outside ACQUIRE, TRACK and RELOCK, and its start value |
+| alignment enable | TRIM[10] | 1 | drops and reads in TRACK |
+| period | TRIM[15:11] | 8 | reference cycles from one dropped pulse to the next, in fours (8 cycles at least) |
 | reads a step | parameter `ALIGN_READS` | 16 | agreeing reads for one SD step |
 
-The live SD is read back in STATUS[15:12]. With the loop disabled SD follows the register at once,
-so a testbench that wants a fixed SD clears TRIM[8].
+The live SD is read back in STATUS[15:10]. With the loop disabled SD follows the register at once,
+so a testbench that wants a fixed SD clears TRIM[10].
 
 ## Timing
 

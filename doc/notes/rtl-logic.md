@@ -2,14 +2,16 @@
 
 ## Interface changes since the first register map
 
-- The d_cosim wrapper has two output ports, `dout_high[39:31]` and `dout_low[30:0]`. ngspice's
-  Icarus shim moves each Verilog port as one 32-bit word, so a 40-bit `dout` port would lose bits
-  32 to 39. d_cosim chains the ports in declaration order, so the ngspice side still sees one
-  40-bit vector with LOCK first, exactly as a single `dout[39:0]` would give. A cocotb bench that
+- The d_cosim wrapper has two output ports, `dout_high[41:31]` and `dout_low[30:0]`. ngspice's
+  Icarus shim moves each Verilog port as one 32-bit word, so a 42-bit `dout` port would lose bits
+  32 to 41. d_cosim chains the ports in declaration order, so the ngspice side still sees one
+  42-bit vector with LOCK first, as a single `dout[41:0]` would give. A cocotb bench that
   drives the wrapper reads `{dout_high, dout_low}`.
-- SD is four bits, and TRIM is rearranged around it (SD in [3:0], PW in [7:4], the alignment loop
-  in [15:8]). Its reset is 0x4108: SD at its middle code 8, the loop on, one dropped pulse in 32.
-- STATUS gives the live SD in [15:12] and an illegal N in [6].
+- SD is six bits (0 to 63, mid code 32), and TRIM is rearranged around it: SD in [5:0], the PW
+  override in [9:6], the alignment loop's enable in [10] and its period in fours in [15:11]. Its
+  reset is 0x4420: SD at 32, the loop on, one dropped pulse in 32.
+- STATUS gives the live SD in [15:10], the state in [9:6] and an illegal N in [4]. The landing
+  codes' valid bits are read in LAND_DOWN and LAND_UP only.
 - LAND_DOWN and LAND_UP (registers 12 and 13) hold the landing code as a signed 12-bit number in
   [11:0], since a landing code off the DAC at calibration can come onto it with drift. Bit 15 is
   valid whenever the band exists and was measured.
@@ -68,7 +70,7 @@ upset it, and a write issued right after the release is kept.
 | therm | out | 15 | T14..T0, `therm[i] = code[9:6] > i` |
 | lsb | out | 6 | L5..L0, `code[5:0]` |
 | inj_en | out | 1 | INJ_EN |
-| sd | out | 4 | SD3..SD0 |
+| sd | out | 6 | SD5..SD0 |
 | pw | out | 3 | PW2..PW0 |
 | nsel | out | 5 | NS4..NS0 |
 | lock | out | 1 | LOCK |
@@ -93,12 +95,12 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 | 2 | BAND | 16 | [4:0] preset or override band |
 | 3 | CODE | 512 | [9:0] preset or override DAC code |
 | 4 | FTL | 0x0017 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
-| 5 | TRIM | 0x4108 | [3:0] SD, [6:4] PW override value, [7] PW override, [8] alignment loop enable, [15:9] alignment period in reference cycles (at least 8) |
+| 5 | TRIM | 0x4420 | [5:0] SD, [8:6] PW override value, [9] PW override, [10] alignment loop enable, [15:11] alignment period in units of 4 reference cycles (8 cycles at least) |
 | 6 | WAIT | 200 | start-up wait in CKR cycles |
 | 7 | LOCK | 0x3200 | [7:0] lock window in CKR cycles, [11:8] LOL threshold in counts, [14:12] balance shift |
 | 8 | CAL | 0x5420 | [7:0] band search window in CKR cycles, [11:8] settling cycles before each measurement, [15:12] search code in units of 64 codes |
 | 9 | HOP | 0x0110 | [7:0] hop margin in codes, [8] hop enable |
-| 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] landing code below valid, [5] landing code above valid, [6] illegal N, [11:8] state, [15:12] live SD |
+| 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] illegal N, [5] reads 0, [9:6] state, [15:10] live SD |
 | 11 | MEASURED | | [9:0] calibrated code, [14:10] calibrated band |
 | 12 | LAND_DOWN | | [11:0] landing code in band - 1 (signed), [15] valid |
 | 13 | LAND_UP | | [11:0] landing code in band + 1 (signed), [15] valid |
@@ -264,7 +266,7 @@ after CKR did, at each of eight return phases.
 ## d_cosim wrapper
 
 `naplock_cosim` takes `din[5:0] = {rst_n, ckr, div, s2, s1, s0}` and gives
-`{dout_high, dout_low} = {lock, inj_en, band[4:0], nsel[4:0], therm[14:0], lsb[5:0], sd[3:0], pw[2:0]}`.
+`{dout_high, dout_low} = {lock, inj_en, band[4:0], nsel[4:0], therm[14:0], lsb[5:0], sd[5:0], pw[2:0]}`.
 The register port is tied off. The reset values come from the macros below, whose defaults are
 the product's.
 
@@ -275,14 +277,14 @@ the product's.
 | PRESET_BAND | 16 | BAND |
 | PRESET_CODE | 512 | CODE |
 | PRESET_FTL | 0x0017 | FTL |
-| PRESET_TRIM | 0x4108 | TRIM |
+| PRESET_TRIM | 0x4420 | TRIM |
 | PRESET_WAIT | 200 | WAIT |
 
 The transistor loop bench starts in ACQUIRE from its presets with `-DPRESET_CTRL=3` (run and
 skip_cal) and gives the whole FTL register, target included. A ring that speeds up as the code
 rises needs polarity 1, which is 0x0114 with the other fields at their reset values. The whole TRIM
-register is given the same way, so a bench that starts from a settled SD writes it in [3:0] and
-keeps [15:8] at 0x41 for the alignment loop, or clears [8] to hold SD.
+register is given the same way, so a bench that starts from a settled SD writes it in [5:0] and
+keeps the rest at 0x4400 for the alignment loop, or clears [10] to hold SD.
 
 ## Unit tests
 
