@@ -17,7 +17,7 @@
 `define PRESET_CODE 16'd512
 `endif
 `ifndef PRESET_FTL
-`define PRESET_FTL 16'h0017
+`define PRESET_FTL 16'h3017
 `endif
 `ifndef PRESET_TRIM
 `define PRESET_TRIM 16'h4420

@@ -306,8 +306,9 @@ def smp_boundary(lock_phase, smp_delay):
     return boundary, (where - boundary / 6 + 0.5) % 1.0 - 0.5
 
 
-# FTL register: [3:0] tracking shift, [7:4] acquisition step, [8] polarity, [10:9] target boundary
-FTL_RESET = 0x0017
+# FTL register: [3:0] tracking shift, [7:4] acquisition step, [8] polarity, [10:9] target boundary,
+# [15:11] the alignment's coarse scale
+FTL_RESET = 0x3017
 
 
 def ftl_value(target, shift=None, base=FTL_RESET):
@@ -430,15 +431,21 @@ DRIFT_TRACKING_SHIFT = 10
 DRIFT_LEGS = (125.0, -40.0)
 DRIFT_HOPS = 2
 DRIFT_SETTLE = 500
-# Alignment: SMP's path off by this much at SD's middle code, with the sampler's 3-sigma offset
-# (the preamplifier pair's estimate at ss_cold), judged over windows of the tail.
+# Alignment: SMP off by this much at its start code, with the sampler's 3-sigma offset (the
+# preamplifier pair's estimate at ss_cold) and the INJ-to-SMP path's 3-sigma mismatch, judged over
+# windows of the tail. Both stand in until the detector's in-place figures are measured.
 ALIGN_SMP_ERROR = 5e-12
 ALIGN_OFFSET = 3.7e-12
+ALIGN_PATH = 1.4e-12
 ALIGN_CYCLES = 8192
 ALIGN_TAIL = 4096
 ALIGN_WINDOW = 1024
+# Relock after drift: the drift in DAC codes, and the cycles recorded after each return.
+RELOCK_DRIFT_CODES = (100, -100)
+RELOCK_DRIFT_AFTER = 1000
+RELOCK_DRIFT_RECORD = 6000
 # figures the bench must print at every corner; any one missing fails the bench
-REQUIRED = ("coldstart_us", "relock_cycles", "ftl_bw_mhz")
+REQUIRED = ("coldstart_us", "relock_cycles", "ftl_bw_mhz", "align_converged", "state_flips_after_lock")
 
 
 def _request():
@@ -539,7 +546,7 @@ if cocotb is not None:
         # many codes and would show up in the response
         if request.get("hold_sd", True):
             trim = await loop.read_register(ilcm.REGISTER["TRIM"])
-            loop.write(ilcm.REGISTER["TRIM"], (trim & ~0x10F) | loop.records[-1]["sd"])
+            loop.write(ilcm.REGISTER["TRIM"], (trim & ~0x43F) | loop.records[-1]["sd"])
             await loop.run(400)
 
         def needed():
@@ -625,10 +632,7 @@ if cocotb is not None:
         base = ilcm.Parameters(request["parameters"])
         for case in request["cases"]:
             n = case["n"]
-            data = dict(base.for_n(n).data)
-            data["smp_delay"] = data.get("smp_delay", 0.0) + case["smp_error_s"] * n * ilcm.F_REF
-            data["sampler_offsets"] = case["offsets_s"]
-            parameters = ilcm.Parameters(data)
+            parameters = case_parameters(base, case)
             loop, when = await _cold_lock(dut, parameters, n, 0.0, 0, seed=600 + n)
             if when is None:
                 _report(kind="align", case=case, lock_held=False, note="no lock")
@@ -637,41 +641,76 @@ if cocotb is not None:
             if flipped:
                 loop.ring.phase += 0.5
 
-            # optionally time compressed as the drift run is, then the product's gear for the tail
             start = len(loop.records)
-            if request.get("tracking_shift") is not None:
-                shift = await loop.set_tracking_shift(request["tracking_shift"])
-                await loop.run(request["cycles"])
-                await loop.set_tracking_shift(shift)
-            elif request.get("stop_when_settled"):
-                # ends once SD has stayed within two neighbouring codes over a whole settle span
-                await loop.run(request["settle"])
-                while len(loop.records) - start < request["cycles"] + request["settle"]:
-                    recent = loop.records[-request["settle"]:]
-                    codes = [r["sd"] for r in recent]
-                    if max(codes) - min(codes) <= 1 and all(r["lock"] == 1 for r in recent):
-                        break
-                    await loop.run(ALIGN_WINDOW)
-            else:
-                await loop.run(request["cycles"])
-            if not request.get("stop_when_settled"):
-                await loop.run(request["settle"])
+            await loop.run(request["settle"])
+            while len(loop.records) - start < request["cycles"] + request["settle"]:
+                if aligned(loop.records[-request["settle"]:]):
+                    break
+                await loop.run(ALIGN_WINDOW)
             records = loop.records[start:]
             if request.get("dump"):
-                with open(request["dump"], "w") as handle:
+                with open(f"{request['dump']}_{align_label(case).replace(' ', '_')}.json", "w") as handle:
                     json.dump(loop.records, handle)
-            tail = records[-request["tail"]:]
-            settled = records[-request["settle"]:]
+            tail = records[-request["settle"]:]
             corrections = [r["correction_s"] for r in tail if r["correction_s"] is not None]
             pulses = [r["correction_s"] for r in records]
             windows = [[c for c in pulses[k:k + 1024] if c is not None] for k in range(0, len(pulses), 1024)]
             _report(kind="align", case=case, flipped=flipped, sd_start=records[0]["sd"], cycles=len(records),
                     sd_trace=[r["sd"] for r in records[::256]],
-                    sd_settled=[min(r["sd"] for r in settled), max(r["sd"] for r in settled)],
+                    sd_settled=[min(r["sd"] for r in tail), max(r["sd"] for r in tail)],
                     c_trace_ps=[round(float(np.mean(w)) * 1e12, 2) for w in windows if w],
                     c_ps=float(np.mean(corrections)) * 1e12, c_rms_ps=float(np.std(corrections)) * 1e12,
-                    c_worst_ps=window_worst(tail, ALIGN_WINDOW) * 1e12,
-                    lock_held=all(r["lock"] == 1 for r in settled), state=lock_state(loop.ring))
+                    c_worst_ps=window_worst(tail, ALIGN_WINDOW) * 1e12, drops=dropped_count(tail),
+                    flips=flips_after_lock(records, loop.p.lock_phase),
+                    lock_held=all(r["lock"] == 1 for r in tail), state=lock_state(loop.ring))
+
+    @cocotb.test()
+    async def model_drift_relock(dut):
+        """Aligned in lock, the ring drifts by some DAC codes, then REF pauses and comes back in each lock state."""
+        request = _request()
+        base = ilcm.Parameters(request["parameters"])
+        for case in request["cases"]:
+            n = case["n"]
+            parameters = case_parameters(base, case)
+            loop, when = await _cold_lock(dut, parameters, n, 0.0, 0, seed=700 + n)
+            if when is None:
+                _report(kind="drift_relock", case=case, note="no lock")
+                continue
+
+            # aligned first, so that the reference code has been refreshed
+            start = len(loop.records)
+            await loop.run(request["settle"])
+            while len(loop.records) - start < request["cycles"] + request["settle"]:
+                if aligned(loop.records[-request["settle"]:]):
+                    break
+                await loop.run(ALIGN_WINDOW)
+
+            # The drift runs at a quarter of the product's tracking gear. A faster
+            # gear would let the code outrun the hold after each SD step, over
+            # which the reference code stands still.
+            shift = (await loop.read_register(ilcm.REGISTER["FTL"])) & 0xF
+            steps = int(abs(case["drift_codes"]) * 4 * 4096 / 2 ** shift)
+            start_offset = loop.ring.offset
+            for k in range(steps):
+                loop.ring.offset = start_offset + case["drift_codes"] * parameters.tuning.per_code * (k + 1) / steps
+                await loop.cycle()
+            await loop.run(request["after_drift"])
+            home = lock_state(loop.ring)
+            drifted = loop.records[-1]["code"]
+
+            for state in (home, 1 - home):
+                if request.get("dump"):
+                    with open(f"{request['dump']}_{case['drift_codes']:+d}.json", "w") as handle:
+                        json.dump(loop.records, handle)
+                await loop.gap(GAP, return_phase=0.5 * state)
+                start = len(loop.records)
+                await loop.run(request["record"])
+                after = loop.records[start:]
+                corrections = [r["correction_s"] for r in after[-1024:] if r["correction_s"] is not None]
+                _report(kind="drift_relock", case=case, aligned_state=home, state=state, code=drifted,
+                        lock_cycles=lock_after(after), flips=flips_after_lock(after, loop.p.lock_phase),
+                        end_state=lock_state(loop.ring), sd=[after[0]["sd"], after[-1]["sd"]],
+                        c_ps=float(np.mean(corrections)) * 1e12 if corrections else None)
 
     @cocotb.test()
     async def model_phase_step(dut):
@@ -714,15 +753,69 @@ def window_worst(records, window):
     return max(means, key=abs)
 
 
-def align_cases(n=16, error=ALIGN_SMP_ERROR, offset=ALIGN_OFFSET):
-    """Both lock states with SMP late and early, the taps' offsets of alternate signs.
+def align_cases(divides=RATIOS, error=ALIGN_SMP_ERROR, offset=ALIGN_OFFSET, path=ALIGN_PATH):
+    """Both lock states with SMP late and early at each N, the taps' offsets of alternate signs.
 
     The offset moves a tap's rising and falling crossings opposite ways, so
-    the two lock states see it with opposite signs and the four cases cover
-    both signs of the path error with both signs of the offset.
+    the two lock states see it with opposite signs and the four cases at each
+    N cover both signs of the start error with both signs of the offset. The
+    path's mismatch adds to the start error.
     """
-    return [{"n": n, "state": state, "smp_error_s": sign * error, "offsets_s": [offset, -offset, offset]}
-            for sign in (1, -1) for state in (0, 1)]
+    return [{"n": n, "state": state, "smp_error_s": sign * (error + path), "offsets_s": [offset, -offset, offset]}
+            for n in divides for sign in (1, -1) for state in (0, 1)]
+
+
+def drift_relock_cases(n=16, drifts=RELOCK_DRIFT_CODES, offset=ALIGN_OFFSET, path=ALIGN_PATH):
+    """Relock after each drift, SMP off by the path's mismatch and the taps' offsets as in the alignment cases."""
+    return [{"n": n, "drift_codes": codes, "smp_error_s": path, "offsets_s": [offset, -offset, offset]}
+            for codes in drifts]
+
+
+def case_parameters(base, case):
+    """The parameters at the case's N with SMP moved by its error and the sampler's offsets applied."""
+    n = case["n"]
+    data = dict(base.for_n(n).data)
+    data["smp_delay"] = data.get("smp_delay", 0.0) + case["smp_error_s"] * n * ilcm.F_REF
+    data["sampler_offsets"] = case["offsets_s"]
+    return ilcm.Parameters(data)
+
+
+def dropped_count(records):
+    """Pulses that the alignment loop dropped: single cycles without a pulse between two with one."""
+    pulses = [r.get("pulse") for r in records]
+    return sum(1 for k in range(1, len(pulses) - 1)
+               if pulses[k] is False and pulses[k - 1] is True and pulses[k + 1] is True)
+
+
+def aligned(records, period=32):
+    """SD within two neighbouring codes, LOCK high throughout, and pulses dropped at least half the time.
+
+    The loop drops a pulse only where it reads, so a quiet SD without drops
+    means a loop held off by its gates, not one that has found the zero.
+    """
+    codes = [r["sd"] for r in records]
+    return (max(codes) - min(codes) <= 1 and all(r["lock"] == 1 for r in records)
+            and dropped_count(records) >= len(records) // (2 * period))
+
+
+def flips_after_lock(records, lock_phase):
+    """Moves between the two lock states after the first cycle with LOCK high.
+
+    Cycles without REF have no phase and are passed over, so a ring that
+    comes back from a pause in the other state counts only if LOCK was high
+    before the pause in the same records.
+    """
+    flips, state, locked = 0, None, False
+    for record in records:
+        if record.get("lock") is None:
+            raise ilcm.ModelError("a record without LOCK")
+        if record.get("ring_phase") is not None:
+            now = int(round(((record["ring_phase"] - lock_phase) % 1.0) * 2)) % 2
+            if locked and state is not None and now != state:
+                flips += 1
+            state = now
+        locked = locked or record["lock"] == 1
+    return flips
 
 
 def align_label(case):
@@ -733,9 +826,11 @@ def align_summary(runs):
     """((label, c in ps) of the largest window correction, whether every case converged).
 
     A case converged when LOCK held through its tail, the ring stayed in the
-    wanted lock state and SD moved within two neighbouring codes, neither of
-    them an end of SD's range (there the loop has run out of range rather than
-    found the zero). A case that did not lock counts as the worst.
+    wanted lock state with no move to the other after LOCK, pulses were
+    dropped at least half as often as the loop can, and SD moved within two
+    neighbouring codes, neither of them an end of SD's range (there the loop
+    has run out of range rather than found the zero). A case that did not lock
+    counts as the worst.
     """
     cases, converged = [], True
     for run in runs:
@@ -745,7 +840,8 @@ def align_summary(runs):
             converged = False
             continue
         low, high = run["sd_settled"]
-        converged &= run["state"] == run["case"]["state"] and high - low <= 1 and low > 0 and high < SD_TOP
+        converged &= (run["state"] == run["case"]["state"] and run["flips"] == 0
+                      and high - low <= 1 and low > 0 and high < SD_TOP and run["drops"] >= ALIGN_TAIL // 64)
         cases.append((label, abs(run["c_worst_ps"])))
     label, worst = ilcm.worst(cases)
     return (label, math.inf if worst is None else worst), converged
@@ -835,7 +931,8 @@ def model_figures(data, folder, divides=DIVIDES, relock_divides=RATIOS, workers=
     figures, misses, failed = {}, [], []
     parameters = ilcm.Parameters(data)
     groups = (("align", _align_figures), ("drift", _drift_figures), ("relock", _relock_figures),
-              ("settle", _settle_figures), ("coldstart", _coldstart_figures))
+              ("drift_relock", _drift_relock_figures), ("settle", _settle_figures),
+              ("coldstart", _coldstart_figures))
 
     def one(name, group):
         try:
@@ -846,6 +943,9 @@ def model_figures(data, folder, divides=DIVIDES, relock_divides=RATIOS, workers=
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for future in [pool.submit(one, name, group) for name, group in groups]:
             future.result()
+    flips = ("align_state_flips", "drift_relock_state_flips")
+    if all(name in figures for name in flips):
+        figures["state_flips_after_lock"] = sum(figures[name] for name in flips)
     return figures, misses, failed
 
 
@@ -982,13 +1082,13 @@ def past_range_pct(tuning, temperature, span=ilcm.TEMPERATURE_RANGE):
 
 def _align_figures(data, parameters, folder, figures, misses, divides, relock_divides):
     cases = align_cases()
-    runs = run_model(data, "align", folder, cases=cases, cycles=ALIGN_CYCLES, settle=ALIGN_TAIL, tail=ALIGN_TAIL,
-                     tracking_shift=None, stop_when_settled=True)
+    runs = run_model(data, "align", folder, cases=cases, cycles=ALIGN_CYCLES, settle=ALIGN_TAIL)
     if len(runs) != len(cases):
         raise ilcm.ModelError(f"align: {len(runs)} cases reported of {len(cases)}")
     worst, converged = align_summary(runs)
     figures["align_c_ps"] = worst[1]
     figures["align_converged"] = int(converged)
+    figures["align_state_flips"] = sum(run.get("flips", 0) for run in runs)
     print(f"model: largest alignment c in {worst[0]}", file=sys.stderr)
     for run in runs:
         label = align_label(run["case"])
@@ -996,8 +1096,36 @@ def _align_figures(data, parameters, folder, figures, misses, divides, relock_di
             misses.append(f"align {label}: LOCK not held{' (' + run['note'] + ')' if run.get('note') else ''}")
         else:
             print(f"model: align {label}: {run.get('cycles')} cycles, SD {run['sd_start']} to {run['sd_settled']}, "
-                  f"c {run['c_ps']:+.2f} ps, "
-                  f"worst window {run['c_worst_ps']:+.2f} ps", file=sys.stderr)
+                  f"c {run['c_ps']:+.2f} ps, worst window {run['c_worst_ps']:+.2f} ps, "
+                  f"{run['flips']} lock-state flips", file=sys.stderr)
+
+
+def _drift_relock_figures(data, parameters, folder, figures, misses, divides, relock_divides):
+    cases = drift_relock_cases()
+    runs = run_model(data, "drift_relock", folder, cases=cases, cycles=ALIGN_CYCLES, settle=ALIGN_TAIL,
+                     after_drift=RELOCK_DRIFT_AFTER, record=RELOCK_DRIFT_RECORD)
+    returns = [run for run in runs if not run.get("note")]
+    for run in runs:
+        if run.get("note"):
+            misses.append(f"drift relock {run['case']['drift_codes']:+d} codes: {run['note']}")
+    if len(returns) != 2 * len(cases):
+        raise ilcm.ModelError(f"drift relock: {len(returns)} returns reported of {2 * len(cases)}")
+    cases_cycles = []
+    for run in returns:
+        label = (f"{run['case']['drift_codes']:+d} codes, aligned in state {run['aligned_state']}, "
+                 f"back in state {run['state']}")
+        cases_cycles.append((label, run["lock_cycles"]))
+        if run["lock_cycles"] is None:
+            misses.append(f"drift relock {label}: LOCK not back and held")
+        if run["end_state"] != run["state"]:
+            misses.append(f"drift relock {label}: ended in state {run['end_state']}")
+        c = "none" if run["c_ps"] is None else f"{run['c_ps']:+.2f} ps"
+        print(f"model: drift relock {label}: code {run['code']}, LOCK after {run['lock_cycles']} cycles, "
+              f"SD {run['sd'][0]} to {run['sd'][1]}, c {c}, {run['flips']} lock-state flips", file=sys.stderr)
+    label, worst = ilcm.worst(cases_cycles)
+    figures["drift_relock_lock_cycles"] = worst if worst is not None else RELOCK_DRIFT_RECORD
+    figures["drift_relock_state_flips"] = sum(run["flips"] for run in returns)
+    print(f"model: slowest relock after drift {label}", file=sys.stderr)
 
 
 def main():

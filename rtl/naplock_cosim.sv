@@ -1,7 +1,6 @@
 `timescale 1ps/1ps
 
-// naplock_logic for ngspice's d_cosim, with the register port tied off and the
-// reset values from compile-time macros, e.g. iverilog -DPRESET_CTRL=3.
+// naplock_logic for ngspice's d_cosim, reset values from macros (-DPRESET_CTRL=3)
 
 `ifndef PRESET_CTRL
 `define PRESET_CTRL 16'h0001
@@ -16,7 +15,7 @@
 `define PRESET_CODE 16'd512
 `endif
 `ifndef PRESET_FTL
-`define PRESET_FTL 16'h0017
+`define PRESET_FTL 16'h3017
 `endif
 `ifndef PRESET_TRIM
 `define PRESET_TRIM 16'h4420

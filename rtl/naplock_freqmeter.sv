@@ -1,11 +1,9 @@
 `timescale 1ps/1ps
 
-// Frequency of the free-running ring over a window of CKR cycles. The DIV
-// count gives whole groups of N ring periods. The sampled sextant's advance,
-// summed over the window, gives the ring's phase to a sixth of a period, but
-// only modulo one period a cycle, and the DIV count picks that whole number.
-// For the 64-cycle window, error is 6 x (ring periods in the window) minus
-// 6 x 64 x N, in sextants, so one unit is 1/(384 N) of the frequency.
+// Frequency of the free-running ring over a window of CKR cycles. The summed
+// sextant advance gives the ring's phase to a sixth of a period modulo one
+// period a cycle, and the DIV count picks the whole number of periods. Over
+// 64 cycles the error is in sextants against 6 x 64 x N, 1/(384 N) a unit.
 module naplock_freqmeter (
   input  logic              ckr,
   input  logic              rst_n,

@@ -2,11 +2,9 @@
 
 // Lock and loss-of-lock. Over a window of at least 6N CKR cycles the DIV count
 // must match the window within one, early and late must both be common, and
-// the raw sextant must stay within two neighbouring sextants. A larger
-// mismatch, a run of windows whose mismatches sum to two, or a wider sextant
-// spread in lock (a slip, fast or slow) raises lol. After a REF pause in lock,
-// lock returns once the raw sextant has held within two neighbouring sextants
-// on the target boundary for 8 cycles, and the count restarts then.
+// the raw sextant must stay within two neighbouring sextants, and a slip of
+// any speed raises lol. After a REF pause, lock returns once the raw sextant
+// has held on the target boundary for 8 cycles, and the count restarts then.
 module naplock_lockdetect (
   input  logic       ckr,
   input  logic       rst_n,

@@ -1,24 +1,24 @@
 `timescale 1ps/1ps
 
 // naplock's loop logic on CKR, with a DIV-clocked edge counter and missing-REF
-// detector. The sequencer calibrates band and DAC code with injection off from
-// DIV counts and the sampled sextant's advance, then hands the code to the FTL,
-// whose early/late comes from the sextant decoder in either lock state. In
-// tracking, the alignment loop drops a pulse now and then and steps SD from
-// the sample that follows. The lock detector compares DIV against CKR over a
-// window and shortens the relock after a REF pause.
+// detector. The sequencer calibrates band and DAC code with injection off,
+// then the FTL holds the ring on N x REF from the sampled sextant while the
+// alignment loop moves SD onto the curve's stable zero. The lock detector
+// compares DIV against CKR and shortens the relock after a REF pause.
 module naplock_logic #(
   parameter logic [15:0] RESET_CTRL = 16'h0001,
   parameter logic [15:0] RESET_NSEL = 16'd16,
   parameter logic [15:0] RESET_BAND = 16'd16,
   parameter logic [15:0] RESET_CODE = 16'd512,
-  parameter logic [15:0] RESET_FTL  = 16'h0017,
+  parameter logic [15:0] RESET_FTL  = 16'h3017,
   parameter logic [15:0] RESET_TRIM = 16'h4420,
   parameter logic [15:0] RESET_WAIT = 16'd200,
   parameter logic [15:0] RESET_LOCK = 16'h3200,
   parameter logic [15:0] RESET_CAL  = 16'h5420,
   parameter logic [15:0] RESET_HOP  = 16'h0110,
-  parameter int          ALIGN_READS = 16
+  parameter int          ALIGN_READS = 16,
+  parameter int          ALIGN_HOLD_CODES = 16,
+  parameter int          ALIGN_DROP_LIMIT = 20
 ) (
   input  logic        ckr,
   input  logic        rst_n,
@@ -41,6 +41,8 @@ module naplock_logic #(
   output logic [3:0]  state,
   output logic [9:0]  code
 );
+
+  localparam logic [4:0] RESET_N = (RESET_NSEL >= 16'd14 && RESET_NSEL <= 16'd18) ? RESET_NSEL[4:0] : 5'd16;
 
   // registers
   logic [15:0] ctrl_reg;
@@ -98,6 +100,7 @@ module naplock_logic #(
   logic        relocked;
   logic [4:0]  calibrated_band;
   logic [9:0]  calibrated_code;
+  logic signed [15:0] calibrated_gain;
   logic signed [11:0] landing_down;
   logic        landing_down_valid;
   logic signed [11:0] landing_up;
@@ -114,6 +117,14 @@ module naplock_logic #(
   logic        normal_early;
   logic        normal_late;
   logic        normal_valid;
+  logic        lock_half;
+  logic        ftl_load;
+  logic [9:0]  ftl_load_code;
+
+  // N as applied
+  logic        legal_n;
+  logic [4:0]  applied_n;
+  logic [4:0]  n_out;
 
   // control fields
   logic        run;
@@ -211,20 +222,31 @@ module naplock_logic #(
   assign align_load = !injection || !trim_reg[10];
 
   naplock_align #(
-    .READS (ALIGN_READS)
+    .READS      (ALIGN_READS),
+    .HOLD_CODES (ALIGN_HOLD_CODES),
+    .DROP_LIMIT (ALIGN_DROP_LIMIT)
   ) alignment (
-    .ckr     (ckr),
-    .rst_n   (loop_rst_n),
-    .run     (align_run),
-    .load    (align_load),
-    .clear   (acquire),
-    .preset  (trim_reg[5:0]),
-    .period  (trim_reg[15:11]),
-    .early   (early),
-    .late    (late),
-    .drop    (drop),
-    .skip    (skip),
-    .sd      (sd)
+    .ckr         (ckr),
+    .rst_n       (loop_rst_n),
+    .run         (align_run),
+    .load        (align_load),
+    .clear       (acquire),
+    .preset      (trim_reg[5:0]),
+    .period      (trim_reg[15:11]),
+    .track_shift (ftl_reg[3:0]),
+    .scale       (ftl_reg[15:11]),
+    .sextant     (sextant),
+    .target      (ftl_reg[10:9]),
+    .early       (early),
+    .late        (late),
+    .code        (code),
+    .code_load   (ftl_load),
+    .code_value  (ftl_load_code),
+    .gain        (calibrated_gain),
+    .drop        (drop),
+    .skip        (skip),
+    .half        (lock_half),
+    .sd          (sd)
   );
 
   // the two samples around a dropped pulse are not normal samples
@@ -313,6 +335,7 @@ module naplock_logic #(
     .cal_fail           (cal_fail),
     .calibrated_band    (calibrated_band),
     .calibrated_code    (calibrated_code),
+    .calibrated_gain    (calibrated_gain),
     .landing_down       (landing_down),
     .landing_down_valid (landing_down_valid),
     .landing_up         (landing_up),
@@ -354,15 +377,30 @@ module naplock_logic #(
     .polarity     (polarity),
     .acquire_step (ftl_reg[7:4]),
     .track_shift  (ftl_reg[3:0]),
-    .load         (code_load || code_override),
-    .load_code    (code_override ? code_reg[9:0] : code_value),
+    .load         (ftl_load),
+    .load_code    (ftl_load_code),
     .code         (code),
     .therm        (therm),
     .lsb          (lsb)
   );
 
+  assign ftl_load      = code_load || code_override;
+  assign ftl_load_code = code_override ? code_reg[9:0] : code_value;
+
+  // An illegal N never reaches the divider or the PW table, which keep the last legal one.
+  assign legal_n = nsel_reg[4:0] >= 5'd14 && nsel_reg[4:0] <= 5'd18;
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)
+      applied_n <= RESET_N;
+    else if (legal_n)
+      applied_n <= nsel_reg[4:0];
+  end
+
+  assign n_out = legal_n ? nsel_reg[4:0] : applied_n;
+
   naplock_pwtable pulse_width (
-    .nsel           (nsel_reg[4:0]),
+    .nsel           (n_out),
     .band           (band),
     .override       (trim_reg[9]),
     .override_value (trim_reg[8:6]),
@@ -372,9 +410,9 @@ module naplock_logic #(
   // analog controls
   assign band   = band_override ? band_reg[4:0] : sequencer_band;
   assign inj_en = injection_override ? injection_value : injection && !drop;
-  assign nsel   = nsel_reg[4:0];
+  assign nsel   = n_out;
   assign lock   = lock_raw;
 
-  assign status = {sd, state, 1'b0, loop_hold, ref_missing_sync[1], cal_fail, lol, lock};
+  assign status = {sd, state, lock_half, loop_hold, ref_missing_sync[1], cal_fail, lol, lock};
 
 endmodule

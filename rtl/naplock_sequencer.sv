@@ -1,17 +1,10 @@
 `timescale 1ps/1ps
 
-// Start-up sequencer. After the start-up wait it searches the band with the
-// DAC at the search code, then measures the ring at codes 256 and 768 in the
-// band found and in its two neighbours, interpolating in each the code that
-// puts the ring on N x REF. The band found gives the DAC code and the
-// neighbours give the landing codes. When the band found cannot reach, the
-// neighbour on the right side takes over and the band beyond it is measured
-// for its landing code. Injection then goes on with the acquisition gear until
-// the lock detector agrees, and the FTL tracks. In tracking, a code near
-// either end of the DAC hops one band onto its landing code, moved by the
-// drift since it was measured, and a REF pause goes through RELOCK, which
-// keeps the codes and waits for the lock detector's short check. An illegal N
-// stops calibration in FAIL and holds the loop where it stands.
+// Start-up sequencer. After the start-up wait it searches the band with
+// injection off, then measures the band found and its two neighbours at two
+// codes each and interpolates the code that puts the ring on N x REF. It then
+// turns injection on and acquires lock, tracks with band hops near the DAC's
+// ends, and takes a REF pause through RELOCK with the codes held.
 module naplock_sequencer (
   input  logic        ckr,
   input  logic        rst_n,
@@ -64,6 +57,7 @@ module naplock_sequencer (
   output logic        cal_fail,
   output logic [4:0]  calibrated_band,
   output logic [9:0]  calibrated_code,
+  output logic signed [15:0] calibrated_gain,
   output logic signed [11:0] landing_down,
   output logic        landing_down_valid,
   output logic signed [11:0] landing_up,
@@ -120,6 +114,7 @@ module naplock_sequencer (
   logic [4:0]         found_band;
   logic [1:0]         slot;
   logic signed [11:0] slot_code [4];
+  logic signed [15:0] slot_gain [4];
   logic [3:0]         slot_measured;
   logic [3:0]         slot_in_range;
   logic               found_known;
@@ -293,8 +288,11 @@ module naplock_sequencer (
       landing_up         <= '0;
       landing_up_valid   <= 1'b0;
       last_error         <= '0;
-      for (int i = 0; i < 4; i++)
+      calibrated_gain    <= '0;
+      for (int i = 0; i < 4; i++) begin
         slot_code[i] <= '0;
+        slot_gain[i] <= '0;
+      end
     end else begin
       measure_start   <= 1'b0;
       divide_start    <= 1'b0;
@@ -307,6 +305,7 @@ module naplock_sequencer (
 
       if (divide_done) begin
         slot_code[divide_slot]     <= solved_code;
+        slot_gain[divide_slot]     <= divide_denominator;
         slot_measured[divide_slot] <= !divide_by_zero;
         slot_in_range[divide_slot] <= solved_in_range;
         if (divide_slot == FOUND) begin
@@ -452,6 +451,7 @@ module naplock_sequencer (
                     acquire_timer      <= '0;
                     calibrated_band    <= slot_band(home_slot);
                     calibrated_code    <= 10'(slot_code[home_slot]);
+                    calibrated_gain    <= slot_gain[home_slot];
                     reference_code     <= 10'(slot_code[home_slot]);
                     case (home_slot)
                       FOUND: begin

@@ -1,11 +1,9 @@
 `timescale 1ps/1ps
 
-// Ring phase at the injection instant, in sixths of a period, from the three
-// tap samples S0 = P1>N1, S1 = P2>N2 and S2 = P3>N3. Tail injection locks the
-// ring in either of two states half a period apart, and inverting every sample
-// moves the phase by three sextants, so early and late are judged on the
-// sextant modulo 3. The target boundary lies between class target-1 and class
-// target; a sample in class target is early, one in class target-1 is late.
+// Ring phase at the injection instant, in sixths of a period, from the tap
+// samples S0 = P1>N1, S1 = P2>N2 and S2 = P3>N3. The two lock states sit half
+// a period apart, so early and late are judged on the sextant modulo 3: a
+// sample in class target is early, one in class target-1 is late.
 module naplock_sextant (
   input  logic [2:0] s,
   input  logic [1:0] target,

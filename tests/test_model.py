@@ -520,16 +520,26 @@ class Alignment(unittest.TestCase):
             model_bench.window_worst(self.records([None] * 4), 4)
 
     def test_cases_cover_both_states_and_signs(self):
-        cases = model_bench.align_cases(16, 5e-12, 3.7e-12)
+        cases = model_bench.align_cases((16,), 5e-12, 3.7e-12, 1.4e-12)
         self.assertEqual(sorted((c["state"], c["smp_error_s"] > 0) for c in cases),
                          [(0, False), (0, True), (1, False), (1, True)])
         for case in cases:
             self.assertEqual(case["offsets_s"], [3.7e-12, -3.7e-12, 3.7e-12])
+            self.assertAlmostEqual(abs(case["smp_error_s"]), 6.4e-12, delta=1e-18)
+        self.assertEqual(sorted({c["n"] for c in model_bench.align_cases()}), [14, 16, 18])
+        self.assertEqual(len(model_bench.align_cases()), 12)
 
-    def run_of(self, state, c, sd=(7, 8), lock=True, final_state=None):
+    def test_case_parameters(self):
+        base = typical()
+        case = {"n": 18, "state": 1, "smp_error_s": -2e-12, "offsets_s": [1e-12, -1e-12, 1e-12]}
+        moved = model_bench.case_parameters(base, case)
+        self.assertAlmostEqual(moved.smp_delay - base.smp_delay, -2e-12 * 18 * ilcm.F_REF, delta=1e-12)
+        self.assertEqual(moved.sampler_offsets, (1e-12, -1e-12, 1e-12))
+
+    def run_of(self, state, c, sd=(7, 8), lock=True, final_state=None, flips=0, drops=64):
         case = {"n": 16, "state": state, "smp_error_s": 5e-12, "offsets_s": [0.0] * 3}
-        return {"case": case, "lock_held": lock, "sd_settled": list(sd), "c_worst_ps": c,
-                "state": state if final_state is None else final_state}
+        return {"case": case, "lock_held": lock, "sd_settled": list(sd), "c_worst_ps": c, "flips": flips,
+                "drops": drops, "state": state if final_state is None else final_state}
 
     def test_worst_in_both_orders(self):
         runs = [self.run_of(0, 0.4), self.run_of(1, -1.9)]
@@ -542,12 +552,50 @@ class Alignment(unittest.TestCase):
     def test_not_converged(self):
         self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(6, 9))])[1])
         self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, final_state=1)])[1])
+        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, flips=2)])[1])
+        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, drops=63)])[1])
         self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(63, 63))])[1])
         self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(0, 1))])[1])
         self.assertTrue(model_bench.align_summary([self.run_of(0, 0.4, sd=(1, 2))])[1])
         (label, worst), converged = model_bench.align_summary([self.run_of(0, 0.4), self.run_of(1, 0.0, lock=False)])
         self.assertEqual(worst, math.inf)
         self.assertFalse(converged)
+
+    @staticmethod
+    def phases(values, lock):
+        return [{"ring_phase": phase, "lock": high} for phase, high in zip(values, lock)]
+
+    def test_flips_counted_after_lock(self):
+        # lock phase 0.3: 0.31 is state 0, 0.81 state 1
+        records = self.phases([0.31, 0.81, 0.30, 0.29, 0.80, 0.79, 0.31], [0, 0, 1, 1, 1, 1, 1])
+        self.assertEqual(model_bench.flips_after_lock(records, 0.3), 2)
+        self.assertEqual(model_bench.flips_after_lock(records[:4], 0.3), 0)
+        # a pause passes over its cycles: no phase, LOCK low
+        gap = [{"ring_phase": None, "lock": 0}] * 3
+        after = self.phases([0.81, 0.80, 0.30], [0, 1, 1])
+        self.assertEqual(model_bench.flips_after_lock(after, 0.3), 1)
+        self.assertEqual(model_bench.flips_after_lock(records[:3] + gap + after, 0.3), 2)
+
+    def test_dropped_and_aligned(self):
+        records = [{"pulse": True, "sd": 30, "lock": 1} for _ in range(64)]
+        for k in (10, 42):
+            records[k]["pulse"] = False
+        # two in a row are a pause, not a drop
+        records[20]["pulse"] = records[21]["pulse"] = False
+        self.assertEqual(model_bench.dropped_count(records), 2)
+        self.assertTrue(model_bench.aligned(records, period=16))
+        self.assertFalse(model_bench.aligned(records, period=8))
+        records[50]["sd"] = 32
+        self.assertFalse(model_bench.aligned(records, period=16))
+        records[50]["sd"] = 31
+        records[60]["lock"] = 0
+        self.assertFalse(model_bench.aligned(records, period=16))
+
+    def test_flips_garbled(self):
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.flips_after_lock([{"ring_phase": 0.3}], 0.3)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.flips_after_lock([{"ring_phase": 0.3, "lock": None}], 0.3)
 
     def test_lock_state(self):
         ring = ilcm.Ring(typical(), 16, phase=0.52)
@@ -608,14 +656,45 @@ class BenchFigures(unittest.TestCase):
 
     def test_alignment_figures(self):
         cases = model_bench.align_cases()
-        self.reports = [{"case": case, "lock_held": True, "sd_settled": [7, 8], "c_worst_ps": 0.2 * k,
-                         "state": case["state"], "sd_start": 8, "c_ps": 0.1} for k, case in enumerate(cases)]
+        self.reports = [{"case": case, "lock_held": True, "sd_settled": [30, 31], "c_worst_ps": 0.1 * k,
+                         "state": case["state"], "sd_start": 32, "c_ps": 0.1, "flips": 0, "drops": 100}
+                        for k, case in enumerate(cases)]
         figures, misses = self.figures(model_bench._align_figures)
-        self.assertAlmostEqual(figures["align_c_ps"], 0.6)
-        self.assertEqual(figures["align_converged"], 1)
+        self.assertAlmostEqual(figures["align_c_ps"], 1.1)
+        self.assertEqual((figures["align_converged"], figures["align_state_flips"]), (1, 0))
+        self.reports[4]["flips"] = 1
+        figures, misses = self.figures(model_bench._align_figures)
+        self.assertEqual((figures["align_converged"], figures["align_state_flips"]), (0, 1))
         self.reports = self.reports[:3]
         with self.assertRaises(ilcm.ModelError):
             self.figures(model_bench._align_figures)
+
+    def returns(self, lock_cycles):
+        reports = []
+        for case, cycles in zip(model_bench.drift_relock_cases(), lock_cycles):
+            for state in (0, 1):
+                reports.append({"case": case, "aligned_state": 0, "state": state, "code": 600, "flips": state,
+                                "lock_cycles": cycles + state, "end_state": state, "sd": [32, 30], "c_ps": 0.3})
+        return reports
+
+    def test_drift_relock_figures(self):
+        for order in ((12, 30), (30, 12)):
+            self.reports = self.returns(order)
+            figures, misses = self.figures(model_bench._drift_relock_figures)
+            self.assertEqual(figures["drift_relock_lock_cycles"], 31)
+            self.assertEqual(figures["drift_relock_state_flips"], 2)
+            self.assertEqual(misses, [])
+
+    def test_drift_relock_misses_and_gaps(self):
+        self.reports = self.returns((12, 30))
+        self.reports[1]["lock_cycles"] = None
+        self.reports[2]["end_state"] = 1
+        figures, misses = self.figures(model_bench._drift_relock_figures)
+        self.assertEqual(figures["drift_relock_lock_cycles"], model_bench.RELOCK_DRIFT_RECORD)
+        self.assertEqual(len(misses), 2)
+        self.reports = self.returns((12, 30))[:3]
+        with self.assertRaises(ilcm.ModelError):
+            self.figures(model_bench._drift_relock_figures)
 
 
 if __name__ == "__main__":

@@ -285,11 +285,11 @@ class FtlAim(unittest.TestCase):
         data = self.data()
         chosen = model_bench.aim_ftl(data)
         self.assertEqual(chosen, {16: (2, 32), 18: (1, 32)})
-        self.assertEqual(data["registers"]["FTL"], 0x0417)
-        self.assertEqual(data["by_n"]["18"]["registers"]["FTL"], 0x0217)
+        self.assertEqual(data["registers"]["FTL"], 0x3417)
+        self.assertEqual(data["by_n"]["18"]["registers"]["FTL"], 0x3217)
         parameters = ilcm.Parameters(data)
-        self.assertEqual(parameters.for_n(18).registers["FTL"], 0x0217)
-        self.assertEqual(parameters.for_n(15).registers["FTL"], 0x0417)
+        self.assertEqual(parameters.for_n(18).registers["FTL"], 0x3217)
+        self.assertEqual(parameters.for_n(15).registers["FTL"], 0x3417)
         self.assertNotIn("TRIM", data["registers"])
 
     def test_shift_and_sd_preset(self):
@@ -299,7 +299,7 @@ class FtlAim(unittest.TestCase):
         chosen = model_bench.aim_ftl(data, shift=8, preset_sd=True)
         # SMP late needs a lower SD: 9.7 ps is 16.2 codes of 0.6 ps down from 32, 2 ps early 3.3 up
         self.assertEqual(chosen, {16: (2, 16), 18: (1, 35)})
-        self.assertEqual(data["registers"]["FTL"], 0x0418)
+        self.assertEqual(data["registers"]["FTL"], 0x3418)
         self.assertEqual(data["registers"]["TRIM"], 0x4410)
         self.assertEqual(data["by_n"]["18"]["registers"]["TRIM"], 0x4423)
 

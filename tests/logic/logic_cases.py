@@ -10,6 +10,7 @@ from model import ilcm
 PARAMETERS = ilcm.Parameters.load(os.environ["NAPLOCK_PARAMETERS"])
 RESULTS = os.environ["NAPLOCK_RESULTS"]
 
+ACQUIRE = 5
 TRACK = 6
 SEARCHING = (2, 3, 4)
 COLDSTART_LIMIT = 3e-6
@@ -385,8 +386,11 @@ async def band_hop_15_16(dut):
         checks.check(loop.records[-1]["band"] == 15, f"calibrated to band {loop.records[-1]['band']}, not 15")
         landing = await loop.read_register(13)
         checks.check(landing >> 15 == 1, f"no valid landing code for band 16 (LAND_UP 0x{landing:04x})")
+        # The drift waits for the alignment loop's first balanced reads, since
+        # until then the loop takes any move of the code for correction, and
+        # this drift is a thousand times faster than temperature's.
         await loop.set_tracking_shift(8)
-        await loop.run(200)
+        await loop.run(4000)
         codes_needed = (1023 - loop.records[-1]["code"]) + 60
         ramp = int(codes_needed * 64)
         start_offset = loop.ring.offset
@@ -559,8 +563,8 @@ def mean_correction(records):
     return sum(values) / len(values)
 
 
-async def alignment_runs(dut, case, parameters):
-    """The alignment loop from SD 0 and from SD 15, tracking at 1/64 code a cycle.
+async def alignment_runs(dut, case, parameters, starts):
+    """The alignment loop from two SD codes either side of the zero, with the product's tracking gear.
 
     Both starts must lock, settle on the same SD within SD_WANDER codes, stay there,
     and leave the mean correction a pulse within the 1.5 ps budget, with LOCK
@@ -570,7 +574,7 @@ async def alignment_runs(dut, case, parameters):
     checks = Checks(dut, case)
     n = 16
     settled = {}
-    for start_sd in (0, 15):
+    for start_sd in starts:
         loop = ilcm.LogicLoop(dut, parameters, n=n, seed=15 + start_sd)
         await loop.power_up({5: 0x4400 | start_sd})
         held = 0
@@ -581,11 +585,10 @@ async def alignment_runs(dut, case, parameters):
                 break
         if not checks.check(held >= 10, f"SD {start_sd}: no lock from the cold start"):
             continue
-        await loop.set_tracking_shift(6)
-        early = await loop.run(300)
-        checks.check(all(r["sd"] == start_sd for r in early[:100]), f"SD {start_sd}: SD did not start there")
-        before = mean_correction(early[100:])
-        records = await loop.run(9000)
+        acquired = [r for r in loop.records if r["state"] == ACQUIRE]
+        checks.check(acquired and all(r["sd"] == start_sd for r in acquired), f"SD {start_sd}: SD did not start there")
+        before = mean_correction(acquired[-10:] or loop.records[-10:])
+        records = await loop.run(12000)
         tail = records[-2000:]
         values = sorted({r["sd"] for r in tail})
         after = mean_correction(records[-1000:])
@@ -601,14 +604,22 @@ async def alignment_runs(dut, case, parameters):
         low = sum(1 for r in records if r["lock"] != 1)
         checks.check(low == 0, f"SD {start_sd}: LOCK low in {low} cycles during alignment")
     if len(settled) == 2:
-        checks.check(abs(settled[0] - settled[15]) <= SD_WANDER, f"the two starts settle apart: {settled}")
+        low, high = (settled[start] for start in starts)
+        checks.check(abs(low - high) <= SD_WANDER, f"the two starts settle apart: {settled}")
     checks.finish(settled_sd={str(k): v for k, v in settled.items()})
+
+
+# SD codes 9 ps either side of the typical set's zero at SD 36, the most that SD must take up at
+# 0.6 ps a code: SMP within 4 ps at mid code, the sampler's 3-sigma offset of 3.7 ps and the
+# path's 1.4 ps. The injection's own shift and SMP's place at the pulse's centre put that zero
+# 2.4 ps after mid code.
+EITHER_END = (21, 51)
 
 
 @cocotb.test()
 async def alignment_from_either_end(dut):
-    """The alignment loop from either end of SD on the typical set."""
-    await alignment_runs(dut, "alignment_from_either_end", PARAMETERS)
+    """The alignment loop from either end of the span that SD must cover, on the typical set."""
+    await alignment_runs(dut, "alignment_from_either_end", PARAMETERS, EITHER_END)
 
 
 @cocotb.test()
@@ -623,7 +634,7 @@ async def alignment_fine_step(dut):
     data = dict(PARAMETERS.data)
     data["sd_step_s"] = 0.3e-12
     data["smp_delay"] = 2.2e-12 * 16 * ilcm.F_REF
-    await alignment_runs(dut, "alignment_fine_step", ilcm.Parameters(data))
+    await alignment_runs(dut, "alignment_fine_step", ilcm.Parameters(data), EITHER_END)
 
 
 @cocotb.test()
@@ -644,6 +655,8 @@ async def illegal_n_mid_run(dut):
             checks.check(all(r["band"] == held["band"] and r["code"] == held["code"] and r["inj_en"] == 1
                              and r["state"] == held["state"] for r in later),
                          f"N = {value}: band, code, injection or state moved while held")
+            checks.check(all(r["nsel"] == 16 and r["pw"] == held["pw"] for r in records),
+                         f"N = {value}: the divider or the pulse width took the illegal N")
             spread = max(abs(r["phase_error_s"]) for r in later)
             checks.check(spread < 5e-12, f"N = {value}: phase off by {spread * 1e12:.1f} ps while held")
         loop.write(1, 16)

@@ -38,10 +38,32 @@ module naplock_align_tb;
   // watchers
   int   drops_outside_track = 0;
   int   skipped_moves = 0;
+  int   early_drops = 0;
+  int   since_step = 1 << 20;
+  int   drops_seen = 0;
+  logic [5:0] sd_before = '0;
+  logic       half_before = 1'b0;
+  logic [5:0] sd_first_drop = '0;
+
+  // at shift 6 the gear moves 1/64 code a cycle, so 16 codes take 1024 cycles
+  localparam int HOLD = 1024;
 
   always @(posedge ckr) begin
     if (state != 4'd6 && state != 4'd0 && inj_en === 1'b0 && dut.injection)
       drops_outside_track++;
+    if (state === 4'd6 && inj_en === 1'b0) begin
+      if (drops_seen == 0)
+        sd_first_drop = sd;
+      drops_seen++;
+      if (since_step < HOLD) begin
+        early_drops++;
+      end
+    end
+    // a register write or a new lock state also moves SD, but only the loop steps it
+    since_step = (sd !== sd_before && dut.alignment.running && !dut.alignment.load && dut.lock_half === half_before)
+                 ? 0 : since_step + 1;
+    sd_before = sd;
+    half_before = dut.lock_half;
     // the FTL's accumulator after an edge whose samples were skipped
     #1;
     if (dut.skip && !dut.ftl.load && dut.ftl.acc_next !== dut.ftl.acc)
@@ -68,7 +90,7 @@ module naplock_align_tb;
     cycles(3);
     @(negedge ckr);
     rst_n = 1'b1;
-    write_register(4, 16'h0016);
+    write_register(4, 16'h3016);
     write_register(5, 16'h4400 | 16'(preset));
     for (int i = 0; i < 3000 && state != 4'd6; i++)
       cycles(1);
@@ -95,29 +117,36 @@ module naplock_align_tb;
         lows++;
         if (previous === 1'b1)
           runs++;
-        if (last_low >= 0 && i - last_low != 32)
+        if (last_low >= 0 && (i - last_low) % 32 != 0)
           spacing_errors++;
         last_low = i;
       end
       previous = inj_en;
     end
-    check(lows == 10 && runs == 10 && spacing_errors == 0,
+    check(lows >= 8 && runs == lows && spacing_errors == 0,
           $sformatf("INJ_EN low %0d cycles in %0d runs, %0d spacings not 32", lows, runs, spacing_errors));
   endtask
 
   task automatic settle(input logic [5:0] preset, input real offset_ps, input int expected);
     ring.sampler_offset = offset_ps * 1.0e-12 * 6.4e9;
+    drops_seen = 0;
     cold_start(preset);
-    cycles(12000);
+    cycles(20000);
     check(sd >= 6'(expected - 1) && sd <= 6'(expected + 1) && lock === 1'b1,
           $sformatf("from SD %0d with the sampler %.0f ps late: SD %0d, expected %0d", preset, offset_ps, sd,
                     expected));
-    $display("from SD %0d, sampler %.0f ps late: SD %0d after 12000 cycles (expected %0d), code %0d",
-             preset, offset_ps, sd, expected, code);
+    $display("from SD %0d, sampler %.0f ps late: SD %0d at the first drop, %0d after 20000 cycles (expected %0d)",
+             preset, offset_ps, sd_first_drop, sd, expected);
+    // the coarse step must take most of the way before any pulse is dropped
+    if (expected - int'(preset) >= 8 || int'(preset) - expected >= 8)
+      check((int'(sd_first_drop) - int'(preset)) * (expected - int'(preset)) >= 16,
+            $sformatf("from SD %0d: SD %0d at the first drop, no coarse step toward %0d", preset, sd_first_drop,
+                      expected));
   endtask
 
   initial begin
     logic [5:0] held;
+    logic       half;
 
     ring.sd_step = STEP_PS * 1.0e-12 * 6.4e9;
 
@@ -150,6 +179,33 @@ module naplock_align_tb;
     settle(6'd32, 3.0, 27);
     settle(6'd32, -3.0, 37);
     check(skipped_moves == 0, $sformatf("the FTL moved on %0d skipped samples", skipped_moves));
+    check(early_drops == 0, $sformatf("%0d pulses dropped within %0d cycles of an SD step", early_drops, HOLD));
+
+    // Each lock state keeps its own SD: moved half a period, the ring relocks in
+    // the other state from that state's SD, which then aligns as well, and the
+    // way back finds the first state's SD where it was left.
+    held = sd;
+    half = dut.lock_half;
+    ring.phase = ring.phase + 0.5;
+    for (int i = 0; i < 10 && dut.lock_half === half; i++)
+      cycles(1);
+    check(dut.lock_half === !half && sd === 6'd32,
+          $sformatf("other lock state: half %b, SD %0d from its own store", dut.lock_half, sd));
+    for (int i = 0; i < 3000 && !(state === 4'd6 && lock === 1'b1); i++)
+      cycles(1);
+    cycles(20000);
+    check(dut.lock_half === !half && sd >= 6'd36 && sd <= 6'd38 && lock === 1'b1,
+          $sformatf("other lock state aligned: SD %0d", sd));
+    ring.phase = ring.phase + 0.5;
+    for (int i = 0; i < 10 && dut.lock_half !== half; i++)
+      cycles(1);
+    check(dut.lock_half === half && sd === held,
+          $sformatf("back in the first state: SD %0d, left at %0d", sd, held));
+    for (int i = 0; i < 3000 && !(state === 4'd6 && lock === 1'b1); i++)
+      cycles(1);
+    cycles(2000);
+    check(lock === 1'b1 && dut.lock_half === half && sd >= held - 6'd1 && sd <= held + 6'd1,
+          $sformatf("first state relocked: SD %0d", sd));
 
     report("naplock_align_tb");
   end

@@ -89,20 +89,23 @@ module naplock_reset_tb;
     for (int round = 0; round < 2; round++) begin
       logic [4:0] held_band;
       logic [9:0] held_code;
+      logic [2:0] held_pw;
       int         n;
 
       n = (round == 0) ? 13 : 0;
-      held_band = band;
-      held_code = code;
       write_register(1, 16'(n));
       #100 check(cal_fail === 1'b1, $sformatf("N %0d flagged as soon as it is written", n));
+      held_band = band;
+      held_code = code;
+      held_pw   = pw;
       @(posedge ckr);
       #100 check(lock === 1'b0, $sformatf("N %0d: LOCK low at the next edge", n));
       for (int i = 0; i < 200; i++) begin
         @(posedge ckr);
         #100 check(state === 4'd6 && band === held_band && code === held_code && inj_en === 1'b1
-                   && cal_fail === 1'b1 && lock === 1'b0,
-                   $sformatf("N %0d: the loop held (state %0d, band %0d, code %0d)", n, state, band, code));
+                   && cal_fail === 1'b1 && lock === 1'b0 && nsel === 5'd16 && pw === held_pw,
+                   $sformatf("N %0d: the loop, divider and PW held (state %0d, band %0d, code %0d, NSEL %0d)", n,
+                             state, band, code, nsel));
       end
       write_register(1, 16'd16);
       repeat (400) @(posedge ckr);
