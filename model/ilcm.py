@@ -8,6 +8,7 @@ import numpy as np
 F_REF = 400e6
 T_REF = 1 / F_REF
 CODE_MID = 512
+SD_TOP = 63
 TEMPERATURE_RANGE = (-40.0, 125.0)
 
 # (S0, S1, S2) by sextant of the ring's period, from P1's rising crossing
@@ -320,6 +321,8 @@ class Parameters:
         self.sd_mid = _finite(data["sd_mid"], "sd_mid")
         if self.sd_step < 0:
             raise ModelError("sd_step_s must not be negative")
+        if not 0 <= self.sd_mid <= SD_TOP:
+            raise ModelError(f"sd_mid must be an SD code from 0 to {SD_TOP}")
         by_n = data.get("by_n", {})
         if not isinstance(by_n, dict):
             raise ModelError("by_n must map divide ratios to parameter overrides")

@@ -36,7 +36,7 @@ module naplock_align #(
 );
 
   localparam logic [5:0]  SD_TOP  = 6'd63;
-  localparam int          HOLD_BITS = 24;
+  localparam int          HOLD_BITS = 20;
   // est is in units of T / 196608, and DROP_LIMIT in T / 1024
   localparam logic [23:0] EST_LIMIT = 24'(DROP_LIMIT * 192);
 
@@ -51,15 +51,17 @@ module naplock_align #(
 
   logic [9:0]               reference;
   logic                     refreshed;
-  logic [5:0]               step_size;
   logic [6:0]               normal_count;
   logic [6:0]               early_count;
   logic [6:0]               late_count;
   logic                     balanced;
   logic [HOLD_BITS-1:0]     hold;
   logic [HOLD_BITS-1:0]     hold_cycles;
-  logic                     last_valid;
-  logic                     last_early;
+  logic [7:0]               reads;
+  logic [3:0]               read_count;
+  logic [7:0]               reads_next;
+  logic [3:0]               reads_early;
+  logic                     reads_balanced;
 
   logic [1:0]               boundary;
   logic [3:0]               from_boundary;
@@ -107,11 +109,9 @@ module naplock_align #(
   // one comes from a ring that the FTL had settled.
   assign counts = running && read && (early ^ late);
 
-  // reads held for HOLD_CODES codes of the tracking gear after each SD code stepped
+  // reads held for HOLD_CODES codes of the tracking gear after an SD step
   assign hold_cycles = (track_shift <= 4'd12) ? HOLD_BITS'(HOLD_CODES) << (4'd12 - track_shift)
                                               : HOLD_BITS'(HOLD_CODES) >> (track_shift - 4'd12);
-  assign step_size   = !coarse_go ? 6'd1 : (coarse_sd > store[half]) ? coarse_sd - store[half]
-                                                                    : store[half] - coarse_sd;
 
   // early and late each at least a quarter of the interval's normal samples
   assign balanced = {early_count, 2'b00} >= {2'b00, normal_count}
@@ -144,6 +144,17 @@ module naplock_align #(
   assign fine_down = counts && late && votes == -7'(READS - 1);
   assign stepped   = (coarse_go && coarse_sd != store[half]) || fine_up || fine_down;
 
+  // the last eight reads since a step, three to five of them early
+  assign reads_next = {reads[6:0], early};
+
+  always_comb begin
+    reads_early = '0;
+    for (int i = 0; i < 8; i++)
+      reads_early += 4'(reads_next[i]);
+  end
+
+  assign reads_balanced = read_count >= 4'd7 && reads_early >= 4'd3 && reads_early <= 4'd5;
+
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       running      <= 1'b0;
@@ -157,8 +168,8 @@ module naplock_align #(
       early_count  <= '0;
       late_count   <= '0;
       hold         <= '0;
-      last_valid   <= 1'b0;
-      last_early   <= 1'b0;
+      reads        <= '0;
+      read_count   <= '0;
       reference    <= '0;
       refreshed    <= 1'b0;
     end else begin
@@ -167,10 +178,10 @@ module naplock_align #(
       drop    <= 1'b0;
 
       // Reference code, the code at which the correction is zero. A hop keeps
-      // the code's offset from it, and balanced reads refresh it. The estimate
-      // serves only from TRACK's entry to the first refresh, because drift
-      // moves the code as well and reads as correction once the reference is
-      // old.
+      // the code's offset from it, and eight balanced reads refresh it. The
+      // estimate serves only from TRACK's entry to the first refresh, because
+      // drift moves the code as well and reads as correction once the
+      // reference is old.
       if (!running)
         refreshed <= 1'b0;
       if (code_load && !running)
@@ -179,7 +190,7 @@ module naplock_align #(
         reference <= 10'($signed({1'b0, code_value}) + $signed({1'b0, reference}) - $signed({1'b0, code}));
       else if (load)
         reference <= code;
-      else if (counts && last_valid && last_early != early && !stepped) begin
+      else if (counts && reads_balanced && !stepped) begin
         reference <= code;
         refreshed <= 1'b1;
       end
@@ -205,7 +216,7 @@ module naplock_align #(
         votes      <= '0;
         timer      <= '0;
         hold       <= '0;
-        last_valid <= 1'b0;
+        read_count <= '0;
       end else if (run) begin
         if (entry || interval_end)
           timer <= period_cycles - 1'b1;
@@ -231,16 +242,16 @@ module naplock_align #(
         end
 
         if (stepped)
-          hold <= HOLD_BITS'(hold_cycles * step_size);
+          hold <= hold_cycles;
         if (stepped || entry) begin
-          last_valid <= 1'b0;
+          read_count <= '0;
         end else if (counts) begin
-          last_valid <= 1'b1;
-          last_early <= early;
+          reads      <= reads_next;
+          read_count <= (read_count == 4'd8) ? 4'd8 : read_count + 1'b1;
         end
       end else if (clear) begin
         votes      <= '0;
-        last_valid <= 1'b0;
+        read_count <= '0;
       end
     end
   end

@@ -484,6 +484,10 @@ class ParameterSets(unittest.TestCase):
             typical(jitter={"ring": 1e-12})
         with self.assertRaises(ilcm.ModelError):
             typical(sd_step_s="one")
+        for mid in (-1, 64):
+            with self.assertRaises(ilcm.ModelError, msg=f"sd_mid {mid}"):
+                typical(sd_mid=mid)
+        self.assertEqual(typical(sd_mid=63).sd_mid, 63)
         data = model_bench.typical_parameters()
         del data["sd_mid"]
         with self.assertRaises(ilcm.ModelError):

@@ -278,12 +278,17 @@ module naplock_calibration_tb;
         #100;
         check(band === 5'd16 && lock === 1'b1, "hop zone: the way back stays blocked with LOCK held");
       end
+      // The alignment loop is held and the drift runs at half the gear's slew,
+      // so that the code the landing is judged by is the FTL's alone. SD steps
+      // taken against the FTL's lag in a faster drift move that code by more
+      // than the estimate's own error.
       write_register(4, 16'h0019);
+      write_register(5, 16'h0020);
       second_code = -1;
       ideal = 0.0;
       fork
-        drift(0.04, 9000);
-        for (int i = 0; i < 9000; i++) begin
+        drift(0.04, 12000);
+        for (int i = 0; i < 12000; i++) begin
           @(posedge ckr);
           #100;
           check(lock === 1'b1 && lol === 1'b0, "hop zone: LOCK held through the drift");

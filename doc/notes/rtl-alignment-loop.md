@@ -8,17 +8,82 @@ whole reference period without correction, so it reads early when the pulses hav
 fast ring back and late when they have been pushing a slow one on. An up/down count of these reads
 steps SD until the correction C of each pulse is zero. The loop is `naplock_align`.
 
-## Register fields
+A drop is only safe while C is small. A ring that misses one pulse must be corrected by 2C at the
+next one, and when that is more than the curve's peak it slips to the other lock state, half a
+period away, after LOCK. We therefore estimate C before any pulse is dropped and take most of the
+way with one coarse SD step, and we keep the drops off until the estimate and the samples say the
+ring is near the zero.
 
-| field | bits | reset | use |
+## Register fields and parameters
+
+| field | where | reset | use |
 |---|---|---|---|
-| SD | TRIM[5:0] | 32 | SD while the loop is off or outside ACQUIRE, TRACK and RELOCK, and its start value |
-| alignment enable | TRIM[10] | 1 | drops and reads in TRACK |
-| period | TRIM[15:11] | 8 | reference cycles from one dropped pulse to the next, in fours (8 cycles at least) |
+| SD | TRIM[5:0] | 32 | SD while the loop is off or outside ACQUIRE, TRACK and RELOCK, and the start value of both lock states' SD |
+| alignment enable | TRIM[10] | 1 | drops, reads and coarse steps in TRACK |
+| period | TRIM[15:11] | 8 | reference cycles from one drop to the next, in fours (8 cycles at least) |
+| coarse scale | FTL[15:11] | 6 | SD codes for an estimated correction of T/12, 0 turns the coarse step off |
 | reads a step | parameter `ALIGN_READS` | 16 | agreeing reads for one SD step |
+| hold | parameter `ALIGN_HOLD_CODES` | 16 | codes of the tracking gear that reads wait for after each SD code stepped |
+| drop limit | parameter `ALIGN_DROP_LIMIT` | 20 | estimated correction, in T/1024, above which no pulse is dropped |
 
-The live SD is read back in STATUS[15:10]. With the loop disabled SD follows the register at once,
-so a testbench that wants a fixed SD clears TRIM[10].
+The live SD is read back in STATUS[15:10] and the lock state whose SD it is in STATUS[5]. With the
+loop disabled SD follows the register at once, so a testbench that wants a fixed SD clears TRIM[10].
+
+## Reads
+
+A read means something only once the FTL has re-balanced the normal samples after the last SD
+step, since until then every sample, the read included, sits on the side that the step moved it
+to. Two rules keep stale reads out:
+- A pulse is dropped only at the end of an interval in which the early and the late samples each
+  made at least a quarter of the normal samples. One opposite sample in thirty is not enough.
+- After each SD step no pulse is dropped for `ALIGN_HOLD_CODES` codes' worth of the tracking gear,
+  that is 16 x 4096 / 2^shift cycles (512 cycles at the product's shift of 7). A coarse step of k
+  codes holds k times as long.
+
+At 0.6 ps a code and a curve slope of 1 to 2, one SD code moves the FTL's balance by about 3 to 7
+DAC codes, so the hold is two to five times what the gear needs to follow a step.
+
+## Coarse step
+
+The calibration measures the ring's error at codes 256 and 768, so it knows the gain G, the change
+of the error over 512 codes in sextants over 64 cycles. A code that sits d codes off the code at
+which the free-running ring is on N x REF makes every pulse correct about d x G / 32768 of a
+sextant, whatever N is. We keep a reference code for that zero and estimate
+est = (code - reference) x G, in T/196608.
+
+On entry to TRACK, from ACQUIRE or RELOCK, SD takes a step of -est x scale / 16384 codes at once.
+A positive correction needs an earlier SMP, hence the sign. The step is taken again at the end of
+any balanced interval after the hold while |est| is above the drop limit, so a scale that
+underestimates still converges. No pulse is dropped while |est| is above the limit.
+
+The scale should be at most T / (12 x slope x SD step), about 20 at tt on the transistor fits
+(slope 1.05, 0.6 ps a code) and about 11 on the logic bench's typical set, whose sampler sees half
+the pulse and so doubles the slope. The reset value of 6 underestimates at every corner on
+purpose. Near the curve's peak the correction grows more slowly than the estimate's straight line,
+and a scale of 12 took SD 27 codes where 10 were needed on the typical set (see the note on the
+coarse overshoot).
+
+For example, at tt and N = 16 the fit gives G of about 260 and 0.21 ps of correction a code. A
+ring that locks 40 codes above the reference carries about +8.4 ps, est is about 10,400, and SD steps
+by -10,400 x 6 / 16384, about -4 codes, before the first drop.
+
+## Reference code
+
+The reference starts at the calibrated code, or at the preset code with skip_cal, when the
+sequencer loads it. A hop moves it with the code, keeping the code's offset from it. Two counted
+reads in a row of opposite sign show the zero, and the reference takes the code then.
+
+The estimate serves only from TRACK's entry to that first refresh. Drift moves the code as well,
+and once the reference is old the estimate reads it as correction. The codes are held through a
+REF pause, so at a relock the code is the one the last refresh saw, moved by whatever drift came
+after it, and the estimate holds for the new entry.
+
+## Lock states
+
+Each lock state keeps its own SD, because the sampler's offset flips sign between the two. The
+state is taken from every normal early or late sample: around the target boundary it is state 0,
+around the boundary half a period on it is state 1. A relock in the other state therefore starts
+from that state's SD, and the first samples at once switch SD to it. Both start from TRIM's SD.
 
 ## Timing
 
@@ -57,19 +122,13 @@ read therefore counts up, and a higher SD code delays SMP. Sixteen reads up in e
 step SD up by one code, and the count restarts. The read is judged against the sampling point
 alone, so it has the same meaning in both lock states and whatever the target boundary.
 
-## Pacing
 
-A read means something only once the FTL has re-balanced the normal samples after the last step,
-since until then every sample, the read included, sits on the side that the step moved it to. A
-read is therefore counted only when the normal samples since the previous read include both early
-and late ones. This ties the loop's pace to the FTL's without a fixed ratio, so the
-product's tracking gear (1/256 code a cycle) only makes the steps come further apart. The tests run
-the FTL at 1/64 code a cycle to keep them short.
+## Results
 
-## Step size
+Bench model's alignment cases start with SMP 5 ps plus the path's 1.4 ps (3 sigma) late or early
+of the zero at the SD that the fit gives, with the sampler's 3-sigma offset of 3.7 ps of alternate
+signs on the three taps, in both lock states at N = 14, 16 and 18. The relock cases align at
+N = 16, let the ring drift by 100 codes either way at a quarter of the tracking gear's slew, then
+pause REF for 100 ns and return in each lock state. Every figure is from the model with the RTL.
 
-SMP samples at the pulse's centre, after part of the correction, so moving SMP by one step moves
-the lock point by more than a step, two steps at a slope of 1. In runs of the model with the RTL
-on the typical parameter set, C moved by 1.7 to 3.8 ps for each picosecond of SMP, so 1 ps SD
-steps are too coarse for the 1.5 ps budget and the ends of SD ask for more than the curve's peak.
-The note on SD's ends gives the runs and the step size that works.
+RESULTS_TABLE

@@ -16,7 +16,8 @@
   [11:0], since a landing code off the DAC at calibration can come onto it with drift. Bit 15 is
   valid whenever the band exists and was measured.
 - CAL (register 8) has a search code in [15:12], and its reset value is 0x5420.
-- The FTL register resets to 0x0017: target tap boundary 0 and a tracking shift of 7. At shift 4
+- FTL[15:11] holds the alignment loop's coarse scale, and the register resets to 0x3017: scale 6,
+  target tap boundary 0 and a tracking shift of 7. At shift 4
   the tracking gear took about 2,800 cycles to follow one SD step, so the alignment loop kept
   stepping on stale reads; shift 7 lets SD settle within two codes in the model and keeps the FTL's
   bandwidth near 0.5 MHz (the model's notes on the tracking shift). The target that suits a part
@@ -24,6 +25,8 @@
 - The band output follows the sequencer's band one cycle late, so that a band and the code set
   with it reach the ring on the same CKR edge.
 - The relock check after a REF pause no longer needs both an early and a late sample.
+- STATUS[5] gives the lock state whose SD is live.
+- An illegal N reaches neither NSEL nor the PW table, which keep the last legal N.
 
 ## Design
 
@@ -81,7 +84,8 @@ upset it, and a write issued right after the release is kept.
 
 Parameters `RESET_CTRL`, `RESET_NSEL`, `RESET_BAND`, `RESET_CODE`, `RESET_FTL`, `RESET_TRIM`,
 `RESET_WAIT`, `RESET_LOCK`, `RESET_CAL` and `RESET_HOP` give the registers' reset values. Only the
-d_cosim wrapper overrides them.
+d_cosim wrapper overrides them. `ALIGN_READS`, `ALIGN_HOLD_CODES` and `ALIGN_DROP_LIMIT` set the
+alignment loop (see its note).
 
 ## Registers
 
@@ -94,13 +98,13 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 | 1 | NSEL | 16 | [4:0] N, 14 to 18 |
 | 2 | BAND | 16 | [4:0] preset or override band |
 | 3 | CODE | 512 | [9:0] preset or override DAC code |
-| 4 | FTL | 0x0017 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
+| 4 | FTL | 0x3017 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary, [15:11] alignment coarse scale in SD codes for a correction of T/12 |
 | 5 | TRIM | 0x4420 | [5:0] SD, [8:6] PW override value, [9] PW override, [10] alignment loop enable, [15:11] alignment period in units of 4 reference cycles (8 cycles at least) |
 | 6 | WAIT | 200 | start-up wait in CKR cycles |
 | 7 | LOCK | 0x3200 | [7:0] lock window in CKR cycles, [11:8] LOL threshold in counts, [14:12] balance shift |
 | 8 | CAL | 0x5420 | [7:0] band search window in CKR cycles, [11:8] settling cycles before each measurement, [15:12] search code in units of 64 codes |
 | 9 | HOP | 0x0110 | [7:0] hop margin in codes, [8] hop enable |
-| 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] illegal N, [5] reads 0, [9:6] state, [15:10] live SD |
+| 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] illegal N, [5] lock state of the live SD, [9:6] state, [15:10] live SD |
 | 11 | MEASURED | | [9:0] calibrated code, [14:10] calibrated band |
 | 12 | LAND_DOWN | | [11:0] landing code in band - 1 (signed), [15] valid |
 | 13 | LAND_UP | | [11:0] landing code in band + 1 (signed), [15] valid |
@@ -109,14 +113,15 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 
 The lock window is never shorter than 6N, so the default setting of 0 means 6N (84 to 108
 cycles), and the LOL threshold is never below 2. An acquisition step of 0 acts as 1. The tracking
-gear moves 2^shift / 4096 code a cycle, so the default shift of 4 is 1/256 code a cycle. A hop
+gear moves 2^shift / 4096 code a cycle, so the default shift of 7 is 1/32 code a cycle. A hop
 margin of 0 disables hops.
 
-An N outside 14 to 18 raises CAL_FAIL and STATUS[6] as soon as it is written, in any state, and
+An N outside 14 to 18 raises CAL_FAIL and STATUS[4] as soon as it is written, in any state, and
 they stay up until a legal N is written. Run in IDLE then goes to FAIL, and so does every
 calibration state at once, as the DIV counts mean nothing with that N. In ACQUIRE, TRACK and RELOCK the loop is held where it
 stands: injection stays on, band, code and SD keep their values, no state changes, no hop, no
-dropped pulse, and the lock detector is off, so LOCK is low. The ring then stays locked to REF, and
+dropped pulse, and the lock detector is off, so LOCK is low. NSEL and the PW table keep the last
+legal N, so the divider and the pulse do not change either. The ring then stays locked to REF, and
 once a legal N is written the sequencer goes from TRACK to ACQUIRE and locks again. The window's
 6N floor uses N = 14 for any smaller value.
 
@@ -276,13 +281,13 @@ the product's.
 | PRESET_NSEL | 16 | NSEL |
 | PRESET_BAND | 16 | BAND |
 | PRESET_CODE | 512 | CODE |
-| PRESET_FTL | 0x0017 | FTL |
+| PRESET_FTL | 0x3017 | FTL |
 | PRESET_TRIM | 0x4420 | TRIM |
 | PRESET_WAIT | 200 | WAIT |
 
 The transistor loop bench starts in ACQUIRE from its presets with `-DPRESET_CTRL=3` (run and
 skip_cal) and gives the whole FTL register, target included. A ring that speeds up as the code
-rises needs polarity 1, which is 0x0114 with the other fields at their reset values. The whole TRIM
+rises needs polarity 1, which is 0x3114 with the other fields at their reset values. The whole TRIM
 register is given the same way, so a bench that starts from a settled SD writes it in [5:0] and
 keeps the rest at 0x4400 for the alignment loop, or clears [10] to hold SD.
 
@@ -296,15 +301,15 @@ lock points sit on tap boundaries 2 and 5 by default, where the product's FTL ta
 
 | testbench | checks |
 |---|---|
-| `naplock_reset_tb` | no x or z on any output or register read at time zero, in reset, through a cold start and after a second reset; the loop's release two edges after the pin; N = 13 and 0 written in lock (flagged, LOCK low, band, code, state and injection held for 200 cycles, lock again after N = 16) |
-| `naplock_regs_tb` | reset values from the parameters, two patterns in every writable register, read-only status with SD, the restart bit, band, code, injection, SD (0, 1, 15) and PW overrides, N = 13, 19 and 0 flagged in IDLE and on run |
+| `naplock_reset_tb` | no x or z on any output or register read at time zero, in reset, through a cold start and after a second reset; the loop's release two edges after the pin; N = 13 and 0 written in lock (flagged, LOCK low, band, code, state, injection, NSEL and PW held for 200 cycles, lock again after N = 16) |
+| `naplock_regs_tb` | reset values from the parameters, two patterns in every writable register, read-only status with SD, the restart bit, band, code, injection, SD (0, 1, 63) and PW overrides, N = 13, 19 and 0 flagged in IDLE and on run |
 | `naplock_ftl_tb` | DAC decode for all 1024 codes; both gears' direction and size for every target boundary, both lock states and both polarities; step sizes; invalid samples; both rails; the acquisition gear (target 2) and FTL hold through the whole logic |
 | `naplock_lockdetect_tb` | one-count sampling errors in a third of the samples over 40 windows; the 6N floor; N +- 1/2 at N = 14 and 18; a two-count mismatch; slips of 1.2 and 0.5 counts a window; balance; the relock check with early and late samples, with early samples only (and a count two off behind it, which must raise LOL), and with samples off the boundary; a window across a pause; the N + 1/2 return; a slow slip of one sextant every 20 cycles with the count matched (LOCK off and LOL within 200 cycles); samples across the 5-0 wrap keep LOCK |
 | `naplock_divcount_tb` | the count against the DIV edges; no false alarm with DIV from 0.5 to 2.5 times CKR; detection within 12 DIV cycles; one pause pulse for each pause |
-| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC, each with band and code changing on the same edge and the code loaded equal to the landing code plus the drift; lock inside a widened hop zone (hop within 4 cycles of TRACK, the way back blocked for 200 cycles, a second hop by drift onto the estimated landing code within 20 codes of ideal, LOCK held); CAL_FAIL for rings too slow and too fast |
+| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC, each with band and code changing on the same edge and the code loaded equal to the landing code plus the drift; lock inside a widened hop zone (hop within 4 cycles of TRACK, the way back blocked for 200 cycles, a second hop by drift, with the alignment loop held, onto the estimated landing code within 20 codes of ideal, LOCK held); CAL_FAIL for rings too slow and too fast |
 | `naplock_refpause_tb` | 4000 locked cycles with DIV's edge 1 ps either side of CKR's; eight 100 ns pauses (LOCK low in the pause, back within 20 cycles, no search, no acquisition gear, no LOL after); no LOCK on a return at (N + 1/2) x REF; SD unchanged from each pause to LOCK's return, and no pulse dropped in RELOCK (the long RELOCK at N + 1/2 fails when the alignment loop runs there) |
-| `naplock_cosim_tb` | the packing of the 40-bit output vector with unusual presets (target 1, polarity 1, SD 6, PW override 5), and the wrapper's defaults against the logic's |
-| `naplock_align_tb` | INJ_EN low for exactly one cycle in 32 in TRACK and never elsewhere; the FTL still on the two skipped samples; no drop and SD held with FTL hold; SD from the register with the loop off; SD settling within one code of the sampling point's zero from SD 0, 15 and 8, with the sampler 0, +3 and -3 ps off, which fixes the sign |
+| `naplock_cosim_tb` | the packing of the 42-bit output vector with unusual presets (target 1, polarity 1, SD 6, PW override 5), and the wrapper's defaults against the logic's |
+| `naplock_align_tb` | INJ_EN low for single cycles 32 apart (or a multiple) in TRACK and never elsewhere; the FTL still on the two skipped samples; no drop and SD held with FTL hold; SD from the register with the loop off; SD settling within one code of the sampling point's zero from SD 20, 44 and 32, with the sampler 0, +3 and -3 ps off, which fixes the sign; from 12 codes off, a coarse step toward the zero before the first drop; no drop within the hold after any SD step; the ring moved to the other lock state takes that state's own SD, aligns it, and finds the first state's SD where it was left on the way back |
 
 All print `failures = 0`. The set was also run against copies of the RTL with one deliberate fault
 each, and every one of these made at least one testbench fail: the FTL sign, the thermometer
@@ -325,6 +330,6 @@ asynchronous reset sees an edge at time zero.
 ## Synthesis
 
 Yosys (`read_slang`, generic `synth -top naplock_logic`, `check -assert`) maps the eleven modules
-to 823 flops and 5902 cells in all, with no latch and no problem reported. Every flop has a constant
+to 958 flops and 8733 cells in all (the alignment loop's estimate takes two small multipliers), with no latch and no problem reported. Every flop has a constant
 reset value. The DIV domain holds the Gray counter, its reset synchronizer and the missing-REF
 detector, 31 flops.
