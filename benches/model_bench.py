@@ -431,6 +431,7 @@ DRIFT_TRACKING_SHIFT = 10
 DRIFT_LEGS = (125.0, -40.0)
 DRIFT_HOPS = 2
 DRIFT_SETTLE = 500
+DRIFT_ALIGN = 4096
 # Alignment: SMP off by this much at its start code, with the sampler's 3-sigma offset (the
 # preamplifier pair's estimate at ss_cold) and the INJ-to-SMP path's 3-sigma mismatch, judged over
 # windows of the tail. Both stand in until the detector's in-place figures are measured.
@@ -588,7 +589,11 @@ if cocotb is not None:
             _report(kind="drift", leg=None, note="no lock at the first temperature")
             return
 
-        # time compressed: a faster tracking gear once locked, and a ramp at a quarter of its slew
+        # Time compressed: a faster tracking gear once locked, and a ramp at a quarter of its slew.
+        # The alignment loop first gets the product's gear until its reads have balanced, since
+        # before that it takes any move of the code for correction, and this ramp is far faster
+        # than temperature's.
+        await loop.run(request.get("align_cycles", DRIFT_ALIGN))
         await loop.set_tracking_shift(request.get("tracking_shift", DRIFT_TRACKING_SHIFT))
         await loop.run(400)
         low, high = sorted((first, last))

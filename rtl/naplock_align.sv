@@ -109,7 +109,7 @@ module naplock_align #(
   // one comes from a ring that the FTL had settled.
   assign counts = running && read && (early ^ late);
 
-  // reads held for HOLD_CODES codes of the tracking gear after an SD step
+  // drops held for HOLD_CODES codes of the tracking gear after an SD step
   assign hold_cycles = (track_shift <= 4'd12) ? HOLD_BITS'(HOLD_CODES) << (4'd12 - track_shift)
                                               : HOLD_BITS'(HOLD_CODES) >> (track_shift - 4'd12);
 

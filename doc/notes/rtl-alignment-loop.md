@@ -10,9 +10,9 @@ steps SD until the correction C of each pulse is zero. The loop is `naplock_alig
 
 A drop is only safe while C is small. A ring that misses one pulse must be corrected by 2C at the
 next one, and when that is more than the curve's peak it slips to the other lock state, half a
-period away, after LOCK. We therefore estimate C before any pulse is dropped and take most of the
-way with one coarse SD step, and we keep the drops off until the estimate and the samples say the
-ring is near the zero.
+period away, after LOCK. We therefore estimate C before any pulse is dropped, take most of the
+way with a coarse SD step, and keep the drops off until the estimate and the samples say the ring
+is near the zero.
 
 ## Register fields and parameters
 
@@ -23,7 +23,7 @@ ring is near the zero.
 | period | TRIM[15:11] | 8 | reference cycles from one drop to the next, in fours (8 cycles at least) |
 | coarse scale | FTL[15:11] | 6 | SD codes for an estimated correction of T/12, 0 turns the coarse step off |
 | reads a step | parameter `ALIGN_READS` | 16 | agreeing reads for one SD step |
-| hold | parameter `ALIGN_HOLD_CODES` | 16 | codes of the tracking gear that reads wait for after each SD code stepped |
+| hold | parameter `ALIGN_HOLD_CODES` | 16 | codes of the tracking gear that drops wait for after each SD step |
 | drop limit | parameter `ALIGN_DROP_LIMIT` | 20 | estimated correction, in T/1024, above which no pulse is dropped |
 
 The live SD is read back in STATUS[15:10] and the lock state whose SD it is in STATUS[5]. With the
@@ -37,8 +37,7 @@ to. Two rules keep stale reads out:
 - A pulse is dropped only at the end of an interval in which the early and the late samples each
   made at least a quarter of the normal samples. One opposite sample in thirty is not enough.
 - After each SD step no pulse is dropped for `ALIGN_HOLD_CODES` codes' worth of the tracking gear,
-  that is 16 x 4096 / 2^shift cycles (512 cycles at the product's shift of 7). A coarse step of k
-  codes holds k times as long.
+  that is 16 x 4096 / 2^shift cycles (512 cycles at the product's shift of 7).
 
 At 0.6 ps a code and a curve slope of 1 to 2, one SD code moves the FTL's balance by about 3 to 7
 DAC codes, so the hold is two to five times what the gear needs to follow a step.
@@ -52,9 +51,10 @@ sextant, whatever N is. We keep a reference code for that zero and estimate
 est = (code - reference) x G, in T/196608.
 
 On entry to TRACK, from ACQUIRE or RELOCK, SD takes a step of -est x scale / 16384 codes at once.
-A positive correction needs an earlier SMP, hence the sign. The step is taken again at the end of
-any balanced interval after the hold while |est| is above the drop limit, so a scale that
-underestimates still converges. No pulse is dropped while |est| is above the limit.
+A positive correction needs an earlier SMP, hence the sign. Until the first refresh of the
+reference (below) the step is taken again at the end of any balanced interval after the hold
+while |est| is above the drop limit, so a scale that underestimates still converges, and no pulse
+is dropped while |est| is above the limit.
 
 The scale should be at most T / (12 x slope x SD step), about 20 at tt on the transistor fits
 (slope 1.05, 0.6 ps a code) and about 11 on the logic bench's typical set, whose sampler sees half
@@ -70,13 +70,14 @@ by -10,400 x 6 / 16384, about -4 codes, before the first drop.
 ## Reference code
 
 The reference starts at the calibrated code, or at the preset code with skip_cal, when the
-sequencer loads it. A hop moves it with the code, keeping the code's offset from it. Two counted
-reads in a row of opposite sign show the zero, and the reference takes the code then.
+sequencer loads it. A hop moves it with the code, keeping the code's offset from it. Eight counted
+reads since the last SD step, three to five of them early, show the zero, and the reference takes
+the code then.
 
 The estimate serves only from TRACK's entry to that first refresh. Drift moves the code as well,
 and once the reference is old the estimate reads it as correction. The codes are held through a
-REF pause, so at a relock the code is the one the last refresh saw, moved by whatever drift came
-after it, and the estimate holds for the new entry.
+REF pause, so at a relock the offset of the code from the reference is what it was at the last
+refresh plus the drift since then, which is small while the loop keeps refreshing.
 
 ## Lock states
 
