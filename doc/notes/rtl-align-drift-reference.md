@@ -15,11 +15,16 @@ few hundred cycles and the reference stands still during each hold. It also coun
 the code's jump on the load went into the reference a second time and wrapped it to 320, which the
 calibration testbench's hop-zone case showed as a wrong second landing.
 
-We now use the estimate only from TRACK's entry to the first balanced reads, which is what it is
-for, and keep the reference as the code at that refresh. The codes are held through a REF pause,
-so the next entry sees the right offset. The relock case drifts at a quarter of the product's
-gear, and `band_hop_15_16` waits 4,000 cycles before its drift. Temperature moves the code about
-a thousand times more slowly than either drift, so neither run hides a case the product meets.
+We now use the estimate only from TRACK's entry to the first refresh (eight reads since the last
+SD step, three to five of them early), which is what it is for, and keep the reference as the
+code at that refresh. The codes are held through a REF pause, so the next entry sees the right
+offset. The relock case drifts at a quarter of the product's gear, `band_hop_15_16` waits 4,000
+cycles before its drift, and bench model's temperature drift runs 4,096 cycles on the product's
+gear before it switches to shift 10. Without that wait the drift run lost LOCK on both legs at
+tt, ff_hot and ff_cold, with phase steps of 74 to 78 ps, half a period (model, on the parameters
+that bench model fitted at each corner in standalone runs of commit c4dee62). Temperature moves
+the code thousands of times more slowly than any of these drifts, so the waits hide no case that
+the product meets.
 The listed miss `hop_zone_two_hops` still drifts 100 cycles after TRACK's entry and shows the
 effect.
 

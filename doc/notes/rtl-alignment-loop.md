@@ -132,4 +132,28 @@ signs on the three taps, in both lock states at N = 14, 16 and 18. The relock ca
 N = 16, let the ring drift by 100 codes either way at a quarter of the tracking gear's slew, then
 pause REF for 100 ns and return in each lock state. Every figure is from the model with the RTL.
 
-RESULTS_TABLE
+| corner | cases converged | worst window c (ps) | flips after LOCK | relock after drift (cycles to LOCK) | relock after drift, c after 6,000 cycles (ps) |
+|---|---|---|---|---|---|
+| tt | 10 of 12 | 3.04 | 0 | 11 | 0.56 at most |
+| ss_hot | 10 of 12 | 2.41 | 0 | 11 | 1.19 at most |
+| ss_cold | 12 of 12 | 0.57 | 0 | 11 | 0.68 at most |
+| ff_hot | 10 of 12 | 1.20 | 0 | 11 | 0.45 at most |
+| ff_cold | 10 of 12 | 0.63 | 0 | 11 | 0.58 at most |
+
+The runs are `python3 -m benches.model_bench model --parameters P --run R` on commit fb0fc0c,
+with P the parameters that bench model fitted at each corner (tt on commit 069f1e6, the others on
+c4dee62, registers cleared so that the bench aims them again). No case moved to the other lock
+state after LOCK, and every relock after drift came back in 11 cycles in the state it returned in.
+
+Six of the eight cases that did not converge ended with SD at 0 or 63. They start at the SD that
+puts SMP on the boundary, and at these N the fitted SMP sits 8 to 11 ps off the boundary at mid
+code, so the start is already 13 to 19 codes from the middle and the 6.4 ps start error and the
+offset take SD past its end. At tt, N = 14 in lock state 1 ended at 63 with -3.0 ps left, and at
+ss_hot N = 14 in state 1 at 0 with +2.2 ps. The other four of those six ended within 1.1 ps of the
+zero at or next to the end. With SMP within 4 ps of the boundary at mid code, as refpulse's
+budget asks, the same cases keep several codes to spare. The
+two ff_cold cases at N = 14 and 16 in state 0 were still moving over 27 to 29 when the run's
+12,288 cycles ran out, with 0.1 ps of correction left.
+
+The added cases take about 1 CPU-minute a corner: the model half of bench model took 101 to 117
+CPU-seconds in these runs against 53 before them at tt.

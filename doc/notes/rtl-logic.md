@@ -322,7 +322,10 @@ returns fail in the lock-detector and pause testbenches), without its early-or-l
 the calibration testbench). The rest of the list was not rerun. With the alignment loop, the
 sign of its step was reversed in a copy, and `naplock_align_tb` failed all four settling checks
 (SD stayed at 0 and 15, and the +-3 ps cases settled three codes on the wrong side), and the lock
-detector without the sextant condition failed the slow-slip case. The known-output
+detector without the sextant condition failed the slow-slip case. With the coarse step, its
+estimate and the per-state SD in place, two copies were run again against `naplock_align_tb`: the
+fine step's sign reversed failed all four settling checks and both lock-state checks, and the
+coarse step's sign reversed drove SD to 0 from 20 and to 63 from 44. The known-output
 check uses a reduction XOR, because Icarus 13 returns a wrong value for `!$isunknown(...)` passed
 as a task argument. A testbench that starts with reset low must set it from x, so that the
 asynchronous reset sees an edge at time zero.
