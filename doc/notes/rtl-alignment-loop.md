@@ -54,7 +54,8 @@ On entry to TRACK, from ACQUIRE or RELOCK, SD takes a step of -est x scale / 163
 A positive correction needs an earlier SMP, hence the sign. Until the first refresh of the
 reference (below) the step is taken again at the end of any balanced interval after the hold
 while |est| is above the drop limit, so a scale that underestimates still converges, and no pulse
-is dropped while |est| is above the limit.
+is dropped while |est| is above the limit. The limit of 20/1024 of a period (3 ps at 6.4 GHz) is a
+quarter of the smallest peak the lock bench has measured, 0.08 T at ss_hot (a lock range of 0.5%).
 
 The scale should be at most T / (12 x slope x SD step), about 20 at tt on the transistor fits
 (slope 1.05, 0.6 ps a code) and about 11 on the logic bench's typical set, whose sampler sees half
