@@ -1,7 +1,6 @@
 `timescale 1ps/1ps
 
-// naplock_logic for ngspice's d_cosim, with the register port tied off and the
-// reset values from compile-time macros, e.g. iverilog -DPRESET_CTRL=3.
+// naplock_logic for ngspice's d_cosim, reset values from macros (-DPRESET_CTRL=3)
 
 `ifndef PRESET_CTRL
 `define PRESET_CTRL 16'h0001
@@ -16,21 +15,21 @@
 `define PRESET_CODE 16'd512
 `endif
 `ifndef PRESET_FTL
-`define PRESET_FTL 16'h0017
+`define PRESET_FTL 16'h3017
 `endif
 `ifndef PRESET_TRIM
-`define PRESET_TRIM 16'h4108
+`define PRESET_TRIM 16'h4420
 `endif
 `ifndef PRESET_WAIT
 `define PRESET_WAIT 16'd200
 `endif
 
-// The Icarus shim moves each port as one 32-bit word, so the 40 output bits
+// The Icarus shim moves each port as one 32-bit word, so the 42 output bits
 // leave through two ports. d_cosim chains them in order, and the ngspice side
-// sees one vector dout[39:0], MSB first.
+// sees one vector dout[41:0], MSB first.
 module naplock_cosim (
   input  wire [5:0]   din,
-  output wire [39:31] dout_high,
+  output wire [41:31] dout_high,
   output wire [30:0]  dout_low
 );
 
@@ -40,7 +39,7 @@ module naplock_cosim (
   wire [4:0]  nsel;
   wire [14:0] therm;
   wire [5:0]  lsb;
-  wire [3:0]  sd;
+  wire [5:0]  sd;
   wire [2:0]  pw;
 
   naplock_logic #(
