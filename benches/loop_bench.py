@@ -617,18 +617,17 @@ def plot_lock(record, phase, path):
 
 
 def settled_codes(setup, n):
-    """The model fitted at this corner, and the band, code and SD where its loop settles.
+    """The model fitted at this corner, and the band, code and SD where the model with the logic settles.
 
-    The fit takes the corner's tuning and phase-transfer curve on transistors.
-    The start-up ramp, the divider count and the drift belong to bench model,
-    so typical values stand in for them here. Where the curve can't be
-    measured (no stable zero), the typical curve stands in for the settled
-    code and no step comparison is made. The runs stay on the band whose
-    tuning was measured, since the fit extrapolates to the others, at the
-    frequency where the model settles.
+    The fit takes the corner's tuning and phase-transfer curve on transistors;
+    the start-up ramp, the divider count and the drift belong to bench model,
+    so typical values stand in for them here. The host's FTL target and SD
+    start code are written from the fit, as bench model does, and the logic
+    then calibrates and aligns by itself in the model. A model that does not
+    lock, or whose alignment loop does not settle, leaves no state to start
+    the transistors from, and the bench fails.
     """
     from benches import model_bench
-    from model import ilcm
     from model import tuning as fit
 
     tuning, band, _ = model_bench.measure_tuning(setup, n)
@@ -636,46 +635,33 @@ def settled_codes(setup, n):
     print(f"model_tune_band = {band}")
     print(f"model_tune_code = {tuned}")
     print(f"model_dac_gain_ppm = {tuning.per_code * 1e6:.4g}")
-    free_period = None
-    try:
-        ptc = model_bench.measure_ptc(setup, n, band, tuned)
-        free_period = ptc["free_period"]
-        low, high = ptc["lock_range_pct"]
-        print(f"model_lock_range_low_pct = {low:.4g}")
-        print(f"model_lock_range_high_pct = {high:.4g}")
-    except (ModelError, SimulationError, measure.MeasurementError, ValueError) as error:
-        print(f"loop_bench: the phase-transfer curve stands in: {error}", file=sys.stderr)
-        ptc = None
-    if free_period is not None:
-        # The tuning fit misses the ring by up to a quarter percent, which each pulse would then
-        # have to pull back, in the model's loop and in the held code. The sweep ran free at the
-        # tuned code after its last pulse, so that period sets the band's own error.
-        print(f"model_tune_miss_pct = {100 * (T_REF / n / free_period - 1):.4g}")
-        tuning = model_bench.refine_tuning(tuning, band, tuned, free_period)
+    ptc = model_bench.measure_ptc(setup, n, band, tuned)
+    low, high = ptc["lock_range_pct"]
+    print(f"model_lock_range_low_pct = {low:.4g}")
+    print(f"model_lock_range_high_pct = {high:.4g}")
+    # The tuning fit misses the ring by up to a quarter percent, which each pulse would then have to
+    # pull back. The sweep ran free at the tuned code after its last pulse, so that period sets the
+    # band's own error.
+    print(f"model_tune_miss_pct = {100 * (T_REF / n / ptc['free_period'] - 1):.4g}")
+    tuning = model_bench.refine_tuning(tuning, band, tuned, ptc["free_period"])
     parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
-    settled = model_bench.settled_codes(parameters, n, os.path.join(setup.folder, "model_settle"))
-    settled_band, settled_code = settled[:2]
-    print(f"model_settled_band = {settled_band}")
-    print(f"model_settled_code = {settled_code}")
-    fitted = ilcm.Parameters(parameters)
-    target = nearest_target(fitted)
-    if len(settled) > 2:
-        sd = int(settled[2])
-        frequency = tuning.frequency(settled_band, settled_code)
-    else:
-        # Without the alignment loop's own SD, SMP goes where the model puts it on the stable
-        # zero, and the ring where a pulse corrects nothing: N x REF with the injection's own
-        # shift, which the measured curve carries in its mean (inj_shift 0).
-        sd = aligned_sd(fitted, n, target)
-        frequency = n * F_REF / (1 + fitted.inj_shift)
-        print("loop_bench: the model's settle run gives no SD, so SD and code are those of the aligned sampler",
-              file=sys.stderr)
+    chosen = model_bench.aim_ftl(parameters, preset_sd=True)
+    target, _ = chosen.get(n, chosen[16])
+    band, code, sd, run = model_bench.calibrated_state(parameters, n, os.path.join(setup.folder, "model_calibrated"))
+    print(f"model_settled_band = {band}")
+    print(f"model_settled_code = {code}")
     print(f"model_settled_sd = {sd}")
+    print(f"model_settled_code_span = {run['code_span'][1] - run['code_span'][0]}")
+    print(f"model_align_cycles = {run['cycles']}")
+    print(f"model_settled_state = {run['state']}")
+    if run.get("c_ps") is not None:
+        print(f"model_correction_ps = {run['c_ps']:.4g}")
+    multiple, level = model_bench.drop_tone_dbc(run, n)
+    print(f"model_drop_tone_dbc = {level:.4g}")
+    print(f"model_drop_tone_multiple = {multiple}")
     print(f"model_ftl_target = {target}")
-    code = int(min(1023, max(0, round(tuning.code_for(band, frequency)))))
-    print(f"model_offset_pct = {100 * (frequency / (n * F_REF) - 1):.4g}")
     codes_per_pct = 0.01 / abs(tuning.per_code)
-    return band, code, sd, codes_per_pct, parameters if ptc is not None else None, target
+    return band, code, sd, codes_per_pct, parameters, target
 
 
 def sd_check(setup, n, band, code, sd, workers=2):
@@ -694,31 +680,6 @@ def sd_check(setup, n, band, code, sd, workers=2):
             print(f"sd_{side}_sextants = {' '.join(str(value) for value in record.sextants)}")
     print(f"sd_read_flips = {sd_flips(reads)}")
     print(f"sd_cpu_s = {cpu:.4g}")
-
-
-def nearest_target(parameters):
-    """The FTL's target field for the tap boundary nearest SMP at the model's stable zero.
-
-    The field names a boundary modulo 3, since the two lock states see
-    boundaries half a period apart. A host writes it per N after
-    characterisation, because SMP's place against the boundaries moves with
-    N and the corner.
-    """
-    where = (parameters.stable_zeros[0] + parameters.smp_delay) % 1.0
-    return int(round(where * 6)) % 3
-
-
-def aligned_sd(parameters, n, target=TARGET_BOUNDARY):
-    """SD code that puts the model's sampling point on a target boundary at its stable zero.
-
-    SMP samples smp_delay after the pulse's centre at SD's mid code, later by
-    sd_step a code. The target boundary sits at target/6 of the period after
-    P1's rise, or half a period on, and either lock state sees one of them.
-    """
-    zero = parameters.stable_zeros[0]
-    miss = (target / 6 - (zero + parameters.smp_delay) + 0.25) % 0.5 - 0.25
-    codes = miss / (parameters.sd_step * n * F_REF)
-    return int(min(SD_TOP, max(0, round(parameters.sd_mid + codes))))
 
 
 def print_figures(figures):

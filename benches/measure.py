@@ -420,3 +420,31 @@ def _waveform(t, v):
         raise MeasurementError("a waveform needs at least 2 samples")
     _require_increasing(t, "time")
     return t, v
+
+
+def drop_tones_dbc(delays, f_out, frame):
+    """Tones at multiples of f_ref / frame from the ring's timing at each REF edge, in dBc, worst first.
+
+    `delays` holds the ring's edge time against each REF edge (seconds), one a
+    reference cycle, over a whole number of frames. Timing that moves as
+    a sin(2 pi f t) is a phase modulation of peak 2 pi f_out a, whose
+    sidebands are pi f_out a of the carrier. Returns [(k, dBc)] for the tones
+    at k f_ref / frame, k = 1 .. frame // 2, sorted worst first.
+    """
+    values = np.asarray(delays, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasurementError("delays must be one finite value a reference cycle")
+    if not isinstance(frame, int) or frame < 2:
+        raise MeasurementError(f"a frame of {frame!r} cycles holds no tone")
+    if not f_out > 0:
+        raise MeasurementError("output frequency must be positive")
+    frames = len(values) // frame
+    if frames < 2 or frames * frame != len(values):
+        raise MeasurementError(f"{len(values)} cycles are not a whole number (at least 2) of {frame}-cycle frames")
+    spectrum = np.fft.rfft(values - np.mean(values))
+    tones = []
+    for k in range(1, frame // 2 + 1):
+        amplitude = abs(spectrum[k * frames]) / len(values) * (1 if 2 * k == frame else 2)
+        level = math.pi * f_out * amplitude
+        tones.append((k, 20 * math.log10(level) if level > 0 else -math.inf))
+    return sorted(tones, key=lambda tone: -tone[1])

@@ -433,6 +433,8 @@ ALIGN_OFFSET = 3.7e-12
 ALIGN_CYCLES = 8192
 ALIGN_TAIL = 4096
 ALIGN_WINDOW = 1024
+# the alignment loop's drop period at the TRIM register's reset
+ALIGN_PERIOD = 32
 # figures the bench must print at every corner; any one missing fails the bench
 REQUIRED = ("coldstart_us", "relock_cycles", "ftl_bw_mhz")
 
@@ -670,6 +672,44 @@ if cocotb is not None:
                     lock_held=all(r["lock"] == 1 for r in settled), state=lock_state(loop.ring))
 
     @cocotb.test()
+    async def model_calibrated(dut):
+        """Cold start, TRACK until the alignment loop has settled, then whole drop periods of the ring's timing."""
+        request = _request()
+        parameters = ilcm.Parameters(request["parameters"])
+        n = request.get("n", 16)
+        loop, when = await _cold_lock(dut, parameters, n, 0.0, 0, seed=300)
+        if when is None:
+            _report(kind="calibrated", n=n, lock_held=False, note="no lock from the cold start")
+            return
+
+        # SD on two neighbouring codes with LOCK high over a whole span counts as settled
+        span, start = request["span"], len(loop.records)
+        await loop.run(span)
+        while True:
+            recent = loop.records[-span:]
+            codes = [r["sd"] for r in recent]
+            settled = max(codes) - min(codes) <= 1 and all(r["lock"] == 1 for r in recent)
+            if settled or len(loop.records) - start >= request["cycles"]:
+                break
+            await loop.run(ALIGN_WINDOW)
+        cycles = len(loop.records) - start
+
+        tail = await loop.run(request["tail"])
+        period = 1 / (n * ilcm.F_REF)
+        phases = [r["ring_phase"] for r in tail]
+        delays = (ilcm.unwrap([(1.0 - phase) % 1.0 * period for phase in phases], period)
+                  if None not in phases else None)
+        codes = sorted(r["code"] for r in tail)
+        corrections = [r["correction_s"] for r in tail if r["correction_s"] is not None]
+        drops = [k for k, r in enumerate(tail) if r["pulse"] is False]
+        _report(kind="calibrated", n=n, settled=settled, cycles=cycles, band=tail[-1]["band"],
+                code=codes[len(codes) // 2], code_span=[codes[0], codes[-1]], sd=tail[-1]["sd"],
+                sd_span=[min(r["sd"] for r in tail), max(r["sd"] for r in tail)],
+                lock_held=all(r["lock"] == 1 for r in tail), state=lock_state(loop.ring), delays=delays,
+                drops=[b - a for a, b in zip(drops, drops[1:])],
+                c_ps=float(np.mean(corrections)) * 1e12 if corrections else None)
+
+    @cocotb.test()
     async def model_phase_step(dut):
         """From preset codes with skip_cal, lock, then REF steps later by `step`; the ring's delay after REF."""
         request = _request()
@@ -780,6 +820,45 @@ def settled_codes(parameters, n, folder):
     if not settle or settle[0]["band"] is None:
         raise ilcm.ModelError(f"the model does not lock at N = {n}, so it has no settled codes")
     return settle[0]["band"], settle[0]["code"]
+
+
+# The loop bench's presets: the model with the RTL runs TRACK until SD has held two neighbouring
+# codes for CALIBRATED_SPAN cycles, CALIBRATED_CYCLES at most, and then TONE_FRAMES drop periods.
+CALIBRATED_SPAN = 2048
+CALIBRATED_CYCLES = 16384
+TONE_FRAMES = 32
+
+
+def calibrated_state(parameters, n, folder):
+    """Band, code and SD where the model with the logic settles once its alignment has converged.
+
+    Returns (band, code, sd, report). Raises ModelError when the model does
+    not lock, LOCK drops, or SD has not settled off its ends within the run,
+    since then the logic has chosen no state for the transistors to start from.
+    """
+    runs = [run for run in run_model(parameters, "calibrated", folder, n=n, span=CALIBRATED_SPAN,
+                                     cycles=CALIBRATED_CYCLES, tail=TONE_FRAMES * ALIGN_PERIOD)
+            if run["kind"] == "calibrated"]
+    if not runs:
+        raise ilcm.ModelError(f"the calibrated run at N = {n} reported nothing")
+    run = runs[0]
+    if not run.get("lock_held"):
+        raise ilcm.ModelError(f"the model does not hold LOCK at N = {n} ({run.get('note', 'LOCK dropped')})")
+    low, high = run["sd_span"]
+    if not run["settled"] or high - low > 1 or low <= 0 or high >= SD_TOP:
+        raise ilcm.ModelError(f"the alignment loop has not settled at N = {n} after {run['cycles']} cycles "
+                              f"(SD {low} to {high} over the last {TONE_FRAMES * ALIGN_PERIOD})")
+    return run["band"], run["code"], run["sd"], run
+
+
+def drop_tone_dbc(run, n, frame=ALIGN_PERIOD):
+    """The largest tone at a multiple of REF / frame in the calibrated run's record, with its multiple."""
+    if run.get("delays") is None:
+        raise ilcm.ModelError("the calibrated record has a cycle without the ring's phase")
+    gaps = set(run.get("drops") or [])
+    if not gaps or any(gap % frame for gap in gaps):
+        raise ilcm.ModelError(f"the record's dropped pulses come {sorted(gaps)} cycles apart, not every {frame}")
+    return measure.drop_tones_dbc(run["delays"], n * ilcm.F_REF, frame)[0]
 
 
 def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0, control=0x3,

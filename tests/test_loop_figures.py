@@ -185,31 +185,6 @@ class ReadsAfterDrops(unittest.TestCase):
         self.assertEqual(bench.sd_flips({"low": [1, 0], "high": [-1, -1]}), 0)
 
 
-class Sampler:
-    def __init__(self, zero, smp_delay):
-        self.stable_zeros = [zero, zero + 0.5]
-        self.smp_delay, self.sd_step, self.sd_mid = smp_delay, 1e-12, 8
-
-
-class AlignedSd(unittest.TestCase):
-    def test_sampler_late_needs_a_lower_code(self):
-        # at 6.4 GHz, 0.01 of a period is 1.56 ps, so two codes
-        self.assertEqual(bench.aligned_sd(Sampler(0.0, 0.01), 16), 6)
-        self.assertEqual(bench.aligned_sd(Sampler(0.0, -0.01), 16), 10)
-
-    def test_either_lock_state(self):
-        self.assertEqual(bench.aligned_sd(Sampler(0.51, 0.0), 16), 6)
-        self.assertEqual(bench.aligned_sd(Sampler(0.49, 0.0), 16), 10)
-
-    def test_beyond_the_range_clamps(self):
-        self.assertEqual(bench.aligned_sd(Sampler(0.1, 0.0), 16), 0)
-        self.assertEqual(bench.aligned_sd(Sampler(-0.1, 0.0), 16), bench.SD_TOP)
-
-
-if __name__ == "__main__":
-    unittest.main()
-
-
 class RefinedTuning(unittest.TestCase):
     """The sweep's free-running period moves the code for N x REF by the tuning's miss."""
 
@@ -253,23 +228,5 @@ class RefinedTuning(unittest.TestCase):
             model_bench.refine_tuning(self.tuning(), 16, 512, 0.0)
 
 
-class NearestTarget(unittest.TestCase):
-    """The FTL target field for the boundary nearest SMP at the stable zero."""
-
-    class Fitted:
-        def __init__(self, zero, smp_delay):
-            self.stable_zeros = [zero]
-            self.smp_delay = smp_delay
-
-    def test_boundaries_modulo_three(self):
-        from benches import loop_bench
-
-        self.assertEqual(loop_bench.nearest_target(self.Fitted(0.30, 0.04)), 2)
-        self.assertEqual(loop_bench.nearest_target(self.Fitted(0.30, 0.20)), 0)
-        self.assertEqual(loop_bench.nearest_target(self.Fitted(0.95, 0.21)), 1)
-
-    def test_either_side_of_a_boundary(self):
-        from benches import loop_bench
-
-        self.assertEqual(loop_bench.nearest_target(self.Fitted(0.0, 2 / 6 - 0.05)), 2)
-        self.assertEqual(loop_bench.nearest_target(self.Fitted(0.0, 2 / 6 + 0.05)), 2)
+if __name__ == "__main__":
+    unittest.main()

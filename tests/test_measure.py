@@ -615,6 +615,47 @@ class SupplyPowerTest(unittest.TestCase):
                 measure.supply_power(*arguments)
 
 
+class DropTonesTest(unittest.TestCase):
+    """Tones at multiples of REF/32 from the ring's timing at each REF edge."""
+
+    F_OUT = 6.4e9
+
+    def timing(self, tones, frames=16, frame=32):
+        cycle = np.arange(frames * frame)
+        return 20e-12 + sum(amplitude * np.sin(2 * np.pi * k * cycle / frame + 0.3) for k, amplitude in tones)
+
+    def test_known_tone(self):
+        # 0.5 ps of timing at REF/32 is pi * 6.4 GHz * 0.5 ps of the carrier, -39.95 dBc
+        (multiple, level), *_ = measure.drop_tones_dbc(self.timing([(1, 0.5e-12)]), self.F_OUT, 32)
+        self.assertEqual(multiple, 1)
+        self.assertAlmostEqual(level, 20 * math.log10(math.pi * self.F_OUT * 0.5e-12), places=6)
+
+    def test_worst_first_in_either_order(self):
+        for tones in ([(2, 0.2e-12), (5, 0.6e-12)], [(5, 0.6e-12), (2, 0.2e-12)]):
+            result = measure.drop_tones_dbc(self.timing(tones), self.F_OUT, 32)
+            self.assertEqual([k for k, _ in result[:2]], [5, 2])
+            self.assertAlmostEqual(result[0][1] - result[1][1], 20 * math.log10(3), places=6)
+
+    def test_one_dropped_pulse_a_frame(self):
+        # a bump of d every 32 cycles puts 2 d / 32 on each multiple, d / 32 on the 16th
+        timing = np.tile(np.r_[1e-12, np.zeros(31)], 8)
+        result = dict(measure.drop_tones_dbc(timing, self.F_OUT, 32))
+        self.assertEqual(sorted(result), list(range(1, 17)))
+        for multiple, level in result.items():
+            amplitude = (1 if multiple == 16 else 2) * 1e-12 / 32
+            self.assertAlmostEqual(level, 20 * math.log10(math.pi * self.F_OUT * amplitude), places=6)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(MeasurementError):
+            measure.drop_tones_dbc(self.timing([(1, 1e-12)])[:-3], self.F_OUT, 32)
+        with self.assertRaises(MeasurementError):
+            measure.drop_tones_dbc(np.zeros(32), self.F_OUT, 32)
+        with self.assertRaises(MeasurementError):
+            measure.drop_tones_dbc([1e-12] * 63 + [float("nan")], self.F_OUT, 32)
+        with self.assertRaises(MeasurementError):
+            measure.drop_tones_dbc(np.zeros(64), 0.0, 32)
+
+
 if __name__ == "__main__":
     unittest.main()
 
