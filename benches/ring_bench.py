@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from benches import measure, ring_tuning
+from benches import bias_ac, measure, ring_tuning
 from benches import spice
 from benches.spice import KIT_CELLS, SimulationError
 from tools import corner_header
@@ -288,7 +288,7 @@ def corner_temperature(setup):
 
 
 def run_bench(setup):
-    """Every band at both code ends, the DAC's gain and steps near 6.4 GHz, and the drift.
+    """Every band at both code ends, the DAC's gain and steps near 6.4 GHz, the drift, and VBP3 against VDD.
 
     A DAC code change kicks VBD, which then settles over some 15 ns, so each code gets its
     own transient from its own operating point and only the band steps within a run.
@@ -343,6 +343,8 @@ def run_bench(setup):
     figures["f_drift_cold_ghz"] = drift[COLD] / 1e9
     figures["f_drift_hot_ghz"] = drift[HOT] / 1e9
     figures["drift_pct"] = ring_tuning.drift_pct(drift[COLD], drift[HOT])
+
+    figures.update(bias_ac.run(setup, run_deck))
     return figures, freqs
 
 

@@ -36,14 +36,17 @@ Npd sense VBP3 VDD VDD pmos_sram l=160n nfin=4  $ about 0.6 V gate drive at 12.5
 Nk1 sense VBN VSS VSS nmos_lvt l=40n nfin=1  $ half the reference
 Nf VDD sense VBP3 VSS nmos_slvt l=20n nfin=2  $ follower, sense sits about 0.25 V above VBP3
 Nk2 VBP3 VBN VSS VSS nmos_lvt l=40n nfin=1  $ follower's bias
-Cs sense VSS {50f*cfac}  $ dominant pole, small enough to settle within 10 ns of the supply ramp
+Cs sense VDD {200f*cfac}  $ dominant pole, over 70 degrees of margin at every corner
 
 * decoupling
+* Cs and Cbp3 go to VDD, so that above the loop's bandwidth VBP3 moves with the supply and the
+* loads' gate drive stays put. Against VSS they made the gate drive follow VDD fully and peak at
+* 1.3 times the step near 200 MHz.
 Cbn VBN VSS {200f*cfac}
 Cbi VBI VSS {200f*cfac}
 Cbn3 VBN3 VSS {200f*cfac}
 Cbd VBD VSS {200f*cfac}
-Cbp3 VBP3 VSS {200f*cfac}
+Cbp3 VBP3 VDD {200f*cfac}
 
 * start-up
 Nsu1 kick VBN VSS VSS nmos_rvt l=40n nfin=1  $ weak, so kick stays high until VBN is near 0.4 V
