@@ -36,7 +36,7 @@ Npd sense VBP3 VDD VDD pmos_sram l=160n nfin=4  $ about 0.6 V gate drive at 12.5
 Nk1 sense VBN VSS VSS nmos_lvt l=40n nfin=1  $ half the reference
 Nf VDD sense VBP3 VSS nmos_slvt l=20n nfin=2  $ follower, sense sits about 0.25 V above VBP3
 Nk2 VBP3 VBN VSS VSS nmos_lvt l=40n nfin=1  $ follower's bias
-Cs sense VDD {200f*cfac}  $ dominant pole, over 70 degrees of margin at every corner
+Cs sense VDD {50f*cfac}  $ dominant pole, 70 degrees of margin or more at every corner
 
 * decoupling
 * Cs and Cbp3 go to VDD, so that above the loop's bandwidth VBP3 moves with the supply and the
@@ -46,7 +46,7 @@ Cbn VBN VSS {200f*cfac}
 Cbi VBI VSS {200f*cfac}
 Cbn3 VBN3 VSS {200f*cfac}
 Cbd VBD VSS {200f*cfac}
-Cbp3 VBP3 VDD {200f*cfac}
+Cbp3 VBP3 VDD {50f*cfac}  $ small, so the follower's pole stays well above the loop's crossover
 
 * start-up
 Nsu1 kick VBN VSS VSS nmos_rvt l=40n nfin=1  $ weak, so kick stays high until VBN is near 0.4 V
