@@ -155,3 +155,27 @@ def run(setup, run_deck):
     margin, crossover = phase_margin(frequency, loop)
     return {"vbp3_drive_low": low, "vbp3_drive_peak": peak, "vbp3_drive_peaking": peak / low,
             "vbp3_drive_peak_mhz": at / 1e6, "vbp3_loop_pm_deg": margin, "vbp3_loop_fc_mhz": crossover / 1e6}
+
+
+def main():
+    import argparse
+    import sys
+
+    from benches import ring_bench
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", required=True, help="corner of the limits file")
+    parser.add_argument("--run", default=None, help="run folder")
+    args = parser.parse_args()
+    setup = spice.setup_standalone(args.corner, args.run or os.path.join(spice.ROOT, "build", "bias_ac", args.corner))
+    try:
+        figures = run(setup, ring_bench.run_deck)
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"bias_ac: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -420,6 +420,9 @@ RELOCK_RECORD = 60
 # the code's dither averages out over the steps.
 BW_STEPS = 8
 BW_CYCLES = 2000
+# Ring steps of one and three codes. A bang-bang loop slews, so its apparent bandwidth rises as
+# the step shrinks, and the row takes the worst.
+BW_STEP_CODES = (1.0, 3.0)
 GAP = 100e-9
 DIVIDES = (14, 15, 16, 17, 18)
 DRIFT_TRACKING_SHIFT = 10
@@ -525,9 +528,8 @@ if cocotb is not None:
         if not request.get("bandwidth", True):
             return
 
-        # tracking gear: ring frequency steps of +-step_codes, each response over the code change it needs
+        # tracking gear: ring frequency steps of each size, each response over the code change it needs
         shift = (await loop.read_register(ilcm.REGISTER["FTL"])) & 0xF
-        step_codes = request.get("bw_step_codes", 3.0)
         length = request.get("bw_cycles", BW_CYCLES)
         band = loop.records[-1]["band"]
 
@@ -542,18 +544,19 @@ if cocotb is not None:
             f = n * ilcm.F_REF / ((1 + loop.ring.offset) * (1 + loop.p.inj_shift))
             return loop.p.tuning.code_for(band, f, loop.ring.temperature)
 
-        responses = []
-        for k in range(request.get("bw_steps", BW_STEPS)):
-            sign = 1 if k % 2 == 0 else -1
-            before, start_code = needed(), loop.records[-1]["code"]
-            loop.ring.offset += sign * step_codes * loop.p.tuning.per_code
-            change = needed() - before
-            records = await loop.run(length)
-            responses.append([(r["code"] - start_code) / change for r in records])
-        lock_held = all(r["lock"] == 1 for r in loop.records[-length * len(responses):])
-        _report(kind="bandwidth", n=n, tracking_shift=shift, step_codes=step_codes,
-                response=np.mean(responses, axis=0).tolist(), lock_held=lock_held,
-                band_held=all(r["band"] == band for r in loop.records[-length * len(responses):]))
+        for step_codes in request.get("bw_step_codes", BW_STEP_CODES):
+            responses = []
+            for k in range(request.get("bw_steps", BW_STEPS)):
+                sign = 1 if k % 2 == 0 else -1
+                before, start_code = needed(), loop.records[-1]["code"]
+                loop.ring.offset += sign * step_codes * loop.p.tuning.per_code
+                change = needed() - before
+                records = await loop.run(length)
+                responses.append([(r["code"] - start_code) / change for r in records])
+            recent = loop.records[-length * len(responses):]
+            _report(kind="bandwidth", n=n, tracking_shift=shift, step_codes=step_codes,
+                    response=np.mean(responses, axis=0).tolist(), lock_held=all(r["lock"] == 1 for r in recent),
+                    band_held=all(r["band"] == band for r in recent))
 
     @cocotb.test()
     async def model_drift(dut):
@@ -936,15 +939,34 @@ def _settle_figures(data, parameters, folder, figures, misses, divides, relock_d
         raise ilcm.ModelError("no lock at N = 16, so no settled codes")
     figures["settled_band"] = settle["band"]
     figures["settled_code"] = settle["code"]
-    bandwidth = [run for run in runs if run["kind"] == "bandwidth"][0]
-    if not (bandwidth["lock_held"] and bandwidth["band_held"]):
-        raise ilcm.ModelError("ftl bandwidth: LOCK or the band did not hold through the frequency steps")
-    response = bandwidth["response"]
-    time = [k * ilcm.T_REF for k in range(len(response))]
-    value, bound = rise_bandwidth(time, response)
+    bandwidths = [run for run in runs if run["kind"] == "bandwidth"]
+    if not bandwidths:
+        raise ilcm.ModelError("ftl bandwidth: no step response reported")
+    value, step, each = bandwidth_worst(bandwidths)
     figures["ftl_bw_mhz"] = value / 1e6
-    if bound:
-        print("model: ftl bandwidth is an upper bound, the code did not reach 1 - 1/e of its step", file=sys.stderr)
+    figures["ftl_bw_worst_step_codes"] = step
+    for size, bandwidth in each.items():
+        figures[f"ftl_bw_step{size:g}_mhz"] = bandwidth / 1e6
+
+
+def bandwidth_worst(runs):
+    """The highest bandwidth over the step responses of several step sizes, its step size, and each size's.
+
+    A response whose lock or band did not hold, or that gives no time
+    constant, fails the whole figure.
+    """
+    cases = []
+    for run in runs:
+        if not (run["lock_held"] and run["band_held"]):
+            raise ilcm.ModelError(f"ftl bandwidth: LOCK or the band did not hold through the {run['step_codes']:g}-code steps")
+        time = [k * ilcm.T_REF for k in range(len(run["response"]))]
+        value, bound = rise_bandwidth(time, run["response"])
+        if bound:
+            print(f"model: ftl bandwidth at {run['step_codes']:g}-code steps is an upper bound, "
+                  "the code did not reach 1 - 1/e of its step", file=sys.stderr)
+        cases.append((run["step_codes"], value))
+    step, value = max(cases, key=lambda case: case[1])
+    return value, step, dict(cases)
 
 
 def _drift_figures(data, parameters, folder, figures, misses, divides, relock_divides):
@@ -1036,6 +1058,8 @@ def main():
             folder = setup.folder
             data, stand_ins, measured = measure_corner(setup, steps, set(args.stand_in), failed=failed)
             figures.update(measured)
+            measure_noise(setup, data, figures, failed, stand_ins)
+            steps.done("noise")
         for ratio, (target, sd) in sorted(aim_ftl(data, args.tracking_shift, args.preset_sd).items()):
             figures[f"ftl_target_n{ratio}"] = target
             if args.preset_sd:
@@ -1082,6 +1106,22 @@ def main():
     print(f"bench_cpu_s = {steps.total():.1f}")
     if failed:
         sys.exit(1)
+
+
+def measure_noise(setup, data, figures, failed, stand_ins, n=16):
+    """The detector's and the ring's random timing from .noise at N = 16's band and code, in place of the typical jitter."""
+    from benches import noise
+    from benches import spice as bench
+
+    try:
+        found, jitter = noise.measure_corner(setup, figures[f"tune_band_n{n}"], figures[f"tune_code_n{n}"], n)
+    except (KeyError, bench.SimulationError, measure.MeasurementError) as error:
+        failed.append(f"noise: {error}")
+        stand_ins.append("jitter")
+        return
+    figures.update(found)
+    data["jitter"] = jitter
+    ilcm.Parameters(data)
 
 
 def measure_corner(setup, steps, stand_in, n=16, failed=None):

@@ -14,8 +14,12 @@ PAIRS = (("P1", "N1"), ("P2", "N2"), ("P3", "N3"))
 # FTL follows slower wander, and leaving it out errs toward a faster FTL, the side the row limits.
 F_LOW = spice.F_REF
 F_HIGH = 1e12
+# The preamplifiers' outputs are flat to about 100 GHz and fall slowly beyond, faster than the
+# sense amplifiers can take a decision, so their noise is counted up to here. That too errs
+# toward a faster FTL.
+SAMPLER_HIGH = 100e9
 PER_DECADE = 20
-# the integral's last decade must hold less than this share, or the sweep ends too early
+# the noise beyond F_HIGH, extrapolated, must stay under this share of the integral
 TAIL_SHARE = 0.01
 
 SLOPE_STOP = 2.4e-9
@@ -60,12 +64,19 @@ def integrated_rms(frequency, density, low=F_LOW, high=F_HIGH):
     return math.sqrt(total)
 
 
-def check_tail(frequency, density, low=F_LOW, high=F_HIGH, share=TAIL_SHARE):
-    """Fail when the last decade below high holds more than `share` of the integral."""
+def check_tail(frequency, density, high=F_HIGH, share=TAIL_SHARE, low=F_LOW):
+    """Fail when the noise beyond high, extrapolated along the spectrum's last decade, would add more than `share`.
+
+    A density that falls no faster than 1/f there has no finite integral.
+    """
     whole = integrated_rms(frequency, density, low, high) ** 2
-    tail = integrated_rms(frequency, density, max(low, high / 10), high) ** 2
-    if tail > share * whole:
-        raise NoiseError(f"{100 * tail / whole:.1f}% of the noise lies in the last decade below {high:g} Hz")
+    top = np.exp(np.interp(np.log([high / 10, high]), np.log(frequency), np.log(density)))
+    slope = math.log10(top[1] / top[0])
+    if slope >= -1:
+        raise NoiseError(f"the density falls as f^{slope:.2f} at {high:g} Hz, so its integral does not converge")
+    beyond = top[1] * high / (-slope - 1)
+    if beyond > share * whole:
+        raise NoiseError(f"the noise beyond {high:g} Hz would add {100 * beyond / whole:.1f}%")
 
 
 def crossing_slope(time, wave, start=None):
@@ -215,12 +226,13 @@ def noise_deck(setup, text, band, code, taps):
     noise alone. KLU is left off, since it breaks .noise.
     """
     ports, held = held_ring(text)
-    sources = [f"VH{tap} H{tap} 0 {taps[tap]:.6f}" for tap in TAPS]
+    # .noise needs an AC input, though only the output noise is read
+    sources = [f"VH{tap} H{tap} 0 DC {taps[tap]:.6f}" + (" AC 1" if tap == "P3" else "") for tap in TAPS]
     sources += [f"VS{tap} S{tap} 0 {taps[tap]:.6f}" for tap in TAPS]
     outputs = [f"v({p},{n})" for p, n in PAIRS] + [f"v(xsampler.pre_p{k},xsampler.pre_n{k})" for k in range(3)]
     analyses = []
     for index, output in enumerate(outputs):
-        analyses += [f"noise {output} VHP3 dec {PER_DECADE} {F_LOW:g} {F_HIGH:g}",
+        analyses += [f"noise {output} VHP3 dec {PER_DECADE} {F_LOW:g} {F_HIGH * 1.2:g}",
                      f"setplot noise{2 * index + 1}",
                      f"wrdata noise_{index}.txt onoise_spectrum"]
     return f"""ring stages and preamplifiers, .noise at the bias point
@@ -253,10 +265,11 @@ def read_taps(path):
 def measure_corner(setup, band, code, n, run_ngspice=spice.run_ngspice):
     """Timing noise at the sampling instant and the ring's jitter, from two decks at one band and code.
 
-    Returns the figures and the model's jitter parameters. Each stage's and
-    each preamplifier's output noise is integrated from F_LOW to F_HIGH and
-    divided by its slope at the crossing in the free-running ring. The
-    sampler's figure is the worst of the three preamplifiers.
+    Returns the figures and the model's jitter parameters. Each stage's
+    output noise is integrated from F_LOW to F_HIGH, each preamplifier's to
+    SAMPLER_HIGH, and divided by its slope at the crossing in the
+    free-running ring. The sampler's figure is the worst of the three
+    preamplifiers.
     """
     with open(setup.netlist) as handle:
         text = handle.read()
@@ -271,8 +284,11 @@ def measure_corner(setup, band, code, n, run_ngspice=spice.run_ngspice):
     for index in range(6):
         frequency, values = measure.read_wrdata(os.path.join(setup.folder, f"noise_{index}.txt"), ["density"])
         density = values["density"] ** 2
-        check_tail(frequency, density)
-        rms.append(integrated_rms(frequency, density))
+        if index < 3:
+            check_tail(frequency, density)
+            rms.append(integrated_rms(frequency, density))
+        else:
+            rms.append(integrated_rms(frequency, density, F_LOW, SAMPLER_HIGH))
 
     figures = {}
     stages = []

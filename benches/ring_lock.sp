@@ -84,7 +84,7 @@ Cln3 N3 VSS 4f
 
 * The kit cells' extracted nets never settle to the default 1 pA current
 * tolerance next to the DAC switch gates, and the run slows thirtyfold.
-.option abstol=1e-10
+.option rshunt=1e8 abstol=1e-10
 
 * unbalance the ring so it starts at once
 .ic v(P1)=0.6 v(N1)=0.4

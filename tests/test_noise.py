@@ -53,8 +53,13 @@ class IntegratedRms(unittest.TestCase):
 
     def test_sweep_that_ends_too_early_fails(self):
         with self.assertRaises(noise.NoiseError):
-            noise.check_tail(SWEEP, np.full(len(SWEEP), 1e-16), 1e8, 1e12)
-        noise.check_tail(SWEEP, 1e-2 / SWEEP ** 2, 1e8, 1e12)
+            noise.check_tail(SWEEP, np.full(len(SWEEP), 1e-16), 1e12, low=1e8)
+        with self.assertRaises(noise.NoiseError):
+            noise.check_tail(SWEEP, 1e-6 / SWEEP, 1e12, low=1e8)
+        # a pole at 1 GHz leaves 0.06% beyond 1 THz, at 100 GHz 6%
+        noise.check_tail(SWEEP, 1e-16 / (1 + (SWEEP / 1e9) ** 2), 1e12, low=1e8)
+        with self.assertRaises(noise.NoiseError):
+            noise.check_tail(SWEEP, 1e-16 / (1 + (SWEEP / 1e11) ** 2), 1e12, low=1e8)
 
 
 class Timing(unittest.TestCase):

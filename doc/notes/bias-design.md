@@ -5,7 +5,7 @@ pair with Rs = 4.3 kohm in the source of Nn2, and Np1/Np2 mirror the current bet
 branches. The reference current is 25 uA at tt. VBN and VBI are copies of that reference, and
 VBP3 is held a set gate drive below VDD by a small loop fed from it. VBN3 and VBD come from a
 replica of the ring's stage 3 loads, so that stage 3 follows its own PMOS loads rather than the
-reference. Every output carries 200 fF of decoupling.
+reference. VBN, VBI, VBN3 and VBD carry 200 fF of decoupling to VSS, and VBP3 carries 50 fF to VDD.
 
 ## Outputs
 
@@ -25,8 +25,7 @@ and the ring by 0.057% per mV. Now Npd, with its source on VDD and its gate on V
 Nk1's 12.5 uA, and the follower Nf closes the loop from Npd's drain (sense) to VBP3. VDD - VBP3 is
 then Npd's gate drive at that current, whatever VDD is, except that the reference current itself
 rises with VDD (see the note on the reference and the supply). Npd is a 160 nm sram-flavour
-device, whose gate drive moves least with its current. Cs sets the loop's dominant pole at sense,
-and 50 fF lets VBP3 settle within about 10 ns of the supply ramp at ss_cold.
+device, whose gate drive moves least with its current. Cs sets the loop's dominant pole at sense.
 
 | corner | VDD - VBP3, resistor (before) | VDD - VBP3, loop |
 |---|---|---|
@@ -37,6 +36,37 @@ and 50 fF lets VBP3 settle within about 10 ns of the supply ramp at ss_cold.
 | ff_hot | 0.607 V | 0.622 V |
 
 Both columns are DC operating points of the bias block alone.
+
+## VBP3 against the supply
+
+Cs (on sense) and Cbp3 (on VBP3) are both 50 fF to VDD. Above the loop's bandwidth they hold
+VBP3 a fixed distance below VDD, so a fast supply step leaves the loads' gate drive alone. When
+both went to VSS, the gate drive followed VDD fully above the loop's bandwidth, and the loop's
+poor margin made it peak at 1.32 times the supply near 220 MHz at tt (1.55 near 350 MHz at
+ff_cold). Below the loop's bandwidth the gate drive still follows the reference current's rise
+with VDD, which the capacitors cannot change.
+
+We keep the follower's pole far above the loop's crossover with a small Cbp3. With Cs at 200 fF
+and Cbp3 at 200 fF the margin was 71 to 107 degrees, but VBP3 rose with the supply ramp, slewed
+down on the follower's 6 uA at ss_hot and was still 1.3% off its final value 60 ns after the
+ramp began (see the note on VBP3's start-up with capacitors on VDD).
+
+The ring bench prints these figures from one AC deck (`benches/bias_ac.py`). It holds bias, ring
+and DAC at band 16 and code 512 with VDD as the AC source, and a second copy in which the sense
+loop is opened at the follower's gate by a 1 GH inductor and fed through 1 F. The loop gain is
+read there as the return at sense. Results, transistors, `python3 -m benches.bias_ac --corner C`:
+
+| corner | gate drive per volt of VDD at 100 kHz | largest gain at any frequency | loop crossover | phase margin |
+|---|---|---|---|---|
+| tt | 0.393 | 0.393 | 168 MHz | 83 degrees |
+| ss_hot | 0.652 | 0.652 | 60 MHz | 106 degrees |
+| ss_cold | 0.310 | 0.310 | 128 MHz | 79 degrees |
+| ff_cold | 0.195 | 0.195 | 396 MHz | 70 degrees |
+| ff_hot | 0.527 | 0.527 | 215 MHz | 94 degrees |
+
+The gain is largest at the bottom of the sweep at every corner, so nothing peaks (the budget is
+1.1). The low-frequency follow is unchanged from the capacitors on VSS, and it is what still
+moves the ring with the supply (see the note on supply pushing).
 
 ## Stage 3 replica
 
@@ -70,5 +100,5 @@ near 0.4 V. In operation the inverter output sits near 4 mV and Nsu3 is off. Nsu
 the start-up node is high, since the diode's few microamps alone take tens of nanoseconds to charge
 the DAC's gates (see the note on the DAC bias at start-up). While the core is off, Npd lifts
 sense and the follower lifts VBP3, so the loads and the replica stay off until the reference
-runs. From a 20 ns ramp of VDD (bias block alone), VBP3 was within 2 mV of its final value 10 ns
-after the ramp at ss_cold and within 0.1 mV at tt and ff_hot.
+runs. VBP3 also rides up with the ramp through Cs and Cbp3, and the follower's bias Nk2 pulls it
+down once the reference runs.
