@@ -487,3 +487,27 @@ the RTL inside at N = 15 and 17.
        measured at N = 14 and 18.
      - Logic-bench case of an illegal N mid-run; the Icarus reset test; the
        model bench.
+   * - DR49
+     - Cbp3 and Cs held VBP3 against VSS, so above the sense loop's
+       bandwidth the stage-3 loads' gate drive followed VDD fully, and the
+       loop's margin made it peak at 1.32 times the supply near 220 MHz at
+       tt. Below 10 MHz it followed by 0.39 at tt and 0.65 at ss_hot.
+     - major
+     - Cs and Cbp3 are 50 fF to VDD. The gate drive no longer peaks at any
+       corner, and the loop keeps 70 to 106 degrees. The low-frequency
+       follow comes from the reference current, which no cheap change of
+       the sense current lowered (``doc/notes/bias-reference-supply.md``),
+       so supply pushing stays over its budget.
+     - Ring bench figures ``vbp3_drive_low``, ``vbp3_drive_peak`` and
+       ``vbp3_loop_pm_deg`` at every corner; ``make supply-step``.
+   * - DR51
+     - The FTL's bandwidth rested on a detector jitter of 0.5 ps and a ring
+       jitter of 0.3 ps a reference cycle that no simulation made, and on
+       3-code steps, where a bang-bang loop looks slower than at one code.
+     - major
+     - Bench model measures both from ``.noise`` at the corner (each ring
+       stage held at its operating point, and a copy of the preamplifiers on
+       held taps), and ftl_bandwidth is the worst over 1 and 3-code steps.
+       The landing estimate across a binary carry is the logic's part.
+     - Row ftl_bandwidth (bench model) with ``noise_sample_fs`` and
+       ``noise_ring_per_ref_fs`` printed beside it.

@@ -26,6 +26,20 @@ Things we tried on the core that did not help enough, from DC sweeps at tt:
 | Nn1, Nn2 at 120 nm, VBN from a separate copy, Rs 3.6 kohm | 0.24 | 0.52 (lvt replica) |
 | sense current through a degenerated sink | 0.32 | 0.38 to 0.90 |
 
+With the capacitors on VDD we tried once more to make the sense current itself follow VDD less,
+in the AC deck of the bias note (gate drive per volt of VDD at 100 kHz, transistors):
+
+| sense current source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Nk1, lvt, 40 nm, 1 fin (built) | 0.39 | 0.65 | 0.19 |
+| Nk1 at 80 nm (2 fins) or 160 nm (4 fins) | 0.50 to 0.57 | 0.79 to 0.86 | 0.25 to 0.29 |
+| Nk1 at 20 nm, or as an rvt or slvt device | 0.43 to 0.61 | 0.70 to 0.88 | 0.21 to 0.24 |
+| Nk1 at 2 fins less a PMOS copy of the core's diode current (1 or 2 fins) | 0.51 to 0.60 | 0.77 to 0.87 | 0.26 to 0.28 |
+| follower bias Nk2 at 2 fins | 0.42 | 0.68 | 0.21 |
+
+Every copy of the reference follows VDD by its own gm/I times VBN's rise, and the 40 nm lvt copy
+has the lowest gm/I of those tried at VBN, so nothing cheap beat it.
+
 A core that meets the pushing budget needs both asymmetries removed: a cascode on the PMOS mirror
 (there is no headroom for one at 0.665 V with lvt devices) or a core supplied from a regulated
 node. The supply step bench (`benches/supply_step.py`) measures the result in lock.
