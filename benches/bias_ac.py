@@ -102,11 +102,18 @@ def read(path):
 
 
 def drive_figures(frequency, drive, low=LOW_FREQUENCY):
-    """The gate drive's gain at `low`, its largest gain at any frequency, and that frequency."""
+    """The gate drive's gain at `low`, its largest gain at any frequency, and that frequency.
+
+    The gain at `low` is signed: negative when the gate drive falls as VDD rises.
+    """
+    drive = np.asarray(drive, dtype=complex)
     frequency, gain = _response(frequency, np.abs(drive))
     if not frequency[0] <= low <= frequency[-1]:
         raise LoopError(f"the sweep does not reach {low:g} Hz")
     at_low = float(np.interp(np.log(low), np.log(frequency), gain))
+    nearest = int(np.argmin(np.abs(np.log(frequency / low))))
+    if drive[nearest].real < 0:
+        at_low = -at_low
     peak = int(np.argmax(gain))
     return at_low, float(gain[peak]), float(frequency[peak])
 
@@ -153,7 +160,7 @@ def run(setup, run_deck):
     frequency, drive, loop = read(os.path.join(setup.folder, "bias_ac.txt"))
     low, peak, at = drive_figures(frequency, drive)
     margin, crossover = phase_margin(frequency, loop)
-    return {"vbp3_drive_low": low, "vbp3_drive_peak": peak, "vbp3_drive_peaking": peak / low,
+    return {"vbp3_drive_low": low, "vbp3_drive_peak": peak, "vbp3_drive_peaking": peak / abs(low),
             "vbp3_drive_peak_mhz": at / 1e6, "vbp3_loop_pm_deg": margin, "vbp3_loop_fc_mhz": crossover / 1e6}
 
 

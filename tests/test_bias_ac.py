@@ -79,6 +79,11 @@ class DriveFigures(unittest.TestCase):
         self.assertEqual(bias_ac.drive_figures(FREQUENCY, early)[1], 0.9)
         self.assertEqual(bias_ac.drive_figures(FREQUENCY, late)[1], 0.9)
 
+    def test_falling_drive_reads_negative(self):
+        low, peak, _ = bias_ac.drive_figures(FREQUENCY, np.full(len(FREQUENCY), -0.2 + 0j))
+        self.assertAlmostEqual(low, -0.2)
+        self.assertAlmostEqual(peak, 0.2)
+
     def test_sweep_that_misses_the_low_point_fails(self):
         with self.assertRaises(bias_ac.LoopError):
             bias_ac.drive_figures(FREQUENCY[40:], np.full(101, 0.4))

@@ -40,6 +40,23 @@ in the AC deck of the bias note (gate drive per volt of VDD at 100 kHz, transist
 Every copy of the reference follows VDD by its own gm/I times VBN's rise, and the 40 nm lvt copy
 has the lowest gm/I of those tried at VBN, so nothing cheap beat it.
 
+We also tried cancelling the rise with a PMOS (Npc) from VDD into sense, its gate on VBN. Its
+current grows with VDD - VBN and takes over part of Npd's, so Npd needs less gate drive as VDD
+rises. Signed gate drive per volt of VDD at 100 kHz:
+
+| Npc | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none (built) | 0.393 | 0.652 | 0.310 | 0.195 | 0.527 |
+| lvt, 40 nm, 1 fin | 0.341 | 0.605 | 0.301 | 0.090 | 0.448 |
+| lvt, 40 nm, 2 fins | 0.289 | 0.557 | 0.292 | -0.020 | 0.365 |
+| lvt, 40 nm, 3 fins | 0.236 | 0.506 | 0.283 | -0.133 | 0.279 |
+| lvt, 80 nm, 4 fins | 0.281 | 0.548 | 0.291 | -0.042 | 0.349 |
+
+Three fins bring tt to about the quarter follow at which the ring's pushing crosses zero, but
+ff_cold turns negative by about as much, and ss_hot, where the pushing is worst, moves least,
+because VDD - VBN is only 0.2 V there and Npc barely conducts. The compensation spreads over the
+corners as much as it removes, so it was not built.
+
 A core that meets the pushing budget needs both asymmetries removed: a cascode on the PMOS mirror
 (there is no headroom for one at 0.665 V with lvt devices) or a core supplied from a regulated
 node. The supply step bench (`benches/supply_step.py`) measures the result in lock.

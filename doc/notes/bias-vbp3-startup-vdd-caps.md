@@ -28,11 +28,13 @@ ramp, transistors). Times are from the start of the ramp.
 
 | corner | bias settled (ns) | last bias output | ring within 0.1% (ns) | count right (ns) | final (GHz) |
 |---|---|---|---|---|---|
-| tt | | | | | |
+| tt | 31.32 | VBP3 | 33.30 | 28.11 | 6.6613 |
 | ss_hot | 35.40 | VBP3 | 34.29 | 34.24 | 6.6379 |
 | ss_cold | 40.13 | VBP3 | 42.18 | 32.95 | 6.6703 |
-| ff_cold | | | | | |
+| ff_cold (band 9) | 25.18 | VBP3 | 26.80 | 22.55 | 6.2956 |
 | ff_hot | 24.23 | VBP3 | 21.75 | 21.70 | 6.7773 |
 
+At ff_cold the ring runs at 5.96 GHz on band 13, too slow for the bench's 32 edges in the last
+5 ns, so that corner ran on band 9. Bench model runs the ramp at N = 16's own band and code.
 Every corner is settled well inside the sequencer's 80 ns wait, and earlier than the 51.1 ns that
 the capacitors on VSS gave at ss_cold.
