@@ -106,3 +106,9 @@ not in the benches' own work but in the machine and its load, which differ betwe
 The rest comes from bench model's split sweeps and decks at once. Measured CPU time depends on the
 load: the tt step run at 2 ps took 830 CPU-seconds inside an earlier CI run and 581 alone beside
 two other simulations.
+
+Since then two small decks were added. The ring bench's AC deck of the bias block took 1.4
+CPU-seconds at tt, and the ring bench took 151.6 CPU-seconds in a ``signoff sim`` run at tt with
+it. Bench model's two noise decks took 28.6 CPU-seconds at tt, and its model runs, the FTL's
+second step size included, 59.2. These are standalone runs beside five to eleven other
+simulations, not CI.

@@ -85,6 +85,11 @@ lowered it, because the phase pull comes from starving stage 2. The FTL directio
 every corner but ss_hot, where SMP sits about 5 ps early of the stable zero even at the end of
 SD's range. Cold start, relock and the FTL bandwidth are met at every corner.
 
+Since that run, the bias block's VBP3 capacitors go to VDD, and the ring bench prints the gate
+drive's gain against VDD and the sense loop's phase margin. Bench model now takes the detector's
+and the ring's random timing from `.noise` at its corner instead of round numbers, and
+ftl_bandwidth is the worst over 1 and 3-code steps (`doc/notes/model-ftl-noise.md`).
+
 ![Lock transient at tt](doc/lock_transient.png)
 
 The plot is the tt step run of a standalone loop run on commit 140acea (FTL held), before the
@@ -94,7 +99,7 @@ Runs outside CI, on transistors:
 
 | run | figures |
 |---|---|
-| supply steps of +-10 mV in lock (`make supply-step`) | pushing 0.027% per mV at tt and 0.062% at ss_hot, largest phase excursion 3.9 and 12.7 ps, lock held (`doc/notes/ring-supply-pushing.md`) |
+| supply steps of +-10 mV in lock (`make supply-step`), VBP3's capacitors on VDD | pushing 0.027% per mV at tt and 0.062% at ss_hot, largest phase excursion 2.25 and 11.3 ps, lock held (`doc/notes/ring-supply-pushing.md`) |
 | pulse settings at ss_hot, N = 16 | a table of five settings against lock range, edge shift, half-periods and spur (`doc/notes/ring-injected-cycle-tear.md`) |
 | SD trim at every corner | 0.61 to 0.93 ps a code, monotonic, -5.5 to -6.8 and +4.4 to +5.2 ps around code 8; a pulse dropped by one cycle of INJ_EN low leaves SMP within 0.4 ps (`doc/notes/refpulse-sd-trim.md`) |
 | detector mismatch, 8 seeds at tt and ss_cold | sampler offset 33 and 29 mV (3 sigma), about 3.7 ps; INJ-to-SMP path 1.2 and 1.4 ps (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
@@ -108,7 +113,7 @@ Runs outside CI, on transistors:
 | block | design | notes |
 |---|---|---|
 | ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 25 fins on VBN and 24 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 240 fins to stage 1's tail, switches off stage 2's 24 (half its tail) and adds 40 fins to stage 3's; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md`, `doc/notes/ring-injected-cycle-tear.md` |
-| bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, VBP3 held a set gate drive below VDD by a sense loop, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md`, `doc/notes/ring-supply-pushing.md` |
+| bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, VBP3 held a set gate drive below VDD by a sense loop whose capacitors go to VDD, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md`, `doc/notes/bias-reference-supply.md`, `doc/notes/ring-supply-pushing.md` |
 | dac | 15 unary cells and 6 binary LSBs, 4 fins a LSB, sinking from stage 3's tail | `doc/notes/dac-design.md` |
 | refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate gated by INJ_EN, a replica path for SMP with a 4-bit trim SD (0.6 to 0.9 ps a code), and CKR; SMP and CKR run on while a pulse is dropped | `doc/notes/refpulse-design.md`, `doc/notes/refpulse-sd-trim.md` |
 | bbpd | an always-on preamplifier on each tap pair, three sense amplifiers clocked by SMP, hold latches and retiming on CKR's falling edge | `doc/notes/bbpd-design.md` |
@@ -149,7 +154,7 @@ only SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN,
 |---|---|
 | `circuits/` | one block a file as a SPICE subcircuit, and the analog top `naplock.sp` |
 | `rtl/` | the loop logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | block testbenches, the whole-loop deck `loop.sp`, and the command benches as a Python package (`ring_bench`, `lock_bench`, `model_bench`, `loop_bench`), with the shared deck building (`spice`) and waveform measurements (`measure`) |
+| `benches/` | block testbenches, the whole-loop deck `loop.sp`, and the command benches as a Python package (`ring_bench`, `lock_bench`, `model_bench`, `loop_bench`), with the shared deck building (`spice`), waveform measurements (`measure`), the bias block's AC figures (`bias_ac`) and the device noise at the bias points (`noise`) |
 | `model/` | the edge-by-edge model, its tuning and its phase-transfer curve |
 | `tests/` | unit tests, the logic's Icarus tests, the cocotb logic bench, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

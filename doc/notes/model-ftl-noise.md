@@ -44,6 +44,7 @@ Transistors for the noise, model with the RTL for the bandwidth. Runs of
 | corner | stage crossing (fs) | period jitter (fs) | ring walk per REF cycle (ps) | sampler (ps) | ftl_bw 1 code (MHz) | ftl_bw 3 codes (MHz) | noise CPU (s) |
 |---|---|---|---|---|---|---|---|
 | tt | 77 to 81 | 194 | 0.78 | 0.35 | 0.28 | 0.31 | 29 |
+| ss_hot | 109 to 120 | 277 | 1.11 | 0.64 | 0.14 | 0.16 | 25 |
 
 The ring's random walk comes out larger than the old stand-in and the sampler's timing smaller,
 and the FTL's bandwidth lower than with the stand-ins. At 6.4 GHz a period jitter of 194 fs is 0.12%

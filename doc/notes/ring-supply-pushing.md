@@ -64,6 +64,28 @@ gave -0.027% per mV (+10 mV) and -0.022% per mV (-10 mV): right after the step t
 drive is held, and the rest of the ring slows as in the table above, until the bias decoupling has
 followed the reference current, which takes a few nanoseconds.
 
+## With the capacitors on VDD
+
+Cs and Cbp3 of the bias loop now go to VDD (see the bias note), so a supply step no longer reaches
+the loads' gate drive in full before the loop answers. The same bench on that bias (transistors,
+`make supply-step`, run folders `build/supply/C`):
+
+| corner | band, code | free-running | pushing +10 mV | pushing -10 mV | phase excursion +10 / -10 mV | offset after | lock held | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14, 546 | 6.3969 GHz | +0.0269% per mV | +0.0196% per mV | 2.25 / 1.35 ps | -2.25 / +1.35 ps | yes, both | 14.5 min |
+| ss_hot | 13, 553 | 6.3982 GHz | +0.0618% per mV | +0.0525% per mV | 11.28 / 8.02 ps | -10.88 / +7.97 ps | yes, both | 12.2 min |
+
+The settled pushing is the same as before, since it comes from the reference current, which the
+capacitors do not change. The phase excursion after the step fell from 3.9 to 2.25 ps at tt and
+from 12.7 to 11.28 ps at ss_hot, and the phase now moves to its new offset with almost no
+overshoot (2.25 ps against -2.25 ps at tt, where it was 3.9 against -2.2 ps). Both corners still miss the 0.01% per mV budget.
+
+With these capacitors the lock deck's first tuning run at tt stopped at its first time point,
+with no solution at the bias core's pgate. The capacitors change nothing at DC, and the outcome
+flipped with changes that do not touch DC either (a plain operating point of the same deck
+converged, and the same run with Cbp3 back on VSS ran), so Newton's start in this deck is
+fragile. The deck now carries the ring bench's 1e8 ohm shunt on every node, with which it runs.
+
 ## Open
 
 The budget needs a reference current that does not follow VDD, which means removing the core's
