@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench `ring`: the ring's tuning, DAC steps and drift, on transistors with its real loads."""
+"""Command bench `ring`: the ring's tuning, DAC steps and drift on transistors with its real loads, and VBP3 against VDD."""
 import argparse
 import os
 import resource
