@@ -50,3 +50,22 @@ The ring's random walk comes out larger than the old stand-in and the sampler's 
 and the FTL's bandwidth lower than with the stand-ins. At 6.4 GHz a period jitter of 194 fs is 0.12%
 of the period. These are estimates from the stages' noise at their crossings, not from an impulse
 sensitivity function, and they are not the random jitter row, which the jitter bench will give.
+
+## Tracking shift
+
+The row is taken at the FTL register's tracking shift, 7 after reset. Each step of the shift
+doubles the tracking gear's step, and a host may write any shift from 0 to 15. On the tt fit of
+the run above (`model_bench.py model --parameters build/model/tt/model_parameters.json
+--tracking-shift K`, model):
+
+| tracking shift | 1-code steps (MHz) | 3-code steps (MHz) |
+|---|---|---|
+| 7 (reset) | 0.28 | 0.31 |
+| 8 | 0.34 | 0.56 |
+| 9 | 0.70 | 1.28 |
+| 10 | 1.34 | 1.99 |
+
+Shifts up to 8 keep the 1 MHz budget and up to 10 the 2 MHz row at tt, so the datasheet should
+limit the register to 8. At these shifts the noise sets the loop's gain, so the 3-code step reads
+the higher bandwidth.
+
