@@ -40,18 +40,28 @@ def open_bias(netlist_text):
 
 
 def deck(setup, band=16, code=512):
-    """Bias, ring and DAC twice: one copy with VDD as the AC source, one with the sense loop opened."""
+    """Bias, ring and DAC twice: one copy with VDD as the AC source, one with the sense loop opened.
+
+    The ring's and the DAC's ports are taken from their subcircuits, and a
+    control that this deck does not know is tied low.
+    """
+    from benches import noise
+
     with open(setup.netlist) as handle:
-        opened = open_bias(handle.read())
-    ties = []
+        text = handle.read()
+    opened = open_bias(text)
+    ring_ports, _ = noise.subcircuit(text, "ring")
+    dac_ports, _ = noise.subcircuit(text, "dac")
+    levels = noise.controls(band, code)
+    ties, blocks = [], []
     for suffix in ("", "_o"):
-        levels = {f"B{k}": (band >> k) & 1 for k in range(5)}
-        levels.update({f"T{k}": int((code >> 6) > k) for k in range(15)})
-        levels.update({f"L{k}": (code >> k) & 1 for k in range(6)})
+        nets = {port: port + suffix for port in ("VDD", "VBN", "VBI", "VBN3", "VBP3", "VBD", "IDAC")
+                + noise.TAPS + tuple(levels)}
+        nets.update({"VSS": "0", "INJ": "0", "IOUT": "IDAC" + suffix})
+        blocks.append(noise.instance("ring" + suffix, "ring", ring_ports, nets))
+        blocks.append(noise.instance("dac" + suffix, "dac", dac_ports, nets))
         for pin, high in levels.items():
             ties.append(f"R{pin}{suffix} {pin}{suffix} {'VDD' + suffix if high else '0'} {{1k*rfac}}")
-    bands, codes = pins("")
-    bands_o, codes_o = pins("_o")
     return f"""bias block AC from VDD and sense loop gain
 .include {setup.header}
 .include {spice.KIT_CELLS}
@@ -61,14 +71,14 @@ def deck(setup, band=16, code=512):
 * closed copy, VDD as the source
 VDD VDD 0 DC {{vdd}} AC 1
 Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
-Xring VDD 0 0 VBI VBN VBN3 VBP3 IDAC {bands} P1 N1 P2 N2 P3 N3 ring
-Xdac VDD 0 VBD {codes} IDAC dac
+{blocks[0]}
+{blocks[1]}
 
 * opened copy
 VDD_o VDD_o 0 DC {{vdd}}
 Xbias_o VDD_o 0 VBN_o VBI_o VBN3_o VBP3_o VBD_o GATE_o SENSE_o bias_open
-Xring_o VDD_o 0 0 VBI_o VBN_o VBN3_o VBP3_o IDAC_o {bands_o} P1_o N1_o P2_o N2_o P3_o N3_o ring
-Xdac_o VDD_o 0 VBD_o {codes_o} IDAC_o dac
+{blocks[2]}
+{blocks[3]}
 Lbreak SENSE_o GATE_o 1e9
 Cbreak GATE_o TEST_o 1
 Vtest TEST_o 0 DC 0 AC 1
@@ -83,11 +93,6 @@ wrdata bias_ac.txt real(v(VDD)-v(VBP3)) imag(v(VDD)-v(VBP3)) real(v(SENSE_o)) im
 .endc
 .end
 """
-
-
-def pins(suffix):
-    return (" ".join(f"B{k}{suffix}" for k in range(5)),
-            " ".join([f"T{k}{suffix}" for k in range(15)] + [f"L{k}{suffix}" for k in range(6)]))
 
 
 def read(path):

@@ -45,6 +45,7 @@ Transistors for the noise, model with the RTL for the bandwidth. Runs of
 |---|---|---|---|---|---|---|---|
 | tt | 77 to 81 | 194 | 0.78 | 0.35 | 0.28 | 0.31 | 29 |
 | ss_hot | 109 to 120 | 277 | 1.11 | 0.64 | 0.14 | 0.16 | 25 |
+| ff_cold | 64 to 67 | 161 | 0.64 | 0.24 | 0.33 | 0.42 | 24 |
 
 The ring's random walk comes out larger than the old stand-in and the sampler's timing smaller,
 and the FTL's bandwidth lower than with the stand-ins. At 6.4 GHz a period jitter of 194 fs is 0.12%
