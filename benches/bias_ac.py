@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, noise, spice
 
 # The follower's gate is where the sense loop is opened. A 1 GH inductor closes it at DC only,
 # and a 1 F capacitor carries the test signal onto the gate above a few mHz.
@@ -45,8 +45,6 @@ def deck(setup, band=16, code=512):
     The ring's and the DAC's ports are taken from their subcircuits, and a
     control that this deck does not know is tied low.
     """
-    from benches import noise
-
     with open(setup.netlist) as handle:
         text = handle.read()
     opened = open_bias(text)
