@@ -1,6 +1,8 @@
 """VBP3's gate drive against VDD and the margin of the bias block's sense loop, from one AC deck."""
+import argparse
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -168,9 +170,6 @@ def run(setup, run_deck):
 
 
 def main():
-    import argparse
-    import sys
-
     from benches import ring_bench
 
     parser = argparse.ArgumentParser()
