@@ -135,6 +135,7 @@ keeps the review's findings with the test or run that covers each.
 | `make loop-both` | the tt loop started from each lock state |
 | `make loop-sd` | the read after a dropped pulse at two SD codes either side of the model's choice, tt |
 | `make supply-step` | supply steps of +10 and -10 mV in lock on the ring's lock deck, tt and ss_hot |
+| `python3 -m benches.bias_ac --corner tt` | VBP3's gate drive against VDD and the bias sense loop's phase margin, one AC deck (about 2 CPU-seconds) |
 | `make deps` | installs the Python packages of `requirements.txt` and checks every tool and kit file |
 | `make kit` | run-time copies of the kit's cell netlists and the corner headers, under `build/` |
 | `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench of the sign-off (ring, lock, model, loop, logic) at one corner |
