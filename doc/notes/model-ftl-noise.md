@@ -55,18 +55,17 @@ sensitivity function, and they are not the random jitter row, which the jitter b
 ## Tracking shift
 
 The row is taken at the FTL register's tracking shift, 7 after reset. Each step of the shift
-doubles the tracking gear's step, and a host may write any shift from 0 to 15. On the tt fit of
-the run above (`model_bench.py model --parameters build/model/tt/model_parameters.json
---tracking-shift K`, model):
+doubles the tracking gear's step, and a host may write any shift from 0 to 15. On the fits of the
+runs above (`model_bench.py model --parameters build/model/C/model_parameters.json
+--tracking-shift K`, model), as the worse of 1 and 3-code steps:
 
-| tracking shift | 1-code steps (MHz) | 3-code steps (MHz) |
+| tracking shift | tt (MHz) | ff_cold (MHz) |
 |---|---|---|
-| 7 (reset) | 0.28 | 0.31 |
-| 8 | 0.34 | 0.56 |
-| 9 | 0.70 | 1.28 |
-| 10 | 1.34 | 1.99 |
+| 7 (reset) | 0.31 | 0.42 |
+| 8 | 0.56 | 0.82 |
+| 9 | 1.28 | 1.47 |
+| 10 | 1.99 | |
 
-Shifts up to 8 keep the 1 MHz budget and up to 10 the 2 MHz row at tt, so the datasheet should
-limit the register to 8. At these shifts the noise sets the loop's gain, so the 3-code step reads
-the higher bandwidth.
-
+Shifts up to 8 keep the 1 MHz budget at both corners and up to 9 the 2 MHz row, so the datasheet
+should give 8 as the largest shift. At these shifts the noise sets the loop's gain, so the 3-code
+step reads the higher bandwidth.
