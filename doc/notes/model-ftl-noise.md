@@ -45,10 +45,14 @@ Transistors for the noise, model with the RTL for the bandwidth. Runs of
 |---|---|---|---|---|---|---|---|
 | tt | 77 to 81 | 194 | 0.78 | 0.35 | 0.28 | 0.31 | 29 |
 | ss_hot | 109 to 120 | 277 | 1.11 | 0.64 | 0.14 | 0.16 | 25 |
+| ss_cold | 84 to 90 | 211 | 0.84 | 0.36 | 0.19 | 0.29 | 32 |
 | ff_cold | 64 to 67 | 161 | 0.64 | 0.24 | 0.33 | 0.42 | 24 |
+| ff_hot | 79 to 87 | 201 | 0.81 | 0.44 | 0.29 | 0.32 | 27 |
 
-The ring's random walk comes out larger than the old stand-in and the sampler's timing smaller,
-and the FTL's bandwidth lower than with the stand-ins. At 6.4 GHz a period jitter of 194 fs is 0.12%
+The row reads 0.16 to 0.42 MHz, worst at ff_cold, inside both the 2 MHz row and the 1 MHz
+budget. The ring's random walk comes out larger than the old stand-in at every corner, the
+sampler's timing smaller except at ss_hot, and the FTL's bandwidth lower than the 0.38 to
+0.53 MHz that the stand-ins gave in CI. At 6.4 GHz a period jitter of 194 fs is 0.12%
 of the period. These are estimates from the stages' noise at their crossings, not from an impulse
 sensitivity function, and they are not the random jitter row, which the jitter bench will give.
 
