@@ -110,5 +110,5 @@ two other simulations.
 Since then two small decks were added. The ring bench's AC deck of the bias block took 1.4
 CPU-seconds at tt, and the ring bench took 151.6 CPU-seconds in a ``signoff sim`` run at tt with
 it. Bench model's two noise decks took 24 to 32 CPU-seconds a corner, and its model runs, the
-FTL's second step size included, 54 to 59 at tt, ss_hot and ff_cold. These are standalone runs beside five to eleven other
+FTL's second step size included, 46 to 59. These are standalone runs beside five to eleven other
 simulations, not CI.
