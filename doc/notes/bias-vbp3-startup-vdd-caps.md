@@ -38,3 +38,7 @@ At ff_cold the ring runs at 5.96 GHz on band 13, too slow for the bench's 32 edg
 5 ns, so that corner ran on band 9. Bench model runs the ramp at N = 16's own band and code.
 Every corner is settled well inside the sequencer's 80 ns wait, and earlier than the 51.1 ns that
 the capacitors on VSS gave at ss_cold.
+
+Bench model's own ramp run, at N = 16's band and code, gave start-up times of 31.9 ns at tt,
+35.5 at ss_hot, 42.3 at ss_cold, 28.4 at ff_cold and 24.6 at ff_hot (standalone runs of the
+model bench at each corner, transistors).
