@@ -138,16 +138,20 @@ def held_ring(text):
     """The ring with every input pair's gate on a port of its own (H + the tap it listens to).
 
     An input pair device has both its drain and its gate on taps. Each stage can
-    then be held at the ring's operating point while its own noise is read.
+    then be held at the ring's operating point while its own noise is read. A
+    copy of each such device with its drain on its source stays on the tap, so
+    that the tap keeps the gate's capacitance and gains no noise.
     """
     ports, body = subcircuit(text, "ring")
     lines, held = [], []
     for line in body:
-        words = line.split()
+        words = line.split("$")[0].split()
         if len(words) > 3 and words[0][:1] in "Nn" and words[1] in TAPS and words[2] in TAPS:
             held.append(words[2])
+            load = [words[0] + "_load", words[3]] + words[2:]
             words[2] = "H" + words[2]
-            line = " ".join(words)
+            lines += [" ".join(words), " ".join(load)]
+            continue
         lines.append(line)
     if sorted(held) != sorted(TAPS):
         raise NoiseError(f"the ring's input pairs listen to {sorted(held)}, expected every tap once")

@@ -109,6 +109,7 @@ class Decks(unittest.TestCase):
         ports, text = noise.held_ring(RING)
         self.assertEqual(ports[-6:], ["HP1", "HN1", "HP2", "HN2", "HP3", "HN3"])
         self.assertIn("Nm1p P1 HP3 tail1", text)
+        self.assertIn("Nm1p_load tail1 P3 tail1 VSS nmos_lvt l=20n nfin=64", text)
         self.assertIn("Nm3n N3 HN2 IDAC", text)
         self.assertIn("NfP1 VSS P1 VSS", text)
         self.assertIn("Nb0p1 band0 P1 band0", text)
