@@ -889,6 +889,7 @@ def _relock_figures(data, parameters, folder, figures, misses, divides, relock_d
 
 BW_LEVEL = 1 - math.exp(-1)
 BW_SMOOTH = 64
+BW_LEAST_MOVE = 0.3
 
 
 def rise_bandwidth(time, response, smooth=BW_SMOOTH, level=BW_LEVEL):
@@ -952,15 +953,25 @@ def _settle_figures(data, parameters, folder, figures, misses, divides, relock_d
 def bandwidth_worst(runs):
     """The highest bandwidth over the step responses of several step sizes, its step size, and each size's.
 
-    A response whose lock or band did not hold, or that gives no time
-    constant, fails the whole figure.
+    Each response is taken against the move that the code made by its end,
+    since an integer code settles up to half a code off the change it needs,
+    which at a one-code step is half the step. A response whose lock or band
+    did not hold, that moved less than BW_LEAST_MOVE of its change, or that
+    gives no time constant, fails the whole figure.
     """
     cases = []
     for run in runs:
         if not (run["lock_held"] and run["band_held"]):
             raise ilcm.ModelError(f"ftl bandwidth: LOCK or the band did not hold through the {run['step_codes']:g}-code steps")
-        time = [k * ilcm.T_REF for k in range(len(run["response"]))]
-        value, bound = rise_bandwidth(time, run["response"])
+        response = np.asarray(run["response"], dtype=float)
+        if response.ndim != 1 or len(response) < 2 * BW_SMOOTH or not np.all(np.isfinite(response)):
+            raise ilcm.ModelError(f"ftl bandwidth: the {run['step_codes']:g}-code response is garbled")
+        smoothed = np.convolve(response, np.ones(BW_SMOOTH) / BW_SMOOTH, mode="valid")
+        moved = float(np.mean(smoothed[-len(smoothed) // 4:]))
+        if moved < BW_LEAST_MOVE:
+            raise ilcm.ModelError(f"ftl bandwidth: the code moved {moved:+.2f} of the {run['step_codes']:g}-code change")
+        time = [k * ilcm.T_REF for k in range(len(response))]
+        value, bound = rise_bandwidth(time, response / moved)
         if bound:
             print(f"model: ftl bandwidth at {run['step_codes']:g}-code steps is an upper bound, "
                   "the code did not reach 1 - 1/e of its step", file=sys.stderr)

@@ -16,12 +16,23 @@ def run(step_codes, tau, lock=True, band=True):
 
 class WorstBandwidth(unittest.TestCase):
     def test_fastest_step_size_in_either_order(self):
-        fast, slow = run(1.0, 1e-6), run(3.0, 3e-6)
+        fast, slow = run(1.0, 0.4e-6), run(3.0, 1e-6)
         for runs in ([fast, slow], [slow, fast]):
             value, step, each = model_bench.bandwidth_worst(runs)
             self.assertEqual(step, 1.0)
-            self.assertAlmostEqual(value * 2 * math.pi * 1e-6, 1, delta=0.05)
-            self.assertAlmostEqual(each[3.0] * 2 * math.pi * 3e-6, 1, delta=0.05)
+            self.assertAlmostEqual(value * 2 * math.pi * 0.4e-6, 1, delta=0.05)
+            self.assertAlmostEqual(each[3.0] * 2 * math.pi * 1e-6, 1, delta=0.05)
+
+    def test_response_taken_against_its_own_end(self):
+        # a one-code step whose integer code settles half a code short reads the same time constant
+        full, _, _ = model_bench.bandwidth_worst([run(1.0, 1e-6)])
+        half = run(1.0, 1e-6)
+        half["response"] = (0.45 * np.asarray(half["response"])).tolist()
+        short, _, _ = model_bench.bandwidth_worst([half])
+        self.assertAlmostEqual(short / full, 1, delta=0.01)
+        half["response"] = (0.1 * np.asarray(half["response"])).tolist()
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.bandwidth_worst([half])
 
     def test_lost_lock_or_band_fails(self):
         with self.assertRaises(ilcm.ModelError):
