@@ -61,11 +61,12 @@ sensitivity function, and they are not the random jitter row, which the jitter b
 Two things changed after the first full runs of the bench at each corner. In the held ring the
 taps had lost the input pairs' gate capacitance, which overstated each stage's noise by about 3%,
 so a copy of each pair with its drain on its source now stays on the tap. And at ss_hot the
-averaged one-code response ended at 0.45 of the change it needed, because an integer code
-settles up to half a code off a one-code change, and the bench failed the figure. Each response
+averaged one-code response ended at 0.45 of the change it needed, and the bench failed the
+figure. An integer code that settles up to half a code off its change can do that at a one-code
+step. Each response
 is now taken against the move that the code made by the end of its steps, and fails only below
-0.3 of the change. That reads a little faster than before (0.40 against 0.31 MHz at tt), which
-is the safe side for the row.
+0.3 of the change. On the same tt run that reads a little faster than before (0.37 against
+0.31 MHz), which is the safe side for the row.
 
 ## Tracking shift
 
