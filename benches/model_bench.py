@@ -889,7 +889,8 @@ def _relock_figures(data, parameters, folder, figures, misses, divides, relock_d
 
 BW_LEVEL = 1 - math.exp(-1)
 BW_SMOOTH = 64
-BW_LEAST_MOVE = 0.3
+# the code's final move against the change it needs: outside this the code is not following the step
+BW_MOVE = (0.3, 1.7)
 
 
 def rise_bandwidth(time, response, smooth=BW_SMOOTH, level=BW_LEVEL):
@@ -956,7 +957,7 @@ def bandwidth_worst(runs):
     Each response is taken against the move that the code made by its end,
     since an integer code settles up to half a code off the change it needs,
     which at a one-code step is half the step. A response whose lock or band
-    did not hold, that moved less than BW_LEAST_MOVE of its change, or that
+    did not hold, whose move falls outside BW_MOVE of its change, or that
     gives no time constant, fails the whole figure.
     """
     cases = []
@@ -968,7 +969,7 @@ def bandwidth_worst(runs):
             raise ilcm.ModelError(f"ftl bandwidth: the {run['step_codes']:g}-code response is garbled")
         smoothed = np.convolve(response, np.ones(BW_SMOOTH) / BW_SMOOTH, mode="valid")
         moved = float(np.mean(smoothed[-len(smoothed) // 4:]))
-        if moved < BW_LEAST_MOVE:
+        if not BW_MOVE[0] <= moved <= BW_MOVE[1]:
             raise ilcm.ModelError(f"ftl bandwidth: the code moved {moved:+.2f} of the {run['step_codes']:g}-code change")
         time = [k * ilcm.T_REF for k in range(len(response))]
         value, bound = rise_bandwidth(time, response / moved)

@@ -30,9 +30,10 @@ class WorstBandwidth(unittest.TestCase):
         half["response"] = (0.45 * np.asarray(half["response"])).tolist()
         short, _, _ = model_bench.bandwidth_worst([half])
         self.assertAlmostEqual(short / full, 1, delta=0.01)
-        half["response"] = (0.1 * np.asarray(half["response"])).tolist()
-        with self.assertRaises(ilcm.ModelError):
-            model_bench.bandwidth_worst([half])
+        for scale in (0.1, 2.5):
+            half["response"] = (scale * np.asarray(run(1.0, 1e-6)["response"])).tolist()
+            with self.assertRaises(ilcm.ModelError):
+                model_bench.bandwidth_worst([half])
 
     def test_lost_lock_or_band_fails(self):
         with self.assertRaises(ilcm.ModelError):

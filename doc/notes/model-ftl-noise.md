@@ -64,8 +64,8 @@ so a copy of each pair with its drain on its source now stays on the tap. And at
 averaged one-code response ended at 0.45 of the change it needed, and the bench failed the
 figure. An integer code that settles up to half a code off its change can do that at a one-code
 step. Each response
-is now taken against the move that the code made by the end of its steps, and fails only below
-0.3 of the change. On the same tt run that reads a little faster than before (0.37 against
+is now taken against the move that the code made by the end of its steps, and fails outside
+0.3 to 1.7 of the change. On the same tt run that reads a little faster than before (0.37 against
 0.31 MHz), which is the safe side for the row.
 
 ## Tracking shift
