@@ -14,9 +14,8 @@ PAIRS = (("P1", "N1"), ("P2", "N2"), ("P3", "N3"))
 # FTL follows slower wander, and leaving it out errs toward a faster FTL, the side the row limits.
 F_LOW = spice.F_REF
 F_HIGH = 1e12
-# The preamplifiers' outputs are flat to about 100 GHz and fall slowly beyond, faster than the
-# sense amplifiers can take a decision, so their noise is counted up to here. That too errs
-# toward a faster FTL.
+# The preamplifiers' output noise stays flat to about 100 GHz, far beyond what a sense amplifier
+# can follow, so it is counted up to there. That too errs toward a faster FTL.
 SAMPLER_HIGH = 100e9
 PER_DECADE = 20
 # the noise beyond F_HIGH, extrapolated, must stay under this share of the integral
