@@ -3,12 +3,15 @@ PYTHON ?= python3
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 KIT_CELLS = build/kit/asap7_cells_R.sp
 CORNERS = build/corners/tt.inc
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all deps kit rtl loop plots loop-both loop-sd supply-step model-corners lock-corners test unit rtl-test signoff clean
+FLOW_GDS = build/flow/orfs/results/asap7/naplock/base/6_final.gds
+
+.PHONY: all deps kit rtl flow flow-plot loop plots loop-both loop-sd supply-step model-corners lock-corners test unit rtl-test signoff clean
 
 CORNER_NAMES = tt ss_hot ss_cold ff_cold ff_hot
 
@@ -32,6 +35,17 @@ rtl: build/rtl/naplock_cosim.vvp
 build/rtl/naplock_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s naplock_cosim $(RTL)
+
+# the logic through the stock ORFS flow, routed and timed at slow and fast
+flow: deps
+	$(PYTHON) -m benches.flow_bench --run build/flow
+
+$(FLOW_GDS):
+	$(PYTHON) -m benches.flow_bench --run build/flow
+
+# picture of the routed logic, from the flow's own GDS
+flow-plot: $(FLOW_GDS)
+	$(KLAYOUT_PYTHON) flow/draw_layout.py $(FLOW_GDS) doc/flow_layout.png
 
 # typical loop on transistors
 loop: deps kit rtl

@@ -34,6 +34,9 @@ module naplock_freqmeter (
   logic signed [4:0]  advance;
   logic [2:0]         previous_next;
 
+  logic [9:0]         count_next;
+  logic signed [19:0] partial;
+  logic signed [19:0] partial_q;
   logic signed [19:0] coarse;
   logic [10:0]        coarse_128;
   logic [10:0]        periods;
@@ -70,6 +73,7 @@ module naplock_freqmeter (
       expected    <= '0;
       phase_sum   <= '0;
       count       <= '0;
+      partial_q   <= '0;
       error       <= '0;
     end else begin
       done      <= 1'b0;
@@ -89,7 +93,8 @@ module naplock_freqmeter (
         if (remaining == 8'd1) begin
           busy      <= 1'b0;
           finishing <= 1'b1;
-          count     <= div_count - count_start;
+          count     <= count_next;
+          partial_q <= partial;
         end
       end else if (finishing) begin
         done  <= 1'b1;
@@ -100,9 +105,14 @@ module naplock_freqmeter (
 
   // The whole number of periods a cycle that fits the DIV count best:
   // periods = floor((6 N C - sum + 192) / 384), the division by 3 as a
-  // multiplication that is exact below 2048.
-  assign coarse     = 20'sd6 * $signed({15'd0, nsel}) * $signed({10'd0, count})
+  // multiplication that is exact below 2048. The whole chain in one cycle
+  // misses 400 MHz at the slow corner by about 1.1 ns, so the product is
+  // registered on the window's last cycle without that cycle's advance, which
+  // is still in expected on the next.
+  assign count_next = div_count - count_start;
+  assign partial    = 20'sd6 * $signed({15'd0, nsel}) * $signed({10'd0, count_next})
                       - 20'(phase_sum) + 20'sd192;
+  assign coarse     = partial_q - 20'(expected);
   assign coarse_128 = (coarse < 0) ? 11'd0 : 11'(coarse >>> 7);
   assign periods    = 11'((22'(coarse_128) * 22'd683) >> 11);
   assign fine       = 20'(phase_sum) + 20'sd384 * $signed({9'd0, periods})

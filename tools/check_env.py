@@ -29,9 +29,24 @@ def requirements():
     return names
 
 
+def flow_problems():
+    """The ORFS flow with its asap7 platform, and Yosys able to read SystemVerilog, for bench flow."""
+    problems = []
+    flow = os.environ.get("FLOW_HOME", "")
+    for path in ("Makefile", "scripts/synth.tcl", "platforms/asap7/config.mk",
+                 "platforms/asap7/lib/NLDM", "platforms/asap7/KLayout/asap7.lyp"):
+        if not os.path.exists(os.path.join(flow, path)):
+            problems.append(f"ORFS file {path} is missing under FLOW_HOME={flow!r}")
+    if shutil.which("yosys"):
+        found, text = version(["yosys", "-p", "help read_slang"], r"(read_slang)")
+        if found is None:
+            problems.append(f"Yosys has no read_slang: {text!r}")
+    return problems
+
+
 def main():
     problems = []
-    for tool in ("ngspice", "iverilog", "vvp", "signoff", "make"):
+    for tool in ("ngspice", "iverilog", "vvp", "signoff", "make", "yosys", "openroad"):
         if not shutil.which(tool):
             problems.append(f"{tool} is not on PATH")
     found, text = version(["ngspice", "-v"], r"ngspice-(\d+)")
@@ -45,6 +60,7 @@ def main():
                  "asap7/netlist/asap7sc7p5t_28_R.cdl", "asap7/netlist/asap7sc7p5t_28_R.sp"):
         if not os.path.isfile(os.path.join(pdk, path)):
             problems.append(f"ASAP7 file {path} is missing under PDK_ROOT={pdk!r}")
+    problems += flow_problems()
     for name in requirements():
         try:
             importlib.import_module(name)
