@@ -24,9 +24,9 @@ LOGS = os.path.join("logs", "asap7", "naplock", "base")
 # figures that report.tcl writes for each corner
 CORNER_KEYS = ("max_slack_ns", "min_slack_ns", "recovery_checks", "recovery_slack_ns",
                "removal_checks", "removal_slack_ns", "reset_paths", "crossing_paths", "gray_paths", "max_slew_violations",
-               "max_capacitance_violations", "max_fanout_violations", "setup_warnings",
+               "max_capacitance_violations", "setup_warnings",
                "antenna_violations", "placement_errors", "unrouted_nets")
-CORNER_VIOLATIONS = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations")
+CORNER_VIOLATIONS = ("max_slew_violations", "max_capacitance_violations")
 LAYOUT_VIOLATIONS = ("antenna_violations", "placement_errors", "unrouted_nets")
 
 
@@ -59,16 +59,20 @@ def read_figures(path, keys):
     return figures
 
 
-def count_drc(report_path, metrics_path):
-    """Violations left by the detailed router, from its report, checked against its own metric.
+def listed_violations(report_path):
+    """Violations in a DRC report of the router's form, one 'violation type:' line each.
 
-    The report lists each violation as a 'violation type:' line. The router writes the
-    report when it finishes, empty when it ends clean.
+    The router writes the file when it finishes, empty when the layout is clean.
     """
     if not os.path.isfile(report_path):
         raise FlowError(f"{report_path} is missing")
     with open(report_path) as handle:
-        listed = sum(1 for line in handle if line.lstrip().lower().startswith("violation type:"))
+        return sum(1 for line in handle if line.lstrip().lower().startswith("violation type:"))
+
+
+def count_drc(report_path, metrics_path):
+    """Violations left by the detailed router, from its report, checked against its own metric."""
+    listed = listed_violations(report_path)
     if not os.path.isfile(metrics_path):
         raise FlowError(f"{metrics_path} is missing")
     try:
@@ -81,8 +85,8 @@ def count_drc(report_path, metrics_path):
     return listed
 
 
-def judge(corners, drc):
-    """Figures of the bench from the two corners' reports and the router's count."""
+def judge(corners, drc, recheck):
+    """Figures of the bench from the two corners' reports, the router's DRC count and the recheck's markers."""
     for corner, figures in corners.items():
         for check in ("recovery_checks", "removal_checks", "reset_paths", "crossing_paths", "gray_paths"):
             if figures[check] < 1:
@@ -95,7 +99,7 @@ def judge(corners, drc):
     first = corners[CORNERS[0]]
     violations = drc + sum(int(first[key]) for key in LAYOUT_VIOLATIONS)
     violations += sum(int(figures[key]) for figures in corners.values() for key in CORNER_VIOLATIONS)
-    result = {"violations": violations, "drc_violations": drc}
+    result = {"violations": violations, "drc_violations": drc, "recheck_drc_markers": recheck}
     for key in LAYOUT_VIOLATIONS:
         result[key] = int(first[key])
     for corner, figures in corners.items():
@@ -118,6 +122,7 @@ def make(flow_home, work, log, *arguments, environment=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "flow")))
+    parser.add_argument("--reports-only", action="store_true", help="report again on the run's last flow")
     args = parser.parse_args()
 
     flow_home = os.environ.get("FLOW_HOME", "")
@@ -126,13 +131,17 @@ def main():
         sys.exit(1)
     run = os.path.abspath(args.run)
     work = os.path.join(run, "orfs")
-    shutil.rmtree(work, ignore_errors=True)
-    os.makedirs(work)
     start = time.time()
 
-    if make(flow_home, work, os.path.join(run, "flow.log")) != 0:
-        print(f"flow: the ORFS flow failed, see {os.path.join(run, 'flow.log')}", file=sys.stderr)
-        sys.exit(1)
+    if not args.reports_only:
+        shutil.rmtree(work, ignore_errors=True)
+        os.makedirs(work)
+        if make(flow_home, work, os.path.join(run, "flow.log")) != 0:
+            print(f"flow: the ORFS flow failed, see {os.path.join(run, 'flow.log')}", file=sys.stderr)
+            sys.exit(1)
+    for name in [f"timing_{corner}.txt" for corner in CORNERS] + ["timing_slow.txt.drc"]:
+        if os.path.exists(os.path.join(run, name)):
+            os.remove(os.path.join(run, name))
     for corner in CORNERS:
         environment = dict(os.environ, NAPLOCK_CORNER=corner,
                            NAPLOCK_REPORT=os.path.join(run, f"timing_{corner}.txt"))
@@ -146,7 +155,8 @@ def main():
         corners = {corner: read_figures(os.path.join(run, f"timing_{corner}.txt"), CORNER_KEYS)
                    for corner in CORNERS}
         drc = count_drc(os.path.join(work, REPORTS, "5_route_drc.rpt"), os.path.join(work, LOGS, "5_2_route.json"))
-        result = judge(corners, drc)
+        recheck = listed_violations(os.path.join(run, "timing_slow.txt.drc"))
+        result = judge(corners, drc, recheck)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

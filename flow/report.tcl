@@ -67,10 +67,11 @@ set gray_paths [find_timing_paths -path_delay max -to [get_cells {div_counter.gr
                   -group_path_count 100000 -endpoint_path_count 1]
 lappend figures "gray_paths [llength $gray_paths]"
 
-# electrical rules
+# Electrical rules. The kit's Liberty sets no fanout limit, and
+# sta::max_fanout_violation_count crashes on a net without one, so fanout is
+# left out.
 lappend figures "max_slew_violations [sta::max_slew_violation_count]"
 lappend figures "max_capacitance_violations [sta::max_capacitance_violation_count]"
-lappend figures "max_fanout_violations [sta::max_fanout_violation_count]"
 
 # untimed endpoints and unclocked registers
 set check_file "$output.check_setup"
@@ -105,6 +106,12 @@ foreach net [[ord::get_db_block] getNets] {
   }
 }
 lappend figures "unrouted_nets $unrouted"
+
+# The router's checker run again on the final database. It marks spacing at
+# cell pins that the router does not count, so its markers are printed apart.
+if { $corner == "slow" } {
+  drt::check_drc -output_file $output.drc
+}
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 1
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 1

@@ -72,31 +72,37 @@ class FlowBenchTest(unittest.TestCase):
         with self.assertRaises(flow_bench.FlowError):
             flow_bench.count_drc(report, garbled)
 
+    def test_final_layout_count(self):
+        self.assertEqual(flow_bench.listed_violations(self.write("final.drc", DRC_REPORT)), 3)
+        with self.assertRaises(flow_bench.FlowError):
+            flow_bench.listed_violations(os.path.join(self.folder.name, "none.drc"))
+
     def test_slack_is_the_worse_check(self):
         result = flow_bench.judge(self.corners(slow={"max_slack_ns": -0.12, "min_slack_ns": 0.03},
-                                               fast={"max_slack_ns": 0.5, "min_slack_ns": -0.007}), 0)
+                                               fast={"max_slack_ns": 0.5, "min_slack_ns": -0.007}), 0, 0)
         self.assertAlmostEqual(result["slack_slow_ns"], -0.12)
         self.assertAlmostEqual(result["slack_fast_ns"], -0.007)
         result = flow_bench.judge(self.corners(slow={"max_slack_ns": 0.03, "min_slack_ns": -0.12},
-                                               fast={"max_slack_ns": -0.007, "min_slack_ns": 0.5}), 0)
+                                               fast={"max_slack_ns": -0.007, "min_slack_ns": 0.5}), 0, 0)
         self.assertAlmostEqual(result["slack_slow_ns"], -0.12)
         self.assertAlmostEqual(result["slack_fast_ns"], -0.007)
 
     def test_violations_add_up(self):
         result = flow_bench.judge(self.corners(slow={"max_slew_violations": 2, "antenna_violations": 1},
-                                               fast={"max_capacitance_violations": 1}), 3)
+                                               fast={"max_capacitance_violations": 1}), 3, 40)
         self.assertEqual(result["violations"], 7)
         self.assertEqual(result["drc_violations"], 3)
+        self.assertEqual(result["recheck_drc_markers"], 40)
 
     def test_untimed_reset_fails(self):
         with self.assertRaises(flow_bench.FlowError):
-            flow_bench.judge(self.corners(fast={"removal_checks": 0}), 0)
+            flow_bench.judge(self.corners(fast={"removal_checks": 0}), 0, 0)
         with self.assertRaises(flow_bench.FlowError):
-            flow_bench.judge(self.corners(slow={"gray_paths": 0}), 0)
+            flow_bench.judge(self.corners(slow={"gray_paths": 0}), 0, 0)
         with self.assertRaises(flow_bench.FlowError):
-            flow_bench.judge(self.corners(slow={"setup_warnings": 1}), 0)
+            flow_bench.judge(self.corners(slow={"setup_warnings": 1}), 0, 0)
         with self.assertRaises(flow_bench.FlowError):
-            flow_bench.judge(self.corners(fast={"min_slack_ns": 1e9}), 0)
+            flow_bench.judge(self.corners(fast={"min_slack_ns": 1e9}), 0, 0)
 
     def test_missing_or_garbled_report_fails(self):
         with self.assertRaises(flow_bench.FlowError):
