@@ -115,6 +115,7 @@ Runs outside CI, on transistors:
 | outbuf | AC-coupled, self-biased CML to CMOS converter driving 20 fF | `doc/notes/outbuf-design.md` |
 | divider | TSPC chain of 2/3 cells for N = 14 to 18 | `doc/notes/divider-design.md` |
 | logic | sequencer, band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, the SMP alignment loop (one pulse dropped every 32nd cycle, SD stepped from the read after it), lock and loss of lock with a held-sextant check, missing-REF detector, registers | `doc/notes/rtl-logic.md`, `doc/notes/rtl-alignment-loop.md` |
+| logic layout | the logic on the stock ORFS flow for asap7 with RVT and LVT cells at 30% utilization, CKR at 400 MHz and DIV at 714 MHz with a one-period max-delay across the crossing, timed on the extracted layout at the slow and fast libraries alone with a 5% derate | `doc/notes/flow-design.md`, `doc/notes/flow-freqmeter-timing.md`, `doc/notes/flow-drc-recheck.md` |
 | model | edge by edge, the measured tuning and phase-transfer curve, with the RTL running inside it through cocotb | `doc/notes/model-design.md` |
 
 Every design failure met on the way has a short note in `doc/notes/`, and `doc/design_review.rst`
@@ -132,12 +133,16 @@ keeps the review's findings with the test or run that covers each.
 | `make supply-step` | supply steps of +10 and -10 mV in lock on the ring's lock deck, tt and ss_hot |
 | `make deps` | installs the Python packages of `requirements.txt` and checks every tool and kit file |
 | `make kit` | run-time copies of the kit's cell netlists and the corner headers, under `build/` |
-| `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench of the sign-off (ring, lock, model, loop, logic) at one corner |
+| `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench of the sign-off (ring, lock, model, loop, logic, flow) at one corner |
 | `make model-corners`, `make lock-corners` | benches model (every corner) and lock (slow corners) standalone |
+| `make flow` | the logic through the stock ORFS flow for asap7 and its timing at the slow and fast libraries (bench flow, into `build/flow`) |
+| `make flow-plot` | draws `doc/flow_layout.png` from the flow's own GDS, running the flow first if there is none |
 
 The project needs ngspice 45 with its OSDI and d_cosim support, Icarus Verilog 13, Python 3.11 with
-the packages in `requirements.txt` (NumPy, Matplotlib, cocotb), ASAP7 under `$PDK_ROOT`, and
-`signoff`, the sign-off command. `make` and `make test` install the Python packages and check the
+the packages in `requirements.txt` (NumPy, Matplotlib, cocotb), ASAP7 under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys (with `read_slang`) and OpenROAD, and
+`signoff`, the sign-off command. The picture of the layout also needs KLayout's Python module
+(`$PYTHON_EXE`). `make` and `make test` install the Python packages and check the
 rest before any simulation starts. `signoff run signoff/naplock.toml` runs every bench at the five
 corners of the specification and holds each figure to its limit. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN, and
@@ -149,7 +154,8 @@ only SIGNOFF PASS is signed off. While rows stay open it ends with SIGNOFF OPEN,
 |---|---|
 | `circuits/` | one block a file as a SPICE subcircuit, and the analog top `naplock.sp` |
 | `rtl/` | the loop logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | block testbenches, the whole-loop deck `loop.sp`, and the command benches as a Python package (`ring_bench`, `lock_bench`, `model_bench`, `loop_bench`), with the shared deck building (`spice`) and waveform measurements (`measure`) |
+| `flow/` | the logic's ORFS design configuration, its SDC, the timing report and the layout drawing |
+| `benches/` | block testbenches, the whole-loop deck `loop.sp`, and the command benches as a Python package (`ring_bench`, `lock_bench`, `model_bench`, `loop_bench`, `flow_bench`), with the shared deck building (`spice`) and waveform measurements (`measure`) |
 | `model/` | the edge-by-edge model, its tuning and its phase-transfer curve |
 | `tests/` | unit tests, the logic's Icarus tests, the cocotb logic bench, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
