@@ -2,6 +2,7 @@
 """Draw the routed logic's GDS to a PNG with KLayout's own layer colours."""
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -24,12 +25,21 @@ def main():
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
     view.load_layer_props(layers)
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    # Routing metals and the die outline only. The fill, well and select
+    # layers cover the core and hide the wiring at this size.
+    shown = re.compile(r"\bM[2-7] drawing$|Die Area$")
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current().dup()
+        properties.visible = bool(shown.search(properties.name))
+        view.set_layer_properties(layer, properties)
+        layer.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(args.png, args.size, args.size, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(args.png, args.size, args.size, 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":
