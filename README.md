@@ -90,6 +90,24 @@ SD's range. Cold start, relock and the FTL bandwidth are met at every corner.
 The plot is the tt step run of a standalone loop run on commit 140acea (FTL held), before the
 step run took the sweep's 3 ps step: CKP's delay after each REF edge, and the DAC code. `make plots` redraws it.
 
+The logic's layout comes from the stock ORFS flow for asap7 (bench flow, a standalone run of
+a01b355 with `python3 -m benches.flow_bench --run build/flow`, which took 27.5 CPU-minutes and 32.0
+minutes of wall time beside other simulations). Slack is the worst of setup, hold, recovery,
+removal and the crossing's max-delay on the extracted layout, with a 5% derate.
+
+| row | limit | figure | parts |
+|---|---|---|---|
+| flow_violations | 0 | 0 | router DRC 0, antenna 0, slew and capacitance 0 at both libraries, unrouted nets 0 |
+| flow_slack_slow (ns) | ≥ 0 | 0.035 | setup 0.138, hold 0.035, recovery 1.169, removal 0.035 |
+| flow_slack_fast (ns) | ≥ 0 | 0.019 | setup 0.734, hold 0.019, recovery 1.285, removal 0.023 |
+
+The router's own checker, run again on the final database, marks 102 single-net spacing and
+end-of-line spots at cell pins that the router does not count (`doc/notes/flow-drc-recheck.md`).
+The run takes over three times its planned 8 CPU-minutes, nearly all in detailed routing
+(`doc/notes/flow-runtime.md`).
+
+![Routed logic, metals M2 to M7](doc/flow_layout.png)
+
 Runs outside CI, on transistors:
 
 | run | figures |
