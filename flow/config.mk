@@ -7,7 +7,9 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES    = $(sort $(wildcard $(NAPLOCK_ROOT)/rtl/*.sv))
 export SDC_FILE         = $(NAPLOCK_ROOT)/flow/constraint.sdc
 
-# Synthesis maps to the slow library. Repair and the reports see both corners.
+# Synthesis maps to the slow library, and repair sees both corners. LVT cells
+# are allowed because the frequency meter's paths miss 400 MHz at the slow
+# corner with RVT alone.
 export CORNER           = WC
 export ASAP7_USE_VT     = RVT LVT
 export CORNERS          = slow fast

@@ -101,8 +101,9 @@ removal and the crossing's max-delay on the extracted layout, with a 5% derate.
 | flow_slack_slow (ns) | ≥ 0 | 0.035 | setup 0.138, hold 0.035, recovery 1.169, removal 0.035 |
 | flow_slack_fast (ns) | ≥ 0 | 0.019 | setup 0.734, hold 0.019, recovery 1.285, removal 0.023 |
 
-The router's own checker, run again on the final database, marks 102 single-net spacing and
-end-of-line spots at cell pins that the router does not count (`doc/notes/flow-drc-recheck.md`).
+The router's own checker, run again on the final database, marks 102 spacing and end-of-line
+spots that the router does not count, 97 of them between shapes of one net and most inside
+standard cells (`doc/notes/flow-drc-recheck.md`).
 The run takes over three times its planned 8 CPU-minutes, nearly all in detailed routing
 (`doc/notes/flow-runtime.md`).
 
