@@ -17,14 +17,13 @@ THREADS = 2
 # A slack longer than CKR's period means that nothing was timed (report.tcl starts from 1 s).
 LONGEST_SLACK_NS = 2.5
 CORNERS = ("slow", "fast")
-RESULTS = os.path.join("results", "asap7", "naplock", "base")
 REPORTS = os.path.join("reports", "asap7", "naplock", "base")
 LOGS = os.path.join("logs", "asap7", "naplock", "base")
 
 # figures that report.tcl writes for each corner
 CORNER_KEYS = ("max_slack_ns", "min_slack_ns", "recovery_checks", "recovery_slack_ns",
-               "removal_checks", "removal_slack_ns", "reset_paths", "crossing_paths", "gray_paths", "max_slew_violations",
-               "max_capacitance_violations", "setup_warnings",
+               "removal_checks", "removal_slack_ns", "reset_paths", "crossing_paths", "gray_paths",
+               "max_slew_violations", "max_capacitance_violations", "setup_warnings",
                "antenna_violations", "placement_errors", "unrouted_nets")
 CORNER_VIOLATIONS = ("max_slew_violations", "max_capacitance_violations")
 LAYOUT_VIOLATIONS = ("antenna_violations", "placement_errors", "unrouted_nets")

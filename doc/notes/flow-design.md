@@ -79,7 +79,7 @@ not counted.
 Fault `flow_derate_swapped` swaps the early and late derates in a copy of the SDC. The flow then
 closes timing with the margins the wrong way round, and the report, which sets the derate again,
 finds the slow corner's setup slack negative. It is aimed at row flow_slack_slow. In
-`signoff run signoff/naplock.toml --only faults` on a01b355 the faulted flow closed at +24 ps
+`signoff run signoff/naplock.toml --only faults` on 5d8663d (the flow as in a01b355) the faulted flow closed at +24 ps
 under the swapped derates, and the report read `slack_slow_ns = -0.0906` (setup), so the row
 failed. The router still ended clean and the fast corner held (+0.0045 ns). That run then went
 on to the whole specification on a clean copy, every bench at every corner, and was stopped there.
