@@ -76,10 +76,10 @@ not counted.
 
 ## Planted fault
 
-Fault `flow_derate_swapped` swaps the early and late derates in a copy of the SDC. The flow then
-closes timing with the margins the wrong way round, and the report, which sets the derate again,
-finds the slow corner's setup slack negative. It is aimed at row flow_slack_slow. In
-`signoff run signoff/naplock.toml --only faults` on 5d8663d (the flow as in a01b355) the faulted flow closed at +24 ps
-under the swapped derates, and the report read `slack_slow_ns = -0.0906` (setup), so the row
-failed. The router still ended clean and the fast corner held (+0.0045 ns). That run then went
-on to the whole specification on a clean copy, every bench at every corner, and was stopped there.
+Fault `flow_die_too_small` sets the floorplan's core utilization to 95% in a copy of the flow's
+configuration, a die too small for the logic's cells. Global placement stops with GPL-0301
+(utilization 108.7% once the flow's buffers are in), so the bench gives no figures and row
+flow_violations fails. A standalone run of the faulted flow (`python3 -m benches.flow_bench` on a
+patched copy of the integration branch) stopped there after 1.7 minutes of wall time and 2.1
+CPU-minutes. An earlier fault swapped the early and late derates in the SDC, and the report read
+`slack_slow_ns = -0.0906`, but its run took 23.6 CPU-minutes, which CI's budget can't carry.
