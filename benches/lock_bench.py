@@ -119,9 +119,10 @@ def code_bits(code):
     return bits
 
 
-def pin_levels(n, band, code, pw=0, sd=SMP_DELAY_CODE):
+def pin_levels(n, band, code, pw=0, sd=SMP_DELAY_CODE, coarse=bench.RANGE):
     """Every static control pin of the top at one setting."""
     bits = {f"B{k}": (band >> k) & 1 for k in range(5)}
+    bits.update(bench.range_bits(coarse))
     bits.update(code_bits(code))
     bits.update({f"NS{k}": (n >> k) & 1 for k in range(5)})
     bits.update(bench.trim_bits(sd, pw))
@@ -251,8 +252,15 @@ def tune_settings():
     return [(band, 512) for band in TUNE_BANDS] + [(TUNE_BANDS[0], 1023)]
 
 
+def setting_range(setting):
+    """The ring's range of a (band, code) or (band, code, range) setting."""
+    return setting[2] if len(setting) > 2 else bench.RANGE
+
+
 def tuning_run(setup, settings, name, window=WINDOW, settle=SWITCH_SETTLE, step=bench.MAX_STEP):
     """Free-running ring with the sampler clocked, one setting per ``window``; returns [(setting, period)].
+
+    A setting is (band, code), in the ring's range 2, or (band, code, range).
 
     REF runs at 400 MHz throughout. Each setting is counted from ``settle`` after its
     switch until the next switch. The first switch is the operating point, ``SWITCH_LEAD``
@@ -260,8 +268,8 @@ def tuning_run(setup, settings, name, window=WINDOW, settle=SWITCH_SETTLE, step=
     """
     start = FIRST_REF - SWITCH_LEAD
     switches = [start + index * window for index in range(len(settings))]
-    levels = [(0.0 if index == 0 else time, pin_levels(16, band, code))
-              for index, (time, (band, code)) in enumerate(zip(switches, settings))]
+    levels = [(0.0 if index == 0 else time, pin_levels(16, setting[0], setting[1], coarse=setting_range(setting)))
+              for index, (time, setting) in enumerate(zip(switches, settings))]
     stop = start + len(settings) * window + 0.05e-9
     edges = list(np.arange(FIRST_REF, stop, T_REF))
     text = deck(setup, "naplock lock bench, tuning", controls(levels), reference(edges, [T_REF / 2] * len(edges)),
@@ -314,8 +322,8 @@ def choose_codes(tuned, divides=DIVIDES):
 class Segment:
     """One N's stretch of a sweep run: switch, settling, a free-running stretch, then single pulses."""
 
-    def __init__(self, n, band, code, switch, pulses, seed, settle=SEGMENT_SETTLE, locked=0):
-        self.n, self.band, self.code = n, band, code
+    def __init__(self, n, band, code, switch, pulses, seed, settle=SEGMENT_SETTLE, locked=0, coarse=bench.RANGE):
+        self.n, self.band, self.code, self.coarse = n, band, code, coarse
         self.pw = pulse_width_code(n, band)
         self.period = 1 / (n * F_REF)
         self.switch = switch
@@ -327,7 +335,7 @@ class Segment:
         self.end = self.free + FREE_SPAN
 
     def levels(self):
-        return pin_levels(self.n, self.band, self.code, self.pw)
+        return pin_levels(self.n, self.band, self.code, self.pw, coarse=self.coarse)
 
 
 def plan_segments(chosen, divides, pulses=PULSES, seed=SEED, locked=None):
@@ -337,7 +345,9 @@ def plan_segments(chosen, divides, pulses=PULSES, seed=SEED, locked=None):
     switch = 0.0
     for n in divides:
         settle = SEGMENT_SETTLE if segments else FIRST_SETTLE
-        segment = Segment(n, *chosen[n], switch, pulses, seed + n, settle, locked.get(n, 0))
+        band, code = chosen[n][:2]
+        segment = Segment(n, band, code, switch, pulses, seed + n, settle, locked.get(n, 0),
+                          setting_range(chosen[n]))
         segments.append(segment)
         switch = segment.end
     return segments

@@ -32,13 +32,17 @@ Xb_INJ_EN 0 VDDL INJ_EN_L INJ_EN BUFx2_ASAP7_75t_R
 * resistance where it holds them (drivers.inc)
 .include drivers.inc
 
-* Band, NSEL and PW hold still through every run, so each is driven through a kit buffer's
-* output resistance instead of the cell (BUFx2 at tt: 1.4k pulling up, 1.0k down).
+* Band, range, NSEL and PW hold still through every run, so each is driven through a kit buffer's
+* output resistance instead of the cell (BUFx2 at tt: 1.4k pulling up, 1.0k down). The range
+* sits at range 2 until the logic drives it.
 Rb_B0 B0_L B0 {1.2k*rfac}
 Rb_B1 B1_L B1 {1.2k*rfac}
 Rb_B2 B2_L B2 {1.2k*rfac}
 Rb_B3 B3_L B3 {1.2k*rfac}
 Rb_B4 B4_L B4 {1.2k*rfac}
+Rb_R0 VDDL R0 {1.2k*rfac}
+Rb_R1 VDDL R1 {1.2k*rfac}
+Rb_R2 0 R2 {1.2k*rfac}
 Rb_NS0 NS0_L NS0 {1.2k*rfac}
 Rb_NS1 NS1_L NS1 {1.2k*rfac}
 Rb_NS2 NS2_L NS2 {1.2k*rfac}
@@ -56,7 +60,7 @@ Xin_S1 0 VDDL S1 S1_in INVx1_ASAP7_75t_R
 Xin_S2 0 VDDL S2 S2_in INVx1_ASAP7_75t_R
 
 * analog top, serializer load on CKP and CKN
-Xtop VDD 0 REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4
+Xtop VDD 0 REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 R0 R1 R2
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5
 + NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV naplock
 Cload_p CKP 0 20f

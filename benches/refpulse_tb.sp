@@ -180,9 +180,9 @@ Xsd3_buf 0 VDD sd3_source SD3 BUFx2_ASAP7_75t_R
 
 Xdut dut_supply 0 REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 INJ SMP CKR refpulse
 
-* INJ load: the ring's injection switches, lowest band, no DAC current
+* INJ load: the ring's injection switches, lowest band of range 2, no DAC current
 Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
-Xring VDD 0 INJ VBI VBN VBN3 VBP3 IDAC 0 0 0 0 0 P1 N1 P2 N2 P3 N3 ring
+Xring VDD 0 INJ VBI VBN VBN3 VBP3 IDAC 0 0 0 0 0 VDD VDD 0 P1 N1 P2 N2 P3 N3 ring
 Cw_inj INJ 0 {cwire}
 
 * SMP and CKR loads: three sense amplifier clocks, the logic's clock and four retiming flops

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench `ring`: the ring's tuning, DAC steps and drift, on transistors with its real loads."""
+"""Command bench `ring`: the ring's tuning over its ranges, DAC steps and drift, on transistors with its real loads."""
 import argparse
 import os
 import resource
@@ -31,8 +31,14 @@ START = 2.0e-9
 START_CODE0 = 1.2e-9  # no DAC current, so VBD does not matter
 SETTLE = 0.15e-9
 SETTLE_PER_BIT = 0.25e-9
-# three crossings, so a whole period of each half, down to 4.6 GHz
+SETTLE_RANGE = 0.8e-9
+# Each range's window holds 1.7 periods of its slowest setting (band 31, code 1023), so three
+# crossings, which the ends run measures first. Range 3 at ff_cold with rfac 1.2 runs near
+# 2.4 GHz, and a fixed window long enough for it would double the sweeps.
 WINDOW = 0.33e-9
+WINDOW_MIN = 0.25e-9
+WINDOW_PERIODS = 1.7
+END_WINDOW = 1.0e-9
 # The single-setting runs give the DAC's gain and the drift as ratios of runs that all
 # start alike, so they measure before VBD has quite settled (the period still about 0.1%
 # long at 1.5 ns, band 13, code 1023, tt).
@@ -51,6 +57,7 @@ TRAN_OPTIONS = OPTIONS + " klu"
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "simulation interrupted",
                  "no such vector", "cannot open", "mismatched")
 BAND_PINS = [f"B{k}" for k in range(5)]
+RANGE_PINS = [f"R{k}" for k in range(ring_tuning.RANGES - 1)]
 CODE_PINS = [f"T{k}" for k in range(15)] + [f"L{k}" for k in range(6)]
 
 
@@ -65,10 +72,11 @@ def band_bits(band):
 
 
 def control_lines(slots):
-    """Band and code lines as PWL levels into kit buffers, switching at each slot's start."""
-    levels = {pin: [] for pin in BAND_PINS + CODE_PINS}
-    for (band, code), begin, _, _ in slots:
+    """Range, band and code lines as PWL levels into kit buffers, switching at each slot's start."""
+    levels = {pin: [] for pin in BAND_PINS + RANGE_PINS + CODE_PINS}
+    for (coarse, band, code), begin, _, _ in slots:
         bits = band_bits(band)
+        bits.update(spice.range_bits(coarse))
         bits.update(code_bits(code))
         for pin, bit in bits.items():
             levels[pin].append((begin, bit))
@@ -117,7 +125,7 @@ VDDL VDDL 0 {{vdd}}
 
 * oscillator core
 Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
-Xring VDD 0 INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
+Xring VDD 0 INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 R0 R1 R2 P1 N1 P2 N2 P3 N3 ring
 Xdac VDD 0 VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5 IDAC dac
 
 * next stages
@@ -162,7 +170,7 @@ Xi2 0 VDDL INJB INJ INVx11_ASAP7_75t_R
 
 {clocks()}
 
-* band and code
+* range, band and code
 {controls}
 
 {TRAN_OPTIONS}
@@ -199,12 +207,13 @@ def run_deck(setup, name, deck, step=STEP, retry=RETRY_STEPS):
         raise SimulationError(f"{name}: ngspice exit {returncode}, {marks or 'no mark'}; see {log}")
 
 
-def sweep(setup, name, settings, temperature=None, extra_saves="", start=START):
-    """One transient that steps through the settings; returns {setting: frequency}.
+def sweep(setup, name, settings, temperature=None, extra_saves="", start=START, windows=WINDOW):
+    """One transient that steps through the (range, band, code) settings; returns {setting: frequency}.
 
-    A single setting needs no settling time beyond start.
+    A single setting needs no settling time beyond start. windows is one window for every
+    setting or a list with one for each.
     """
-    slots = ring_tuning.schedule(settings, settle_times(settings), WINDOW, start)
+    slots = ring_tuning.schedule(settings, settle_times(settings), windows, start)
     stop = slots[-1][3] + 10e-12
     wave = f"{name}.txt"
     saves = f"wrdata {wave} v(P3)-v(N3)\n{extra_saves}"
@@ -219,9 +228,10 @@ def settle_times(settings):
     if len(settings) == 1:
         return [0.0]
     times = [SETTLE]
-    for (band, _), (previous, _) in zip(settings[1:], settings[:-1]):
+    for (coarse, band, _), (coarse_before, previous, _) in zip(settings[1:], settings[:-1]):
         flips = bin(band ^ previous).count("1")
-        times.append(SETTLE + SETTLE_PER_BIT * max(0, flips - 3))
+        wait = SETTLE + SETTLE_PER_BIT * max(0, flips - 3)
+        times.append(max(wait, SETTLE_RANGE) if coarse != coarse_before else wait)
     return times
 
 
@@ -287,40 +297,66 @@ def corner_temperature(setup):
     return float(corner_header.corners()[setup.corner]["temp"])
 
 
+def range_windows(slowest):
+    """Measuring window of each range from {range: frequency of its slowest setting}."""
+    return {coarse: max(WINDOW_MIN, WINDOW_PERIODS / frequency) for coarse, frequency in slowest.items()}
+
+
 def run_bench(setup):
-    """Every band at both code ends, the DAC's gain and steps near 6.4 GHz, and the drift.
+    """Every position of the four ranges at both code ends, the DAC's gain and steps near 6.4 GHz, and the drift.
+
+    A range's capacitors are whole band steps, so range r + 1 at band b carries the load of
+    range r at band b + 9, 10 or 22, and each of the 73 loads is measured once, in the fastest
+    range that has it. Band 0 of ranges 1 to 3 is measured as well at code 0, beside the load
+    it shares, and range_match_pct gives the largest difference.
 
     A DAC code change kicks VBD, which then settles over some 15 ns, so each code gets its
-    own transient from its own operating point and only the band steps within a run.
+    own transient from its own operating point and only range and band step within a run.
     """
     figures = {}
     freqs = {}
     levels = {}
-    for code in (0, ring_tuning.TOP_CODE):
-        name = f"code{code}"
-        result, slots = sweep(setup, name, [(band, code) for band in range(ring_tuning.BANDS)],
-                              extra_saves=f"wrdata {name}_bias.txt v(IDAC) v(VBD)",
-                              start=START_CODE0 if code == 0 else START)
-        freqs.update(result)
-        levels[code] = {slot[0][0]: bias_levels(setup, name, slot) for slot in slots}
-    figures.update(ring_tuning.band_figures(freqs))
-    reference = ring_tuning.nearest_band(freqs, TARGET)
-    figures["ref_band"] = reference
-    neighbour = min(reference + 1, ring_tuning.BANDS - 1)
-    if neighbour != reference:
-        figures["ref_band_step_pct"] = 100 * float(np.mean(
-            [freqs[(reference, code)] / freqs[(neighbour, code)] - 1 for code in (0, ring_tuning.TOP_CODE)]))
-    figures["ref_dac_pct_per_code"] = 100 * float(
-        np.log(freqs[(reference, 0)] / freqs[(reference, ring_tuning.TOP_CODE)])) / ring_tuning.TOP_CODE
+    top = ring_tuning.TOP_CODE
+    ranges = range(ring_tuning.RANGES)
+    places = [ring_tuning.position_setting(place) for place in range(ring_tuning.POSITIONS)]
 
-    gain = {0: freqs[(reference, 0)], ring_tuning.TOP_CODE: freqs[(reference, ring_tuning.TOP_CODE)]}
+    ends, _ = sweep(setup, "ends", [(coarse, ring_tuning.BANDS - 1, top) for coarse in ranges],
+                    windows=END_WINDOW)
+    windows = range_windows({coarse: ends[(coarse, ring_tuning.BANDS - 1, top)] for coarse in ranges})
+    for coarse, window in windows.items():
+        figures[f"window_r{coarse}_ns"] = window * 1e9
+
+    for code in (0, top):
+        name = f"code{code}"
+        settings = [(coarse, band, code) for coarse, band in places]
+        if code == 0:
+            # from range 3 down, so that no switch turns two range bits at once
+            settings += [(coarse, 0, code) for coarse in reversed(ranges) if (coarse, 0) not in places]
+        result, slots = sweep(setup, name, settings,
+                              extra_saves=f"wrdata {name}_bias.txt v(IDAC) v(VBD)",
+                              start=START_CODE0 if code == 0 else START,
+                              windows=[windows[coarse] for coarse, _, _ in settings])
+        freqs.update(result)
+        levels[code] = {slot[0][:2]: bias_levels(setup, name, slot) for slot in slots}
+    figures.update(ring_tuning.position_figures(freqs))
+    figures["range_match_pct"] = ring_tuning.range_match(freqs)
+    table = ring_tuning.position_table(freqs)
+    place = ring_tuning.nearest_band(table, TARGET, ring_tuning.POSITIONS)
+    coarse, reference = places[place]
+    figures["ref_range"] = coarse
+    figures["ref_band"] = reference
+    if place + 1 < ring_tuning.POSITIONS:
+        figures["ref_band_step_pct"] = 100 * float(np.mean(
+            [table[(place, code)] / table[(place + 1, code)] - 1 for code in (0, top)]))
+    figures["ref_dac_pct_per_code"] = 100 * float(np.log(table[(place, 0)] / table[(place, top)])) / top
+
+    gain = {0: table[(place, 0)], top: table[(place, top)]}
     for code in GAIN_CODES[1:-1]:
-        result, _ = sweep(setup, f"gain{code}", [(reference, code)], start=START_SINGLE)
-        gain[code] = result[(reference, code)]
-    currents = dac_currents(setup, levels[0][reference], levels[ring_tuning.TOP_CODE][reference])
-    reference_range = np.log(gain[0] / gain[ring_tuning.TOP_CODE])
-    widest = max(np.log(freqs[(band, 0)] / freqs[(band, ring_tuning.TOP_CODE)])
-                 for band in range(ring_tuning.BANDS))
+        result, _ = sweep(setup, f"gain{code}", [(coarse, reference, code)], start=START_SINGLE)
+        gain[code] = result[(coarse, reference, code)]
+    currents = dac_currents(setup, levels[0][(coarse, reference)], levels[top][(coarse, reference)])
+    reference_range = np.log(gain[0] / gain[top])
+    widest = max(np.log(table[(other, 0)] / table[(other, top)]) for other in range(ring_tuning.POSITIONS))
     steps = ring_tuning.dac_steps(currents, GAIN_CODES, [gain[code] for code in GAIN_CODES],
                                   scale=widest / reference_range)
     figures["dac_step_max_pct"] = float(np.max(np.abs(steps)))
@@ -337,9 +373,9 @@ def run_bench(setup):
         if temperature == here:
             drift[temperature] = gain[DRIFT_CODE]
             continue
-        result, _ = sweep(setup, f"drift{temperature}", [(reference, DRIFT_CODE)], temperature=temperature,
-                          start=START_SINGLE)
-        drift[temperature] = result[(reference, DRIFT_CODE)]
+        result, _ = sweep(setup, f"drift{temperature}", [(coarse, reference, DRIFT_CODE)],
+                          temperature=temperature, start=START_SINGLE)
+        drift[temperature] = result[(coarse, reference, DRIFT_CODE)]
     figures["f_drift_cold_ghz"] = drift[COLD] / 1e9
     figures["f_drift_hot_ghz"] = drift[HOT] / 1e9
     figures["drift_pct"] = ring_tuning.drift_pct(drift[COLD], drift[HOT])
@@ -371,8 +407,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if args.table:
-        for (band, code), value in sorted(freqs.items()):
-            print(f"f_b{band}_c{code}_ghz = {value / 1e9:.5f}")
+        for (coarse, band, code), value in sorted(freqs.items()):
+            print(f"f_r{coarse}_b{band}_c{code}_ghz = {value / 1e9:.5f}")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ Xpw0 VSS VDD VSS PW0 BUFx2_ASAP7_75t_R
 Xpw1 VSS VDD VSS PW1 BUFx2_ASAP7_75t_R
 Xpw2 VSS VDD VSS PW2 BUFx2_ASAP7_75t_R
 
-* band, code and N, each bit a kit buffer fed from the ramping supply
+* band, range 2, code and N, each bit a kit buffer fed from the ramping supply
 Eb0 bsrc0 VSS VDD VSS {floor(band/1)-2*floor(band/2)}
 Eb1 bsrc1 VSS VDD VSS {floor(band/2)-2*floor(band/4)}
 Eb2 bsrc2 VSS VDD VSS {floor(band/4)-2*floor(band/8)}
@@ -44,6 +44,9 @@ Xb1 VSS VDD bsrc1 B1 BUFx2_ASAP7_75t_R
 Xb2 VSS VDD bsrc2 B2 BUFx2_ASAP7_75t_R
 Xb3 VSS VDD bsrc3 B3 BUFx2_ASAP7_75t_R
 Xb4 VSS VDD bsrc4 B4 BUFx2_ASAP7_75t_R
+Xrange0 VSS VDD VDD R0 BUFx2_ASAP7_75t_R
+Xrange1 VSS VDD VDD R1 BUFx2_ASAP7_75t_R
+Xrange2 VSS VDD VSS R2 BUFx2_ASAP7_75t_R
 Et0 tsrc0 VSS VDD VSS {min(max(floor(code/64)-0,0),1)}
 Et1 tsrc1 VSS VDD VSS {min(max(floor(code/64)-1,0),1)}
 Et2 tsrc2 VSS VDD VSS {min(max(floor(code/64)-2,0),1)}
@@ -97,7 +100,7 @@ Xns2 VSS VDD nsrc2 NS2 BUFx2_ASAP7_75t_R
 Xns3 VSS VDD nsrc3 NS3 BUFx2_ASAP7_75t_R
 Xns4 VSS VDD nsrc4 NS4 BUFx2_ASAP7_75t_R
 
-Xtop VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4
+Xtop VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 R0 R1 R2
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5
 + NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV naplock
 

@@ -12,7 +12,7 @@ Vss VSS 0 0
 
 * blocks
 Xbias VDD VSS VBN VBI VBN3 VBP3 VBD bias
-Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
+Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 R0 R1 R2 P1 N1 P2 N2 P3 N3 ring
 Xdac VDD VSS VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5 IDAC dac
 
 * injection held off
@@ -20,7 +20,7 @@ Vref ref VSS 0
 Xinj1 VSS VDD ref injb INVx3_ASAP7_75t_R
 Xinj2 VSS VDD injb INJ INVx11_ASAP7_75t_R
 
-* band and code drivers
+* band, range and code drivers (range 2)
 Vb0 bsrc0 VSS {vdd*(floor(band/1)-2*floor(band/2))}
 Xb0 VSS VDD bsrc0 B0 BUFx2_ASAP7_75t_R
 Vb1 bsrc1 VSS {vdd*(floor(band/2)-2*floor(band/4))}
@@ -31,6 +31,9 @@ Vb3 bsrc3 VSS {vdd*(floor(band/8)-2*floor(band/16))}
 Xb3 VSS VDD bsrc3 B3 BUFx2_ASAP7_75t_R
 Vb4 bsrc4 VSS {vdd*(floor(band/16)-2*floor(band/32))}
 Xb4 VSS VDD bsrc4 B4 BUFx2_ASAP7_75t_R
+Xrange0 VSS VDD VDD R0 BUFx2_ASAP7_75t_R
+Xrange1 VSS VDD VDD R1 BUFx2_ASAP7_75t_R
+Xrange2 VSS VDD VSS R2 BUFx2_ASAP7_75t_R
 Vt0 tsrc0 VSS {vdd*min(max(floor(code/64)-0,0),1)}
 Xt0 VSS VDD tsrc0 T0 BUFx2_ASAP7_75t_R
 Vt1 tsrc1 VSS {vdd*min(max(floor(code/64)-1,0),1)}

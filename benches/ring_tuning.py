@@ -7,6 +7,7 @@ import numpy as np
 from benches import measure
 
 BANDS = 32
+RANGES = 4
 CODES = 1024
 TOP_CODE = CODES - 1
 MAX_CELL_CURRENT = 1e-3
@@ -21,18 +22,19 @@ class TuningError(measure.MeasurementError):
 def schedule(settings, settle, window, start):
     """Start, measuring start and stop of each setting in a sweep that holds each for settle + window.
 
-    settle is one time for every setting or a list with one for each.
+    settle and window are each one time for every setting or a list with one for each.
     """
     settles = list(settle) if np.ndim(settle) else [settle] * len(settings)
-    if len(settles) != len(settings):
-        raise TuningError(f"{len(settles)} settling times for {len(settings)} settings")
-    if not all(value >= 0 for value in settles) or not window > 0:
+    windows = list(window) if np.ndim(window) else [window] * len(settings)
+    if len(settles) != len(settings) or len(windows) != len(settings):
+        raise TuningError(f"{len(settles)} settling times and {len(windows)} windows for {len(settings)} settings")
+    if not all(value >= 0 for value in settles) or not all(value > 0 for value in windows):
         raise TuningError("settle must be at least 0 and the window positive")
     slots = []
     time = start
-    for setting, wait in zip(settings, settles):
-        slots.append((setting, time, time + wait, time + wait + window))
-        time += wait + window
+    for setting, wait, length in zip(settings, settles, windows):
+        slots.append((setting, time, time + wait, time + wait + length))
+        time += wait + length
     return slots
 
 
@@ -77,9 +79,9 @@ def window_mean(t, v, begin, end):
 
 # Band and DAC figures
 
-def _table(freqs):
-    table = np.full((BANDS, 2), np.nan)
-    for band in range(BANDS):
+def _table(freqs, count=BANDS):
+    table = np.full((count, 2), np.nan)
+    for band in range(count):
         for column, code in enumerate((0, TOP_CODE)):
             if (band, code) not in freqs:
                 raise TuningError(f"band {band} code {code} was not measured")
@@ -90,8 +92,8 @@ def _table(freqs):
     return table
 
 
-def band_figures(freqs):
-    """Range, overlap, band step and DAC range from every band at codes 0 and 1023.
+def band_figures(freqs, count=BANDS):
+    """Range, overlap, band step and DAC range from every band (0 to count - 1) at codes 0 and 1023.
 
     The ring slows as the band code and the DAC code rise. Overlap is how far band b + 1 at
     code 0 lies above band b at code 1023, as a share of the latter. The band step is the
@@ -99,7 +101,7 @@ def band_figures(freqs):
     within a band, both less one. A band that is not slower than the one before, or a DAC
     range that is not positive, is reported as it is (a negative step or range).
     """
-    table = _table(freqs)
+    table = _table(freqs, count)
     fast, slow = table[:, 0], table[:, 1]
     overlap = 100 * (fast[1:] / slow[:-1] - 1)
     step = 100 * (fast[:-1] / fast[1:] - 1)
@@ -117,9 +119,66 @@ def band_figures(freqs):
     }
 
 
-def nearest_band(freqs, target):
+# Range r + 1 at band b carries the load of range r at band b + RANGE_SHIFTS[r], so the settings
+# of all four ranges form one row of POSITIONS loads, range r's band 0 at RANGE_STARTS[r].
+RANGE_SHIFTS = (9, 10, 22)
+RANGE_STARTS = tuple(sum(RANGE_SHIFTS[:coarse]) for coarse in range(RANGES))
+POSITIONS = RANGE_STARTS[-1] + BANDS
+
+
+def position(coarse, band):
+    return RANGE_STARTS[coarse] + band
+
+
+def position_setting(place):
+    """(range, band) that carries a position: the fastest range that has it."""
+    if not 0 <= place < POSITIONS:
+        raise TuningError(f"position {place} is not 0 to {POSITIONS - 1}")
+    coarse = min(where for where in range(RANGES) if 0 <= place - RANGE_STARTS[where] < BANDS)
+    return coarse, place - RANGE_STARTS[coarse]
+
+
+def position_table(freqs):
+    """{(position, code): frequency} from {(range, band, code): frequency}, one setting for each position."""
+    table = {}
+    for (coarse, band, code), value in freqs.items():
+        if position_setting(position(coarse, band)) == (coarse, band):
+            table[(position(coarse, band), code)] = value
+    return table
+
+
+def position_figures(freqs):
+    """Band figures along every position of the four ranges, from {(range, band, code): frequency}.
+
+    The figures are those of `band_figures` with positions for bands, so the overlap includes
+    the step from band 31 of one range to the next range. The worst overlap and step are also
+    given as the range and band measured there.
+    """
+    figures = band_figures(position_table(freqs), POSITIONS)
+    for name in ("overlap_min", "band_step_max"):
+        place = figures.pop(f"{name}_band")
+        figures[f"{name}_range"], figures[f"{name}_band"] = position_setting(place)
+    return figures
+
+
+def range_match(freqs, code=0):
+    """Largest difference (%) between band 0 of ranges 1 to 3 and the position it shares in the range before.
+
+    Only pairs measured at `code` count; with none, TuningError.
+    """
+    pairs = []
+    for coarse in range(1, RANGES):
+        other = position_setting(position(coarse, 0))
+        if (coarse, 0, code) in freqs and other != (coarse, 0) and (*other, code) in freqs:
+            pairs.append(100 * (freqs[(coarse, 0, code)] / freqs[(*other, code)] - 1))
+    if not pairs:
+        raise TuningError("no range's band 0 was measured beside its shared position")
+    return max(pairs, key=abs)
+
+
+def nearest_band(freqs, target, count=BANDS):
     """The band whose mid-range frequency (mean of codes 0 and 1023) lies nearest target."""
-    table = _table(freqs)
+    table = _table(freqs, count)
     middle = np.sqrt(table[:, 0] * table[:, 1])
     return int(np.argmin(np.abs(np.log(middle / target))))
 

@@ -135,9 +135,22 @@ def level(bit):
     return "VDDL" if bit else "0"
 
 
-def static_controls(band, code, nsel, inj_en):
+# The ring's coarse range until the logic drives it: the load of the ring before the ranges.
+RANGE = 2
+RANGES = 4
+
+
+def range_bits(coarse=RANGE):
+    """Thermometer code of the ring's coarse range on R0..R2."""
+    if not 0 <= coarse < RANGES:
+        raise ValueError(f"range {coarse} is not 0 to {RANGES - 1}")
+    return {f"R{k}": int(coarse > k) for k in range(RANGES - 1)}
+
+
+def static_controls(band, code, nsel, inj_en, coarse=RANGE):
     """Control pins of the top driven through kit buffers from fixed levels."""
     bits = {f"B{k}": (band >> k) & 1 for k in range(5)}
+    bits.update(range_bits(coarse))
     bits.update({f"T{k}": int((code >> 6) > k) for k in range(15)})
     bits.update({f"L{k}": (code >> k) & 1 for k in range(6)})
     bits.update({f"NS{k}": (nsel >> k) & 1 for k in range(5)})
@@ -161,7 +174,7 @@ def driver(pin, source):
     return f"Xb_{pin} 0 VDDL {source} {pin} BUFx2_ASAP7_75t_R"
 
 
-TOP_PINS = ("REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
+TOP_PINS = ("REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 R0 R1 R2 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
             "L0 L1 L2 L3 L4 L5 NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV")
 
 

@@ -181,7 +181,7 @@ def tied(controls):
 
 
 TAP_LOAD = re.compile(r"^(Npre_|Rpre_|Cw_pre_)\S*")
-STARTUP_PINS = ("B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
+STARTUP_PINS = ("B0 B1 B2 B3 B4 R0 R1 R2 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
                 "L0 L1 L2 L3 L4 L5 NS0 NS1 NS2 NS3 NS4 CKP CKN DIV")
 
 
@@ -221,7 +221,7 @@ def startup_top(netlist):
     return f"""* start-up top: bias, ring, DAC, the detector's preamplifiers, both output buffers, divider
 .subckt naplock_startup VDD VSS {STARTUP_PINS}
 Xbias VDD VSS VBN VBI VBN3 VBP3 VBD bias
-Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
+Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 R0 R1 R2 P1 N1 P2 N2 P3 N3 ring
 Xdac VDD VSS VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + L0 L1 L2 L3 L4 L5 IDAC dac
 
@@ -256,14 +256,14 @@ Cw_dckb DCKB VSS {{cwire}}
 .ends naplock_startup"""
 
 
-def startup_controls(band, code, n):
-    """Band, code and N tied to their levels; the reference path's pins are not in the start-up top."""
-    kept = [line for line in bench.static_controls(band, code, n, 0).splitlines()
+def startup_controls(band, code, n, coarse=bench.RANGE):
+    """Range, band, code and N tied to their levels; the reference path's pins are not in the start-up top."""
+    kept = [line for line in bench.static_controls(band, code, n, 0, coarse).splitlines()
             if DRIVER.match(line) and DRIVER.match(line).group(3) in STARTUP_PINS.split()]
     return tied("\n".join(kept))
 
 
-def ramp_deck(setup, band, code, n, ramp, stop, step=MAX_STEP):
+def ramp_deck(setup, band, code, n, ramp, stop, step=MAX_STEP, coarse=bench.RANGE):
     # A 3 ps step keeps 50 points an output cycle. Where it collapses, the run is
     # repeated at 2 ps, and run_ngspice takes that one down to 1 ps if it must.
     probes = " ".join(f"v(xtop.{net})" for net in BIAS_NETS)
@@ -272,7 +272,7 @@ def ramp_deck(setup, band, code, n, ramp, stop, step=MAX_STEP):
 {startup_top(setup.netlist)}
 Vdd VDD 0 PWL(0 0 {ramp:.4e} {{vdd}})
 Vddl VDDL VDD 0
-{startup_controls(band, code, n)}
+{startup_controls(band, code, n, coarse)}
 Xtop VDD 0 {STARTUP_PINS} naplock_startup
 Cload_p CKP 0 20f
 Cload_n CKN 0 20f
@@ -322,7 +322,7 @@ def read_op(path, names):
     return dict(zip(names, values[1::2]))
 
 
-def ramp_run(setup, band, code, n, ramp=RAMP, stop=STOP, name=None):
+def ramp_run(setup, band, code, n, ramp=RAMP, stop=STOP, name=None, coarse=bench.RANGE):
     """The bias's operating point at full supply, then the ramp run; returns the record.
 
     The record holds the bias outputs' finals and waves, the ring's and DIV's
@@ -335,7 +335,7 @@ def ramp_run(setup, band, code, n, ramp=RAMP, stop=STOP, name=None):
     cpu = child_cpu()
     name = name or f"startup_b{band}_c{code}_n{n}"
     lock_bench.run(setup, name + "_op", bias_deck(setup))
-    lock_bench.run(setup, name, ramp_deck(setup, band, code, n, ramp, stop), MAX_STEP)
+    lock_bench.run(setup, name, ramp_deck(setup, band, code, n, ramp, stop, coarse=coarse), MAX_STEP)
     finals = read_op(os.path.join(setup.folder, "bias_op.txt"), BIAS_NETS)
     bias_time, bias = measure.read_wrdata(os.path.join(setup.folder, "bias.txt"), BIAS_NETS)
     time, wave = measure.read_wrdata(os.path.join(setup.folder, "ring.txt"), ["ring", "div", "dck", "ckp"])

@@ -1,13 +1,13 @@
 * naplock analog top: bias, ring, DAC, reference pulse, detector, output buffers, divider
 * Decks include the leaf blocks (or signoff supplies them) ahead of this file.
 
-.subckt naplock VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4
+.subckt naplock VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 R0 R1 R2
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5
 + NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV
 
 * bias and oscillator core
 Xbias VDD VSS VBN VBI VBN3 VBP3 VBD bias
-Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3 ring
+Xring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 R0 R1 R2 P1 N1 P2 N2 P3 N3 ring
 Xdac VDD VSS VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + L0 L1 L2 L3 L4 L5 IDAC dac
 

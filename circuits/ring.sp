@@ -1,5 +1,5 @@
 * naplock ring oscillator, three CML stages with MOS band capacitors
-.subckt ring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 P1 N1 P2 N2 P3 N3
+.subckt ring VDD VSS INJ VBI VBN VBN3 VBP3 IDAC B0 B1 B2 B3 B4 R0 R1 R2 P1 N1 P2 N2 P3 N3
 
 * stage 1
 R1p VDD P1 {1000*rfac}
@@ -41,12 +41,46 @@ Ns3 inject3 INJ VSS VSS nmos_lvt l=20n nfin=80  $ twice Ni3
 * fixed load
 * Gate capacitance, not ideal capacitors: the ss and ff models move the oxide capacitance
 * against the 20% that rfac moves the loads, so R*C holds within a few percent over corners.
-NfP1 VSS P1 VSS VSS nmos_slvt l=80n nfin=198  $ slvt stays inverted over the whole swing, 80 nm for a small overlap share
-NfN1 VSS N1 VSS VSS nmos_slvt l=80n nfin=198  $ as NfP1
-NfP2 VSS P2 VSS VSS nmos_slvt l=80n nfin=198  $ as NfP1
-NfN2 VSS N2 VSS VSS nmos_slvt l=80n nfin=198  $ as NfP1
-NfP3 VSS P3 VSS VSS nmos_slvt l=80n nfin=198  $ as NfP1
-NfN3 VSS N3 VSS VSS nmos_slvt l=80n nfin=198  $ as NfP1
+NfP1 VSS P1 VSS VSS nmos_slvt l=80n nfin=111  $ range 0 about 1.45 times faster than range 2, for ff with rfac 1.2
+NfN1 VSS N1 VSS VSS nmos_slvt l=80n nfin=111
+NfP2 VSS P2 VSS VSS nmos_slvt l=80n nfin=111
+NfN2 VSS N2 VSS VSS nmos_slvt l=80n nfin=111
+NfP3 VSS P3 VSS VSS nmos_slvt l=80n nfin=111
+NfN3 VSS N3 VSS VSS nmos_slvt l=80n nfin=111
+
+* coarse range
+* The ring's R*C follows the passives only as far as the gate capacitance tracks the process, so
+* with rfac against the process (1.2 at ff, 0.8 at ss) the bands alone miss 5.6 or 7.2 GHz.
+* R0..R2 are a thermometer code (range 0 to 3), switched as the band bits are. Each range
+* capacitor is a whole number of band bit 0's, so range r + 1 at band b carries the load of
+* range r at band b + 9, 10 or 22, and the logic hops across a range end as it hops a band.
+* Range 2 (R0 and R1 high) is the ring's load from before the ranges existed.
+Nrsn0 range0 R0 VSS VSS nmos_lvt l=20n nfin=18  $ half the capacitor fins, holds the node at VSS against the taps
+Nrsp0 range0 R0 VDD VDD pmos_lvt l=20n nfin=1  $ only holds the off state
+Nrc0p1 range0 P1 range0 VSS nmos_slvt l=80n nfin=36  $ 9 band steps, range 1 about 1.2 times slower than range 0
+Nrc0n1 range0 N1 range0 VSS nmos_slvt l=80n nfin=36
+Nrc0p2 range0 P2 range0 VSS nmos_slvt l=80n nfin=36
+Nrc0n2 range0 N2 range0 VSS nmos_slvt l=80n nfin=36
+Nrc0p3 range0 P3 range0 VSS nmos_slvt l=80n nfin=36
+Nrc0n3 range0 N3 range0 VSS nmos_slvt l=80n nfin=36
+
+Nrsn1 range1 R1 VSS VSS nmos_lvt l=20n nfin=20  $ half the capacitor fins
+Nrsp1 range1 R1 VDD VDD pmos_lvt l=20n nfin=1
+Nrc1p1 range1 P1 range1 VSS nmos_slvt l=80n nfin=40  $ 10 band steps, range 2 within 0.4% of the earlier 198-fin load at tt
+Nrc1n1 range1 N1 range1 VSS nmos_slvt l=80n nfin=40
+Nrc1p2 range1 P2 range1 VSS nmos_slvt l=80n nfin=40
+Nrc1n2 range1 N2 range1 VSS nmos_slvt l=80n nfin=40
+Nrc1p3 range1 P3 range1 VSS nmos_slvt l=80n nfin=40
+Nrc1n3 range1 N3 range1 VSS nmos_slvt l=80n nfin=40
+
+Nrsn2 range2 R2 VSS VSS nmos_lvt l=20n nfin=44  $ half the capacitor fins
+Nrsp2 range2 R2 VDD VDD pmos_lvt l=20n nfin=1
+Nrc2p1 range2 P1 range2 VSS nmos_slvt l=80n nfin=88  $ 22 band steps, range 3 band 31 below 5.5 GHz at ss_hot with rfac 0.8
+Nrc2n1 range2 N1 range2 VSS nmos_slvt l=80n nfin=88
+Nrc2p2 range2 P2 range2 VSS nmos_slvt l=80n nfin=88
+Nrc2n2 range2 N2 range2 VSS nmos_slvt l=80n nfin=88
+Nrc2p3 range2 P3 range2 VSS nmos_slvt l=80n nfin=88
+Nrc2n3 range2 N3 range2 VSS nmos_slvt l=80n nfin=88
 
 * band bit 0
 * An inverter drives the capacitors' channel node, so B high holds it at VSS and the gates
@@ -113,5 +147,8 @@ Cw_band1 band1 VSS {cwire}
 Cw_band2 band2 VSS {cwire}
 Cw_band3 band3 VSS {cwire}
 Cw_band4 band4 VSS {cwire}
+Cw_range0 range0 VSS {cwire}
+Cw_range1 range1 VSS {cwire}
+Cw_range2 range2 VSS {cwire}
 
 .ends ring

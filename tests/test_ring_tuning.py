@@ -150,6 +150,67 @@ class BandFiguresTest(unittest.TestCase):
         self.assertEqual(ring_tuning.nearest_band(freqs, middle), 12)
 
 
+def position_table(per_band=0.02, dac=0.08, top=11.0 * GHZ):
+    """Every range and band at both code ends for a ring whose period grows linearly with the position."""
+    freqs = {}
+    for coarse in range(4):
+        for band in range(32):
+            fast = top / (1 + per_band * ring_tuning.position(coarse, band))
+            freqs[(coarse, band, 0)] = fast
+            freqs[(coarse, band, 1023)] = fast / (1 + dac)
+    return freqs
+
+
+class PositionFiguresTest(unittest.TestCase):
+    def test_positions_of_the_ranges(self):
+        self.assertEqual(ring_tuning.POSITIONS, 73)
+        self.assertEqual(ring_tuning.position_setting(0), (0, 0))
+        self.assertEqual(ring_tuning.position_setting(32), (1, 23))
+        self.assertEqual(ring_tuning.position_setting(41), (2, 22))
+        self.assertEqual(ring_tuning.position_setting(72), (3, 31))
+        with self.assertRaises(TuningError):
+            ring_tuning.position_setting(73)
+
+    def test_known_ring(self):
+        figures = ring_tuning.position_figures(position_table())
+        self.assertAlmostEqual(figures["f_high_ghz"], 11.0)
+        self.assertAlmostEqual(figures["f_low_ghz"], 11.0 / (1 + 0.02 * 72) / 1.08)
+        self.assertAlmostEqual(figures["overlap_min_pct"], 100 * (1.08 / 1.02 - 1))
+        self.assertEqual((figures["overlap_min_range"], figures["overlap_min_band"]), (0, 0))
+
+    def test_worst_overlap_found_in_either_order(self):
+        for coarse, band in ((0, 3), (3, 30)):
+            freqs = position_table(per_band=0.01)
+            following = ring_tuning.position_setting(ring_tuning.position(coarse, band) + 1)
+            freqs[(coarse, band, 1023)] = freqs[(*following, 0)] * 1.01
+            figures = ring_tuning.position_figures(freqs)
+            self.assertEqual((figures["overlap_min_range"], figures["overlap_min_band"]), (coarse, band))
+            self.assertAlmostEqual(figures["overlap_min_pct"], 100 * (1 / 1.01 - 1))
+
+    def test_step_across_a_range_end(self):
+        freqs = position_table(per_band=0.01)
+        for band in range(23, 32):
+            for code in (0, 1023):
+                freqs[(1, band, code)] /= 1.05
+        figures = ring_tuning.position_figures(freqs)
+        self.assertEqual((figures["band_step_max_range"], figures["band_step_max_band"]), (0, 31))
+
+    def test_missing_position_fails(self):
+        freqs = position_table()
+        del freqs[(2, 25, 1023)]
+        with self.assertRaises(TuningError):
+            ring_tuning.position_figures(freqs)
+
+    def test_range_match(self):
+        freqs = {key: value for key, value in position_table().items() if key[2] == 0}
+        self.assertAlmostEqual(ring_tuning.range_match(freqs), 0.0)
+        freqs[(2, 0, 0)] *= 0.997
+        freqs[(3, 0, 0)] *= 1.002
+        self.assertAlmostEqual(ring_tuning.range_match(freqs), -0.3)
+        with self.assertRaises(TuningError):
+            ring_tuning.range_match({(0, 5, 0): 8e9})
+
+
 class DacStepsTest(unittest.TestCase):
     CODES = (0, 256, 512, 768, 1023)
 
@@ -268,19 +329,34 @@ if __name__ == "__main__":
 class SweepDeckTest(unittest.TestCase):
     def test_settling_grows_with_the_bits_that_flip(self):
         from benches import ring_bench
-        settings = [(14, 0), (15, 0), (16, 0), (24, 0), (23, 0), (20, 0)]
+        settings = [(2, 14, 0), (2, 15, 0), (2, 16, 0), (2, 24, 0), (2, 23, 0), (2, 20, 0), (3, 20, 0)]
         times = ring_bench.settle_times(settings)
         base, extra = ring_bench.SETTLE, ring_bench.SETTLE_PER_BIT
-        expected = [base, base, base + 2 * extra, base, base + extra, base]
+        expected = [base, base, base + 2 * extra, base, base + extra, base, ring_bench.SETTLE_RANGE]
         for got, want in zip(times, expected):
             self.assertAlmostEqual(got, want)
-        self.assertEqual(ring_bench.settle_times([(3, 512)]), [0.0])
+        self.assertEqual(ring_bench.settle_times([(2, 3, 512)]), [0.0])
 
     def test_held_pins_are_tied(self):
         from benches import ring_bench
-        slots = ring_tuning.schedule([(2, 0), (3, 0)], [0.0, 0.3e-9], 0.4e-9, 1e-9)
+        slots = ring_tuning.schedule([(1, 2, 0), (1, 3, 0)], [0.0, 0.3e-9], 0.4e-9, 1e-9)
         lines = ring_bench.control_lines(slots).splitlines()
         self.assertIn("Rb_B1 B1 VDDL {1k*rfac}", lines)
         self.assertIn("Rb_T0 T0 0 {1k*rfac}", lines)
+        self.assertIn("Rb_R0 R0 VDDL {1k*rfac}", lines)
+        self.assertIn("Rb_R1 R1 0 {1k*rfac}", lines)
         self.assertIn("Xb_B0 0 VDDL B0_L B0 BUFx2_ASAP7_75t_R", lines)
         self.assertFalse(any(line.startswith("Xb_B1 ") for line in lines))
+
+    def test_range_lines_switch_as_a_thermometer(self):
+        from benches import ring_bench
+        slots = ring_tuning.schedule([(0, 5, 0), (3, 5, 0)], [0.0, 0.8e-9], 0.4e-9, 1e-9)
+        lines = ring_bench.control_lines(slots).splitlines()
+        for pin in ("R0", "R1", "R2"):
+            self.assertIn(f"Xb_{pin} 0 VDDL {pin}_L {pin} BUFx2_ASAP7_75t_R", lines)
+
+    def test_window_holds_the_slowest_setting(self):
+        from benches import ring_bench
+        windows = ring_bench.range_windows({0: 8e9, 3: 2.4e9})
+        self.assertAlmostEqual(windows[0], ring_bench.WINDOW_MIN)
+        self.assertAlmostEqual(windows[3], 1.7 / 2.4e9)

@@ -156,7 +156,9 @@ class TiedControls(unittest.TestCase):
         from benches import spice
 
         ties = startup.tied(spice.static_controls(5, 130, 16, 0)).splitlines()
-        self.assertEqual(len(ties), 39)
+        self.assertEqual(len(ties), 42)
+        self.assertIn("Rb_R1 R1 VDDL {1k*rfac}", ties)
+        self.assertIn("Rb_R2 R2 0 {1k*rfac}", ties)
         self.assertIn("Rb_SD3 SD3 VDDL {1k*rfac}", ties)
         self.assertIn("Rb_SD0 SD0 0 {1k*rfac}", ties)
         self.assertIn("Rb_B0 B0 VDDL {1k*rfac}", ties)

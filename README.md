@@ -107,7 +107,7 @@ Runs outside CI, on transistors:
 
 | block | design | notes |
 |---|---|---|
-| ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 25 fins on VBN and 24 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 240 fins to stage 1's tail, switches off stage 2's 24 (half its tail) and adds 40 fins to stage 3's; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md`, `doc/notes/ring-injected-cycle-tear.md` |
+| ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 25 fins on VBN and 24 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 240 fins to stage 1's tail, switches off stage 2's 24 (half its tail) and adds 40 fins to stage 3's; every tap capacitor, fixed, ranged and banded, is an nmos_slvt gate, and a coarse range of four (R0..R2) adds whole band steps so that the passive crossings keep 5.6 to 7.2 GHz | `doc/notes/ring-design.md`, `doc/notes/ring-injected-cycle-tear.md` |
 | bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, VBP3 held a set gate drive below VDD by a sense loop, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md`, `doc/notes/ring-supply-pushing.md` |
 | dac | 15 unary cells and 6 binary LSBs, 4 fins a LSB, sinking from stage 3's tail | `doc/notes/dac-design.md` |
 | refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate gated by INJ_EN, a replica path for SMP with a 4-bit trim SD (0.6 to 0.9 ps a code), and CKR; SMP and CKR run on while a pulse is dropped | `doc/notes/refpulse-design.md`, `doc/notes/refpulse-sd-trim.md` |

@@ -25,6 +25,7 @@ crossings (P above N) therefore come in a fixed order, which the detector logic 
 | VBP3 | gate of the stage 3 PMOS loads |
 | IDAC | stage 3 tail node, where the DAC sinks its current |
 | B0..B4 | band code, 1 switches capacitance in, so code 0 is the fastest band |
+| R0..R2 | coarse range as a thermometer code, range r has R0 to R(r-1) high, so range 0 is the fastest |
 | P1 N1 P2 N2 P3 N3 | ring taps |
 
 ## Stages
@@ -50,12 +51,29 @@ cycle gives the settings compared and the lock range.
 
 ## Capacitance
 
-Every capacitor on the taps is the gate of an nmos_slvt device at 80 nm. The fixed load is 198
+Every capacitor on the taps is the gate of an nmos_slvt device at 80 nm. The fixed load is 111
 fins on each tap with its channel at VSS. Each band bit switches 4, 8, 16, 32 or 64 fins on each
 tap: the channel node of a bit's six capacitors is driven by an inverter from Bk, so B high puts
 it at VSS (gates inverted, capacitance in) and B low puts it at VDD, which leaves about a seventh.
 The three differential pairs of taps draw no net current from that node at the ring frequency,
 so one small inverter serves six capacitors.
+
+The coarse range switches 36, 40 and 88 more fins on each tap in the same way, from R0, R1 and R2.
+These are 9, 10 and 22 times band bit 0, so range r + 1 at band b carries the same load as range r
+at band b + 9, 10 or 22. All four ranges therefore form one row of 73 loads, and the logic's hops
+cross a range end as they cross a band. At tt the ring bench reads band 0 of ranges 1, 2 and 3
+within 0.16% of the setting that shares its load (positions 9, 19 and 41 in the table), against
+band steps of 1.2 to 2%. Range 2
+carries 187 fins in and R2's 88 out, close to the 198-fin fixed load of the ring before the ranges,
+and it reads within 0.4% of that ring at both ends of the band code (8.212 against 8.196 GHz at
+band 0, code 0, and 5.2153 GHz for both at band 31, code 1023, tt).
+
+| range | R2 R1 R0 | positions of bands 0 to 31 |
+|---|---|---|
+| 0 | 0 0 0 | 0 to 31 |
+| 1 | 0 0 1 | 9 to 40 |
+| 2 | 0 1 1 | 19 to 50 |
+| 3 | 1 1 1 | 41 to 72 |
 
 Gate capacitance is used because it does not follow cfac, and in the kit's models it moves
 against rfac: per fin it is about 45% lower at ss than at ff, while the ideal loads are 50%
