@@ -1,0 +1,40 @@
+# The ring's range at the passive crossings
+
+Stages 1 and 2 have resistor loads, and the bias sets the tails with a resistor, so the ring's
+frequency follows rfac. The tap capacitors are gates, which follow the process instead, so the
+corners pair them to cancel: ff with rfac 0.8, ss with rfac 1.2. At the crossings the two work
+together. With rfac and cfac at 1.2 at ff_cold, the ring before the ranges ran 5.27 GHz at band 0,
+code 0, and 3.17 GHz at band 31, code 1023. With 0.8 at ss_hot, band 31 at code 1023 ran 6.64 GHz
+(single settings in the ring bench's deck, transistors). N = 18 at ff and N = 14 to 16 at ss had no
+band.
+
+## Fix
+
+We cut the fixed load from 198 to 111 fins a tap and added a coarse range: three more switched
+capacitors of 36, 40 and 88 fins, set by R0..R2 as a thermometer code (see the ring's notes). With
+the range capacitors out the ring is 1.47 times faster than before at ff_cold with rfac 1.2, and
+with all of them in, 1.22 times slower at ss_hot with 0.8. Range 2 is the old load.
+
+The widths are whole multiples of band bit 0, so range r + 1 at band b has the load of range r at
+band b + 9, 10 or 22. The logic can then treat the 128 settings as one row of 73 loads, and hop
+across a range end as across a band. The ring bench measures each load once, at both code ends,
+and checks the claim by measuring band 0 of ranges 1 to 3 beside the load it shares.
+
+## Results
+
+Ring bench, transistors, every load of the four ranges at codes 0 and 1023:
+
+| setting | f_low (GHz) | f_high (GHz) | overlap min | band step max | DAC range min | dac_step max | range match | bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.255 | 11.397 | 6.12% | 2.06% | 7.88% | 0.0088% | -0.16% | 689 s |
+| ff_cold, rfac and cfac 1.2 | 2.571 | 7.761 | 7.15% | 2.34% | 9.66% | 0.0132% | -0.34% | 676 s |
+
+The worst overlap and the largest step are in range 0, whose bands are 2 to 2.3% apart against
+1.2 to 1.5% in range 2. The tt run is `python3 -m benches.ring_bench --corner tt`, the crossings
+`signoff sim signoff/naplock.toml ring --corner ff_cold --at rfac=1.2 --at cfac=1.2` and the same at
+ss_hot with 0.8.
+
+The bench now measures 149 settings where it measured 64, and the slow ranges need longer windows.
+At tt its code-0 sweep also lost its 3 ps step at a switch that turned two range bits at once, and
+repeated at 2 ps, which took the run to 689 CPU-seconds. The extra band-0 settings now come from
+range 3 down, so each switch turns one range bit.
