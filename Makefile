@@ -8,7 +8,7 @@ KIT_CELLS = build/kit/asap7_cells_R.sp
 CORNERS = build/corners/tt.inc
 RTL = $(wildcard rtl/*.sv)
 
-.PHONY: all deps kit rtl loop plots loop-both loop-sd supply-step model-corners lock-corners test unit rtl-test signoff clean
+.PHONY: all deps kit rtl loop plots loop-both loop-sd supply-step model-corners model-crossings lock-corners test unit rtl-test signoff clean
 
 CORNER_NAMES = tt ss_hot ss_cold ff_cold ff_hot
 
@@ -57,6 +57,11 @@ supply-step: deps kit
 # benches of the sign-off run standalone, one corner after another
 model-corners: deps kit rtl
 	for corner in $(CORNER_NAMES); do $(PYTHON) -m benches.model_bench model --corner $$corner --run build/model/$$corner > build/model_$$corner.log || echo "model: $$corner failed"; done
+
+# bench model at the passive crossings, rfac and cfac against the process
+model-crossings: deps kit rtl
+	signoff sim signoff/naplock.toml model --corner ff_cold --at rfac=1.2 --at cfac=1.2 --out build/model_crossing_ff > build/model_crossing_ff.log || echo "model: ff_cold crossing failed"
+	signoff sim signoff/naplock.toml model --corner ss_hot --at rfac=0.8 --at cfac=0.8 --out build/model_crossing_ss > build/model_crossing_ss.log || echo "model: ss_hot crossing failed"
 
 lock-corners: deps kit
 	for corner in ss_hot ss_cold; do $(PYTHON) -m benches.lock_bench --corner $$corner --run build/lock/$$corner > build/lock_$$corner.log || echo "lock: $$corner failed"; done

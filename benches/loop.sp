@@ -22,7 +22,7 @@ Xref2 0 VDDL REFB REF INVx2_ASAP7_75t_R
 * logic, held in reset for 0.3 ns
 Vrst RST_N 0 PWL(0 0 0.3n 0 0.32n {vdd})
 Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 INJ_EN_L SD0_L SD1_L SD2_L SD3_L PW0_L PW1_L PW2_L
-+ B0_L B1_L B2_L B3_L B4_L T0_L T1_L T2_L T3_L T4_L T5_L T6_L T7_L T8_L T9_L T10_L T11_L T12_L
++ B0_L B1_L B2_L B3_L B4_L R0_L R1_L R2_L T0_L T1_L T2_L T3_L T4_L T5_L T6_L T7_L T8_L T9_L T10_L T11_L T12_L
 + T13_L T14_L L0_L L1_L L2_L L3_L L4_L L5_L NS0_L NS1_L NS2_L NS3_L NS4_L LOCK naplock_logic_cosim
 
 * INJ_EN through a kit buffer, since the logic drops pulses with it
@@ -33,16 +33,15 @@ Xb_INJ_EN 0 VDDL INJ_EN_L INJ_EN BUFx2_ASAP7_75t_R
 .include drivers.inc
 
 * Band, range, NSEL and PW hold still through every run, so each is driven through a kit buffer's
-* output resistance instead of the cell (BUFx2 at tt: 1.4k pulling up, 1.0k down). The range
-* sits at range 2 until the logic drives it.
+* output resistance instead of the cell (BUFx2 at tt: 1.4k pulling up, 1.0k down).
 Rb_B0 B0_L B0 {1.2k*rfac}
 Rb_B1 B1_L B1 {1.2k*rfac}
 Rb_B2 B2_L B2 {1.2k*rfac}
 Rb_B3 B3_L B3 {1.2k*rfac}
 Rb_B4 B4_L B4 {1.2k*rfac}
-Rb_R0 VDDL R0 {1.2k*rfac}
-Rb_R1 VDDL R1 {1.2k*rfac}
-Rb_R2 0 R2 {1.2k*rfac}
+Rb_R0 R0_L R0 {1.2k*rfac}
+Rb_R1 R1_L R1 {1.2k*rfac}
+Rb_R2 R2_L R2 {1.2k*rfac}
 Rb_NS0 NS0_L NS0 {1.2k*rfac}
 Rb_NS1 NS1_L NS1 {1.2k*rfac}
 Rb_NS2 NS2_L NS2 {1.2k*rfac}

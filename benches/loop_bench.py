@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import measure
 from benches.lock_bench import MAX_STEP as SWEEP_STEP
-from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, ROOT, TOP, T_REF,
+from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, RANGE, ROOT, TOP, T_REF,
                            SimulationError, ngspice_batch, ref_pwl, ring_kick, setup_from_signoff,
                            setup_standalone, write_spiceinit)
 from model.ilcm import ModelError
@@ -147,7 +147,9 @@ class Plan:
         if codes is None and not control & CTRL_FTL_HOLD:
             raise ValueError("a run with the FTL free needs the codes it can reach")
         self.drivers = drivers(codes if codes is not None else [code])
-        self.presets = {"PRESET_CTRL": control, "PRESET_NSEL": n, "PRESET_BAND": band, "PRESET_CODE": code,
+        # BAND[6:5] is the ring's range; the runs stay in range 2, where the tuning was measured
+        self.presets = {"PRESET_CTRL": control, "PRESET_NSEL": n, "PRESET_BAND": band | RANGE << 5,
+                        "PRESET_CODE": code,
                         "PRESET_FTL": ftl_register(step=acquisition_step, target=target),
                         "PRESET_TRIM": trim_register(sd)}
         self.writes = list(writes)

@@ -11,7 +11,7 @@
 `define PRESET_NSEL 16'd16
 `endif
 `ifndef PRESET_BAND
-`define PRESET_BAND 16'd16
+`define PRESET_BAND 16'h0050
 `endif
 `ifndef PRESET_CODE
 `define PRESET_CODE 16'd512
@@ -31,17 +31,18 @@
 `define LOOP_WRITE(at, address, value) \
   at: begin reg_write = 1'b1; reg_addr = 4'(address); reg_wdata = 16'(value); end
 
-// Outputs leave through two ports as in naplock_cosim, dout[39:0] on the
+// Outputs leave through two ports as in naplock_cosim, dout[42:0] on the
 // ngspice side.
 module loop_cosim (
   input  wire [5:0]   din,
-  output wire [39:31] dout_high,
+  output wire [42:31] dout_high,
   output wire [30:0]  dout_low
 );
 
   wire        lock;
   wire        inj_en;
   wire [4:0]  band;
+  wire [2:0]  coarse_therm;
   wire [4:0]  nsel;
   wire [14:0] therm;
   wire [5:0]  lsb;
@@ -88,6 +89,8 @@ module loop_cosim (
     .reg_wdata (reg_wdata),
     .reg_rdata (),
     .band      (band),
+    .coarse    (),
+    .coarse_therm (coarse_therm),
     .therm     (therm),
     .lsb       (lsb),
     .inj_en    (inj_en),
@@ -101,6 +104,6 @@ module loop_cosim (
     .code      ()
   );
 
-  assign {dout_high, dout_low} = {lock, inj_en, band, nsel, therm, lsb, sd, pw};
+  assign {dout_high, dout_low} = {lock, inj_en, band, coarse_therm, nsel, therm, lsb, sd, pw};
 
 endmodule

@@ -18,15 +18,19 @@ ROOT = os.path.dirname(HERE)
 TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.json")
 # divide ratios with their own tuning and curve; the others take N = 16's
 RATIOS = (14, 16, 18)
+# band steps from range 2 that each range's capacitors add in the ring
+RANGE_OFFSETS = {0: -19.0, 1: -10.0, 2: 0.0, 3: 22.0}
 RTL = ilcm.RTL_DIR
 
 
 def typical_parameters():
     """A typical parameter set for the logic bench, in round numbers within the architecture's budgets.
 
-    6.4 GHz sits at band 15 code 850 and nowhere else, band steps are 3.4%
-    with an extra 1% at the carry into band 16, and the ring slows as the
-    code rises. Band 16 reaches 6.4 GHz at about code 220.
+    6.4 GHz sits at band 15 code 850 of range 2 and nowhere else in that
+    range, band steps are 3.4% with an extra 1% at the carry into band 16,
+    and the ring slows as the code rises. Band 16 reaches 6.4 GHz at about
+    code 220. The other ranges sit the ring's own 9, 10 and 22 band steps
+    apart.
     """
     per_code = 7e-5
     band_step = 0.034
@@ -34,7 +38,7 @@ def typical_parameters():
     per_band = band_step * at_target
     tuning = ilcm.Tuning(at_target - 15 * per_band, per_band, per_code,
                          {band: 0.01 for band in range(16, 32)},
-                         [(-40.0, 0.97), (25.0, 1.0), (125.0, 1.05)])
+                         [(-40.0, 0.97), (25.0, 1.0), (125.0, 1.05)], RANGE_OFFSETS)
     return {
         "generator": "python3 -m benches.model_bench typical (writes this file; round numbers, no simulation)",
         "tuning": tuning.to_dict(),
@@ -135,6 +139,27 @@ def tune_options(short=False, step="2p"):
 # repeated at 2 ps by the lock bench's runner.
 COARSE_STEP = "3p"
 
+# Band 0 of every range at mid code, each counted over 1.5 ns, for the ranges' offsets. Range 3
+# runs near 3.8 GHz there at ff_cold with rfac 1.2, too slow for the short window's five edges.
+RANGE_SETTINGS = tuple((0, ilcm.CODE_MID, coarse) for coarse in range(4))
+RANGE_OPTIONS = {"window": 2.4e-9, "settle": 0.9e-9}
+
+
+def measure_offsets(setup, tuning, name):
+    """The tuning with each range's offset in bands, from band 0 of every range at mid code.
+
+    The offset is the period's change from range 2 over the period per band,
+    so the fit's line need not pass through band 0.
+    """
+    from benches import lock_bench
+
+    period = dict(lock_bench.tuning_run(setup, list(RANGE_SETTINGS), name, step=COARSE_STEP, **RANGE_OPTIONS))
+    reference = period[(0, ilcm.CODE_MID, ilcm.RANGE_REFERENCE)]
+    data = tuning.to_dict()
+    data["range_offset"] = {str(coarse): (period[setting] - reference) / tuning.per_band
+                            for setting in RANGE_SETTINGS for coarse in (setting[2],)}
+    return ilcm.Tuning.from_dict(data), [(b, c, 1 / period[(b, c, r)], r) for b, c, r in RANGE_SETTINGS]
+
 
 def measure_tunings(setup, divides=RATIOS):
     """Tuning near N x REF for each N, each from its own band's two codes.
@@ -153,6 +178,7 @@ def measure_tunings(setup, divides=RATIOS):
     per_band = (1 / coarse[(b1, c1)] - 1 / coarse[(b0, c0)]) / (b1 - b0)
     per_code = (coarse[(b0, c0)] / coarse[(b2, c2)] - 1) / (c2 - c0)
     guess = ilcm.Tuning(1 / coarse[(b0, c0)] - per_band * b0, per_band, per_code)
+    guess, ranged = measure_offsets(setup, guess, "model_tune_ranges")
     bands = {n: fit.choose_points(n * ilcm.F_REF, guess) for n in divides}
     # N = 16's setting first, where the drift runs repeat it
     order = sorted(divides, key=lambda ratio: (ratio != 16, ratio))
@@ -162,6 +188,8 @@ def measure_tunings(setup, divides=RATIOS):
     mids = [(b, c, coarse[(b, c)]) for b, c in settings[:2]]
     tunings = {n: fit.fit_tuning(mids, [(bands[n], code, measured[(bands[n], code)]) for code in (256, 768)])
                for n in divides}
+    for tuning in tunings.values():
+        tuning.range_offset.update(guess.range_offset)
     points = [(b, c, f) for (b, c), f in coarse.items()] + [(b, c, f) for (b, c), f in measured.items()]
     return tunings, bands, points
 
@@ -171,12 +199,13 @@ COARSE_SETTINGS = ((22, 512), (6, 512), (6, 1023), (22, 1023))
 
 
 def measure_coarse(setup, divides=RATIOS, settings=COARSE_SETTINGS):
-    """Tuning for each N from one short run of two bands at two codes, and the band for each N.
+    """Tuning for each N from one short run of two bands at two codes, and the range and band for each N.
 
     The DAC's relative gain is taken at both bands and interpolated in the
-    band. Each N's own band error is left to `refine_tuning`, from the period
-    that the curve's sweep measures. Returns {n: tuning}, {n: band} and the
-    points.
+    band. A second run places the ranges, and each N takes the range and band
+    that the logic would. Each N's own band error is left to `refine_tuning`,
+    from the period that the curve's sweep measures. Returns {n: tuning},
+    {n: band}, the points and {n: range}.
     """
     from benches import lock_bench
     from model import tuning as fit
@@ -187,29 +216,34 @@ def measure_coarse(setup, divides=RATIOS, settings=COARSE_SETTINGS):
     period = {setting: 1 / frequency for setting, frequency in measured.items()}
     per_band = (period[(high, mid)] - period[(low, mid)]) / (high - low)
     gains = {band: (period[(band, top)] / period[(band, mid)] - 1) / (top - mid) for band in (low, high)}
-    tunings, bands = {}, {}
+    base = period[(low, mid)] - per_band * low
+    placed, ranged = measure_offsets(setup, ilcm.Tuning(base, per_band, gains[low]), "model_tune_ranges")
+    tunings, bands, ranges = {}, {}, {}
     for n in divides:
-        guess = ilcm.Tuning(period[(low, mid)] - per_band * low, per_band, gains[low])
-        band = fit.choose_points(n * ilcm.F_REF, guess)
-        weight = (band - low) / (high - low)
+        coarse, band = fit.choose_setting(n * ilcm.F_REF, placed)
+        # the gain interpolated at the band's place on the line, whichever range it is in
+        weight = (placed.position(band, coarse) - low) / (high - low)
         per_code = gains[low] + weight * (gains[high] - gains[low])
-        tunings[n] = ilcm.Tuning(period[(low, mid)] - per_band * low, per_band, per_code)
-        bands[n] = fit.choose_points(n * ilcm.F_REF, tunings[n])
-    return tunings, bands, [(b, c, f) for (b, c), f in measured.items()]
+        tunings[n] = ilcm.Tuning(base, per_band, per_code, range_offset=placed.range_offset)
+        ranges[n], bands[n] = fit.choose_setting(n * ilcm.F_REF, tunings[n])
+    points = [(b, c, f) for (b, c), f in measured.items()] + [(b, c, f) for b, c, f, _ in ranged]
+    return tunings, bands, points, ranges
 
 
-def sweep_codes(tunings, bands, divides=RATIOS):
+def sweep_codes(tunings, bands, divides=RATIOS, ranges=None):
     """Each N's code on its band at N x REF, where its curve is swept."""
-    return {n: int(min(1023, max(0, round(tunings[n].code_for(bands[n], n * ilcm.F_REF))))) for n in divides}
+    ranges = ranges or {}
+    return {n: int(min(1023, max(0, round(tunings[n].code_for(bands[n], n * ilcm.F_REF, coarse=ranges.get(n))))))
+            for n in divides}
 
 
-def refine_tuning(tuning, band, code, period):
-    """The tuning with `band`'s own error, from the ring's period measured at (band, code)."""
-    line = tuning.period(band, code)
+def refine_tuning(tuning, band, code, period, coarse=None):
+    """The tuning with `band`'s own error, from the ring's period measured at (band, code) in range `coarse`."""
+    line = tuning.period(band, code, coarse=coarse)
     if not period > 0 or not line > 0:
         raise ilcm.ModelError(f"band {band}: no positive period to refine the tuning with")
     refined = ilcm.Tuning.from_dict(tuning.to_dict())
-    refined.band_error[band] = (1 + tuning.band_error.get(band, 0.0)) * period / line - 1
+    refined.set_error(band, (1 + tuning.error(band, coarse)) * period / line - 1, coarse)
     return refined
 
 
@@ -475,8 +509,8 @@ if cocotb is not None:
             for state in (0, 1):
                 loop, when = await _cold_lock(dut, parameters, n, 0.5 * state, state * (n // 2), seed=100 + n)
                 last = loop.records[-1]
-                _report(kind="coldstart", n=n, state=state, lock_s=when, band=last["band"], code=last["code"],
-                        cal_fail=last["cal_fail"], run_s=loop.time)
+                _report(kind="coldstart", n=n, state=state, lock_s=when, coarse=last["coarse"], band=last["band"],
+                        code=last["code"], cal_fail=last["cal_fail"], run_s=loop.time)
                 if request.get("dump"):
                     with open(f"{request['dump']}_n{n}_s{state}.json", "w") as handle:
                         json.dump(loop.records, handle)
@@ -521,7 +555,7 @@ if cocotb is not None:
         await loop.run(400)
         tail = loop.records[-100:]
         codes = sorted(r["code"] for r in tail)
-        _report(kind="settle", n=n, band=tail[-1]["band"], code=codes[len(codes) // 2])
+        _report(kind="settle", n=n, coarse=tail[-1]["coarse"], band=tail[-1]["band"], code=codes[len(codes) // 2])
         if not request.get("bandwidth", True):
             return
 
@@ -615,6 +649,41 @@ if cocotb is not None:
                 json.dump(loop.records, handle)
 
     @cocotb.test()
+    async def model_range_drift(dut):
+        """Cold start at N = 16, then the ring drifts toward the nearer end of its range until the range changes."""
+        request = _request()
+        parameters = ilcm.Parameters(request["parameters"])
+        n = request.get("n", 16)
+        loop, when = await _cold_lock(dut, parameters, n, 0.0, 0, seed=500)
+        if when is None:
+            _report(kind="range_drift", note="no lock before the drift")
+            return
+        await loop.set_tracking_shift(request.get("tracking_shift", DRIFT_TRACKING_SHIFT))
+        await loop.run(400)
+        first = loop.records[-1]
+        # a ring that slows hops toward band 31, so a band in the upper half drifts slower
+        sign = 1 if first["band"] >= 16 else -1
+        start = len(loop.records)
+        crossed = None
+        for _ in range(request["limit_cycles"]):
+            loop.ring.offset -= sign * request["fraction_per_cycle"]
+            record = await loop.cycle()
+            if crossed is None and record["coarse"] != first["coarse"]:
+                crossed = len(loop.records)
+            if crossed is not None and len(loop.records) - crossed >= DRIFT_SETTLE:
+                break
+        records = loop.records[start:]
+        positions = [(r["coarse"], r["band"]) for r in records]
+        _report(kind="range_drift", from_setting=[first["coarse"], first["band"]], to_setting=list(positions[-1]),
+                crossed=crossed is not None, hops=sum(a != b for a, b in zip(positions, positions[1:])),
+                lock_held=all(r["lock"] == 1 for r in records), unlocked_cycles=sum(r["lock"] != 1 for r in records),
+                drift_pct=100 * abs(loop.ring.offset), cycles=len(records),
+                phase_step_ps=ilcm.largest_phase_step(records, n) * 1e12)
+        if request.get("dump"):
+            with open(request["dump"], "w") as handle:
+                json.dump(loop.records, handle)
+
+    @cocotb.test()
     async def model_align(dut):
         """SD's alignment loop from an SMP path that is off, with the sampler's offsets, in a chosen lock state."""
         request = _request()
@@ -678,7 +747,8 @@ if cocotb is not None:
         loop = ilcm.LogicLoop(dut, parameters, n=n, seed=500, phase=request.get("phase", 0.0))
         loop.ring.offset = request.get("offset", 0.0)
         loop.running = True
-        await loop.power_up({2: band, 3: code, 0: request.get("control", 0x3)})
+        await loop.power_up({2: ilcm.band_register(band, request.get("coarse", ilcm.RANGE_REFERENCE)), 3: code,
+                             0: request.get("control", 0x3)})
         await loop.run(request.get("before", 40))
         await loop.cycle(duration=ilcm.T_REF + step, ref=True)
         await loop.run(request.get("after", 30))
@@ -830,8 +900,8 @@ def model_figures(data, folder, divides=DIVIDES, relock_divides=RATIOS, workers=
 
     figures, misses, failed = {}, [], []
     parameters = ilcm.Parameters(data)
-    groups = (("align", _align_figures), ("drift", _drift_figures), ("relock", _relock_figures),
-              ("settle", _settle_figures), ("coldstart", _coldstart_figures))
+    groups = (("align", _align_figures), ("drift", _drift_figures), ("range_drift", _range_drift_figures),
+              ("relock", _relock_figures), ("settle", _settle_figures), ("coldstart", _coldstart_figures))
 
     def one(name, group):
         try:
@@ -852,8 +922,13 @@ def _coldstart_figures(data, parameters, folder, figures, misses, divides, reloc
         label = f"N {run['n']} state {run['state']}"
         cases.append((label, run["lock_s"]))
         if run["lock_s"] is None:
-            misses.append(f"coldstart {label}: no lock in {run['run_s'] * 1e6:.2f} us (band {run['band']}, "
-                          f"code {run['code']}, CAL_FAIL {run['cal_fail']})")
+            misses.append(f"coldstart {label}: no lock in {run['run_s'] * 1e6:.2f} us (range {run['coarse']}, "
+                          f"band {run['band']}, code {run['code']}, CAL_FAIL {run['cal_fail']})")
+    for n in sorted({run["n"] for run in runs}):
+        mine = [run for run in runs if run["n"] == n]
+        if all(run["lock_s"] is not None for run in mine):
+            figures[f"coldstart_n{n}_us"] = max(run["lock_s"] for run in mine) * 1e6
+        figures[f"coldstart_range_n{n}"] = mine[-1]["coarse"]
     label, worst = ilcm.worst(cases)
     longest = max(run["run_s"] for run in runs)
     figures["coldstart_us"] = (worst if worst is not None else longest) * 1e6
@@ -934,6 +1009,7 @@ def _settle_figures(data, parameters, folder, figures, misses, divides, relock_d
     settle = [run for run in runs if run["kind"] == "settle"][0]
     if settle["band"] is None:
         raise ilcm.ModelError("no lock at N = 16, so no settled codes")
+    figures["settled_range"] = settle["coarse"]
     figures["settled_band"] = settle["band"]
     figures["settled_code"] = settle["code"]
     bandwidth = [run for run in runs if run["kind"] == "bandwidth"][0]
@@ -968,6 +1044,36 @@ def _drift_figures(data, parameters, folder, figures, misses, divides, relock_di
     if len(runs) < 2:
         raise ilcm.ModelError("drift: the way back reported nothing")
     figures["drift_phase_step_ps"] = max(steps)
+
+
+def range_drift_rate(tuning, n=16, rate=2.0 ** DRIFT_TRACKING_SHIFT / 4096 / 4):
+    """Relative frequency change a cycle that moves the code at `rate` codes a cycle, and the cycles it may take.
+
+    The drift must carry the ring across half a range's bands and past its end, so the limit
+    holds 17 bands' codes and the whole DAC, and the settling after the crossing.
+    """
+    period = 1 / (n * ilcm.F_REF)
+    band_codes = tuning.per_band / period / abs(tuning.per_code)
+    return rate * abs(tuning.per_code), int((17 * band_codes + 2 * ilcm.CODE_MID) / rate) + DRIFT_SETTLE
+
+
+def _range_drift_figures(data, parameters, folder, figures, misses, divides, relock_divides):
+    fraction, limit = range_drift_rate(parameters.tuning)
+    runs = run_model(data, "range_drift", folder, n=16, fraction_per_cycle=fraction, limit_cycles=limit)
+    if not runs or runs[0].get("note"):
+        raise ilcm.ModelError(f"range drift: {runs[0]['note'] if runs else 'nothing reported'}")
+    run = runs[0]
+    figures["range_drift_crossed"] = int(bool(run["crossed"]))
+    figures["range_drift_hops"] = run["hops"]
+    figures["range_drift_unlocked_cycles"] = run["unlocked_cycles"]
+    figures["range_drift_phase_step_ps"] = run["phase_step_ps"]
+    print(f"model: range drift from range {run['from_setting'][0]} band {run['from_setting'][1]} to range "
+          f"{run['to_setting'][0]} band {run['to_setting'][1]}, {run['hops']} hops over {run['drift_pct']:.1f}%, "
+          f"{run['unlocked_cycles']} cycles without LOCK", file=sys.stderr)
+    if not run["crossed"]:
+        misses.append(f"range drift: no range change within {run['cycles']} cycles")
+    if not run["lock_held"]:
+        misses.append(f"range drift: LOCK lost for {run['unlocked_cycles']} cycles")
 
 
 def past_range_pct(tuning, temperature, span=ilcm.TEMPERATURE_RANGE):
@@ -1097,13 +1203,13 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
     from model import tuning as fit
 
     figures = {}
-    tunings, bands, points = measure_coarse(setup, RATIOS)
+    tunings, bands, points, ranges = measure_coarse(setup, RATIOS)
     steps.done("tuning")
 
     def code_for(ratio):
-        return sweep_codes(tunings, bands, (ratio,))[ratio]
+        return sweep_codes(tunings, bands, (ratio,), ranges)[ratio]
 
-    codes = sweep_codes(tunings, bands)
+    codes = sweep_codes(tunings, bands, ranges=ranges)
     figures["dac_gain_ppm"] = tunings[n].per_code * 1e6
     first = COARSE_SETTINGS[0]
 
@@ -1128,10 +1234,11 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
         drift_run = pool.submit(measure_drift, setup, first, next(f for b, c, f in points if (b, c) == first),
                                 short=True)
         ptc_run = pool.submit(attempt, "ptc", lambda: measure_ptcs(
-            setup, {ratio: (bands[ratio], codes[ratio]) for ratio in RATIOS}, failed))
+            setup, {ratio: (bands[ratio], codes[ratio], ranges[ratio]) for ratio in RATIOS}, failed))
         ramp_run = None
         if not {"startup", "divider"} <= stand_in:
-            ramp_run = pool.submit(attempt, "ramp", lambda: ramp_bench.ramp_run(setup, bands[n], codes[n], n))
+            ramp_run = pool.submit(attempt, "ramp", lambda: ramp_bench.ramp_run(setup, bands[n], codes[n], n,
+                                                                                  coarse=ranges[n]))
         drift = drift_run.result()
         ptcs = ptc_run.result() or {}
         ramp = ramp_run.result() if ramp_run is not None else None
@@ -1145,7 +1252,9 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
     # each N's band error from the period its sweep ran at; a failed sweep is listed already
     for ratio in RATIOS:
         if ratio in ptcs:
-            tunings[ratio] = refine_tuning(tunings[ratio], bands[ratio], codes[ratio], ptcs[ratio]["period"])
+            tunings[ratio] = refine_tuning(tunings[ratio], bands[ratio], codes[ratio], ptcs[ratio]["period"],
+                                           ranges[ratio])
+        figures[f"tune_range_n{ratio}"] = ranges[ratio]
         figures[f"tune_band_n{ratio}"] = bands[ratio]
         figures[f"sweep_code_n{ratio}"] = codes[ratio]
         figures[f"tune_code_n{ratio}"] = code_for(ratio)

@@ -403,11 +403,15 @@ the RTL inside at N = 15 and 17.
        with rfac 1.2, and its slowest setting is about 6.3 GHz at ss_hot
        with rfac 0.8.
      - major
-     - Pending (next issue): loads that follow the devices, an R trim or
-       more band range, with the crossings as rows of the project's own
-       configuration.
-     - Ring bench at ff_cold and ff_hot with rfac 1.2 and at ss_hot and
-       ss_cold with rfac 0.8: pending.
+     - A coarse range of four, switched by R0..R2 as a thermometer code,
+       adds 36, 40 and 88 fins of gate capacitance on each tap, whole
+       multiples of band bit 0, so the ranges form one row of 73 loads.
+       The logic picks the range with the band at 16 (the nearer of the
+       two ranges around N x REF), searches the band inside it, and hops
+       across a range end as across a band (DR48, DR55).
+     - Project rows f_high, f_low and band_overlap at ff_cold with rfac
+       and cfac 1.2 and at ss_hot with 0.8 (ring bench); the calibration
+       testbench and the logic bench; the model bench's range drift.
    * - DR36
      - VBP3 was a voltage across a resistor to VSS, so a VDD step moved the
        stage-3 loads' gate drive one to one: 0.057% per mV at tt, a 10 mV
@@ -431,10 +435,12 @@ the RTL inside at N = 15 and 17.
        inside a hop zone sat at code 1023 with LOCK high.
      - blocker
      - Hops arm on entry to TRACK, only the immediate reverse hop is
-       blocked, and the next landing is estimated from the code step just
-       taken. Open: a first hop across a binary carry makes that estimate
-       miss the next band by the carry's extra step (listed logic-bench
-       case).
+       blocked, and the next landing is estimated from the last code step
+       that crossed no carry of band bit 3 or 4 and no range end, seeded at
+       calibration from the measured neighbour on the side without one
+       (DR51). Open: the estimate keeps one step along a chain, so about
+       the tenth hop in one direction misses on the typical set
+       (``doc/notes/rtl-hop-chain-step.md``).
      - Logic-bench case locking inside a hop zone and drifting through two
        hops; the model bench's drift runs both ways at every corner.
    * - DR39

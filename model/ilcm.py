@@ -8,6 +8,8 @@ import numpy as np
 F_REF = 400e6
 T_REF = 1 / F_REF
 CODE_MID = 512
+# the ring's coarse range where a fit with no other range measured was made
+RANGE_REFERENCE = 2
 TEMPERATURE_RANGE = (-40.0, 125.0)
 
 # (S0, S1, S2) by sextant of the ring's period, from P1's rising crossing
@@ -34,18 +36,23 @@ def _finite(value, what):
 # Ring tuning
 
 class Tuning:
-    """Free-running period against band, DAC code and temperature.
+    """Free-running period against range, band, DAC code and temperature.
 
-    period = (base + per_band * band) * (1 + per_code * (code - 512)) * (1 + band_error[band]) * drift(T)
+    period = (base + per_band * (band + offset[range])) * (1 + per_code * (code - 512))
+             * (1 + band_error[band]) * drift(T)
 
-    The band capacitors add to the stage load, so the period is near linear in
-    the band. The DAC moves the stage-3 current, so its effect is a ratio. A
+    The band and range capacitors add to the stage load, so the period is near
+    linear in the band, and a range moves it as offset[range] bands would. The
+    fit's own range has offset 0, and a range without a measured offset can't
+    be run. band_error holds the fit's range, and a band of another range
+    takes its own error from range_error[(range, band)] where there is one. The DAC moves the stage-3 current, so its effect is a ratio. A
     positive per_code is a ring that slows as the code rises. drift(T) is
     linear between the listed (temperature, factor) points and equals 1 at the
     temperature of the runs that gave the fit.
     """
 
-    def __init__(self, base, per_band, per_code, band_error=None, drift=None):
+    def __init__(self, base, per_band, per_code, band_error=None, drift=None, range_offset=None,
+                 reference_range=RANGE_REFERENCE, range_error=None):
         self.base = _finite(base, "base period")
         self.per_band = _finite(per_band, "period per band")
         self.per_code = _finite(per_code, "relative period per code")
@@ -58,6 +65,36 @@ class Tuning:
         if len({t for t, _ in points}) != len(points) or any(f <= 0 for _, f in points):
             raise ModelError("drift points need distinct temperatures and positive factors")
         self.drift = points
+        self.reference_range = int(reference_range)
+        self.range_offset = {int(key): _finite(value, f"range {key} offset")
+                             for key, value in (range_offset or {}).items()}
+        self.range_offset[self.reference_range] = 0.0
+        self.range_error = {}
+        for key, value in (range_error or {}).items():
+            try:
+                coarse, band = (int(part) for part in str(key).split(":"))
+            except ValueError:
+                raise ModelError(f"range error key {key!r} is not range:band") from None
+            self.range_error[(coarse, band)] = _finite(value, f"range {coarse} band {band} error")
+
+    def error(self, band, coarse=None):
+        """The band's own error from the straight line, in its range."""
+        if coarse is None or int(coarse) == self.reference_range:
+            return self.band_error.get(int(band), 0.0)
+        return self.range_error.get((int(coarse), int(band)), 0.0)
+
+    def set_error(self, band, value, coarse=None):
+        if coarse is None or int(coarse) == self.reference_range:
+            self.band_error[int(band)] = value
+        else:
+            self.range_error[(int(coarse), int(band))] = value
+
+    def position(self, band, coarse=None):
+        """Band count from the fit's band 0, with the range's offset."""
+        coarse = self.reference_range if coarse is None else int(coarse)
+        if coarse not in self.range_offset:
+            raise ModelError(f"range {coarse} has no measured offset")
+        return band + self.range_offset[coarse]
 
     def drift_factor(self, temperature):
         temperatures = [t for t, _ in self.drift]
@@ -69,33 +106,37 @@ class Tuning:
         (t0, f0), (t1, f1) = self.drift[:2] if temperature < temperatures[0] else self.drift[-2:]
         return f0 + (f1 - f0) * (temperature - t0) / (t1 - t0)
 
-    def period(self, band, code, temperature=None):
-        period = ((self.base + self.per_band * band) * (1 + self.per_code * (code - CODE_MID))
-                  * (1 + self.band_error.get(int(band), 0.0)))
+    def period(self, band, code, temperature=None, coarse=None):
+        period = ((self.base + self.per_band * self.position(band, coarse)) * (1 + self.per_code * (code - CODE_MID))
+                  * (1 + self.error(band, coarse)))
         if temperature is not None:
             period *= self.drift_factor(temperature)
         if period <= 0:
             raise ModelError(f"band {band} code {code} gives no positive period")
         return period
 
-    def frequency(self, band, code, temperature=None):
-        return 1 / self.period(band, code, temperature)
+    def frequency(self, band, code, temperature=None, coarse=None):
+        return 1 / self.period(band, code, temperature, coarse)
 
-    def code_for(self, band, frequency, temperature=None):
+    def code_for(self, band, frequency, temperature=None, coarse=None):
         """DAC code (real, unclamped) that puts the ring at this frequency in this band."""
-        at_mid = self.period(band, CODE_MID, temperature)
+        at_mid = self.period(band, CODE_MID, temperature, coarse)
         return CODE_MID + (1 / frequency / at_mid - 1) / self.per_code
 
     def to_dict(self):
         return {"base_s": self.base, "per_band_s": self.per_band, "per_code": self.per_code,
                 "band_error": {str(k): v for k, v in sorted(self.band_error.items())},
-                "drift": [list(point) for point in self.drift]}
+                "drift": [list(point) for point in self.drift],
+                "reference_range": self.reference_range,
+                "range_offset": {str(k): v for k, v in sorted(self.range_offset.items())},
+                "range_error": {f"{r}:{b}": v for (r, b), v in sorted(self.range_error.items())}}
 
     @classmethod
     def from_dict(cls, data):
         try:
             return cls(data["base_s"], data["per_band_s"], data["per_code"],
-                       data.get("band_error"), data.get("drift"))
+                       data.get("band_error"), data.get("drift"), data.get("range_offset"),
+                       data.get("reference_range", RANGE_REFERENCE), data.get("range_error"))
         except (KeyError, TypeError) as error:
             raise ModelError(f"tuning: missing or garbled field {error}") from None
 
@@ -381,8 +422,8 @@ class Ring:
         self.temperature = parameters.temperature
         self.correction = 0.0
 
-    def frequency(self, band, code, injecting):
-        f = self.p.tuning.frequency(band, code, self.temperature) * (1 + self.offset)
+    def frequency(self, band, code, injecting, coarse=None):
+        f = self.p.tuning.frequency(band, code, self.temperature, coarse) * (1 + self.offset)
         return f * (1 + self.p.inj_shift) if injecting else f
 
     def phase_error(self, phase=None):
@@ -558,6 +599,13 @@ def worst(cases):
 # Running the RTL against the model
 
 REGISTER = {"CTRL": 0, "NSEL": 1, "BAND": 2, "CODE": 3, "FTL": 4, "TRIM": 5, "WAIT": 6}
+
+
+def band_register(band, coarse=RANGE_REFERENCE):
+    """The BAND register's value for a band in a range (BAND[6:5] holds the range)."""
+    if not (0 <= band < 32 and 0 <= coarse < 4):
+        raise ModelError(f"range {coarse} band {band} does not fit the BAND register")
+    return band | coarse << 5
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL_DIR = os.path.join(ROOT, "rtl")
 TOPLEVEL = "naplock_logic"
@@ -598,7 +646,7 @@ class LogicLoop:
     right after CKR's rising edge.
     """
 
-    OUTPUTS = ("band", "code", "inj_en", "pw", "sd", "nsel", "lock", "lol", "cal_fail", "state")
+    OUTPUTS = ("band", "coarse", "code", "inj_en", "pw", "sd", "nsel", "lock", "lol", "cal_fail", "state")
 
     def __init__(self, dut, parameters, n=16, seed=1, phase=0.0, divider_start=0):
         self.dut = dut
@@ -730,9 +778,9 @@ class LogicLoop:
 
         events = []
         if self.running:
-            if after["band"] is None or after["code"] is None:
-                raise ModelError(f"cycle {self.cycle_index}: the logic drives an unknown band or code")
-            frequency = self.ring.frequency(after["band"], after["code"], after["inj_en"] == 1)
+            if after["band"] is None or after["code"] is None or after["coarse"] is None:
+                raise ModelError(f"cycle {self.cycle_index}: the logic drives an unknown range, band or code")
+            frequency = self.ring.frequency(after["band"], after["code"], after["inj_en"] == 1, after["coarse"])
             self.shift_phase = (frequency * duration * self.p.inj_shift / (1 + self.p.inj_shift)
                                 if after["inj_en"] == 1 else 0.0)
             # The new setting is read 1 ps after the edge but counts from the edge, so the ring
@@ -795,7 +843,7 @@ class LogicLoop:
         if return_phase is not None:
             band = self.records[-1]["band"] or 0
             code = self.records[-1]["code"] or 0
-            frequency = self.ring.frequency(band, code, self.records[-1]["inj_en"] == 1)
+            frequency = self.ring.frequency(band, code, self.records[-1]["inj_en"] == 1, self.records[-1]["coarse"])
             reached = self.ring.phase + frequency * last
             wanted = self.p.lock_phase + return_phase
             extra = ((wanted - reached) % 1.0) / frequency

@@ -78,15 +78,34 @@ def corner_temperature(header_path):
     return float(match.group(1))
 
 
-def choose_points(target_frequency, coarse):
-    """Band nearest the target from a coarse (band, code, frequency) fit, for the local runs."""
+def choose_points(target_frequency, coarse, where=None):
+    """Band nearest the target from a coarse (band, code, frequency) fit, for the local runs, in range `where`."""
     best = None
     for band in range(32):
-        code = coarse.code_for(band, target_frequency)
+        code = coarse.code_for(band, target_frequency, coarse=where)
         if 64 <= code <= 960:
             distance = abs(code - ilcm.CODE_MID)
             if best is None or distance < best[1]:
                 best = (band, distance)
     if best is None:
-        best = (min(range(32), key=lambda b: abs(coarse.code_for(b, target_frequency) - ilcm.CODE_MID)), math.inf)
+        best = (min(range(32), key=lambda b: abs(coarse.code_for(b, target_frequency, coarse=where) - ilcm.CODE_MID)),
+                math.inf)
     return best[0]
+
+
+# the logic's default search code (CAL[15:12] = 5), where it compares the ranges at band 16
+SEARCH_CODE = 320
+MIDDLE_BAND = 16
+
+
+def choose_setting(target_frequency, tuning, ranges=None):
+    """(range, band) for the target as the logic picks it: the range whose band 16 lies nearest, then the band.
+
+    ranges defaults to every range with a measured offset.
+    """
+    ranges = sorted(tuning.range_offset) if ranges is None else list(ranges)
+    if not ranges:
+        raise ilcm.ModelError("no range to choose from")
+    coarse = min(ranges, key=lambda where: abs(math.log(
+        tuning.frequency(MIDDLE_BAND, SEARCH_CODE, coarse=where) / target_frequency)))
+    return coarse, choose_points(target_frequency, tuning, coarse)

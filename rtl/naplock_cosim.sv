@@ -10,7 +10,7 @@
 `define PRESET_NSEL 16'd16
 `endif
 `ifndef PRESET_BAND
-`define PRESET_BAND 16'd16
+`define PRESET_BAND 16'h0050
 `endif
 `ifndef PRESET_CODE
 `define PRESET_CODE 16'd512
@@ -25,18 +25,19 @@
 `define PRESET_WAIT 16'd200
 `endif
 
-// The Icarus shim moves each port as one 32-bit word, so the 40 output bits
+// The Icarus shim moves each port as one 32-bit word, so the 43 output bits
 // leave through two ports. d_cosim chains them in order, and the ngspice side
-// sees one vector dout[39:0], MSB first.
+// sees one vector dout[42:0], MSB first.
 module naplock_cosim (
   input  wire [5:0]   din,
-  output wire [39:31] dout_high,
+  output wire [42:31] dout_high,
   output wire [30:0]  dout_low
 );
 
   wire        lock;
   wire        inj_en;
   wire [4:0]  band;
+  wire [2:0]  coarse_therm;
   wire [4:0]  nsel;
   wire [14:0] therm;
   wire [5:0]  lsb;
@@ -61,6 +62,8 @@ module naplock_cosim (
     .reg_wdata (16'd0),
     .reg_rdata (),
     .band      (band),
+    .coarse    (),
+    .coarse_therm (coarse_therm),
     .therm     (therm),
     .lsb       (lsb),
     .inj_en    (inj_en),
@@ -74,6 +77,6 @@ module naplock_cosim (
     .code      ()
   );
 
-  assign {dout_high, dout_low} = {lock, inj_en, band, nsel, therm, lsb, sd, pw};
+  assign {dout_high, dout_low} = {lock, inj_en, band, coarse_therm, nsel, therm, lsb, sd, pw};
 
 endmodule

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // naplock's loop logic on CKR, with a DIV-clocked edge counter and missing-REF
-// detector. The sequencer calibrates band and DAC code with injection off from
+// detector. The sequencer calibrates range, band and DAC code with injection off from
 // DIV counts and the sampled sextant's advance, then hands the code to the FTL,
 // whose early/late comes from the sextant decoder in either lock state. In
 // tracking, the alignment loop drops a pulse now and then and steps SD from
@@ -10,7 +10,7 @@
 module naplock_logic #(
   parameter logic [15:0] RESET_CTRL = 16'h0001,
   parameter logic [15:0] RESET_NSEL = 16'd16,
-  parameter logic [15:0] RESET_BAND = 16'd16,
+  parameter logic [15:0] RESET_BAND = 16'h0050,
   parameter logic [15:0] RESET_CODE = 16'd512,
   parameter logic [15:0] RESET_FTL  = 16'h0017,
   parameter logic [15:0] RESET_TRIM = 16'h4108,
@@ -29,6 +29,8 @@ module naplock_logic #(
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
   output logic [4:0]  band,
+  output logic [1:0]  coarse,
+  output logic [2:0]  coarse_therm,
   output logic [14:0] therm,
   output logic [5:0]  lsb,
   output logic        inj_en,
@@ -87,6 +89,7 @@ module naplock_logic #(
 
   // sequencer and loop
   logic [4:0]  sequencer_band;
+  logic [1:0]  sequencer_range;
   logic        code_load;
   logic [9:0]  code_value;
   logic        injection;
@@ -97,6 +100,7 @@ module naplock_logic #(
   logic        locked;
   logic        relocked;
   logic [4:0]  calibrated_band;
+  logic [1:0]  calibrated_range;
   logic [9:0]  calibrated_code;
   logic signed [11:0] landing_down;
   logic        landing_down_valid;
@@ -277,6 +281,7 @@ module naplock_logic #(
     .polarity           (polarity),
     .nsel               (nsel_reg[4:0]),
     .preset_band        (band_reg[4:0]),
+    .preset_range       (band_reg[6:5]),
     .preset_code        (code_reg[9:0]),
     .wait_cycles        (wait_reg),
     .search_cycles      (cal_reg[7:0]),
@@ -302,6 +307,7 @@ module naplock_logic #(
     .pause              (pause),
     .state              (state),
     .band               (sequencer_band),
+    .coarse             (sequencer_range),
     .code_load          (code_load),
     .code_value         (code_value),
     .injection          (injection),
@@ -312,6 +318,7 @@ module naplock_logic #(
     .hold               (loop_hold),
     .cal_fail           (cal_fail),
     .calibrated_band    (calibrated_band),
+    .calibrated_range   (calibrated_range),
     .calibrated_code    (calibrated_code),
     .landing_down       (landing_down),
     .landing_down_valid (landing_down_valid),
@@ -361,6 +368,12 @@ module naplock_logic #(
     .lsb          (lsb)
   );
 
+  // range as a thermometer code for R0..R2
+  always_comb begin
+    for (int i = 0; i < 3; i++)
+      coarse_therm[i] = int'(coarse) > i;
+  end
+
   naplock_pwtable pulse_width (
     .nsel           (nsel_reg[4:0]),
     .band           (band),
@@ -371,6 +384,7 @@ module naplock_logic #(
 
   // analog controls
   assign band   = band_override ? band_reg[4:0] : sequencer_band;
+  assign coarse = band_override ? band_reg[6:5] : sequencer_range;
   assign inj_en = injection_override ? injection_value : injection && !drop;
   assign nsel   = nsel_reg[4:0];
   assign lock   = lock_raw;

@@ -1,17 +1,23 @@
 `timescale 1ps/1ps
 
-// Start-up sequencer. After the start-up wait it searches the band with the
-// DAC at the search code, then measures the ring at codes 256 and 768 in the
-// band found and in its two neighbours, interpolating in each the code that
-// puts the ring on N x REF. The band found gives the DAC code and the
-// neighbours give the landing codes. When the band found cannot reach, the
-// neighbour on the right side takes over and the band beyond it is measured
-// for its landing code. Injection then goes on with the acquisition gear until
-// the lock detector agrees, and the FTL tracks. In tracking, a code near
-// either end of the DAC hops one band onto its landing code, moved by the
-// drift since it was measured, and a REF pause goes through RELOCK, which
-// keeps the codes and waits for the lock detector's short check. An illegal N
-// stops calibration in FAIL and holds the loop where it stands.
+// Start-up sequencer. After the start-up wait it picks the ring's coarse range
+// with the band at 16, searches the band in that range with the DAC at the
+// search code, then measures the ring at codes 256 and 768 in the band found
+// and in its two neighbours, interpolating in each the code that puts the ring
+// on N x REF. The band found gives the DAC code and the neighbours give the
+// landing codes. When the band found cannot reach, the neighbour on the right
+// side takes over and the band beyond it is measured for its landing code.
+// Injection then goes on with the acquisition gear until the lock detector
+// agrees, and the FTL tracks. In tracking, a code near either end of the DAC
+// hops one band onto its landing code, moved by the drift since it was
+// measured, and a REF pause goes through RELOCK, which keeps the codes and
+// waits for the lock detector's short check. An illegal N stops calibration in
+// FAIL and holds the loop where it stands.
+//
+// Range and band together make one position along the ring's load. Range r + 1
+// at band b carries the load of range r at band b + 9, 10 or 22, so the band
+// above 31 is a band of the next range and a neighbour or a hop crosses a range
+// end like any other band step.
 module naplock_sequencer (
   input  logic        ckr,
   input  logic        rst_n,
@@ -23,6 +29,7 @@ module naplock_sequencer (
   input  logic        polarity,
   input  logic [4:0]  nsel,
   input  logic [4:0]  preset_band,
+  input  logic [1:0]  preset_range,
   input  logic [9:0]  preset_code,
   input  logic [15:0] wait_cycles,
   input  logic [7:0]  search_cycles,
@@ -53,6 +60,7 @@ module naplock_sequencer (
 
   output logic [3:0]  state,
   output logic [4:0]  band,
+  output logic [1:0]  coarse,
   output logic        code_load,
   output logic [9:0]  code_value,
   output logic        injection,
@@ -63,6 +71,7 @@ module naplock_sequencer (
   output logic        hold,
   output logic        cal_fail,
   output logic [4:0]  calibrated_band,
+  output logic [1:0]  calibrated_range,
   output logic [9:0]  calibrated_code,
   output logic signed [11:0] landing_down,
   output logic        landing_down_valid,
@@ -98,14 +107,24 @@ module naplock_sequencer (
   localparam logic [7:0]  FINE_CYCLES   = 8'd64;
   localparam logic [11:0] ACQUIRE_LIMIT = 12'hfff;
   localparam logic [7:0]  RELOCK_LIMIT  = 8'd255;
+  localparam logic [4:0]  MIDDLE_BAND   = 5'd16;
+
 
   logic [1:0]         step;
-  logic [4:0]         band_setting;
-  logic [4:0]         band_applied;
+  logic [6:0]         band_setting;
+  logic [6:0]         band_applied;
   logic               preset_selected;
   logic [15:0]        timer;
   logic [2:0]         search_bit;
   logic [4:0]         search_band;
+  logic               ranging;
+  logic [1:0]         search_range;
+  logic [9:0]         fast_count;
+  logic               fast_known;
+  logic [9:0]         slow_count;
+  logic               slow_known;
+  logic               range_fast;
+  logic [19:0]        target_square;
   logic               second_point;
   logic signed [15:0] first_error;
   logic               block_up;
@@ -117,7 +136,7 @@ module naplock_sequencer (
 
   // Calibration results by slot: the band found, the one below, the one
   // above, and the one beyond the neighbour that takes over from a miss.
-  logic [4:0]         found_band;
+  logic [6:0]         found_band;
   logic [1:0]         slot;
   logic signed [11:0] slot_code [4];
   logic [3:0]         slot_measured;
@@ -153,7 +172,20 @@ module naplock_sequencer (
   logic               hop_go;
   logic signed [12:0] hop_step;
   logic signed [12:0] landing_next;
+  logic signed [12:0] plain_step;
+  logic               hop_carry;
+  logic signed [12:0] up_step;
+  logic signed [12:0] down_step;
+  logic               up_carry;
+  logic               down_carry;
+  logic [6:0]         position;
+  logic [6:0]         home_position;
+  logic               found_has_up;
+  logic               found_has_down;
+  logic               above_has_up;
+  logic               below_has_down;
   logic [4:0]         search_trial;
+  logic [1:0]         range_trial;
 
   assign legal_n = nsel >= 5'd14 && nsel <= 5'd18;
 
@@ -166,12 +198,50 @@ module naplock_sequencer (
   assign first_clamped   = (first_error > 16'sd16383) ? 16'sd16383 :
                            (first_error < -16'sd16383) ? -16'sd16383 : first_error;
 
-  function automatic logic [4:0] slot_band(input logic [1:0] index);
+  // band steps that each range capacitor adds, from range r to r + 1
+  function automatic logic [4:0] range_shift(input logic [1:0] r);
+    case (r)
+      2'd0:    range_shift = 5'd9;
+      2'd1:    range_shift = 5'd10;
+      default: range_shift = 5'd22;
+    endcase
+  endfunction
+
+  // one band slower or faster, into the next range past either end
+  function automatic logic [6:0] step_up(input logic [6:0] at);
+    if (at[4:0] != 5'd31)
+      step_up = at + 7'd1;
+    else
+      step_up = {at[6:5] + 2'd1, 5'd31 - range_shift(at[6:5]) + 5'd1};
+  endfunction
+
+  function automatic logic [6:0] step_down(input logic [6:0] at);
+    if (at[4:0] != 5'd0)
+      step_down = at - 7'd1;
+    else
+      step_down = {at[6:5] - 2'd1, range_shift(at[6:5] - 2'd1) - 5'd1};
+  endfunction
+
+  function automatic logic has_up(input logic [6:0] at);
+    has_up = at != 7'b11_11111;
+  endfunction
+
+  function automatic logic has_down(input logic [6:0] at);
+    has_down = at != 7'b00_00000;
+  endfunction
+
+  // A step up from this position flips band bit 3 or 4 or the range, where the
+  // binary capacitors' steps stand out.
+  function automatic logic carry_up(input logic [6:0] at);
+    carry_up = at[2:0] == 3'b111;
+  endfunction
+
+  function automatic logic [6:0] slot_band(input logic [1:0] index);
     case (index)
       FOUND:   slot_band = found_band;
-      BELOW:   slot_band = found_band - 5'd1;
-      ABOVE:   slot_band = found_band + 5'd1;
-      default: slot_band = found_slower ? found_band + 5'd2 : found_band - 5'd2;
+      BELOW:   slot_band = step_down(found_band);
+      ABOVE:   slot_band = step_up(found_band);
+      default: slot_band = found_slower ? step_up(step_up(found_band)) : step_down(step_down(found_band));
     endcase
   endfunction
 
@@ -182,25 +252,30 @@ module naplock_sequencer (
   assign abort_below  = divide_done && divide_slot == FOUND && !solved_in_range && need_slower
                         && slot == BELOW;
 
+  assign found_has_up   = has_up(found_band);
+  assign found_has_down = has_down(found_band);
+  assign above_has_up   = has_up(step_up(found_band));
+  assign below_has_down = has_down(step_down(found_band));
+
   always_comb begin
     next_exists = 1'b0;
     next_slot   = ABOVE;
     case (slot)
       FOUND: begin
         next_exists = 1'b1;
-        next_slot   = (found_band != 5'd0) ? BELOW : ABOVE;
+        next_slot   = found_has_down ? BELOW : ABOVE;
       end
       BELOW: begin
         if (found_misses && !found_slower) begin
-          next_exists = found_band >= 5'd2;
+          next_exists = below_has_down;
           next_slot   = BEYOND;
         end else begin
-          next_exists = found_band != 5'd31;
+          next_exists = found_has_up;
           next_slot   = ABOVE;
         end
       end
       ABOVE: begin
-        next_exists = found_misses && found_slower && found_band <= 5'd29;
+        next_exists = found_misses && found_slower && above_has_up;
         next_slot   = BEYOND;
       end
       default: ;
@@ -212,6 +287,7 @@ module naplock_sequencer (
   assign below_in_range = slot_in_range[BELOW];
   assign above_in_range = slot_in_range[ABOVE];
   assign home_slot      = found_in_range ? FOUND : found_slower ? ABOVE : BELOW;
+  assign home_position  = slot_band(home_slot);
   assign home_ready     = found_in_range || (found_slower ? above_in_range : below_in_range);
 
   // Hops go toward the slower band (band + 1) when the code sits at the end
@@ -223,26 +299,44 @@ module naplock_sequencer (
   assign zone_low  = code < {2'd0, hop_margin};
   assign zone_up   = polarity ? zone_low : zone_high;
   assign zone_down = polarity ? zone_high : zone_low;
-  assign hop_up    = zone_up && landing_up_valid && band != 5'd31 && !block_up;
-  assign hop_down  = zone_down && landing_down_valid && band != 5'd0 && !block_down && !hop_up;
+  assign position  = {coarse, band};
+  assign hop_up    = zone_up && landing_up_valid && has_up(position) && !block_up;
+  assign hop_down  = zone_down && landing_down_valid && has_down(position) && !block_down && !hop_up;
   assign hop_sum   = 13'(hop_up ? landing_up : landing_down) + $signed({3'b000, code})
                      - $signed({3'b000, reference_code});
   assign hop_fits  = hop_sum >= 0 && hop_sum <= 13'sd1023;
   assign hop_go    = hop_enable && hop_settle == 2'd0 && (hop_up || hop_down) && hop_fits;
 
   // Neighbouring bands step by similar amounts, so the next landing in the
-  // same direction is guessed one more step of the same size away.
+  // same direction is guessed one more step of the same size away. A step
+  // across a carry of band bit 3 or 4 or a range end can be far off the
+  // others (15 to 16 took 620 codes where 16 to 17 took 445), so the guess
+  // takes the last step that crossed none. plain_step is kept as a step up.
   assign hop_step     = hop_sum - $signed({3'b000, code});
-  assign landing_next = hop_sum + hop_step;
+  assign hop_carry    = hop_up ? carry_up(position) : carry_up(step_down(position));
+  assign landing_next = hop_sum + (hop_carry ? (hop_up ? plain_step : -plain_step) : hop_step);
+
+  // the measured neighbours' steps at calibration, as steps up
+  assign up_step    = 13'(slot_code[ABOVE]) - 13'(slot_code[FOUND]);
+  assign down_step  = 13'(slot_code[FOUND]) - 13'(slot_code[BELOW]);
+  assign up_carry   = carry_up(found_band);
+  assign down_carry = carry_up(step_down(found_band));
 
   assign search_trial = search_band | (5'd1 << search_bit);
+  assign range_trial  = search_range | (2'd1 << search_bit[0]);
+
+  // Of the two ranges either side of N x REF, the slower lies nearer in log
+  // frequency when the product of their counts exceeds the target squared.
+  assign range_fast    = measure_count > {2'b00, search_cycles};
+  assign target_square = {12'd0, search_cycles} * {12'd0, search_cycles};
 
   // The band register drives the band in IDLE, WAIT and FAIL, from reset on.
   // Every band decision goes out one cycle after it is made, because a code
   // set on the same edge reaches the DAC only once the FTL has loaded it. A
   // band ahead of its code leaves the ring a whole reference cycle at the
   // wrong frequency, which on a hop is enough to lose the lock state.
-  assign band = preset_selected ? preset_band : band_applied;
+  assign band   = preset_selected ? preset_band : band_applied[4:0];
+  assign coarse = preset_selected ? preset_range : band_applied[6:5];
 
   // outputs by state
   assign injection      = state == ACQUIRE || state == TRACK || state == RELOCK;
@@ -270,6 +364,13 @@ module naplock_sequencer (
       divide_denominator <= '0;
       search_bit         <= '0;
       search_band        <= '0;
+      ranging            <= 1'b0;
+      search_range       <= '0;
+      fast_count         <= '0;
+      fast_known         <= 1'b0;
+      slow_count         <= '0;
+      slow_known         <= 1'b0;
+      plain_step         <= '0;
       second_point       <= 1'b0;
       first_error        <= '0;
       block_up           <= 1'b0;
@@ -287,6 +388,7 @@ module naplock_sequencer (
       divide_slot        <= FOUND;
       divide_slows       <= 1'b0;
       calibrated_band    <= '0;
+      calibrated_range   <= '0;
       calibrated_code    <= '0;
       landing_down       <= '0;
       landing_down_valid <= 1'b0;
@@ -326,7 +428,7 @@ module naplock_sequencer (
         case (state)
           // registers drive band and code until the sequencer runs
           IDLE, FAIL: begin
-            band_setting <= preset_band;
+            band_setting <= {preset_range, preset_band};
             code_load    <= 1'b1;
             code_value   <= preset_code;
             if (state == IDLE && run) begin
@@ -348,19 +450,26 @@ module naplock_sequencer (
             end else begin
               state       <= SEARCH;
               step        <= ENTER;
-              search_bit  <= 3'd4;
+              search_bit  <= 3'd1;
               search_band <= '0;
+              search_range <= '0;
+              ranging     <= 1'b1;
+              fast_known  <= 1'b0;
+              slow_known  <= 1'b0;
             end
           end
 
           // Binary search at the search code: a ring faster than N x REF keeps
-          // the bit. The band found is the slowest one still faster at that
-          // code, so its code lies above it; a search code below the middle
-          // centres the result on the DAC.
+          // the bit. The range comes first, with the band at 16, and of the two
+          // ranges either side of N x REF the nearer is taken, so that N x REF
+          // lands near band 16 and drift has bands to hop to on both sides.
+          // In that range the band found is the slowest one still faster at
+          // the search code, so its code lies above it; a search code below
+          // the middle centres the result on the DAC.
           SEARCH: begin
             case (step)
               ENTER: begin
-                band_setting <= search_trial;
+                band_setting <= ranging ? {range_trial, MIDDLE_BAND} : {search_range, search_trial};
                 code_load    <= 1'b1;
                 code_value   <= {search_code, 6'd0};
                 timer        <= 16'(settle_cycles);
@@ -376,14 +485,30 @@ module naplock_sequencer (
                 end
               end
               default: begin
-                if (measure_done) begin
+                if (measure_done && ranging) begin
+                  if (range_fast) begin
+                    search_range <= range_trial;
+                    fast_count   <= measure_count;
+                    fast_known   <= 1'b1;
+                  end else begin
+                    slow_count <= measure_count;
+                    slow_known <= 1'b1;
+                  end
+                  if (search_bit == 3'd0) begin
+                    ranging    <= 1'b0;
+                    search_bit <= 3'd4;
+                  end else begin
+                    search_bit <= search_bit - 1'b1;
+                  end
+                  step <= ENTER;
+                end else if (measure_done) begin
                   if (measure_count > {2'b00, search_cycles})
                     search_band <= search_trial;
                   if (search_bit == 3'd0) begin
                     state         <= FINE;
                     step          <= ENTER;
-                    found_band    <= (measure_count > {2'b00, search_cycles}) ? search_trial : search_band;
-                    band_setting  <= (measure_count > {2'b00, search_cycles}) ? search_trial : search_band;
+                    found_band    <= {search_range, (measure_count > {2'b00, search_cycles}) ? search_trial : search_band};
+                    band_setting  <= {search_range, (measure_count > {2'b00, search_cycles}) ? search_trial : search_band};
                     second_point  <= 1'b0;
                     slot          <= FOUND;
                     slot_measured <= '0;
@@ -396,6 +521,16 @@ module naplock_sequencer (
                 end
               end
             endcase
+
+            // the last range trial decided: settle on the nearer range
+            if (ranging && measure_done && search_bit == 3'd0) begin
+              if (range_fast)
+                search_range <= (slow_known && {10'd0, measure_count} * {10'd0, slow_count} > target_square)
+                                ? range_trial + 2'd1 : range_trial;
+              else
+                search_range <= (fast_known && {10'd0, fast_count} * {10'd0, measure_count} > target_square)
+                                ? search_range + 2'd1 : search_range;
+            end
           end
 
           // Two points in each band. The division for one band runs while the
@@ -450,9 +585,16 @@ module naplock_sequencer (
                     code_load          <= 1'b1;
                     code_value         <= 10'(slot_code[home_slot]);
                     acquire_timer      <= '0;
-                    calibrated_band    <= slot_band(home_slot);
+                    calibrated_band    <= home_position[4:0];
+                    calibrated_range   <= home_position[6:5];
                     calibrated_code    <= 10'(slot_code[home_slot]);
                     reference_code     <= 10'(slot_code[home_slot]);
+                    // the step that seeds the next-landing guess, from a neighbour
+                    // across no carry; with both across one it stays as it was
+                    if (slot_measured[FOUND] && slot_measured[ABOVE] && !up_carry)
+                      plain_step <= up_step;
+                    else if (slot_measured[FOUND] && slot_measured[BELOW] && !down_carry)
+                      plain_step <= down_step;
                     case (home_slot)
                       FOUND: begin
                         landing_down       <= slot_code[BELOW];
@@ -483,9 +625,9 @@ module naplock_sequencer (
             // the band found misses toward a slower band: leave the band below
             if (abort_below) begin
               second_point <= 1'b0;
-              if (found_band != 5'd31) begin
+              if (has_up(found_band)) begin
                 slot         <= ABOVE;
-                band_setting <= found_band + 5'd1;
+                band_setting <= step_up(found_band);
                 step         <= ENTER;
               end else begin
                 step <= SOLVE;
@@ -503,8 +645,12 @@ module naplock_sequencer (
             end else if (acquire_timer == ACQUIRE_LIMIT && !skip_cal) begin
               state       <= SEARCH;
               step        <= ENTER;
-              search_bit  <= 3'd4;
+              search_bit  <= 3'd1;
               search_band <= '0;
+              search_range <= '0;
+              ranging     <= 1'b1;
+              fast_known  <= 1'b0;
+              slow_known  <= 1'b0;
             end
           end
 
@@ -527,7 +673,9 @@ module naplock_sequencer (
               state         <= ACQUIRE;
               acquire_timer <= '0;
             end else if (hop_go) begin
-              band_setting   <= hop_up ? band_setting + 1'b1 : band_setting - 1'b1;
+              band_setting   <= hop_up ? step_up(band_setting) : step_down(band_setting);
+              if (!hop_carry)
+                plain_step <= hop_up ? hop_step : -hop_step;
               code_load      <= 1'b1;
               code_value     <= 10'(hop_sum);
               reference_code <= 10'(hop_sum);
@@ -568,8 +716,12 @@ module naplock_sequencer (
         if (pause && (state == SEARCH || state == FINE || state == LAND)) begin
           state       <= SEARCH;
           step        <= ENTER;
-          search_bit  <= 3'd4;
+          search_bit  <= 3'd1;
           search_band <= '0;
+          search_range <= '0;
+          ranging     <= 1'b1;
+          fast_known  <= 1'b0;
+          slow_known  <= 1'b0;
         end
       end
     end

@@ -9,10 +9,10 @@ from benches import loop_bench as bench
 BENCH = """`timescale 1ps/1ps
 module schedule_tb;
   reg  [5:0]  din;
-  wire [39:0] out;
+  wire [42:0] out;
   integer     edge_index;
 
-  loop_cosim dut (.din(din), .dout_high(out[39:31]), .dout_low(out[30:0]));
+  loop_cosim dut (.din(din), .dout_high(out[42:31]), .dout_low(out[30:0]));
 
   initial begin
     #1 din = 6'b000000;
@@ -20,7 +20,7 @@ module schedule_tb;
     for (edge_index = 0; edge_index < 12; edge_index = edge_index + 1) begin
       #1250 din[4] = 1'b1;
       #1250 din[4] = 1'b0;
-      $display("%0d %0d %0d %0d %0d", edge_index, out[38], $countones(out[27:13]), out[12:7], out[6:3]);
+      $display("%0d %0d %0d %0d %0d", edge_index, out[41], $countones(out[27:13]), out[12:7], out[6:3]);
     end
     $finish;
   end

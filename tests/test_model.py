@@ -45,6 +45,17 @@ class TuningLaw(unittest.TestCase):
         code = self.tuning.code_for(12, 1 / self.tuning.period(12, 733, 60), 60)
         self.assertAlmostEqual(code, 733, places=6)
 
+    def test_range_moves_the_band(self):
+        tuning = ilcm.Tuning(76e-12, 5e-12, 7e-5, range_offset={0: -19.0, 3: 22.0})
+        self.assertAlmostEqual(tuning.period(20, 512, coarse=0), 76e-12 + 5e-12, delta=1e-18)
+        self.assertAlmostEqual(tuning.period(0, 512, coarse=3), 76e-12 + 110e-12, delta=1e-18)
+        self.assertEqual(tuning.period(4, 512, coarse=2), tuning.period(4, 512))
+        self.assertAlmostEqual(tuning.code_for(20, 1 / tuning.period(20, 300, coarse=0), coarse=0), 300, places=6)
+        with self.assertRaises(ilcm.ModelError):
+            tuning.period(4, 512, coarse=1)
+        again = ilcm.Tuning.from_dict(tuning.to_dict())
+        self.assertEqual(again.period(3, 100, coarse=3), tuning.period(3, 100, coarse=3))
+
     def test_round_trip_and_garbled(self):
         again = ilcm.Tuning.from_dict(self.tuning.to_dict())
         self.assertEqual(again.period(16, 100, 0), self.tuning.period(16, 100, 0))
@@ -252,6 +263,7 @@ class FakeLogic:
             setattr(self, name, FakeSignal())
         self.ckr = FakeSignal(on_set=self._edge)
         self.band, self.code, self.sd = FakeSignal(band), FakeSignal(code), FakeSignal(sd)
+        self.coarse = FakeSignal(ilcm.RANGE_REFERENCE)
         self.inj_en = FakeSignal(self.script[0])
         for name in ("pw", "nsel", "lock", "lol", "cal_fail", "state"):
             setattr(self, name, FakeSignal(0))

@@ -1,4 +1,5 @@
 """Fit of the ring's tuning and drift from free-running points with a known law."""
+import math
 import os
 import tempfile
 import unittest
@@ -116,13 +117,14 @@ class BenchSteps(unittest.TestCase):
         from benches import model_bench
 
         self.lock_bench, self.model_bench = lock_bench, model_bench
-        self.law = ilcm.Tuning(76e-12, 5.3e-12, 7e-5, {15: 0.004})
+        self.law = ilcm.Tuning(76e-12, 5.3e-12, 7e-5, {15: 0.004}, range_offset={0: -9.0, 1: -4.0, 3: 12.0})
         self.original = lock_bench.tuning_run
         self.calls = []
 
         def fake(setup, settings, name, **options):
             self.calls.append(list(settings))
-            return [(setting, self.law.period(*setting)) for setting in settings]
+            return [(setting, self.law.period(*setting[:2], coarse=lock_bench.setting_range(setting)))
+                    for setting in settings]
 
         lock_bench.tuning_run = fake
 
@@ -132,16 +134,20 @@ class BenchSteps(unittest.TestCase):
     def test_tuning_step_recovers_the_law(self):
         fitted, band, found = self.model_bench.measure_tuning(None, 16)
         self.assertEqual(band, 15)
-        self.assertEqual(self.calls, [[(6, 512), (22, 512), (6, 1023)], [(15, 256), (15, 768)]])
+        self.assertEqual(self.calls, [[(6, 512), (22, 512), (6, 1023)], list(self.model_bench.RANGE_SETTINGS),
+                                      [(15, 256), (15, 768)]])
         for code in (100, 600, 1000):
             self.assertAlmostEqual(fitted.period(15, code) / self.law.period(15, code), 1.0, places=9)
+        # the ranges' offsets come from band 0 of each, where the law has no error of its own
+        for coarse, offset in ((0, -9.0), (1, -4.0), (3, 12.0)):
+            self.assertAlmostEqual(fitted.range_offset[coarse], offset, places=6)
         self.assertEqual(len(found), 5)
 
     def test_each_ratio_gets_its_own_band(self):
         self.law.band_error.update({19: -0.006, 12: 0.003})
         tunings, bands, _ = self.model_bench.measure_tunings(None, (14, 16, 18))
         self.assertEqual(bands, {14: 19, 16: 15, 18: 12})
-        self.assertEqual(self.calls[1], [(15, 256), (15, 768), (19, 256), (19, 768), (12, 256), (12, 768)])
+        self.assertEqual(self.calls[2], [(15, 256), (15, 768), (19, 256), (19, 768), (12, 256), (12, 768)])
         for n, band in bands.items():
             self.assertAlmostEqual(tunings[n].code_for(band, n * ilcm.F_REF),
                                    self.law.code_for(band, n * ilcm.F_REF), places=6)
@@ -376,12 +382,13 @@ class OneTuningRun(unittest.TestCase):
 
         self.lock_bench = lock_bench
         self.saved = lock_bench.tuning_run
-        self.law = ilcm.Tuning(1 / 5.2e9, -2.2e-12, 8e-5)
+        self.law = ilcm.Tuning(1 / 5.2e9, -2.2e-12, 8e-5, range_offset={0: -19.0, 1: -10.0, 3: 22.0})
         self.settings = []
 
         def fake(setup, settings, name, **options):
             self.settings.append(list(settings))
-            return [(setting, self.law.period(*setting)) for setting in settings]
+            return [(setting, self.law.period(*setting[:2], coarse=lock_bench.setting_range(setting)))
+                    for setting in settings]
 
         lock_bench.tuning_run = fake
 
@@ -391,20 +398,24 @@ class OneTuningRun(unittest.TestCase):
     def test_one_run_and_the_refined_band(self):
         from benches import model_bench
 
-        tunings, bands, points = model_bench.measure_coarse(None)
-        self.assertEqual(len(self.settings), 1)
-        self.assertEqual(len(points), 4)
+        tunings, bands, points, ranges = model_bench.measure_coarse(None)
+        self.assertEqual(len(self.settings), 2)
+        self.assertEqual(len(points), 8)
         for n in (14, 16, 18):
             self.assertAlmostEqual(tunings[n].per_band, self.law.per_band, delta=1e-18)
             self.assertAlmostEqual(tunings[n].per_code, self.law.per_code, delta=1e-9)
-            self.assertLess(abs(tunings[n].code_for(bands[n], n * ilcm.F_REF) - 512), 400, n)
+            self.assertLess(abs(tunings[n].code_for(bands[n], n * ilcm.F_REF, coarse=ranges[n]) - 512), 400, n)
             self.assertGreater(tunings[n].period(0, 512), tunings[n].period(31, 512))
-        band = bands[16]
-        self.law.band_error[band] = 0.012
-        refined = model_bench.refine_tuning(tunings[16], band, 600, self.law.period(band, 600))
+            # the range the logic would pick: band 16 nearest N x REF at the search code
+            nearest = min(range(4), key=lambda r: abs(math.log(self.law.frequency(16, 320, coarse=r) / (n * ilcm.F_REF))))
+            self.assertEqual(ranges[n], nearest, n)
+        band, coarse = bands[16], ranges[16]
+        self.law.set_error(band, 0.012, coarse)
+        refined = model_bench.refine_tuning(tunings[16], band, 600, self.law.period(band, 600, coarse=coarse), coarse)
         for code in (100, 512, 900):
-            self.assertAlmostEqual(refined.period(band, code) / self.law.period(band, code), 1.0, delta=2e-9)
-        self.assertNotIn(band, tunings[16].band_error)
+            self.assertAlmostEqual(refined.period(band, code, coarse=coarse) / self.law.period(band, code, coarse=coarse),
+                                   1.0, delta=2e-9)
+        self.assertEqual(tunings[16].error(band, coarse), 0.0)
         with self.assertRaises(ilcm.ModelError):
             model_bench.refine_tuning(tunings[16], band, 600, -1e-12)
         with self.assertRaises(ilcm.ModelError):
@@ -413,12 +424,12 @@ class OneTuningRun(unittest.TestCase):
     def test_sweep_codes_put_each_ratio_on_its_frequency(self):
         from benches import model_bench
 
-        tunings, bands, _ = model_bench.measure_coarse(None)
-        codes = model_bench.sweep_codes(tunings, bands)
+        tunings, bands, _, ranges = model_bench.measure_coarse(None)
+        codes = model_bench.sweep_codes(tunings, bands, ranges=ranges)
         self.assertEqual(sorted(codes), [14, 16, 18])
         for n, code in codes.items():
             self.assertIsInstance(code, int)
-            self.assertLess(abs(self.law.frequency(bands[n], code) / (n * ilcm.F_REF) - 1), 1e-4, n)
+            self.assertLess(abs(self.law.frequency(bands[n], code, coarse=ranges[n]) / (n * ilcm.F_REF) - 1), 1e-4, n)
         # a code past the DAC's ends is clamped, not wrapped
         far = ilcm.Tuning(self.law.base, self.law.per_band, self.law.per_code)
         self.assertEqual(model_bench.sweep_codes({16: far}, {16: 0}, (16,)), {16: 0})
@@ -430,15 +441,16 @@ class OneTuningRun(unittest.TestCase):
         # relative DAC gain 1e-4 on band 6 and 6e-5 on band 22
         saved_period = self.law.period
 
-        def period(band, code, temperature=None):
-            gain = 1e-4 + (band - 6) / 16 * (6e-5 - 1e-4)
-            return (self.law.base + self.law.per_band * band) * (1 + gain * (code - 512))
+        def period(band, code, temperature=None, coarse=None):
+            place = self.law.position(band, coarse)
+            gain = 1e-4 + (place - 6) / 16 * (6e-5 - 1e-4)
+            return (self.law.base + self.law.per_band * place) * (1 + gain * (code - 512))
 
         self.law.period = period
         try:
-            tunings, bands, _ = model_bench.measure_coarse(None)
+            tunings, bands, _, ranges = model_bench.measure_coarse(None)
         finally:
             self.law.period = saved_period
         for n in (14, 16, 18):
-            expected = 1e-4 + (bands[n] - 6) / 16 * (6e-5 - 1e-4)
+            expected = 1e-4 + (self.law.position(bands[n], ranges[n]) - 6) / 16 * (6e-5 - 1e-4)
             self.assertAlmostEqual(tunings[n].per_code, expected, delta=2e-7)

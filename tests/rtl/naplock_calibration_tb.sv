@@ -26,6 +26,8 @@ module naplock_calibration_tb;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
   logic [4:0]  band;
+  logic [1:0]  coarse;
+  logic [2:0]  coarse_therm;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
@@ -40,7 +42,7 @@ module naplock_calibration_tb;
 
   naplock_logic #(.RESET_WAIT(16'd20)) dut (.*);
 
-  naplock_ring_model ring (.ckr(ckr), .band(band), .code(code), .nsel(nsel), .inj_en(inj_en),
+  naplock_ring_model ring (.ckr(ckr), .band(band), .coarse(coarse), .code(code), .nsel(nsel), .inj_en(inj_en),
                            .sd(sd), .s(s), .div(div));
 
   always #1250 ckr = ~ckr;
@@ -61,7 +63,7 @@ module naplock_calibration_tb;
 
   // the code that puts band b on the target, on the DAC or off it
   function automatic real ideal_code(input int b, input real target);
-    ideal_code = 512.0 + (1.0 - target / ring.ring_frequency(5'(b), 10'd512)) / ring.code_gain;
+    ideal_code = 512.0 + (1.0 - target / ring.ring_frequency(5'(b), coarse, 10'd512)) / ring.code_gain;
   endfunction
 
   function automatic logic reaches(input int b, input real target);
@@ -158,7 +160,7 @@ module naplock_calibration_tb;
           $sformatf("%s: code %0d loaded, landing code plus drift %0d", name, loaded_code, expected_code));
     repeat (200) @(posedge ckr);
     #100;
-    error = ring.ring_frequency(band, code) / 6.4e9 - 1.0;
+    error = ring.ring_frequency(band, coarse, code) / 6.4e9 - 1.0;
     check(hops == 1 && band === 5'(expected_band),
           $sformatf("%s: %0d hop from band %0d to %0d", name, hops, start_band, band));
     check(drops == 0 && lock === 1'b1 && state === 4'd6, $sformatf("%s: LOCK held through the hop", name));
@@ -185,7 +187,7 @@ module naplock_calibration_tb;
           $sformatf("%s: calibrated band %0d reaches the target", name, value[14:10]));
     check(near(int'(value[9:0]), ideal_code(int'(value[14:10]), target)),
           $sformatf("%s: calibrated code %0d, ideal %.1f", name, value[9:0], ideal_code(int'(value[14:10]), target)));
-    error = ring.ring_frequency(band, code) / target - 1.0;
+    error = ring.ring_frequency(band, coarse, code) / target - 1.0;
     check(error < 5.0e-4 && error > -5.0e-4, $sformatf("%s: ring %.4f%% off after lock", name, 100.0 * error));
 
     // landing codes: every neighbour that exists, on the DAC or off it, within three codes
@@ -307,15 +309,18 @@ module naplock_calibration_tb;
     ring.code_gain = 1.0e-4;
     ring.f_band0 = 11.6e9;
 
-    // no band reaches: too slow, then too fast
-    ring.f_band0 = 3.0e9;
+    // No band of any range reaches: too slow, then too fast. Bands 2% apart keep the
+    // ring's whole span near the real one, so the fast case stays within DIV's reach.
+    ring.band_ratio = 1.02;
+    ring.f_band0 = 3.5e9;
     cold_start(16, elapsed);
     check(state === 4'd8 && cal_fail === 1'b1 && inj_en === 1'b0 && lock === 1'b0,
           $sformatf("a slow ring ends in CAL_FAIL (state %0d)", state));
-    ring.f_band0 = 40.0e9;
+    ring.f_band0 = 20.0e9;
     cold_start(16, elapsed);
     check(state === 4'd8 && cal_fail === 1'b1 && inj_en === 1'b0 && lock === 1'b0,
           $sformatf("a fast ring ends in CAL_FAIL (state %0d)", state));
+    ring.band_ratio = 1.04;
 
     report("naplock_calibration_tb");
   end

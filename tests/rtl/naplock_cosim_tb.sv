@@ -10,13 +10,15 @@ module naplock_cosim_tb;
   logic        ckr = 1'b0;
   logic        div = 1'b0;
   logic [2:0]  s = 3'b000;
-  logic [39:0] dout;
+  logic [42:0] dout;
 
-  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout_high(dout[39:31]), .dout_low(dout[30:0]));
+  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout_high(dout[42:31]), .dout_low(dout[30:0]));
 
   // the logic with no parameters given, for its defaults
   logic [15:0] unused_rdata;
   logic [4:0]  unused_band;
+  logic [1:0]  unused_coarse;
+  logic [2:0]  unused_coarse_therm;
   logic [14:0] unused_therm;
   logic [5:0]  unused_lsb;
   logic [3:0]  unused_sd;
@@ -31,7 +33,8 @@ module naplock_cosim_tb;
 
   naplock_logic reference (
     .ckr(1'b0), .rst_n(1'b0), .div(1'b0), .s(3'b000), .reg_write(1'b0), .reg_addr(4'd0),
-    .reg_wdata(16'd0), .reg_rdata(unused_rdata), .band(unused_band), .therm(unused_therm),
+    .reg_wdata(16'd0), .reg_rdata(unused_rdata), .band(unused_band), .coarse(unused_coarse),
+    .coarse_therm(unused_coarse_therm), .therm(unused_therm),
     .lsb(unused_lsb), .inj_en(unused_inj_en), .sd(unused_sd), .pw(unused_pw), .nsel(unused_nsel),
     .lock(unused_lock), .lol(unused_lol), .cal_fail(unused_cal_fail), .state(unused_state),
     .code(unused_code)
@@ -46,6 +49,11 @@ module naplock_cosim_tb;
   localparam logic [15:0] FTL  = `PRESET_FTL;
   localparam logic [15:0] TRIM = `PRESET_TRIM;
 
+  function automatic logic [2:0] range_thermometer(input logic [1:0] coarse);
+    for (int i = 0; i < 3; i++)
+      range_thermometer[i] = int'(coarse) > i;
+  endfunction
+
   task automatic check_fields(input logic [9:0] code, input logic injection, input string when);
     logic [2:0] pw_expected;
 
@@ -57,9 +65,10 @@ module naplock_cosim_tb;
     endcase
     if (TRIM[7]) pw_expected = TRIM[6:4];
     check((^dout) !== 1'bx, $sformatf("dout known %s: %b", when, dout));
-    check(dout[39] === 1'b0, $sformatf("LOCK in dout[39] low %s", when));
-    check(dout[38] === injection, $sformatf("INJ_EN in dout[38] %s", when));
-    check(dout[37:33] === BAND[4:0], $sformatf("B in dout[37:33] %s: %b", when, dout[37:33]));
+    check(dout[42] === 1'b0, $sformatf("LOCK in dout[42] low %s", when));
+    check(dout[41] === injection, $sformatf("INJ_EN in dout[41] %s", when));
+    check(dout[40:36] === BAND[4:0], $sformatf("B in dout[40:36] %s: %b", when, dout[40:36]));
+    check(dout[35:33] === range_thermometer(BAND[6:5]), $sformatf("R in dout[35:33] %s: %b", when, dout[35:33]));
     check(dout[32:28] === NSEL[4:0], $sformatf("NS in dout[32:28] %s: %b", when, dout[32:28]));
     check(dout[27:13] === thermometer(code), $sformatf("T in dout[27:13] %s: %b", when, dout[27:13]));
     check(dout[12:7] === code[5:0], $sformatf("L in dout[12:7] %s: %b", when, dout[12:7]));

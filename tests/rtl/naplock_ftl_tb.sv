@@ -40,6 +40,8 @@ module naplock_ftl_tb;
   logic [2:0]  top_s = 3'b000;
   logic [15:0] top_rdata;
   logic [4:0]  top_band;
+  logic [1:0]  top_coarse;
+  logic [2:0]  top_coarse_therm;
   logic [14:0] top_therm;
   logic [5:0]  top_lsb;
   logic        top_inj_en;
@@ -57,7 +59,7 @@ module naplock_ftl_tb;
 
   naplock_logic #(.RESET_CTRL(16'h0003), .RESET_CODE(16'd600), .RESET_FTL(16'h0424)) top (
     .ckr(ckr), .rst_n(rst_n), .div(top_div), .s(top_s), .reg_write(top_write), .reg_addr(top_addr),
-    .reg_wdata(top_wdata), .reg_rdata(top_rdata), .band(top_band), .therm(top_therm), .lsb(top_lsb),
+    .reg_wdata(top_wdata), .reg_rdata(top_rdata), .band(top_band), .coarse(top_coarse), .coarse_therm(top_coarse_therm), .therm(top_therm), .lsb(top_lsb),
     .inj_en(top_inj_en), .sd(top_sd), .pw(top_pw), .nsel(top_nsel), .lock(top_lock), .lol(top_lol),
     .cal_fail(top_cal_fail), .state(top_state), .code(top_code)
   );

@@ -28,6 +28,8 @@ module naplock_refpause_tb;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
   logic [4:0]  band;
+  logic [1:0]  coarse;
+  logic [2:0]  coarse_therm;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
@@ -42,7 +44,7 @@ module naplock_refpause_tb;
 
   naplock_logic #(.RESET_WAIT(16'd20), .RESET_NSEL(16'd18)) dut (.*);
 
-  naplock_ring_model ring (.ckr(ckr), .band(band), .code(code), .nsel(nsel), .inj_en(inj_en),
+  naplock_ring_model ring (.ckr(ckr), .band(band), .coarse(coarse), .code(code), .nsel(nsel), .inj_en(inj_en),
                            .sd(sd), .s(s), .div(ring_div));
 
   // DIV rising 1 ps either side of the next CKR edge
@@ -161,7 +163,7 @@ module naplock_refpause_tb;
     // a return at (N + 1/2) x REF
     @(posedge ckr);
     #600 ref_on = 1'b0;
-    ring.offset = 0.5 * 400.0e6 - (ring.ring_frequency(band, code) - 18 * 400.0e6);
+    ring.offset = 0.5 * 400.0e6 - (ring.ring_frequency(band, coarse, code) - 18 * 400.0e6);
     #(PAUSE_PS);
     ref_on = 1'b1;
     lock_drops = 0;

@@ -24,6 +24,8 @@ module naplock_regs_tb;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
   logic [4:0]  band;
+  logic [1:0]  coarse;
+  logic [2:0]  coarse_therm;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;

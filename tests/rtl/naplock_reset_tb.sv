@@ -17,6 +17,8 @@ module naplock_reset_tb;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
   logic [4:0]  band;
+  logic [1:0]  coarse;
+  logic [2:0]  coarse_therm;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
@@ -31,7 +33,7 @@ module naplock_reset_tb;
 
   naplock_logic #(.RESET_WAIT(16'd20)) dut (.*);
 
-  naplock_ring_model ring (.ckr(ckr), .band(band), .code(code), .nsel(nsel), .inj_en(inj_en),
+  naplock_ring_model ring (.ckr(ckr), .band(band), .coarse(coarse), .code(code), .nsel(nsel), .inj_en(inj_en),
                            .sd(sd), .s(s), .div(div));
 
   always #1250 ckr = ~ckr;

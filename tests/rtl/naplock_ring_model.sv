@@ -1,8 +1,10 @@
 `timescale 1ps/1ps
 
 // Behavioural ring, divider and detector around naplock_logic. The ring runs
-// at f_band0 / BAND_RATIO^band x (1 - code_gain (code - 512)) + offset, so it
-// slows as band and code rise. A testbench may change f_band0, code_gain and
+// at f_band0 / band_ratio^(band + shift) x (1 - code_gain (code - 512)) + offset,
+// so it slows as band and code rise. shift is -19, -10, 0 and 22 for ranges 0
+// to 3, the band steps of the ring's range capacitors, so range 2 is the ring
+// without ranges. A testbench may change f_band0, code_gain and
 // offset at any time. Time advances in 10 ps steps. At each REF edge (CKR's
 // rising edge) the taps are sampled with a little jitter and, with injection
 // on, the phase is pulled toward the nearer of the two lock points, LOCK_PHASE
@@ -22,6 +24,7 @@ module naplock_ring_model #(
 ) (
   input  logic       ckr,
   input  logic [4:0] band,
+  input  logic [1:0] coarse,
   input  logic [9:0] code,
   input  logic [4:0] nsel,
   input  logic       inj_en,
@@ -33,6 +36,7 @@ module naplock_ring_model #(
   localparam real STEP_PS = 10.0;
 
   real f_band0 = F_BAND0;
+  real band_ratio = BAND_RATIO;
   real code_gain = CODE_GAIN;
   real phase = 0.0;
   real div_phase = 0.0;
@@ -49,8 +53,18 @@ module naplock_ring_model #(
     div = 1'b0;
   end
 
-  function automatic real ring_frequency(input logic [4:0] b, input logic [9:0] c);
-    ring_frequency = f_band0 / (BAND_RATIO ** b) * (1.0 - code_gain * (real'(c) - 512.0)) + offset;
+  function automatic real range_shift(input logic [1:0] r);
+    case (r)
+      2'd0:    range_shift = -19.0;
+      2'd1:    range_shift = -10.0;
+      2'd2:    range_shift = 0.0;
+      default: range_shift = 22.0;
+    endcase
+  endfunction
+
+  function automatic real ring_frequency(input logic [4:0] b, input logic [1:0] r, input logic [9:0] c);
+    ring_frequency = f_band0 / (band_ratio ** (real'(b) + range_shift(r))) * (1.0 - code_gain * (real'(c) - 512.0))
+                     + offset;
   endfunction
 
   // sextant k as {S2, S1, S0}
@@ -77,7 +91,7 @@ module naplock_ring_model #(
 
   always begin
     #(STEP_PS);
-    frequency = ring_frequency(band, code);
+    frequency = ring_frequency(band, coarse, code);
     phase     = phase + frequency * STEP_PS * 1.0e-12;
     div_phase = div_phase + frequency * STEP_PS * 1.0e-12;
     if (div_phase >= real'(nsel) / 2.0) begin

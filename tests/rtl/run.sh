@@ -40,7 +40,7 @@ done
 
 # the wrapper with unusual presets, so that a swapped field shows, and with none
 # shellcheck disable=SC2086
-run naplock_cosim_tb -DPRESETS_GIVEN -DPRESET_CTRL=3 -DPRESET_BAND=21 -DPRESET_CODE=700 \
+run naplock_cosim_tb -DPRESETS_GIVEN -DPRESET_CTRL=3 -DPRESET_BAND=53 -DPRESET_CODE=700 \
   -DPRESET_NSEL=18 -DPRESET_FTL=804 -DPRESET_TRIM=16854 -DPRESET_WAIT=7 \
   $rtl "$root/rtl/naplock_cosim.sv" "$here/naplock_cosim_tb.sv"
 # shellcheck disable=SC2086

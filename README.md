@@ -114,7 +114,7 @@ Runs outside CI, on transistors:
 | bbpd | an always-on preamplifier on each tap pair, three sense amplifiers clocked by SMP, hold latches and retiming on CKR's falling edge | `doc/notes/bbpd-design.md` |
 | outbuf | AC-coupled, self-biased CML to CMOS converter driving 20 fF | `doc/notes/outbuf-design.md` |
 | divider | TSPC chain of 2/3 cells for N = 14 to 18 | `doc/notes/divider-design.md` |
-| logic | sequencer, band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, the SMP alignment loop (one pulse dropped every 32nd cycle, SD stepped from the read after it), lock and loss of lock with a held-sextant check, missing-REF detector, registers | `doc/notes/rtl-logic.md`, `doc/notes/rtl-alignment-loop.md` |
+| logic | sequencer, range and band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, the SMP alignment loop (one pulse dropped every 32nd cycle, SD stepped from the read after it), lock and loss of lock with a held-sextant check, missing-REF detector, registers | `doc/notes/rtl-logic.md`, `doc/notes/rtl-alignment-loop.md` |
 | model | edge by edge, the measured tuning and phase-transfer curve, with the RTL running inside it through cocotb | `doc/notes/model-design.md` |
 
 Every design failure met on the way has a short note in `doc/notes/`, and `doc/design_review.rst`
@@ -134,6 +134,7 @@ keeps the review's findings with the test or run that covers each.
 | `make kit` | run-time copies of the kit's cell netlists and the corner headers, under `build/` |
 | `signoff sim signoff/naplock.toml BENCH --corner tt` | one bench of the sign-off (ring, lock, model, loop, logic) at one corner |
 | `make model-corners`, `make lock-corners` | benches model (every corner) and lock (slow corners) standalone |
+| `make model-crossings` | bench model at ff_cold with rfac and cfac 1.2 and at ss_hot with 0.8 |
 
 The project needs ngspice 45 with its OSDI and d_cosim support, Icarus Verilog 13, Python 3.11 with
 the packages in `requirements.txt` (NumPy, Matplotlib, cocotb), ASAP7 under `$PDK_ROOT`, and

@@ -2,10 +2,10 @@
 
 ## Interface changes since the first register map
 
-- The d_cosim wrapper has two output ports, `dout_high[39:31]` and `dout_low[30:0]`. ngspice's
-  Icarus shim moves each Verilog port as one 32-bit word, so a 40-bit `dout` port would lose bits
-  32 to 39. d_cosim chains the ports in declaration order, so the ngspice side still sees one
-  40-bit vector with LOCK first, exactly as a single `dout[39:0]` would give. A cocotb bench that
+- The d_cosim wrapper has two output ports, `dout_high[42:31]` and `dout_low[30:0]`. ngspice's
+  Icarus shim moves each Verilog port as one 32-bit word, so a single 43-bit `dout` port would lose
+  bits 32 to 42. d_cosim chains the ports in declaration order, so the ngspice side still sees one
+  43-bit vector with LOCK first, exactly as a single `dout[42:0]` would give. A cocotb bench that
   drives the wrapper reads `{dout_high, dout_low}`.
 - SD is four bits, and TRIM is rearranged around it (SD in [3:0], PW in [7:4], the alignment loop
   in [15:8]). Its reset is 0x4108: SD at its middle code 8, the loop on, one dropped pulse in 32.
@@ -22,11 +22,14 @@
 - The band output follows the sequencer's band one cycle late, so that a band and the code set
   with it reach the ring on the same CKR edge.
 - The relock check after a REF pause no longer needs both an early and a late sample.
+- The ring has a coarse range (0 to 3). The logic drives it as a thermometer code on R0..R2
+  (`coarse_therm`, and `coarse` as a number), BAND[6:5] holds its preset or override, and BAND
+  resets to 0x0050 (range 2, band 16). R2..R0 follow B0 in the d_cosim wrappers' output.
 
 ## Design
 
 The logic runs on CKR (400 MHz) with an asynchronous active-low reset, and a small part runs on
-DIV. From reset, the sequencer waits for the bias and ring, finds the band, sets the DAC code from
+DIV. From reset, the sequencer waits for the bias and ring, picks the range, finds the band, sets the DAC code from
 two frequency measurements, measures the landing codes of the two neighbouring bands, and turns
 injection on. The FTL then runs in its acquisition gear until the lock detector reports lock, and
 in its tracking gear after that, while the alignment loop moves SMP onto the phase at which a pulse
@@ -41,7 +44,7 @@ upset it, and a write issued right after the release is kept.
 |---|---|---|
 | `naplock_logic` | CKR | top, S register, control muxes |
 | `naplock_regs` | CKR | register file |
-| `naplock_sequencer` | CKR | start-up, band search, calibration, band hops, relock |
+| `naplock_sequencer` | CKR | start-up, range and band search, calibration, band hops, relock |
 | `naplock_freqmeter` | CKR | DIV count and sextant advance over a window |
 | `naplock_divider` | CKR | rounded signed division for the interpolation, a bit a cycle |
 | `naplock_divcount` | DIV and CKR | Gray DIV counter, missing-REF detector, synchronizers |
@@ -65,6 +68,8 @@ upset it, and a write issued right after the release is kept.
 | reg_wdata | in | 16 | write data |
 | reg_rdata | out | 16 | the register at `reg_addr`, combinational |
 | band | out | 5 | B4..B0 |
+| coarse | out | 2 | the ring's range |
+| coarse_therm | out | 3 | R2..R0, `coarse_therm[i] = coarse > i` |
 | therm | out | 15 | T14..T0, `therm[i] = code[9:6] > i` |
 | lsb | out | 6 | L5..L0, `code[5:0]` |
 | inj_en | out | 1 | INJ_EN |
@@ -90,7 +95,7 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 |---|---|---|---|
 | 0 | CTRL | 0x0001 | [0] run, [1] skip_cal, [2] band override, [3] code override, [4] injection override, [5] injection value, [6] FTL hold, [7] restart (reads 1 for one cycle after the write) |
 | 1 | NSEL | 16 | [4:0] N, 14 to 18 |
-| 2 | BAND | 16 | [4:0] preset or override band |
+| 2 | BAND | 0x0050 | [4:0] preset or override band, [6:5] its range |
 | 3 | CODE | 512 | [9:0] preset or override DAC code |
 | 4 | FTL | 0x0017 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary |
 | 5 | TRIM | 0x4108 | [3:0] SD, [6:4] PW override value, [7] PW override, [8] alignment loop enable, [15:9] alignment period in reference cycles (at least 8) |
@@ -136,7 +141,7 @@ For example, at target 0 a sample in sextant 0 or 3 is early and one in sextant 
 |---|---|---|---|---|---|---|
 | IDLE | 0 | BAND | CODE | 0 | loaded | run: FAIL if N is illegal, ACQUIRE with skip_cal, else WAIT |
 | WAIT | 1 | BAND | CODE | 0 | held | SEARCH after WAIT + 1 cycles |
-| SEARCH | 2 | trial | search code | 0 | loaded | FINE after five trials |
+| SEARCH | 2 | trial | search code | 0 | loaded | FINE after two range trials and five band trials |
 | FINE | 3 | found | 256, then 768 | 0 | loaded | LAND |
 | LAND | 4 | neighbours | 256, then 768 | 0 | loaded | ACQUIRE with the calibrated band and code, or FAIL when no band reaches |
 | ACQUIRE | 5 | held | FTL | 1 | acquisition gear | TRACK on LOCK. SEARCH after 4095 cycles without (not with skip_cal) |
@@ -148,7 +153,19 @@ Writing the restart bit returns the sequencer to IDLE from any state. A REF paus
 FINE or LAND starts the search again, because the measurement under way has lost cycles. The band
 and code overrides, the injection override and FTL hold act on the outputs in every state.
 
-### Band search
+### Range and band search
+
+The ring's four ranges each add a whole number of band steps of load: range r + 1 at band b carries
+the load of range r at band b + 9, 10 or 22 (measured to within 0.16% at tt, see the ring's notes).
+The range is searched first, with the band at 16, by the same rule as the band below: two trials
+from the MSB, each keeping its bit when the ring is faster than N x REF. That leaves N x REF
+between band 16 of the range found and band 16 of the next slower range, and of the two we take the
+one whose count lies nearer in log frequency, the slower when the product of the two counts exceeds
+the window squared. For example, with a 32-cycle window, counts of 36 in range 1 and 30 in range 2
+give 1080 against 1024, so range 2 is taken and N x REF lies a little above its band 16. The band
+search then runs inside that range, so N x REF lands near band 16 and drift has bands to hop to on
+both sides. Without the nearer pick, the search ends in the slowest range whose band 16 still beats
+N x REF, and the ring sits in the slow half of that range.
 
 The band is searched from the MSB down with the DAC at the search code and injection off. Each
 trial sets the band, waits the settling cycles and counts DIV edges over the search window. A
@@ -180,17 +197,19 @@ Landing codes are kept as signed numbers even when they fall off the DAC. A hop 
 since calibration to them, which can bring them back onto the DAC.
 
 Cold start, from reset release to LOCK, in the calibration testbench (Icarus, behavioural ring
-model in the testbench, WAIT = 20):
+model in the testbench, WAIT = 20, `sh tests/rtl/run.sh` on this branch):
 
-| case | CKR cycles | of which after the wait |
-|---|---|---|
-| N = 14 | 786 | 765 |
-| N = 16 | 799 | 778 |
-| N = 18 | 808 | 787 |
-| N = 16, band found misses | 822 | 801 |
+| case | CKR cycles |
+|---|---|
+| N = 14 | 868 |
+| N = 16 | 878 |
+| N = 18 | 896 |
+| N = 16, narrow DAC | 911 |
 
-With the default WAIT of 200 cycles this is 2.4 to 2.5 us. The search takes about 206 cycles, each
-band measured 146, the last division 26, and the lock check 6N + 6.
+With the default WAIT of 200 cycles this is 2.6 to 2.7 us. The two range trials add 72 cycles to
+the band search's 206, each band measured takes 146, the last division 26, and the lock check
+6N + 6. A neighbour of band 0 or 31 lies in the next range, so a band found at a range end still
+gets both landing codes measured.
 
 ### Band hops
 
@@ -213,10 +232,21 @@ taken: a hop from 1008 to 626 expects the next band up at 626 - 382 = 244, count
 reference code 626. No hop is judged in the two cycles in which the loaded code reaches the FTL's
 output.
 
-The estimate assumes equal band steps. A step across a binary carry of the band code stands out
-(by 1% in the typical set of the logic bench, 15 to 16), and the estimate made from it misses the
-next band by that much, more than the lock range. LOCK then drops until the acquisition gear has
-found the code (see the note on the hop estimate after a carry).
+A step across a carry of band bit 3 or 4 or across a range end stands out (by 1% in the typical set
+of the logic bench, 15 to 16), so the estimate is taken from the last step that crossed none. That
+step is first the measured step to the neighbour on the side without a carry, and after that each
+hop across no carry replaces it. For example, calibrated in band 15 with landing codes measured in
+14 and 16, the hop 15 to 16 crosses the carry, and the landing in 17 is estimated from the step
+14 to 15 (see the note on the hop estimate after a carry).
+
+A hop from band 31 goes to the next slower range, at the band that carries the load one step
+beyond (range 0 band 31 to range 1 band 23), and a hop from band 0 to the next faster range (range
+2 band 0 to range 1 band 9). Such a hop counts as a carry for the estimate.
+
+The estimate keeps one step size along a chain of hops, while the step in codes shrinks as the
+load grows, about as the square of the period. On the typical set, whose bands are 3.4% apart, the
+tenth hop in one direction lands 1.4% off and LOCK drops for about 200 cycles (see the note on long
+hop chains). On the ring the bands are 1.1 to 2% apart, so the same drift spans fewer hops.
 
 ## Lock detection
 
@@ -264,7 +294,7 @@ after CKR did, at each of eight return phases.
 ## d_cosim wrapper
 
 `naplock_cosim` takes `din[5:0] = {rst_n, ckr, div, s2, s1, s0}` and gives
-`{dout_high, dout_low} = {lock, inj_en, band[4:0], nsel[4:0], therm[14:0], lsb[5:0], sd[3:0], pw[2:0]}`.
+`{dout_high, dout_low} = {lock, inj_en, band[4:0], coarse_therm[2:0], nsel[4:0], therm[14:0], lsb[5:0], sd[3:0], pw[2:0]}`.
 The register port is tied off. The reset values come from the macros below, whose defaults are
 the product's.
 
