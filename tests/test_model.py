@@ -640,11 +640,14 @@ class RequiredFigures(unittest.TestCase):
     setUp, tearDown, figures = BenchFigures.setUp, BenchFigures.tearDown, BenchFigures.figures
 
     def test_coldstart_worst_and_no_lock(self):
-        self.reports = [{"n": 16, "state": 0, "lock_s": 2.1e-6, "run_s": 2.5e-6, "band": 15, "code": 600,
+        self.reports = [{"n": 16, "state": 0, "lock_s": 2.1e-6, "run_s": 2.5e-6, "coarse": 2, "band": 15, "code": 600,
                          "cal_fail": 0},
-                        {"n": 16, "state": 1, "lock_s": 2.6e-6, "run_s": 3e-6, "band": 15, "code": 600,
+                        {"n": 16, "state": 1, "lock_s": 2.6e-6, "run_s": 3e-6, "coarse": 2, "band": 15, "code": 600,
                          "cal_fail": 0}]
-        self.assertAlmostEqual(self.figures(model_bench._coldstart_figures)[0]["coldstart_us"], 2.6)
+        figures = self.figures(model_bench._coldstart_figures)[0]
+        self.assertAlmostEqual(figures["coldstart_us"], 2.6)
+        self.assertAlmostEqual(figures["coldstart_n16_us"], 2.6)
+        self.assertEqual(figures["coldstart_range_n16"], 2)
         self.reports.reverse()
         self.assertAlmostEqual(self.figures(model_bench._coldstart_figures)[0]["coldstart_us"], 2.6)
         self.reports[0]["lock_s"] = None
@@ -671,7 +674,7 @@ class RequiredFigures(unittest.TestCase):
         self.assertEqual(misses[1], "relock N 16: no lock before the gap")
 
     def bandwidth(self, response, held=True):
-        return [{"kind": "settle", "n": 16, "band": 15, "code": 600},
+        return [{"kind": "settle", "n": 16, "coarse": 2, "band": 15, "code": 600},
                 {"kind": "bandwidth", "n": 16, "tracking_shift": 4, "step_codes": 3.0, "response": response,
                  "lock_held": held, "band_held": True}]
 
