@@ -563,7 +563,7 @@ if cocotb is not None:
         shift = (await loop.read_register(ilcm.REGISTER["FTL"])) & 0xF
         step_codes = request.get("bw_step_codes", 3.0)
         length = request.get("bw_cycles", BW_CYCLES)
-        band = loop.records[-1]["band"]
+        band, coarse = loop.records[-1]["band"], loop.records[-1]["coarse"]
 
         # SD held where the alignment loop left it, since each SD step moves the FTL's balance by
         # many codes and would show up in the response
@@ -574,7 +574,7 @@ if cocotb is not None:
 
         def needed():
             f = n * ilcm.F_REF / ((1 + loop.ring.offset) * (1 + loop.p.inj_shift))
-            return loop.p.tuning.code_for(band, f, loop.ring.temperature)
+            return loop.p.tuning.code_for(band, f, loop.ring.temperature, coarse)
 
         responses = []
         for k in range(request.get("bw_steps", BW_STEPS)):
