@@ -56,7 +56,7 @@ NfN3 VSS N3 VSS VSS nmos_slvt l=80n nfin=111
 * range r at band b + 9, 10 or 22, and the logic hops across a range end as it hops a band.
 * Range 2 (R0 and R1 high) is the ring's load from before the ranges existed.
 Nrsn0 range0 R0 VSS VSS nmos_lvt l=20n nfin=18  $ half the capacitor fins, holds the node at VSS against the taps
-Nrsp0 range0 R0 VDD VDD pmos_lvt l=20n nfin=1  $ only holds the off state
+Nrsp0 range0 R0 VDD VDD pmos_lvt l=20n nfin=9  $ half the pull-down: with 1 fin the R2 capacitors were still half in 0.8 ns after R2 fell (ss_hot)
 Nrc0p1 range0 P1 range0 VSS nmos_slvt l=80n nfin=36  $ 9 band steps, range 1 about 1.2 times slower than range 0
 Nrc0n1 range0 N1 range0 VSS nmos_slvt l=80n nfin=36
 Nrc0p2 range0 P2 range0 VSS nmos_slvt l=80n nfin=36
@@ -65,7 +65,7 @@ Nrc0p3 range0 P3 range0 VSS nmos_slvt l=80n nfin=36
 Nrc0n3 range0 N3 range0 VSS nmos_slvt l=80n nfin=36
 
 Nrsn1 range1 R1 VSS VSS nmos_lvt l=20n nfin=20  $ half the capacitor fins
-Nrsp1 range1 R1 VDD VDD pmos_lvt l=20n nfin=1
+Nrsp1 range1 R1 VDD VDD pmos_lvt l=20n nfin=10
 Nrc1p1 range1 P1 range1 VSS nmos_slvt l=80n nfin=40  $ 10 band steps, range 2 within 0.4% of the earlier 198-fin load at tt
 Nrc1n1 range1 N1 range1 VSS nmos_slvt l=80n nfin=40
 Nrc1p2 range1 P2 range1 VSS nmos_slvt l=80n nfin=40
@@ -74,7 +74,7 @@ Nrc1p3 range1 P3 range1 VSS nmos_slvt l=80n nfin=40
 Nrc1n3 range1 N3 range1 VSS nmos_slvt l=80n nfin=40
 
 Nrsn2 range2 R2 VSS VSS nmos_lvt l=20n nfin=44  $ half the capacitor fins
-Nrsp2 range2 R2 VDD VDD pmos_lvt l=20n nfin=1
+Nrsp2 range2 R2 VDD VDD pmos_lvt l=20n nfin=22
 Nrc2p1 range2 P1 range2 VSS nmos_slvt l=80n nfin=88  $ 22 band steps, range 3 band 31 below 5.5 GHz at ss_hot with rfac 0.8
 Nrc2n1 range2 N1 range2 VSS nmos_slvt l=80n nfin=88
 Nrc2p2 range2 P2 range2 VSS nmos_slvt l=80n nfin=88

@@ -58,7 +58,8 @@ it at VSS (gates inverted, capacitance in) and B low puts it at VDD, which leave
 The three differential pairs of taps draw no net current from that node at the ring frequency,
 so one small inverter serves six capacitors.
 
-The coarse range switches 36, 40 and 88 more fins on each tap in the same way, from R0, R1 and R2.
+The coarse range switches 36, 40 and 88 more fins on each tap in the same way, from R0, R1 and R2,
+except that each PMOS is half its pull-down, so that a range leaves as fast as it comes.
 These are 9, 10 and 22 times band bit 0, so range r + 1 at band b carries the same load as range r
 at band b + 9, 10 or 22. All four ranges therefore form one row of 73 loads, and the logic's hops
 cross a range end as they cross a band. At tt the ring bench reads band 0 of ranges 1, 2 and 3
