@@ -123,15 +123,16 @@ def measure_tuning(setup, n=16):
 def tune_options(short=False, step="2p"):
     """Window, settling and step of a tuning run: a short window that only places the bands, or a whole REF cycle.
 
-    The short window counts 1 ns, about five periods of band 22 at mid code;
-    band 26 at code 768 gave four at tt, too few for a fit. The lock bench's
+    The short window counts 2 ns, about six periods of range 2's band 22 at
+    the DAC's top at ff_cold with rfac 1.2 (3.3 GHz), where a 1 ns count
+    gave three edges, too few for a fit. The lock bench's
     4 ps step collapsed in both tuning runs at tt, and each was repeated at
     2 ps, so these start there.
     """
     from benches import lock_bench
 
     if short:
-        return {"window": 1.9e-9, "settle": 0.9e-9, "step": step}
+        return {"window": 2.9e-9, "settle": 0.9e-9, "step": step}
     return {"window": lock_bench.WINDOW, "settle": lock_bench.SWITCH_SETTLE, "step": step}
 
 
@@ -139,10 +140,8 @@ def tune_options(short=False, step="2p"):
 # repeated at 2 ps by the lock bench's runner.
 COARSE_STEP = "3p"
 
-# Band 0 of every range at mid code, each counted over 1.5 ns, for the ranges' offsets. Range 3
-# runs near 3.8 GHz there at ff_cold with rfac 1.2, too slow for the short window's five edges.
+# band 0 of every range at mid code, for the ranges' offsets
 RANGE_SETTINGS = tuple((0, ilcm.CODE_MID, coarse) for coarse in range(4))
-RANGE_OPTIONS = {"window": 2.4e-9, "settle": 0.9e-9}
 
 
 def measure_offsets(setup, tuning, name):
@@ -153,7 +152,7 @@ def measure_offsets(setup, tuning, name):
     """
     from benches import lock_bench
 
-    period = dict(lock_bench.tuning_run(setup, list(RANGE_SETTINGS), name, step=COARSE_STEP, **RANGE_OPTIONS))
+    period = dict(lock_bench.tuning_run(setup, list(RANGE_SETTINGS), name, **tune_options(True, COARSE_STEP)))
     reference = period[(0, ilcm.CODE_MID, ilcm.RANGE_REFERENCE)]
     data = tuning.to_dict()
     data["range_offset"] = {str(coarse): (period[setting] - reference) / tuning.per_band

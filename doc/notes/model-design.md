@@ -127,8 +127,8 @@ cold start's lock, when the cold start ended in the other one.
 
 | step | run | gives |
 |---|---|---|
-| tuning | one run of the lock bench's tuning deck (sampler clocked, 1.9 ns a setting, counted over the last 1.0 ns): bands 22 and 6 at codes 512 and 1023 in range 2 | base, per_band, the DAC's gain at both bands (interpolated to each N's place on the line) |
-| ranges | a second tuning run, band 0 of each range at code 512, 2.4 ns a setting counted over the last 1.5 ns | offset[range], and for each N the range and band that the logic would pick (the range whose band 16 lies nearest N x REF at the search code, then the band with its code nearest the middle) |
+| tuning | one run of the lock bench's tuning deck (sampler clocked, 2.9 ns a setting, counted over the last 2.0 ns): bands 22 and 6 at codes 512 and 1023 in range 2 | base, per_band, the DAC's gain at both bands (interpolated to each N's place on the line) |
+| ranges | a second run of the same kind, band 0 of each range at code 512 | offset[range], and for each N the range and band that the logic would pick (the range whose band 16 lies nearest N x REF at the search code, then the band with its code nearest the middle) |
 | drift | band 22 at code 512 alone, at each end of the range, with the same deck and window | drift(T), used at every N |
 | PTC | the lock bench's sweeps of single pulses at N = 14, 16 and 18, in one run, each at its band and the code the tuning puts at N x REF | measured curve, φ_lock, smp_delay (at SD's middle code), lock range, and the ring's undisturbed period, which gives that band's own error |
 | start-up and divider | one run from a 0 V supply ramp at N = 16's setting, on a start-up top of bias, ring, DAC, the detector's preamplifiers, both output buffers with their loads, the divider with one logic input on DIV, and the pulse gate's output stage held off; static controls as resistors to their level | the later of bias, ring frequency and DIV count settling; the count over the last 20 ns |
