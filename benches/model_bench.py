@@ -660,8 +660,11 @@ if cocotb is not None:
         await loop.set_tracking_shift(request.get("tracking_shift", DRIFT_TRACKING_SHIFT))
         await loop.run(400)
         first = loop.records[-1]
-        # a ring that slows hops toward band 31, so a band in the upper half drifts slower
+        # A ring that slows hops toward band 31, so a band in the upper half drifts slower, unless
+        # the range has no neighbour on that side.
         sign = 1 if first["band"] >= 16 else -1
+        if (first["coarse"], sign) in ((0, -1), (3, 1)):
+            sign = -sign
         start = len(loop.records)
         crossed = None
         for _ in range(request["limit_cycles"]):
@@ -1048,12 +1051,12 @@ def _drift_figures(data, parameters, folder, figures, misses, divides, relock_di
 def range_drift_rate(tuning, n=16, rate=2.0 ** DRIFT_TRACKING_SHIFT / 4096 / 4):
     """Relative frequency change a cycle that moves the code at `rate` codes a cycle, and the cycles it may take.
 
-    The drift must carry the ring across half a range's bands and past its end, so the limit
-    holds 17 bands' codes and the whole DAC, and the settling after the crossing.
+    The drift may have to carry the ring across a whole range and past its end, so the limit
+    holds 33 bands' codes and the whole DAC, and the settling after the crossing.
     """
     period = 1 / (n * ilcm.F_REF)
     band_codes = tuning.per_band / period / abs(tuning.per_code)
-    return rate * abs(tuning.per_code), int((17 * band_codes + 2 * ilcm.CODE_MID) / rate) + DRIFT_SETTLE
+    return rate * abs(tuning.per_code), int((33 * band_codes + 2 * ilcm.CODE_MID) / rate) + DRIFT_SETTLE
 
 
 def _range_drift_figures(data, parameters, folder, figures, misses, divides, relock_divides):
