@@ -660,15 +660,15 @@ if cocotb is not None:
         await loop.set_tracking_shift(request.get("tracking_shift", DRIFT_TRACKING_SHIFT))
         await loop.run(400)
         first = loop.records[-1]
-        # A ring that slows hops toward band 31, so a band in the upper half drifts slower, unless
-        # the range has no neighbour on that side.
-        sign = 1 if first["band"] >= 16 else -1
-        if (first["coarse"], sign) in ((0, -1), (3, 1)):
-            sign = -sign
+        # A ring that speeds up takes a higher code and hops toward band 31, so a band in the upper
+        # half drifts faster, unless the range has no neighbour on that side.
+        up = first["band"] >= 16
+        if first["coarse"] in (0, 3):
+            up = first["coarse"] == 0
         start = len(loop.records)
         crossed = None
         for _ in range(request["limit_cycles"]):
-            loop.ring.offset -= sign * request["fraction_per_cycle"]
+            loop.ring.offset += (1 if up else -1) * request["fraction_per_cycle"]
             record = await loop.cycle()
             if crossed is None and record["coarse"] != first["coarse"]:
                 crossed = len(loop.records)

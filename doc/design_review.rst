@@ -411,7 +411,9 @@ the RTL inside at N = 15 and 17.
        across a range end as across a band (DR48, DR55).
      - Project rows f_high, f_low and band_overlap at ff_cold with rfac
        and cfac 1.2 and at ss_hot with 0.8 (ring bench); the calibration
-       testbench and the logic bench; the model bench's range drift.
+       testbench and the logic bench; the model bench's range drift and
+       its cold starts at N = 14 and 18 at both crossings (``make
+       model-crossings``).
    * - DR36
      - VBP3 was a voltage across a resistor to VSS, so a VDD step moved the
        stage-3 loads' gate drive one to one: 0.057% per mV at tt, a 10 mV

@@ -44,3 +44,19 @@ The bench now measures 149 settings where it measured 64, and the slow ranges ne
 At tt its code-0 sweep also lost its 3 ps step at a switch that turned two range bits at once, and
 repeated at 2 ps, which took the run to 689 CPU-seconds. The extra band-0 settings now come from
 range 3 down, so each switch turns one range bit.
+
+## The loop at the crossings (model)
+
+Bench model at each crossing (`make model-crossings`, blocks measured on transistors, the logic's
+RTL in the model):
+
+| setting | N = 14 cold start | N = 18 cold start | range chosen | relock | FTL bandwidth |
+|---|---|---|---|---|---|
+| ff_cold, rfac and cfac 1.2 | 2.643 us | 2.711 us | 0 at every N | 17 cycles | 0.362 MHz |
+| ss_hot, rfac and cfac 0.8 | 2.648 us | 2.781 us | 3, and 2 at N = 18 | not relocked | no figure |
+
+At ff_cold every row of bench model is met, and both temperature legs of the drift hop 9 to 10
+times with LOCK held. At ss_hot N = 14 and 18 lock, but N = 15 to 17 do not within 5 us. The curve
+measured at N = 16 there has beta 2.14, so the locked phase alternates, and the lock range is 0.35
+and 0.49% against 0.8%. That is the injection's strength at this crossing, not the range, which
+the search picked as planned (range 3, band 14 to 22 at N = 15 to 17).
