@@ -66,7 +66,7 @@ Nrc0n3 range0 N3 range0 VSS nmos_slvt l=80n nfin=36
 
 Nrsn1 range1 R1 VSS VSS nmos_lvt l=20n nfin=20  $ half the capacitor fins
 Nrsp1 range1 R1 VDD VDD pmos_lvt l=20n nfin=10
-Nrc1p1 range1 P1 range1 VSS nmos_slvt l=80n nfin=40  $ 10 band steps, range 2 within 0.4% of the earlier 198-fin load at tt
+Nrc1p1 range1 P1 range1 VSS nmos_slvt l=80n nfin=40  $ 10 band steps, range 2 within 0.2% of the earlier 198-fin load at tt
 Nrc1n1 range1 N1 range1 VSS nmos_slvt l=80n nfin=40
 Nrc1p2 range1 P2 range1 VSS nmos_slvt l=80n nfin=40
 Nrc1n2 range1 N2 range1 VSS nmos_slvt l=80n nfin=40

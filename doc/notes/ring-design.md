@@ -66,7 +66,7 @@ cross a range end as they cross a band. At tt the ring bench reads band 0 of ran
 within 0.16% of the setting that shares its load (positions 9, 19 and 41 in the table), against
 band steps of 1.2 to 2%. Range 2
 carries 187 fins in and R2's 88 out, close to the 198-fin fixed load of the ring before the ranges,
-and it reads within 0.4% of that ring at both ends of the band code (8.212 against 8.196 GHz at
+and it reads within 0.2% of that ring at both ends of the band code (8.212 against 8.196 GHz at
 band 0, code 0, and 5.2153 GHz for both at band 31, code 1023, tt).
 
 | range | R2 R1 R0 | positions of bands 0 to 31 |
