@@ -18,7 +18,7 @@ Alogic [rst_n_d ckr_d div_d s2_d s1_d s0_d]
 + [lock_d inj_en_d b4_d b3_d b2_d b1_d b0_d r2_d r1_d r0_d ns4_d ns3_d ns2_d ns1_d ns0_d
 + t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d
 + l5_d l4_d l3_d l2_d l1_d l0_d sd3_d sd2_d sd1_d sd0_d pw2_d pw1_d pw0_d] naplock_vvp
-Aout [lock_d inj_en_d b4_d b3_d b2_d b1_d b0_d ns4_d ns3_d ns2_d ns1_d ns0_d
+Aout [lock_d inj_en_d b4_d b3_d b2_d b1_d b0_d r2_d r1_d r0_d ns4_d ns3_d ns2_d ns1_d ns0_d
 + t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d
 + l5_d l4_d l3_d l2_d l1_d l0_d sd3_d sd2_d sd1_d sd0_d pw2_d pw1_d pw0_d]
 + [LOCK INJ_EN B4 B3 B2 B1 B0 R2 R1 R0 NS4 NS3 NS2 NS1 NS0
