@@ -459,6 +459,8 @@ DRIFT_TRACKING_SHIFT = 10
 DRIFT_LEGS = (125.0, -40.0)
 DRIFT_HOPS = 2
 DRIFT_SETTLE = 500
+# the sequencer's TRACK state
+TRACK = 6
 # Alignment: SMP's path off by this much at SD's middle code, with the sampler's 3-sigma offset
 # (the preamplifier pair's estimate at ss_cold), judged over windows of the tail.
 ALIGN_SMP_ERROR = 5e-12
@@ -669,8 +671,11 @@ if cocotb is not None:
         crossed = None
         for _ in range(request["limit_cycles"]):
             loop.ring.offset += (1 if up else -1) * request["fraction_per_cycle"]
+            before = loop.records[-1]
             record = await loop.cycle()
-            if crossed is None and record["coarse"] != first["coarse"]:
+            # a crossing counts only as a hop in TRACK, not as a new search after LOCK was lost
+            hop = record["coarse"] != before["coarse"] and before["state"] == record["state"] == TRACK
+            if crossed is None and hop:
                 crossed = len(loop.records)
             if crossed is not None and len(loop.records) - crossed >= DRIFT_SETTLE:
                 break
