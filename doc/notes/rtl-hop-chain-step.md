@@ -14,6 +14,11 @@ The first 19 hops hold LOCK, each landing 275 codes below the code left behind. 
 each hop drops LOCK for 192 to 262 cycles, 1510 in all, and the hop across the range end (range 0
 band 31 to range 1 band 23) is one of these, no worse than the four before it.
 
+On the logic bench's typical set, whose bands are 3.4% apart, the step changes faster. From band
+15 of range 2 the ring slows, the first five hops hold LOCK, from band 10 on each drops it for 186
+to 254 cycles, and below band 7 the acquisition gear gives up and a new search starts before the
+range end is reached (bench model with `--parameters tests/cases/model_typical.json`, model).
+
 Not fixed. The same run's drift over the temperature range (27.7% from -40 to 125 C) took 10 hops
 cooling and 9 heating with LOCK held, so the chain fails only beyond the drift the ring has. A step measured after each hop, from where the FTL settles in the new band,
 would follow the change.
