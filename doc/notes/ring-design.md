@@ -63,7 +63,7 @@ except that each PMOS is half its pull-down, so that a range leaves as fast as i
 These are 9, 10 and 22 times band bit 0, so range r + 1 at band b carries the same load as range r
 at band b + 9, 10 or 22. All four ranges therefore form one row of 73 loads, and the logic's hops
 cross a range end as they cross a band. At tt the ring bench reads band 0 of ranges 1, 2 and 3
-within 0.16% of the setting that shares its load (positions 9, 19 and 41 in the table), against
+within 0.07% of the setting that shares its load (positions 9, 19 and 41 in the table), against
 band steps of 1.2 to 2%. Range 2
 carries 187 fins in and R2's 88 out, close to the 198-fin fixed load of the ring before the ranges,
 and it reads within 0.2% of that ring at both ends of the band code (8.212 against 8.196 GHz at
@@ -97,7 +97,7 @@ how far the next load at code 0 lies above a load at code 1023, so it includes t
 
 | setting | f_low (GHz) | f_high (GHz) | overlap min | band step max | DAC range min | DAC step max | drift | bench CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.255 | 11.397 | 6.12% | 2.06% | 7.88% | 0.0088% | +6.27% | 689 s |
+| tt | 4.254 | 11.374 | 6.18% | 2.02% | 7.88% | 0.0091% | +6.26% | 293 s |
 | ss_hot | 4.354 | 10.720 | 5.50% | 1.79% | 6.92% | 0.0077% | -0.76% | 377 s |
 | ss_cold | 4.324 | 10.923 | 4.76% | 1.86% | 5.87% | 0.0088% | -0.76% | 343 s |
 | ff_cold | 3.721 | 10.920 | 6.16% | 2.36% | 8.49% | 0.0100% | +12.87% | 507 s |
@@ -107,9 +107,9 @@ how far the next load at code 0 lies above a load at code 1023, so it includes t
 
 The corners are standalone runs (`python3 -m benches.ring_bench --corner C`), the crossings
 `signoff sim signoff/naplock.toml ring --corner C --at rfac=R --at cfac=R`, each beside other
-simulations on the 8 cores. The tt, ss_cold and ff_cold crossing runs are of the ring with
-one-fin PMOS range switches, the others of the present ring; the PMOS does not load the taps. The
-runs at tt and ff_cold repeated sweeps at 2 ps after the 3 ps step collapsed. Every
+simulations on the 8 cores. The ss_cold and ff_cold crossing runs are of the ring with one-fin
+PMOS range switches, the others of the present ring; the PMOS does not load the taps. The runs at
+ff_cold repeated sweeps at 2 ps after the 3 ps step collapsed. Every
 row is met, at the crossings too. The worst overlap sits in range 0, whose bands are 2 to 2.4%
 apart, and at ss_cold at the step from range 1 band 31 to range 2. The least margins are at the
 ss_hot crossing, 2.5% on f_low and 0.47% on the overlap, where the DAC's range is narrowest.

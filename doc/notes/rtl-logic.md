@@ -156,7 +156,7 @@ and code overrides, the injection override and FTL hold act on the outputs in ev
 ### Range and band search
 
 The ring's four ranges each add a whole number of band steps of load: range r + 1 at band b carries
-the load of range r at band b + 9, 10 or 22 (measured to within 0.16% at tt, see the ring's notes).
+the load of range r at band b + 9, 10 or 22 (measured to within 0.07% at tt, see the ring's notes).
 The range is searched first, with the band at 16, by the same rule as the band below: two trials
 from the MSB, each keeping its bit when the ring is faster than N x REF. That leaves N x REF
 between band 16 of the range found and band 16 of the next slower range, and of the two we take the
