@@ -32,12 +32,14 @@ START_CODE0 = 1.2e-9  # no DAC current, so VBD does not matter
 SETTLE = 0.15e-9
 SETTLE_PER_BIT = 0.25e-9
 # A range change also turns band bits off, whose one-fin PMOS lifts 84 fins of gates slowly
-# from range 2 band 31 to range 3 band 10 (0.3% left after 0.8 ns at code 1023, ss_hot).
+# from range 2 band 31 to range 3 band 10 (0.3% left after 0.8 ns at code 1023, ss_hot with
+# rfac 0.8).
 SETTLE_RANGE = 1.5e-9
-# Each range's window holds 1.7 periods of its slowest setting (band 31, code 1023), so three
-# crossings, which the ends run measures first. Range 3 at ff_cold with rfac 1.2 runs near
-# 2.4 GHz, and a fixed window long enough for it would double the sweeps.
+# single settings: three crossings, so a whole period of each half, down to 4.6 GHz
 WINDOW = 0.33e-9
+# In the sweeps each range's window holds 1.7 periods of its slowest setting (band 31, code
+# 1023), which the ends run measures first. Range 3 at ff_cold with rfac 1.2 runs near 2.6 GHz,
+# and a fixed window long enough for it would double the sweeps.
 WINDOW_MIN = 0.25e-9
 WINDOW_PERIODS = 1.7
 END_WINDOW = 1.0e-9
@@ -332,8 +334,9 @@ def run_bench(setup):
         name = f"code{code}"
         settings = [(coarse, band, code) for coarse, band in places]
         if code == 0:
-            # band 0 of ranges 3, 2 and 1 ahead of range 0, so that each switch turns one range bit off
-            settings = [(coarse, 0, code) for coarse in reversed(ranges) if (coarse, 0) not in places] + settings
+            # band 0 of ranges 3, 2 and 1 first, so that each switch turns one range bit off
+            shared = [(coarse, 0, code) for coarse in reversed(ranges) if (coarse, 0) not in places]
+            settings = shared + settings
         result, slots = sweep(setup, name, settings,
                               extra_saves=f"wrdata {name}_bias.txt v(IDAC) v(VBD)",
                               start=START_CODE0 if code == 0 else START,
