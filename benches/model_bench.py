@@ -155,8 +155,7 @@ def measure_offsets(setup, tuning, name):
     period = dict(lock_bench.tuning_run(setup, list(RANGE_SETTINGS), name, **tune_options(True, COARSE_STEP)))
     reference = period[(0, ilcm.CODE_MID, ilcm.RANGE_REFERENCE)]
     data = tuning.to_dict()
-    data["range_offset"] = {str(coarse): (period[setting] - reference) / tuning.per_band
-                            for setting in RANGE_SETTINGS for coarse in (setting[2],)}
+    data["range_offset"] = {str(r): (period[(b, c, r)] - reference) / tuning.per_band for b, c, r in RANGE_SETTINGS}
     return ilcm.Tuning.from_dict(data), [(b, c, 1 / period[(b, c, r)], r) for b, c, r in RANGE_SETTINGS]
 
 
@@ -651,7 +650,7 @@ if cocotb is not None:
 
     @cocotb.test()
     async def model_range_drift(dut):
-        """Cold start at N = 16, then the ring drifts toward the nearer end of its range until the range changes."""
+        """Cold start at N = 16, then the ring drifts until a hop takes it into the next range."""
         request = _request()
         parameters = ilcm.Parameters(request["parameters"])
         n = request.get("n", 16)
