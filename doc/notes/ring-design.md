@@ -99,19 +99,19 @@ how far the next load at code 0 lies above a load at code 1023, so it includes t
 |---|---|---|---|---|---|---|---|---|
 | tt | 4.254 | 11.374 | 6.18% | 2.02% | 7.88% | 0.0091% | +6.26% | 293 s |
 | ss_hot | 4.354 | 10.720 | 5.50% | 1.79% | 6.92% | 0.0077% | -0.76% | 377 s |
-| ss_cold | 4.324 | 10.923 | 4.76% | 1.86% | 5.87% | 0.0088% | -0.76% | 343 s |
+| ss_cold | 4.325 | 10.938 | 4.72% | 1.92% | 5.89% | 0.0090% | -0.76% | 283 s |
 | ff_cold | 3.721 | 10.920 | 6.16% | 2.36% | 8.49% | 0.0100% | +12.87% | 507 s |
 | ff_hot | 4.266 | 12.339 | 9.69% | 2.17% | 12.02% | 0.0142% | +13.60% | 466 s |
-| ff_cold, rfac and cfac 1.2 | 2.571 | 7.761 | 7.15% | 2.34% | 9.66% | 0.0132% | | 676 s |
+| ff_cold, rfac and cfac 1.2 | 2.571 | 7.771 | 7.32% | 2.35% | 9.80% | 0.0132% | | 519 s |
 | ss_hot, rfac and cfac 0.8 | 5.462 | 13.181 | 3.47% | 1.73% | 5.22% | 0.0062% | | 317 s |
 
 The corners are standalone runs (`python3 -m benches.ring_bench --corner C`), the crossings
 `signoff sim signoff/naplock.toml ring --corner C --at rfac=R --at cfac=R`, each beside other
-simulations on the 8 cores. The ss_cold and ff_cold crossing runs are of the ring with one-fin
-PMOS range switches, the others of the present ring; the PMOS does not load the taps. The runs at
-ff_cold repeated sweeps at 2 ps after the 3 ps step collapsed. Every
+simulations on the 8 cores. The runs at ff_cold repeated sweeps at 2 ps after the 3 ps step
+collapsed. Before the range switches' PMOS grew, the ss_cold and ff_cold crossing runs read the
+same figures within 0.2%, and the overlap within 0.2 points. Every
 row is met, at the crossings too. The worst overlap sits in range 0, whose bands are 2 to 2.4%
-apart, and at ss_cold at the step from range 1 band 31 to range 2. The least margins are at the
+apart. The least margins are at the
 ss_hot crossing, 2.5% on f_low and 0.47% on the overlap, where the DAC's range is narrowest.
 
 Before the ranges, with the present stages, the same bench read:

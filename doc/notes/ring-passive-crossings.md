@@ -27,16 +27,15 @@ Ring bench, transistors, every load of the four ranges at codes 0 and 1023:
 | setting | f_low (GHz) | f_high (GHz) | overlap min | band step max | DAC range min | dac_step max | range match | bench CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt | 4.254 | 11.374 | 6.18% | 2.02% | 7.88% | 0.0091% | -0.07% | 293 s |
-| ff_cold, rfac and cfac 1.2 | 2.571 | 7.761 | 7.15% | 2.34% | 9.66% | 0.0132% | -0.34% | 676 s |
+| ff_cold, rfac and cfac 1.2 | 2.571 | 7.771 | 7.32% | 2.35% | 9.80% | 0.0132% | -0.16% | 519 s |
 | ss_hot, rfac and cfac 0.8 | 5.462 | 13.181 | 3.47% | 1.73% | 5.22% | 0.0062% | see below | 317 s |
 
 The worst overlap and the largest step are in range 0, whose bands are 2 to 2.3% apart against
 1.2 to 1.5% in range 2. At the ss_hot crossing the overlap keeps 0.47% to spare and f_low 2.5%,
-both least where the DAC's range is narrowest (5.2%). The ff_cold run is of the ring with
-one-fin PMOS range switches, the tt and ss_hot runs of the present one (see the note on the range
-switch-off), which changes no load on the taps. Its range match read -2.45%, because band 0 of
-range 3 came 0.65 ns after five band bits fell, and the bench now measures band 0 of the ranges
-first. The tt run is `python3 -m benches.ring_bench --corner tt`, the crossings
+both least where the DAC's range is narrowest (5.2%). All three runs are of the present
+ring (see the note on the range switch-off). The ss_hot run's range match read -2.45%, because
+band 0 of range 3 came 0.65 ns after five band bits fell, and the bench now measures band 0 of the
+ranges first. The ff_cold crossing's sweeps repeated at 2 ps after the 3 ps step collapsed. The tt run is `python3 -m benches.ring_bench --corner tt`, the crossings
 `signoff sim signoff/naplock.toml ring --corner ff_cold --at rfac=1.2 --at cfac=1.2` and the same at
 ss_hot with 0.8.
 
