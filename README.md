@@ -100,7 +100,7 @@ Runs outside CI, on transistors:
 | detector mismatch, 8 seeds at tt and ss_cold | sampler offset 33 and 29 mV (3 sigma), about 3.7 ps; INJ-to-SMP path 1.2 and 1.4 ps (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
 | ring with PMOS sources on P1 and N1 during the pulse, lock bench at N = 18 and in full at ss | stage 2 held at 53% or more of its tail, lesser side 0.370% at ss_hot and 0.630% at ss_cold against 0.457 and 0.774% for the committed ring in runs of one form; not adopted (`doc/notes/lock-range.md`) |
 | SMP from the reference buffer, lock bench at tt and ss and loop bench at tt and ss_cold | SMP 0.8 to 5.1 ps late on boundary 2 over N = 14 to 18, ftl_direction still 0; taken back after its CI run (`doc/notes/refpulse-smp-centre.md`) |
-| the ring bench over its four ranges at every corner and at the passive crossings, and bench model at the crossings (`make model-crossings`) | f_high 7.761 GHz at ff_cold with rfac and cfac 1.2, f_low 5.462 GHz and overlap 3.47% at ss_hot with 0.8; cold start at N = 14 and 18 in 2.64 to 2.78 us at both crossings (model), N = 15 to 17 not locking at the ss_hot crossing (`doc/notes/ring-passive-crossings.md`) |
+| the ring bench over its four ranges at every corner and at the passive crossings, and bench model at the crossings (`make model-crossings`) | f_high 7.771 GHz at ff_cold with rfac and cfac 1.2, f_low 5.462 GHz and overlap 3.47% at ss_hot with 0.8; cold start at N = 14 and 18 in 2.64 to 2.78 us at both crossings (model), N = 15 to 17 not locking at the ss_hot crossing (`doc/notes/ring-passive-crossings.md`) |
 | N = 18 sweeps of 40 pulses at ss_cold and ff_hot, model from the saved parameters | beta 1.14 and 1.01, cold start 2.503 and 2.496 us, relock 15 and 15 cycles (model; `doc/notes/model-n18-relock.md`) |
 | the loop's step run at 3, 2 and 1 ps, tt and ss_hot, the CI run's codes and codes that bring the correction near zero | at one code the spur moves from -40.8 to -43.6 to -37.7 dBc at tt (-40.9, -36.3, -33.7 at ss_hot) with the correction; with it near zero 3 ps and 1 ps give -46.4 and -45.9 dBc and 1.19 and 1.26 ps of edge shift (`doc/notes/loop-time-step-accuracy.md`) |
 
