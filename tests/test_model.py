@@ -45,6 +45,17 @@ class TuningLaw(unittest.TestCase):
         code = self.tuning.code_for(12, 1 / self.tuning.period(12, 733, 60), 60)
         self.assertAlmostEqual(code, 733, places=6)
 
+    def test_range_moves_the_band(self):
+        tuning = ilcm.Tuning(76e-12, 5e-12, 7e-5, range_offset={0: -19.0, 3: 22.0})
+        self.assertAlmostEqual(tuning.period(20, 512, coarse=0), 76e-12 + 5e-12, delta=1e-18)
+        self.assertAlmostEqual(tuning.period(0, 512, coarse=3), 76e-12 + 110e-12, delta=1e-18)
+        self.assertEqual(tuning.period(4, 512, coarse=2), tuning.period(4, 512))
+        self.assertAlmostEqual(tuning.code_for(20, 1 / tuning.period(20, 300, coarse=0), coarse=0), 300, places=6)
+        with self.assertRaises(ilcm.ModelError):
+            tuning.period(4, 512, coarse=1)
+        again = ilcm.Tuning.from_dict(tuning.to_dict())
+        self.assertEqual(again.period(3, 100, coarse=3), tuning.period(3, 100, coarse=3))
+
     def test_round_trip_and_garbled(self):
         again = ilcm.Tuning.from_dict(self.tuning.to_dict())
         self.assertEqual(again.period(16, 100, 0), self.tuning.period(16, 100, 0))
@@ -252,6 +263,7 @@ class FakeLogic:
             setattr(self, name, FakeSignal())
         self.ckr = FakeSignal(on_set=self._edge)
         self.band, self.code, self.sd = FakeSignal(band), FakeSignal(code), FakeSignal(sd)
+        self.coarse = FakeSignal(ilcm.RANGE_REFERENCE)
         self.inj_en = FakeSignal(self.script[0])
         for name in ("pw", "nsel", "lock", "lol", "cal_fail", "state"):
             setattr(self, name, FakeSignal(0))
@@ -711,11 +723,14 @@ class RequiredFigures(unittest.TestCase):
     setUp, tearDown, figures = BenchFigures.setUp, BenchFigures.tearDown, BenchFigures.figures
 
     def test_coldstart_worst_and_no_lock(self):
-        self.reports = [{"n": 16, "state": 0, "lock_s": 2.1e-6, "run_s": 2.5e-6, "band": 15, "code": 600,
+        self.reports = [{"n": 16, "state": 0, "lock_s": 2.1e-6, "run_s": 2.5e-6, "coarse": 2, "band": 15, "code": 600,
                          "cal_fail": 0},
-                        {"n": 16, "state": 1, "lock_s": 2.6e-6, "run_s": 3e-6, "band": 15, "code": 600,
+                        {"n": 16, "state": 1, "lock_s": 2.6e-6, "run_s": 3e-6, "coarse": 2, "band": 15, "code": 600,
                          "cal_fail": 0}]
-        self.assertAlmostEqual(self.figures(model_bench._coldstart_figures)[0]["coldstart_us"], 2.6)
+        figures = self.figures(model_bench._coldstart_figures)[0]
+        self.assertAlmostEqual(figures["coldstart_us"], 2.6)
+        self.assertAlmostEqual(figures["coldstart_n16_us"], 2.6)
+        self.assertEqual(figures["coldstart_range_n16"], 2)
         self.reports.reverse()
         self.assertAlmostEqual(self.figures(model_bench._coldstart_figures)[0]["coldstart_us"], 2.6)
         self.reports[0]["lock_s"] = None
@@ -742,7 +757,7 @@ class RequiredFigures(unittest.TestCase):
         self.assertEqual(misses[1], "relock N 16: no lock before the gap")
 
     def bandwidth(self, response, held=True):
-        return [{"kind": "settle", "n": 16, "band": 15, "code": 600},
+        return [{"kind": "settle", "n": 16, "coarse": 2, "band": 15, "code": 600},
                 {"kind": "bandwidth", "n": 16, "tracking_shift": 4, "step_codes": 3.0, "response": response,
                  "lock_held": held, "band_held": True}]
 

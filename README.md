@@ -124,6 +124,7 @@ Runs outside CI, on transistors:
 | detector mismatch, 8 seeds at tt and ss_cold | sampler offset 33 and 29 mV (3 sigma), about 3.7 ps; INJ-to-SMP path 1.2 and 1.4 ps (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
 | ring with PMOS sources on P1 and N1 during the pulse, lock bench at N = 18 and in full at ss | stage 2 held at 53% or more of its tail, lesser side 0.370% at ss_hot and 0.630% at ss_cold against 0.457 and 0.774% for the committed ring in runs of one form; not adopted (`doc/notes/lock-range.md`) |
 | SMP from the reference buffer, lock bench at tt and ss and loop bench at tt and ss_cold | SMP 0.8 to 5.1 ps late on boundary 2 over N = 14 to 18, ftl_direction still 0; taken back after its CI run (`doc/notes/refpulse-smp-centre.md`) |
+| the ring bench over its four ranges at every corner and at the passive crossings, and bench model at the crossings (`make model-crossings`) | f_high 7.771 GHz at ff_cold with rfac and cfac 1.2, f_low 5.462 GHz and overlap 3.47% at ss_hot with 0.8; cold start at N = 14 and 18 in 2.64 to 2.78 us at both crossings (model), N = 15 to 17 not locking at the ss_hot crossing (`doc/notes/ring-passive-crossings.md`) |
 | N = 18 sweeps of 40 pulses at ss_cold and ff_hot, model from the saved parameters | beta 1.14 and 1.01, cold start 2.503 and 2.496 us, relock 15 and 15 cycles (model; `doc/notes/model-n18-relock.md`) |
 | the loop's step run at 3, 2 and 1 ps, tt and ss_hot, the CI run's codes and codes that bring the correction near zero | at one code the spur moves from -40.8 to -43.6 to -37.7 dBc at tt (-40.9, -36.3, -33.7 at ss_hot) with the correction; with it near zero 3 ps and 1 ps give -46.4 and -45.9 dBc and 1.19 and 1.26 ps of edge shift (`doc/notes/loop-time-step-accuracy.md`) |
 
@@ -131,14 +132,14 @@ Runs outside CI, on transistors:
 
 | block | design | notes |
 |---|---|---|
-| ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 25 fins on VBN and 24 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 240 fins to stage 1's tail, switches off stage 2's 24 (half its tail) and adds 40 fins to stage 3's; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md`, `doc/notes/ring-injected-cycle-tear.md` |
+| ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 25 fins on VBN and 24 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 240 fins to stage 1's tail, switches off stage 2's 24 (half its tail) and adds 40 fins to stage 3's; every tap capacitor, fixed, ranged and banded, is an nmos_slvt gate, and a coarse range of four (R0..R2) adds whole band steps so that the passive crossings keep 5.6 to 7.2 GHz | `doc/notes/ring-design.md`, `doc/notes/ring-injected-cycle-tear.md` |
 | bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, VBP3 held a set gate drive below VDD by a sense loop whose capacitors go to VDD, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md`, `doc/notes/bias-reference-supply.md`, `doc/notes/ring-supply-pushing.md` |
 | dac | 15 unary cells and 6 binary LSBs, 4 fins a LSB, sinking from stage 3's tail | `doc/notes/dac-design.md` |
 | refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate gated by INJ_EN, a replica path for SMP with a 4-bit trim SD (0.6 to 0.9 ps a code), and CKR; SMP and CKR run on while a pulse is dropped | `doc/notes/refpulse-design.md`, `doc/notes/refpulse-sd-trim.md` |
 | bbpd | an always-on preamplifier on each tap pair, three sense amplifiers clocked by SMP, hold latches and retiming on CKR's falling edge | `doc/notes/bbpd-design.md` |
 | outbuf | AC-coupled, self-biased CML to CMOS converter driving 20 fF | `doc/notes/outbuf-design.md` |
 | divider | TSPC chain of 2/3 cells for N = 14 to 18 | `doc/notes/divider-design.md` |
-| logic | sequencer, band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, the SMP alignment loop (one pulse dropped every 32nd cycle, SD stepped from the read after it), lock and loss of lock with a held-sextant check, missing-REF detector, registers | `doc/notes/rtl-logic.md`, `doc/notes/rtl-alignment-loop.md` |
+| logic | sequencer, range and band search, fine frequency measurement, landing codes for band hops, FTL with acquisition and tracking gears, the SMP alignment loop (one pulse dropped every 32nd cycle, SD stepped from the read after it), lock and loss of lock with a held-sextant check, missing-REF detector, registers | `doc/notes/rtl-logic.md`, `doc/notes/rtl-alignment-loop.md` |
 | logic layout | the logic on the stock ORFS flow for asap7 with RVT and LVT cells at 30% utilization, CKR at 400 MHz and DIV at 714 MHz with a one-period max-delay across the crossing, timed on the extracted layout at the slow and fast libraries alone with a 5% derate | `doc/notes/flow-design.md`, `doc/notes/flow-freqmeter-timing.md`, `doc/notes/flow-drc-recheck.md` |
 | model | edge by edge, the measured tuning and phase-transfer curve, with the RTL running inside it through cocotb | `doc/notes/model-design.md` |
 
@@ -162,6 +163,7 @@ keeps the review's findings with the test or run that covers each.
 | `make model-corners`, `make lock-corners` | benches model (every corner) and lock (slow corners) standalone |
 | `make flow` | the logic through the stock ORFS flow for asap7 and its timing at the slow and fast libraries (bench flow, into `build/flow`) |
 | `make flow-plot` | draws `doc/flow_layout.png` from the flow's own GDS, running the flow first if there is none |
+| `make model-crossings` | bench model at ff_cold with rfac and cfac 1.2 and at ss_hot with 0.8 |
 
 The project needs ngspice 45 with its OSDI and d_cosim support, Icarus Verilog 13, Python 3.11 with
 the packages in `requirements.txt` (NumPy, Matplotlib, cocotb), ASAP7 under `$PDK_ROOT`,

@@ -25,6 +25,7 @@ crossings (P above N) therefore come in a fixed order, which the detector logic 
 | VBP3 | gate of the stage 3 PMOS loads |
 | IDAC | stage 3 tail node, where the DAC sinks its current |
 | B0..B4 | band code, 1 switches capacitance in, so code 0 is the fastest band |
+| R0..R2 | coarse range as a thermometer code, range r has R0 to R(r-1) high, so range 0 is the fastest |
 | P1 N1 P2 N2 P3 N3 | ring taps |
 
 ## Stages
@@ -50,12 +51,30 @@ cycle gives the settings compared and the lock range.
 
 ## Capacitance
 
-Every capacitor on the taps is the gate of an nmos_slvt device at 80 nm. The fixed load is 198
+Every capacitor on the taps is the gate of an nmos_slvt device at 80 nm. The fixed load is 111
 fins on each tap with its channel at VSS. Each band bit switches 4, 8, 16, 32 or 64 fins on each
 tap: the channel node of a bit's six capacitors is driven by an inverter from Bk, so B high puts
 it at VSS (gates inverted, capacitance in) and B low puts it at VDD, which leaves about a seventh.
 The three differential pairs of taps draw no net current from that node at the ring frequency,
 so one small inverter serves six capacitors.
+
+The coarse range switches 36, 40 and 88 more fins on each tap in the same way, from R0, R1 and R2,
+except that each PMOS is half its pull-down, so that a range leaves as fast as it comes.
+These are 9, 10 and 22 times band bit 0, so range r + 1 at band b carries the same load as range r
+at band b + 9, 10 or 22. All four ranges therefore form one row of 73 loads, and the logic's hops
+cross a range end as they cross a band. At tt the ring bench reads band 0 of ranges 1, 2 and 3
+within 0.07% of the setting that shares its load (positions 9, 19 and 41 in the table), against
+band steps of 1.2 to 2%. Range 2
+carries 187 fins in and R2's 88 out, close to the 198-fin fixed load of the ring before the ranges,
+and it reads within 0.2% of that ring at both ends of the band code (8.212 against 8.196 GHz at
+band 0, code 0, and 5.2153 GHz for both at band 31, code 1023, tt).
+
+| range | R2 R1 R0 | positions of bands 0 to 31 |
+|---|---|---|
+| 0 | 0 0 0 | 0 to 31 |
+| 1 | 0 0 1 | 9 to 40 |
+| 2 | 0 1 1 | 19 to 50 |
+| 3 | 1 1 1 | 41 to 72 |
 
 Gate capacitance is used because it does not follow cfac, and in the kit's models it moves
 against rfac: per fin it is about 45% lower at ss than at ff, while the ideal loads are 50%
@@ -67,13 +86,35 @@ inside the 4.5% aimed for.
 
 ## Results
 
-From the `ring` bench, run as `signoff sim signoff/naplock.toml ring --corner C` (transistors).
-The bench drives the ring with its real next stages: the detector (SMP and CKR at 400 MHz from
-kit inverters), both output buffers with 20 fF on the serializer's pair and the divider's clock
-gates on the other, the top's wire, and every band and code line through a kit BUFx2. It measures
-every band at codes 0 and 1023, with one transient for each code. Overlap is how far band b + 1
-at code 0 lies above band b at code 1023. Drift is the frequency change at the band nearest
-6.4 GHz, code 512, from -40 to 125 C at the corner's process and supply.
+From the `ring` bench (transistors). The bench drives the ring with its real next stages: the
+detector (SMP and CKR at 400 MHz from kit inverters), both output buffers with 20 fF on the
+serializer's pair and the divider's clock gates on the other, the top's wire, and every range,
+band and code line through a kit BUFx2. It measures each of the 73 loads of the four ranges at
+codes 0 and 1023, in the fastest range that has it, with one transient for each code. Overlap is
+how far the next load at code 0 lies above a load at code 1023, so it includes the step from band
+31 of one range to the next range. Drift is the frequency change at the load nearest 6.4 GHz, code
+512, from -40 to 125 C at the corner's process and supply.
+
+| setting | f_low (GHz) | f_high (GHz) | overlap min | band step max | DAC range min | DAC step max | drift | bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.254 | 11.374 | 6.18% | 2.02% | 7.88% | 0.0091% | +6.26% | 293 s |
+| ss_hot | 4.354 | 10.720 | 5.50% | 1.79% | 6.92% | 0.0077% | -0.76% | 377 s |
+| ss_cold | 4.325 | 10.938 | 4.72% | 1.92% | 5.89% | 0.0090% | -0.76% | 283 s |
+| ff_cold | 3.721 | 10.920 | 6.16% | 2.36% | 8.49% | 0.0100% | +12.87% | 507 s |
+| ff_hot | 4.266 | 12.339 | 9.69% | 2.17% | 12.02% | 0.0142% | +13.60% | 466 s |
+| ff_cold, rfac and cfac 1.2 | 2.571 | 7.771 | 7.32% | 2.35% | 9.80% | 0.0132% | | 519 s |
+| ss_hot, rfac and cfac 0.8 | 5.462 | 13.181 | 3.47% | 1.73% | 5.22% | 0.0062% | | 317 s |
+
+The corners are standalone runs (`python3 -m benches.ring_bench --corner C`), the crossings
+`signoff sim signoff/naplock.toml ring --corner C --at rfac=R --at cfac=R`, each beside other
+simulations on the 8 cores. The runs at ff_cold repeated sweeps at 2 ps after the 3 ps step
+collapsed. Before the range switches' PMOS grew, the ss_cold and ff_cold crossing runs read the
+same figures within 0.2%, and the overlap within 0.2 points. Every
+row is met, at the crossings too. The worst overlap sits in range 0, whose bands are 2 to 2.4%
+apart. The least margins are at the
+ss_hot crossing, 2.5% on f_low and 0.47% on the overlap, where the DAC's range is narrowest.
+
+Before the ranges, with the present stages, the same bench read:
 
 | corner | f_low (GHz) | f_high (GHz) | overlap min | band step max | DAC range min | DAC step max | drift | bench CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -83,14 +124,7 @@ at code 0 lies above band b at code 1023. Drift is the frequency change at the b
 | ff_cold | 4.583 | 7.468 | 6.81% | 1.59% | 8.49% | 0.0096% | +13.34% | 354 s |
 | ff_hot | 5.233 | 8.655 | 10.29% | 1.49% | 11.93% | 0.0138% | +13.95% | 269 s |
 
-These are from `signoff sim signoff/naplock.toml ring --corner C`, one corner at a time, with the
-pulse that keeps half of stage 2's tail and VBP3 held against VDD, and every row was met. The
-rows ask at most 5.6 GHz for f_low, at least 7.2 GHz for f_high, at least 3% of overlap and at most
-0.05% a DAC step. The ends of the range keep 3.7% to spare at the worst corners (7.47 GHz at
-ff_cold, 5.31 GHz at ss_hot). The bench CPU time is that of its ngspice runs, measured by the
-bench itself, with about four other simulations on the 8 cores.
-
-With VBP3 fixed against VSS, the previous table read f_low 4.92 to 5.30 GHz, f_high 7.59 to
+With VBP3 fixed against VSS, an earlier table read f_low 4.92 to 5.30 GHz, f_high 7.59 to
 8.16 GHz, overlap 4.09 to 7.49% and drift -6.43% (ss) to +1.87% (ff). Holding the loads' gate
 drive against VDD took away the supply's part of the corner spread, so the slow corners got faster
 and ff_cold slower, and it changed the drift (see the known limits).
