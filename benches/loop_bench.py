@@ -142,7 +142,7 @@ class Plan:
     `codes` holds every code the logic may drive, the preset alone by default (the FTL held).
     """
 
-    def __init__(self, name, n, band, code, sd, control, edges, writes=(), step=MAX_STEP,
+    def __init__(self, name, n, band, code, sd, control, edges, writes=(), step=MAX_STEP, coarse=RANGE,
                  acquisition_step=ACQUISITION_STEP, state_b=False, codes=None, target=TARGET_BOUNDARY,
                  tail=0.6):
         self.name, self.n, self.edges, self.step, self.state_b = name, n, edges, step, state_b
@@ -150,7 +150,7 @@ class Plan:
             raise ValueError("a run with the FTL free needs the codes it can reach")
         self.drivers = drivers(codes if codes is not None else [code])
         # BAND[6:5] is the ring's range; the runs stay in range 2, where the tuning was measured
-        self.presets = {"PRESET_CTRL": control, "PRESET_NSEL": n, "PRESET_BAND": band | RANGE << 5,
+        self.presets = {"PRESET_CTRL": control, "PRESET_NSEL": n, "PRESET_BAND": band | coarse << 5,
                         "PRESET_CODE": code,
                         "PRESET_FTL": ftl_register(step=acquisition_step, target=target),
                         "PRESET_TRIM": trim_register(sd)}
@@ -315,10 +315,10 @@ def step_edges(n):
 STEP_RUN_STEP = SWEEP_STEP
 
 
-def step_plan(n, band, code, sd, state_b=False, target=TARGET_BOUNDARY):
+def step_plan(n, band, code, sd, state_b=False, target=TARGET_BOUNDARY, coarse=RANGE):
     # The FTL is held: its acquisition gear moves the code a step a cycle until the lock
     # window of 6N cycles has passed, which would walk the locked phase through the run.
-    return Plan("loop", n, band, code, sd, start_control(True), step_edges(n), step=STEP_RUN_STEP,
+    return Plan("loop", n, band, code, sd, start_control(True), step_edges(n), step=STEP_RUN_STEP, coarse=coarse,
                 state_b=state_b, target=target)
 
 
@@ -360,14 +360,14 @@ def direction_edges(n):
     return [start + k * T_REF for k in range(DIRECTION_CYCLES + 1)]
 
 
-def direction_plan(n, band, code, sd, codes_per_pct, target=TARGET_BOUNDARY):
+def direction_plan(n, band, code, sd, codes_per_pct, target=TARGET_BOUNDARY, coarse=RANGE):
     starts = direction_starts(code, codes_per_pct)
     control = start_control(False)
     edges = direction_edges(n)
     # the slow start's code is loaded at the CKR edge after REF edge SLOW_FROM - 1
     writes = code_writes(SLOW_FROM - 3, starts["slow"], control)
     codes = set(reach(starts["fast"], DIRECTION_CYCLES)) | set(reach(starts["slow"], DIRECTION_CYCLES))
-    return Plan("direction", n, band, starts["fast"], sd, control, edges, writes, step=DIRECTION_STEP,
+    return Plan("direction", n, band, starts["fast"], sd, control, edges, writes, step=DIRECTION_STEP, coarse=coarse,
                 codes=codes, target=target, tail=DIRECTION_TAIL), starts
 
 
@@ -406,13 +406,13 @@ SD_DROPS = (14, 20, 26)
 SD_CYCLES = 29
 
 
-def sd_plans(n, band, code, sd):
+def sd_plans(n, band, code, sd, coarse=RANGE):
     control = start_control(False)
     writes = [write for cycle in SD_DROPS for write in drop_writes(cycle, control)]
     edges = [FIRST_EDGE + k * T_REF for k in range(SD_CYCLES + 1)]
     return {side: Plan(f"sd_{side}", n, band, code, min(SD_TOP, max(0, sd + sign * SD_SPREAD)), control, edges,
                        writes, step=DIRECTION_STEP, acquisition_step=SD_STEP_GEAR,
-                       codes=reach(code, SD_CYCLES, SD_STEP_GEAR))
+                       codes=reach(code, SD_CYCLES, SD_STEP_GEAR), coarse=coarse)
             for side, sign in (("low", -1), ("high", 1))}
 
 
@@ -562,7 +562,7 @@ def response_gap(model, transistor, before, step):
     return 100 * float(np.max(np.abs(gap[before:]))) / abs(step)
 
 
-def model_error_pct(parameters, record, n, band, sd, folder):
+def model_error_pct(parameters, record, n, band, sd, folder, coarse=RANGE):
     """model_error_pct: the worse of the +T/8 and -T/8 steps, the model started from the transistors' state.
 
     The model gets the transistors' code, SD and ring phase at the pulse
@@ -584,13 +584,14 @@ def model_error_pct(parameters, record, n, band, sd, folder):
         phase = float(ring_phases(record, n, step_at - MODEL_BEFORE, step_at - MODEL_BEFORE + 1)[0])
         code = int(record.codes[step_at])
         drift = ring_drift(record, n, step_at)
-        own = fitted.tuning.frequency(band, code, fitted.temperature) * (1 + fitted.inj_shift)
+        own = fitted.tuning.frequency(band, code, fitted.temperature, coarse) * (1 + fitted.inj_shift)
         offset = n / (T_REF + drift) / own - 1
         print(f"step_{name}_drift_ps = {1e12 * drift:.4g}")
         print(f"step_{name}_model_offset_pct = {100 * offset:.4g}")
         delays, index = model_bench.phase_step_response(data, n, band, code, step, os.path.join(folder, name),
                                                         before=MODEL_LEAD, after=EIGHTH_CYCLES,
-                                                        phase=phase, control=start_control(True), offset=offset)
+                                                        phase=phase, control=start_control(True), offset=offset,
+                                                        coarse=coarse)
         model = np.asarray(delays[index - MODEL_BEFORE:index + EIGHTH_CYCLES])
         errors[name] = response_gap(model, transistor, MODEL_BEFORE, step)
         move = {"model": model, "transistor": transistor}
@@ -652,6 +653,8 @@ def settled_codes(setup, n):
     chosen = model_bench.aim_ftl(parameters, preset_sd=True)
     target, _ = chosen.get(n, chosen[16])
     band, code, sd, run = model_bench.calibrated_state(parameters, n, os.path.join(setup.folder, "model_calibrated"))
+    coarse = run["coarse"]
+    print(f"model_settled_range = {coarse}")
     print(f"model_settled_band = {band}")
     print(f"model_settled_code = {code}")
     print(f"model_settled_sd = {sd}")
@@ -665,14 +668,14 @@ def settled_codes(setup, n):
     print(f"model_drop_tone_multiple = {multiple}")
     print(f"model_ftl_target = {target}")
     codes_per_pct = 0.01 / abs(tuning.per_code)
-    return band, code, sd, codes_per_pct, parameters, target
+    return band, code, sd, codes_per_pct, parameters, target, coarse
 
 
-def sd_check(setup, n, band, code, sd, workers=2):
+def sd_check(setup, n, band, code, sd, workers=2, coarse=RANGE):
     """The post-drop reads at SD two codes below and above the chosen one."""
     reads, cpu = {}, 0.0
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {side: pool.submit(run_plan, setup, plan) for side, plan in sd_plans(n, band, code, sd).items()}
+        runs = {side: pool.submit(run_plan, setup, plan) for side, plan in sd_plans(n, band, code, sd, coarse).items()}
         for side, run in runs.items():
             folder, seconds, shift = run.result()
             record = LoopRecord(folder, setup.vdd, shift)
@@ -700,6 +703,7 @@ def main():
     parser.add_argument("--plot", default=None)
     parser.add_argument("--band", type=int, help="preset band, skipping the model")
     parser.add_argument("--code", type=int, help="preset DAC code, skipping the model")
+    parser.add_argument("--range", type=int, default=RANGE, choices=range(4), help="preset range, with --band and --code")
     parser.add_argument("--sd", type=int, default=SD_MID, help="preset SD code, with --band and --code")
     parser.add_argument("--target", type=int, default=TARGET_BOUNDARY, choices=[0, 1, 2],
                         help="FTL target boundary, with --band and --code")
@@ -718,16 +722,17 @@ def main():
         parameters = None
         if args.band is not None and args.code is not None:
             band, code, sd, codes_per_pct = args.band, args.code, args.sd, args.codes_per_pct
-            target = args.target
+            target, coarse = args.target, args.range
         else:
-            band, code, sd, codes_per_pct, parameters, target = settled_codes(setup, args.n)
+            band, code, sd, codes_per_pct, parameters, target, coarse = settled_codes(setup, args.n)
         own = resource.getrusage(resource.RUSAGE_SELF)
         fit_cpu = child_cpu_seconds() + own.ru_utime + own.ru_stime
+        print(f"preset_range = {coarse}")
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
         print(f"preset_sd = {sd}")
         if args.bench == "sd":
-            sd_check(setup, args.n, band, code, sd, args.workers)
+            sd_check(setup, args.n, band, code, sd, args.workers, coarse)
             return
         if not args.no_direction and not codes_per_pct:
             raise SimulationError("the direction run needs the DAC's codes per percent")
@@ -737,9 +742,9 @@ def main():
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
             step = direction = None
             if not args.direction_only:
-                step = pool.submit(run_plan, setup, step_plan(args.n, band, code, sd, args.state_b, target))
+                step = pool.submit(run_plan, setup, step_plan(args.n, band, code, sd, args.state_b, target, coarse))
             if not args.no_direction:
-                plan, starts = direction_plan(args.n, band, code, sd, codes_per_pct, target)
+                plan, starts = direction_plan(args.n, band, code, sd, codes_per_pct, target, coarse)
                 direction = pool.submit(run_plan, setup, plan)
             if step is not None:
                 folder, cpu, shift = step.result()
@@ -751,7 +756,7 @@ def main():
                 figures["direction_cpu_s"] = direction_cpu
         if parameters is not None and record is not None:
             figures["model_error_pct"] = model_error_pct(parameters, record, args.n, band, sd,
-                                                         os.path.join(setup.folder, "model_step"))
+                                                         os.path.join(setup.folder, "model_step"), coarse)
         own = resource.getrusage(resource.RUSAGE_SELF)
         figures["fit_cpu_s"] = fit_cpu
         figures["bench_cpu_s"] = child_cpu_seconds() + own.ru_utime + own.ru_stime

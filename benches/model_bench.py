@@ -826,7 +826,7 @@ if cocotb is not None:
         codes = sorted(r["code"] for r in tail)
         corrections = [r["correction_s"] for r in tail if r["correction_s"] is not None]
         drops = [k for k, r in enumerate(tail) if r["pulse"] is False]
-        _report(kind="calibrated", n=n, settled=settled, cycles=cycles, band=tail[-1]["band"],
+        _report(kind="calibrated", n=n, settled=settled, cycles=cycles, coarse=tail[-1]["coarse"], band=tail[-1]["band"],
                 code=codes[len(codes) // 2], code_span=[codes[0], codes[-1]], sd=tail[-1]["sd"],
                 sd_span=[min(r["sd"] for r in tail), max(r["sd"] for r in tail)],
                 lock_held=all(r["lock"] == 1 for r in tail), state=lock_state(loop.ring), delays=delays,
@@ -1044,7 +1044,7 @@ def drop_tone_dbc(run, n, frame=ALIGN_PERIOD):
 
 
 def phase_step_response(parameters, n, band, code, step, folder, before=40, after=30, phase=0.0, control=0x3,
-                        offset=0.0):
+                        offset=0.0, coarse=ilcm.RANGE_REFERENCE):
     """The model's response to a REF step, started as the transistor loop is (CTRL `control`, from band and code).
 
     REF's edges move `step` seconds later after `before` cycles. `offset` is
@@ -1053,7 +1053,7 @@ def phase_step_response(parameters, n, band, code, step, folder, before=40, afte
     crossing of P1 (seconds), unwrapped so that it moves by less than half a
     period from cycle to cycle, and the index of the first edge after the step.
     """
-    runs = run_model(parameters, "phase_step", folder, n=n, band=band, code=code, step=step,
+    runs = run_model(parameters, "phase_step", folder, n=n, band=band, code=code, step=step, coarse=coarse,
                      before=before, after=after, phase=phase, control=control, offset=offset)
     if not runs or any(delay is None for delay in runs[0]["delays"]):
         raise ilcm.ModelError("the phase-step run reported no phase for some cycle")

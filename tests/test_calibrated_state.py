@@ -13,7 +13,7 @@ MID = model_bench.SD_TOP // 2
 
 
 def report(**changes):
-    run = {"kind": "calibrated", "n": 16, "settled": True, "cycles": 4096, "band": 15, "code": 612,
+    run = {"kind": "calibrated", "n": 16, "settled": True, "cycles": 4096, "coarse": 2, "band": 15, "code": 612,
            "code_span": [610, 614], "sd": MID, "sd_span": [MID, MID + 1], "lock_held": True, "state": 0,
            "delays": [20e-12] * 1024, "drops": [32] * 31, "c_ps": 0.2}
     run.update(changes)
