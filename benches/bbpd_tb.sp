@@ -31,9 +31,11 @@ Xref_inv1 0 VDD ref_source ref_mid INVx1_ASAP7_75t_R
 Xref_inv2 0 VDD ref_mid REF INVx2_ASAP7_75t_R
 Venable enable_source 0 0
 Xenable_buf 0 VDD enable_source INJ_EN BUFx2_ASAP7_75t_R
+* SD at its mid code 32, PW at 0
 Vtrim trim_source 0 0
 Xtrim_buf 0 VDD trim_source TRIM BUFx2_ASAP7_75t_R
-Xref VDD 0 REF INJ_EN TRIM TRIM TRIM TRIM TRIM INJ SMP CKR refpulse
+Xsd_top_buf 0 VDD VDD SD_TOP BUFx2_ASAP7_75t_R
+Xref VDD 0 REF INJ_EN TRIM TRIM TRIM TRIM TRIM SD_TOP TRIM TRIM TRIM INJ SMP CKR refpulse
 
 * INJ load: about the ring's switch gates, which this testbench leaves out
 Cinj INJ 0 10f

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from benches import measure, ptc
+from benches import measure, ptc, smp_budget
 from benches import spice as bench
 
 F_REF = bench.F_REF
@@ -42,12 +42,13 @@ PULSES = 14
 # lock range by 0.006% (ss_cold, 14 pulses at each N).
 SPACING_CYCLES = 3.3
 SEED = 11
-# Random phases leave a gap over the stable zero often enough (20 ps at N = 18 in the CI run of
-# 070086c) that the fit there gave beta 2.45 or no stable zero, so the shortest period gets four
-# more pulses with stepped gaps that land them across the zero (ptc.locked_times). They add
-# 6% to the sweep's simulated time. N = 14 and 16 keep 14 random pulses, so their segments
-# and the loop bench's N = 16 sweep are unchanged.
-LOCKED_PULSES = {18: 4}
+# Random phases leave a gap over the stable zero often enough that the fit there gives a
+# steep slope or no stable zero (beta 2.45 at N = 18 in the CI run of 070086c, up to 6.9 with
+# the SMP path of 8ff8424, whose load on ref_buf moved every pulse phase). Each N therefore
+# gets four more pulses with stepped gaps that land them across the zero (ptc.locked_times),
+# which add 6% to the sweep's simulated time. On 14 random phases of a typical curve the fit
+# gave beta over 2 or no stable zero in 3 to 6% of seeds, and with the four added in 0.3%.
+LOCKED_PULSES = {14: 4, 16: 4, 18: 4}
 LOCKED_REACH = 0.08
 REF_HIGH = 0.4e-9
 FIT = {"before": 2, "skip": 2, "after": 1}
@@ -165,8 +166,10 @@ SAVES = ("v(REF) v(xtop.P1)-v(xtop.N1) v(xtop.P3)-v(xtop.N3) v(xtop.INJ) v(xtop.
          "v(xtop.xpd.pre_p0)-v(xtop.xpd.pre_n0) v(xtop.xpd.pre_p1)-v(xtop.xpd.pre_n1) "
          "v(xtop.xpd.pre_p2)-v(xtop.xpd.pre_n2) "
          "v(xtop.xpd.hold0)-v(xtop.xpd.hold_bar0) v(xtop.xpd.hold1)-v(xtop.xpd.hold_bar1) "
-         "v(xtop.xpd.hold2)-v(xtop.xpd.hold_bar2)")
-SAVE_NAMES = ["ref", "d1", "d3", "inj", "smp", "vbn", "sense1", "sense2", "sense3", "hold1", "hold2", "hold3"]
+         "v(xtop.xpd.hold2)-v(xtop.xpd.hold_bar2) "
+         "v(xtop.P1) v(xtop.N1) v(xtop.P2) v(xtop.N2) v(xtop.P3) v(xtop.N3)")
+SAVE_NAMES = ["ref", "d1", "d3", "inj", "smp", "vbn", "sense1", "sense2", "sense3", "hold1", "hold2", "hold3",
+              "p1", "n1", "p2", "n2", "p3", "n3"]
 
 
 def saved_nodes(saves):
@@ -370,7 +373,7 @@ def sweep_name(name, n, divides):
     return name if len(divides) == 1 else f"{name}_n{n}"
 
 
-def sweeps_run(setup, chosen, divides, name, pulses=PULSES, step=MAX_STEP):
+def sweeps_run(setup, chosen, divides, name, pulses=PULSES, step=MAX_STEP, workers=None):
     """The sweep for each N, each its own transient from the operating point, all at once.
 
     Returns (records, segments), a record for each segment.
@@ -379,7 +382,7 @@ def sweeps_run(setup, chosen, divides, name, pulses=PULSES, step=MAX_STEP):
 
     segments = sweep_segments(chosen, divides, pulses)
     names = [sweep_name(name, n, divides) for n in divides]
-    with ThreadPoolExecutor(max_workers=len(divides)) as pool:
+    with ThreadPoolExecutor(max_workers=workers or len(divides)) as pool:
         runs = [pool.submit(run, setup, deck_name, sweep_deck(setup, [segment], deck_name, step), step)
                 for deck_name, segment in zip(names, segments)]
         for future in runs:
@@ -442,11 +445,54 @@ def analyse_sweep(setup, record, segment, n):
 
     mask = (time > segment.pulses[0]) & (time < segment.disable)
     vbn = wave["vbn"][mask]
+    levels = tap_levels(time, wave, smp + lag[0])
     return dict(sampler, **{
-        "curve": curve, "analog": analog, "mismatches": mismatches, "smp_median": smp_delay,
+        "curve": curve, "analog": analog, "mismatches": mismatches, "smp_median": smp_delay, "taps": levels,
         "free_period": free_period, "width": (widths.min(), widths.max()), "period": period,
         "vbn_ripple": float(vbn.max() - vbn.min()), "halves": halves,
     })
+
+
+# a sample counts toward a tap's decision level when the tap is within this share of its swing
+NEAR_CROSSING = 0.25
+
+
+def tap_levels(time, wave, instants, near=NEAR_CROSSING):
+    """Each tap's common mode and differential slope where its amplifier decides.
+
+    Only instants at which the tap's differential lies within ``near`` of its
+    largest value count, since an amplifier's offset matters only near its
+    own crossing. Returns, for each tap, arrays of common mode (V) and of the
+    slope's magnitude (V/s), one entry per counted instant.
+    """
+    instants = np.asarray(instants, float)
+    if len(instants) < 2:
+        raise measure.MeasurementError("the tap levels need two decisions at least")
+    levels = []
+    for tap in (1, 2, 3):
+        p, n = wave[f"p{tap}"], wave[f"n{tap}"]
+        differential = np.interp(instants, time, p - n)
+        common = np.interp(instants, time, (p + n) / 2)
+        step = 0.5e-12
+        slope = (np.interp(instants + step, time, p - n) - np.interp(instants - step, time, p - n)) / (2 * step)
+        swing = np.max(np.abs(differential))
+        if not np.all(np.isfinite(differential)) or swing <= 0:
+            raise measure.MeasurementError(f"tap {tap} has no differential swing at the decisions")
+        mask = np.abs(differential) <= near * swing
+        levels.append((common[mask], np.abs(slope[mask])))
+    return levels
+
+
+def pooled_tap_levels(results):
+    """Median common mode (V) and slope (mV/ps) of each tap over every N's counted decisions."""
+    pooled = []
+    for tap in range(3):
+        common = np.concatenate([result["taps"][tap][0] for result in results.values()])
+        slope = np.concatenate([result["taps"][tap][1] for result in results.values()])
+        if len(common) < 3:
+            raise measure.MeasurementError(f"tap {tap + 1}: {len(common)} decisions near its crossing, 3 needed")
+        pooled.append((float(np.median(common)), float(np.median(slope)) * 1e-9))
+    return pooled
 
 
 def place_sampler(curve, analog, lags, smp_median):
@@ -641,6 +687,7 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="read the sweep already in the run folder")
     parser.add_argument("--pw", type=int, default=None, help="PW setting in place of the table")
     parser.add_argument("--netlist", default=None, help="block netlist in place of the project's, standalone only")
+    parser.add_argument("--workers", type=int, default=None, help="sweeps at once, one for each N by default")
     args = parser.parse_args()
     if args.corner:
         setup = bench.setup_standalone(args.corner, args.run or os.path.join(bench.ROOT, "build", "lock",
@@ -682,7 +729,7 @@ def main():
             segments = sweep_segments(chosen, divides, args.pulses)
             records = [read(setup, sweep_name("ptc", n, divides)) for n in divides]
         else:
-            records, segments = sweeps_run(setup, chosen, divides, "ptc", args.pulses, args.step)
+            records, segments = sweeps_run(setup, chosen, divides, "ptc", args.pulses, args.step, args.workers)
         results = {segment.n: analyse_sweep(setup, record, segment, segment.n)
                    for record, segment in zip(records, segments)}
         lags = pool_lags(results)
@@ -691,6 +738,11 @@ def main():
         sys.exit(1)
     print(f"sweeps = {len(divides)}")
     report(divides, chosen, results, lags)
+    try:
+        report_smp(setup.corner, divides, results)
+    except measure.MeasurementError as error:
+        print(f"lock_bench: {error}", file=sys.stderr)
+        sys.exit(1)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
@@ -742,6 +794,34 @@ def worst_figures(results):
         figures.update({"beta_min": min(betas), "beta_max": max(betas), "unstable_slope_min": min(unstable),
                         "smp_error_ps": 1e12 * max(errors, key=abs)})
     return figures
+
+
+def report_smp(corner, divides, results):
+    """SMP's distance from its target at SD's mid code for each N, SD's margin and the taps where they decide.
+
+    The target is the stable zero on the tap boundary nearest SMP, the one the
+    FTL is aimed at. Both lock states count, and a curve that does not lock
+    has no target, which fails.
+    """
+    errors = []
+    for n in divides:
+        result = results[n]
+        if not result["curve"].locks:
+            raise measure.MeasurementError(f"N {n}: the curve does not lock, so SMP has no target")
+        own = [1e12 * error for error, _ in result["errors"]]
+        errors += own
+        print(f"n{n}_smp_from_target_ps = {max(own, key=abs):.2f}")
+    print(f"smp_from_target_ps = {max(errors, key=abs):.2f}")
+    for tap, (common, slope) in enumerate(pooled_tap_levels(results), start=1):
+        print(f"tap{tap}_decision_cm_v = {common:.3f}")
+        print(f"tap{tap}_decision_slope_mv_ps = {slope:.2f}")
+    figures = smp_budget.entry(corner)
+    earlier, later = smp_budget.margins(errors, figures)
+    print(f"sd_reach_below_mid_ps = {figures['sd_below_mid_ps']:.2f}")
+    print(f"sd_reach_above_mid_ps = {figures['sd_above_mid_ps']:.2f}")
+    print(f"smp_spread_3sigma_ps = {figures['sampler_offset_3sigma_ps'] + figures['path_3sigma_ps']:.2f}")
+    print(f"smp_margin_earlier_ps = {earlier:.2f}")
+    print(f"smp_margin_later_ps = {later:.2f}")
 
 
 def report(divides, chosen, results, lags):

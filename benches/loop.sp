@@ -21,7 +21,7 @@ Xref2 0 VDDL REFB REF INVx2_ASAP7_75t_R
 
 * logic, held in reset for 0.3 ns
 Vrst RST_N 0 PWL(0 0 0.3n 0 0.32n {vdd})
-Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 INJ_EN_L SD0_L SD1_L SD2_L SD3_L PW0_L PW1_L PW2_L
+Xlogic VDDL 0 RST_N CKR DIV S0 S1 S2 INJ_EN_L SD0_L SD1_L SD2_L SD3_L SD4_L SD5_L PW0_L PW1_L PW2_L
 + B0_L B1_L B2_L B3_L B4_L T0_L T1_L T2_L T3_L T4_L T5_L T6_L T7_L T8_L T9_L T10_L T11_L T12_L
 + T13_L T14_L L0_L L1_L L2_L L3_L L4_L L5_L NS0_L NS1_L NS2_L NS3_L NS4_L LOCK naplock_logic_cosim
 
@@ -56,7 +56,7 @@ Xin_S1 0 VDDL S1 S1_in INVx1_ASAP7_75t_R
 Xin_S2 0 VDDL S2 S2_in INVx1_ASAP7_75t_R
 
 * analog top, serializer load on CKP and CKN
-Xtop VDD 0 REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4
+Xtop VDD 0 REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 B0 B1 B2 B3 B4
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5
 + NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV naplock
 Cload_p CKP 0 20f
@@ -73,7 +73,7 @@ run
 wrdata loop.txt v(REF) v(CKP) v(CKN) i(VDD) v(xtop.VBN) v(xtop.P1)-v(xtop.N1) v(xtop.INJ)
 wrdata samples.txt v(CKR) v(S0) v(S1) v(S2) v(LOCK)
 let code = 64*((v(T0) gt half) + (v(T1) gt half) + (v(T2) gt half) + (v(T3) gt half) + (v(T4) gt half) + (v(T5) gt half) + (v(T6) gt half) + (v(T7) gt half) + (v(T8) gt half) + (v(T9) gt half) + (v(T10) gt half) + (v(T11) gt half) + (v(T12) gt half) + (v(T13) gt half) + (v(T14) gt half)) + (v(L0) gt half) + 2*(v(L1) gt half) + 4*(v(L2) gt half) + 8*(v(L3) gt half) + 16*(v(L4) gt half) + 32*(v(L5) gt half)
-let sd = (v(SD0) gt half) + 2*(v(SD1) gt half) + 4*(v(SD2) gt half) + 8*(v(SD3) gt half)
+let sd = (v(SD0) gt half) + 2*(v(SD1) gt half) + 4*(v(SD2) gt half) + 8*(v(SD3) gt half) + 16*(v(SD4) gt half) + 32*(v(SD5) gt half)
 wrdata code.txt code sd
 .endc
 .end

@@ -12,7 +12,8 @@ import numpy as np
 
 from benches import measure
 from benches.lock_bench import MAX_STEP as SWEEP_STEP
-from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, ROOT, TOP, T_REF,
+from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, ROOT, SD_BITS, SD_MID,
+                           SD_TOP, TOP, T_REF,
                            SimulationError, ngspice_batch, ref_pwl, ring_kick, setup_from_signoff,
                            setup_standalone, write_spiceinit)
 from model.ilcm import ModelError
@@ -35,8 +36,9 @@ TRACK_SHIFT = 6
 ACQUISITION_STEP = 1
 POLARITY = 0
 TARGET_BOUNDARY = 0
-SD_MID = 8
-SD_TOP = 15
+# The register keeps its 4-bit SD field until the logic's map is widened, and the logic
+# takes it as SD's top four bits.
+SD_FIELD_SHIFT = 2
 ALIGN_PERIOD = 32
 
 
@@ -48,7 +50,8 @@ def trim_register(sd=SD_MID, align=True, period=ALIGN_PERIOD):
     """TRIM with SD's start code, PW from the logic's table, and the alignment loop's enable and period."""
     if not 0 <= sd <= SD_TOP:
         raise ValueError(f"SD code {sd} is outside 0..{SD_TOP}")
-    return sd | int(align) << 8 | period << 9
+    field = min(SD_TOP >> SD_FIELD_SHIFT, (sd + (1 << SD_FIELD_SHIFT - 1)) >> SD_FIELD_SHIFT)
+    return field | int(align) << 8 | period << 9
 
 
 def start_control(hold):
@@ -121,9 +124,10 @@ def drivers(codes, sd_moves=False):
     if not levels:
         raise ValueError("a run drives at least one code")
     moving = {pin for pin in levels[0] if len({level[pin] for level in levels}) > 1}
-    moving |= {f"SD{k}" for k in range(4)} if sd_moves else set()
+    sd_pins = [f"SD{k}" for k in range(SD_BITS)]
+    moving |= set(sd_pins) if sd_moves else set()
     lines = []
-    for pin in list(levels[0]) + [f"SD{k}" for k in range(4)]:
+    for pin in list(levels[0]) + sd_pins:
         lines.append(f"Xb_{pin} 0 VDDL {pin}_L {pin} BUFx2_ASAP7_75t_R" if pin in moving
                      else f"Rb_{pin} {pin}_L {pin} {HELD_DRIVE}")
     return "".join(line + "\n" for line in lines)

@@ -31,11 +31,11 @@
 `define LOOP_WRITE(at, address, value) \
   at: begin reg_write = 1'b1; reg_addr = 4'(address); reg_wdata = 16'(value); end
 
-// Outputs leave through two ports as in naplock_cosim, dout[39:0] on the
+// Outputs leave through two ports as in naplock_cosim, dout[41:0] on the
 // ngspice side.
 module loop_cosim (
   input  wire [5:0]   din,
-  output wire [39:31] dout_high,
+  output wire [41:31] dout_high,
   output wire [30:0]  dout_low
 );
 
@@ -45,7 +45,7 @@ module loop_cosim (
   wire [4:0]  nsel;
   wire [14:0] therm;
   wire [5:0]  lsb;
-  wire [3:0]  sd;
+  wire [5:0]  sd;
   wire [2:0]  pw;
 
   reg  [15:0] cycle;

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from benches import measure
+from benches import measure, smp_budget
 from model import ilcm
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -43,8 +43,8 @@ def typical_parameters():
         "inj_shift": -0.002,
         "lock_phase": 3 / 6,
         "sampler_offsets": [0.0, 0.0, 0.0],
-        "sd_step_s": 1.0e-12,
-        "sd_mid": 8,
+        "sd_step_s": 0.5e-12,
+        "sd_mid": 32,
         "jitter": {"ring_per_cycle_s": 0.3e-12, "sample_s": 0.5e-12},
         "startup_s": 0.3e-6,
         "supply_ramp_s": 20e-9,
@@ -319,15 +319,18 @@ def ftl_value(target, shift=None, base=FTL_RESET):
     return value
 
 
-# TRIM: [3:0] SD, [8] alignment enable, [15:9] alignment period
+# TRIM: [3:0] SD's top four bits, [8] alignment enable, [15:9] alignment period. The logic
+# starts SD from the field times four until its register map is widened.
 TRIM_RESET = 0x4108
-SD_TOP = 15
+SD_TOP = 63
+SD_FIELD_SHIFT = 2
 
 
 def trim_value(sd, base=TRIM_RESET):
     if not 0 <= sd <= SD_TOP:
         raise ilcm.ModelError(f"SD code {sd} is outside 0..{SD_TOP}")
-    return (base & ~0xF) | sd
+    field = min(SD_TOP >> SD_FIELD_SHIFT, (sd + (1 << SD_FIELD_SHIFT - 1)) >> SD_FIELD_SHIFT)
+    return (base & ~0xF) | field
 
 
 def boundaries(data):
@@ -1170,7 +1173,13 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
                                      others=others)
     if divider is None:
         stand_ins.append("divider")
-    stand_ins.append("sampler offsets (zero) and SD step (typical)")
+    step = smp_budget.figure(setup.corner, "sd_mean_step_ps")
+    if step is not None:
+        data["sd_step_s"] = step * 1e-12
+        figures["sd_step_ps"] = step
+        stand_ins.append("sampler offsets (zero)")
+    else:
+        stand_ins.append("sampler offsets (zero) and SD step (typical)")
     return data, stand_ins, figures
 
 

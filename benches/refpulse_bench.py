@@ -2,7 +2,8 @@
 
 python3 -m benches.refpulse_bench sweep --corner tt --run build/refpulse/sweep_tt [--errors -4.8 -5.3]
 python3 -m benches.refpulse_bench drop --corner tt --run build/refpulse/drop_tt
-python3 -m benches.refpulse_bench offset --corner tt --seeds 1 8 --run build/bbpd/offset_tt
+python3 -m benches.refpulse_bench offset --corner tt --seeds 1 8 --lock-log build/lock_tt.log --run build/bbpd/offset_tt
+python3 -m benches.refpulse_bench path --corner tt --seeds 1 8 --run build/refpulse/path_tt
 """
 import argparse
 import math
@@ -14,16 +15,18 @@ import sys
 
 from benches import spice
 
-SD_CODES = 16
-SD_MID = 8
+SD_BITS = 6
+SD_CODES = 1 << SD_BITS
+SD_MID = SD_CODES // 2
 SIGMA_ONE_FIN = 0.015
 
 # detector offset run: one decision every 0.5 ns, levels in mV
 OFFSET_PERIOD = 500e-12
 OFFSET_FIRST = 1.0e-9
-OFFSET_SPAN_MV = 36.0
-OFFSET_STEP_MV = 2.0
-TAP_COMMON_MODE = {"tt": 0.583, "ss_hot": 0.549, "ss_cold": 0.565, "ff_cold": 0.607, "ff_hot": 0.599}
+# The tap-1 amplifier decides near 0.27 V at ss_hot, where its preamplifier's gain is about 0.3,
+# so the span reaches well past the 36 mV that sufficed at the ring's resting common mode.
+OFFSET_SPAN_MV = 80.0
+OFFSET_STEP_MV = 4.0
 
 
 def seeded_netlist(text, seed, sigma_one_fin=SIGMA_ONE_FIN):
@@ -67,7 +70,7 @@ def three_sigma(values):
 
 
 def sd_summary(delays):
-    """Steps and span of SMP's delay over the sixteen SD codes."""
+    """Steps and span of SMP's delay over every SD code."""
     if len(delays) != SD_CODES:
         raise ValueError(f"expected {SD_CODES} delays, got {len(delays)}")
     if not all(math.isfinite(d) for d in delays):
@@ -125,7 +128,32 @@ def parse_drop(log):
     return figures
 
 
-def testbench(setup, sweep):
+# Each code gets one REF cycle, and the trim node has settled well inside 0.3 ns.
+SWEEP_TREF = 0.625e-9
+SWEEP_TFIRST = 1e-9
+INJ_LOAD = """* INJ load: the ring's injection switches, lowest band, no DAC current
+Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
+Xring VDD 0 INJ VBI VBN VBN3 VBP3 IDAC 0 0 0 0 0 P1 N1 P2 N2 P3 N3 ring
+"""
+# SMP's delay from REF moves by less than 0.01 ps when the ring on INJ is replaced by its
+# switch gates' capacitance, and the deck then runs several times faster.
+INJ_GATES = "* INJ load: the ring's switch gates as a capacitor\nCinj INJ 0 10f\n"
+
+
+def sd_sweep_sources(codes=SD_CODES, tref=SWEEP_TREF, tfirst=SWEEP_TFIRST):
+    """SD bit sources that hold code k - 1 from REF's low half before edge k."""
+    lines = []
+    for bit in range(SD_BITS):
+        points = ["0 0"]
+        for code in range(1, codes):
+            change = tfirst + code * tref + 0.75 * tref
+            before, after = ((code - 1) >> bit) & 1, (code >> bit) & 1
+            points.append(f"{change:.5e} {{vdd*{before}}} {change + 20e-12:.5e} {{vdd*{after}}}")
+        lines.append(f"Vsd{bit} sd{bit}_source 0 pwl(" + "\n+ ".join(points) + ")")
+    return lines
+
+
+def testbench(setup, sweep, codes=SD_CODES, ring=True):
     with open(os.path.join(spice.ROOT, "benches", "refpulse_tb.sp")) as handle:
         deck = handle.read()
     blocks = ".include ../circuits/refpulse.sp\n.include ../circuits/ring.sp\n.include ../circuits/bias.sp\n"
@@ -134,20 +162,28 @@ def testbench(setup, sweep):
     deck = deck.replace(".include ../build/corners/tt.inc\n",
                         f".include {setup.header}\n.include {spice.KIT_CELLS}\n")
     deck = deck.replace(blocks, f".include {setup.netlist}\n")
+    if not ring:
+        if INJ_LOAD not in deck:
+            raise ValueError("refpulse_tb.sp no longer has the ring load this bench replaces")
+        deck = deck.replace(INJ_LOAD, INJ_GATES)
     if sweep:
-        default = ".param pw=3 sd=8 sweep=0 tref=2.5n"
+        default = ".param pw=3 sd=32 sweep=0 codes=64 tref=2.5n"
         if default not in deck:
             raise ValueError("refpulse_tb.sp no longer has the parameter line this bench replaces")
-        deck = deck.replace(default, ".param pw=3 sd=8 sweep=1 tref=1.25n")
+        deck = deck.replace(default, f".param pw=3 sd=0 sweep=1 codes={codes} tref={SWEEP_TREF * 1e9:g}n")
+        for bit, source in enumerate(sd_sweep_sources(codes)):
+            static = f"Vsd{bit} sd{bit}_source 0 {{vdd*(floor(sd/{1 << bit}) - 2*floor(sd/{2 << bit}))}}\n"
+            if static not in deck:
+                raise ValueError(f"refpulse_tb.sp no longer has the SD{bit} source this bench replaces")
+            deck = deck.replace(static, source + "\n")
     return deck
 
 
-def offset_deck(setup, netlist, levels):
+def offset_deck(setup, netlist, levels, commons):
     points = [f"0 {levels[0] * 1e-3:.5f}"]
     for k in range(1, len(levels)):
         time = OFFSET_FIRST + (k - 0.5) * OFFSET_PERIOD
         points += [f"{time:.5e} {levels[k - 1] * 1e-3:.5f}", f"{time + 10e-12:.5e} {levels[k] * 1e-3:.5f}"]
-    common = TAP_COMMON_MODE[setup.corner]
     stop = OFFSET_FIRST + len(levels) * OFFSET_PERIOD
     lines = ["bbpd offset run", f".include {setup.header}", f".include {spice.KIT_CELLS}",
              f".include {netlist}", ".options abstol=1e-10",
@@ -157,10 +193,10 @@ def offset_deck(setup, netlist, levels):
              "Xsmp_inv 0 VDD clock_bar SMP INVx5_ASAP7_75t_R",
              "Xckr_inv 0 VDD clock_bar CKR INVx2_ASAP7_75t_R",
              "Csmp SMP 0 1f",
-             "Vdiff diff 0 pwl(" + " ".join(points) + ")",
-             f"Bp tap_p 0 V={common} + v(diff)/2", f"Bn tap_n 0 V={common} - v(diff)/2"]
-    for tap in (1, 2, 3):
-        lines += [f"Rp{tap} tap_p P{tap} 1k", f"Rn{tap} tap_n N{tap} 1k",
+             "Vdiff diff 0 pwl(" + " ".join(points) + ")"]
+    for tap, common in enumerate(commons, start=1):
+        lines += [f"Bp{tap} tap_p{tap} 0 V={common:.4f} + v(diff)/2", f"Bn{tap} tap_n{tap} 0 V={common:.4f} - v(diff)/2",
+                  f"Rp{tap} tap_p{tap} P{tap} 1k", f"Rn{tap} tap_n{tap} N{tap} 1k",
                   f"Cw_p{tap} P{tap} 0 {{cwire}}", f"Cw_n{tap} N{tap} 0 {{cwire}}"]
     lines += ["Xdut VDD 0 SMP CKR P1 N1 P2 N2 P3 N3 S0 S1 S2 bbpd"]
     lines += [f"Xload{k} 0 VDD S{k} load{k} INVx1_ASAP7_75t_R" for k in range(3)]
@@ -184,12 +220,43 @@ def decisions_from(path, count, vdd):
     return taps
 
 
-def run_offset(setup, seeds):
+def decision_levels(log):
+    """Each tap's common mode (V) and slope (mV/ps) where its amplifier decides, from a lock bench log."""
+    levels = []
+    for tap in (1, 2, 3):
+        common = re.search(rf"^tap{tap}_decision_cm_v = (\S+)\s*$", log, re.M)
+        slope = re.search(rf"^tap{tap}_decision_slope_mv_ps = (\S+)\s*$", log, re.M)
+        if not common or not slope:
+            raise ValueError(f"the lock bench log lacks tap {tap}'s decision level")
+        common, slope = float(common.group(1)), float(slope.group(1))
+        if not (0 < common < 1.0 and math.isfinite(slope) and slope > 0):
+            raise ValueError(f"tap {tap}: decision level {common} V at {slope} mV/ps is out of range")
+        levels.append((common, slope))
+    return levels
+
+
+def offset_figures(offsets, slopes):
+    """3 sigma of each tap's offset in mV and ps, and the worst tap in ps.
+
+    ``offsets`` holds one list of offsets (mV) a tap over the seeds, and
+    ``slopes`` each tap's slope (mV/ps) where it decides.
+    """
+    if len(offsets) != len(slopes) or not offsets:
+        raise ValueError("one slope for each tap's offsets")
+    if any(not math.isfinite(slope) or slope <= 0 for slope in slopes):
+        raise ValueError("slopes must be positive")
+    millivolts = [three_sigma(values) for values in offsets]
+    picoseconds = [mv / slope for mv, slope in zip(millivolts, slopes)]
+    return millivolts, picoseconds, max(picoseconds)
+
+
+def run_offset(setup, seeds, levels):
     count = int(round(2 * OFFSET_SPAN_MV / OFFSET_STEP_MV)) + 1
-    levels = [-OFFSET_SPAN_MV + k * OFFSET_STEP_MV for k in range(count)]
+    span = [-OFFSET_SPAN_MV + k * OFFSET_STEP_MV for k in range(count)]
+    commons = [common for common, _ in levels]
     with open(os.path.join(spice.ROOT, "circuits", "bbpd.sp")) as handle:
         text = handle.read()
-    offsets = []
+    offsets = [[], [], []]
     for seed in seeds:
         name = f"seed{seed}"
         folder = os.path.join(setup.folder, name)
@@ -198,31 +265,82 @@ def run_offset(setup, seeds):
         with open(netlist, "w") as handle:
             handle.write(seeded_netlist(text, seed))
         seed_setup = spice.Setup(setup.corner, setup.vdd, folder, setup.header, setup.netlist)
-        spice.run_ngspice(seed_setup, "offset", offset_deck(setup, netlist, levels))
+        spice.run_ngspice(seed_setup, "offset", offset_deck(setup, netlist, span, commons))
         for tap, seen in enumerate(decisions_from(os.path.join(folder, "decisions.txt"), count, setup.vdd)):
-            offset = trip_point(levels, seen)
-            offsets.append(offset)
+            offset = trip_point(span, seen)
+            offsets[tap].append(offset)
             print(f"seed{seed}_tap{tap}_offset_mv = {offset:+.1f}")
-    print(f"offset_3sigma_mv = {three_sigma(offsets):.1f}")
+    millivolts, picoseconds, worst = offset_figures(offsets, [slope for _, slope in levels])
+    for tap, ((common, slope), mv, ps) in enumerate(zip(levels, millivolts, picoseconds)):
+        print(f"tap{tap}_common_mode_v = {common:.3f}")
+        print(f"tap{tap}_offset_3sigma_mv = {mv:.1f}")
+        print(f"tap{tap}_offset_3sigma_ps = {ps:.2f}  (at {slope:.2f} mV/ps)")
+    print(f"offset_3sigma_mv = {three_sigma(sum(offsets, [])):.1f}")
+    print(f"offset_3sigma_ps = {worst:.2f}")
+
+
+def run_path(setup, seeds):
+    """INJ's centre to SMP over seeded refpulse netlists, on the design deck at SD's mid code."""
+    with open(setup.netlist) as handle:
+        cells = handle.read()
+    start = cells.index(".subckt refpulse ")
+    end = cells.index(".ends refpulse", start)
+    delays = []
+    for seed in seeds:
+        folder = os.path.join(setup.folder, f"seed{seed}")
+        os.makedirs(folder, exist_ok=True)
+        netlist = os.path.join(folder, "cells_seeded.spice")
+        with open(netlist, "w") as handle:
+            handle.write(cells[:start] + seeded_netlist(cells[start:end], seed) + cells[end:])
+        seed_setup = spice.Setup(setup.corner, setup.vdd, folder, setup.header, netlist)
+        delay = parse_path(spice.run_ngspice(seed_setup, "path", testbench(seed_setup, False, ring=False)))
+        delays.append(delay)
+        print(f"seed{seed}_smp_from_centre_ps = {delay:+.2f}")
+    print(f"path_3sigma_ps = {three_sigma(delays):.2f}")
+
+
+def parse_path(log):
+    """SMP against INJ's centre on REF edge 2 of a drop run."""
+    parse_drop(log)
+    match = re.search(r"^edge 2 pulse_ps \S+ smp_from_centre_ps (\S+)", log, re.M)
+    if not match:
+        raise ValueError("drop log lacks edge 2's pulse")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise ValueError("SMP against INJ's centre is not finite")
+    return value
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=("sweep", "drop", "offset"))
+    parser.add_argument("mode", choices=("sweep", "drop", "offset", "path"))
     parser.add_argument("--corner", required=True)
     parser.add_argument("--run", required=True)
+    parser.add_argument("--at", default=None, help="passive factors, e.g. rfac=1.2,cfac=1.2")
     parser.add_argument("--seeds", type=int, nargs=2, default=(1, 8), metavar=("FIRST", "LAST"))
+    parser.add_argument("--ring", action="store_true", help="sweep with the ring on INJ instead of its gates")
+    parser.add_argument("--lock-log", default=None, help="lock bench log with the taps' decision levels (offset)")
     parser.add_argument("--errors", type=float, nargs="*", default=(), metavar="PS",
                         help="SMP's error against its boundary at the mid code (late positive), from the lock bench")
     args = parser.parse_args(argv)
-    setup = spice.setup_standalone(args.corner, os.path.abspath(args.run))
+    setup = spice.setup_standalone(args.corner, os.path.abspath(args.run), at=passives(args.at))
+    print(f"corner = {args.corner}{'' if not args.at else '@' + args.at}")
+    seeds = range(args.seeds[0], args.seeds[1] + 1)
 
     if args.mode == "offset":
-        run_offset(setup, range(args.seeds[0], args.seeds[1] + 1))
-        return
+        if not args.lock_log:
+            parser.error("offset needs --lock-log")
+        with open(args.lock_log) as handle:
+            levels = decision_levels(handle.read())
+        run_offset(setup, seeds, levels)
+        return 0
+    if args.mode == "path":
+        run_path(setup, seeds)
+        return 0
 
-    log = spice.run_ngspice(setup, args.mode, testbench(setup, args.mode == "sweep"))
-    if args.mode == "sweep":
+    sweep = args.mode == "sweep"
+    log = spice.run_ngspice(setup, args.mode, testbench(setup, sweep, ring=args.ring or not sweep))
+    if sweep:
         from_ref, from_centre = parse_sweep(log)
         for code, (delay, centre) in enumerate(zip(from_ref, from_centre)):
             print(f"sd{code}_smp_from_ref_ps = {delay:.2f}  (from INJ centre {centre:+.2f})")
@@ -234,6 +352,20 @@ def main(argv=None):
     else:
         for name, value in parse_drop(log).items():
             print(f"{name} = {value}")
+    return 0
+
+
+def passives(text):
+    """{name: value} from "rfac=1.2,cfac=1.2"; an unknown name or a bad value fails."""
+    if not text:
+        return {}
+    found = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if name not in ("rfac", "cfac") or not value:
+            raise ValueError(f"can't read passive factor {item!r}")
+        found[name] = float(value)
+    return found
 
 
 if __name__ == "__main__":

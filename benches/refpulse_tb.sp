@@ -12,11 +12,12 @@ refpulse testbench: pulse width, sampling edge, SD trim and a dropped pulse
 * the operating point singular. A 100 Mohm shunt on every node, as in the top-level decks, holds them.
 .options rshunt=1e8
 
-* drop: INJ_EN low for one CKR cycle. sweep: SD steps 0 to 15, one code a REF cycle.
-.param pw=3 sd=8 sweep=0 tref=2.5n
+* drop: INJ_EN low for one CKR cycle. sweep: SD steps through its codes, one a REF cycle.
+.param pw=3 sd=32 sweep=0 codes=64 tref=2.5n
 .param tfirst=1n
 Vinfo_tref info_tref 0 {tref*1e9}
 Vinfo_sweep info_sweep 0 {sweep}
+Vinfo_codes info_codes 0 {codes}
 Vinfo_tfirst info_tfirst 0 {tfirst*1e9}
 
 * The supply ramps up because the kit flops and the width varactors leave no operating point
@@ -44,141 +45,21 @@ Vpw1 pw1_source 0 {vdd*(floor(pw/2) - 2*floor(pw/4))}
 Xpw1_buf 0 VDD pw1_source PW1 BUFx2_ASAP7_75t_R
 Vpw2 pw2_source 0 {vdd*(floor(pw/4) - 2*floor(pw/8))}
 Xpw2_buf 0 VDD pw2_source PW2 BUFx2_ASAP7_75t_R
-* SD holds sd, or in sweep runs takes code k - 1 in REF's low half before edge k.
-Vsd0 sd0_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/1) - 2*floor(sd*(1 - sweep)/2))}
-+ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/1) - 2*floor((sd*(1 - sweep) + 0*sweep)/2))}
-+ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/1) - 2*floor((sd*(1 - sweep) + 1*sweep)/2))}
-+ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/1) - 2*floor((sd*(1 - sweep) + 1*sweep)/2))}
-+ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/1) - 2*floor((sd*(1 - sweep) + 2*sweep)/2))}
-+ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/1) - 2*floor((sd*(1 - sweep) + 2*sweep)/2))}
-+ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/1) - 2*floor((sd*(1 - sweep) + 3*sweep)/2))}
-+ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/1) - 2*floor((sd*(1 - sweep) + 3*sweep)/2))}
-+ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/1) - 2*floor((sd*(1 - sweep) + 4*sweep)/2))}
-+ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/1) - 2*floor((sd*(1 - sweep) + 4*sweep)/2))}
-+ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/1) - 2*floor((sd*(1 - sweep) + 5*sweep)/2))}
-+ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/1) - 2*floor((sd*(1 - sweep) + 5*sweep)/2))}
-+ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/1) - 2*floor((sd*(1 - sweep) + 6*sweep)/2))}
-+ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/1) - 2*floor((sd*(1 - sweep) + 6*sweep)/2))}
-+ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/1) - 2*floor((sd*(1 - sweep) + 7*sweep)/2))}
-+ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/1) - 2*floor((sd*(1 - sweep) + 7*sweep)/2))}
-+ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/1) - 2*floor((sd*(1 - sweep) + 8*sweep)/2))}
-+ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/1) - 2*floor((sd*(1 - sweep) + 8*sweep)/2))}
-+ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/1) - 2*floor((sd*(1 - sweep) + 9*sweep)/2))}
-+ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/1) - 2*floor((sd*(1 - sweep) + 9*sweep)/2))}
-+ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/1) - 2*floor((sd*(1 - sweep) + 10*sweep)/2))}
-+ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/1) - 2*floor((sd*(1 - sweep) + 10*sweep)/2))}
-+ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/1) - 2*floor((sd*(1 - sweep) + 11*sweep)/2))}
-+ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/1) - 2*floor((sd*(1 - sweep) + 11*sweep)/2))}
-+ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/1) - 2*floor((sd*(1 - sweep) + 12*sweep)/2))}
-+ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/1) - 2*floor((sd*(1 - sweep) + 12*sweep)/2))}
-+ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/1) - 2*floor((sd*(1 - sweep) + 13*sweep)/2))}
-+ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/1) - 2*floor((sd*(1 - sweep) + 13*sweep)/2))}
-+ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/1) - 2*floor((sd*(1 - sweep) + 14*sweep)/2))}
-+ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/1) - 2*floor((sd*(1 - sweep) + 14*sweep)/2))}
-+ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/1) - 2*floor((sd*(1 - sweep) + 15*sweep)/2))}
-+ )
+* SD holds sd. The sweep of refpulse_bench puts code k - 1 on it in REF's low half before edge k.
+Vsd0 sd0_source 0 {vdd*(floor(sd/1) - 2*floor(sd/2))}
 Xsd0_buf 0 VDD sd0_source SD0 BUFx2_ASAP7_75t_R
-Vsd1 sd1_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/2) - 2*floor(sd*(1 - sweep)/4))}
-+ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/2) - 2*floor((sd*(1 - sweep) + 0*sweep)/4))}
-+ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/2) - 2*floor((sd*(1 - sweep) + 1*sweep)/4))}
-+ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/2) - 2*floor((sd*(1 - sweep) + 1*sweep)/4))}
-+ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/2) - 2*floor((sd*(1 - sweep) + 2*sweep)/4))}
-+ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/2) - 2*floor((sd*(1 - sweep) + 2*sweep)/4))}
-+ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/2) - 2*floor((sd*(1 - sweep) + 3*sweep)/4))}
-+ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/2) - 2*floor((sd*(1 - sweep) + 3*sweep)/4))}
-+ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/2) - 2*floor((sd*(1 - sweep) + 4*sweep)/4))}
-+ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/2) - 2*floor((sd*(1 - sweep) + 4*sweep)/4))}
-+ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/2) - 2*floor((sd*(1 - sweep) + 5*sweep)/4))}
-+ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/2) - 2*floor((sd*(1 - sweep) + 5*sweep)/4))}
-+ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/2) - 2*floor((sd*(1 - sweep) + 6*sweep)/4))}
-+ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/2) - 2*floor((sd*(1 - sweep) + 6*sweep)/4))}
-+ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/2) - 2*floor((sd*(1 - sweep) + 7*sweep)/4))}
-+ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/2) - 2*floor((sd*(1 - sweep) + 7*sweep)/4))}
-+ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/2) - 2*floor((sd*(1 - sweep) + 8*sweep)/4))}
-+ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/2) - 2*floor((sd*(1 - sweep) + 8*sweep)/4))}
-+ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/2) - 2*floor((sd*(1 - sweep) + 9*sweep)/4))}
-+ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/2) - 2*floor((sd*(1 - sweep) + 9*sweep)/4))}
-+ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/2) - 2*floor((sd*(1 - sweep) + 10*sweep)/4))}
-+ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/2) - 2*floor((sd*(1 - sweep) + 10*sweep)/4))}
-+ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/2) - 2*floor((sd*(1 - sweep) + 11*sweep)/4))}
-+ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/2) - 2*floor((sd*(1 - sweep) + 11*sweep)/4))}
-+ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/2) - 2*floor((sd*(1 - sweep) + 12*sweep)/4))}
-+ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/2) - 2*floor((sd*(1 - sweep) + 12*sweep)/4))}
-+ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/2) - 2*floor((sd*(1 - sweep) + 13*sweep)/4))}
-+ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/2) - 2*floor((sd*(1 - sweep) + 13*sweep)/4))}
-+ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/2) - 2*floor((sd*(1 - sweep) + 14*sweep)/4))}
-+ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/2) - 2*floor((sd*(1 - sweep) + 14*sweep)/4))}
-+ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/2) - 2*floor((sd*(1 - sweep) + 15*sweep)/4))}
-+ )
+Vsd1 sd1_source 0 {vdd*(floor(sd/2) - 2*floor(sd/4))}
 Xsd1_buf 0 VDD sd1_source SD1 BUFx2_ASAP7_75t_R
-Vsd2 sd2_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/4) - 2*floor(sd*(1 - sweep)/8))}
-+ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/4) - 2*floor((sd*(1 - sweep) + 0*sweep)/8))}
-+ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/4) - 2*floor((sd*(1 - sweep) + 1*sweep)/8))}
-+ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/4) - 2*floor((sd*(1 - sweep) + 1*sweep)/8))}
-+ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/4) - 2*floor((sd*(1 - sweep) + 2*sweep)/8))}
-+ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/4) - 2*floor((sd*(1 - sweep) + 2*sweep)/8))}
-+ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/4) - 2*floor((sd*(1 - sweep) + 3*sweep)/8))}
-+ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/4) - 2*floor((sd*(1 - sweep) + 3*sweep)/8))}
-+ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/4) - 2*floor((sd*(1 - sweep) + 4*sweep)/8))}
-+ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/4) - 2*floor((sd*(1 - sweep) + 4*sweep)/8))}
-+ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/4) - 2*floor((sd*(1 - sweep) + 5*sweep)/8))}
-+ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/4) - 2*floor((sd*(1 - sweep) + 5*sweep)/8))}
-+ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/4) - 2*floor((sd*(1 - sweep) + 6*sweep)/8))}
-+ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/4) - 2*floor((sd*(1 - sweep) + 6*sweep)/8))}
-+ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/4) - 2*floor((sd*(1 - sweep) + 7*sweep)/8))}
-+ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/4) - 2*floor((sd*(1 - sweep) + 7*sweep)/8))}
-+ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/4) - 2*floor((sd*(1 - sweep) + 8*sweep)/8))}
-+ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/4) - 2*floor((sd*(1 - sweep) + 8*sweep)/8))}
-+ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/4) - 2*floor((sd*(1 - sweep) + 9*sweep)/8))}
-+ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/4) - 2*floor((sd*(1 - sweep) + 9*sweep)/8))}
-+ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/4) - 2*floor((sd*(1 - sweep) + 10*sweep)/8))}
-+ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/4) - 2*floor((sd*(1 - sweep) + 10*sweep)/8))}
-+ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/4) - 2*floor((sd*(1 - sweep) + 11*sweep)/8))}
-+ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/4) - 2*floor((sd*(1 - sweep) + 11*sweep)/8))}
-+ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/4) - 2*floor((sd*(1 - sweep) + 12*sweep)/8))}
-+ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/4) - 2*floor((sd*(1 - sweep) + 12*sweep)/8))}
-+ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/4) - 2*floor((sd*(1 - sweep) + 13*sweep)/8))}
-+ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/4) - 2*floor((sd*(1 - sweep) + 13*sweep)/8))}
-+ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/4) - 2*floor((sd*(1 - sweep) + 14*sweep)/8))}
-+ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/4) - 2*floor((sd*(1 - sweep) + 14*sweep)/8))}
-+ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/4) - 2*floor((sd*(1 - sweep) + 15*sweep)/8))}
-+ )
+Vsd2 sd2_source 0 {vdd*(floor(sd/4) - 2*floor(sd/8))}
 Xsd2_buf 0 VDD sd2_source SD2 BUFx2_ASAP7_75t_R
-Vsd3 sd3_source 0 pwl(0 {vdd*(floor(sd*(1 - sweep)/8) - 2*floor(sd*(1 - sweep)/16))}
-+ {tfirst + 1*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 0*sweep)/8) - 2*floor((sd*(1 - sweep) + 0*sweep)/16))}
-+ {tfirst + 1*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/8) - 2*floor((sd*(1 - sweep) + 1*sweep)/16))}
-+ {tfirst + 2*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 1*sweep)/8) - 2*floor((sd*(1 - sweep) + 1*sweep)/16))}
-+ {tfirst + 2*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/8) - 2*floor((sd*(1 - sweep) + 2*sweep)/16))}
-+ {tfirst + 3*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 2*sweep)/8) - 2*floor((sd*(1 - sweep) + 2*sweep)/16))}
-+ {tfirst + 3*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/8) - 2*floor((sd*(1 - sweep) + 3*sweep)/16))}
-+ {tfirst + 4*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 3*sweep)/8) - 2*floor((sd*(1 - sweep) + 3*sweep)/16))}
-+ {tfirst + 4*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/8) - 2*floor((sd*(1 - sweep) + 4*sweep)/16))}
-+ {tfirst + 5*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 4*sweep)/8) - 2*floor((sd*(1 - sweep) + 4*sweep)/16))}
-+ {tfirst + 5*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/8) - 2*floor((sd*(1 - sweep) + 5*sweep)/16))}
-+ {tfirst + 6*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 5*sweep)/8) - 2*floor((sd*(1 - sweep) + 5*sweep)/16))}
-+ {tfirst + 6*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/8) - 2*floor((sd*(1 - sweep) + 6*sweep)/16))}
-+ {tfirst + 7*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 6*sweep)/8) - 2*floor((sd*(1 - sweep) + 6*sweep)/16))}
-+ {tfirst + 7*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/8) - 2*floor((sd*(1 - sweep) + 7*sweep)/16))}
-+ {tfirst + 8*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 7*sweep)/8) - 2*floor((sd*(1 - sweep) + 7*sweep)/16))}
-+ {tfirst + 8*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/8) - 2*floor((sd*(1 - sweep) + 8*sweep)/16))}
-+ {tfirst + 9*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 8*sweep)/8) - 2*floor((sd*(1 - sweep) + 8*sweep)/16))}
-+ {tfirst + 9*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/8) - 2*floor((sd*(1 - sweep) + 9*sweep)/16))}
-+ {tfirst + 10*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 9*sweep)/8) - 2*floor((sd*(1 - sweep) + 9*sweep)/16))}
-+ {tfirst + 10*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/8) - 2*floor((sd*(1 - sweep) + 10*sweep)/16))}
-+ {tfirst + 11*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 10*sweep)/8) - 2*floor((sd*(1 - sweep) + 10*sweep)/16))}
-+ {tfirst + 11*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/8) - 2*floor((sd*(1 - sweep) + 11*sweep)/16))}
-+ {tfirst + 12*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 11*sweep)/8) - 2*floor((sd*(1 - sweep) + 11*sweep)/16))}
-+ {tfirst + 12*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/8) - 2*floor((sd*(1 - sweep) + 12*sweep)/16))}
-+ {tfirst + 13*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 12*sweep)/8) - 2*floor((sd*(1 - sweep) + 12*sweep)/16))}
-+ {tfirst + 13*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/8) - 2*floor((sd*(1 - sweep) + 13*sweep)/16))}
-+ {tfirst + 14*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 13*sweep)/8) - 2*floor((sd*(1 - sweep) + 13*sweep)/16))}
-+ {tfirst + 14*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/8) - 2*floor((sd*(1 - sweep) + 14*sweep)/16))}
-+ {tfirst + 15*tref + 0.75*tref} {vdd*(floor((sd*(1 - sweep) + 14*sweep)/8) - 2*floor((sd*(1 - sweep) + 14*sweep)/16))}
-+ {tfirst + 15*tref + 0.75*tref + 20p} {vdd*(floor((sd*(1 - sweep) + 15*sweep)/8) - 2*floor((sd*(1 - sweep) + 15*sweep)/16))}
-+ )
+Vsd3 sd3_source 0 {vdd*(floor(sd/8) - 2*floor(sd/16))}
 Xsd3_buf 0 VDD sd3_source SD3 BUFx2_ASAP7_75t_R
+Vsd4 sd4_source 0 {vdd*(floor(sd/16) - 2*floor(sd/32))}
+Xsd4_buf 0 VDD sd4_source SD4 BUFx2_ASAP7_75t_R
+Vsd5 sd5_source 0 {vdd*(floor(sd/32) - 2*floor(sd/64))}
+Xsd5_buf 0 VDD sd5_source SD5 BUFx2_ASAP7_75t_R
 
-Xdut dut_supply 0 REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 INJ SMP CKR refpulse
+Xdut dut_supply 0 REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 INJ SMP CKR refpulse
 
 * INJ load: the ring's injection switches, lowest band, no DAC current
 Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
@@ -194,8 +75,8 @@ Xflop2 0 VDD CKR 0 flop2_q DFFHQNx1_ASAP7_75t_R
 Xflop3 0 VDD CKR 0 flop3_q DFFHQNx1_ASAP7_75t_R
 Xflop4 0 VDD CKR 0 flop4_q DFFHQNx1_ASAP7_75t_R
 
-* time to the last edge measured: 4 in drop runs, 16 in sweep runs
-.tran 0.5p {tfirst + (4 + 12*sweep)*tref + 0.6*tref}
+* time to the last edge measured: 4 in drop runs, one a code in sweep runs
+.tran 0.5p {tfirst + (4 + (codes - 4)*sweep)*tref + 0.6*tref}
 
 .control
 set num_threads=1
@@ -211,8 +92,10 @@ if v(info_sweep)[0] > 0.5
 
 * SD sweep: code k on REF edge k + 1
   set sweep_ok = 1
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let from = tfirst + ($code + 1)*tref - 0.2*tref
+  let codes = v(info_codes)[0]
+  let code = 0
+  while code < codes
+    let from = tfirst + (code + 1)*tref - 0.2*tref
     let to = from + 0.6*tref
     let ref_rise = 0
     let smp_rise = 0
@@ -229,7 +112,8 @@ if v(info_sweep)[0] > 0.5
     let smp_ps = (smp_rise - ref_rise)*1e12
     let smp_centre_ps = (smp_rise - (inj_rise + inj_fall)/2)*1e12
     let width_ps = (inj_fall - inj_rise)*1e12
-    echo "sd $code smp_from_ref_ps $&smp_ps smp_from_centre_ps $&smp_centre_ps pulse_ps $&width_ps"
+    echo "sd $&code smp_from_ref_ps $&smp_ps smp_from_centre_ps $&smp_centre_ps pulse_ps $&width_ps"
+    let code = code + 1
   end
   echo "sweep_ok = $sweep_ok"
 

@@ -24,11 +24,13 @@ Xr1 VSS VDD src refb INVx1_ASAP7_75t_R
 Xr2 VSS VDD refb REF INVx2_ASAP7_75t_R
 Xinj VSS VDD VSS INJ_EN BUFx2_ASAP7_75t_R
 
-* trims at zero
+* SD at its mid code, PW at zero
 Xsd0 VSS VDD VSS SD0 BUFx2_ASAP7_75t_R
 Xsd1 VSS VDD VSS SD1 BUFx2_ASAP7_75t_R
 Xsd2 VSS VDD VSS SD2 BUFx2_ASAP7_75t_R
-Xsd3 VSS VDD VDD SD3 BUFx2_ASAP7_75t_R
+Xsd3 VSS VDD VSS SD3 BUFx2_ASAP7_75t_R
+Xsd4 VSS VDD VSS SD4 BUFx2_ASAP7_75t_R
+Xsd5 VSS VDD VDD SD5 BUFx2_ASAP7_75t_R
 Xpw0 VSS VDD VSS PW0 BUFx2_ASAP7_75t_R
 Xpw1 VSS VDD VSS PW1 BUFx2_ASAP7_75t_R
 Xpw2 VSS VDD VSS PW2 BUFx2_ASAP7_75t_R
@@ -97,7 +99,7 @@ Xns2 VSS VDD nsrc2 NS2 BUFx2_ASAP7_75t_R
 Xns3 VSS VDD nsrc3 NS3 BUFx2_ASAP7_75t_R
 Xns4 VSS VDD nsrc4 NS4 BUFx2_ASAP7_75t_R
 
-Xtop VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4
+Xtop VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 B0 B1 B2 B3 B4
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5
 + NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV naplock
 

@@ -59,11 +59,17 @@ def setup_from_signoff():
                  os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
 
-def setup_standalone(corner_name, folder):
+def setup_standalone(corner_name, folder, at=None):
+    """Corner header and block netlist in the run folder; ``at`` overrides passive factors, e.g. {"rfac": 1.2}."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("benches: PDK_ROOT is not set")
-    corner = corner_header.corners()[corner_name]
+    corner = dict(corner_header.corners()[corner_name])
+    if at:
+        unknown = set(at) - set(corner.get("params", {}))
+        if unknown:
+            raise ValueError(f"{corner_name} has no parameter {', '.join(sorted(unknown))}")
+        corner["params"] = dict(corner["params"], **at)
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
@@ -146,12 +152,14 @@ def static_controls(band, code, nsel, inj_en):
     return "\n".join(driver(pin, level(bit)) for pin, bit in bits.items())
 
 
-SD_MID = 8
+SD_BITS = 6
+SD_MID = 32
+SD_TOP = (1 << SD_BITS) - 1
 
 
 def trim_bits(sd=SD_MID, pw=0):
     """SMP delay and pulse width trims, held static until the logic drives them."""
-    bits = {f"SD{k}": (sd >> k) & 1 for k in range(4)}
+    bits = {f"SD{k}": (sd >> k) & 1 for k in range(SD_BITS)}
     bits.update({f"PW{k}": (pw >> k) & 1 for k in range(3)})
     return bits
 
@@ -161,7 +169,7 @@ def driver(pin, source):
     return f"Xb_{pin} 0 VDDL {source} {pin} BUFx2_ASAP7_75t_R"
 
 
-TOP_PINS = ("REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
+TOP_PINS = ("REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 "
             "L0 L1 L2 L3 L4 L5 NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV")
 
 

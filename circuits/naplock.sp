@@ -1,7 +1,7 @@
 * naplock analog top: bias, ring, DAC, reference pulse, detector, output buffers, divider
 * Decks include the leaf blocks (or signoff supplies them) ahead of this file.
 
-.subckt naplock VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4
+.subckt naplock VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 B0 B1 B2 B3 B4
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5
 + NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV
 
@@ -12,7 +12,7 @@ Xdac VDD VSS VBD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + L0 L1 L2 L3 L4 L5 IDAC dac
 
 * reference path and detector
-Xref VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 INJ SMP CKR refpulse
+Xref VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 INJ SMP CKR refpulse
 Xpd VDD VSS SMP CKR P1 N1 P2 N2 P3 N3 S0 S1 S2 bbpd
 
 * serializer clock, and the divider's own buffer

@@ -1,11 +1,11 @@
 * refpulse: reference buffer, injection pulse and sampling edge
 
-.subckt refpulse VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 INJ SMP CKR
+.subckt refpulse VDD VSS REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 INJ SMP CKR
 
 * input buffer
 Nref_bar_n ref_bar REF VSS VSS nmos_lvt l=20n nfin=2  $ light load on the kit inverter driving REF
 Nref_bar_p ref_bar REF VDD VDD pmos_lvt l=20n nfin=2  $ as NMOS, ASAP7 fins are balanced
-Nref_buf_n ref_buf ref_bar VSS VSS nmos_lvt l=20n nfin=4  $ fans out to line, gate, latch and CKR
+Nref_buf_n ref_buf ref_bar VSS VSS nmos_lvt l=20n nfin=4  $ fans out to line, gate, latch, CKR and the SMP trim driver
 Nref_buf_p ref_buf ref_bar VDD VDD pmos_lvt l=20n nfin=4  $ as NMOS
 
 * injection enable latch
@@ -68,29 +68,42 @@ Npulse_c_p pulse_bar enable VDD VDD pmos_slvt l=20n nfin=5  $ parallel pull-up
 Ninj_n INJ pulse_bar VSS VSS nmos_slvt l=20n nfin=24  $ 320 switch fins in the ring, full swing in 39 ps
 Ninj_p INJ pulse_bar VDD VDD pmos_slvt l=20n nfin=24  $ as NMOS
 
-* replica of the pulse gate's input and the sampling edge
-* The replica keeps the old gate's input devices on delay2, so the line and the pulse see the
-* same load as before. It now drives the trim node directly, and SMP follows after one inverter.
-Nreplica_n replica_bar delay2 VSS VSS nmos_slvt l=20n nfin=3  $ same gate load on delay2 as the old replica
-Nreplica_p replica_bar delay2 VDD VDD pmos_slvt l=20n nfin=1  $ same gate load on delay2 as the old replica
-Nsmp_n SMP replica_bar VSS VSS nmos_rvt l=20n nfin=10  $ rvt slows SMP at the slow corners, where the stable zero lies later
-Nsmp_p SMP replica_bar VDD VDD pmos_rvt l=20n nfin=10  $ as NMOS, 3 fF and 48 sense amplifier fins
+* dummy on the line
+* The old sampling path loaded delay2 with these gates. They stay so that the line and the
+* pulse keep the timing they were sized with.
+Nline_load_n line_load delay2 VSS VSS nmos_slvt l=20n nfin=3
+Nline_load_p line_load delay2 VDD VDD pmos_slvt l=20n nfin=1
 
-* SMP delay trim, binary varactors on replica_bar
+* sampling edge
+* SMP starts from ref_buf, away from the PW varactors. Taken from the line, it followed the
+* pulse's centre as PW changed with N while the tap boundaries at the stable zero did not,
+* which spread SMP against its target by up to 13 ps over N.
+Ntrim_drive_n trim_bar ref_buf VSS VSS nmos_rvt l=20n nfin=13  $ sets the SD step, rvt so that SMP slows with the slow corners' stable zero
+Ntrim_drive_p trim_bar ref_buf VDD VDD pmos_rvt l=20n nfin=6  $ restores the trim node between edges
+Nsmp_n SMP trim_bar VSS VSS nmos_rvt l=20n nfin=10  $ 3 fF and 48 sense amplifier fins
+Nsmp_p SMP trim_bar VDD VDD pmos_rvt l=20n nfin=10
+
+* SMP delay trim, binary varactors on trim_bar
 * As the PW loads: with a bit high the channel node is at VSS and the gate adds its capacitance
-* while replica_bar falls. Code 8 is the mid code.
+* while trim_bar falls. Code 32 is the mid code.
 Nsd_bar0_n sd_bar0 SD0 VSS VSS nmos_lvt l=20n nfin=2
 Nsd_bar0_p sd_bar0 SD0 VDD VDD pmos_lvt l=20n nfin=2
 Nsd_bar1_n sd_bar1 SD1 VSS VSS nmos_lvt l=20n nfin=2
 Nsd_bar1_p sd_bar1 SD1 VDD VDD pmos_lvt l=20n nfin=2
-Nsd_bar2_n sd_bar2 SD2 VSS VSS nmos_lvt l=20n nfin=4  $ sized with its load, so the channel charge does not lift the node
+Nsd_bar2_n sd_bar2 SD2 VSS VSS nmos_lvt l=20n nfin=4  $ from here up sized with the bit's load, so the channel charge does not lift the node
 Nsd_bar2_p sd_bar2 SD2 VDD VDD pmos_lvt l=20n nfin=4
-Nsd_bar3_n sd_bar3 SD3 VSS VSS nmos_lvt l=20n nfin=8  $ scaled with the bit's load, see the MSB driver note
+Nsd_bar3_n sd_bar3 SD3 VSS VSS nmos_lvt l=20n nfin=8
 Nsd_bar3_p sd_bar3 SD3 VDD VDD pmos_lvt l=20n nfin=8
-Nsd_cap0 sd_bar0 replica_bar sd_bar0 VSS nmos_slvt l=100n nfin=1  $ one step
-Nsd_cap1 sd_bar1 replica_bar sd_bar1 VSS nmos_slvt l=100n nfin=2  $ two steps
-Nsd_cap2 sd_bar2 replica_bar sd_bar2 VSS nmos_slvt l=100n nfin=4  $ four steps
-Nsd_cap3 sd_bar3 replica_bar sd_bar3 VSS nmos_slvt l=100n nfin=8  $ eight steps
+Nsd_bar4_n sd_bar4 SD4 VSS VSS nmos_lvt l=20n nfin=16
+Nsd_bar4_p sd_bar4 SD4 VDD VDD pmos_lvt l=20n nfin=16
+Nsd_bar5_n sd_bar5 SD5 VSS VSS nmos_lvt l=20n nfin=32
+Nsd_bar5_p sd_bar5 SD5 VDD VDD pmos_lvt l=20n nfin=32
+Nsd_cap0 sd_bar0 trim_bar sd_bar0 VSS nmos_slvt l=200n nfin=1  $ one step
+Nsd_cap1 sd_bar1 trim_bar sd_bar1 VSS nmos_slvt l=200n nfin=2
+Nsd_cap2 sd_bar2 trim_bar sd_bar2 VSS nmos_slvt l=200n nfin=4
+Nsd_cap3 sd_bar3 trim_bar sd_bar3 VSS nmos_slvt l=200n nfin=8
+Nsd_cap4 sd_bar4 trim_bar sd_bar4 VSS nmos_slvt l=200n nfin=16
+Nsd_cap5 sd_bar5 trim_bar sd_bar5 VSS nmos_slvt l=200n nfin=32
 
 * logic clock
 Nckr_bar_n ckr_bar ref_buf VSS VSS nmos_lvt l=20n nfin=3  $ predriver, fanout near 3
@@ -118,11 +131,14 @@ Cw_pw2_bar pw2_bar VSS {cwire}
 Cw_pulse_bar pulse_bar VSS {cwire}
 Cw_pulse_stack1 pulse_stack1 VSS {cwire}
 Cw_pulse_stack2 pulse_stack2 VSS {cwire}
-Cw_replica_bar replica_bar VSS {cwire}
+Cw_line_load line_load VSS {cwire}
+Cw_trim_bar trim_bar VSS {cwire}
 Cw_sd_bar0 sd_bar0 VSS {cwire}
 Cw_sd_bar1 sd_bar1 VSS {cwire}
 Cw_sd_bar2 sd_bar2 VSS {cwire}
 Cw_sd_bar3 sd_bar3 VSS {cwire}
+Cw_sd_bar4 sd_bar4 VSS {cwire}
+Cw_sd_bar5 sd_bar5 VSS {cwire}
 Cw_ckr_bar ckr_bar VSS {cwire}
 
 .ends refpulse

@@ -15,17 +15,17 @@ module naplock_align #(
   input  logic       run,
   input  logic       load,
   input  logic       clear,
-  input  logic [3:0] preset,
+  input  logic [5:0] preset,
   input  logic [6:0] period,
   input  logic       early,
   input  logic       late,
   output logic       drop,
   output logic       skip,
-  output logic [3:0] sd
+  output logic [5:0] sd
 );
 
   localparam logic [6:0] PERIOD_MINIMUM = 7'd8;
-  localparam logic [3:0] SD_TOP         = 4'd15;
+  localparam logic [5:0] SD_TOP         = 6'd63;
 
   logic [6:0]        period_cycles;
   logic [6:0]        timer;
@@ -35,7 +35,7 @@ module naplock_align #(
   logic              seen_late;
   logic              counts;
   logic signed [6:0] votes;
-  logic [3:0]        live;
+  logic [5:0]        live;
 
   // the register drives SD directly until the loop takes over
   assign sd = load ? preset : live;
@@ -98,7 +98,7 @@ module naplock_align #(
               live <= live + 1'b1;
           end else if (late && votes == -7'(READS - 1)) begin
             votes <= '0;
-            if (live != 4'd0)
+            if (live != 6'd0)
               live <= live - 1'b1;
           end else begin
             votes <= early ? votes + 1'b1 : votes - 1'b1;

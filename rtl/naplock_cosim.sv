@@ -25,12 +25,12 @@
 `define PRESET_WAIT 16'd200
 `endif
 
-// The Icarus shim moves each port as one 32-bit word, so the 40 output bits
+// The Icarus shim moves each port as one 32-bit word, so the 42 output bits
 // leave through two ports. d_cosim chains them in order, and the ngspice side
-// sees one vector dout[39:0], MSB first.
+// sees one vector dout[41:0], MSB first.
 module naplock_cosim (
   input  wire [5:0]   din,
-  output wire [39:31] dout_high,
+  output wire [41:31] dout_high,
   output wire [30:0]  dout_low
 );
 
@@ -40,7 +40,7 @@ module naplock_cosim (
   wire [4:0]  nsel;
   wire [14:0] therm;
   wire [5:0]  lsb;
-  wire [3:0]  sd;
+  wire [5:0]  sd;
   wire [2:0]  pw;
 
   naplock_logic #(

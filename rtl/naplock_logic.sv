@@ -32,7 +32,7 @@ module naplock_logic #(
   output logic [14:0] therm,
   output logic [5:0]  lsb,
   output logic        inj_en,
-  output logic [3:0]  sd,
+  output logic [5:0]  sd,
   output logic [2:0]  pw,
   output logic [4:0]  nsel,
   output logic        lock,
@@ -218,7 +218,7 @@ module naplock_logic #(
     .run     (align_run),
     .load    (align_load),
     .clear   (acquire),
-    .preset  (trim_reg[3:0]),
+    .preset  ({trim_reg[3:0], 2'b00}),
     .period  (trim_reg[15:9]),
     .early   (early),
     .late    (late),
@@ -375,7 +375,7 @@ module naplock_logic #(
   assign nsel   = nsel_reg[4:0];
   assign lock   = lock_raw;
 
-  assign status = {sd, state, 1'b0, loop_hold, landing_up_valid, landing_down_valid,
+  assign status = {sd[5:2], state, 1'b0, loop_hold, landing_up_valid, landing_down_valid,
                    ref_missing_sync[1], cal_fail, lol, lock};
 
 endmodule

@@ -266,18 +266,16 @@ class SweepPlan(unittest.TestCase):
             self.assertGreater(segment.end - segment.free, 4 * period)
         self.assertEqual(segments[1].pw, lock_bench.PULSE_WIDTH_TABLE[16][2])
 
-    def test_locked_pulses_at_18_only(self):
+    def test_locked_pulses_at_every_divide(self):
         chosen = {14: (28, 500), 16: (16, 520), 18: (6, 540)}
         plain = lock_bench.plan_segments(chosen, (14, 16, 18), locked={})
         segments = lock_bench.plan_segments(chosen, (14, 16, 18))
-        for before, after in zip(plain[:2], segments[:2]):
-            np.testing.assert_array_equal(before.pulses, after.pulses)
-        last = segments[2]
-        self.assertEqual(len(last.pulses), lock_bench.PULSES + 4)
-        np.testing.assert_array_equal(last.pulses[:lock_bench.PULSES], plain[2].pulses)
-        gaps = np.diff(last.pulses[lock_bench.PULSES - 1:]) / last.period
-        np.testing.assert_allclose(gaps, [4.08, 3.5 + 0.08 / 3, 4 - 0.08 / 3, 3.42], atol=1e-6)
-        self.assertTrue(np.all(gaps >= lock_bench.SPACING_CYCLES))
+        np.testing.assert_array_equal(segments[0].pulses[:lock_bench.PULSES], plain[0].pulses)
+        for segment in segments:
+            self.assertEqual(len(segment.pulses), lock_bench.PULSES + 4)
+            gaps = np.diff(segment.pulses[lock_bench.PULSES - 1:]) / segment.period
+            np.testing.assert_allclose(gaps, [4.08, 3.5 + 0.08 / 3, 4 - 0.08 / 3, 3.42], atol=1e-6)
+            self.assertTrue(np.all(gaps >= lock_bench.SPACING_CYCLES))
 
     def test_deck_for_each_divide(self):
         self.assertEqual(lock_bench.sweep_name("ptc", 16, (16,)), "ptc")
@@ -288,7 +286,8 @@ class SweepPlan(unittest.TestCase):
         second = lock_bench.pin_levels(16, 6, 512, 3)
         lines = lock_bench.controls([(0.0, first), (2e-9, second)]).splitlines()
         self.assertIn("Rb_B2 B2 VDDL {1k*rfac}", lines)
-        self.assertIn("Rb_SD3 SD3 VDDL {1k*rfac}", lines)
+        self.assertIn("Rb_SD5 SD5 VDDL {1k*rfac}", lines)
+        self.assertIn("Rb_SD3 SD3 0 {1k*rfac}", lines)
         self.assertIn("Rb_SD0 SD0 0 {1k*rfac}", lines)
         source = [line for line in lines if line.startswith("V_B0 ")]
         self.assertEqual(source, ["V_B0 src_B0 0 PWL(0 {vdd*1} 1.98000e-09 {vdd*1} 2.00000e-09 {vdd*0})"])
@@ -340,3 +339,46 @@ class OperatingPointFallback(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TapLevels(unittest.TestCase):
+    PERIOD = 156e-12
+
+    def wave(self, commons=(0.27, 0.45, 0.5), swing=0.3):
+        time = np.arange(0, 2e-9, 0.2e-12)
+        wave = {}
+        for tap, common in enumerate(commons, start=1):
+            angle = 2 * np.pi * time / self.PERIOD - 2 * np.pi * (tap - 1) / 3
+            wave[f"p{tap}"] = common + swing / 4 * np.sin(angle)
+            wave[f"n{tap}"] = common - swing / 4 * np.sin(angle)
+        return time, wave
+
+    def test_known_level_and_slope(self):
+        time, wave = self.wave()
+        instants = np.linspace(0.1e-9, 1.9e-9, 97)
+        levels = lock_bench.tap_levels(time, wave, instants)
+        # the differential is swing/2 sin(wt), so its slope at the crossing is swing/2 w
+        expected = 0.15 * 2 * np.pi / self.PERIOD
+        for (common, slope), own in zip(levels, (0.27, 0.45, 0.5)):
+            self.assertTrue(len(common) > 5)
+            self.assertTrue(np.allclose(common, own, atol=1e-6))
+            self.assertAlmostEqual(float(np.median(slope)) / expected, 1.0, delta=0.05)
+
+    def test_pooled_over_divides(self):
+        time, wave = self.wave()
+        instants = np.linspace(0.1e-9, 1.9e-9, 97)
+        results = {n: {"taps": lock_bench.tap_levels(time, wave, instants)} for n in (14, 16)}
+        pooled = lock_bench.pooled_tap_levels(results)
+        self.assertAlmostEqual(pooled[0][0], 0.27, places=4)
+        self.assertAlmostEqual(pooled[1][1], 0.15 * 2 * np.pi / self.PERIOD * 1e-9, delta=0.1)
+
+    def test_flat_or_short_input_fails(self):
+        time, wave = self.wave(swing=0.0)
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.tap_levels(time, wave, np.linspace(0.1e-9, 1.9e-9, 9))
+        time, wave = self.wave()
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.tap_levels(time, wave, [1e-9])
+        results = {16: {"taps": [(np.zeros(1), np.zeros(1))] * 3}}
+        with self.assertRaises(measure.MeasurementError):
+            lock_bench.pooled_tap_levels(results)

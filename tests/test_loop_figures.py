@@ -188,22 +188,22 @@ class ReadsAfterDrops(unittest.TestCase):
 class Sampler:
     def __init__(self, zero, smp_delay):
         self.stable_zeros = [zero, zero + 0.5]
-        self.smp_delay, self.sd_step, self.sd_mid = smp_delay, 1e-12, 8
+        self.smp_delay, self.sd_step, self.sd_mid = smp_delay, 0.5e-12, 32
 
 
 class AlignedSd(unittest.TestCase):
     def test_sampler_late_needs_a_lower_code(self):
-        # at 6.4 GHz, 0.01 of a period is 1.56 ps, so two codes
-        self.assertEqual(bench.aligned_sd(Sampler(0.0, 0.01), 16), 6)
-        self.assertEqual(bench.aligned_sd(Sampler(0.0, -0.01), 16), 10)
+        # at 6.4 GHz, 0.01 of a period is 1.56 ps, so three codes
+        self.assertEqual(bench.aligned_sd(Sampler(0.0, 0.01), 16), 29)
+        self.assertEqual(bench.aligned_sd(Sampler(0.0, -0.01), 16), 35)
 
     def test_either_lock_state(self):
-        self.assertEqual(bench.aligned_sd(Sampler(0.51, 0.0), 16), 6)
-        self.assertEqual(bench.aligned_sd(Sampler(0.49, 0.0), 16), 10)
+        self.assertEqual(bench.aligned_sd(Sampler(0.51, 0.0), 16), 29)
+        self.assertEqual(bench.aligned_sd(Sampler(0.49, 0.0), 16), 35)
 
     def test_beyond_the_range_clamps(self):
-        self.assertEqual(bench.aligned_sd(Sampler(0.1, 0.0), 16), 0)
-        self.assertEqual(bench.aligned_sd(Sampler(-0.1, 0.0), 16), bench.SD_TOP)
+        self.assertEqual(bench.aligned_sd(Sampler(0.2, 0.0), 16), 0)
+        self.assertEqual(bench.aligned_sd(Sampler(-0.2, 0.0), 16), bench.SD_TOP)
 
 
 if __name__ == "__main__":

@@ -9,10 +9,10 @@ from benches import loop_bench as bench
 BENCH = """`timescale 1ps/1ps
 module schedule_tb;
   reg  [5:0]  din;
-  wire [39:0] out;
+  wire [41:0] out;
   integer     edge_index;
 
-  loop_cosim dut (.din(din), .dout_high(out[39:31]), .dout_low(out[30:0]));
+  loop_cosim dut (.din(din), .dout_high(out[41:31]), .dout_low(out[30:0]));
 
   initial begin
     #1 din = 6'b000000;
@@ -20,7 +20,7 @@ module schedule_tb;
     for (edge_index = 0; edge_index < 12; edge_index = edge_index + 1) begin
       #1250 din[4] = 1'b1;
       #1250 din[4] = 1'b0;
-      $display("%0d %0d %0d %0d %0d", edge_index, out[38], $countones(out[27:13]), out[12:7], out[6:3]);
+      $display("%0d %0d %0d %0d %0d", edge_index, out[40], $countones(out[29:15]), out[14:9], out[8:3]);
     end
     $finish;
   end
@@ -28,7 +28,7 @@ endmodule
 """
 
 
-def simulate(writes, code=500, sd=5):
+def simulate(writes, code=500, sd=20):
     """Outputs after each CKR edge: (inj_en, code, sd) by edge index."""
     with tempfile.TemporaryDirectory() as folder:
         presets = {"PRESET_CTRL": bench.start_control(False), "PRESET_CODE": code,
@@ -68,8 +68,9 @@ class Schedule(unittest.TestCase):
         self.assertEqual([rows[k][0] for k in (6, 7, 8)], [1, 0, 1])
 
     def test_sd_from_the_trim_register(self):
-        rows = simulate([], sd=11)
-        self.assertEqual(rows[6][2], 11)
+        # the register's field carries SD's top four bits
+        rows = simulate([], sd=44)
+        self.assertEqual(rows[6][2], 44)
 
     def test_no_writes(self):
         rows = simulate([])
@@ -91,10 +92,13 @@ class ScheduleText(unittest.TestCase):
                 bench.schedule_text([write])
 
     def test_trim_register_fields(self):
-        self.assertEqual(bench.trim_register(8), 0x4108)
-        self.assertEqual(bench.trim_register(3, align=False), 0x4003)
+        self.assertEqual(bench.trim_register(32), 0x4108)
+        self.assertEqual(bench.trim_register(13, align=False), 0x4003)
+        self.assertEqual(bench.trim_register(63), 0x410F)
         with self.assertRaises(ValueError):
-            bench.trim_register(16)
+            bench.trim_register(64)
+        with self.assertRaises(ValueError):
+            bench.trim_register(-1)
 
 
 class Drivers(unittest.TestCase):
@@ -104,7 +108,7 @@ class Drivers(unittest.TestCase):
         self.assertIn("Rb_L0 L0_L L0 {1.2k*rfac}", text)
         self.assertIn("Rb_SD3 SD3_L SD3 {1.2k*rfac}", text)
         self.assertNotIn("BUFx2", text)
-        self.assertEqual(text.count("\n"), 25)
+        self.assertEqual(text.count("\n"), 27)
 
     def test_only_pins_that_can_move_get_buffers(self):
         # 60..70 crosses the first thermometer step at 64 and moves L0 to L5, but no other T bit

@@ -245,7 +245,7 @@ class FakeSignal:
 class FakeLogic:
     """Outputs that change at each rising CKR edge from a script of INJ_EN levels."""
 
-    def __init__(self, band, code, inj_en, sd=8):
+    def __init__(self, band, code, inj_en, sd=32):
         self.script = list(inj_en)
         self.edges = 0
         for name in ("rst_n", "div", "s", "reg_write", "reg_addr", "reg_wdata"):
@@ -308,11 +308,11 @@ class LoopCycles(unittest.TestCase):
         step = self.p.sd_step * 16 * ilcm.F_REF
         # SMP sits two and a half codes before the boundary at 1/6 of the period
         where = 1 / 6 - 2.5 * step
-        self.assertEqual(ilcm.sextant_of(ring.sample(where, 8)), 0)
-        self.assertEqual(ilcm.sextant_of(ring.sample(where, 10)), 0)
-        self.assertEqual(ilcm.sextant_of(ring.sample(where, 11)), 1)
-        self.assertEqual(ilcm.sextant_of(ring.sample(1 / 6 + 0.5 * step, 7)), 0)
-        self.assertEqual(ilcm.sextant_of(ring.sample(1 / 6 + 0.5 * step, 8)), 1)
+        self.assertEqual(ilcm.sextant_of(ring.sample(where, 32)), 0)
+        self.assertEqual(ilcm.sextant_of(ring.sample(where, 34)), 0)
+        self.assertEqual(ilcm.sextant_of(ring.sample(where, 35)), 1)
+        self.assertEqual(ilcm.sextant_of(ring.sample(1 / 6 + 0.5 * step, 31)), 0)
+        self.assertEqual(ilcm.sextant_of(ring.sample(1 / 6 + 0.5 * step, 32)), 1)
 
     def test_sampler_offset_in_seconds(self):
         data = dict(self.data, sampler_offsets=[2e-12, 0.0, 0.0])
@@ -542,7 +542,7 @@ class Alignment(unittest.TestCase):
     def test_not_converged(self):
         self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(6, 9))])[1])
         self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, final_state=1)])[1])
-        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(15, 15))])[1])
+        self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(63, 63))])[1])
         self.assertFalse(model_bench.align_summary([self.run_of(0, 0.4, sd=(0, 1))])[1])
         self.assertTrue(model_bench.align_summary([self.run_of(0, 0.4, sd=(1, 2))])[1])
         (label, worst), converged = model_bench.align_summary([self.run_of(0, 0.4), self.run_of(1, 0.0, lock=False)])

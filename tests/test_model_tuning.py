@@ -284,7 +284,7 @@ class FtlAim(unittest.TestCase):
 
         data = self.data()
         chosen = model_bench.aim_ftl(data)
-        self.assertEqual(chosen, {16: (2, 8), 18: (1, 8)})
+        self.assertEqual(chosen, {16: (2, 32), 18: (1, 32)})
         self.assertEqual(data["registers"]["FTL"], 0x0417)
         self.assertEqual(data["by_n"]["18"]["registers"]["FTL"], 0x0217)
         parameters = ilcm.Parameters(data)
@@ -297,11 +297,12 @@ class FtlAim(unittest.TestCase):
 
         data = self.data()
         chosen = model_bench.aim_ftl(data, shift=8, preset_sd=True)
-        # SMP late needs a lower SD; 9.7 codes down from 8 stops at 0
-        self.assertEqual(chosen, {16: (2, 0), 18: (1, 10)})
+        # SMP late needs a lower SD: 19.4 codes of 0.5 ps down from 32, and 4 up at N = 18
+        self.assertEqual(chosen, {16: (2, 13), 18: (1, 36)})
         self.assertEqual(data["registers"]["FTL"], 0x0418)
-        self.assertEqual(data["registers"]["TRIM"], 0x4100)
-        self.assertEqual(data["by_n"]["18"]["registers"]["TRIM"], 0x410A)
+        # the register holds SD's top four bits
+        self.assertEqual(data["registers"]["TRIM"], 0x4103)
+        self.assertEqual(data["by_n"]["18"]["registers"]["TRIM"], 0x4109)
 
     def test_bad_fields_fail(self):
         from benches import model_bench
@@ -312,6 +313,8 @@ class FtlAim(unittest.TestCase):
             model_bench.ftl_value(0, shift=16)
         with self.assertRaises(ilcm.ModelError):
             model_bench.trim_value(-1)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.trim_value(64)
 
 
 class RiseBandwidth(unittest.TestCase):

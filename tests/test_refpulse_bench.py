@@ -50,72 +50,133 @@ class TripPoint(unittest.TestCase):
             bench.trip_point([-2, 0, 2], [0, 2, 1])
 
 
+CODES = bench.SD_CODES
+LINEAR = [40 + 0.5 * code for code in range(CODES)]
+
+
 class SdSummary(unittest.TestCase):
     def test_linear_trim(self):
-        summary = bench.sd_summary([40 + 0.8 * code for code in range(16)])
-        self.assertAlmostEqual(summary["largest_step"], 0.8)
-        self.assertAlmostEqual(summary["mean_step"], 0.8)
-        self.assertAlmostEqual(summary["below_mid"], 6.4)
-        self.assertAlmostEqual(summary["above_mid"], 5.6)
+        summary = bench.sd_summary(LINEAR)
+        self.assertEqual(CODES, 64)
+        self.assertAlmostEqual(summary["largest_step"], 0.5)
+        self.assertAlmostEqual(summary["mean_step"], 0.5)
+        self.assertAlmostEqual(summary["below_mid"], 16.0)
+        self.assertAlmostEqual(summary["above_mid"], 15.5)
         self.assertTrue(summary["monotonic"])
 
     def test_largest_step_found_at_either_end(self):
         shrinking = [0.0]
         growing = [0.0]
-        for code in range(15):
+        for code in range(CODES - 1):
             shrinking.append(shrinking[-1] + (1.0 if code == 0 else 0.7))
-            growing.append(growing[-1] + (1.0 if code == 14 else 0.7))
+            growing.append(growing[-1] + (1.0 if code == CODES - 2 else 0.7))
         self.assertAlmostEqual(bench.sd_summary(shrinking)["largest_step"], 1.0)
         self.assertAlmostEqual(bench.sd_summary(growing)["largest_step"], 1.0)
         self.assertAlmostEqual(bench.sd_summary(shrinking)["smallest_step"], 0.7)
+        self.assertAlmostEqual(bench.sd_summary(growing)["smallest_step"], 0.7)
 
     def test_step_back_is_not_monotonic(self):
-        delays = [40 + 0.8 * code for code in range(16)]
-        delays[8] = delays[7] - 0.1
+        delays = list(LINEAR)
+        delays[32] = delays[31] - 0.1
         self.assertFalse(bench.sd_summary(delays)["monotonic"])
 
     def test_missing_codes_fail(self):
         with self.assertRaises(ValueError):
-            bench.sd_summary([40 + 0.8 * code for code in range(15)])
+            bench.sd_summary(LINEAR[:-1])
         with self.assertRaises(ValueError):
-            bench.sd_summary([math.nan] * 16)
+            bench.sd_summary([math.nan] * CODES)
 
 
 class CodeAt(unittest.TestCase):
     def test_fraction_between_codes(self):
-        delays = [40 + 0.8 * code for code in range(16)]
-        self.assertAlmostEqual(bench.code_at(delays, 42.0), 2.5)
+        self.assertAlmostEqual(bench.code_at(LINEAR, 41.25), 2.5)
 
     def test_target_outside_fails(self):
-        delays = [40 + 0.8 * code for code in range(16)]
         with self.assertRaises(ValueError):
-            bench.code_at(delays, 39.0)
+            bench.code_at(LINEAR, 39.0)
         with self.assertRaises(ValueError):
-            bench.code_at(delays[::-1], 42.0)
+            bench.code_at(LINEAR[::-1], 42.0)
 
 
 class RoomAround(unittest.TestCase):
-    DELAYS = [40 + 0.8 * code for code in range(16)]
-
     def test_late_smp_takes_a_lower_code(self):
-        code, earlier, later = bench.room_around(self.DELAYS, 1.6)
-        self.assertAlmostEqual(code, 6.0)
-        self.assertAlmostEqual(earlier, 4.8)
-        self.assertAlmostEqual(later, 7.2)
+        code, earlier, later = bench.room_around(LINEAR, 2.0)
+        self.assertAlmostEqual(code, 28.0)
+        self.assertAlmostEqual(earlier, 14.0)
+        self.assertAlmostEqual(later, 17.5)
 
     def test_early_smp_takes_a_higher_code(self):
-        code, earlier, later = bench.room_around(self.DELAYS, -2.4)
-        self.assertAlmostEqual(code, 11.0)
-        self.assertAlmostEqual(earlier, 8.8)
-        self.assertAlmostEqual(later, 3.2)
+        code, earlier, later = bench.room_around(LINEAR, -3.0)
+        self.assertAlmostEqual(code, 38.0)
+        self.assertAlmostEqual(earlier, 19.0)
+        self.assertAlmostEqual(later, 12.5)
 
     def test_out_of_reach_or_garbled_fails(self):
         with self.assertRaises(ValueError):
-            bench.room_around(self.DELAYS, 7.0)
+            bench.room_around(LINEAR, 17.0)
         with self.assertRaises(ValueError):
-            bench.room_around(self.DELAYS, math.nan)
+            bench.room_around(LINEAR, math.nan)
         with self.assertRaises(ValueError):
-            bench.room_around(self.DELAYS[:15], 0.0)
+            bench.room_around(LINEAR[:-1], 0.0)
+
+
+class SweepSources(unittest.TestCase):
+    def test_each_bit_follows_the_code(self):
+        sources = bench.sd_sweep_sources(codes=6, tref=1e-9, tfirst=1e-9)
+        self.assertEqual(len(sources), bench.SD_BITS)
+        # SD0 toggles at every code, SD1 rises with code 2, SD2 with code 4
+        self.assertEqual(sources[0].count("{vdd*1}"), 5)
+        self.assertIn("3.75000e-09 {vdd*0} 3.77000e-09 {vdd*1}", sources[1])
+        self.assertIn("5.75000e-09 {vdd*0} 5.77000e-09 {vdd*1}", sources[2])
+        self.assertNotIn("{vdd*1}", sources[5])
+
+
+class Passives(unittest.TestCase):
+    def test_both_factors(self):
+        self.assertEqual(bench.passives("rfac=1.2,cfac=0.8"), {"rfac": 1.2, "cfac": 0.8})
+        self.assertEqual(bench.passives(None), {})
+
+    def test_garbled_fails(self):
+        for text in ("rfac", "lfac=1.2", "rfac=x"):
+            with self.assertRaises(ValueError):
+                bench.passives(text)
+
+
+LOCK_LOG = """tap1_decision_cm_v = 0.270
+tap1_decision_slope_mv_ps = 4.00
+tap2_decision_cm_v = 0.450
+tap2_decision_slope_mv_ps = 8.00
+tap3_decision_cm_v = 0.500
+tap3_decision_slope_mv_ps = 6.00
+"""
+
+
+class Offsets(unittest.TestCase):
+    def test_decision_levels(self):
+        self.assertEqual(bench.decision_levels(LOCK_LOG), [(0.27, 4.0), (0.45, 8.0), (0.5, 6.0)])
+
+    def test_missing_or_garbled_level_fails(self):
+        with self.assertRaises(ValueError):
+            bench.decision_levels(LOCK_LOG.replace("tap2_decision_cm_v", "tap2_cm"))
+        with self.assertRaises(ValueError):
+            bench.decision_levels(LOCK_LOG.replace("= 4.00", "= -4.00"))
+
+    def test_worst_tap_in_picoseconds(self):
+        spread = [-1.0, 1.0]
+        offsets = [[4 * v for v in spread], [8 * v for v in spread], [2 * v for v in spread]]
+        millivolts, picoseconds, worst = bench.offset_figures(offsets, [4.0, 8.0, 1.0])
+        self.assertAlmostEqual(millivolts[0], 12 * math.sqrt(2))
+        self.assertAlmostEqual(picoseconds[0], 3 * math.sqrt(2))
+        self.assertAlmostEqual(picoseconds[1], 3 * math.sqrt(2))
+        self.assertAlmostEqual(worst, 6 * math.sqrt(2))
+        _, _, other = bench.offset_figures(offsets[::-1], [1.0, 8.0, 4.0])
+        self.assertAlmostEqual(other, 6 * math.sqrt(2))
+
+    def test_bad_slopes_fail(self):
+        with self.assertRaises(ValueError):
+            bench.offset_figures([[1.0, 2.0]], [0.0])
+        with self.assertRaises(ValueError):
+            bench.offset_figures([[1.0, 2.0]], [1.0, 2.0])
 
 
 class SeededNetlist(unittest.TestCase):
@@ -148,17 +209,15 @@ class SeededNetlist(unittest.TestCase):
 
 class Logs(unittest.TestCase):
     def test_sweep_log(self):
-        delays = [40 + 0.8 * code for code in range(16)]
-        from_ref, from_centre = bench.parse_sweep(sweep_log(delays))
-        self.assertEqual(from_ref, delays)
-        self.assertAlmostEqual(from_centre[8], delays[8] - 50)
+        from_ref, from_centre = bench.parse_sweep(sweep_log(LINEAR))
+        self.assertEqual(from_ref, LINEAR)
+        self.assertAlmostEqual(from_centre[32], LINEAR[32] - 50)
 
     def test_failed_or_short_sweep_fails(self):
-        delays = [40 + 0.8 * code for code in range(16)]
         with self.assertRaises(ValueError):
-            bench.parse_sweep(sweep_log(delays, ok=False))
+            bench.parse_sweep(sweep_log(LINEAR, ok=False))
         with self.assertRaises(ValueError):
-            bench.parse_sweep(sweep_log(delays[:15]))
+            bench.parse_sweep(sweep_log(LINEAR[:-1]))
 
     def test_drop_log(self):
         figures = bench.parse_drop(DROP_LOG)
@@ -170,6 +229,12 @@ class Logs(unittest.TestCase):
             bench.parse_drop(DROP_LOG.replace("drop_ok = 1", "drop_ok = 0"))
         with self.assertRaises(ValueError):
             bench.parse_drop(DROP_LOG.replace("smp_shift_next_ps", "garbled"))
+
+    def test_path_reads_edge_two(self):
+        log = DROP_LOG + "edge 2 pulse_ps 38.7 smp_from_centre_ps -1.25\nedge 4 pulse_ps 38.9 smp_from_centre_ps 0.5\n"
+        self.assertAlmostEqual(bench.parse_path(log), -1.25)
+        with self.assertRaises(ValueError):
+            bench.parse_path(DROP_LOG)
 
 
 class ThreeSigma(unittest.TestCase):

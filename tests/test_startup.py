@@ -156,8 +156,8 @@ class TiedControls(unittest.TestCase):
         from benches import spice
 
         ties = startup.tied(spice.static_controls(5, 130, 16, 0)).splitlines()
-        self.assertEqual(len(ties), 39)
-        self.assertIn("Rb_SD3 SD3 VDDL {1k*rfac}", ties)
+        self.assertEqual(len(ties), 41)
+        self.assertIn("Rb_SD5 SD5 VDDL {1k*rfac}", ties)
         self.assertIn("Rb_SD0 SD0 0 {1k*rfac}", ties)
         self.assertIn("Rb_B0 B0 VDDL {1k*rfac}", ties)
         self.assertIn("Rb_B1 B1 0 {1k*rfac}", ties)

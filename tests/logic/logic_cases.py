@@ -570,9 +570,10 @@ async def alignment_runs(dut, case, parameters):
     checks = Checks(dut, case)
     n = 16
     settled = {}
-    for start_sd in (0, 15):
-        loop = ilcm.LogicLoop(dut, parameters, n=n, seed=15 + start_sd)
-        await loop.power_up({5: 0x4100 | start_sd})
+    # the TRIM field holds SD's top four bits
+    for start_sd in (0, 60):
+        loop = ilcm.LogicLoop(dut, parameters, n=n, seed=15 + start_sd // 4)
+        await loop.power_up({5: 0x4100 | start_sd >> 2})
         held = 0
         for _ in range(COLDSTART_CYCLES):
             record = await loop.cycle()
@@ -601,7 +602,7 @@ async def alignment_runs(dut, case, parameters):
         low = sum(1 for r in records if r["lock"] != 1)
         checks.check(low == 0, f"SD {start_sd}: LOCK low in {low} cycles during alignment")
     if len(settled) == 2:
-        checks.check(abs(settled[0] - settled[15]) <= SD_WANDER, f"the two starts settle apart: {settled}")
+        checks.check(abs(settled[0] - settled[60]) <= SD_WANDER, f"the two starts settle apart: {settled}")
     checks.finish(settled_sd={str(k): v for k, v in settled.items()})
 
 

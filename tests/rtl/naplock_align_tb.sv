@@ -1,17 +1,17 @@
 `timescale 1ps/1ps
 
 // The alignment loop against the behavioural ring, whose sampling point moves
-// 1 ps a SD code. In TRACK INJ_EN must fall for exactly one cycle in 32 and
-// nowhere else, and the FTL must not move on the two samples around a dropped
-// pulse. From SD 0, 15 and 8, with the sampler 0 or +3 ps late, SD must settle
-// within one code of the value that puts the sampling point on the ring's
-// stable zero. The loop must hold with FTL hold and follow the register when
-// it is disabled.
+// 0.25 ps a SD code, so that SD's ends lie 8 ps either side of the mid code. In
+// TRACK INJ_EN must fall for exactly one cycle in 32 and nowhere else, and the
+// FTL must not move on the two samples around a dropped pulse. From SD 0, 60
+// and 32, with the sampler 0 or +3 ps late, SD must settle within one code of
+// the value that puts the sampling point on the ring's stable zero. The loop
+// must hold with FTL hold and follow the register when it is disabled.
 module naplock_align_tb;
 
   `include "naplock_check.svh"
 
-  localparam real STEP_PS = 1.0;
+  localparam real STEP_PS = 0.25;
 
   logic        ckr = 1'b0;
   logic        rst_n;
@@ -25,7 +25,7 @@ module naplock_align_tb;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
-  logic [3:0]  sd;
+  logic [5:0]  sd;
   logic [2:0]  pw;
   logic [4:0]  nsel;
   logic        lock;
@@ -79,7 +79,7 @@ module naplock_align_tb;
     for (int i = 0; i < 3000 && state != 4'd6; i++)
       cycles(1);
     check(state === 4'd6 && lock === 1'b1, "locked after the cold start");
-    check(sd === preset, $sformatf("SD starts from the register's %0d, got %0d", preset, sd));
+    check(sd === {preset, 2'b00}, $sformatf("SD starts from the register's %0d, got %0d", preset, sd));
   endtask
 
   // INJ_EN over 320 tracking cycles: ten single-cycle drops, 32 apart
@@ -114,16 +114,16 @@ module naplock_align_tb;
   task automatic settle(input logic [3:0] preset, input real offset_ps, input int expected);
     ring.sampler_offset = offset_ps * 1.0e-12 * 6.4e9;
     cold_start(preset);
-    cycles(12000);
-    check(sd >= 4'(expected - 1) && sd <= 4'(expected + 1) && lock === 1'b1,
-          $sformatf("from SD %0d with the sampler %.0f ps late: SD %0d, expected %0d", preset, offset_ps, sd,
+    cycles(20000);
+    check(sd >= 6'(expected - 1) && sd <= 6'(expected + 1) && lock === 1'b1,
+          $sformatf("from SD %0d with the sampler %.0f ps late: SD %0d, expected %0d", 4 * preset, offset_ps, sd,
                     expected));
-    $display("from SD %0d, sampler %.0f ps late: SD %0d after 12000 cycles (expected %0d), code %0d",
-             preset, offset_ps, sd, expected, code);
+    $display("from SD %0d, sampler %.0f ps late: SD %0d after 20000 cycles (expected %0d), code %0d",
+             4 * preset, offset_ps, sd, expected, code);
   endtask
 
   initial begin
-    logic [3:0] held;
+    logic [5:0] held;
 
     ring.sd_step = STEP_PS * 1.0e-12 * 6.4e9;
 
@@ -144,17 +144,17 @@ module naplock_align_tb;
     // disabled, SD follows the register
     write_register(5, 16'h400b);
     cycles(1);
-    check(sd === 4'd11, $sformatf("disabled loop: SD follows the register, got %0d", sd));
+    check(sd === 6'd44, $sformatf("disabled loop: SD follows the register, got %0d", sd));
     for (int i = 0; i < 100; i++) begin
       cycles(1);
       check(inj_en === 1'b1, "no drop with the loop disabled");
     end
 
     // convergence from either end, and the sign: a late sampler needs less SD
-    settle(4'd0, 0.0, 8);
-    settle(4'd15, 0.0, 8);
-    settle(4'd8, 3.0, 5);
-    settle(4'd8, -3.0, 11);
+    settle(4'd0, 0.0, 32);
+    settle(4'd15, 0.0, 32);
+    settle(4'd8, 3.0, 20);
+    settle(4'd8, -3.0, 44);
     check(skipped_moves == 0, $sformatf("the FTL moved on %0d skipped samples", skipped_moves));
 
     report("naplock_align_tb");

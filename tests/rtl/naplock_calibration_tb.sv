@@ -29,7 +29,7 @@ module naplock_calibration_tb;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
-  logic [3:0]  sd;
+  logic [5:0]  sd;
   logic [2:0]  pw;
   logic [4:0]  nsel;
   logic        lock;

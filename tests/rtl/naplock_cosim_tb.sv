@@ -10,16 +10,16 @@ module naplock_cosim_tb;
   logic        ckr = 1'b0;
   logic        div = 1'b0;
   logic [2:0]  s = 3'b000;
-  logic [39:0] dout;
+  logic [41:0] dout;
 
-  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout_high(dout[39:31]), .dout_low(dout[30:0]));
+  naplock_cosim dut (.din({rst_n, ckr, div, s}), .dout_high(dout[41:31]), .dout_low(dout[30:0]));
 
   // the logic with no parameters given, for its defaults
   logic [15:0] unused_rdata;
   logic [4:0]  unused_band;
   logic [14:0] unused_therm;
   logic [5:0]  unused_lsb;
-  logic [3:0]  unused_sd;
+  logic [5:0]  unused_sd;
   logic [2:0]  unused_pw;
   logic [4:0]  unused_nsel;
   logic [3:0]  unused_state;
@@ -57,13 +57,13 @@ module naplock_cosim_tb;
     endcase
     if (TRIM[7]) pw_expected = TRIM[6:4];
     check((^dout) !== 1'bx, $sformatf("dout known %s: %b", when, dout));
-    check(dout[39] === 1'b0, $sformatf("LOCK in dout[39] low %s", when));
-    check(dout[38] === injection, $sformatf("INJ_EN in dout[38] %s", when));
-    check(dout[37:33] === BAND[4:0], $sformatf("B in dout[37:33] %s: %b", when, dout[37:33]));
-    check(dout[32:28] === NSEL[4:0], $sformatf("NS in dout[32:28] %s: %b", when, dout[32:28]));
-    check(dout[27:13] === thermometer(code), $sformatf("T in dout[27:13] %s: %b", when, dout[27:13]));
-    check(dout[12:7] === code[5:0], $sformatf("L in dout[12:7] %s: %b", when, dout[12:7]));
-    check(dout[6:3] === TRIM[3:0], $sformatf("SD in dout[6:3] %s: %b", when, dout[6:3]));
+    check(dout[41] === 1'b0, $sformatf("LOCK in dout[41] low %s", when));
+    check(dout[40] === injection, $sformatf("INJ_EN in dout[40] %s", when));
+    check(dout[39:35] === BAND[4:0], $sformatf("B in dout[39:35] %s: %b", when, dout[39:35]));
+    check(dout[34:30] === NSEL[4:0], $sformatf("NS in dout[34:30] %s: %b", when, dout[34:30]));
+    check(dout[29:15] === thermometer(code), $sformatf("T in dout[29:15] %s: %b", when, dout[29:15]));
+    check(dout[14:9] === code[5:0], $sformatf("L in dout[14:9] %s: %b", when, dout[14:9]));
+    check(dout[8:3] === {TRIM[3:0], 2'b00}, $sformatf("SD in dout[8:3] %s: %b", when, dout[8:3]));
     check(dout[2:0] === pw_expected, $sformatf("PW in dout[2:0] %s: %b", when, dout[2:0]));
   endtask
 

@@ -31,7 +31,7 @@ module naplock_refpause_tb;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
-  logic [3:0]  sd;
+  logic [5:0]  sd;
   logic [2:0]  pw;
   logic [4:0]  nsel;
   logic        lock;
@@ -121,8 +121,8 @@ module naplock_refpause_tb;
     check(lock === 1'b1 && lol === 1'b0, "locked on the ring's DIV again");
 
     for (int phase = 0; phase < 8; phase++) begin
-      logic [3:0] sd_before;
-      logic [3:0] sd_back;
+      logic [5:0] sd_before;
+      logic [5:0] sd_back;
 
       sd_before = sd;
       relock_drops = 0;

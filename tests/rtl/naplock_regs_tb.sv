@@ -27,7 +27,7 @@ module naplock_regs_tb;
   logic [14:0] therm;
   logic [5:0]  lsb;
   logic        inj_en;
-  logic [3:0]  sd;
+  logic [5:0]  sd;
   logic [2:0]  pw;
   logic [4:0]  nsel;
   logic        lock;
@@ -88,7 +88,7 @@ module naplock_regs_tb;
     end
     check(state === 4'd0, "run low keeps the sequencer in IDLE");
     check(band === 5'd21 && code === 10'd700 && nsel === 5'd17, "IDLE drives BAND, CODE and NSEL");
-    check(sd === 4'd2 && pw === 3'd1, $sformatf("TRIM gives SD 2 and PW 1, got %0d and %0d", sd, pw));
+    check(sd === 6'd8 && pw === 3'd1, $sformatf("TRIM gives SD 2 and PW 1, got %0d and %0d", sd, pw));
 
     // two patterns in each writable register, CTRL kept idle
     for (int address = 1; address < 10; address++) begin
@@ -117,7 +117,7 @@ module naplock_regs_tb;
       check(value === earlier[address], $sformatf("register %0d unchanged by status writes", address));
     end
     read_register(10, value);
-    check(value[11:8] === state && value[2] === cal_fail && value[0] === lock && value[15:12] === sd,
+    check(value[11:8] === state && value[2] === cal_fail && value[0] === lock && value[15:12] === sd[5:2],
           $sformatf("STATUS %h matches state %0d and SD %0d", value, state, sd));
 
     // restart reads back for one cycle only
@@ -146,13 +146,13 @@ module naplock_regs_tb;
     check(inj_en === 1'b0, "injection override low");
     write_register(5, 16'h0081);
     cycles(1);
-    check(sd === 4'd1 && pw === 3'd0, "SD 1 and PW override 0");
+    check(sd === 6'd4 && pw === 3'd0, "SD 4 and PW override 0");
     write_register(5, 16'h007f);
     cycles(1);
-    check(sd === 4'd15 && pw === 3'd2, "SD 15, and PW from the N 17 row without the override");
+    check(sd === 6'd60 && pw === 3'd2, "SD 60, and PW from the N 17 row without the override");
     write_register(5, 16'h4100);
     cycles(1);
-    check(sd === 4'd0 && pw === 3'd2, "SD 0 with the alignment loop enabled, in IDLE");
+    check(sd === 6'd0 && pw === 3'd2, "SD 0 with the alignment loop enabled, in IDLE");
     write_register(1, 16'd18);
     cycles(1);
     check(nsel === 5'd18, "NSEL reaches the divider");

@@ -8,7 +8,7 @@
 // on, the phase is pulled toward the nearer of the two lock points, LOCK_PHASE
 // and half a period later, by a clipped phase-transfer curve. The default puts
 // them on tap boundaries 3 and 0, where the product's FTL target expects SMP.
-// The taps are read sd_step periods later for each SD code above 8, plus
+// The taps are read sd_step periods later for each SD code above 32, plus
 // sampler_offset. S follows 100 ps after CKR's falling edge. DIV toggles
 // every N/2 ring periods.
 module naplock_ring_model #(
@@ -25,7 +25,7 @@ module naplock_ring_model #(
   input  logic [9:0] code,
   input  logic [4:0] nsel,
   input  logic       inj_en,
-  input  logic [3:0] sd,
+  input  logic [5:0] sd,
   output logic [2:0] s,
   output logic       div
 );
@@ -92,7 +92,7 @@ module naplock_ring_model #(
     real correction;
 
     fraction = phase - $floor(phase);
-    sampled  = fraction + sd_step * (real'(sd) - 8.0) + sampler_offset + JITTER * noise();
+    sampled  = fraction + sd_step * (real'(sd) - 32.0) + sampler_offset + JITTER * noise();
     sampled  = sampled - $floor(sampled);
     s_next   = sextant_code(int'($floor(sampled * 6.0)) % 6);
     if (inj_en) begin
