@@ -803,23 +803,25 @@ def report_smp(corner, divides, results):
     FTL is aimed at. Both lock states count, and a curve that does not lock
     has no target, which fails.
     """
-    errors = []
+    errors, taps = [], []
     for n in divides:
         result = results[n]
         if not result["curve"].locks:
             raise measure.MeasurementError(f"N {n}: the curve does not lock, so SMP has no target")
         own = [1e12 * error for error, _ in result["errors"]]
         errors += own
+        taps += [int(CROSSINGS[boundary][0][-1]) for _, boundary in result["errors"]]
         print(f"n{n}_smp_from_target_ps = {max(own, key=abs):.2f}")
     print(f"smp_from_target_ps = {max(errors, key=abs):.2f}")
     for tap, (common, slope) in enumerate(pooled_tap_levels(results), start=1):
         print(f"tap{tap}_decision_cm_v = {common:.3f}")
         print(f"tap{tap}_decision_slope_mv_ps = {slope:.2f}")
     figures = smp_budget.entry(corner)
-    earlier, later = smp_budget.margins(errors, figures)
+    earlier, later = smp_budget.margins(errors, figures, taps)
     print(f"sd_reach_below_mid_ps = {figures['sd_below_mid_ps']:.2f}")
     print(f"sd_reach_above_mid_ps = {figures['sd_above_mid_ps']:.2f}")
-    print(f"smp_spread_3sigma_ps = {figures['sampler_offset_3sigma_ps'] + figures['path_3sigma_ps']:.2f}")
+    for tap in sorted(set(taps)):
+        print(f"smp_spread_3sigma_ps_tap{tap} = {smp_budget.spread(figures, tap):.2f}")
     print(f"smp_margin_earlier_ps = {earlier:.2f}")
     print(f"smp_margin_later_ps = {later:.2f}")
 

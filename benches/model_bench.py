@@ -18,6 +18,8 @@ ROOT = os.path.dirname(HERE)
 TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.json")
 # divide ratios with their own tuning and curve; the others take N = 16's
 RATIOS = (14, 16, 18)
+# transistor decks at once after the tuning run, and sweeps at once within them; None runs them all together
+DECK_WORKERS = None
 RTL = ilcm.RTL_DIR
 
 
@@ -243,7 +245,7 @@ def measure_ptc(setup, n, band, code):
     return measure_ptcs(setup, {n: (band, code)})[n]
 
 
-def measure_ptcs(setup, chosen, failed=None):
+def measure_ptcs(setup, chosen, failed=None, workers=None):
     """The curve for each N of {n: (band, code)}, from the lock bench's sweeps, one deck each.
 
     An N whose sweep can't be read is left out and listed in `failed`
@@ -252,7 +254,7 @@ def measure_ptcs(setup, chosen, failed=None):
     from benches import lock_bench
 
     divides = sorted(chosen)
-    records, segments = lock_bench.sweeps_run(setup, chosen, divides, "model_ptc")
+    records, segments = lock_bench.sweeps_run(setup, chosen, divides, "model_ptc", workers=workers)
     results = {}
     for n, record, segment in zip(divides, records, segments):
         try:
@@ -1009,10 +1011,13 @@ def main():
                         help="use the typical value instead of this measurement (listed in the output)")
     parser.add_argument("--rtl", default=ilcm.RTL_DIR, help="folder of the logic's sources")
     parser.add_argument("--workers", type=int, default=2, help="model runs at a time")
+    parser.add_argument("--deck-workers", type=int, default=None, help="transistor decks at a time, all by default")
     parser.add_argument("--tracking-shift", type=int, help="the FTL's tracking shift in the model's registers")
     parser.add_argument("--no-preset-sd", dest="preset_sd", action="store_false",
                         help="start SD at its middle code, not at the code nearest the FTL's target boundary")
     args = parser.parse_args()
+    global DECK_WORKERS
+    DECK_WORKERS = args.deck_workers
     if args.bench == "typical":
         write_typical()
         return
@@ -1127,11 +1132,11 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
 
     from benches import startup as ramp_bench
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=DECK_WORKERS or 3) as pool:
         drift_run = pool.submit(measure_drift, setup, first, next(f for b, c, f in points if (b, c) == first),
                                 short=True)
         ptc_run = pool.submit(attempt, "ptc", lambda: measure_ptcs(
-            setup, {ratio: (bands[ratio], codes[ratio]) for ratio in RATIOS}, failed))
+            setup, {ratio: (bands[ratio], codes[ratio]) for ratio in RATIOS}, failed, DECK_WORKERS))
         ramp_run = None
         if not {"startup", "divider"} <= stand_in:
             ramp_run = pool.submit(attempt, "ramp", lambda: ramp_bench.ramp_run(setup, bands[n], codes[n], n))

@@ -135,18 +135,24 @@ INJ_LOAD = """* INJ load: the ring's injection switches, lowest band, no DAC cur
 Xbias VDD 0 VBN VBI VBN3 VBP3 VBD bias
 Xring VDD 0 INJ VBI VBN VBN3 VBP3 IDAC 0 0 0 0 0 P1 N1 P2 N2 P3 N3 ring
 """
-# SMP's delay from REF moves by less than 0.01 ps when the ring on INJ is replaced by its
-# switch gates' capacitance, and the deck then runs several times faster.
+# The sweep replaces the ring on INJ by its switch gates' capacitance, which runs several times
+# faster. SMP has its own path from ref_bar, so the ring's load reaches it only through ref_bar.
 INJ_GATES = "* INJ load: the ring's switch gates as a capacitor\nCinj INJ 0 10f\n"
 
 
+# A code changes 0.3 of a REF period after the edge whose SMP took the code before. The top bits'
+# drivers load their kit buffers with up to 64 fins, and a change in REF's low half had not
+# settled by the next edge at ss_hot, which showed as a short step into code 32 and a long one out.
+SD_CHANGE = 0.3
+
+
 def sd_sweep_sources(codes=SD_CODES, tref=SWEEP_TREF, tfirst=SWEEP_TFIRST):
-    """SD bit sources that hold code k - 1 from REF's low half before edge k."""
+    """SD bit sources that give code k - 1 to REF edge k, changed SD_CHANGE of a period after edge k - 1."""
     lines = []
     for bit in range(SD_BITS):
         points = ["0 0"]
         for code in range(1, codes):
-            change = tfirst + code * tref + 0.75 * tref
+            change = tfirst + code * tref + SD_CHANGE * tref
             before, after = ((code - 1) >> bit) & 1, (code >> bit) & 1
             points.append(f"{change:.5e} {{vdd*{before}}} {change + 20e-12:.5e} {{vdd*{after}}}")
         lines.append(f"Vsd{bit} sd{bit}_source 0 pwl(" + "\n+ ".join(points) + ")")
@@ -185,7 +191,9 @@ def offset_deck(setup, netlist, levels, commons):
         time = OFFSET_FIRST + (k - 0.5) * OFFSET_PERIOD
         points += [f"{time:.5e} {levels[k - 1] * 1e-3:.5f}", f"{time + 10e-12:.5e} {levels[k] * 1e-3:.5f}"]
     stop = OFFSET_FIRST + len(levels) * OFFSET_PERIOD
-    lines = ["bbpd offset run", f".include {setup.header}", f".include {spice.KIT_CELLS}",
+    lines = ["bbpd offset run",
+             f"* mismatch: delvtrand on every bbpd device, sigma {SIGMA_ONE_FIN * 1e3:g} mV for one fin over sqrt(fins)",
+             f".include {setup.header}", f".include {spice.KIT_CELLS}",
              f".include {netlist}", ".options abstol=1e-10",
              "Vsupply VDD 0 pwl(0 0 200p {vdd})",
              f"Vclock clock_source 0 pulse(0 {{vdd}} {OFFSET_FIRST} 15p 15p {OFFSET_PERIOD / 2 - 15e-12} {OFFSET_PERIOD})",
@@ -291,6 +299,8 @@ def run_path(setup, seeds):
         os.makedirs(folder, exist_ok=True)
         netlist = os.path.join(folder, "cells_seeded.spice")
         with open(netlist, "w") as handle:
+            handle.write(f"* mismatch: delvtrand on every refpulse device, sigma {SIGMA_ONE_FIN * 1e3:g} mV for one fin "
+                         f"over sqrt(fins), seed {seed}\n")
             handle.write(cells[:start] + seeded_netlist(cells[start:end], seed) + cells[end:])
         seed_setup = spice.Setup(setup.corner, setup.vdd, folder, setup.header, netlist)
         delay = parse_path(spice.run_ngspice(seed_setup, "path", testbench(seed_setup, False, ring=False)))

@@ -45,7 +45,7 @@ Vpw1 pw1_source 0 {vdd*(floor(pw/2) - 2*floor(pw/4))}
 Xpw1_buf 0 VDD pw1_source PW1 BUFx2_ASAP7_75t_R
 Vpw2 pw2_source 0 {vdd*(floor(pw/4) - 2*floor(pw/8))}
 Xpw2_buf 0 VDD pw2_source PW2 BUFx2_ASAP7_75t_R
-* SD holds sd. The sweep of refpulse_bench puts code k - 1 on it in REF's low half before edge k.
+* SD holds sd. The sweep of refpulse_bench gives code k - 1 to REF edge k, one code a cycle.
 Vsd0 sd0_source 0 {vdd*(floor(sd/1) - 2*floor(sd/2))}
 Xsd0_buf 0 VDD sd0_source SD0 BUFx2_ASAP7_75t_R
 Vsd1 sd1_source 0 {vdd*(floor(sd/2) - 2*floor(sd/4))}

@@ -23,6 +23,9 @@ LOG_FIGURES = {
     "sd_largest_step": "sd_largest_step_ps",
     "sd_mean_step": "sd_mean_step_ps",
     "offset_3sigma_ps": "sampler_offset_3sigma_ps",
+    "tap0_offset_3sigma_ps": "sampler_offset_3sigma_ps_tap1",
+    "tap1_offset_3sigma_ps": "sampler_offset_3sigma_ps_tap2",
+    "tap2_offset_3sigma_ps": "sampler_offset_3sigma_ps_tap3",
     "path_3sigma_ps": "path_3sigma_ps",
 }
 NEEDED = ("sd_below_mid_ps", "sd_above_mid_ps", "sampler_offset_3sigma_ps", "path_3sigma_ps")
@@ -54,22 +57,35 @@ def figure(corner, key, path=BUDGET):
     return float(value) if _finite(value) else None
 
 
-def margins(errors, figures):
+def spread(figures, tap=None):
+    """3-sigma sampler offset plus 3-sigma path mismatch in ps, for one tap's amplifier or the worst."""
+    key = "sampler_offset_3sigma_ps" if tap is None else f"sampler_offset_3sigma_ps_tap{tap}"
+    value = figures.get(key)
+    if not _finite(value) or value < 0 or figures["path_3sigma_ps"] < 0:
+        raise MeasurementError(f"no usable {key}")
+    return value + figures["path_3sigma_ps"]
+
+
+def margins(errors, figures, taps=None):
     """Room left at SD's ends, (earlier, later) in ps, over every error given.
 
     An error is SMP's distance past its target at SD's mid code in ps, late
-    positive, so SD has to bring SMP earlier by that much. The sampler's
-    offset and the path mismatch may take either sign, and both are added to
-    what SD must reach on each side.
+    positive, so SD has to bring SMP earlier by that much. The offset of the
+    amplifier whose crossing is the target (``taps``, 1 to 3, one for each
+    error, or the worst amplifier without them) and the path mismatch may take
+    either sign, and both are added to what SD must reach on each side.
     """
     errors = [float(error) for error in errors]
     if not errors or not all(math.isfinite(error) for error in errors):
         raise MeasurementError("the margin needs finite errors, one at least")
-    spread = figures["sampler_offset_3sigma_ps"] + figures["path_3sigma_ps"]
-    if spread < 0 or figures["sd_below_mid_ps"] <= 0 or figures["sd_above_mid_ps"] <= 0:
-        raise MeasurementError("negative spread or an empty SD side")
-    earlier = min(figures["sd_below_mid_ps"] - (error + spread) for error in errors)
-    later = min(figures["sd_above_mid_ps"] - (spread - error) for error in errors)
+    taps = [None] * len(errors) if taps is None else list(taps)
+    if len(taps) != len(errors):
+        raise MeasurementError("one tap for each error")
+    if figures["sd_below_mid_ps"] <= 0 or figures["sd_above_mid_ps"] <= 0:
+        raise MeasurementError("an empty SD side")
+    spreads = [spread(figures, tap) for tap in taps]
+    earlier = min(figures["sd_below_mid_ps"] - (error + room) for error, room in zip(errors, spreads))
+    later = min(figures["sd_above_mid_ps"] - (room - error) for error, room in zip(errors, spreads))
     return earlier, later
 
 
@@ -80,7 +96,7 @@ def figures_from_log(text):
         raise MeasurementError("log names no corner")
     found = {}
     for name, key in LOG_FIGURES.items():
-        value = re.search(rf"^{name} = (\S+)\s*$", text, re.M)
+        value = re.search(rf"^{name} = (\S+)", text, re.M)
         if value:
             number = float(value.group(1))
             if not math.isfinite(number):

@@ -5,7 +5,7 @@
 * input buffer
 Nref_bar_n ref_bar REF VSS VSS nmos_lvt l=20n nfin=2  $ light load on the kit inverter driving REF
 Nref_bar_p ref_bar REF VDD VDD pmos_lvt l=20n nfin=2  $ as NMOS, ASAP7 fins are balanced
-Nref_buf_n ref_buf ref_bar VSS VSS nmos_lvt l=20n nfin=4  $ fans out to line, gate, latch, CKR and the SMP trim driver
+Nref_buf_n ref_buf ref_bar VSS VSS nmos_lvt l=20n nfin=4  $ fans out to line, gate, latch and CKR
 Nref_buf_p ref_buf ref_bar VDD VDD pmos_lvt l=20n nfin=4  $ as NMOS
 
 * injection enable latch
@@ -75,11 +75,17 @@ Nline_load_n line_load delay2 VSS VSS nmos_slvt l=20n nfin=3
 Nline_load_p line_load delay2 VDD VDD pmos_slvt l=20n nfin=1
 
 * sampling edge
-* SMP starts from ref_buf, away from the PW varactors. Taken from the line, it followed the
-* pulse's centre as PW changed with N while the tap boundaries at the stable zero did not,
-* which spread SMP against its target by up to 13 ps over N.
-Ntrim_drive_n trim_bar ref_buf VSS VSS nmos_rvt l=20n nfin=13  $ sets the SD step, rvt so that SMP slows with the slow corners' stable zero
-Ntrim_drive_p trim_bar ref_buf VDD VDD pmos_rvt l=20n nfin=6  $ restores the trim node between edges
+* SMP has its own path from ref_bar, away from the PW varactors. Taken from the line, it followed
+* the pulse's centre as PW changed with N while the stable zero did not. The pulse's centre slows
+* with the slvt line at the slow corners, and the two rvt stages make SMP slow with it.
+Nsmp_a_n smp_a ref_bar VSS VSS nmos_rvt l=20n nfin=4  $ rvt, so SMP keeps pace with the line from tt to ss_hot
+Nsmp_a_p smp_a ref_bar VDD VDD pmos_rvt l=20n nfin=4
+Nsmp_b_n smp_b smp_a VSS VSS nmos_rvt l=20n nfin=8  $ fanout of two from smp_a, sets the fixed delay with it
+Nsmp_b_p smp_b smp_a VDD VDD pmos_rvt l=20n nfin=8
+Nsmp_buf_n smp_buf smp_b VSS VSS nmos_lvt l=20n nfin=6  $ sharp edge into the trim driver, so the SD steps stay even over the codes
+Nsmp_buf_p smp_buf smp_b VDD VDD pmos_lvt l=20n nfin=6
+Ntrim_drive_n trim_bar smp_buf VSS VSS nmos_rvt l=20n nfin=11  $ sets the SD step near 0.5 ps
+Ntrim_drive_p trim_bar smp_buf VDD VDD pmos_rvt l=20n nfin=5  $ restores the trim node between edges
 Nsmp_n SMP trim_bar VSS VSS nmos_rvt l=20n nfin=10  $ 3 fF and 48 sense amplifier fins
 Nsmp_p SMP trim_bar VDD VDD pmos_rvt l=20n nfin=10
 
@@ -90,7 +96,7 @@ Nsd_bar0_n sd_bar0 SD0 VSS VSS nmos_lvt l=20n nfin=2
 Nsd_bar0_p sd_bar0 SD0 VDD VDD pmos_lvt l=20n nfin=2
 Nsd_bar1_n sd_bar1 SD1 VSS VSS nmos_lvt l=20n nfin=2
 Nsd_bar1_p sd_bar1 SD1 VDD VDD pmos_lvt l=20n nfin=2
-Nsd_bar2_n sd_bar2 SD2 VSS VSS nmos_lvt l=20n nfin=4  $ from here up sized with the bit's load, so the channel charge does not lift the node
+Nsd_bar2_n sd_bar2 SD2 VSS VSS nmos_lvt l=20n nfin=4  $ from here up the bit's fins, so the channel charge does not lift the node
 Nsd_bar2_p sd_bar2 SD2 VDD VDD pmos_lvt l=20n nfin=4
 Nsd_bar3_n sd_bar3 SD3 VSS VSS nmos_lvt l=20n nfin=8
 Nsd_bar3_p sd_bar3 SD3 VDD VDD pmos_lvt l=20n nfin=8
@@ -98,8 +104,8 @@ Nsd_bar4_n sd_bar4 SD4 VSS VSS nmos_lvt l=20n nfin=16
 Nsd_bar4_p sd_bar4 SD4 VDD VDD pmos_lvt l=20n nfin=16
 Nsd_bar5_n sd_bar5 SD5 VSS VSS nmos_lvt l=20n nfin=32
 Nsd_bar5_p sd_bar5 SD5 VDD VDD pmos_lvt l=20n nfin=32
-Nsd_cap0 sd_bar0 trim_bar sd_bar0 VSS nmos_slvt l=200n nfin=1  $ one step
-Nsd_cap1 sd_bar1 trim_bar sd_bar1 VSS nmos_slvt l=200n nfin=2
+Nsd_cap0 sd_bar0 trim_bar sd_bar0 VSS nmos_slvt l=190n nfin=1  $ one step, shorter than the rest because a single fin carries more than half of two
+Nsd_cap1 sd_bar1 trim_bar sd_bar1 VSS nmos_slvt l=200n nfin=2  $ 200 nm for a high ratio of channel to overlap
 Nsd_cap2 sd_bar2 trim_bar sd_bar2 VSS nmos_slvt l=200n nfin=4
 Nsd_cap3 sd_bar3 trim_bar sd_bar3 VSS nmos_slvt l=200n nfin=8
 Nsd_cap4 sd_bar4 trim_bar sd_bar4 VSS nmos_slvt l=200n nfin=16
@@ -132,6 +138,9 @@ Cw_pulse_bar pulse_bar VSS {cwire}
 Cw_pulse_stack1 pulse_stack1 VSS {cwire}
 Cw_pulse_stack2 pulse_stack2 VSS {cwire}
 Cw_line_load line_load VSS {cwire}
+Cw_smp_a smp_a VSS {cwire}
+Cw_smp_b smp_b VSS {cwire}
+Cw_smp_buf smp_buf VSS {cwire}
 Cw_trim_bar trim_bar VSS {cwire}
 Cw_sd_bar0 sd_bar0 VSS {cwire}
 Cw_sd_bar1 sd_bar1 VSS {cwire}

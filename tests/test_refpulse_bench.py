@@ -126,8 +126,8 @@ class SweepSources(unittest.TestCase):
         self.assertEqual(len(sources), bench.SD_BITS)
         # SD0 toggles at every code, SD1 rises with code 2, SD2 with code 4
         self.assertEqual(sources[0].count("{vdd*1}"), 5)
-        self.assertIn("3.75000e-09 {vdd*0} 3.77000e-09 {vdd*1}", sources[1])
-        self.assertIn("5.75000e-09 {vdd*0} 5.77000e-09 {vdd*1}", sources[2])
+        self.assertIn("3.30000e-09 {vdd*0} 3.32000e-09 {vdd*1}", sources[1])
+        self.assertIn("5.30000e-09 {vdd*0} 5.32000e-09 {vdd*1}", sources[2])
         self.assertNotIn("{vdd*1}", sources[5])
 
 

@@ -65,3 +65,28 @@ time (+6.4%) is the better measure of the cost. ff_hot has not been run with the
 At ff_hot the model bench's N = 18 lock range is 0.821% low and 0.517% high. No pulse fell
 within 13 ps of the retard peak there, so the high side is an underestimate of the fit, and
 the lock bench, which holds the row, was not rerun with the change.
+
+## Every N
+
+The SMP path of 8ff8424 loaded `ref_buf`, which moved every pulse of the sweep by a few
+picoseconds, and the phases chain from pulse to pulse. In its CI run the lock bench read beta up
+to 6.9 at ss_hot, and the loop bench's own fit at ss_hot and ff_hot gave a model that did not lock
+at N = 16, where only the 14 random pulses stood. Nothing in the ring had changed, so we take it
+that the random phases left a gap over the stable zero at N = 16, as they had at N = 18 before. The
+records of that run are gone, so the cause is shown offline instead.
+
+`python3 tools/ptc_gap_study.py` samples three parametric curves (peaks 0.06 to 0.12 of the
+period, beta 0.8 to 1.2) the way a sweep does, with 0.3 ps of noise, 1500 sweeps each, and fits
+them with the bench's harmonics:
+
+| pulses | beta 2 or more, or no stable zero | largest finite beta |
+|---|---|---|
+| 14 random | 2.7 to 6.3% | 8.1 to 24.5 |
+| 14 random and 4 locked | 0.20 to 0.33% | 2.3 to 3.1 |
+| 14 random and 6 locked | 0 to 0.20% | 1.2 to 2.5 |
+
+A false beta of several is therefore the expected outcome of about one sweep in twenty, and a
+change that moves the pulse phases at all can bring one up. Every N now gets the four locked
+pulses (`LOCKED_PULSES` in `benches/lock_bench.py`). This changes the segments at N = 14 and 16
+and the loop bench's N = 16 sweep. Six pulses would cut the rate further but cost another 3% of
+sweep time, so we kept four.

@@ -17,13 +17,25 @@ VDD and only overlap remains. The loads are gate capacitance rather than `{cfac}
 they move with the line's own corner. The sequencer sets PW from N and the band code (table in
 the lock-range note).
 
-SMP starts from `delay2`, so it sees the first two stages' share of the PW loads, about half of
-what the pulse sees, and stays near the pulse's centre as PW changes. An inverter with the old
-replica gate's input devices (3 and 1 fins, so `delay2` carries the same load as before) drives
-`replica_bar`, and one rvt inverter of 10 fins turns it into SMP. SD[3:0] switches binary
-varactor load (1, 2, 4 and 8 fins at 100 nm) onto `replica_bar`, in the same way as the PW loads.
-Code 8 is the mid code, and a step moves SMP by 0.6 to 0.9 ps at every corner (see the SD trim
-note). The SMP edge runs whether INJ_EN is high or low.
+SMP has its own path from `ref_bar`, so the PW loads never touch it. Two small rvt inverters
+(`smp_a`, `smp_b`) and an lvt buffer (`smp_buf`) drive the trim driver, an rvt inverter whose
+output `trim_bar` carries SD's varactors, and a 10-fin rvt inverter turns `trim_bar` into SMP.
+An inverter with the old replica's input devices stays on `delay2` as a dummy, so the line and the
+pulse keep the load they were sized with. SD[5:0] switches binary varactor load (1 to 32 fins of
+slvt at 200 nm) onto `trim_bar`, built like the PW loads. Code 32 is the mid code, and a step
+moves SMP by about 0.55 ps (see the SD trim note). The SMP edge runs whether INJ_EN is high or
+low.
+
+We tried three versions of this path before settling on it, and each taught us something:
+
+- The trim driver hung straight on `ref_buf`. Its 19 fins slowed `ref_buf`'s edge, and the step
+  then fell from 0.55 ps at code 0 to 0.40 ps at code 63 at tt, because the input edge sets part
+  of the fall of `trim_bar` while its load is light. A buffer of its own (`smp_buf`) gave steps
+  even to within 0.04 ps over the codes.
+- With `smp_buf` straight from `ref_bar`, the lock bench put SMP 3.6 to 6.5 ps early of its
+  target at tt and 11 to 12.6 ps early at ss_hot. The pulse's centre follows the slvt line, which
+  slows more at ss_hot than the trim does, so the path needs stages that slow with the line.
+  The two rvt inverters ahead of `smp_buf` do that.
 
 INJ_EN arrives from the logic just after CKR rises, which is inside the pulse. A latch of our own
 (clocked inverter and keeper) passes it only while REF is low, so a change takes effect on the
@@ -36,7 +48,7 @@ next whole pulse and never chops one. CKR is `ref_buf` through two more inverter
 |---|---|---|---|
 | REF | in | CMOS, 400 MHz | from a kit INVx2 |
 | INJ_EN | in | CMOS, static | from a kit BUFx2 |
-| SD0..SD3 | in | CMOS, static | from kit BUFx2, SMP delay trim, code 0 to 15 |
+| SD0..SD5 | in | CMOS, static | from kit BUFx2, SMP delay trim, code 0 to 63 |
 | PW0..PW2 | in | CMOS, static | from kit BUFx2, pulse width trim |
 | INJ | out | CMOS pulse, 20 to 68 ps | the ring's injection switches |
 | SMP | out | CMOS, rising once a cycle | 3 fF, the three sense amplifiers |
@@ -44,18 +56,24 @@ next whole pulse and never chops one. CKR is `ref_buf` through two more inverter
 
 ## Results
 
-`cd benches && ngspice -b refpulse_tb.sp`. The parameters `pw` and `sd` set the trims (3 and 8 by
-default), `tref` the REF period, and `sweep=1` steps SD through every code, one a REF cycle. The
-testbench ramps the supply, drives REF from a 20 ps edge source through INVx1 and INVx2, and
-INJ_EN and the trims from BUFx2. INJ drives the real ring with its bias block (band 0, no DAC
-current), so the switch gates see the ring's own operating point. Delays are taken at half the
-supply. A default run drops the pulse on REF edge 3 and checks that only that pulse goes, and that
-SMP and CKR run on. The SD table and the dropped-pulse figures are in the SD trim note.
+`cd benches && ngspice -b refpulse_tb.sp` runs the dropped-pulse case. The parameters `pw` and
+`sd` set the trims (3 and 32 by default) and `tref` the REF period. The testbench ramps the
+supply, drives REF from a 20 ps edge source through INVx1 and INVx2, and INJ_EN and the trims from
+BUFx2. INJ drives the real ring with its bias block (band 0, no DAC current), so the switch gates
+see the ring's own operating point. Delays are taken at half the supply. The default run drops the
+pulse on REF edge 3 and checks that only that pulse goes, and that SMP and CKR run on.
+
+`python3 -m benches.refpulse_bench sweep --corner C --run FOLDER` steps SD through all 64 codes,
+one a REF cycle at 1.6 GHz, with 10 fF on INJ in place of the ring, which makes the deck several
+times slower. An early form of this path gave SMP 28.54 ps after REF at code 0 with the ring (0.5 ps
+step) and 28.63 ps without it (2 ps step), at tt. `--ring` puts the
+ring back, and `--at rfac=1.2,cfac=1.2` runs a passive crossing. The SD table is in the SD trim
+note.
 
 The pulse figures below are from the five-stage line with the varactor trims, run once a corner
 with `pw` at 0 and at 7, before the SMP path was rebuilt for the four-bit trim. The pulse gate, the
 line and the load on `delay2` are unchanged since, so the widths hold for the ring they were taken
-on. The SMP rows belong to the old replica path and are kept for the record.
+on. The SMP rows belong to the replica path on `delay2` and are kept for the record.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -88,7 +106,5 @@ ss_cold with every SD varactor off.
   so PW could follow N alone.
 - At PW = 0 INJ peaks at 90 to 95% of the supply, so the shortest settings narrow the injected
   current more than the width suggests.
-- SD's range reaches only about 1.5 ps past the estimated stable zero at ss_hot and ss_cold, and
-  the estimate predates the new ring (see the SD trim note).
-- At PW = 7 SD's first step reaches 1.07 ps at ff_hot on the design deck, over the 1 ps limit
-  (see the note on the SD step at PW = 7).
+- The dropped-pulse run was not repeated on the new SMP path (see the SD trim note).
+- The PW = 7 step note belongs to the trim on `delay2`. SMP no longer sees the PW loads.
