@@ -63,9 +63,10 @@ lock-corners: deps kit
 	for corner in ss_hot ss_cold; do $(PYTHON) -m benches.lock_bench --corner $$corner --run build/lock/$$corner > build/lock_$$corner.log || echo "lock: $$corner failed"; done
 
 # SMP against its target at N = 14, 16 and 18 at every corner, with the taps' levels where the
-# sense amplifiers decide (the slow corners' logs are those of lock-corners)
+# sense amplifiers decide; SD's margin needs benches/smp_budget.json for the corner
 lock-smp: deps kit
-	for corner in tt ff_cold ff_hot; do $(PYTHON) -m benches.lock_bench --corner $$corner --divides 14,16,18 --run build/lock/$$corner > build/lock_$$corner.log || echo "lock: $$corner failed"; done
+	mkdir -p build/smp
+	for corner in $(CORNER_NAMES); do $(PYTHON) -m benches.lock_bench --corner $$corner --divides 14,16,18 --workers 1 --run build/lock/$$corner > build/smp/lock_$$corner.log || echo "lock: $$corner failed"; done
 
 # SD's steps and span at every corner and at the passive crossings
 SD_CROSSINGS = ff_cold/rfac=1.2,cfac=1.2 ff_hot/rfac=1.2,cfac=1.2 ss_hot/rfac=0.8,cfac=0.8 ss_cold/rfac=0.8,cfac=0.8
@@ -75,17 +76,17 @@ sd-sweeps: deps kit
 	for crossing in $(SD_CROSSINGS); do corner=$${crossing%%/*}; at=$${crossing#*/}; \
 	  $(PYTHON) -m benches.refpulse_bench sweep --corner $$corner --at $$at --run build/refpulse/sweep_$${corner}_crossing > build/smp/crossing_$$corner.log || echo "sweep: $$crossing failed"; done
 
-# sampler offset over seeds 1 to 8 with the taps at their levels from the lock bench's logs
+# sampler offset over seeds 1 to 8 with the taps at their levels from lock-smp's logs
 sampler-offset: deps kit
 	mkdir -p build/smp
-	for corner in tt ss_hot ss_cold; do $(PYTHON) -m benches.refpulse_bench offset --corner $$corner --seeds 1 8 --lock-log build/lock_$$corner.log --run build/bbpd/offset_$$corner > build/smp/offset_$$corner.log || echo "offset: $$corner failed"; done
+	for corner in tt ss_hot ss_cold; do $(PYTHON) -m benches.refpulse_bench offset --corner $$corner --seeds 1 8 --lock-log build/smp/lock_$$corner.log --run build/bbpd/offset_$$corner > build/smp/offset_$$corner.log || echo "offset: $$corner failed"; done
 
 # INJ-to-SMP path mismatch over seeds 1 to 8
 smp-path: deps kit
 	mkdir -p build/smp
 	for corner in tt ss_hot ss_cold; do $(PYTHON) -m benches.refpulse_bench path --corner $$corner --seeds 1 8 --run build/refpulse/path_$$corner > build/smp/path_$$corner.log || echo "path: $$corner failed"; done
 
-# the lock bench's SD figures, from the logs of the three targets above
+# the lock bench's SD figures, from the logs of sd-sweeps, sampler-offset and smp-path
 smp-budget:
 	$(PYTHON) -m benches.smp_budget --write benches/smp_budget.json build/smp/sweep_*.log build/smp/offset_*.log build/smp/path_*.log
 

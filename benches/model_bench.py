@@ -540,7 +540,7 @@ if cocotb is not None:
         # many codes and would show up in the response
         if request.get("hold_sd", True):
             trim = await loop.read_register(ilcm.REGISTER["TRIM"])
-            loop.write(ilcm.REGISTER["TRIM"], (trim & ~0x10F) | loop.records[-1]["sd"])
+            loop.write(ilcm.REGISTER["TRIM"], trim_value(loop.records[-1]["sd"], trim) & ~0x100)
             await loop.run(400)
 
         def needed():

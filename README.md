@@ -17,7 +17,7 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 
 ```
  REF ─►[refpulse]──INJ (pulse, 0.2 to 0.3 T)────────► tails of ring stages 1 (+), 2 (-) (bias VBI)
- INJ_EN, SD, PW ─►│ ├─SMP (replica of the INJ edge, SD trim)─►[bbpd]◄── P1 N1 P2 N2 P3 N3   S[2:0]
+ INJ_EN, SD, PW ─►│ ├─SMP (own path, 6-bit SD trim)───────►[bbpd]◄── P1 N1 P2 N2 P3 N3   S[2:0]
                   │ └─CKR (logic clock) ────────────────────►[retime]─────────────────────────┐
  [bias]─VBN,VBI,VBN3,VBP3,VBD─►[ring, BAND[4:0] caps]─P3/N3─►[outbuf]─CKP/CKN─► serializer (20 fF each)
                               ▲ stage-3 tail          └──P3/N3─►[outbuf]─►[divider /N]─DIV──────┐
@@ -96,8 +96,9 @@ Runs outside CI, on transistors:
 |---|---|
 | supply steps of +-10 mV in lock (`make supply-step`) | pushing 0.027% per mV at tt and 0.062% at ss_hot, largest phase excursion 3.9 and 12.7 ps, lock held (`doc/notes/ring-supply-pushing.md`) |
 | pulse settings at ss_hot, N = 16 | a table of five settings against lock range, edge shift, half-periods and spur (`doc/notes/ring-injected-cycle-tear.md`) |
-| SD trim at every corner | 0.61 to 0.93 ps a code, monotonic, -5.5 to -6.8 and +4.4 to +5.2 ps around code 8; a pulse dropped by one cycle of INJ_EN low leaves SMP within 0.4 ps (`doc/notes/refpulse-sd-trim.md`) |
-| detector mismatch, 8 seeds at tt and ss_cold | sampler offset 33 and 29 mV (3 sigma), about 3.7 ps; INJ-to-SMP path 1.2 and 1.4 ps (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
+| SD trim at every corner (`make sd-sweeps`) | FILL_SD (`doc/notes/refpulse-sd-trim.md`) |
+| SMP against its target, lock bench at N = 14, 16 and 18 (`make lock-smp`) | FILL_LOCK (`doc/notes/refpulse-sd-trim.md`) |
+| detector mismatch, 8 seeds (`make sampler-offset`, `make smp-path`) | FILL_MISMATCH (`doc/notes/bbpd-mismatch.md`) |
 | ring with PMOS sources on P1 and N1 during the pulse, lock bench at N = 18 and in full at ss | stage 2 held at 53% or more of its tail, lesser side 0.370% at ss_hot and 0.630% at ss_cold against 0.457 and 0.774% for the committed ring in runs of one form; not adopted (`doc/notes/lock-range.md`) |
 | SMP from the reference buffer, lock bench at tt and ss and loop bench at tt and ss_cold | SMP 0.8 to 5.1 ps late on boundary 2 over N = 14 to 18, ftl_direction still 0; taken back after its CI run (`doc/notes/refpulse-smp-centre.md`) |
 | N = 18 sweeps of 40 pulses at ss_cold and ff_hot, model from the saved parameters | beta 1.14 and 1.01, cold start 2.503 and 2.496 us, relock 15 and 15 cycles (model; `doc/notes/model-n18-relock.md`) |
@@ -110,7 +111,7 @@ Runs outside CI, on transistors:
 | ring | three CML stages; stages 1 and 2 with 1 kohm loads and a rest tail of 25 fins on VBN and 24 on VBI, stage 3 with PMOS triode loads whose tail (a replica of the loads, plus the DAC) sets the frequency; the pulse adds 240 fins to stage 1's tail, switches off stage 2's 24 (half its tail) and adds 40 fins to stage 3's; every tap capacitor, fixed and banded, is an nmos_slvt gate | `doc/notes/ring-design.md`, `doc/notes/ring-injected-cycle-tear.md` |
 | bias | constant-gm reference with a start-up path, its own decoupled VBI for the injection sources, VBP3 held a set gate drive below VDD by a sense loop, and a replica of the stage 3 loads for VBN3 and the DAC | `doc/notes/bias-design.md`, `doc/notes/ring-supply-pushing.md` |
 | dac | 15 unary cells and 6 binary LSBs, 4 fins a LSB, sinking from stage 3's tail | `doc/notes/dac-design.md` |
-| refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate gated by INJ_EN, a replica path for SMP with a 4-bit trim SD (0.6 to 0.9 ps a code), and CKR; SMP and CKR run on while a pulse is dropped | `doc/notes/refpulse-design.md`, `doc/notes/refpulse-sd-trim.md` |
+| refpulse | reference buffer, a five-stage delay line whose width PW[2:0] trims, the pulse gate gated by INJ_EN, SMP on its own path from the input buffer with a 6-bit trim SD (about 0.47 ps a code, mid code 32), and CKR; SMP and CKR run on while a pulse is dropped | `doc/notes/refpulse-design.md`, `doc/notes/refpulse-sd-trim.md` |
 | bbpd | an always-on preamplifier on each tap pair, three sense amplifiers clocked by SMP, hold latches and retiming on CKR's falling edge | `doc/notes/bbpd-design.md` |
 | outbuf | AC-coupled, self-biased CML to CMOS converter driving 20 fF | `doc/notes/outbuf-design.md` |
 | divider | TSPC chain of 2/3 cells for N = 14 to 18 | `doc/notes/divider-design.md` |

@@ -21,7 +21,42 @@ resolved to +-1 mV. A sweep that does not span its trip point, or flips more tha
 Without mismatch all three paths trip at -0.5 mV at tt (1 mV steps), and a rising and a falling
 sweep gave the same trip point, so the latch shows no hysteresis at this resolution.
 
-## Results
+## In place
+
+The first run (below) held every tap at the ring's resting common mode (0.55 to 0.6 V). In lock the
+amplifiers decide during the pulse, where stage 1's common mode has fallen, and the preamplifier's
+gain falls with it. The lock bench now prints each tap's common mode and the slope of its
+differential at the instants where that amplifier decides (`tapK_decision_cm_v`,
+`tapK_decision_slope_mv_ps`, the median over decisions within a quarter of the tap's swing of its
+crossing, N = 14, 16 and 18 pooled). `make sampler-offset` runs the offset measurement with each tap
+at its own level from those logs, seeds 1 to 8, 80 mV either side in 4 mV steps, and converts each
+amplifier's 3 sigma to picoseconds with its own slope. The deck states the mismatch it draws
+(`delvtrand`, 15 mV for one fin over the square root of the fins).
+
+Transistors, SMP's path as committed, logs `build/smp/lock_C.log` and `build/smp/offset_C.log`,
+about 1 CPU-minute a seed. Tap 1 is P1 over N1, which stage 1's injection pulls down.
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| common mode at the decision, taps 1, 2, 3 (V) | 0.312, 0.481, 0.522 | 0.318, 0.471, 0.492 | 0.322, 0.479, 0.505 |
+| slope at the decision, taps 1, 2, 3 (mV/ps) | 20.6, 4.9, 9.2 | 14.1, 4.8, 8.0 | 19.8, 4.3, 9.1 |
+| 3 sigma of 8 seeds, taps 1, 2, 3 (mV) | 69.3, 49.0, 23.9 | 75.6, 71.7, 38.5 | 70.3, 42.9, 22.2 |
+| 3 sigma, taps 1, 2, 3 (ps) | 3.36, 9.95, 2.59 | 5.35, 14.84, 4.83 | 3.56, 9.96, 2.45 |
+| 3 sigma, 24 paths pooled (mV) | 54.2 | 68.3 | 51.9 |
+
+At its decision level tap 1's offset is about twice what it was at 0.57 V, as the low
+preamplifier gain predicts, but the pulse also makes its crossing steep, so in picoseconds it
+stays near 3.4 to 5.4 ps. Tap 2 is the opposite case. Its level hardly moves, but its crossing is
+shallow during the pulse (4.3 to 4.9 mV/ps), so its 43 to 72 mV become 10 to 15 ps. Eight seeds
+give sigma to within about a quarter, so the ps figures carry that uncertainty.
+
+The FTL and the alignment loop aim at one boundary, 2 or 5 at every corner run here, and that is
+tap 3's crossing, so tap 3's offset is the one that moves the lock point. The lock bench takes the
+offset of the amplifier whose crossing is the target from `benches/smp_budget.json`, which
+`make smp-budget` writes from the logs of the SD sweeps, these offset runs and the seeded path runs
+(`python3 -m benches.smp_budget`, named in the file's `generator` field).
+
+## At the resting common mode
 
 Eight seeds at tt and eight at ss_cold, the same seeds at both corners, so the two columns are the
 same eight dies. The three paths are one design, so their 24 offsets are pooled for sigma.

@@ -35,14 +35,31 @@ target, late positive, worst over N and both lock states.
 | `ref_buf` itself | | -4.3 to -5.9 | -4.3 to -4.7 | `smp/lock_ss_hot.log` (first), `x/lock_ss_cold_g5.log` |
 | 6-fin lvt buffer from `ref_bar` | -3.6 to -6.5 | -11.0 to -12.6 (N = 14, 16) | | `x/lock_tt_h4.log`, `x/lock_ss_hot_h4.log` |
 | two rvt inverters and the buffer, 10-fin driver | +3.7 to +4.7 | +1.1 to +2.6 | | `x/lock_tt_v4.log`, `x/lock_ss_hot_v4.log` |
-| as committed, 11-fin driver | FILL | FILL | FILL | `smp/lock_*.log` |
+| as committed, 11-fin driver | -4.26 to +3.29 | -0.31 to +1.37 | +0.53 to +1.49 | `smp/lock_tt.log`, `smp/lock_ss_hot.log`, `smp/lock_ss_cold.log` |
 
 The 6-fin buffer took the trim driver's 19 fins off `ref_buf`, which made the pulse earlier, and
 its lvt stage slows less at ss_hot than the slvt line that sets the pulse's centre. Two rvt
 inverters put back the slow corners' share. At ss_hot N = 18 the buffer-only path sat so early
 that the nearest boundary was the previous one (+8.2 ps past boundary 1).
 
-FILL_FINAL
+As committed, SMP sits within 1.5 ps of its target at both slow corners, on boundary 2 or 5 at
+every N, with beta 0.96 to 1.14. At tt it sits 2.6 to 3.3 ps late in five of the six cases, and
+4.26 ps early at N = 18 in the second lock state, 0.26 ps outside the 4 ps budget. The two lock
+states at tt N = 18 differed by 7.0 ps in this run and by 2.5 and 4.1 ps in the two runs before
+it, on paths that differ ahead of the trim only, so most of that spread is the scatter of the
+boundary fit at N = 18 rather than the circuit. The committed runs had the 200 nm LSB, and the
+190 nm LSB (see below) changes nothing at code 32. At ff_hot SMP sits -1.22 to +2.89 ps from
+its target (`build/smp/lock_ff_hot.log`), and ff_cold FILL_FFC.
+
+The figures by N, worst of the two lock states (ps, late positive):
+
+| corner | N = 14 | N = 16 | N = 18 |
+|---|---|---|---|
+| tt | +3.29 | +2.70 | -4.26 (+2.72 in the other state) |
+| ss_hot | +1.37 | +0.99 | -0.31 |
+| ss_cold | +1.24 | +1.49 | +0.89 |
+| ff_hot | +2.48 | +2.89 | +1.66 (-1.22 in the other state) |
+FILL_FFC_ROW
 
 ## Delay against code
 
