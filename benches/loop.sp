@@ -59,7 +59,7 @@ Xin_S1 0 VDDL S1 S1_in INVx1_ASAP7_75t_R
 Xin_S2 0 VDDL S2 S2_in INVx1_ASAP7_75t_R
 
 * analog top, serializer load on CKP and CKN
-Xtop VDD 0 REF INJ_EN SD0 SD1 SD2 SD3 PW0 PW1 PW2 B0 B1 B2 B3 B4 R0 R1 R2
+Xtop VDD 0 REF INJ_EN SD0 SD1 SD2 SD3 SD4 SD5 PW0 PW1 PW2 B0 B1 B2 B3 B4 R0 R1 R2
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 L0 L1 L2 L3 L4 L5
 + NS0 NS1 NS2 NS3 NS4 CKP CKN CKR S0 S1 S2 DIV naplock
 Cload_p CKP 0 20f

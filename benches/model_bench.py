@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from benches import measure
+from benches import measure, smp_budget
 from model import ilcm
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -23,6 +23,8 @@ SD_MID = 32
 SD_STEP = 0.6e-12
 # band steps from range 2 that each range's capacitors add in the ring
 RANGE_OFFSETS = {0: -19.0, 1: -10.0, 2: 0.0, 3: 22.0}
+# transistor decks at once after the tuning run, and sweeps at once within them; None runs them all together
+DECK_WORKERS = None
 RTL = ilcm.RTL_DIR
 
 
@@ -278,7 +280,7 @@ def measure_ptc(setup, n, band, code):
     return measure_ptcs(setup, {n: (band, code)})[n]
 
 
-def measure_ptcs(setup, chosen, failed=None):
+def measure_ptcs(setup, chosen, failed=None, workers=None):
     """The curve for each N of {n: (band, code)}, from the lock bench's sweeps, one deck each.
 
     An N whose sweep can't be read is left out and listed in `failed`
@@ -287,7 +289,7 @@ def measure_ptcs(setup, chosen, failed=None):
     from benches import lock_bench
 
     divides = sorted(chosen)
-    records, segments = lock_bench.sweeps_run(setup, chosen, divides, "model_ptc")
+    records, segments = lock_bench.sweeps_run(setup, chosen, divides, "model_ptc", workers=workers)
     results = {}
     for n, record, segment in zip(divides, records, segments):
         try:
@@ -1366,10 +1368,13 @@ def main():
                         help="use the typical value instead of this measurement (listed in the output)")
     parser.add_argument("--rtl", default=ilcm.RTL_DIR, help="folder of the logic's sources")
     parser.add_argument("--workers", type=int, default=2, help="model runs at a time")
+    parser.add_argument("--deck-workers", type=int, default=None, help="transistor decks at a time, all by default")
     parser.add_argument("--tracking-shift", type=int, help="the FTL's tracking shift in the model's registers")
     parser.add_argument("--no-preset-sd", dest="preset_sd", action="store_false",
                         help="start SD at its middle code, not at the code nearest the FTL's target boundary")
     args = parser.parse_args()
+    global DECK_WORKERS
+    DECK_WORKERS = args.deck_workers
     if args.bench == "typical":
         write_typical()
         return
@@ -1502,11 +1507,11 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
 
     from benches import startup as ramp_bench
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=DECK_WORKERS or 3) as pool:
         drift_run = pool.submit(measure_drift, setup, first, next(f for b, c, f in points if (b, c) == first),
                                 short=True)
         ptc_run = pool.submit(attempt, "ptc", lambda: measure_ptcs(
-            setup, {ratio: (bands[ratio], codes[ratio], ranges[ratio]) for ratio in RATIOS}, failed))
+            setup, {ratio: (bands[ratio], codes[ratio], ranges[ratio]) for ratio in RATIOS}, failed, DECK_WORKERS))
         ramp_run = None
         if not {"startup", "divider"} <= stand_in:
             ramp_run = pool.submit(attempt, "ramp", lambda: ramp_bench.ramp_run(setup, bands[n], codes[n], n,
@@ -1551,7 +1556,13 @@ def measure_corner(setup, steps, stand_in, n=16, failed=None):
                                      others=others)
     if divider is None:
         stand_ins.append("divider")
-    stand_ins.append("sampler offsets (zero) and SD step (typical)")
+    step = smp_budget.figure(setup.corner, "sd_mean_step_ps")
+    if step is not None:
+        data["sd_step_s"] = step * 1e-12
+        figures["sd_step_ps"] = step
+        stand_ins.append("sampler offsets (zero)")
+    else:
+        stand_ins.append("sampler offsets (zero) and SD step (typical)")
     return data, stand_ins, figures
 
 

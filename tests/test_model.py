@@ -256,7 +256,7 @@ class FakeSignal:
 class FakeLogic:
     """Outputs that change at each rising CKR edge from a script of INJ_EN levels."""
 
-    def __init__(self, band, code, inj_en, sd=8):
+    def __init__(self, band, code, inj_en, sd=32):
         self.script = list(inj_en)
         self.edges = 0
         for name in ("rst_n", "div", "s", "reg_write", "reg_addr", "reg_wdata"):

@@ -318,6 +318,8 @@ class FtlAim(unittest.TestCase):
             model_bench.ftl_value(0, shift=16)
         with self.assertRaises(ilcm.ModelError):
             model_bench.trim_value(-1)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.trim_value(64)
 
 
 class RiseBandwidth(unittest.TestCase):

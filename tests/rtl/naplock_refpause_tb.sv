@@ -123,8 +123,8 @@ module naplock_refpause_tb;
     check(lock === 1'b1 && lol === 1'b0, "locked on the ring's DIV again");
 
     for (int phase = 0; phase < 8; phase++) begin
-      logic [3:0] sd_before;
-      logic [3:0] sd_back;
+      logic [5:0] sd_before;
+      logic [5:0] sd_back;
 
       sd_before = sd;
       relock_drops = 0;
