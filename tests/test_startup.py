@@ -159,7 +159,7 @@ class TiedControls(unittest.TestCase):
         self.assertEqual(len(ties), 44)
         self.assertIn("Rb_R1 R1 VDDL {1k*rfac}", ties)
         self.assertIn("Rb_R2 R2 0 {1k*rfac}", ties)
-        self.assertIn("Rb_SD3 SD3 VDDL {1k*rfac}", ties)
+        self.assertIn("Rb_SD3 SD3 0 {1k*rfac}", ties)
         self.assertIn("Rb_SD5 SD5 VDDL {1k*rfac}", ties)
         self.assertIn("Rb_SD0 SD0 0 {1k*rfac}", ties)
         self.assertIn("Rb_B0 B0 VDDL {1k*rfac}", ties)
