@@ -90,3 +90,16 @@ change that moves the pulse phases at all can bring one up. Every N now gets the
 pulses (`LOCKED_PULSES` in `benches/lock_bench.py`). This changes the segments at N = 14 and 16
 and the loop bench's N = 16 sweep. Six pulses would cut the rate further but cost another 3% of
 sweep time, so we kept four.
+
+With the four pulses at every N and the SMP path as committed, standalone bench `model` gives a
+model that locks at N = 16 at both corners that failed before (transistors for the curves, model
+for the figures, `--deck-workers 1`):
+
+| corner | beta at N = 14, 16, 18 | settled band, code | coldstart_us | relock_cycles | ftl_bw_mhz | run |
+|---|---|---|---|---|---|---|
+| ss_hot | 1.032, 1.060, 0.962 | 16, 546 | 2.496 | 16 | 0.378 | `build/model/ss_hot`, bandwidth rerun from its parameters in `build/model/ss_hot_params` |
+| ff_hot | 1.019, 1.100, 1.038 | 18, 482 | 2.496 | 15 | 0.449 | `build/model/ff_hot2` |
+
+The first ss_hot run gave no bandwidth figure, which is covered in the note on the SD hold
+(`model-sd-hold.md`). Both runs still list the sampler offsets as a stand-in, and
+`align_converged` reads 0 at both (align_c_ps 0.92 and 1.92), as it did before the change.

@@ -22,11 +22,11 @@ SMP has its own path from `ref_bar`, so the PW loads never touch it. Two small r
 output `trim_bar` carries SD's varactors, and a 10-fin rvt inverter turns `trim_bar` into SMP.
 An inverter with the old replica's input devices stays on `delay2` as a dummy, so the line and the
 pulse keep the load they were sized with. SD[5:0] switches binary varactor load (1 to 32 fins of
-slvt at 200 nm) onto `trim_bar`, built like the PW loads. Code 32 is the mid code, and a step
-moves SMP by about 0.55 ps (see the SD trim note). The SMP edge runs whether INJ_EN is high or
+slvt at 200 nm, the lowest bit at 190 nm) onto `trim_bar`, built like the PW loads. Code 32 is
+the mid code, and a step moves SMP by 0.42 to 0.51 ps (see the SD trim note). The SMP edge runs whether INJ_EN is high or
 low.
 
-We tried three versions of this path before settling on it, and each taught us something:
+We tried two versions of this path before settling on it, and each taught us something:
 
 - The trim driver hung straight on `ref_buf`. Its 19 fins slowed `ref_buf`'s edge, and the step
   then fell from 0.55 ps at code 0 to 0.40 ps at code 63 at tt, because the input edge sets part
@@ -35,7 +35,8 @@ We tried three versions of this path before settling on it, and each taught us s
 - With `smp_buf` straight from `ref_bar`, the lock bench put SMP 3.6 to 6.5 ps early of its
   target at tt and 11 to 12.6 ps early at ss_hot. The pulse's centre follows the slvt line, which
   slows more at ss_hot than the trim does, so the path needs stages that slow with the line.
-  The two rvt inverters ahead of `smp_buf` do that.
+  The two rvt inverters ahead of `smp_buf` do that, but they also slow at ff_cold, where SMP now
+  sits up to 8.5 ps late (see the SD trim note).
 
 INJ_EN arrives from the logic just after CKR rises, which is inside the pulse. A latch of our own
 (clocked inverter and keeper) passes it only while REF is low, so a change takes effect on the

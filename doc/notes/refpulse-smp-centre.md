@@ -3,7 +3,7 @@
 This change was committed in 8ff8424 and taken back before landing. In the clean-clone CI run of
 2270737 the loop bench's own fit at ss_hot and ff_hot gave a model that did not lock at N = 16
 ("the model does not lock at N = 16, so it has no settled codes"), so the whole transistor loop
-did not run at those corners, and rows lock_all, settle and spur had no figure there. The same
+did not run at those corners, and rows lock_all, settle and spur had no figure there. SMP now has a path of its own from `ref_bar` with a six-bit trim, and the fit's failure is traced in the note on locked pulses (see the SD trim note). The same
 run's lock bench read beta up to 6.9 at ss_hot. The direction runs still read 0 at tt and
 ss_cold. `circuits/refpulse.sp` is back at its state in 070086c, with SMP from the line. What
 follows describes the change as it was tried.
