@@ -12,16 +12,17 @@ target at every corner and N.
 SMP comes from `ref_bar` through two rvt inverters (4 and 8 fins), an lvt buffer of 6 fins and an
 rvt trim driver (11 NMOS and 5 PMOS fins) whose output `trim_bar` carries the varactors. A 10-fin
 rvt inverter turns `trim_bar` into SMP. Each SD bit switches a varactor onto `trim_bar` (1, 2, 4,
-8, 16 and 32 fins of slvt at 200 nm), built like the PW loads with the channel node on an
+8, 16 and 32 fins of slvt at 200 nm, the single fin at 190 nm), built like the PW loads with the channel node on an
 inverted bit. The bit drivers have two fins for the two lowest bits and as many fins as their
 varactor above that. Nothing in the path touches the PW loads, so SMP no longer moves with the
-pulse width, and its place against the target spreads by 1.6 ps at most over N at one corner.
+pulse width. Its place against the target moves by 1.1 to 1.7 ps over N at ss_hot, ss_cold and
+ff_cold, apart from the scatter between the two lock states at N = 18 (see below).
 
 The long varactor gives a high ratio of channel to overlap capacitance, so the 63 fins that are
 off at code 0 add little fixed delay. The buffer is there for linearity. Driven straight from
 `ref_buf`, the trim driver saw a slow edge, and the step fell from 0.55 ps at code 0 to 0.40 ps at
-code 63 (tt, `build/x/sweep_tt_g5.log`). With its own buffer the steps at tt stay within 0.51 to
-0.64 ps over the whole range.
+code 63 (tt, `build/x/sweep_tt_g5.log`). With its own buffer the steps at tt stay within 0.43 to
+0.50 ps over the whole range.
 
 ## Centring
 
@@ -99,10 +100,9 @@ would split the two steps more evenly, and is not run.
 
 The design deck holds no resistor or capacitor that follows rfac or cfac (the 10 fF on INJ and the
 3 fF on SMP stand for gates), so a passive crossing can only differ from its corner through the
-wire capacitance, which is the same at both. The sweep at ss_cold with rfac = cfac = 0.8
-(`build/smp/crossing_ss_cold.log`) gave every code's delay equal to the ss_cold sweep to the
-hundredth of a picosecond. The crossings ff_cold and ff_hot at 1.2 and ss_hot at 0.8 were not run
-for lack of time.
+wire capacitance, which is the same at both. The sweeps at ss_cold with rfac = cfac = 0.8 and at ff_cold
+with 1.2 (`build/smp/crossing_C.log`) gave every code's delay equal to their corners' sweeps to the
+hundredth of a picosecond. FILL_CROSS2
 
 In an earlier form of the sweep each code was set in REF's low half, 0.16 ns before the next
 edge. With the top bit's drivers at 64 fins the kit buffer had not settled by then at ss_hot, and
