@@ -96,7 +96,7 @@ Runs outside CI, on transistors:
 |---|---|
 | supply steps of +-10 mV in lock (`make supply-step`) | pushing 0.027% per mV at tt and 0.062% at ss_hot, largest phase excursion 3.9 and 12.7 ps, lock held (`doc/notes/ring-supply-pushing.md`) |
 | pulse settings at ss_hot, N = 16 | a table of five settings against lock range, edge shift, half-periods and spur (`doc/notes/ring-injected-cycle-tear.md`) |
-| SD trim at every corner (`make sd-sweeps`) | 64 codes around mid code 32, monotonic, least step 0.40 to 0.43 ps and largest 0.49 to 0.52 ps, at least 14.0 ps either side of code 32 at every corner; the step into code 2 reads 0.398 ps at ff_hot, just under the 0.4 ps floor (`doc/notes/refpulse-sd-trim.md`) |
+| SD trim at every corner (`make sd-sweeps`) | 64 codes around mid code 32, monotonic, least step 0.40 to 0.43 ps and largest 0.49 to 0.52 ps, at least 14.0 ps either side of code 32 at every corner and passive crossing; the step into code 2 reads 0.398 ps at ff_hot, just under the 0.4 ps floor (`doc/notes/refpulse-sd-trim.md`) |
 | SMP against its target, lock bench at N = 14, 16 and 18 (`make lock-smp`) | at SD's mid code SMP sits -0.31 to +1.49 ps from its target at ss_hot and ss_cold, -1.22 to +2.89 at ff_hot, +2.60 to +3.29 at tt but -4.26 at N = 18 in one lock state, and +2.89 to +8.49 at ff_cold, so the 4 ps budget is missed at ff_cold and by 0.26 ps at tt; beta 0.95 to 1.14; bench model locks at N = 16 at ss_hot and ff_hot with every N's sweep given four locked pulses (`doc/notes/lock-ptc-locked-pulses.md`) (`doc/notes/refpulse-sd-trim.md`) |
 | detector mismatch, 8 seeds (`make sampler-offset`, `make smp-path`) | sampler offset at each amplifier's decision level, 3 sigma: tap 3 (the FTL's target boundary) 2.59, 4.83 and 2.45 ps at tt, ss_hot and ss_cold, tap 1 3.4 to 5.4 ps, tap 2 10.0 to 14.8 ps; INJ-to-SMP path 1.59 and 1.58 ps at ss_hot and ss_cold (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
 | ring with PMOS sources on P1 and N1 during the pulse, lock bench at N = 18 and in full at ss | stage 2 held at 53% or more of its tail, lesser side 0.370% at ss_hot and 0.630% at ss_cold against 0.457 and 0.774% for the committed ring in runs of one form; not adopted (`doc/notes/lock-range.md`) |

@@ -100,9 +100,9 @@ would split the two steps more evenly, and is not run.
 
 The design deck holds no resistor or capacitor that follows rfac or cfac (the 10 fF on INJ and the
 3 fF on SMP stand for gates), so a passive crossing can only differ from its corner through the
-wire capacitance, which is the same at both. The sweeps at ss_cold with rfac = cfac = 0.8 and at ff_cold
-with 1.2 (`build/smp/crossing_C.log`) gave every code's delay equal to their corners' sweeps to the
-hundredth of a picosecond. FILL_CROSS2
+wire capacitance, which is the same at both. The four crossings (ss_hot and ss_cold with rfac = cfac = 0.8,
+ff_cold and ff_hot with 1.2, `make sd-sweeps`, `build/smp/crossing_C.log`) gave every code's delay
+equal to their corners' sweeps to the hundredth of a picosecond, so the table holds for them too.
 
 In an earlier form of the sweep each code was set in REF's low half, 0.16 ns before the next
 edge. With the top bit's drivers at 64 fins the kit buffer had not settled by then at ss_hot, and
