@@ -3,7 +3,7 @@
 ## Design
 
 Each of the three tap pairs (P1/N1, P2/N2, P3/N3) drives an always-on preamplifier, an 8-fin
-lvt pair with 2 kOhm loads and a triode tail of about 100 uA, whose outputs feed a StrongARM
+lvt pair with 2 kOhm loads and a triode tail of 45 to 108 uA over corners, whose outputs feed a StrongARM
 sense amplifier clocked by SMP. The taps see only the preamplifier gates, so their load does not
 change with SMP (0.395 fF while sampling, 0.401 fF in reset, see the tap-load note). The
 sense amplifier's input pair has 16 lvt fins a side. The tail has 8 fins and the cross-coupled pairs 4 fins. Four PMOS devices

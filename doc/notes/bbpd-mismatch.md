@@ -81,7 +81,7 @@ The measured offset is half again the estimate in the bbpd design note (22 mV at
 estimate counted only the preamplifier pair and the sense amplifier's input pair. Taking the
 preamplifier pair's own share as 7.5 mV (8 fins a side), the rest of the path adds about 8 mV
 referred to the taps, which is the latch pair (4 fins) and the other sense amplifier devices seen
-through a preamplifier gain of only 1.7. A 16-fin preamplifier pair alone would therefore take off
+through a preamplifier gain of only 0.8 to 1.3. A 16-fin preamplifier pair alone would therefore take off
 only about an eighth, and more preamplifier gain would do more. We left the sizes as they are,
 since the trim has to carry the offset either way (see the SD trim note).
 
