@@ -5,33 +5,33 @@
 R1p VDD P1 {1000*rfac}
 R1n VDD N1 {1000*rfac}
 Nm1p P1 P3 tail1 VSS nmos_lvt l=20n nfin=64  $ gm/Id about 17 at 225 uA, gm*R above 3
-Nm1n N1 N3 tail1 VSS nmos_lvt l=20n nfin=64  $ as Nm1p
+Nm1n N1 N3 tail1 VSS nmos_lvt l=20n nfin=64
 Nt1 tail1 VBN VSS VSS nmos_lvt l=40n nfin=25  $ with Nr1 about 450 uA, 20 times the bias diode
-Nr1 tail1 VBI rest1 VSS nmos_lvt l=40n nfin=24  $ as stage 2's, so the two tails match at rest
+Nr1 tail1 VBI rest1 VSS nmos_lvt l=40n nfin=24  $ stage 2's size; stage 2 still rests 7 to 18% lower, its tail in the knee
 Nsr1 rest1 VDD VSS VSS nmos_lvt l=20n nfin=48  $ always on, as Nsr2 between pulses
 * Stage 1's added current moves the phase and hardly the frequency, so it carries most of
 * the lock range. It also pulls P1 and N1 down, which starves stage 2's tail for a few ps.
 Ni1 tail1 VBI inject1 VSS nmos_lvt l=40n nfin=240  $ peak about 2.6 times the rest tail at ss_hot
-Ns1 inject1 INJ VSS VSS nmos_lvt l=20n nfin=240  $ as Ni1, small drop
+Ns1 inject1 INJ VSS VSS nmos_lvt l=20n nfin=240  $ small drop at Ni1's current
 
 * stage 2
 R2p VDD P2 {1000*rfac}
 R2n VDD N2 {1000*rfac}
-Nm2p P2 P1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
-Nm2n N2 N1 tail2 VSS nmos_lvt l=20n nfin=64  $ as stage 1
+Nm2p P2 P1 tail2 VSS nmos_lvt l=20n nfin=64
+Nm2n N2 N1 tail2 VSS nmos_lvt l=20n nfin=64
 * The pulse switches off Nr2 only, half the tail. With a fifth left, stage 2's swing
 * collapsed, stage 3 stopped switching and the injected cycle tore.
-Nt2 tail2 VBN VSS VSS nmos_lvt l=40n nfin=25  $ as stage 1, stays on
+Nt2 tail2 VBN VSS VSS nmos_lvt l=40n nfin=25  $ stays on through the pulse
 Nr2 tail2 VBI remove2 VSS nmos_lvt l=40n nfin=24  $ half the tail, off during the pulse
 Nsr2 remove2 injb VSS VSS nmos_lvt l=20n nfin=48  $ twice Nr2, small drop
 Ninjb_n injb INJ VSS VSS nmos_slvt l=20n nfin=12  $ local inverter, a few ps behind INJ
-Ninjb_p injb INJ VDD VDD pmos_slvt l=20n nfin=12  $ as NMOS
+Ninjb_p injb INJ VDD VDD pmos_slvt l=20n nfin=12
 
 * stage 3
 Np3p P3 VBP3 VDD VDD pmos_lvt l=20n nfin=16  $ triode, 16 times the bias replica that sets the tail
-Np3n N3 VBP3 VDD VDD pmos_lvt l=20n nfin=16  $ as Np3p
-Nm3p P3 P2 IDAC VSS nmos_lvt l=20n nfin=64  $ as stage 1
-Nm3n N3 N2 IDAC VSS nmos_lvt l=20n nfin=64  $ as stage 1
+Np3n N3 VBP3 VDD VDD pmos_lvt l=20n nfin=16
+Nm3p P3 P2 IDAC VSS nmos_lvt l=20n nfin=64
+Nm3n N3 N2 IDAC VSS nmos_lvt l=20n nfin=64
 Nt3 IDAC VBN3 VSS VSS nmos_lvt l=40n nfin=40  $ 20 times the replica diode, about 360 uA at tt
 * Added current slows this stage, against the advance that stage 2's removal and stage 1's
 * addition give, so the injection's mean pull stays near zero.
@@ -88,51 +88,51 @@ Nrc2n3 range2 N3 range2 VSS nmos_slvt l=80n nfin=88
 Nsn0 band0 B0 VSS VSS nmos_lvt l=20n nfin=2  $ pull-down scaled with the capacitors it grounds
 Nsp0 band0 B0 VDD VDD pmos_lvt l=20n nfin=1  $ only holds the off state
 Nb0p1 band0 P1 band0 VSS nmos_slvt l=80n nfin=4  $ 4 fins: steps of 1.0 to 1.7% over the bands
-Nb0n1 band0 N1 band0 VSS nmos_slvt l=80n nfin=4  $ as Nb0p1
-Nb0p2 band0 P2 band0 VSS nmos_slvt l=80n nfin=4  $ as Nb0p1
-Nb0n2 band0 N2 band0 VSS nmos_slvt l=80n nfin=4  $ as Nb0p1
-Nb0p3 band0 P3 band0 VSS nmos_slvt l=80n nfin=4  $ as Nb0p1
-Nb0n3 band0 N3 band0 VSS nmos_slvt l=80n nfin=4  $ as Nb0p1
+Nb0n1 band0 N1 band0 VSS nmos_slvt l=80n nfin=4
+Nb0p2 band0 P2 band0 VSS nmos_slvt l=80n nfin=4
+Nb0n2 band0 N2 band0 VSS nmos_slvt l=80n nfin=4
+Nb0p3 band0 P3 band0 VSS nmos_slvt l=80n nfin=4
+Nb0n3 band0 N3 band0 VSS nmos_slvt l=80n nfin=4
 
 * band bit 1
-Nsn1 band1 B1 VSS VSS nmos_lvt l=20n nfin=4  $ as bit 0
+Nsn1 band1 B1 VSS VSS nmos_lvt l=20n nfin=4  $ scaled with the capacitors it grounds
 Nsp1 band1 B1 VDD VDD pmos_lvt l=20n nfin=1  $ only holds the off state
 Nb1p1 band1 P1 band1 VSS nmos_slvt l=80n nfin=8  $ binary weight
-Nb1n1 band1 N1 band1 VSS nmos_slvt l=80n nfin=8  $ as Nb1p1
-Nb1p2 band1 P2 band1 VSS nmos_slvt l=80n nfin=8  $ as Nb1p1
-Nb1n2 band1 N2 band1 VSS nmos_slvt l=80n nfin=8  $ as Nb1p1
-Nb1p3 band1 P3 band1 VSS nmos_slvt l=80n nfin=8  $ as Nb1p1
-Nb1n3 band1 N3 band1 VSS nmos_slvt l=80n nfin=8  $ as Nb1p1
+Nb1n1 band1 N1 band1 VSS nmos_slvt l=80n nfin=8
+Nb1p2 band1 P2 band1 VSS nmos_slvt l=80n nfin=8
+Nb1n2 band1 N2 band1 VSS nmos_slvt l=80n nfin=8
+Nb1p3 band1 P3 band1 VSS nmos_slvt l=80n nfin=8
+Nb1n3 band1 N3 band1 VSS nmos_slvt l=80n nfin=8
 
 * band bit 2
-Nsn2 band2 B2 VSS VSS nmos_lvt l=20n nfin=8  $ as bit 0
+Nsn2 band2 B2 VSS VSS nmos_lvt l=20n nfin=8  $ scaled with the capacitors it grounds
 Nsp2 band2 B2 VDD VDD pmos_lvt l=20n nfin=1  $ only holds the off state
 Nb2p1 band2 P1 band2 VSS nmos_slvt l=80n nfin=16  $ binary weight
-Nb2n1 band2 N1 band2 VSS nmos_slvt l=80n nfin=16  $ as Nb2p1
-Nb2p2 band2 P2 band2 VSS nmos_slvt l=80n nfin=16  $ as Nb2p1
-Nb2n2 band2 N2 band2 VSS nmos_slvt l=80n nfin=16  $ as Nb2p1
-Nb2p3 band2 P3 band2 VSS nmos_slvt l=80n nfin=16  $ as Nb2p1
-Nb2n3 band2 N3 band2 VSS nmos_slvt l=80n nfin=16  $ as Nb2p1
+Nb2n1 band2 N1 band2 VSS nmos_slvt l=80n nfin=16
+Nb2p2 band2 P2 band2 VSS nmos_slvt l=80n nfin=16
+Nb2n2 band2 N2 band2 VSS nmos_slvt l=80n nfin=16
+Nb2p3 band2 P3 band2 VSS nmos_slvt l=80n nfin=16
+Nb2n3 band2 N3 band2 VSS nmos_slvt l=80n nfin=16
 
 * band bit 3
-Nsn3 band3 B3 VSS VSS nmos_lvt l=20n nfin=16  $ as bit 0
+Nsn3 band3 B3 VSS VSS nmos_lvt l=20n nfin=16  $ scaled with the capacitors it grounds
 Nsp3 band3 B3 VDD VDD pmos_lvt l=20n nfin=1  $ only holds the off state
 Nb3p1 band3 P1 band3 VSS nmos_slvt l=80n nfin=32  $ binary weight
-Nb3n1 band3 N1 band3 VSS nmos_slvt l=80n nfin=32  $ as Nb3p1
-Nb3p2 band3 P2 band3 VSS nmos_slvt l=80n nfin=32  $ as Nb3p1
-Nb3n2 band3 N2 band3 VSS nmos_slvt l=80n nfin=32  $ as Nb3p1
-Nb3p3 band3 P3 band3 VSS nmos_slvt l=80n nfin=32  $ as Nb3p1
-Nb3n3 band3 N3 band3 VSS nmos_slvt l=80n nfin=32  $ as Nb3p1
+Nb3n1 band3 N1 band3 VSS nmos_slvt l=80n nfin=32
+Nb3p2 band3 P2 band3 VSS nmos_slvt l=80n nfin=32
+Nb3n2 band3 N2 band3 VSS nmos_slvt l=80n nfin=32
+Nb3p3 band3 P3 band3 VSS nmos_slvt l=80n nfin=32
+Nb3n3 band3 N3 band3 VSS nmos_slvt l=80n nfin=32
 
 * band bit 4
-Nsn4 band4 B4 VSS VSS nmos_lvt l=20n nfin=32  $ as bit 0
+Nsn4 band4 B4 VSS VSS nmos_lvt l=20n nfin=32  $ scaled with the capacitors it grounds
 Nsp4 band4 B4 VDD VDD pmos_lvt l=20n nfin=1  $ only holds the off state
 Nb4p1 band4 P1 band4 VSS nmos_slvt l=80n nfin=64  $ binary weight
-Nb4n1 band4 N1 band4 VSS nmos_slvt l=80n nfin=64  $ as Nb4p1
-Nb4p2 band4 P2 band4 VSS nmos_slvt l=80n nfin=64  $ as Nb4p1
-Nb4n2 band4 N2 band4 VSS nmos_slvt l=80n nfin=64  $ as Nb4p1
-Nb4p3 band4 P3 band4 VSS nmos_slvt l=80n nfin=64  $ as Nb4p1
-Nb4n3 band4 N3 band4 VSS nmos_slvt l=80n nfin=64  $ as Nb4p1
+Nb4n1 band4 N1 band4 VSS nmos_slvt l=80n nfin=64
+Nb4p2 band4 P2 band4 VSS nmos_slvt l=80n nfin=64
+Nb4n2 band4 N2 band4 VSS nmos_slvt l=80n nfin=64
+Nb4p3 band4 P3 band4 VSS nmos_slvt l=80n nfin=64
+Nb4n3 band4 N3 band4 VSS nmos_slvt l=80n nfin=64
 
 * wire
 Cw_tail1 tail1 VSS {cwire}

@@ -31,6 +31,37 @@ N = 18 is the weakest at both corners.
    * - 3
      - pf with a narrower pulse (PW 1) at N = 18.
      - Lock bench at N = 18: 0.491% at ss_hot, 0.681% at ss_cold with beta 2.04. Not adopted.
+   * - 4
+     - Lifted tails: slvt pairs, 1.1 kohm loads, 45-fin tails and a PMOS source on each tap of
+       stages 1 and 2, so both tails rest above 0.25 V; 32-fin PMOS switches feed P1 and N1
+       during the pulse; Ni1 at 240 fins (form r11).
+     - Lock bench at N = 18: 0.500% at ss_hot, 0.758% at ss_cold, stage 2 above half.
+   * - 5
+     - r11 with Ni1 at 120, 180, 360 and 480 fins (feed scaled with it) and Ni3 at 60 and 80
+       fins.
+     - Lock bench at N = 18, ss_hot: 0.452, 0.510, 0.234 and 0.170%, and 0.489 and 0.482%.
+       Ni1 moves the curve's mean, not its phase-dependent part. Ni1 at 180 fins reads 0.818% at
+       ss_cold.
+   * - 6
+     - Ni1 at 180 fins with the lift's mirror trimmed (ring of bef7ba6, bench of 889364c).
+     - Lock bench, all three N: 0.523% at ss_hot and 0.817% at ss_cold, beta 0.890 to 1.421,
+       stage 2 at 53.3% or more. With Ni1 at 200 fins ss_cold read 0.800%. Taken back after the
+       loop bench at tt read an edge shift of 9.51 ps and half-periods of 43.47 to 55.04%.
+   * - 7
+     - Attempt 6 with PW 1 at N = 18.
+     - Lock bench at N = 18, ss_hot: 0.540%. Not adopted, since PW follows N alone and the same
+       setting gave beta 2.04 at ss_cold in attempt 3.
+   * - 8
+     - Attempt 6 without stage 3's pulse (Ni3), which tore the cycle.
+     - Lock bench, all three N: 0.044% at ss_hot and 0.437% at ss_cold, the curve's mean +8 ps
+       at ss_hot. Not adopted.
+   * - 9
+     - Attempt 6 with Ni3 at 10 fins, Ni1 at 60 fins and an 8-fin feed, so the cycle no longer
+       tears (half-periods 47.3 to 52.7% at tt in a short locked deck).
+     - Lock bench, all three N: 0.334% at ss_hot and 0.620% at ss_cold, beta 0.678 to 1.098, own
+       shift -0.186% at most, stage 2 at 53.6% or more. Not adopted: on this ring the loop at tt
+       read a spur of -34.8 dBc and an edge shift of 4.5 ps, and at ss_hot lock was lost on both
+       10 mV supply steps, so the ring of 069f1e6 stays (``doc/notes/ring-tail-headroom.md``).
 
 The CI run of 9c7a1dd, in which each N's sweep is its own deck from the operating point, read
 0.495% at ss_hot and 0.696% at ss_cold on the committed ring. That bench change moves only the
@@ -38,10 +69,13 @@ pulses' phases against the ring, so the difference from 0.527 and 0.683% is the 
 spread, and 0.527% at ss_hot stays the best figure.
 
 The phase pull grows with how deeply stage 2 is starved during the pulse (runs q2 and q3 of the
-ring attempts), and DR34 bounds that at half of stage 2's rest current. Within that floor the
-tail pulse alone did not reach 0.8% at N = 18. A pulse width that follows the calibrated period
-gained about 1 ps a side at ss_hot and is the next step, in refpulse and the sequencer. The runs
-and their folders are in ``doc/notes/lock-range.md``.
+ring attempts), and DR34 bounds that at half of stage 2's rest current. With the tails lifted
+and stage 2 held at its floor (attempts 4 to 9), the pulses that reached 0.8% at ss_cold also
+moved one output edge by 8 to 10 ps in lock and broke the half-period rows at tt, and the
+weaker pulse of attempt 9 lost range and spur, so none of the lifted-tail rings was taken in. The phase-dependent part at ss_hot would have to
+grow by half again over the strongest pulse tried for 0.8% there. A pulse width that follows the
+calibrated period gained about 0.03% at ss_hot and is the next step, in refpulse and the
+sequencer. The runs and their folders are in ``doc/notes/lock-range.md``.
 
 ftl_direction
 -------------
