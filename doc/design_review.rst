@@ -495,6 +495,73 @@ the RTL inside at N = 15 and 17.
        measured at N = 14 and 18.
      - Logic-bench case of an illegal N mid-run; the Icarus reset test; the
        model bench.
+   * - DR43
+     - At every corner the model's settle run gave no SD, so the loop bench
+       fell back to a bench-computed SD and code on the fitted curve's
+       stable zero, 58 to 109 codes from where the model with the logic
+       settles. The spur row was met at a setting the logic never chooses.
+     - blocker
+     - The loop bench runs the model with the logic from a cold start until
+       its alignment loop has settled (SD on two neighbouring codes with
+       reads going on, LOCK held) and presets that range, band, code and
+       SD; a run that gives none fails the bench, and the fallback is gone.
+       The model gives the dropped pulses' tones at multiples of REF/32
+       from the same run. The transistor step run still holds the FTL at
+       the calibrated code: the tracking gear moves under one code over its
+       28 cycles, and the acquisition gear would walk the phase.
+     - Rows spur and ftl_direction (loop bench); ``model_settled_*``,
+       ``model_drop_tone_dbc`` in the loop log; unit tests of the
+       calibrated state's checks and of the tone measurement.
+   * - DR44
+     - SMP came from the PW-loaded line and sat 8 to 10.5 ps off its target
+       at the slow corners, beyond SD's 4-bit reach of about 5 ps.
+     - blocker
+     - SMP comes from the reference buffer through its own path, and SD is
+       6 bits with 14 ps or more either side of code 32 at every corner.
+       At code 32 SMP sits -0.3 to +1.5 ps from its target at the slow
+       corners; tt N = 18 reads -4.2 ps and ff_cold up to +8.5 ps, over the
+       4 ps budget (pending budget-smp-alignment). The sampler's offset is
+       measured where each amplifier decides (``make sampler-offset``).
+     - The lock bench's ``smp_from_target_ps`` and SD margins after the
+       3-sigma offsets; ``benches/smp_budget.json`` with its generator.
+   * - DR45
+     - A read counted on one opposite sample, so SD walked through the zero
+       into a limit cycle.
+     - major
+     - A pulse is dropped only after an interval with a quarter of early and
+       of late samples, and no drop comes within 16 codes' worth of the
+       tracking gear after an SD step.
+     - Logic-bench case alignment_from_either_end (still a listed miss from
+       SD 51); bench model's alignment cases.
+   * - DR46
+     - A drop at a large correction slipped the ring to the other lock state
+       after LOCK.
+     - blocker
+     - On entry to TRACK SD takes a coarse step from the code's offset
+       against a reference code, repeated while the estimate is large, and
+       no pulse is dropped while it exceeds a quarter of the curve's peak.
+     - Row state_flips_after_lock (bench model, 0 required); row
+       align_converged (pending where a case ends at an SD end).
+   * - DR47
+     - The 15-unary, 6-binary DAC in weak inversion is not monotonic under
+       the specification's mismatch.
+     - blocker for the seeded row
+     - A split DAC (16 cells of 64 LSB, the next one divided into 4, 2, 1
+       and 1 LSB parts) met 0.0146 to 0.0276% over 25 seeds with no step of
+       zero or less, but the loop at tt on it missed ftl_direction and
+       model_match, so it is not in the product
+       (``doc/notes/dac-split-study.md``).
+     - Pending ``dac-step-mismatch``.
+   * - DR48
+     - The ring's frequency followed the passives and lost 5.6 to 7.2 GHz at
+       both passive crossings.
+     - blocker for the crossings
+     - A coarse range of four (R0..R2) switches part of the fixed tap
+       capacitance, each range exactly 9, 10 or 22 band steps. The ring
+       bench covers 3.7 to 13.2 GHz over its settings and both crossings.
+     - Rows f_low, f_high and band_overlap with suffixes ``_crossing_ff``
+       and ``_crossing_ss`` (ring bench at ff_cold with rfac and cfac 1.2,
+       ss_hot with 0.8).
    * - DR49
      - Cbp3 and Cs held VBP3 against VSS, so above the sense loop's
        bandwidth the stage-3 loads' gate drive followed VDD fully, and the
@@ -508,6 +575,14 @@ the RTL inside at N = 15 and 17.
        so supply pushing stays over its budget.
      - Ring bench figures ``vbp3_drive_low``, ``vbp3_drive_peak`` and
        ``vbp3_loop_pm_deg`` at every corner; ``make supply-step``.
+   * - DR50
+     - Stage 2 rests in its tail's knee and starves in the pulse.
+     - major
+     - A lifted-tail ring met the floor (stage 2 at 53.6% or more) but lost
+       lock range, spur and supply-step lock, so it is not in the product
+       (``doc/notes/ring-tail-headroom.md``, attempts 4 to 9 of lock_range
+       in ``doc/open_rows.rst``).
+     - Pending budget-tail-current and lock_range.
    * - DR51
      - The FTL's bandwidth rested on a detector jitter of 0.5 ps and a ring
        jitter of 0.3 ps a reference cycle that no simulation made, and on
@@ -516,6 +591,57 @@ the RTL inside at N = 15 and 17.
      - Bench model measures both from ``.noise`` at the corner (each ring
        stage held at its operating point, and a copy of the preamplifiers on
        held taps), and ftl_bandwidth is the worst over 1 and 3-code steps.
-       The landing estimate across a binary carry is the logic's part.
+       After a hop the next landing comes from the last step that crossed
+       no bit-3 or bit-4 carry and no range end.
      - Row ftl_bandwidth (bench model) with ``noise_sample_fs`` and
-       ``noise_ring_per_ref_fs`` printed beside it.
+       ``noise_ring_per_ref_fs`` printed beside it; logic-bench case
+       hop_zone_two_hops (a listed miss on the merged logic, since its drift
+       starts before the alignment loop's first balanced reads).
+   * - DR52
+     - SD of 5 bits could not give both +-12 ps and 0.8 ps steps over the
+       corners.
+     - blocker
+     - SD is 6 bits, 0.42 to 0.52 ps a step, monotonic; the step from code
+       1 to 2 is 0.398 ps at ff_hot (pending sd-step-floor).
+     - The refpulse bench's sweep at every corner and crossing
+       (``make sd-sweeps``).
+   * - DR53
+     - The coarse SD step read drift as correction after a relock.
+     - blocker
+     - The reference code is refreshed after balanced reads, SD is kept
+       for each lock state, and no drop comes while the estimate is large.
+     - Bench model's relock after +-100 codes of drift in both lock states
+       (back in 11 cycles, no flip).
+   * - DR54
+     - Six binary bits fed from the next unary cell still leave a carry of
+       1.75 LSB (1 sigma).
+     - blocker for the DAC budget
+     - As DR47: the split DAC's group carries are monotonic by
+       construction; not in the product yet.
+     - Pending ``dac-step-mismatch``.
+   * - DR55
+     - A coarse range on top of the binary search left no faster band to
+       hop to.
+     - major
+     - The range is chosen with the band at 16, the nearer of the two
+       ranges around N x REF, and hops step across a range end like a band
+       step. A range-crossing hop lands on a measured code only when
+       calibration ended at band 0 or 31 (pending hop-chain-step).
+     - Bench model's cold starts (``make model-crossings``) and its
+       range-drift case.
+   * - DR56
+     - Stage 1's pulse pulls P1/N1 down and takes stage 2 below its floor.
+     - major
+     - As DR50: the PMOS feed into P1 and N1 held stage 2 above half, on a
+       ring that was not taken in.
+     - Pending budget-tail-current.
+   * - Smaller
+     - An illegal N reached the divider and the PW table, a detector
+       testbench had the wrong port count, three device comments were
+       wrong, and notes and ``benches/.spiceinit`` named this machine's
+       paths.
+     - minor
+     - NSEL and the PW table hold the last legal N; ``bbpd_tb.sp`` follows
+       refpulse's ports; the comments give measured values; the kit path
+       comes from PDK_ROOT at run time.
+     - Logic-bench case of an illegal N; ``tests/rtl``.
