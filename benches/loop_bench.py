@@ -398,25 +398,26 @@ def ftl_direction(codes, starts, code):
     return figures
 
 
-# SD check: the locked loop with the FTL free at SD two codes either side of the chosen one,
-# a pulse dropped now and then, and the early/late of the sample one REF cycle after each drop.
-SD_SPREAD = 2
+# SD check: the locked loop with the FTL free at SD four codes (about 2 ps) either side of the
+# chosen one, a pulse dropped now and then, and the early/late of the sample one REF cycle after
+# each drop, decoded against the FTL's target boundary.
+SD_SPREAD = 4
 SD_STEP_GEAR = 2
 SD_DROPS = (14, 20, 26)
 SD_CYCLES = 29
 
 
-def sd_plans(n, band, code, sd, coarse=RANGE):
+def sd_plans(n, band, code, sd, coarse=RANGE, target=TARGET_BOUNDARY):
     control = start_control(False)
     writes = [write for cycle in SD_DROPS for write in drop_writes(cycle, control)]
     edges = [FIRST_EDGE + k * T_REF for k in range(SD_CYCLES + 1)]
     return {side: Plan(f"sd_{side}", n, band, code, min(SD_TOP, max(0, sd + sign * SD_SPREAD)), control, edges,
                        writes, step=DIRECTION_STEP, acquisition_step=SD_STEP_GEAR,
-                       codes=reach(code, SD_CYCLES, SD_STEP_GEAR), coarse=coarse)
+                       codes=reach(code, SD_CYCLES, SD_STEP_GEAR), coarse=coarse, target=target)
             for side, sign in (("low", -1), ("high", 1))}
 
 
-def reads_after_drops(record, drops=SD_DROPS):
+def reads_after_drops(record, drops=SD_DROPS, target=TARGET_BOUNDARY):
     """Early (+1) or late (-1) of the sample at REF edge c + 2 for each drop written in cycle c.
 
     The detector retimes its samples on CKR's falling edge, so the sample of
@@ -429,7 +430,7 @@ def reads_after_drops(record, drops=SD_DROPS):
         later = np.flatnonzero(record.ckr > record.ref[cycle + 3] - T_REF / 4)
         if not len(later):
             raise measure.MeasurementError(f"no CKR edge after the drop in cycle {cycle}")
-        reads.append(early_late(record.sextants[later[0]]))
+        reads.append(early_late(record.sextants[later[0]], target))
     return reads
 
 
@@ -671,15 +672,15 @@ def settled_codes(setup, n):
     return band, code, sd, codes_per_pct, parameters, target, coarse
 
 
-def sd_check(setup, n, band, code, sd, workers=2, coarse=RANGE):
-    """The post-drop reads at SD two codes below and above the chosen one."""
+def sd_check(setup, n, band, code, sd, workers=2, coarse=RANGE, target=TARGET_BOUNDARY):
+    """The post-drop reads at SD SD_SPREAD codes below and above the chosen one."""
     reads, cpu = {}, 0.0
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {side: pool.submit(run_plan, setup, plan) for side, plan in sd_plans(n, band, code, sd, coarse).items()}
+        runs = {side: pool.submit(run_plan, setup, plan) for side, plan in sd_plans(n, band, code, sd, coarse, target).items()}
         for side, run in runs.items():
             folder, seconds, shift = run.result()
             record = LoopRecord(folder, setup.vdd, shift)
-            reads[side] = reads_after_drops(record)
+            reads[side] = reads_after_drops(record, target=target)
             cpu += seconds
             print(f"sd_{side} = {int(record.sd[-1])}")
             print(f"sd_{side}_reads = {' '.join(str(read) for read in reads[side])}")
@@ -732,7 +733,7 @@ def main():
         print(f"preset_code = {code}")
         print(f"preset_sd = {sd}")
         if args.bench == "sd":
-            sd_check(setup, args.n, band, code, sd, args.workers, coarse)
+            sd_check(setup, args.n, band, code, sd, args.workers, coarse, target)
             return
         if not args.no_direction and not codes_per_pct:
             raise SimulationError("the direction run needs the DAC's codes per percent")

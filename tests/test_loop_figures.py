@@ -175,6 +175,15 @@ class ReadsAfterDrops(unittest.TestCase):
         sextants[7] = 2
         self.assertEqual(bench.reads_after_drops(Record(sextants), (4,)), [-1])
 
+    def test_read_decoded_against_the_target_boundary(self):
+        # sextant 4 is late of boundary 2 and neither side of boundary 0
+        sextants = [1] * 12
+        sextants[7] = 4
+        self.assertEqual(bench.reads_after_drops(Record(sextants), (4,), target=2), [-1])
+        self.assertEqual(bench.reads_after_drops(Record(sextants), (4,), target=0), [0])
+        sextants[7] = 5
+        self.assertEqual(bench.reads_after_drops(Record(sextants), (4,), target=2), [1])
+
     def test_record_too_short_fails(self):
         with self.assertRaises(bench.measure.MeasurementError):
             bench.reads_after_drops(Record([0] * 7), (4,))
