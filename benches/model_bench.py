@@ -512,6 +512,17 @@ async def _cold_lock(dut, parameters, n, phase, divider_start, seed, hold=60, li
     return loop, (ilcm.lock_time(loop.records) if held >= hold else None)
 
 
+async def _run_until_aligned(loop, span, cycles):
+    """TRACK until aligned() holds over the last `span` cycles, or for cycles + span in all; whether it held."""
+    start = len(loop.records)
+    await loop.run(span)
+    while len(loop.records) - start < cycles + span:
+        if aligned(loop.records[-span:]):
+            return True
+        await loop.run(ALIGN_WINDOW)
+    return aligned(loop.records[-span:])
+
+
 try:
     import cocotb
 except ImportError:  # the bench's measurement half runs without cocotb
@@ -729,11 +740,7 @@ if cocotb is not None:
                 loop.ring.phase += 0.5
 
             start = len(loop.records)
-            await loop.run(request["settle"])
-            while len(loop.records) - start < request["cycles"] + request["settle"]:
-                if aligned(loop.records[-request["settle"]:]):
-                    break
-                await loop.run(ALIGN_WINDOW)
+            await _run_until_aligned(loop, request["settle"], request["cycles"])
             records = loop.records[start:]
             if request.get("dump"):
                 with open(f"{request['dump']}_{align_label(case).replace(' ', '_')}.json", "w") as handle:
@@ -765,12 +772,7 @@ if cocotb is not None:
                 continue
 
             # aligned first, so that the reference code has been refreshed
-            start = len(loop.records)
-            await loop.run(request["settle"])
-            while len(loop.records) - start < request["cycles"] + request["settle"]:
-                if aligned(loop.records[-request["settle"]:]):
-                    break
-                await loop.run(ALIGN_WINDOW)
+            await _run_until_aligned(loop, request["settle"], request["cycles"])
 
             # The drift runs at a quarter of the product's tracking gear. A faster
             # gear would let the code outrun the hold after each SD step, over
@@ -811,13 +813,8 @@ if cocotb is not None:
             return
 
         # SD on two neighbouring codes, LOCK high and the reads going on over a whole span
-        span, start = request["span"], len(loop.records)
-        await loop.run(span)
-        while True:
-            settled = aligned(loop.records[-span:], ALIGN_PERIOD)
-            if settled or len(loop.records) - start >= request["cycles"]:
-                break
-            await loop.run(ALIGN_WINDOW)
+        start = len(loop.records)
+        settled = await _run_until_aligned(loop, request["span"], request["cycles"] - request["span"])
         cycles = len(loop.records) - start
 
         tail = await loop.run(request["tail"])
