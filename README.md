@@ -19,12 +19,12 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
  REF ─►[refpulse]──INJ (pulse, 0.2 to 0.3 T)────────► tails of ring stages 1 (+), 2 (-) (bias VBI)
  INJ_EN, SD, PW ─►│ ├─SMP (own path, 6-bit SD trim)───────►[bbpd]◄── P1 N1 P2 N2 P3 N3   S[2:0]
                   │ └─CKR (logic clock) ────────────────────►[retime]─────────────────────────┐
- [bias]─VBN,VBI,VBN3,VBP3,VBD─►[ring, BAND[4:0] caps]─P3/N3─►[outbuf]─CKP/CKN─► serializer (20 fF each)
-                              ▲ stage-3 tail          └──P3/N3─►[outbuf]─►[divider /N]─DIV──────┐
+ [bias]─VBN,VBI,VBN3,VBP3,VBD─►[ring, R[2:0] B[4:0] caps]─P3/N3─►[outbuf]─CKP/CKN─► serializer (20 fF each)
+                              ▲ stage-3 tail             └──P3/N3─►[outbuf]─►[divider /N]─DIV───┐
  [dac, 10 b]── IDAC ──────────┘                                                                 ▼
-    ▲ T[14:0] L[5:0]   [logic @ CKR: sequencer, band search, fine frequency, FTL, lock/LOL, registers;
+    ▲ T[14:0] L[5:0]   [logic @ CKR: sequencer, range and band search, fine frequency, FTL, alignment, lock/LOL, registers;
     │                   @ DIV: Gray counter and missing-REF detector]
-    └───────────────────────────── BAND, DAC, INJ_EN, SD, PW, NSEL, LOCK ◄───────────────────┘
+    └───────────────────────────── RANGE, BAND, DAC, INJ_EN, SD, PW, NSEL, LOCK ◄────────────┘
 ```
 
 ## Results
@@ -123,6 +123,9 @@ Runs outside CI, on transistors:
 | SD trim at every corner (`make sd-sweeps`) | 64 codes around mid code 32, monotonic, least step 0.40 to 0.43 ps and largest 0.49 to 0.52 ps, at least 14.0 ps either side of code 32 at every corner and passive crossing; the step into code 2 reads 0.398 ps at ff_hot, just under the 0.4 ps floor (`doc/notes/refpulse-sd-trim.md`) |
 | SMP against its target, lock bench at N = 14, 16 and 18 (`make lock-smp`) | at SD's mid code SMP sits -0.31 to +1.49 ps from its target at ss_hot and ss_cold, -1.22 to +2.89 at ff_hot, +2.60 to +3.29 at tt but -4.26 at N = 18 in one lock state, and +2.89 to +8.49 at ff_cold, so the 4 ps budget is missed at ff_cold and by 0.26 ps at tt; beta 0.95 to 1.14; bench model locks at N = 16 at ss_hot and ff_hot with every N's sweep given four locked pulses (`doc/notes/lock-ptc-locked-pulses.md`) (`doc/notes/refpulse-sd-trim.md`) |
 | detector mismatch, 8 seeds (`make sampler-offset`, `make smp-path`) | sampler offset at each amplifier's decision level, 3 sigma: tap 3 (the FTL's target boundary) 2.59, 4.83 and 2.45 ps at tt, ss_hot and ss_cold, tap 1 3.4 to 5.4 ps, tap 2 10.0 to 14.8 ps; INJ-to-SMP path 1.59 and 1.58 ps at ss_hot and ss_cold (3 sigma) (`doc/notes/bbpd-mismatch.md`) |
+| SD check at tt (`make loop-sd`), two transistor loops from the model's calibrated state at SD 23 and 31, either side of the chosen 27, a pulse dropped three times | the read after each drop: early, early and late at SD 23 (one late read from the first drop), late three times at SD 31, so the sign changes across the model's SD; the bench's all-or-nothing figure `sd_read_flips` reads 0 (standalone run on the integration branch) |
+| ring with lifted tails (slvt pairs, PMOS sources on the taps of stages 1 and 2, a PMOS feed on P1 and N1 during the pulse), lock bench at ss and loop at tt and ss_hot | both tails rest above 0.25 V at ss_cold and stage 2 keeps 53.6% of its tail in the pulse, but the lock range fell to 0.334% at ss_hot and 0.620% at ss_cold, the spur at tt to -34.8 dBc, and lock was lost on 10 mV supply steps at ss_hot; not adopted (`doc/notes/ring-tail-headroom.md`) |
+| split DAC (16 cells of 64 LSB, the next cell divided into 4, 2, 1, 1 LSB parts), ring bench with 25 seeds and loop at tt | worst step 0.0146 to 0.0276% over the seeds with no step of zero or less, but ftl_direction 0 and model_match 23.5% at tt; not adopted (`doc/notes/dac-split-study.md`) |
 | ring with PMOS sources on P1 and N1 during the pulse, lock bench at N = 18 and in full at ss | stage 2 held at 53% or more of its tail, lesser side 0.370% at ss_hot and 0.630% at ss_cold against 0.457 and 0.774% for the committed ring in runs of one form; not adopted (`doc/notes/lock-range.md`) |
 | SMP from the reference buffer, lock bench at tt and ss and loop bench at tt and ss_cold | SMP 0.8 to 5.1 ps late on boundary 2 over N = 14 to 18, ftl_direction still 0; taken back after its CI run (`doc/notes/refpulse-smp-centre.md`) |
 | the ring bench over its four ranges at every corner and at the passive crossings, and bench model at the crossings (`make model-crossings`) | f_high 7.771 GHz at ff_cold with rfac and cfac 1.2, f_low 5.462 GHz and overlap 3.47% at ss_hot with 0.8; cold start at N = 14 and 18 in 2.64 to 2.78 us at both crossings (model), N = 15 to 17 not locking at the ss_hot crossing (`doc/notes/ring-passive-crossings.md`) |
