@@ -76,10 +76,10 @@ not counted.
 
 ## Planted fault
 
-Fault `flow_die_too_small` sets the floorplan's core utilization to 95% in a copy of the flow's
-configuration, a die too small for the logic's cells. Global placement stops with GPL-0301
-(utilization 108.7% once the flow's buffers are in), so the bench gives no figures and row
-flow_violations fails. A standalone run of the faulted flow (`python3 -m benches.flow_bench` on a
-patched copy of the integration branch) stopped there after 1.7 minutes of wall time and 2.1
-CPU-minutes. An earlier fault swapped the early and late derates in the SDC, and the report read
-`slack_slow_ns = -0.0906`, but its run took 23.6 CPU-minutes, which CI's budget can't carry.
+No layout fault is listed yet. Fault `flow_die_too_small` set the floorplan's core utilization to
+95% in a copy of the flow's configuration. Global placement stopped with GPL-0301 after 2.1
+CPU-minutes, so the bench gave no figures, but in the CI run of 4675441 signoff did not count that
+as row flow_violations going from pass to fail, and the fault was taken out. An earlier fault
+swapped the early and late derates in the SDC and read `slack_slow_ns = -0.0906`; it needs
+flow_slack_slow met in the clean run, which the logic with ranges and the reworked alignment loop
+misses (-0.379 ns), and it costs 23.6 CPU-minutes.
