@@ -30,74 +30,90 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
 ## Results
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of commit 9c7a1dd (`bash .ci/run` with an empty HOME, 2026-12-23, 17.7 minutes of wall time and
-112.7 CPU-minutes on this machine's 8 cores). It ended SIGNOFF OPEN. The CI run of 0f6c116
-(README and docs changed) gave every figure again to the last digit, in 24.1 minutes and 148.9
-CPU-minutes. `signoff/pending` lists every
-open row with its reason, and `doc/open_rows.rst` the attempts on each. Rows lock_range and spur
-are judged at the slow corners only, power at tt.
+of commit 4675441 (`bash .ci/run` with an empty HOME, 2026-12-24, 41.2 minutes of wall time and
+213.4 CPU-minutes on this machine's 8 cores). It ended SIGNOFF FAIL on two items that later
+commits list or take out (flow_slack_slow and the layout fault), with every other failure on the
+pending list. `signoff/pending` lists every open row with its reason, and `doc/open_rows.rst` the
+attempts on each. Rows lock_range and spur are judged at the slow corners only, power at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| f_low (GHz) | ≤ 5.6 | 5.22 | 5.31 | 5.29 | 4.58 | 5.23 | ring |
-| f_high (GHz) | ≥ 7.2 | 8.20 | 8.06 | 8.06 | 7.47 | 8.66 | ring |
-| band_overlap (%) | ≥ 3 | 6.33 | 5.60 | 4.70 | 6.81 | 10.29 | ring |
-| dac_step, nominal devices (%) | ≤ 0.05 | 0.0087 | 0.0072 | 0.0079 | 0.0096 | 0.0138 | ring |
-| lock_range, lesser side over N = 14, 16, 18 (%) | ≥ 0.8 at ss | | 0.495 | 0.696 | | | lock |
+| f_low (GHz) | ≤ 5.6 | 4.25 | 4.35 | 4.33 | 3.72 | 4.27 | ring |
+| f_high (GHz) | ≥ 7.2 | 11.37 | 10.72 | 10.94 | 10.92 | 12.31 | ring |
+| band_overlap (%) | ≥ 3 | 6.18 | 5.50 | 4.64 | 6.20 | 9.42 | ring |
+| dac_step, nominal devices (%) | ≤ 0.05 | 0.0091 | 0.0077 | 0.0087 | 0.0101 | 0.0142 | ring |
+| lock_range, lesser side over N = 14, 16, 18 (%) | ≥ 0.8 at ss | | 0.493 | 0.742 | | | lock |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | loop |
-| settle after T/4 (cycles) | ≤ 20 | 3 | 1 | 3 | 2 | 4 | loop |
-| power (mW) | ≤ 7 at tt | 1.50 | 1.09 | 1.06 | 1.99 | 2.15 | loop |
-| spur, worse edge (dBc) | ≤ -35 at ss | -40.8 | -40.9 | -44.9 | -40.5 | -43.6 | loop |
-| half-period min, max (%) | 45, 55 | 48.9, 50.5 | 46.7, 52.1 | 47.8, 51.7 | 48.5, 51.5 | 49.0, 51.3 | loop |
-| ftl_direction | 1 | 1 | 0 | 1 | 1 | 1 | loop |
-| model_match, worse of +-T/8 (%) | ≤ 20 | 3.8 | 13.5 | 11.5 | 3.2 | 1.8 | loop |
-| coldstart (us, model) | ≤ 3 | 2.50 | 2.50 | 2.50 | 2.48 | 2.50 | model |
-| relock (cycles, model) | ≤ 50 | 15 | 16 | 15 | 15 | 16 | model |
-| ftl_bandwidth (MHz, model) | ≤ 2 | 0.44 | 0.38 | 0.45 | 0.47 | 0.53 | model |
+| settle after T/4 (cycles) | ≤ 20 | 2 | 3 | 2 | 3 | 3 | loop |
+| power (mW) | ≤ 7 at tt | 1.51 | 1.11 | 1.07 | 1.99 | 2.15 | loop |
+| spur, worse edge (dBc) | ≤ -35 at ss | -39.3 | -37.9 | -41.2 | -27.1 | -36.2 | loop |
+| half-period min, max (%) | 45, 55 | 49.0, 50.4 | 47.8, 52.0 | 47.8, 52.2 | 49.3, 52.7 | 49.0, 52.7 | loop |
+| ftl_direction | 1 | 1 | 0 | 1 | 0 | 0 | loop |
+| model_match, worse of +-T/8 (%) | ≤ 20 | 1.4 | 17.5 | 8.8 | 3.1 | 14.8 | loop |
+| coldstart (us, model) | ≤ 3 | 2.70 | 2.72 | 2.70 | 2.72 | 2.71 | model |
+| relock (cycles, model) | ≤ 50 | 16 | 16 | 14 | 14 | 15 | model |
+| ftl_bandwidth, worst of 1 and 3-code steps (MHz, model) | ≤ 2 | 0.58 | 0.54 | 0.43 | 0.69 | 0.52 | model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
+| flow_violations, slack slow, slack fast (ns) | 0, ≥ 0, ≥ 0 | 0, -0.379, 0.018 | | | | | flow |
+
+Rows of the project's own configuration in the same run:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| vbp3_drive_peak, VDD to the stage-3 loads' gate drive | ≤ 1.1 | 0.39 | 0.65 | 0.31 | 0.19 | 0.53 |
+| vbp3_loop_margin (degrees) | ≥ 60 | 83 | 106 | 79 | 70 | 94 |
+| state_flips_after_lock (model) | 0 | 0 | 0 | 0 | 0 | 0 |
+| align_converged (model) | 1 | 0 | 0 | 0 | 0 | 0 |
+
+| crossing row | limit | ff_cold, rfac and cfac 1.2 | ss_hot, rfac and cfac 0.8 |
+|---|---|---|---|
+| f_low (GHz) | ≤ 5.6 | 2.57 | 5.46 |
+| f_high (GHz) | ≥ 7.2 | 7.78 | 13.23 |
+| band_overlap (%) | ≥ 3 | 7.39 | 3.78 |
 
 Figures of the same run that are budgets rather than rows:
 
 | figure | budget | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| correction c of each pulse in settled lock (ps) | ≤ 1.5 | 1.51 | -0.30 | 0.85 | 0.61 | 0.92 |
-| largest CKP edge distance from its cycle's line (ps) | ≤ 3 | 0.92 | 3.61 | 1.50 | 2.94 | 1.24 |
-| alignment case, worst c (ps, model) | | 9.3 | 8.5 | 0.6 | 8.9 | 12.3 |
-| beta, injection's own shift (%) | 0.7 to 1.6, ≤ 0.3 | | 0.99 to 1.03, -0.135 | 0.92 to 1.12, -0.362 | | |
+| calibrated state: range, band, code, SD (model) | | 2, 16, 566, 27 | 2, 14, 735, 32 | 2, 16, 537, 28 | 1, 19, 439, 19 | 2, 19, 423, 28 |
+| correction c of each pulse in settled lock (ps) | ≤ 1.5 | 1.74 | -1.08 | 1.30 | -6.91 | -2.20 |
+| largest CKP edge distance from its cycle's line (ps) | ≤ 3 | 0.82 | 3.90 | 1.75 | 5.44 | 2.71 |
+| dropped-pulse tone, worst multiple of REF/32 (dBc, model) | ≤ -45 | -67.8 | -91.1 | -71.2 | -74.9 | -74.1 |
+| alignment case, worst window c (ps, model) | | 1.35 | 1.02 | 1.97 | 3.94 | 1.97 |
+| SMP from its target at SD 32, worst N (ps) | ≤ 4 | | -4.20 | 1.81 | | |
+| beta | 0.7 to 1.6 | | 0.94 to 1.00 | 0.96 to 1.10 | | |
 
-The whole transistor loop locks at every corner and settles from a quarter-period step within 1
-to 4 reference cycles, with a spur of -40.5 to -44.9 dBc and every half-period within 46.7 to
-52.1%. The loop's step run takes the curve sweep's 3 ps step, so that the code it holds and the
-run see the same simulated ring (`doc/notes/loop-time-step-accuracy.md`). At ff_cold the step
-run still repeats at 2 ps.
+The loop bench now starts from the state the product reaches by itself. The model, fitted to the
+corner's transistor tuning and phase-transfer curve, runs the logic from a cold start until its
+alignment loop has settled, and the transistor loop starts from that range, band, code and SD; a
+model run that gives none fails the bench. The step run still holds the FTL at that code (pending
+row loop-ftl-held). From there the whole transistor loop locks at every corner and settles from a
+quarter-period step within 2 to 3 reference cycles. The spur is -37.9 and -41.2 dBc at the slow
+corners, where the row is judged. At ff_cold the model settles in range 1, whose measured offset
+leaves the code about 0.28% off the transistor ring, and the spur there reads -27.1 dBc.
 
-The model now follows the transistors within 13.5% of a T/8 step at every corner. The bench reads
-the transistors four periods after each pulse, where the ring carries the phase that the
-edge-by-edge model holds, the model's tuning takes the sweep's own free-running period, and its
-ring the transistors' drift between pulses (`doc/notes/loop-model-match-operating-point.md`).
-Each N's curve sweep is now its own deck, and the decks of bench model run at once, which took
-bench model at ff_cold from 19.3 to 10.0 CPU-minutes.
+SMP now comes from the reference buffer through its own path, and SD has 6 bits of about 0.47 ps
+with at least 14 ps either side of its mid code. The alignment loop takes a coarse step on entry
+to TRACK, counts only balanced reads, keeps an SD for each lock state and drops no pulse at a
+large correction, so no case in bench model leaves its lock state after LOCK. Not every alignment
+case converges yet (align_converged, pending). The ring has a coarse range of four, so both
+passive crossings keep 5.6 to 7.2 GHz, and the logic picks the range with the band at 16. The
+FTL's bandwidth rests on `.noise` of the ring and the detector at each corner.
 
-Two rows stay open on this design. The lock range is 0.50 to 0.70% on the lesser side; the best
-figure, 0.527% at ss_hot, came from the earlier sweep in one deck, and the two differ by the
-sweeps' pulse phases alone. Holding stage 2 at half its tail with PMOS sources on stage 1's taps
-lowered it, because the phase pull comes from starving stage 2. The FTL direction run reads 1 at
-every corner but ss_hot, where SMP sits about 5 ps early of the stable zero even at the end of
-SD's range. Cold start, relock and the FTL bandwidth are met at every corner.
-
-Since that run, the bias block's VBP3 capacitors go to VDD, and the ring bench prints the gate
-drive's gain against VDD and the sense loop's phase margin. Bench model now takes the detector's
-and the ring's random timing from `.noise` at its corner instead of round numbers, and
-ftl_bandwidth is the worst over 1 and 3-code steps (`doc/notes/model-ftl-noise.md`).
+Four rows stay open on this design. The lock range is 0.493% at ss_hot and 0.742% at ss_cold, the
+best ss_cold figure so far. ftl_direction reads 0 at ss_hot, ff_cold and ff_hot from the
+calibrated state. align_converged is 0 at every corner. The flow misses setup at the slow corner by
+0.379 ns on the logic with ranges and the reworked alignment loop.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 The plot is the tt step run of a standalone loop run on commit 140acea (FTL held), before the
 step run took the sweep's 3 ps step: CKP's delay after each REF edge, and the DAC code. `make plots` redraws it.
 
-The logic's layout comes from the stock ORFS flow for asap7 (bench flow, a standalone run of
-a01b355 with `python3 -m benches.flow_bench --run build/flow`, which took 27.5 CPU-minutes and 32.0
-minutes of wall time beside other simulations). Slack is the worst of setup, hold, recovery,
+The logic's layout comes from the stock ORFS flow for asap7. The table below is a standalone run
+of a01b355 with `python3 -m benches.flow_bench --run build/flow` (27.5 CPU-minutes and 32.0 minutes
+of wall time beside other simulations), before the range and alignment changes, after which the
+CI run of 4675441 reads -0.379 ns at the slow corner. Slack is the worst of setup, hold, recovery,
 removal and the crossing's max-delay on the extracted layout, with a 5% derate.
 
 | row | limit | figure | parts |
@@ -154,7 +170,7 @@ keeps the review's findings with the test or run that covers each.
 
 | command | does |
 |---|---|
-| `make` | the loop bench at tt on transistors (11.2 CPU-minutes in the CI run of 9c7a1dd, beside the other benches) |
+| `make` | the loop bench at tt on transistors from the model's calibrated state (10.9 CPU-minutes in the CI run of 4675441, beside the other benches) |
 | `make test` | what CI runs: unit tests, the logic's Icarus tests and `signoff run` |
 | `make plots` | refreshes `doc/lock_transient.png` from its own tt loop run |
 | `make loop-both` | the tt loop started from each lock state |
