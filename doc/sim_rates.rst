@@ -112,3 +112,46 @@ CPU-seconds at tt, and the ring bench took 151.6 CPU-seconds in a ``signoff sim`
 it. Bench model's two noise decks took 24 to 32 CPU-seconds a corner, and its model runs, the
 FTL's second step size included, 46 to 59. These are standalone runs beside five to eleven other
 simulations, not CI.
+
+The CI run of 4675441 (clean clone, empty HOME, 8 cores, nothing else running) took 41.2 minutes
+of wall time and 213.4 CPU-minutes (user 12558 s, system 245 s): the spec group 2254 s and the
+faults group 97 s. Its benches, in CPU-minutes a corner (tt, ss_hot, ss_cold, ff_cold, ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - loop
+     - 10.9
+     - 11.0
+     - 11.1
+     - 17.3
+     - 11.6
+   * - model
+     - 9.3
+     - 8.8
+     - 8.8
+     - 16.1
+     - 9.2
+   * - ring
+     - 4.9
+     - 4.6
+     - 6.7
+     - 7.4
+     - 4.7
+   * - lock
+     -
+     - 3.0
+     - 2.9
+     -
+     -
+
+The ring bench at the passive crossings took 13.8 CPU-minutes (ff_cold, rfac and cfac 1.2) and
+7.0 (ss_hot, 0.8). Bench flow, about 27 CPU-minutes on two threads, started some 15 minutes into
+the spec group and ended it. The loop bench's calibrated model run adds a few CPU-seconds to its
+fit; the rest of its growth at ff_cold is the step and direction runs repeating at 2 ps.
