@@ -12,8 +12,8 @@ import numpy as np
 
 from benches import measure
 from benches.lock_bench import MAX_STEP as SWEEP_STEP
-from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, RANGE, ROOT, TOP, T_REF,
-                           SimulationError, ngspice_batch, ref_pwl, ring_kick, setup_from_signoff,
+from benches.spice import (COSIM, F_REF, FAILURE_MARKS, FINE_STEP, KIT_CELLS, MAX_STEP, RANGE, ROOT, SD_MID,
+                           SD_TOP, TOP, T_REF, SimulationError, ngspice_batch, ref_pwl, ring_kick, setup_from_signoff,
                            setup_standalone, write_spiceinit)
 from model.ilcm import ModelError
 
@@ -35,8 +35,6 @@ TRACK_SHIFT = 6
 ACQUISITION_STEP = 1
 POLARITY = 0
 TARGET_BOUNDARY = 0
-SD_MID = 32
-SD_TOP = 63
 ALIGN_PERIOD = 32
 
 
@@ -149,7 +147,7 @@ class Plan:
         if codes is None and not control & CTRL_FTL_HOLD:
             raise ValueError("a run with the FTL free needs the codes it can reach")
         self.drivers = drivers(codes if codes is not None else [code])
-        # BAND[6:5] is the ring's range; the runs stay in range 2, where the tuning was measured
+        # BAND[6:5] is the ring's range
         self.presets = {"PRESET_CTRL": control, "PRESET_NSEL": n, "PRESET_BAND": band | coarse << 5,
                         "PRESET_CODE": code,
                         "PRESET_FTL": ftl_register(step=acquisition_step, target=target),

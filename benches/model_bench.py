@@ -360,7 +360,7 @@ def ftl_value(target, shift=None, base=FTL_RESET):
 # TRIM: [5:0] SD, [8:6] PW override value, [9] PW override, [10] alignment enable,
 # [15:11] alignment period in fours
 TRIM_RESET = 0x4420
-SD_TOP = 63
+SD_TOP = ilcm.SD_TOP
 
 
 def trim_value(sd, base=TRIM_RESET):
@@ -993,15 +993,6 @@ def run_model(parameters, kind, folder, **request):
 
 
 # Entry points for the loop bench
-
-def settled_codes(parameters, n, folder):
-    """(band, code) that the logic settles on at N from a cold start in the model."""
-    runs = run_model(parameters, "settle", folder, n=n, bandwidth=False)
-    settle = [run for run in runs if run["kind"] == "settle"]
-    if not settle or settle[0]["band"] is None:
-        raise ilcm.ModelError(f"the model does not lock at N = {n}, so it has no settled codes")
-    return settle[0]["band"], settle[0]["code"]
-
 
 # The loop bench's presets: the model with the RTL runs TRACK until SD has held two neighbouring
 # codes for CALIBRATED_SPAN cycles, CALIBRATED_CYCLES at most, and then TONE_FRAMES drop periods.
