@@ -396,6 +396,58 @@ def ftl_direction(codes, starts, code):
     return figures
 
 
+# Free run at the slow corners, where the spur row is judged: the transistor loop from the state in
+# which the model's search handed over to ACQUIRE (the calibrated range, band and code, and the
+# target and SD that the logic found), every other register at its reset value and the FTL free.
+# The acquisition gear walks the code to where SMP straddles the target boundary on transistors,
+# and the spur is read over the last FREE_SETTLED cycles, once the code has settled.
+FREE_CORNERS = ("ss_hot", "ss_cold")
+FREE_CYCLES = 56
+FREE_SETTLED = 8
+# the code may dither by a code either way in settled lock
+FREE_CODE_SPAN = 3
+FTL_RESET = 0x3617
+
+
+def free_plan(n, search, target):
+    edges = [FIRST_EDGE + DIRECTION_REF_DELAY * T_REF / n + k * T_REF for k in range(FREE_CYCLES + 1)]
+    plan = Plan("free", n, search["band"], search["code"], search["sd"], CTRL_RUN | CTRL_SKIP_CAL, edges,
+                step=STEP_RUN_STEP, coarse=search["coarse"], codes=reach(search["code"], FREE_CYCLES),
+                target=target, tail=DIRECTION_TAIL)
+    plan.presets["PRESET_FTL"] = (FTL_RESET & ~(0x3 << 9)) | target << 9
+    return plan
+
+
+def free_figures(record, n, target):
+    """The code's move, early and late counts and the spur once the code has settled, from the free run."""
+    if len(record.ref) < FREE_CYCLES or len(record.codes) < FREE_CYCLES:
+        raise measure.MeasurementError(f"the free run holds {len(record.ref)} REF edges, {FREE_CYCLES} needed")
+    settled = (FREE_CYCLES - 1 - FREE_SETTLED, FREE_CYCLES - 1)
+    codes = record.codes[settled[0]:settled[1] + 1]
+    reads = [early_late(sextant, target) for sextant in record.sextants]
+    tail = [read for read, when in zip(reads, record.ckr) if when > record.ref[settled[0]]]
+    figures = {"free_code_start": int(record.codes[0]), "free_code_end": int(np.median(codes)),
+               "free_code_move": int(np.median(codes)) - int(record.codes[0]),
+               "free_code_span": int(np.max(codes) - np.min(codes)),
+               "free_early": reads.count(1), "free_late": reads.count(-1), "free_neither": reads.count(0),
+               "free_early_settled": tail.count(1), "free_late_settled": tail.count(-1),
+               "free_locked": int(is_locked_between(record, n, *settled))}
+    rise, fall = record.between(record.rise, *settled), record.between(record.fall, *settled)
+    pulses = record.pulses(*settled)
+    figures["free_correction_ps"] = 1e12 * worst_magnitude(
+        [measure.correction(edges[(edges >= pulses[0]) & (edges < pulses[-1])], pulses, n)
+         for edges in (record.rise, record.fall)])
+    spur = measure.spur_both_edges_dbc(rise, fall, F_REF)
+    # a code still walking has not reached the state whose spur the row asks for
+    if figures["free_code_span"] <= FREE_CODE_SPAN and figures["free_locked"]:
+        figures["spur_dbc"] = spur
+    else:
+        print(f"loop_bench: free run: the code has not settled (span {figures['free_code_span']} codes, "
+              f"locked {figures['free_locked']}), so no spur is given", file=sys.stderr)
+    figures["free_spur_dbc"] = spur
+    return figures
+
+
 # SD check: the locked loop with the FTL free at SD four codes (about 2 ps) either side of the
 # chosen one, a pulse dropped now and then, and the early/late of the sample one REF cycle after
 # each drop, decoded against the FTL's target boundary.
@@ -625,11 +677,12 @@ def settled_codes(setup, n):
 
     The fit takes the corner's tuning and phase-transfer curve on transistors;
     the start-up ramp, the divider count and the drift belong to bench model,
-    so typical values stand in for them here. The host's FTL target and SD
-    start code are written from the fit, as bench model does, and the logic
-    then calibrates and aligns by itself in the model. A model that does not
-    lock, or whose alignment loop does not settle, leaves no state to start
-    the transistors from, and the bench fails.
+    so typical values stand in for them here. Every register stays at reset,
+    and the logic calibrates, finds its target and SD, and aligns by itself in
+    the model. A model that does not lock, or whose alignment loop does not
+    settle, leaves no state to start the transistors from, and the bench fails.
+    Also returns the target, the range, and the state where the search handed
+    over to ACQUIRE (range, band, code, SD).
     """
     from benches import model_bench
     from model import tuning as fit
@@ -649,10 +702,13 @@ def settled_codes(setup, n):
     print(f"model_tune_miss_pct = {100 * (T_REF / n / ptc['free_period'] - 1):.4g}")
     tuning = model_bench.refine_tuning(tuning, band, tuned, ptc["free_period"])
     parameters, _ = model_bench.fit_parameters(tuning, fit.corner_temperature(setup.header), ptc, None, 0)
-    chosen = model_bench.aim_ftl(parameters, preset_sd=True)
-    target, _ = chosen.get(n, chosen[16])
     band, code, sd, run = model_bench.calibrated_state(parameters, n, os.path.join(setup.folder, "model_calibrated"))
-    coarse = run["coarse"]
+    coarse, target, search = run["coarse"], run["target"], run["search"]
+    if search is None or run.get("limited"):
+        raise ModelError(f"the model's search for the target and SD did not hand over cleanly ({search}, "
+                         f"limited {run.get('limited')})")
+    for name in ("coarse", "band", "code", "sd"):
+        print(f"model_search_{name} = {search[name]}")
     print(f"model_settled_range = {coarse}")
     print(f"model_settled_band = {band}")
     print(f"model_settled_code = {code}")
@@ -667,7 +723,7 @@ def settled_codes(setup, n):
     print(f"model_drop_tone_multiple = {multiple}")
     print(f"model_ftl_target = {target}")
     codes_per_pct = 0.01 / abs(tuning.per_code)
-    return band, code, sd, codes_per_pct, parameters, target, coarse
+    return band, code, sd, codes_per_pct, parameters, target, coarse, search
 
 
 def sd_check(setup, n, band, code, sd, workers=2, coarse=RANGE, target=TARGET_BOUNDARY):
@@ -722,8 +778,9 @@ def main():
         if args.band is not None and args.code is not None:
             band, code, sd, codes_per_pct = args.band, args.code, args.sd, args.codes_per_pct
             target, coarse = args.target, args.range
+            search = {"coarse": coarse, "band": band, "code": code, "sd": sd}
         else:
-            band, code, sd, codes_per_pct, parameters, target, coarse = settled_codes(setup, args.n)
+            band, code, sd, codes_per_pct, parameters, target, coarse, search = settled_codes(setup, args.n)
         own = resource.getrusage(resource.RUSAGE_SELF)
         fit_cpu = child_cpu_seconds() + own.ru_utime + own.ru_stime
         print(f"preset_range = {coarse}")
@@ -736,10 +793,13 @@ def main():
         if not args.no_direction and not codes_per_pct:
             raise SimulationError("the direction run needs the DAC's codes per percent")
 
-        # the step run and the direction run are independent decks
+        # the step, direction and free runs are independent decks
         figures, record = {}, None
-        with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            step = direction = None
+        free_run = setup.corner in FREE_CORNERS and not args.direction_only
+        with ThreadPoolExecutor(max_workers=args.workers + int(free_run)) as pool:
+            step = direction = free = None
+            if free_run:
+                free = pool.submit(run_plan, setup, free_plan(args.n, search, target))
             if not args.direction_only:
                 step = pool.submit(run_plan, setup, step_plan(args.n, band, code, sd, args.state_b, target, coarse))
             if not args.no_direction:
@@ -753,6 +813,13 @@ def main():
                 folder, direction_cpu, shift = direction.result()
                 figures.update(ftl_direction(LoopRecord(folder, setup.vdd, shift).codes, starts, code))
                 figures["direction_cpu_s"] = direction_cpu
+            if free is not None:
+                # the spur row is judged on the free run here; the step run's spur has the FTL held
+                if "spur_dbc" in figures:
+                    figures["spur_held_dbc"] = figures.pop("spur_dbc")
+                folder, free_cpu, shift = free.result()
+                figures.update(free_figures(LoopRecord(folder, setup.vdd, shift), args.n, target))
+                figures["free_cpu_s"] = free_cpu
         if parameters is not None and record is not None:
             figures["model_error_pct"] = model_error_pct(parameters, record, args.n, band, sd,
                                                          os.path.join(setup.folder, "model_step"), coarse)

@@ -332,82 +332,31 @@ def measure_divider(ramp, n):
 def smp_boundary(lock_phase, smp_delay):
     """Tap boundary (0..5, in sixths of the period after P1's rising crossing) nearest SMP at the stable zero.
 
-    The FTL's target field must name this boundary modulo 3. Returns the
-    boundary and SMP's distance past it (fraction of the period).
+    The logic's search should find this boundary modulo 3 as the FTL's target.
+    Returns the boundary and SMP's distance past it (fraction of the period).
     """
     where = (lock_phase + smp_delay) % 1.0
     boundary = int(round(where * 6)) % 6
     return boundary, (where - boundary / 6 + 0.5) % 1.0 - 0.5
 
 
-# FTL register: [3:0] tracking shift, [7:4] acquisition step, [8] polarity, [10:9] target boundary,
-# [15:11] the alignment's coarse scale
-FTL_RESET = 0x3017
+# FTL register: [3:0] tracking shift, [7:4] acquisition step, [8] polarity, [10:9] target boundary
+# (3: found by the logic), [15:11] the alignment's coarse scale
+FTL_RESET = 0x3617
+FTL_FIND_TARGET = 3
+SD_TOP = ilcm.SD_TOP
 
 
-def ftl_value(target, shift=None, base=FTL_RESET):
+def ftl_value(target=FTL_FIND_TARGET, shift=None, base=FTL_RESET):
     """The FTL register with its target field (and optionally its tracking shift) replaced."""
-    if not 0 <= target <= 2:
-        raise ilcm.ModelError(f"FTL target {target} is not a tap boundary modulo 3")
+    if not 0 <= target <= FTL_FIND_TARGET:
+        raise ilcm.ModelError(f"FTL target {target} is neither a tap boundary modulo 3 nor 3")
     value = (base & ~(0x3 << 9)) | target << 9
     if shift is not None:
         if not 0 <= shift <= 15:
             raise ilcm.ModelError(f"tracking shift {shift} does not fit the FTL register")
         value = (value & ~0xF) | shift
     return value
-
-
-# TRIM: [5:0] SD, [8:6] PW override value, [9] PW override, [10] alignment enable,
-# [15:11] alignment period in fours
-TRIM_RESET = 0x4420
-SD_TOP = ilcm.SD_TOP
-
-
-def trim_value(sd, base=TRIM_RESET):
-    if not 0 <= sd <= SD_TOP:
-        raise ilcm.ModelError(f"SD code {sd} is outside 0..{SD_TOP}")
-    return (base & ~0x3F) | sd
-
-
-def boundaries(data):
-    """{n: (boundary, SMP past it in seconds)} at the stable zero, for N = 16 and each ratio in by_n."""
-    def one(values):
-        period = 1 / (values["n"] * ilcm.F_REF)
-        boundary, error = smp_boundary(values["lock_phase"], values.get("smp_delay", 0.0))
-        return boundary, error * period
-
-    found = {16: one(dict(data, n=16))}
-    for key, override in data.get("by_n", {}).items():
-        found[int(key)] = one(dict(data, **override, n=int(key)))
-    return found
-
-
-def aim_ftl(data, shift=None, preset_sd=False):
-    """Write each N's FTL target into the model's registers, as a host does after characterisation.
-
-    With `preset_sd` the SD start code in TRIM is also set to the code that
-    puts SMP nearest that boundary. N = 16's registers are the base ones, so
-    15 and 17 run with them. Returns {n: (target, SD start code)}.
-    """
-    chosen = {}
-    for n, (boundary, error) in boundaries(data).items():
-        sd = int(round(data["sd_mid"] - error / data["sd_step_s"])) if preset_sd else int(data["sd_mid"])
-        chosen[n] = (boundary % 3, min(SD_TOP, max(0, sd)))
-    base = data.setdefault("registers", {})
-
-    def write(registers, n):
-        target, sd = chosen[n]
-        registers["FTL"] = ftl_value(target, shift, registers.get("FTL", FTL_RESET))
-        if preset_sd:
-            registers["TRIM"] = trim_value(sd, registers.get("TRIM", TRIM_RESET))
-
-    write(base, 16)
-    for key, override in data.get("by_n", {}).items():
-        own = dict(base, **override.get("registers", {}))
-        write(own, int(key))
-        override["registers"] = own
-    ilcm.Parameters(data)
-    return chosen
 
 
 def fit_parameters(tuning, temperature, ptc=None, startup_s=None, divider_offset=0, registers=None, others=None):
@@ -490,6 +439,11 @@ ALIGN_PERIOD = 32
 REQUIRED = ("coldstart_us", "relock_cycles", "ftl_bw_mhz", "align_converged", "state_flips_after_lock")
 
 
+# LAND_DOWN carries the target the logic applies in [13:12] and the search's limit flag in [14]
+REGISTER_LAND_DOWN = 12
+STATE_ACQUIRE = 5
+
+
 def _request():
     with open(os.environ["NAPLOCK_REQUEST"]) as handle:
         return json.load(handle)
@@ -539,8 +493,10 @@ if cocotb is not None:
             for state in (0, 1):
                 loop, when = await _cold_lock(dut, parameters, n, 0.5 * state, state * (n // 2), seed=100 + n)
                 last = loop.records[-1]
+                found = await loop.read_register(REGISTER_LAND_DOWN)
                 _report(kind="coldstart", n=n, state=state, lock_s=when, coarse=last["coarse"], band=last["band"],
-                        code=last["code"], cal_fail=last["cal_fail"], run_s=loop.time)
+                        code=last["code"], cal_fail=last["cal_fail"], run_s=loop.time, target=(found >> 12) & 3,
+                        limited=(found >> 14) & 1, sd=last["sd"])
                 if request.get("dump"):
                     with open(f"{request['dump']}_n{n}_s{state}.json", "w") as handle:
                         json.dump(loop.records, handle)
@@ -812,6 +768,12 @@ if cocotb is not None:
             _report(kind="calibrated", n=n, lock_held=False, note="no lock from the cold start")
             return
 
+        # where the search handed over to ACQUIRE: the calibrated code, the found SD and target
+        entry = next((r for r in loop.records if r["state"] == STATE_ACQUIRE), None)
+        found = await loop.read_register(REGISTER_LAND_DOWN)
+        search = (None if entry is None else
+                  {"coarse": entry["coarse"], "band": entry["band"], "code": entry["code"], "sd": entry["sd"]})
+
         # SD on two neighbouring codes, LOCK high and the reads going on over a whole span
         start = len(loop.records)
         settled = await _run_until_aligned(loop, request["span"], request["cycles"] - request["span"])
@@ -829,7 +791,8 @@ if cocotb is not None:
                 code=codes[len(codes) // 2], code_span=[codes[0], codes[-1]], sd=tail[-1]["sd"],
                 sd_span=[min(r["sd"] for r in tail), max(r["sd"] for r in tail)],
                 lock_held=all(r["lock"] == 1 for r in tail), state=lock_state(loop.ring), delays=delays,
-                drops=[b - a for a, b in zip(drops, drops[1:])],
+                drops=[b - a for a, b in zip(drops, drops[1:])], target=(found >> 12) & 3,
+                limited=(found >> 14) & 1, search=search,
                 c_ps=float(np.mean(corrections)) * 1e12 if corrections else None)
 
     @cocotb.test()
@@ -1114,6 +1077,10 @@ def _coldstart_figures(data, parameters, folder, figures, misses, divides, reloc
         if all(run["lock_s"] is not None for run in mine):
             figures[f"coldstart_n{n}_us"] = max(run["lock_s"] for run in mine) * 1e6
         figures[f"coldstart_range_n{n}"] = mine[-1]["coarse"]
+        figures[f"coldstart_target_n{n}"] = mine[-1]["target"]
+        figures[f"coldstart_sd_n{n}"] = mine[-1]["sd"]
+        if any(run["limited"] for run in mine):
+            misses.append(f"coldstart N {n}: the search for the target and SD ended at a limit")
     label, worst = ilcm.worst(cases)
     longest = max(run["run_s"] for run in runs)
     figures["coldstart_us"] = (worst if worst is not None else longest) * 1e6
@@ -1358,8 +1325,6 @@ def main():
     parser.add_argument("--workers", type=int, default=2, help="model runs at a time")
     parser.add_argument("--deck-workers", type=int, default=None, help="transistor decks at a time, all by default")
     parser.add_argument("--tracking-shift", type=int, help="the FTL's tracking shift in the model's registers")
-    parser.add_argument("--no-preset-sd", dest="preset_sd", action="store_false",
-                        help="start SD at its middle code, not at the code nearest the FTL's target boundary")
     args = parser.parse_args()
     global DECK_WORKERS
     DECK_WORKERS = args.deck_workers
@@ -1391,11 +1356,13 @@ def main():
             figures.update(measured)
             measure_noise(setup, data, figures, failed, stand_ins)
             steps.done("noise")
-        for ratio, (target, sd) in sorted(aim_ftl(data, args.tracking_shift, args.preset_sd).items()):
-            figures[f"ftl_target_n{ratio}"] = target
-            if args.preset_sd:
-                figures[f"sd_preset_n{ratio}"] = sd
+        # Every register stays at its reset value, so the logic finds the FTL's target and SD's
+        # start code itself. Only a tracking shift asked for on the command line is written.
+        data["registers"] = {}
+        for override in data.get("by_n", {}).values():
+            override.pop("registers", None)
         if args.tracking_shift is not None:
+            data["registers"]["FTL"] = ftl_value(shift=args.tracking_shift)
             figures["ftl_tracking_shift"] = args.tracking_shift
         # a beta of 2 or more at any N makes that N's locked phase alternate, which the relock count shows
         fitted = ilcm.Parameters(data)

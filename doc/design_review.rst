@@ -635,6 +635,12 @@ the RTL inside at N = 15 and 17.
      - As DR50: the PMOS feed into P1 and N1 held stage 2 above half, on a
        ring that was not taken in.
      - Pending budget-tail-current.
+   * - DR57
+     - Reset target 0 and SD 32 put SMP beside boundary 2 at the slow
+       corners: no lock at ss_hot, spur -25.7 dBc.
+     - blocker
+     - PHASE finds target and SD before ACQUIRE.
+     - Bench model at reset, bench loop's free run, ``tests/rtl``.
    * - Smaller
      - An illegal N reached the divider and the PW table, a detector
        testbench had the wrong port count, three device comments were

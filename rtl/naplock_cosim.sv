@@ -15,13 +15,13 @@
 `define PRESET_CODE 16'd512
 `endif
 `ifndef PRESET_FTL
-`define PRESET_FTL 16'h3017
+`define PRESET_FTL 16'h3617
 `endif
 `ifndef PRESET_TRIM
 `define PRESET_TRIM 16'h4420
 `endif
 `ifndef PRESET_WAIT
-`define PRESET_WAIT 16'd200
+`define PRESET_WAIT 16'd120
 `endif
 
 // The Icarus shim moves each port as one 32-bit word, so the 45 output bits

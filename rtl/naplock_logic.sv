@@ -2,20 +2,23 @@
 
 // naplock's loop logic on CKR, with a DIV-clocked edge counter and missing-REF
 // detector. The sequencer calibrates range, band and DAC code with injection
-// off, then the FTL holds the ring on N x REF from the sampled sextant while the
-// alignment loop moves SD onto the curve's stable zero. The lock detector
+// off. With injection on and the code held it then finds the FTL's target
+// boundary and SD's start code, the FTL holds the ring on N x REF from the
+// sampled sextant, and the alignment loop keeps SD on the curve's stable zero.
+// The lock detector
 // compares DIV against CKR and shortens the relock after a REF pause.
 module naplock_logic #(
   parameter logic [15:0] RESET_CTRL = 16'h0001,
   parameter logic [15:0] RESET_NSEL = 16'd16,
   parameter logic [15:0] RESET_BAND = 16'h0050,
   parameter logic [15:0] RESET_CODE = 16'd512,
-  parameter logic [15:0] RESET_FTL  = 16'h3017,
+  parameter logic [15:0] RESET_FTL  = 16'h3617,
   parameter logic [15:0] RESET_TRIM = 16'h4420,
-  parameter logic [15:0] RESET_WAIT = 16'd200,
+  parameter logic [15:0] RESET_WAIT = 16'd120,
   parameter logic [15:0] RESET_LOCK = 16'h3200,
   parameter logic [15:0] RESET_CAL  = 16'h5420,
   parameter logic [15:0] RESET_HOP  = 16'h0110,
+  parameter int          PHASE_SETTLE = 8,
   parameter int          ALIGN_READS = 16,
   parameter int          ALIGN_HOLD_CODES = 16,
   parameter int          ALIGN_DROP_LIMIT = 20
@@ -125,6 +128,18 @@ module naplock_logic #(
   logic        ftl_load;
   logic [9:0]  ftl_load_code;
 
+  // target and SD search
+  logic        find_target;
+  logic        phase;
+  logic        phase_done;
+  logic        phase_drop;
+  logic [5:0]  phase_sd;
+  logic [1:0]  found_target;
+  logic        phase_limited;
+  logic [1:0]  target;
+  logic [5:0]  sd_preset;
+  logic        after_phase;
+
   // N as applied
   logic        legal_n;
   logic [4:0]  applied_n;
@@ -150,6 +165,11 @@ module naplock_logic #(
   assign ftl_hold           = ctrl_reg[6];
   assign restart            = ctrl_reg[7];
   assign polarity           = ftl_reg[8];
+
+  // Target field 3 leaves the target and SD's start code to the search.
+  assign find_target = ftl_reg[10:9] == 2'd3;
+  assign target      = find_target ? found_target : ftl_reg[10:9];
+  assign sd_preset   = find_target ? phase_sd : trim_reg[5:0];
 
   // Reset asserts at once and is released on CKR through two flops. The
   // register file keeps the raw reset: with no write under way each of its
@@ -184,7 +204,7 @@ module naplock_logic #(
     .reg_rdata    (reg_rdata),
     .status       (status),
     .calibrated   ({1'b0, calibrated_band, calibrated_code}),
-    .landing_down ({landing_down_valid, 3'd0, landing_down}),
+    .landing_down ({landing_down_valid, phase_limited, target, landing_down}),
     .landing_up   ({landing_up_valid, 3'd0, landing_up}),
     .live         ({1'b0, band, code}),
     .fine_error   (last_error),
@@ -213,7 +233,7 @@ module naplock_logic #(
 
   naplock_sextant sextant_decode (
     .s       (s_q),
-    .target  (ftl_reg[10:9]),
+    .target  (target),
     .sextant (sextant),
     .valid   (sextant_valid),
     .early   (early),
@@ -223,7 +243,20 @@ module naplock_logic #(
   // The alignment loop runs only in TRACK, holds through a REF pause and an
   // illegal N, and hands SD back to the register outside the injection states.
   assign align_run  = track && trim_reg[10] && !injection_override && !ftl_hold && !loop_hold;
-  assign align_load = !injection || !trim_reg[10];
+  assign align_load = !injection || !trim_reg[10] || phase || (acquire && after_phase);
+
+  // Through the ACQUIRE that follows a search the alignment loop keeps the
+  // found SD and takes the code as its reference, because the calibrated code
+  // carries the injection's own shift and TRACK's coarse step would undo the
+  // search.
+  always_ff @(posedge ckr or negedge loop_rst_n) begin
+    if (!loop_rst_n)
+      after_phase <= 1'b0;
+    else if (phase)
+      after_phase <= 1'b1;
+    else if (track || !injection)
+      after_phase <= 1'b0;
+  end
 
   naplock_align #(
     .READS      (ALIGN_READS),
@@ -235,12 +268,12 @@ module naplock_logic #(
     .run         (align_run),
     .load        (align_load),
     .clear       (acquire),
-    .preset      (trim_reg[5:0]),
+    .preset      (sd_preset),
     .period      (trim_reg[15:11]),
     .track_shift (ftl_reg[3:0]),
     .scale       (ftl_reg[15:11]),
     .sextant     (sextant),
-    .target      (ftl_reg[10:9]),
+    .target      (target),
     .early       (early),
     .late        (late),
     .code        (code),
@@ -257,6 +290,22 @@ module naplock_logic #(
   assign normal_early = early && !skip;
   assign normal_late  = late && !skip;
   assign normal_valid = sextant_valid && !skip;
+
+  naplock_phasefind #(
+    .SETTLE_CYCLES (PHASE_SETTLE)
+  ) phase_search (
+    .ckr     (ckr),
+    .rst_n   (loop_rst_n),
+    .run     (phase),
+    .restart (pause),
+    .sextant (sextant),
+    .valid   (sextant_valid),
+    .done    (phase_done),
+    .drop    (phase_drop),
+    .sd      (phase_sd),
+    .target  (found_target),
+    .limited (phase_limited)
+  );
 
   naplock_divcount div_counter (
     .ckr         (ckr),
@@ -301,6 +350,7 @@ module naplock_logic #(
     .skip_cal           (skip_cal),
     .restart            (restart),
     .polarity           (polarity),
+    .find_target        (find_target),
     .nsel               (nsel_reg[4:0]),
     .preset_band        (band_reg[4:0]),
     .preset_range       (band_reg[6:5]),
@@ -327,12 +377,14 @@ module naplock_logic #(
     .locked             (locked),
     .relocked           (relocked),
     .pause              (pause),
+    .phase_done         (phase_done),
     .state              (state),
     .band               (sequencer_band),
     .coarse             (sequencer_range),
     .code_load          (code_load),
     .code_value         (code_value),
     .injection          (injection),
+    .phase              (phase),
     .acquire            (acquire),
     .track              (track),
     .lock_enable        (lock_enable),
@@ -423,7 +475,7 @@ module naplock_logic #(
   // analog controls
   assign band   = band_override ? band_reg[4:0] : sequencer_band;
   assign coarse = band_override ? band_reg[6:5] : sequencer_range;
-  assign inj_en = injection_override ? injection_value : injection && !drop;
+  assign inj_en = injection_override ? injection_value : injection && !drop && !phase_drop;
   assign nsel   = n_out;
   assign lock   = lock_raw;
 

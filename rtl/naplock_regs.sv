@@ -7,9 +7,9 @@ module naplock_regs #(
   parameter logic [15:0] RESET_NSEL = 16'd16,
   parameter logic [15:0] RESET_BAND = 16'd16,
   parameter logic [15:0] RESET_CODE = 16'd512,
-  parameter logic [15:0] RESET_FTL  = 16'h3017,
+  parameter logic [15:0] RESET_FTL  = 16'h3617,
   parameter logic [15:0] RESET_TRIM = 16'h4420,
-  parameter logic [15:0] RESET_WAIT = 16'd200,
+  parameter logic [15:0] RESET_WAIT = 16'd120,
   parameter logic [15:0] RESET_LOCK = 16'h3200,
   parameter logic [15:0] RESET_CAL  = 16'h5420,
   parameter logic [15:0] RESET_HOP  = 16'h0110

@@ -3,9 +3,11 @@
 // Start-up sequencer. After the start-up wait it picks the ring's coarse range
 // with the band at 16, searches the band in that range with injection off, then
 // measures the band found and its two neighbours and interpolates the code that
-// puts the ring on N x REF. It then turns injection on and acquires lock, tracks
-// with band hops near the DAC's ends (a hop past band 0 or 31 crosses into the
-// next range), and takes a REF pause through RELOCK with the codes held.
+// puts the ring on N x REF. It then turns injection on, holds the code while
+// the target boundary and SD are found (PHASE, unless the host names the
+// target), acquires lock, tracks with band hops near the DAC's ends (a hop past
+// band 0 or 31 crosses into the next range), and takes a REF pause through
+// RELOCK with the codes held.
 module naplock_sequencer (
   input  logic        ckr,
   input  logic        rst_n,
@@ -15,6 +17,7 @@ module naplock_sequencer (
   input  logic        skip_cal,
   input  logic        restart,
   input  logic        polarity,
+  input  logic        find_target,
   input  logic [4:0]  nsel,
   input  logic [4:0]  preset_band,
   input  logic [1:0]  preset_range,
@@ -45,6 +48,7 @@ module naplock_sequencer (
   input  logic        locked,
   input  logic        relocked,
   input  logic        pause,
+  input  logic        phase_done,
 
   output logic [3:0]  state,
   output logic [4:0]  band,
@@ -52,6 +56,7 @@ module naplock_sequencer (
   output logic        code_load,
   output logic [9:0]  code_value,
   output logic        injection,
+  output logic        phase,
   output logic        acquire,
   output logic        track,
   output logic        lock_enable,
@@ -78,6 +83,7 @@ module naplock_sequencer (
   localparam logic [3:0] TRACK   = 4'd6;
   localparam logic [3:0] RELOCK  = 4'd7;
   localparam logic [3:0] FAIL    = 4'd8;
+  localparam logic [3:0] PHASE   = 4'd9;
 
   // steps within SEARCH, FINE and LAND
   localparam logic [1:0] SETTLE  = 2'd0;
@@ -329,10 +335,11 @@ module naplock_sequencer (
   assign coarse = preset_selected ? preset_range : band_applied[6:5];
 
   // outputs by state
-  assign injection      = state == ACQUIRE || state == TRACK || state == RELOCK;
+  assign injection      = state == PHASE || state == ACQUIRE || state == TRACK || state == RELOCK;
+  assign phase          = state == PHASE;
   assign acquire        = state == ACQUIRE;
   assign track          = state == TRACK;
-  assign lock_enable    = injection && legal_n;
+  assign lock_enable    = injection && !phase && legal_n;
   assign relock_allowed = state == TRACK || state == RELOCK;
   assign hold           = !legal_n;
   assign cal_fail       = state == FAIL || !legal_n;
@@ -414,7 +421,7 @@ module naplock_sequencer (
       if (restart) begin
         state <= IDLE;
         step  <= ENTER;
-      end else if (!legal_n && (state == ACQUIRE || state == TRACK || state == RELOCK)) begin
+      end else if (!legal_n && (state == PHASE || state == ACQUIRE || state == TRACK || state == RELOCK)) begin
         // an illegal N freezes the loop with injection on and the codes held
       end else if (!legal_n && state != IDLE && state != FAIL) begin
         state <= FAIL;
@@ -429,7 +436,7 @@ module naplock_sequencer (
               if (!legal_n) begin
                 state <= FAIL;
               end else if (skip_cal) begin
-                state         <= ACQUIRE;
+                state         <= find_target ? PHASE : ACQUIRE;
                 acquire_timer <= '0;
               end else begin
                 state <= WAIT;
@@ -574,7 +581,7 @@ module naplock_sequencer (
                 // every band measured and the last division stored
                 if (!divide_busy && !divide_start && !divide_done) begin
                   if (home_ready) begin
-                    state              <= ACQUIRE;
+                    state              <= find_target ? PHASE : ACQUIRE;
                     band_setting       <= slot_band(home_slot);
                     code_load          <= 1'b1;
                     code_value         <= 10'(slot_code[home_slot]);
@@ -627,6 +634,14 @@ module naplock_sequencer (
               end else begin
                 step <= SOLVE;
               end
+            end
+          end
+
+          // injection on at the held code while the target and SD are found
+          PHASE: begin
+            if (phase_done) begin
+              state         <= ACQUIRE;
+              acquire_timer <= '0;
             end
           end
 

@@ -239,3 +239,50 @@ class RefinedTuning(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FreeRecord:
+    """A locked ring whose own period drifts `drift` a REF cycle, each pulse putting it back on the grid."""
+
+    between = bench.LoopRecord.between
+    pulses = bench.LoopRecord.pulses
+
+    def __init__(self, drift=0.0, codes=None, sextants=None, cycles=bench.FREE_CYCLES + 2):
+        self.ref = 1e-9 + T_REF * np.arange(cycles)
+        self.ckr = self.ref + 40e-12
+        self.inj = self.ref + 80e-12
+        own = (T_REF + drift) / 16
+        self.rise = np.concatenate([pulse + 10e-12 + np.arange(16) * own for pulse in self.inj])
+        self.fall = self.rise + own / 2
+        self.codes = np.array(codes if codes is not None else [500] * cycles)
+        self.sextants = list(sextants if sextants is not None else [5, 4] * (cycles // 2))
+
+
+class FreeFigures(unittest.TestCase):
+    def test_settled_code_gives_the_spur_and_counts(self):
+        codes = [500 + min(k, 30) for k in range(bench.FREE_CYCLES + 2)]
+        figures = bench.free_figures(FreeRecord(codes=codes), 16, 2)
+        self.assertEqual(figures["free_code_move"], 30)
+        self.assertEqual(figures["free_code_span"], 0)
+        # target 2: sextant 5 is early and 4 late
+        self.assertEqual(figures["free_early"], figures["free_late"])
+        self.assertGreater(figures["free_early_settled"], 0)
+        self.assertIn("spur_dbc", figures)
+        self.assertLess(figures["spur_dbc"], -80)
+
+    def test_a_slow_ring_reads_a_positive_correction(self):
+        slow = bench.free_figures(FreeRecord(drift=2e-12), 16, 2)
+        fast = bench.free_figures(FreeRecord(drift=-2e-12), 16, 2)
+        self.assertAlmostEqual(slow["free_correction_ps"], 2.0, delta=0.2)
+        self.assertAlmostEqual(fast["free_correction_ps"], -2.0, delta=0.2)
+        self.assertGreater(slow["spur_dbc"], -45)
+
+    def test_walking_code_gives_no_spur(self):
+        codes = list(range(500, 500 + bench.FREE_CYCLES + 2))
+        figures = bench.free_figures(FreeRecord(codes=codes), 16, 2)
+        self.assertNotIn("spur_dbc", figures)
+        self.assertIn("free_spur_dbc", figures)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(bench.measure.MeasurementError):
+            bench.free_figures(FreeRecord(cycles=20), 16, 2)

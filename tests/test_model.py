@@ -724,13 +724,18 @@ class RequiredFigures(unittest.TestCase):
 
     def test_coldstart_worst_and_no_lock(self):
         self.reports = [{"n": 16, "state": 0, "lock_s": 2.1e-6, "run_s": 2.5e-6, "coarse": 2, "band": 15, "code": 600,
-                         "cal_fail": 0},
+                         "cal_fail": 0, "target": 2, "sd": 30, "limited": 0},
                         {"n": 16, "state": 1, "lock_s": 2.6e-6, "run_s": 3e-6, "coarse": 2, "band": 15, "code": 600,
-                         "cal_fail": 0}]
-        figures = self.figures(model_bench._coldstart_figures)[0]
+                         "cal_fail": 0, "target": 2, "sd": 31, "limited": 0}]
+        figures, misses = self.figures(model_bench._coldstart_figures)[:2]
         self.assertAlmostEqual(figures["coldstart_us"], 2.6)
         self.assertAlmostEqual(figures["coldstart_n16_us"], 2.6)
         self.assertEqual(figures["coldstart_range_n16"], 2)
+        self.assertEqual(figures["coldstart_target_n16"], 2)
+        self.assertEqual(misses, [])
+        self.reports[1]["limited"] = 1
+        self.assertEqual(len(self.figures(model_bench._coldstart_figures)[1]), 1)
+        self.reports[1]["limited"] = 0
         self.reports.reverse()
         self.assertAlmostEqual(self.figures(model_bench._coldstart_figures)[0]["coldstart_us"], 2.6)
         self.reports[0]["lock_s"] = None

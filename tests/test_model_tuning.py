@@ -274,52 +274,24 @@ class StartupAndDivider(unittest.TestCase):
         with self.assertRaises(self.startup.measure.MeasurementError):
             self.model_bench.measure_divider(record, 16)
 
-class FtlAim(unittest.TestCase):
-    def data(self):
+class FtlField(unittest.TestCase):
+    def test_reset_leaves_the_target_to_the_logic(self):
         from benches import model_bench
 
-        data = model_bench.typical_parameters()
-        # N = 16 with SMP 9.7 ps past boundary 2, N = 18 with SMP 2 ps before boundary 4
-        period16, period18 = 1 / (16 * ilcm.F_REF), 1 / (18 * ilcm.F_REF)
-        data["lock_phase"], data["smp_delay"] = 0.3, 2 / 6 - 0.3 + 9.7e-12 / period16
-        data["by_n"] = {"18": {"lock_phase": 0.6, "smp_delay": 4 / 6 - 0.6 - 2e-12 / period18}}
-        return data
-
-    def test_target_is_the_boundary_modulo_3(self):
-        from benches import model_bench
-
-        data = self.data()
-        chosen = model_bench.aim_ftl(data)
-        self.assertEqual(chosen, {16: (2, 32), 18: (1, 32)})
-        self.assertEqual(data["registers"]["FTL"], 0x3417)
-        self.assertEqual(data["by_n"]["18"]["registers"]["FTL"], 0x3217)
-        parameters = ilcm.Parameters(data)
-        self.assertEqual(parameters.for_n(18).registers["FTL"], 0x3217)
-        self.assertEqual(parameters.for_n(15).registers["FTL"], 0x3417)
-        self.assertNotIn("TRIM", data["registers"])
-
-    def test_shift_and_sd_preset(self):
-        from benches import model_bench
-
-        data = self.data()
-        chosen = model_bench.aim_ftl(data, shift=8, preset_sd=True)
-        # SMP late needs a lower SD: 9.7 ps is 16.2 codes of 0.6 ps down from 32, 2 ps early 3.3 up
-        self.assertEqual(chosen, {16: (2, 16), 18: (1, 35)})
-        self.assertEqual(data["registers"]["FTL"], 0x3418)
-        self.assertEqual(data["registers"]["TRIM"], 0x4410)
-        self.assertEqual(data["by_n"]["18"]["registers"]["TRIM"], 0x4423)
+        self.assertEqual(model_bench.ftl_value(), 0x3617)
+        self.assertEqual(model_bench.ftl_value(shift=8), 0x3618)
+        self.assertEqual(model_bench.ftl_value(2), 0x3417)
+        self.assertEqual(model_bench.ftl_value(0, shift=10), 0x301A)
 
     def test_bad_fields_fail(self):
         from benches import model_bench
 
         with self.assertRaises(ilcm.ModelError):
-            model_bench.ftl_value(3)
+            model_bench.ftl_value(4)
+        with self.assertRaises(ilcm.ModelError):
+            model_bench.ftl_value(-1)
         with self.assertRaises(ilcm.ModelError):
             model_bench.ftl_value(0, shift=16)
-        with self.assertRaises(ilcm.ModelError):
-            model_bench.trim_value(-1)
-        with self.assertRaises(ilcm.ModelError):
-            model_bench.trim_value(64)
 
 
 class RiseBandwidth(unittest.TestCase):

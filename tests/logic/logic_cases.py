@@ -151,9 +151,14 @@ def relock_count(records, start, tolerance=2e-12, tail=10):
     return max(phase_ok, lock_ok)
 
 
-def frequency_error(loop, record, n):
-    band, code = record["band"], record["code"]
-    return loop.ring.frequency(band, code, True) / (n * ilcm.F_REF) - 1
+def frequency_error(loop, record, n, injecting=False):
+    """The ring's error against N x REF at the record's setting, free-running or with injection's own shift.
+
+    A dropped pulse takes the injection's own shift away with the pulse, so
+    the logic, which reads the correction after a drop, brings the whole pull
+    of a pulse to zero, and that leaves the free-running ring on N x REF.
+    """
+    return loop.ring.frequency(record["band"], record["code"], injecting, record["coarse"]) / (n * ilcm.F_REF) - 1
 
 
 @cocotb.test()
@@ -281,7 +286,7 @@ async def slip_beyond_lock_range(dut):
     loop = ilcm.LogicLoop(dut, PARAMETERS, n=n, seed=12)
     if await lock_from_cold(loop, checks) is not None:
         retard, _ = PARAMETERS.ptc.peaks()
-        loop.ring.offset += 1.3 * retard / n
+        loop.ring.offset += 1.3 * retard / n - frequency_error(loop, loop.records[-1], n, injecting=True)
         records = await loop.run(1250)
         phases = [r["ring_phase"] for r in records[250:]]
         spread = max(phases) - min(phases)
@@ -531,8 +536,9 @@ async def slow_slip(dut, case, ratio):
         control = PARAMETERS.registers.get("CTRL", 1)
         loop.write(0, control | 0x40)
         await loop.run(4)
+        # the ring's own error, measured against N x REF, ends `ratio` times the lock range fast
         retard, _ = PARAMETERS.ptc.peaks()
-        loop.ring.offset += ratio * retard / n
+        loop.ring.offset += ratio * retard / n - frequency_error(loop, loop.records[-1], n, injecting=True)
         records = await loop.run(1500)
         phases = [r["ring_phase"] for r in records[500:]]
         spread = max(phases) - min(phases)
@@ -576,7 +582,9 @@ async def alignment_runs(dut, case, parameters, starts):
     settled = {}
     for start_sd in starts:
         loop = ilcm.LogicLoop(dut, parameters, n=n, seed=15 + start_sd)
-        await loop.power_up({5: 0x4400 | start_sd})
+        # The host names target 0, the boundary at the typical set's stable zero, so that SD
+        # starts from the written code instead of the search's.
+        await loop.power_up({4: 0x3017, 5: 0x4400 | start_sd})
         held = 0
         for _ in range(COLDSTART_CYCLES):
             record = await loop.cycle()

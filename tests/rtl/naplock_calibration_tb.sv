@@ -5,7 +5,8 @@
 // ring whose DAC range forces the search to move on a band; and rings too
 // slow and too fast for any band, which must end in CAL_FAIL; and drift in
 // lock that carries the code to either end of the DAC, where the band must
-// hop onto its landing code with LOCK held.
+// hop onto its landing code with LOCK held. From reset registers the logic
+// finds the target boundary and SD itself, which the search cases check.
 module naplock_calibration_tb;
 
   `include "naplock_check.svh"
@@ -13,9 +14,13 @@ module naplock_calibration_tb;
   localparam real F_REF = 400.0e6;
   localparam int  COLD_START_LIMIT = 2000;
 
-  // HOP and CAL as written at each cold start
+  // HOP, CAL and FTL as written at each cold start. The ring model's lock
+  // points sit on boundaries 3 and 0 at SD 32, so most cases name target 0 and
+  // keep SD at 32; the search cases leave FTL at its reset value.
   logic [15:0] hop_setting = 16'h0110;
   logic [15:0] cal_setting = 16'h5420;
+  logic [15:0] ftl_setting = 16'h3017;
+  logic        ftl_written = 1'b1;
 
   logic        ckr = 1'b0;
   logic        rst_n;
@@ -83,7 +88,9 @@ module naplock_calibration_tb;
     write_register(1, 16'(n));
     write_register(9, hop_setting);
     write_register(8, cal_setting);
-    elapsed = 6;
+    if (ftl_written)
+      write_register(4, ftl_setting);
+    elapsed = 6 + int'(ftl_written) * 2;
     while (elapsed < COLD_START_LIMIT && state != 4'd6 && state != 4'd8) begin
       @(posedge ckr);
       elapsed++;
@@ -207,9 +214,57 @@ module naplock_calibration_tb;
              name, band, code, elapsed, 100.0 * error);
   endtask
 
+  // From reset registers: the search must pick target 0 and put SD within a
+  // few codes of 32, where SMP meets the boundary at the lock point. The
+  // model's sampler jitter (0.6 ps) is one SD code, so a few codes of error
+  // are expected before the alignment loop trims SD in TRACK.
+  task automatic check_search(input int n, input real offset_pct, input string name);
+    int          elapsed;
+    int          searched;
+    real         error;
+    logic [15:0] value;
+
+    ftl_written = 1'b0;
+    searched = 0;
+    fork
+      cold_start(n, elapsed);
+      // the ring moves off the calibrated code as injection starts, as its own shift does
+      begin
+        wait (state === 4'd9);
+        ring.offset = offset_pct / 100.0 * n * F_REF;
+        while (state === 4'd9) begin
+          @(posedge ckr);
+          searched++;
+        end
+      end
+    join
+    ftl_written = 1'b1;
+    check(state === 4'd6 && cal_fail === 1'b0, $sformatf("%s: reaches TRACK (state %0d)", name, state));
+    check(searched > 40 && searched < 140, $sformatf("%s: %0d cycles in PHASE", name, searched));
+    read_register(12, value);
+    check(value[13:12] === 2'd0 && value[14] === 1'b0,
+          $sformatf("%s: target %0d found, limited %0d", name, value[13:12], value[14]));
+    check(sd >= 6'd28 && sd <= 6'd36, $sformatf("%s: SD %0d after the search", name, sd));
+    repeat (12) @(posedge ckr);
+    #100;
+    error = ring.ring_frequency(band, coarse, code) / (n * F_REF) - 1.0;
+    check(lock === 1'b1, $sformatf("%s: LOCK high", name));
+    check(error < 1.5e-3 && error > -1.5e-3, $sformatf("%s: ring %.4f%% off after lock", name, 100.0 * error));
+    $display("%s: target %0d, SD %0d, %0d cycles in PHASE, LOCK %0d cycles after reset, ring %.4f%% off",
+             name, value[13:12], sd, searched, elapsed, 100.0 * error);
+    ring.offset = 0.0;
+  endtask
+
   initial begin
     int          elapsed;
     logic [15:0] value;
+
+    // the search from reset registers, at both ends of N and with the ring off the
+    // calibration by 0.3% either way, which the injection then has to hold
+    check_search(14, 0.0, "search, N 14");
+    check_search(18, 0.0, "search, N 18");
+    check_search(16, 0.3, "search, N 16, ring 0.3% fast");
+    check_search(16, -0.3, "search, N 16, ring 0.3% slow");
 
     for (int n = 14; n <= 18; n++)
       check_calibration(n, $sformatf("N %0d", n));

@@ -10,7 +10,7 @@ status=0
 rtl="$root/rtl/naplock_sextant.sv $root/rtl/naplock_ftl.sv $root/rtl/naplock_divcount.sv
   $root/rtl/naplock_freqmeter.sv $root/rtl/naplock_divider.sv $root/rtl/naplock_lockdetect.sv
   $root/rtl/naplock_regs.sv $root/rtl/naplock_pwtable.sv $root/rtl/naplock_sequencer.sv
-  $root/rtl/naplock_align.sv
+  $root/rtl/naplock_align.sv $root/rtl/naplock_phasefind.sv
   $root/rtl/naplock_logic.sv"
 
 run() {

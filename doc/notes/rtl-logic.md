@@ -16,12 +16,18 @@
   [11:0], since a landing code off the DAC at calibration can come onto it with drift. Bit 15 is
   valid whenever the band exists and was measured.
 - CAL (register 8) has a search code in [15:12], and its reset value is 0x5420.
-- FTL[15:11] holds the alignment loop's coarse scale, and the register resets to 0x3017: scale 6,
-  target tap boundary 0 and a tracking shift of 7. At shift 4
+- FTL[15:11] holds the alignment loop's coarse scale, and the register resets to 0x3617: scale 6,
+  target field 3 and a tracking shift of 7. At shift 4
   the tracking gear took about 2,800 cycles to follow one SD step, so the alignment loop kept
   stepping on stale reads; shift 7 lets SD settle within two codes in the model and keeps the FTL's
-  bandwidth near 0.5 MHz (the model's notes on the tracking shift). The target that suits a part
-  moves with N and the corner, so a host writes it per N after characterisation.
+  bandwidth near 0.5 MHz (the model's notes on the tracking shift). Target field 3 makes the logic
+  find the target boundary and SD's start code itself in the PHASE state, because the boundary
+  that suits a part moves with N, the corner and temperature. A host that writes 0, 1 or 2 names
+  the boundary, skips PHASE, and SD then starts from TRIM[5:0].
+- LAND_DOWN[13:12] reads the target boundary in use and LAND_DOWN[14] is set when the search ended
+  at a limit of SD's range.
+- WAIT resets to 120 cycles (300 ns), against a start-up of 24 to 51 ns measured from a 0 V supply
+  ramp at the corners.
 - The band output follows the sequencer's band one cycle late, so that a band and the code set
   with it reach the ring on the same CKR edge.
 - The relock check after a REF pause no longer needs both an early and a late sample.
@@ -36,7 +42,8 @@
 The logic runs on CKR (400 MHz) with an asynchronous active-low reset, and a small part runs on
 DIV. From reset, the sequencer waits for the bias and ring, picks the range, finds the band, sets the DAC code from
 two frequency measurements, measures the landing codes of the two neighbouring bands, and turns
-injection on. The FTL then runs in its acquisition gear until the lock detector reports lock, and
+injection on. With the code held it then finds the FTL's target boundary and SD's start code
+(PHASE). The FTL then runs in its acquisition gear until the lock detector reports lock, and
 in its tracking gear after that, while the alignment loop moves SMP onto the phase at which a pulse
 corrects nothing (see the note on the alignment loop).
 
@@ -57,6 +64,7 @@ upset it, and a write issued right after the release is kept.
 | `naplock_sextant` | none | S to sextant, early and late |
 | `naplock_ftl` | CKR | integrator with two gears, DAC decode |
 | `naplock_align` | CKR | dropped pulses, reads and SD |
+| `naplock_phasefind` | CKR | target boundary and SD's start code before ACQUIRE |
 | `naplock_pwtable` | none | pulse width from N and band |
 | `naplock_cosim` | | d_cosim wrapper |
 
@@ -103,15 +111,15 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 | 1 | NSEL | 16 | [4:0] N, 14 to 18 |
 | 2 | BAND | 0x0050 | [4:0] preset or override band, [6:5] its range |
 | 3 | CODE | 512 | [9:0] preset or override DAC code |
-| 4 | FTL | 0x3017 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary, [15:11] alignment coarse scale in SD codes for a correction of T/12 |
+| 4 | FTL | 0x3617 | [3:0] tracking shift, [7:4] acquisition step in codes a cycle, [8] polarity, [10:9] target tap boundary (3: found in PHASE), [15:11] alignment coarse scale in SD codes for a correction of T/12 |
 | 5 | TRIM | 0x4420 | [5:0] SD, [8:6] PW override value, [9] PW override, [10] alignment loop enable, [15:11] alignment period in units of 4 reference cycles (8 cycles at least) |
-| 6 | WAIT | 200 | start-up wait in CKR cycles |
+| 6 | WAIT | 120 | start-up wait in CKR cycles |
 | 7 | LOCK | 0x3200 | [7:0] lock window in CKR cycles, [11:8] LOL threshold in counts, [14:12] balance shift |
 | 8 | CAL | 0x5420 | [7:0] band search window in CKR cycles, [11:8] settling cycles before each measurement, [15:12] search code in units of 64 codes |
 | 9 | HOP | 0x0110 | [7:0] hop margin in codes, [8] hop enable |
 | 10 | STATUS | | [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] REF missing, [4] illegal N, [5] lock state of the live SD, [9:6] state, [15:10] live SD |
 | 11 | MEASURED | | [9:0] calibrated code, [14:10] calibrated band |
-| 12 | LAND_DOWN | | [11:0] landing code in band - 1 (signed), [15] valid |
+| 12 | LAND_DOWN | | [11:0] landing code in band - 1 (signed), [13:12] target boundary in use, [14] search ended at a limit, [15] valid |
 | 13 | LAND_UP | | [11:0] landing code in band + 1 (signed), [15] valid |
 | 14 | LIVE | | [9:0] code, [14:10] band |
 | 15 | ERROR | | last fine frequency error, signed, in sextants over 64 cycles |
@@ -134,23 +142,24 @@ The FTL polarity says which way early moves the code. With polarity 0, early rai
 which suits the transistor ring because it slows as the code rises. With polarity 1, late raises
 the code, for a ring that speeds up. Hops follow the same field.
 
-The target field names the tap boundary (in sixths of a period after P1's rising crossing, modulo
-3) that SMP must sit on when the ring is locked. A sample just past it is early, one just before
-it is late, and the third class moves nothing. The tracking gear therefore holds the ring where
-SMP straddles that boundary, and the boundary must be the one nearest SMP at the curve's stable
-zero, or the gear pulls the ring off the zero. The model bench prints that boundary as
-`smp_boundary`. The alignment loop then trims SD so that the boundary sits exactly on that zero.
-For example, at target 0 a sample in sextant 0 or 3 is early and one in sextant 2 or 5 is late.
+The target boundary (in sixths of a period after P1's rising crossing, modulo 3) is the one SMP
+must sit on when the ring is locked. A sample just past it is early, one just before it is late,
+and the third class moves nothing. The tracking gear therefore holds the ring where SMP straddles
+that boundary, and the boundary must be the one nearest SMP at the curve's stable zero, or the gear
+pulls the ring off the zero. For example, at target 0 a sample in sextant 0 or 3 is early and one
+in sextant 2 or 5 is late. With the target field at 3, PHASE finds the boundary and the SD that
+puts SMP on it at the stable zero, and the alignment loop then keeps SD there.
 
 ## Sequencer
 
 | state | code | band | DAC code | INJ_EN | FTL | next |
 |---|---|---|---|---|---|---|
-| IDLE | 0 | BAND | CODE | 0 | loaded | run: FAIL if N is illegal, ACQUIRE with skip_cal, else WAIT |
+| IDLE | 0 | BAND | CODE | 0 | loaded | run: FAIL if N is illegal, PHASE (or ACQUIRE with a named target) with skip_cal, else WAIT |
 | WAIT | 1 | BAND | CODE | 0 | held | SEARCH after WAIT + 1 cycles |
 | SEARCH | 2 | trial | search code | 0 | loaded | FINE after two range trials and five band trials |
 | FINE | 3 | found | 256, then 768 | 0 | loaded | LAND |
-| LAND | 4 | neighbours | 256, then 768 | 0 | loaded | ACQUIRE with the calibrated band and code, or FAIL when no band reaches |
+| LAND | 4 | neighbours | 256, then 768 | 0 | loaded | PHASE (or ACQUIRE with a named target) with the calibrated band and code, or FAIL when no band reaches |
+| PHASE | 9 | held | held | 1, pulses dropped in the last search | held | ACQUIRE when the target and SD are found, 110 to 125 cycles |
 | ACQUIRE | 5 | held | FTL | 1 | acquisition gear | TRACK on LOCK. SEARCH after 4095 cycles without (not with skip_cal) |
 | TRACK | 6 | hops | FTL | 1, one pulse in 32 dropped | tracking gear | RELOCK on a REF pause, ACQUIRE when lock is lost |
 | RELOCK | 7 | held | held | 1 | held | TRACK when the relock check passes, ACQUIRE after 255 cycles without |
@@ -213,10 +222,37 @@ model in the testbench, WAIT = 20, `sh tests/rtl/run.sh` on this branch):
 | N = 18 | 896 |
 | N = 16, narrow DAC | 911 |
 
-With the default WAIT of 200 cycles this is 2.6 to 2.7 us. The two range trials add 72 cycles to
+These figures are from before PHASE, which adds 110 to 125 cycles; the default WAIT is 120 cycles. The two range trials add 72 cycles to
 the band search's 206, each band measured takes 146, the last division 26, and the lock check
 6N + 6. A neighbour of band 0 or 31 lies in the next range, so a band found at a range end still
 gets both landing codes measured.
+
+### Target and SD search
+
+The FTL and the lock detector read early and late against one tap boundary, and they work only
+when SMP meets that boundary at the curve's stable zero. Which boundary that is, and the SD that
+puts SMP on it, move with the corner, N, temperature and SMP's path, so we find both on the part. PHASE follows the calibration with
+injection on and the code held, so the ring sits on the curve a correction c from its stable zero,
+c being what the calibrated code leaves.
+
+After 8 cycles of settling, the sextant read at SD 32 is the base. A bisection of SD 33 to 63 finds
+the lowest code that reads the next sextant, and one of SD 1 to 31 the lowest that still reads the
+base, so both name the first code past a boundary. The nearer of the two boundaries gives the
+target, its sextant class modulo 3. A third bisection over SD 1 to 63 reads the sample one REF
+cycle after a dropped pulse, which lies one correction further on, and finds where that read
+crosses the same boundary. The code for the stable zero is then twice the first crossing less the
+second. This holds for any share of the pulse that SMP sees, and takes beta as one, so a beta of
+0.8 leaves a fifth of c for the alignment loop. When that code falls off SD's range, the
+neighbouring boundary one sextant over (the distance between the two crossings) takes its place.
+Every probe takes the majority of three reads, because the ring's own jitter is about 0.7 to 0.9
+ps a cycle in the corners' fits, about two SD codes. A probe after drops drops three pulses, two
+whole pulses apart, so the search takes 8 + 10 x 5 + 6 x 10 plus a few cycles, 123 in all (0.31 us).
+
+For example, with the base sextant 4, SD 33 first reading sextant 5 and SD 30 the post-drop read's
+crossing, SD starts at 36 with target 2 (the class of sextant 5). After the search, ACQUIRE keeps
+the found SD and takes the code as the alignment loop's reference, so TRACK's coarse step on entry
+does not undo it. The calibration testbench checks the search with the ring pushed 0.3% either way
+as injection starts, and bench model and bench loop report what it finds at each corner.
 
 ### Band hops
 
