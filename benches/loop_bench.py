@@ -402,10 +402,12 @@ def ftl_direction(codes, starts, code):
 # The acquisition gear walks the code to where SMP straddles the target boundary on transistors,
 # and the spur is read over the last FREE_SETTLED cycles, once the code has settled.
 FREE_CORNERS = ("ss_hot", "ss_cold")
-FREE_CYCLES = 56
+FREE_CYCLES = 40
 FREE_SETTLED = 8
-# the code may dither by a code either way in settled lock
-FREE_CODE_SPAN = 3
+# The acquisition gear moves a code a cycle and hears of its move three cycles later, so in
+# settled lock the code dithers over about six codes. Settled means the median of the last
+# FREE_SETTLED cycles within FREE_CODE_TREND codes of the median of the FREE_SETTLED before.
+FREE_CODE_TREND = 2
 FTL_RESET = 0x3617
 
 
@@ -424,11 +426,13 @@ def free_figures(record, n, target):
         raise measure.MeasurementError(f"the free run holds {len(record.ref)} REF edges, {FREE_CYCLES} needed")
     settled = (FREE_CYCLES - 1 - FREE_SETTLED, FREE_CYCLES - 1)
     codes = record.codes[settled[0]:settled[1] + 1]
+    before = record.codes[settled[0] - FREE_SETTLED:settled[0] + 1]
     reads = [early_late(sextant, target) for sextant in record.sextants]
     tail = [read for read, when in zip(reads, record.ckr) if when > record.ref[settled[0]]]
     figures = {"free_code_start": int(record.codes[0]), "free_code_end": int(np.median(codes)),
                "free_code_move": int(np.median(codes)) - int(record.codes[0]),
                "free_code_span": int(np.max(codes) - np.min(codes)),
+               "free_code_trend": int(np.median(codes) - np.median(before)),
                "free_early": reads.count(1), "free_late": reads.count(-1), "free_neither": reads.count(0),
                "free_early_settled": tail.count(1), "free_late_settled": tail.count(-1),
                "free_locked": int(is_locked_between(record, n, *settled))}
@@ -439,11 +443,11 @@ def free_figures(record, n, target):
          for edges in (record.rise, record.fall)])
     spur = measure.spur_both_edges_dbc(rise, fall, F_REF)
     # a code still walking has not reached the state whose spur the row asks for
-    if figures["free_code_span"] <= FREE_CODE_SPAN and figures["free_locked"]:
+    if abs(figures["free_code_trend"]) <= FREE_CODE_TREND and figures["free_locked"]:
         figures["spur_dbc"] = spur
     else:
-        print(f"loop_bench: free run: the code has not settled (span {figures['free_code_span']} codes, "
-              f"locked {figures['free_locked']}), so no spur is given", file=sys.stderr)
+        print(f"loop_bench: free run: the code has not settled (moved {figures['free_code_trend']} codes over the "
+              f"last {FREE_SETTLED} cycles, locked {figures['free_locked']}), so no spur is given", file=sys.stderr)
     figures["free_spur_dbc"] = spur
     return figures
 

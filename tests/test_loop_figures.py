@@ -260,10 +260,11 @@ class FreeRecord:
 
 class FreeFigures(unittest.TestCase):
     def test_settled_code_gives_the_spur_and_counts(self):
-        codes = [500 + min(k, 30) for k in range(bench.FREE_CYCLES + 2)]
+        codes = [500 + min(k, 20) + (k % 2) * 3 for k in range(bench.FREE_CYCLES + 2)]
         figures = bench.free_figures(FreeRecord(codes=codes), 16, 2)
-        self.assertEqual(figures["free_code_move"], 30)
-        self.assertEqual(figures["free_code_span"], 0)
+        # a code dithering over three codes has settled
+        self.assertEqual(figures["free_code_span"], 3)
+        self.assertEqual(abs(figures["free_code_trend"]), 0)
         # target 2: sextant 5 is early and 4 late
         self.assertEqual(figures["free_early"], figures["free_late"])
         self.assertGreater(figures["free_early_settled"], 0)

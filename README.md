@@ -13,7 +13,10 @@ The detector samples all three differential taps at the injection instant. Tail 
 common-mode, so the ring can lock in either of two states half a period apart. The three samples
 give the ring's phase in sixths of a period, and the logic reads early or late the same way in both
 states. With injection off, the same samples and the divided clock measure the ring's frequency
-to about 0.02% in 64 reference cycles, so the logic calibrates band and code by itself.
+to about 0.02% in 64 reference cycles, so the logic calibrates band and code by itself. With
+injection on and the code held, it then finds which tap boundary the FTL must hold and the delay
+code (SD) that puts the sampling edge SMP on it at the phase where a pulse corrects nothing, so the loop locks
+from its reset registers at every corner.
 
 ```
  REF ─►[refpulse]──INJ (pulse, 0.2 to 0.3 T)────────► tails of ring stages 1 (+), 2 (-) (bias VBI)
@@ -22,7 +25,8 @@ to about 0.02% in 64 reference cycles, so the logic calibrates band and code by 
  [bias]─VBN,VBI,VBN3,VBP3,VBD─►[ring, R[2:0] B[4:0] caps]─P3/N3─►[outbuf]─CKP/CKN─► serializer (20 fF each)
                               ▲ stage-3 tail             └──P3/N3─►[outbuf]─►[divider /N]─DIV───┐
  [dac, 10 b]── IDAC ──────────┘                                                                 ▼
-    ▲ T[14:0] L[5:0]   [logic @ CKR: sequencer, range and band search, fine frequency, FTL, alignment, lock/LOL, registers;
+    ▲ T[14:0] L[5:0]   [logic @ CKR: sequencer, range and band search, fine frequency, target and SD search, FTL,
+    │                   alignment, lock/LOL, registers;
     │                   @ DIV: Gray counter and missing-REF detector]
     └───────────────────────────── RANGE, BAND, DAC, INJ_EN, SD, PW, NSEL, LOCK ◄────────────┘
 ```
