@@ -34,10 +34,11 @@ from its reset registers at every corner.
 ## Results
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of commit 4675441 (`bash .ci/run` with an empty HOME, 2026-12-24, 41.2 minutes of wall time and
-213.4 CPU-minutes on this machine's 8 cores). It ended SIGNOFF FAIL on two items that later
-commits list or take out (flow_slack_slow and the layout fault), with every other failure on the
-pending list. `signoff/pending` lists every open row with its reason, and `doc/open_rows.rst` the
+of commit 80c0ea7 (`bash .ci/run` with an empty HOME, 2026-12-24, 99.8 minutes of wall time and
+487 CPU-minutes on this machine's 8 cores), except the ring rows at ss_cold and the ff_cold crossing,
+which come from the CI run of 4675441 because bench ring ran past its 20-minute time-out there (now
+45 minutes; a standalone run of ss_cold gave the same figures). That run ended SIGNOFF FAIL on
+those time-outs alone, with every other failure on the pending list. `signoff/pending` lists every open row with its reason, and `doc/open_rows.rst` the
 attempts on each. Rows lock_range and spur are judged at the slow corners only, power at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
@@ -50,15 +51,15 @@ attempts on each. Rows lock_range and spur are judged at the slow corners only, 
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | loop |
 | settle after T/4 (cycles) | ≤ 20 | 2 | 3 | 2 | 3 | 3 | loop |
 | power (mW) | ≤ 7 at tt | 1.51 | 1.11 | 1.07 | 1.99 | 2.15 | loop |
-| spur, worse edge (dBc) | ≤ -35 at ss | -39.3 | -37.9 | -41.2 | -27.1 | -36.2 | loop |
-| half-period min, max (%) | 45, 55 | 49.0, 50.4 | 47.8, 52.0 | 47.8, 52.2 | 49.3, 52.7 | 49.0, 52.7 | loop |
-| ftl_direction | 1 | 1 | 0 | 1 | 0 | 0 | loop |
-| model_match, worse of +-T/8 (%) | ≤ 20 | 1.4 | 17.5 | 8.8 | 3.1 | 14.8 | loop |
-| coldstart (us, model) | ≤ 3 | 2.70 | 2.72 | 2.70 | 2.72 | 2.71 | model |
-| relock (cycles, model) | ≤ 50 | 16 | 16 | 14 | 14 | 15 | model |
-| ftl_bandwidth, worst of 1 and 3-code steps (MHz, model) | ≤ 2 | 0.58 | 0.54 | 0.43 | 0.69 | 0.52 | model |
+| spur, worse edge (dBc) | ≤ -35 at ss | -39.3 | -38.0 | -41.8 | -27.1 | -40.2 | loop |
+| half-period min, max (%) | 45, 55 | 49.0, 50.4 | 46.8, 51.8 | 47.8, 52.2 | 49.3, 52.7 | 49.1, 50.8 | loop |
+| ftl_direction | 1 | 1 | 0 | 1 | 0 | 1 | loop |
+| model_match, worse of +-T/8 (%) | ≤ 20 | 1.4 | 7.1 | 8.8 | 3.1 | 2.4 | loop |
+| coldstart, every register at reset (us, model) | ≤ 3 | 2.80 | 2.80 | 2.80 | 2.80 | 2.80 | model |
+| relock, every register at reset (cycles, model) | ≤ 50 | 16 | 16 | 17 | 13 | 17 | model |
+| ftl_bandwidth, worst of 1 and 3-code steps (MHz, model) | ≤ 2 | 0.49 | 0.67 | 0.40 | 0.62 | 0.51 | model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
-| flow_violations, slack slow, slack fast (ns) | 0, ≥ 0, ≥ 0 | 0, -0.379, 0.018 | | | | | flow |
+| flow_violations, slack slow, slack fast (ns) | 0, ≥ 0, ≥ 0 | 0, -0.236, 0.019 | | | | | flow |
 
 Rows of the project's own configuration in the same run:
 
@@ -67,7 +68,7 @@ Rows of the project's own configuration in the same run:
 | vbp3_drive_peak, VDD to the stage-3 loads' gate drive | ≤ 1.1 | 0.39 | 0.65 | 0.31 | 0.19 | 0.53 |
 | vbp3_loop_margin (degrees) | ≥ 60 | 83 | 106 | 79 | 70 | 94 |
 | state_flips_after_lock (model) | 0 | 0 | 0 | 0 | 0 | 0 |
-| align_converged (model) | 1 | 0 | 0 | 0 | 0 | 0 |
+| align_converged (model) | 1 | 1 | 0 | 1 | 0 | 0 |
 
 | crossing row | limit | ff_cold, rfac and cfac 1.2 | ss_hot, rfac and cfac 0.8 |
 |---|---|---|---|
@@ -79,35 +80,51 @@ Figures of the same run that are budgets rather than rows:
 
 | figure | budget | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| calibrated state: range, band, code, SD (model) | | 2, 16, 566, 27 | 2, 14, 735, 32 | 2, 16, 537, 28 | 1, 19, 439, 19 | 2, 19, 423, 28 |
-| correction c of each pulse in settled lock (ps) | ≤ 1.5 | 1.74 | -1.08 | 1.30 | -6.91 | -2.20 |
-| largest CKP edge distance from its cycle's line (ps) | ≤ 3 | 0.82 | 3.90 | 1.75 | 5.44 | 2.71 |
-| dropped-pulse tone, worst multiple of REF/32 (dBc, model) | ≤ -45 | -67.8 | -91.1 | -71.2 | -74.9 | -74.1 |
+| target found, SD at N = 14, 16, 18 after the search (model, cold start) | | 2; 25, 21, 26 | 2; 33, 33, 38 | 2; 36, 30, 30 | 2; 17, 14, 20 | 2; 28, 24, 28 |
+| where the search hands over: range, band, code, SD (model, N = 16) | | 2, 16, 572, 26 | 2, 15, 588, 33 | 2, 16, 543, 28 | 1, 19, 445, 17 | 2, 18, 540, 27 |
+| calibrated state: range, band, code, SD (model) | | 2, 16, 566, 26 | 2, 15, 584, 32 | 2, 16, 537, 27 | 1, 19, 439, 19 | 2, 18, 533, 28 |
+| correction c of each pulse in settled lock, FTL held (ps) | ≤ 1.5 | 1.74 | 0.75 | 1.30 | -6.91 | 1.54 |
+| free run: code move, early and late, c (FTL free) | | | +3, 23 and 17, 1.78 ps | -16, 14 and 26, -0.78 ps | | |
+| largest CKP edge distance from its cycle's line (ps) | ≤ 3 | 0.82 | 3.18 | 1.75 | 5.44 | 1.19 |
+| dropped-pulse tone, worst multiple of REF/32 (dBc, model) | ≤ -45 | -68.6 | -77.4 | -68.2 | -76.4 | -78.8 |
 | alignment case, worst window c (ps, model) | | 1.35 | 1.02 | 1.97 | 3.94 | 1.97 |
 | SMP from its target at SD 32, worst N (ps) | ≤ 4 | | -4.20 | 1.81 | | |
 | beta | 0.7 to 1.6 | | 0.94 to 1.00 | 0.96 to 1.10 | | |
 
-The loop bench now starts from the state the product reaches by itself. The model, fitted to the
-corner's transistor tuning and phase-transfer curve, runs the logic from a cold start until its
-alignment loop has settled, and the transistor loop starts from that range, band, code and SD; a
-model run that gives none fails the bench. The step run still holds the FTL at that code (pending
-row loop-ftl-held). From there the whole transistor loop locks at every corner and settles from a
-quarter-period step within 2 to 3 reference cycles. The spur is -37.9 and -41.2 dBc at the slow
-corners, where the row is judged. At ff_cold the model settles in range 1, whose measured offset
-leaves the code about 0.28% off the transistor ring, and the spur there reads -27.1 dBc.
+The loop locks from its reset registers. After the calibration, with injection on and the code
+held, the logic finds the FTL's target boundary and SD's start code itself (PHASE, 123 cycles): it
+bisects SD for the tap boundaries either side of SMP and again for the read one REF cycle after a
+dropped pulse, and puts SMP on the nearer boundary where a pulse corrects nothing. Bench model runs
+every case with every register at reset, and it picks target 2 at every corner, with SD from 14 to
+38 over corners and N. The cold start takes 2.80 us at every corner, since every step of it is a
+fixed number of cycles, and the start-up wait is now 120 cycles.
+
+The loop bench starts from the state the model reaches from its reset registers. The model,
+fitted to the corner's transistor tuning and phase-transfer curve, runs the logic from a cold start
+until its alignment loop has settled, and a model run that gives none fails the bench. The step run
+starts from that calibrated state with the FTL held there (pending row loop-ftl-held), locks at
+every corner and settles from a quarter-period step within 1 to 3 reference cycles. At the slow
+corners, where the spur row is judged, a free run starts from where the model's search handed over
+to ACQUIRE (the calibrated code and the target and SD that the logic found), with every other
+register at reset and the FTL free. The acquisition gear moves the code toward the transistor
+ring's own zero (3 codes at ss_hot, 16 at ss_cold) and dithers there over about five codes, with
+early and late balanced, and the spur reads -38.0 and -41.8 dBc. The step run's held FTL gives
+-41.6 and -41.2 dBc there. At ff_cold the model settles in range 1, whose measured offset leaves the
+code about 0.28% off the transistor ring, and the spur there reads -27.1 dBc (stretch row).
 
 SMP now comes from the reference buffer through its own path, and SD has 6 bits of about 0.47 ps
 with at least 14 ps either side of its mid code. The alignment loop takes a coarse step on entry
 to TRACK, counts only balanced reads, keeps an SD for each lock state and drops no pulse at a
-large correction, so no case in bench model leaves its lock state after LOCK. Not every alignment
-case converges yet (align_converged, pending). The ring has a coarse range of four, so both
+large correction, so no case in bench model leaves its lock state after LOCK. Every alignment case
+converges at tt and ss_cold; at ss_hot, ff_cold and ff_hot some still end with SD moving
+(align_converged, pending). The ring has a coarse range of four, so both
 passive crossings keep 5.6 to 7.2 GHz, and the logic picks the range with the band at 16. The
 FTL's bandwidth rests on `.noise` of the ring and the detector at each corner.
 
 Four rows stay open on this design. The lock range is 0.493% at ss_hot and 0.742% at ss_cold, the
-best ss_cold figure so far. ftl_direction reads 0 at ss_hot, ff_cold and ff_hot from the
-calibrated state. align_converged is 0 at every corner. The flow misses setup at the slow corner by
-0.379 ns on the logic with ranges and the reworked alignment loop.
+best ss_cold figure so far. ftl_direction reads 0 at ss_hot and ff_cold from the calibrated state.
+align_converged is 0 at ss_hot, ff_cold and ff_hot. The flow misses setup at the slow corner by
+0.236 ns on the logic with ranges, the reworked alignment loop and the target search.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -117,7 +134,7 @@ step run took the sweep's 3 ps step: CKP's delay after each REF edge, and the DA
 The logic's layout comes from the stock ORFS flow for asap7. The table below is a standalone run
 of a01b355 with `python3 -m benches.flow_bench --run build/flow` (27.5 CPU-minutes and 32.0 minutes
 of wall time beside other simulations), before the range and alignment changes, after which the
-CI run of 4675441 reads -0.379 ns at the slow corner. Slack is the worst of setup, hold, recovery,
+CI run of 80c0ea7 reads -0.236 ns at the slow corner (86.2 CPU-minutes). Slack is the worst of setup, hold, recovery,
 removal and the crossing's max-delay on the extracted layout, with a 5% derate.
 
 | row | limit | figure | parts |
