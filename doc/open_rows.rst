@@ -118,6 +118,12 @@ FTL's balance lies near the fast start because SMP sits about 5 ps early of the 
 SD at 14 (still so at SD 15). That corner needs SMP's path centred
 (``doc/notes/loop-ftl-direction-start.md``).
 
+On the calibrated state, with the loop starting from the model's own range, band, code and SD, the
+CI run of 4675441 read 1 at tt and ss_cold and 0 at ss_hot, ff_cold and ff_hot. With the target and
+SD found by the logic from its reset registers (commit 80c0ea7, the second attempt on the
+calibrated state), the CI run of 80c0ea7 reads 1 at tt, ss_cold and ff_hot and 0 at ss_hot (fast
+side 1 code, slow side 5) and ff_cold.
+
 model_match
 -----------
 
