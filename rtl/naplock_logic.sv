@@ -5,8 +5,8 @@
 // off. With injection on and the code held it then finds the FTL's target
 // boundary and SD's start code, the FTL holds the ring on N x REF from the
 // sampled sextant, and the alignment loop keeps SD on the curve's stable zero.
-// The lock detector
-// compares DIV against CKR and shortens the relock after a REF pause.
+// The lock detector compares DIV against CKR and shortens the relock after a
+// REF pause.
 module naplock_logic #(
   parameter logic [15:0] RESET_CTRL = 16'h0001,
   parameter logic [15:0] RESET_NSEL = 16'd16,

@@ -179,6 +179,14 @@ module naplock_phasefind #(
         done    <= 1'b0;
         limited <= 1'b0;
       end else if (run) begin
+        // a probe's last read takes the bisection step and starts the next probe
+        if (last_read && (step == UP || step == DOWN || step == AFTER)) begin
+          low   <= low_next;
+          high  <= high_next;
+          edges <= 4'd1;
+          votes <= '0;
+        end
+
         case (step)
           // the ring settles on the curve at the held code, SMP at SD's middle
           SETTLE: begin
@@ -197,32 +205,20 @@ module naplock_phasefind #(
           end
 
           UP: begin
-            if (last_read) begin
-              low   <= low_next;
-              high  <= high_next;
-              edges <= 4'd1;
-              votes <= '0;
-              if (resolved) begin
-                up_code  <= high_next;
-                up_found <= high_next != SD_END;
-                step     <= DOWN;
-                low      <= 7'd0;
-                high     <= SD_MID;
-              end
+            if (last_read && resolved) begin
+              up_code  <= high_next;
+              up_found <= high_next != SD_END;
+              step     <= DOWN;
+              low      <= 7'd0;
+              high     <= SD_MID;
             end
           end
 
           DOWN: begin
-            if (last_read) begin
-              low   <= low_next;
-              high  <= high_next;
-              edges <= 4'd1;
-              votes <= '0;
-              if (resolved) begin
-                down_code  <= high_next;
-                down_found <= high_next >= 7'd2;
-                step       <= CHOOSE;
-              end
+            if (last_read && resolved) begin
+              down_code  <= high_next;
+              down_found <= high_next >= 7'd2;
+              step       <= CHOOSE;
             end
           end
 
@@ -243,17 +239,11 @@ module naplock_phasefind #(
           AFTER: begin
             if (edges == 4'd3 || edges == 4'd6)
               drop <= 1'b1;
-            if (last_read) begin
-              low   <= low_next;
-              high  <= high_next;
-              edges <= 4'd1;
-              votes <= '0;
-              if (resolved) begin
-                after_code <= high_next;
-                step       <= SOLVE;
-              end else begin
-                drop <= 1'b1;
-              end
+            if (last_read && resolved) begin
+              after_code <= high_next;
+              step       <= SOLVE;
+            end else if (last_read) begin
+              drop <= 1'b1;
             end
           end
 
