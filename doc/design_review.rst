@@ -641,6 +641,12 @@ the RTL inside at N = 15 and 17.
      - blocker
      - PHASE finds target and SD before ACQUIRE.
      - Bench model at reset, bench loop's free run, ``tests/rtl``.
+   * - DR58
+     - After a restart or a new calibration PHASE ended on its first edge,
+       keeping the last search's target and SD.
+     - major
+     - The search's done flag clears once PHASE ends.
+     - Restart cases in ``naplock_calibration_tb`` and the logic bench.
    * - Smaller
      - An illegal N reached the divider and the PW table, a detector
        testbench had the wrong port count, three device comments were

@@ -259,6 +259,10 @@ module naplock_phasefind #(
 
           default: ;
         endcase
+      end else begin
+        // done clears once PHASE has ended, so the next PHASE cannot take
+        // this search's done on its first edge and skip its own search
+        done <= 1'b0;
       end
     end
   end

@@ -12,6 +12,7 @@ RESULTS = os.environ["NAPLOCK_RESULTS"]
 
 ACQUIRE = 5
 TRACK = 6
+PHASE = 9
 SEARCHING = (2, 3, 4)
 COLDSTART_LIMIT = 3e-6
 COLDSTART_CYCLES = 1600
@@ -439,6 +440,41 @@ async def reset_mid_run(dut):
         checks.check(held >= 60, "no lock after the reset")
         checks.check(ilcm.lock_time(loop.records[start:]) is not None, "LOCK not held after the reset")
     checks.finish()
+
+
+@cocotb.test()
+async def restart_new_n(dut):
+    """N = 18 and a restart written in lock at N = 16: the calibration and the target and SD search run again, and the loop locks on a stable zero at N = 18."""
+    checks = Checks(dut, "restart_new_n")
+    loop = ilcm.LogicLoop(dut, PARAMETERS, n=16, seed=17)
+    searched, when = 0, None
+    if await lock_from_cold(loop, checks) is not None:
+        # the ring's divider follows NSEL from the restart on
+        loop.ring.n = 18
+        loop.write(1, 18)
+        loop.write(0, PARAMETERS.registers.get("CTRL", 1) | 0x80)
+        start = len(loop.records)
+        held = 0
+        for _ in range(COLDSTART_CYCLES):
+            record = await loop.cycle()
+            held = held + 1 if record["lock"] == 1 else 0
+            if held >= 60:
+                break
+        records = loop.records[start:]
+        searched = sum(1 for r in records if r["state"] == PHASE)
+        checks.check(100 <= searched <= 140, f"{searched} cycles in PHASE after the restart")
+        when = ilcm.lock_time(records)
+        checks.check(when is not None, "LOCK not held after the restart")
+        if when is not None:
+            when -= records[0]["time"]
+            checks.check(when < COLDSTART_LIMIT, f"lock {when * 1e6:.2f} us after the restart")
+        last = steady(records)[-1]
+        checks.check(last["nsel"] == 18, f"NSEL drives {last['nsel']}")
+        checks.check(abs(last["phase_error_s"]) < 2e-12,
+                     f"phase {last['phase_error_s'] * 1e12:.2f} ps off the stable zero")
+        checks.check(abs(frequency_error(loop, last, 18)) < 0.003,
+                     f"ring {frequency_error(loop, last, 18) * 100:.3f}% off N x REF")
+    checks.finish(phase_cycles=searched, lock_after_restart_us=None if when is None else when * 1e6)
 
 
 @cocotb.test()

@@ -6,7 +6,8 @@
 // slow and too fast for any band, which must end in CAL_FAIL; and drift in
 // lock that carries the code to either end of the DAC, where the band must
 // hop onto its landing code with LOCK held. From reset registers the logic
-// finds the target boundary and SD itself, which the search cases check.
+// finds the target boundary and SD itself, which the search cases check, and
+// finds them again after a restart with a new N.
 module naplock_calibration_tb;
 
   `include "naplock_check.svh"
@@ -255,6 +256,50 @@ module naplock_calibration_tb;
     ring.offset = 0.0;
   endtask
 
+  // A restart in lock with a new N, and SMP's path moved by `shift` SD codes
+  // (as a new N and the part's temperature move it): the calibration and the
+  // search must run again, and SD must follow the moved path.
+  task automatic check_restart(input int n, input real shift, input string name);
+    int          elapsed;
+    int          searched;
+    real         error;
+    logic [15:0] value;
+
+    elapsed = 0;
+    searched = 0;
+    ring.sampler_offset = shift * ring.sd_step;
+    write_register(1, 16'(n));
+    write_register(0, 16'h0081);
+    // the restart reaches the sequencer on the edge after the write
+    while (elapsed < 4 && state === 4'd6) begin
+      @(posedge ckr);
+      #100;
+      elapsed++;
+    end
+    while (elapsed < COLD_START_LIMIT && state != 4'd6 && state != 4'd8) begin
+      @(posedge ckr);
+      #100;
+      elapsed++;
+      if (state === 4'd9)
+        searched++;
+    end
+    check(state === 4'd6 && cal_fail === 1'b0, $sformatf("%s: reaches TRACK (state %0d)", name, state));
+    check(searched > 40 && searched < 140, $sformatf("%s: %0d cycles in PHASE", name, searched));
+    read_register(12, value);
+    check(value[13:12] === 2'd0 && value[14] === 1'b0,
+          $sformatf("%s: target %0d found, limited %0d", name, value[13:12], value[14]));
+    check(real'(sd) >= 32.0 - shift - 4.0 && real'(sd) <= 32.0 - shift + 4.0,
+          $sformatf("%s: SD %0d after the search, %.0f expected", name, sd, 32.0 - shift));
+    repeat (12) @(posedge ckr);
+    #100;
+    error = ring.ring_frequency(band, coarse, code) / (n * F_REF) - 1.0;
+    check(lock === 1'b1 && nsel === 5'(n), $sformatf("%s: LOCK high at N %0d", name, nsel));
+    check(error < 1.5e-3 && error > -1.5e-3, $sformatf("%s: ring %.4f%% off after lock", name, 100.0 * error));
+    $display("%s: target %0d, SD %0d, %0d cycles in PHASE, LOCK %0d cycles after the restart, ring %.4f%% off",
+             name, value[13:12], sd, searched, elapsed, 100.0 * error);
+    ring.sampler_offset = 0.0;
+  endtask
+
   initial begin
     int          elapsed;
     logic [15:0] value;
@@ -381,6 +426,13 @@ module naplock_calibration_tb;
     check(state === 4'd8 && cal_fail === 1'b1 && inj_en === 1'b0 && lock === 1'b0,
           $sformatf("a fast ring ends in CAL_FAIL (state %0d)", state));
     ring.band_ratio = 1.04;
+    ring.f_band0 = 11.6e9;
+
+    // A restart in lock with a new N: the calibration and the search run
+    // again. It comes last, since the ring model's noise is one stream and
+    // the hop-zone case above loses LOCK under other draws of it.
+    check_search(16, 0.0, "search, N 16");
+    check_restart(18, 8.0, "restart, N 16 to 18, SMP 8 codes later");
 
     report("naplock_calibration_tb");
   end

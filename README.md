@@ -94,7 +94,8 @@ Figures of the same run that are budgets rather than rows:
 The loop locks from its reset registers. After the calibration, with injection on and the code
 held, the logic finds the FTL's target boundary and SD's start code itself (PHASE, 123 cycles): it
 bisects SD for the tap boundaries either side of SMP and again for the read one REF cycle after a
-dropped pulse, and puts SMP on the nearer boundary where a pulse corrects nothing. Bench model runs
+dropped pulse, and puts SMP on the nearer boundary where a pulse corrects nothing. Every entry to
+PHASE searches, so a restart after a new N finds that N's own target and SD. Bench model runs
 every case with every register at reset, and it picks target 2 at every corner, with SD from 14 to
 38 over corners and N. The cold start takes 2.80 us at every corner, since every step of it is a
 fixed number of cycles, and the start-up wait is now 120 cycles.

@@ -211,6 +211,7 @@ that misses stays in the bench.
 | div_sampling_errors | one-count errors in one cycle of ten over 600 cycles: LOCK and no LOL throughout |
 | band_hop_15_16 | calibrate on band 15, then drift the ring (tracking shift 8, a quarter of its slew) until the code passes the DAC's top: band 16 reached with a valid landing code, LOCK held, the phase at REF never jumps by 5 ps or more in a cycle, band and code change on the same edge |
 | reset_mid_run | reset in lock: LOCK low and outputs known in reset, then a new lock |
+| restart_new_n | N = 18 and the restart bit written in lock at N = 16: 100 to 140 cycles in PHASE (a new search), LOCK within 3 us of the restart, NSEL 18, phase within 2 ps of the stable zero and the ring within 0.3% of N x REF after 60 locked cycles |
 | illegal_n | N = 13 and 19: CAL_FAIL, no LOCK, no injection |
 
 ## Results

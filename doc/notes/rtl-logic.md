@@ -107,7 +107,7 @@ Every register is 16 bits and is written on CKR's rising edge while `reg_write` 
 
 | addr | name | reset | fields |
 |---|---|---|---|
-| 0 | CTRL | 0x0001 | [0] run, [1] skip_cal, [2] band override, [3] code override, [4] injection override, [5] injection value, [6] FTL hold, [7] restart (reads 1 for one cycle after the write) |
+| 0 | CTRL | 0x0001 | [0] run, [1] skip_cal, [2] band override, [3] code override, [4] injection override, [5] injection value, [6] FTL hold, [7] restart: back to IDLE, then the calibration and the target and SD search again with run set (reads 1 for one cycle after the write) |
 | 1 | NSEL | 16 | [4:0] N, 14 to 18 |
 | 2 | BAND | 0x0050 | [4:0] preset or override band, [6:5] its range |
 | 3 | CODE | 512 | [9:0] preset or override DAC code |
@@ -159,13 +159,15 @@ puts SMP on it at the stable zero, and the alignment loop then keeps SD there.
 | SEARCH | 2 | trial | search code | 0 | loaded | FINE after two range trials and five band trials |
 | FINE | 3 | found | 256, then 768 | 0 | loaded | LAND |
 | LAND | 4 | neighbours | 256, then 768 | 0 | loaded | PHASE (or ACQUIRE with a named target) with the calibrated band and code, or FAIL when no band reaches |
-| PHASE | 9 | held | held | 1, pulses dropped in the last search | held | ACQUIRE when the target and SD are found, 110 to 125 cycles |
+| PHASE | 9 | held | held | 1, pulses dropped in the last search | held | ACQUIRE when the target and SD are found, 110 to 125 cycles on every entry |
 | ACQUIRE | 5 | held | FTL | 1 | acquisition gear | TRACK on LOCK. SEARCH after 4095 cycles without (not with skip_cal) |
 | TRACK | 6 | hops | FTL | 1, one pulse in 32 dropped | tracking gear | RELOCK on a REF pause, ACQUIRE when lock is lost |
 | RELOCK | 7 | held | held | 1 | held | TRACK when the relock check passes, ACQUIRE after 255 cycles without |
 | FAIL | 8 | BAND | CODE | 0 | loaded | IDLE on restart |
 
-Writing the restart bit returns the sequencer to IDLE from any state. A REF pause during SEARCH,
+Writing the restart bit returns the sequencer to IDLE from any state; with run set, the
+calibration and the target and SD search then run again, so a restart after a new N finds that N's
+own band, code, target and SD. A REF pause during SEARCH,
 FINE or LAND starts the search again, because the measurement under way has lost cycles. The band
 and code overrides, the injection override and FTL hold act on the outputs in every state.
 
@@ -231,7 +233,10 @@ gets both landing codes measured.
 
 The FTL and the lock detector read early and late against one tap boundary, and they work only
 when SMP meets that boundary at the curve's stable zero. Which boundary that is, and the SD that
-puts SMP on it, move with the corner, N, temperature and SMP's path, so we find both on the part. PHASE follows the calibration with
+puts SMP on it, move with the corner, N, temperature and SMP's path, so we find both on the part. Every entry to PHASE searches anew: after a reset, after a
+restart (for example with a new N) and after the new calibration that follows an ACQUIRE time-out.
+The search's done flag clears as soon as PHASE ends, so the next PHASE cannot end on its first
+edge with the last search's result. PHASE follows the calibration with
 injection on and the code held, so the ring sits on the curve a correction c from its stable zero,
 c being what the calibrated code leaves.
 
@@ -372,7 +377,7 @@ lock points sit on tap boundaries 2 and 5 by default, where the product's FTL ta
 | `naplock_ftl_tb` | DAC decode for all 1024 codes; both gears' direction and size for every target boundary, both lock states and both polarities; step sizes; invalid samples; both rails; the acquisition gear (target 2) and FTL hold through the whole logic |
 | `naplock_lockdetect_tb` | one-count sampling errors in a third of the samples over 40 windows; the 6N floor; N +- 1/2 at N = 14 and 18; a two-count mismatch; slips of 1.2 and 0.5 counts a window; balance; the relock check with early and late samples, with early samples only (and a count two off behind it, which must raise LOL), and with samples off the boundary; a window across a pause; the N + 1/2 return; a slow slip of one sextant every 20 cycles with the count matched (LOCK off and LOL within 200 cycles); samples across the 5-0 wrap keep LOCK |
 | `naplock_divcount_tb` | the count against the DIV edges; no false alarm with DIV from 0.5 to 2.5 times CKR; detection within 12 DIV cycles; one pause pulse for each pause |
-| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC, each with band and code changing on the same edge and the code loaded equal to the landing code plus the drift; lock inside a widened hop zone (hop within 4 cycles of TRACK, the way back blocked for 200 cycles, a second hop by drift, with the alignment loop held, onto the estimated landing code within 20 codes of ideal, LOCK held); CAL_FAIL for rings too slow and too fast |
+| `naplock_calibration_tb` | cold starts at N = 14 to 18 and five ring speeds: the band reaches, the code and both landing codes within three codes of ideal, LOCK; a narrow DAC where the found band misses; a hop up and a hop down by drift with LOCK held, one from a landing code that was off the DAC, each with band and code changing on the same edge and the code loaded equal to the landing code plus the drift; lock inside a widened hop zone (hop within 4 cycles of TRACK, the way back blocked for 200 cycles, a second hop by drift, with the alignment loop held, onto the estimated landing code within 20 codes of ideal, LOCK held); CAL_FAIL for rings too slow and too fast; from reset registers, the target and SD search at N = 14, 16 and 18 and with the ring 0.3% off either way; a restart in lock with N = 18 and SMP's path moved 8 SD codes, which must search again (41 to 139 cycles in PHASE, target 0, SD within 4 codes of 24) and lock within 0.15% of N x REF |
 | `naplock_refpause_tb` | 4000 locked cycles with DIV's edge 1 ps either side of CKR's; eight 100 ns pauses (LOCK low in the pause, back within 20 cycles, no search, no acquisition gear, no LOL after); no LOCK on a return at (N + 1/2) x REF; SD unchanged from each pause to LOCK's return, and no pulse dropped in RELOCK (the long RELOCK at N + 1/2 fails when the alignment loop runs there) |
 | `naplock_cosim_tb` | the packing of the 42-bit output vector with unusual presets (target 1, polarity 1, SD 6, PW override 5), and the wrapper's defaults against the logic's |
 | `naplock_align_tb` | INJ_EN low for single cycles 32 apart (or a multiple) in TRACK and never elsewhere; the FTL still on the two skipped samples; no drop and SD held with FTL hold; SD from the register with the loop off; SD settling within one code of the sampling point's zero from SD 20, 44 and 32, with the sampler 0, +3 and -3 ps off, which fixes the sign; from 12 codes off, a coarse step toward the zero before the first drop; no drop within the hold after any SD step; the ring moved to the other lock state takes that state's own SD, aligns it, and finds the first state's SD where it was left on the way back |
