@@ -34,11 +34,9 @@ from its reset registers at every corner.
 ## Results
 
 Every figure here is from transistors unless it says model. The table is the clean-clone CI run
-of commit 80c0ea7 (`bash .ci/run` with an empty HOME, 2026-12-24, 99.8 minutes of wall time and
-487 CPU-minutes on this machine's 8 cores), except the ring rows at ss_cold and the ff_cold crossing,
-which come from the CI run of 4675441 because bench ring ran past its 20-minute time-out there (now
-45 minutes; a standalone run of ss_cold gave the same figures). That run ended SIGNOFF FAIL on
-those time-outs alone, with every other failure on the pending list. `signoff/pending` lists every open row with its reason, and `doc/open_rows.rst` the
+of commit dff7e17 (`bash .ci/run` with an empty HOME, 2026-12-25, 104.2 minutes of wall time and
+578 CPU-minutes on this machine's 8 cores), which ended SIGNOFF OPEN with every failure on the
+pending list. `signoff/pending` lists every open row with its reason, and `doc/open_rows.rst` the
 attempts on each. Rows lock_range and spur are judged at the slow corners only, power at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
@@ -49,7 +47,7 @@ attempts on each. Rows lock_range and spur are judged at the slow corners only, 
 | dac_step, nominal devices (%) | ≤ 0.05 | 0.0091 | 0.0077 | 0.0087 | 0.0101 | 0.0142 | ring |
 | lock_range, lesser side over N = 14, 16, 18 (%) | ≥ 0.8 at ss | | 0.493 | 0.742 | | | lock |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | loop |
-| settle after T/4 (cycles) | ≤ 20 | 2 | 3 | 2 | 3 | 3 | loop |
+| settle after T/4 (cycles) | ≤ 20 | 2 | 3 | 2 | 3 | 1 | loop |
 | power (mW) | ≤ 7 at tt | 1.51 | 1.11 | 1.07 | 1.99 | 2.15 | loop |
 | spur, worse edge (dBc) | ≤ -35 at ss | -39.3 | -38.0 | -41.8 | -27.1 | -40.2 | loop |
 | half-period min, max (%) | 45, 55 | 49.0, 50.4 | 46.8, 51.8 | 47.8, 52.2 | 49.3, 52.7 | 49.1, 50.8 | loop |
@@ -59,7 +57,7 @@ attempts on each. Rows lock_range and spur are judged at the slow corners only, 
 | relock, every register at reset (cycles, model) | ≤ 50 | 16 | 16 | 17 | 13 | 17 | model |
 | ftl_bandwidth, worst of 1 and 3-code steps (MHz, model) | ≤ 2 | 0.49 | 0.67 | 0.40 | 0.62 | 0.51 | model |
 | logic_failures, reset_unknowns | 0, 0 | 0, 0 | | | | | logic |
-| flow_violations, slack slow, slack fast (ns) | 0, ≥ 0, ≥ 0 | 0, -0.236, 0.019 | | | | | flow |
+| flow_violations, slack slow, slack fast (ns) | 0, ≥ 0, ≥ 0 | 0, -0.278, 0.019 | | | | | flow |
 
 Rows of the project's own configuration in the same run:
 
@@ -125,7 +123,7 @@ FTL's bandwidth rests on `.noise` of the ring and the detector at each corner.
 Four rows stay open on this design. The lock range is 0.493% at ss_hot and 0.742% at ss_cold, the
 best ss_cold figure so far. ftl_direction reads 0 at ss_hot and ff_cold from the calibrated state.
 align_converged is 0 at ss_hot, ff_cold and ff_hot. The flow misses setup at the slow corner by
-0.236 ns on the logic with ranges, the reworked alignment loop and the target search.
+0.278 ns on the logic with ranges, the reworked alignment loop and the target search.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -135,7 +133,7 @@ step run took the sweep's 3 ps step: CKP's delay after each REF edge, and the DA
 The logic's layout comes from the stock ORFS flow for asap7. The table below is a standalone run
 of a01b355 with `python3 -m benches.flow_bench --run build/flow` (27.5 CPU-minutes and 32.0 minutes
 of wall time beside other simulations), before the range and alignment changes, after which the
-CI run of 80c0ea7 reads -0.236 ns at the slow corner (86.2 CPU-minutes). Slack is the worst of setup, hold, recovery,
+CI run of dff7e17 reads -0.278 ns at the slow corner (91.3 CPU-minutes). Slack is the worst of setup, hold, recovery,
 removal and the crossing's max-delay on the extracted layout, with a 5% derate.
 
 | row | limit | figure | parts |
