@@ -457,13 +457,8 @@ def _report(**figures):
 async def _cold_lock(dut, parameters, n, phase, divider_start, seed, hold=60, limit=COLDSTART_CYCLES):
     loop = ilcm.LogicLoop(dut, parameters, n=n, seed=seed, phase=phase, divider_start=divider_start)
     await loop.power_up()
-    held = 0
-    for _ in range(limit):
-        record = await loop.cycle()
-        held = held + 1 if record["lock"] == 1 else 0
-        if held >= hold:
-            break
-    return loop, (ilcm.lock_time(loop.records) if held >= hold else None)
+    locked = await loop.run_until_locked(limit, hold)
+    return loop, (ilcm.lock_time(loop.records) if locked else None)
 
 
 async def _run_until_aligned(loop, span, cycles):
@@ -587,13 +582,7 @@ if cocotb is not None:
         loop = ilcm.LogicLoop(dut, parameters, n=n, seed=400)
         loop.ring.temperature = first
         await loop.power_up()
-        held = 0
-        for _ in range(COLDSTART_CYCLES):
-            record = await loop.cycle()
-            held = held + 1 if record["lock"] == 1 else 0
-            if held >= 60:
-                break
-        if held < 60:
+        if not await loop.run_until_locked(COLDSTART_CYCLES, 60):
             _report(kind="drift", leg=None, note="no lock at the first temperature")
             return
 

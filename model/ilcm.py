@@ -833,6 +833,16 @@ class LogicLoop:
             await self.cycle(**options)
         return self.records[-count:]
 
+    async def run_until_locked(self, limit, hold):
+        """Cycles until LOCK has been high for `hold` cycles in a row, at most `limit`; whether it was."""
+        held = 0
+        for _ in range(limit):
+            record = await self.cycle()
+            held = held + 1 if record["lock"] == 1 else 0
+            if held >= hold:
+                return True
+        return False
+
     async def gap(self, length, return_phase=None):
         """REF absent for length seconds. With return_phase, the first edge back finds the ring there.
 

@@ -91,12 +91,7 @@ async def reset_unknowns(dut):
 async def lock_from_cold(loop, checks, limit_cycles=COLDSTART_CYCLES, hold=60):
     """Power up and run until LOCK has held for `hold` cycles. Returns the lock time or None."""
     await loop.power_up()
-    held = 0
-    for _ in range(limit_cycles):
-        record = await loop.cycle()
-        held = held + 1 if record["lock"] == 1 else 0
-        if held >= hold:
-            break
+    await loop.run_until_locked(limit_cycles, hold)
     when = ilcm.lock_time(loop.records)
     checks.check(when is not None, "LOCK never asserted and held from a cold start")
     return when
@@ -431,13 +426,8 @@ async def reset_mid_run(dut):
         loop.write(1, 16)
         loop.write(0, PARAMETERS.registers.get("CTRL", 1) | 0x80)
         start = len(loop.records)
-        held = 0
-        for _ in range(COLDSTART_CYCLES):
-            record = await loop.cycle()
-            held = held + 1 if record["lock"] == 1 else 0
-            if held >= 60:
-                break
-        checks.check(held >= 60, "no lock after the reset")
+        locked = await loop.run_until_locked(COLDSTART_CYCLES, 60)
+        checks.check(locked, "no lock after the reset")
         checks.check(ilcm.lock_time(loop.records[start:]) is not None, "LOCK not held after the reset")
     checks.finish()
 
@@ -454,12 +444,7 @@ async def restart_new_n(dut):
         loop.write(1, 18)
         loop.write(0, PARAMETERS.registers.get("CTRL", 1) | 0x80)
         start = len(loop.records)
-        held = 0
-        for _ in range(COLDSTART_CYCLES):
-            record = await loop.cycle()
-            held = held + 1 if record["lock"] == 1 else 0
-            if held >= 60:
-                break
+        await loop.run_until_locked(COLDSTART_CYCLES, 60)
         records = loop.records[start:]
         searched = sum(1 for r in records if r["state"] == PHASE)
         checks.check(100 <= searched <= 140, f"{searched} cycles in PHASE after the restart")
@@ -519,12 +504,7 @@ async def hop_zone_two_hops(dut):
     margin = int(1024 - calibrated) + 24
     checks.check(0 < margin < 400, f"calibrated code {calibrated:.0f} leaves no sensible hop margin")
     await loop.power_up({9: 0x100 | (margin & 0xFF)})
-    held = 0
-    for _ in range(COLDSTART_CYCLES):
-        record = await loop.cycle()
-        held = held + 1 if record["lock"] == 1 else 0
-        if held >= 200:
-            break
+    await loop.run_until_locked(COLDSTART_CYCLES, 200)
     records = loop.records
     entry = next((k for k, r in enumerate(records) if r["state"] == TRACK), None)
     checks.check(entry is not None, "TRACK never entered")
@@ -621,13 +601,8 @@ async def alignment_runs(dut, case, parameters, starts):
         # The host names target 0, the boundary at the typical set's stable zero, so that SD
         # starts from the written code instead of the search's.
         await loop.power_up({4: 0x3017, 5: 0x4400 | start_sd})
-        held = 0
-        for _ in range(COLDSTART_CYCLES):
-            record = await loop.cycle()
-            held = held + 1 if record["lock"] == 1 else 0
-            if held >= 10:
-                break
-        if not checks.check(held >= 10, f"SD {start_sd}: no lock from the cold start"):
+        locked = await loop.run_until_locked(COLDSTART_CYCLES, 10)
+        if not checks.check(locked, f"SD {start_sd}: no lock from the cold start"):
             continue
         acquired = [r for r in loop.records if r["state"] == ACQUIRE]
         checks.check(acquired and all(r["sd"] == start_sd for r in acquired), f"SD {start_sd}: SD did not start there")
